@@ -1,0 +1,262 @@
+//! Where the ASAP7 kit lives, and the names of its flavours and corners.
+//!
+//! Everything is found through `$PDK_ROOT` (kit under `$PDK_ROOT/asap7`) and `$FLOW_HOME`
+//! (kit Liberty under `$FLOW_HOME/platforms/asap7/lib/NLDM`). A missing variable or path is an
+//! error that names both.
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+use std::str::FromStr;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+/// Threshold-voltage flavour of a cell library.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Flavour {
+    R,
+    L,
+    SL,
+}
+
+impl Flavour {
+    pub const ALL: [Flavour; 3] = [Flavour::R, Flavour::L, Flavour::SL];
+
+    /// Suffix of the BSIM-CMG model names (`nmos_rvt`, ...).
+    pub fn model_suffix(self) -> &'static str {
+        match self {
+            Flavour::R => "rvt",
+            Flavour::L => "lvt",
+            Flavour::SL => "slvt",
+        }
+    }
+
+    /// Tag used in the kit's Liberty file names (`..._SEQ_RVT_TT_...`).
+    pub fn lib_tag(self) -> &'static str {
+        match self {
+            Flavour::R => "RVT",
+            Flavour::L => "LVT",
+            Flavour::SL => "SLVT",
+        }
+    }
+
+    /// Suffix of the cell names (`DFFHQNx1_ASAP7_75t_R`).
+    pub fn cell_suffix(self) -> &'static str {
+        match self {
+            Flavour::R => "_ASAP7_75t_R",
+            Flavour::L => "_ASAP7_75t_L",
+            Flavour::SL => "_ASAP7_75t_SL",
+        }
+    }
+}
+
+impl fmt::Display for Flavour {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(match self {
+            Flavour::R => "R",
+            Flavour::L => "L",
+            Flavour::SL => "SL",
+        })
+    }
+}
+
+impl FromStr for Flavour {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<Self> {
+        match s.to_ascii_uppercase().as_str() {
+            "R" | "RVT" => Ok(Flavour::R),
+            "L" | "LVT" => Ok(Flavour::L),
+            "SL" | "SLVT" => Ok(Flavour::SL),
+            _ => bail!("unknown flavour '{s}': expected R, L or SL"),
+        }
+    }
+}
+
+/// Process corner of the kit's model cards.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Corner {
+    SS,
+    TT,
+    FF,
+}
+
+impl Corner {
+    pub const ALL: [Corner; 3] = [Corner::SS, Corner::TT, Corner::FF];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Corner::SS => "SS",
+            Corner::TT => "TT",
+            Corner::FF => "FF",
+        }
+    }
+}
+
+impl fmt::Display for Corner {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+impl FromStr for Corner {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<Self> {
+        match s.to_ascii_uppercase().as_str() {
+            "SS" => Ok(Corner::SS),
+            "TT" => Ok(Corner::TT),
+            "FF" => Ok(Corner::FF),
+            _ => bail!("unknown corner '{s}': expected SS, TT or FF"),
+        }
+    }
+}
+
+/// Device polarity.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum MosType {
+    N,
+    P,
+}
+
+impl MosType {
+    pub const ALL: [MosType; 2] = [MosType::N, MosType::P];
+
+    /// BSIM-CMG model name for a flavour, e.g. `nmos_rvt`.
+    pub fn model_name(self, flavour: Flavour) -> String {
+        let p = match self {
+            MosType::N => "nmos",
+            MosType::P => "pmos",
+        };
+        format!("{p}_{}", flavour.model_suffix())
+    }
+}
+
+impl fmt::Display for MosType {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(match self {
+            MosType::N => "n",
+            MosType::P => "p",
+        })
+    }
+}
+
+impl FromStr for MosType {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<Self> {
+        match s.to_ascii_lowercase().as_str() {
+            "n" | "nmos" => Ok(MosType::N),
+            "p" | "pmos" => Ok(MosType::P),
+            _ => bail!("unknown device type '{s}': expected n or p"),
+        }
+    }
+}
+
+/// Paths into the installed kit.
+#[derive(Clone, Debug)]
+pub struct Kit {
+    /// `$PDK_ROOT/asap7`
+    pub asap7: PathBuf,
+    /// `$FLOW_HOME/platforms/asap7/lib/NLDM`
+    pub nldm: PathBuf,
+}
+
+fn env_dir(var: &str, sub: &str) -> Result<PathBuf> {
+    let root = std::env::var_os(var).with_context(|| {
+        format!("environment variable ${var} is not set; it must point at the installation that holds {sub}")
+    })?;
+    let dir = Path::new(&root).join(sub);
+    if !dir.is_dir() {
+        bail!("${var}/{sub} = {} does not exist or is not a folder", dir.display());
+    }
+    Ok(dir)
+}
+
+fn existing(path: PathBuf, what: &str) -> Result<PathBuf> {
+    if path.is_file() {
+        Ok(path)
+    } else {
+        bail!("{what} not found: {}", path.display())
+    }
+}
+
+impl Kit {
+    /// Finds the kit through `$PDK_ROOT` and `$FLOW_HOME`.
+    pub fn from_env() -> Result<Kit> {
+        Ok(Kit {
+            asap7: env_dir("PDK_ROOT", "asap7")?,
+            nldm: env_dir("FLOW_HOME", "platforms/asap7/lib/NLDM")?,
+        })
+    }
+
+    pub fn osdi(&self) -> Result<PathBuf> {
+        existing(self.asap7.join("models/osdi/bsimcmg.osdi"), "BSIM-CMG OSDI model ($PDK_ROOT/asap7/models/osdi)")
+    }
+
+    /// ngspice model card of a corner, `models/ngspice/7nm_<corner>.pm`.
+    pub fn model_card(&self, corner: Corner) -> Result<PathBuf> {
+        existing(
+            self.asap7.join(format!("models/ngspice/7nm_{}.pm", corner.name())),
+            "ngspice model card ($PDK_ROOT/asap7/models/ngspice)",
+        )
+    }
+
+    /// Schematic netlist `netlist/asap7sc7p5t_28_<flavour>.cdl`.
+    pub fn cdl(&self, flavour: Flavour) -> Result<PathBuf> {
+        existing(self.asap7.join(format!("netlist/asap7sc7p5t_28_{flavour}.cdl")), "kit CDL netlist")
+    }
+
+    /// Extracted netlist `netlist/asap7sc7p5t_28_<flavour>.sp`.
+    pub fn extracted(&self, flavour: Flavour) -> Result<PathBuf> {
+        existing(self.asap7.join(format!("netlist/asap7sc7p5t_28_{flavour}.sp")), "kit extracted netlist")
+    }
+
+    /// The kit's sequential Liberty for a flavour and corner
+    /// (`asap7sc7p5t_SEQ_<RVT|LVT|SLVT>_<corner>_nldm_<date>.lib`).
+    pub fn seq_liberty(&self, flavour: Flavour, corner: Corner) -> Result<PathBuf> {
+        let prefix = format!("asap7sc7p5t_SEQ_{}_{}_nldm_", flavour.lib_tag(), corner.name());
+        let mut found: Vec<PathBuf> = std::fs::read_dir(&self.nldm)
+            .with_context(|| format!("reading {}", self.nldm.display()))?
+            .filter_map(|e| e.ok().map(|e| e.path()))
+            .filter(|p| {
+                p.file_name()
+                    .and_then(|n| n.to_str())
+                    .is_some_and(|n| n.starts_with(&prefix) && n.ends_with(".lib"))
+            })
+            .collect();
+        found.sort();
+        match found.pop() {
+            Some(p) => Ok(p),
+            None => bail!("no kit Liberty {prefix}*.lib in {}", self.nldm.display()),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names_follow_the_kit() {
+        assert_eq!(MosType::P.model_name(Flavour::SL), "pmos_slvt");
+        assert_eq!(Flavour::L.cell_suffix(), "_ASAP7_75t_L");
+        assert_eq!("slvt".parse::<Flavour>().unwrap(), Flavour::SL);
+        assert!("XX".parse::<Corner>().is_err());
+    }
+
+    #[test]
+    fn missing_variable_is_named() {
+        let err = env_dir("JLEAK_SURELY_UNSET_VAR", "asap7").unwrap_err().to_string();
+        assert!(err.contains("$JLEAK_SURELY_UNSET_VAR"), "{err}");
+    }
+
+    #[test]
+    fn kit_files_are_found_when_installed() {
+        let kit = Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
+        for f in Flavour::ALL {
+            assert!(kit.cdl(f).is_ok());
+            for c in Corner::ALL {
+                assert!(kit.seq_liberty(f, c).unwrap().to_str().unwrap().contains(f.lib_tag()));
+            }
+        }
+        assert!(kit.osdi().is_ok());
+    }
+}

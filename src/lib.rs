@@ -1,0 +1,2 @@
+//! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
+pub mod kit;
