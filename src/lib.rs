@@ -1,2 +1,3 @@
 //! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
+pub mod device;
 pub mod kit;

@@ -1,0 +1,2 @@
+//! Device level: ngspice sweep tables and the fitted subthreshold models.
+pub mod table;
