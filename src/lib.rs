@@ -1,3 +1,4 @@
 //! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
 pub mod device;
 pub mod kit;
+pub mod stack;

@@ -1,2 +1,3 @@
 //! Device level: ngspice sweep tables and the fitted subthreshold models.
+pub mod model;
 pub mod table;

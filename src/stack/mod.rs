@@ -1,0 +1,2 @@
+//! Series stacks: the model solver and the ngspice reference.
+pub mod solver;
