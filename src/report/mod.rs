@@ -1,0 +1,2 @@
+//! Report writing: statistics, histograms and the markdown reports in reports/.
+pub mod stats;
