@@ -1,5 +1,6 @@
 //! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
 pub mod device;
 pub mod kit;
+pub mod netlist;
 pub mod report;
 pub mod stack;
