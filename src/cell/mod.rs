@@ -1,0 +1,2 @@
+//! Cells: the catalogue of product cells read from the kit.
+pub mod catalogue;
