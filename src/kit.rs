@@ -230,6 +230,19 @@ impl Kit {
     }
 }
 
+/// Supply voltage of a corner, read from the kit Liberty's `voltage_map` of its power rail (the
+/// kit's SS, TT and FF libraries are characterised at 0.63, 0.7 and 0.77 V).
+pub fn corner_vdd(kit: &Kit, corner: Corner) -> Result<f64> {
+    let path = kit.seq_liberty(Flavour::R, corner)?;
+    let lib = crate::liberty::read_liberty(&path)?;
+    lib.header
+        .voltage_map
+        .iter()
+        .find(|v| v.name == "VDD")
+        .map(|v| v.voltage)
+        .with_context(|| format!("{} has no voltage_map for VDD", path.display()))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -258,5 +271,7 @@ mod tests {
             }
         }
         assert!(kit.osdi().is_ok());
+        let v: Vec<f64> = Corner::ALL.iter().map(|&c| corner_vdd(&kit, c).unwrap()).collect();
+        assert!(v[0] < v[1] && v[1] < v[2], "SS < TT < FF supply: {v:?}");
     }
 }
