@@ -5,4 +5,5 @@ pub mod kit;
 pub mod liberty;
 pub mod netlist;
 pub mod report;
+pub mod spice;
 pub mod stack;

@@ -1,2 +1,3 @@
 //! Series stacks: the model solver and the ngspice reference.
 pub mod solver;
+pub mod ngspice;

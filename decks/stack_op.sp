@@ -1,0 +1,34 @@
+* jleak stack operating point: {{title}}
+*
+* A series stack of {{n}} {{model}} devices. Device k has its source on node x<k> and its
+* drain on node x<k+1>; device 0 touches the source rail, device {{n}}-1 the drain rail.
+* Potentials are shifted so that the SOURCE rail sits at ngspice's ground (0 V): the drain
+* rail is at {{v_drain_rail}} V, the bulk at the source rail. For pmos every potential is
+* negated (source rail = VDD at 0 V, drain rail = VSS at -VDD), which is the same circuit.
+* Branch currents of sources whose nodes sit at 0 V are read without the quantisation that
+* ngspice shows at large absolute potentials.
+*
+* Measurement sources run from the rail/driver (+) into the device terminals (-): a positive
+* branch current flows INTO the stack. Gate drivers VG<k> are plain sources (+ at the gate):
+* the current into gate k is -i(VG<k>).
+.include "{{model_card}}"
+.options abstol=1e-15 reltol=1e-4 itl1=500
+
+VRAIL raild 0 {{v_drain_rail}}
+VxD raild x{{n}} 0
+VxS 0 x0 0
+VxB 0 bulk 0
+{{gate_sources}}
+{{devices}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach t {{temps}}
+  option temp=$t
+  op
+  wrdata op_{$t}.txt {{vectors}}
+  destroy all
+end
+.endc
+.end

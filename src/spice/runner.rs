@@ -1,0 +1,243 @@
+//! One `ngspice -b` process per deck, each in its own temporary run folder.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::deck::Deck;
+
+/// Number of ngspice processes this program has started (deck runs and version probes).
+static NGSPICE_RUNS: AtomicUsize = AtomicUsize::new(0);
+static RUN_DIR_SEQ: AtomicUsize = AtomicUsize::new(0);
+
+/// How many ngspice processes this program has started so far.
+pub fn ngspice_runs() -> usize {
+    NGSPICE_RUNS.load(Ordering::SeqCst)
+}
+
+/// What a successful run left behind: ngspice's console output and the deck's output files.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct RunOutput {
+    /// stdout followed by stderr of the ngspice process, each distinct line kept once (first
+    /// occurrence, in order): per-point decks print the same few lines hundreds of thousands
+    /// of times.
+    pub log: String,
+    /// Output file name (as listed in [`Deck::outputs`]) → contents.
+    pub files: BTreeMap<String, String>,
+}
+
+impl RunOutput {
+    pub fn file(&self, name: &str) -> Result<&str> {
+        self.files
+            .get(name)
+            .map(String::as_str)
+            .with_context(|| format!("run output has no file {name}"))
+    }
+}
+
+/// The ngspice executable.
+#[derive(Clone, Debug)]
+pub struct Ngspice {
+    pub exe: PathBuf,
+}
+
+impl Ngspice {
+    /// Finds `ngspice` on `$PATH`.
+    pub fn locate() -> Result<Ngspice> {
+        Ngspice::locate_in(&std::env::var_os("PATH").unwrap_or_default())
+    }
+
+    /// Finds `ngspice` in a `PATH`-style folder list.
+    pub fn locate_in(path: &std::ffi::OsStr) -> Result<Ngspice> {
+        for dir in std::env::split_paths(path) {
+            let cand = dir.join("ngspice");
+            if cand.is_file() {
+                return Ok(Ngspice { exe: cand });
+            }
+        }
+        bail!(
+            "ngspice not found on $PATH ({}); install ngspice 45 with OSDI support",
+            Path::new(path).display()
+        )
+    }
+
+    /// Runs `ngspice -v` (counted as an ngspice process) and returns its banner line
+    /// (`ngspice-45 : Circuit level simulation program`).
+    pub fn probe_version(&self) -> Result<String> {
+        NGSPICE_RUNS.fetch_add(1, Ordering::SeqCst);
+        let out = Command::new(&self.exe)
+            .arg("-v")
+            .output()
+            .with_context(|| format!("starting {} -v", self.exe.display()))?;
+        let text = String::from_utf8_lossy(&out.stdout);
+        text.lines()
+            .find(|l| l.contains("ngspice-"))
+            .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+            .with_context(|| format!("{} -v printed no version line: {text}", self.exe.display()))
+    }
+
+    /// Runs a deck in a fresh folder and returns its output files. Failure (start failure,
+    /// non-zero exit, error lines in ngspice's output, a missing or empty output file) is an
+    /// error that names the deck and quotes ngspice's messages; the run folder is then kept
+    /// and named.
+    pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
+        let dir = new_run_dir()?;
+        let result = self.run_in(deck, &dir);
+        if result.is_ok() {
+            let _ = std::fs::remove_dir_all(&dir);
+        }
+        result
+    }
+
+    fn run_in(&self, deck: &Deck, dir: &Path) -> Result<RunOutput> {
+        let osdi = deck.osdi.canonicalize().with_context(|| {
+            format!("{}: OSDI model {} not found", deck.describe(), deck.osdi.display())
+        })?;
+        std::fs::write(dir.join(".spiceinit"), format!("osdi {}\nset num_threads=1\n", osdi.display()))
+            .with_context(|| format!("writing .spiceinit in {}", dir.display()))?;
+        std::fs::write(dir.join("deck.sp"), &deck.text)
+            .with_context(|| format!("writing deck.sp in {}", dir.display()))?;
+
+        NGSPICE_RUNS.fetch_add(1, Ordering::SeqCst);
+        let out = Command::new(&self.exe)
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(dir)
+            // keep a user's ~/.spiceinit out of the run
+            .env("HOME", dir)
+            .output()
+            .with_context(|| format!("{}: cannot start {}", deck.describe(), self.exe.display()))?;
+        let log = format!(
+            "{}{}",
+            String::from_utf8_lossy(&out.stdout),
+            String::from_utf8_lossy(&out.stderr)
+        );
+
+        let fail = |why: String| -> anyhow::Error {
+            let quoted = error_lines(&log);
+            let said = if quoted.is_empty() {
+                let tail: Vec<&str> = log.lines().rev().take(12).collect::<Vec<_>>().into_iter().rev().collect();
+                format!("last lines of ngspice's output:\n    {}", tail.join("\n    "))
+            } else {
+                format!("ngspice said:\n    {}", quoted.join("\n    "))
+            };
+            anyhow::anyhow!(
+                "ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}",
+                deck.describe(),
+                dir.display()
+            )
+        };
+
+        if !out.status.success() {
+            return Err(fail(format!("exit status {}", out.status)));
+        }
+        if !error_lines(&log).is_empty() {
+            return Err(fail("error messages in its output".into()));
+        }
+        let mut files = BTreeMap::new();
+        for name in &deck.outputs {
+            let p = dir.join(name);
+            let text = std::fs::read_to_string(&p).map_err(|e| fail(format!("output file {name} missing ({e})")))?;
+            if text.lines().filter(|l| !l.trim().is_empty()).count() < 2 {
+                return Err(fail(format!("output file {name} is empty or has no data rows")));
+            }
+            files.insert(name.clone(), text);
+        }
+        Ok(RunOutput { log: distinct_lines(&log), files })
+    }
+}
+
+/// Lines of ngspice's output that report a failure (with the line after each, which often
+/// holds the offending netlist line). Warnings about model parameters that the OSDI build
+/// ignores are not failures, nor are failed gmin/source stepping attempts that ngspice
+/// recovers from with its next method (an unrecovered one ends in an error or abort line).
+pub fn error_lines(log: &str) -> Vec<String> {
+    const PATTERNS: &[&str] = &[
+        "error",
+        "timestep too small",
+        "singular matrix",
+        "no convergence",
+        "aborted",
+        "interrupted",
+        "can't find model",
+        "unable to find",
+        "not converge",
+        "op failed",
+        "solution failed",
+    ];
+    let lines: Vec<&str> = log.lines().collect();
+    let mut out = Vec::new();
+    let mut i = 0;
+    while i < lines.len() {
+        let low = lines[i].to_ascii_lowercase();
+        if PATTERNS.iter().any(|p| low.contains(p)) {
+            out.push(lines[i].trim_end().to_string());
+            if let Some(next) = lines.get(i + 1) {
+                if !next.trim().is_empty() {
+                    out.push(next.trim_end().to_string());
+                    i += 1;
+                }
+            }
+        }
+        i += 1;
+    }
+    out
+}
+
+fn distinct_lines(log: &str) -> String {
+    let mut seen = std::collections::HashSet::new();
+    let mut out = String::new();
+    for l in log.lines() {
+        if seen.insert(l) {
+            out.push_str(l);
+            out.push('\n');
+        }
+    }
+    out
+}
+
+fn new_run_dir() -> Result<PathBuf> {
+    let base = std::env::temp_dir().join("jleak-spice");
+    std::fs::create_dir_all(&base).with_context(|| format!("creating {}", base.display()))?;
+    loop {
+        let seq = RUN_DIR_SEQ.fetch_add(1, Ordering::SeqCst);
+        let nanos = std::time::SystemTime::now()
+            .duration_since(std::time::UNIX_EPOCH)
+            .map(|d| d.subsec_nanos())
+            .unwrap_or(0);
+        let dir = base.join(format!("run-{}-{seq}-{nanos}", std::process::id()));
+        match std::fs::create_dir(&dir) {
+            Ok(()) => return Ok(dir),
+            Err(e) if e.kind() == std::io::ErrorKind::AlreadyExists => continue,
+            Err(e) => return Err(e).with_context(|| format!("creating {}", dir.display())),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn missing_ngspice_is_a_clear_error() {
+        let empty = tempfile::tempdir().unwrap();
+        let e = Ngspice::locate_in(empty.path().as_os_str()).unwrap_err().to_string();
+        assert!(e.contains("ngspice not found on $PATH"), "{e}");
+    }
+
+    #[test]
+    fn harmless_warnings_are_not_errors() {
+        let log = "Warning: Model issue on line 99 :\n  .model nmos_rvt bsimcmg_va\nunrecognized parameter (version) - ignored\nNo. of Data Rows : 6561\n";
+        assert!(error_lines(log).is_empty());
+        let log = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op finished successfully\n";
+        assert!(error_lines(log).is_empty());
+        let log = "x\nError on line 7 or its substitute:\n  n0a a b c d nmos_bogus\nUnable to find definition of model nmos_bogus\n";
+        let e = error_lines(log);
+        assert_eq!(e.len(), 3, "{e:?}");
+        assert!(e[1].contains("nmos_bogus"));
+    }
+}

@@ -1,0 +1,338 @@
+//! ngspice operating points of series transistor stacks (`decks/stack_op.sp`): the reference
+//! the stack model is checked against.
+//!
+//! A stack of N devices (N = 1..4) of one type, flavour and corner. Device 0 sits at the
+//! source rail (VSS for nmos, VDD for pmos), device N−1 touches the drain rail (VDD for nmos,
+//! VSS for pmos); all bulks are tied to the source rail. Each device has its own fin count and
+//! is on or off: an nmos gate is at Vdd when on and 0 when off, a pmos gate at 0 when on and
+//! at Vdd when off.
+//!
+//! Results follow the conventions of [`crate::device::table`]: voltages are nmos-equivalent
+//! magnitudes measured from the source rail, currents are currents flowing *into* the stack's
+//! terminals, multiplied by −1 for pmos. So for an off stack `i_supply > 0`, `i_source < 0`
+//! (channel current `-i_source` leaves device 0's source), `i_bulk ≤ 0`, and
+//! `i_supply + i_source + i_bulk + i_gate ≈ 0`.
+
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::kit::{Corner, Flavour, Kit, MosType};
+use crate::spice::{deck::num, Cache, Deck, WrTable};
+
+/// Gate state of one stacked device.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
+pub enum Gate {
+    On,
+    Off,
+}
+
+/// One device of a stack.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StackDevice {
+    pub nfin: u32,
+    pub gate: Gate,
+}
+
+impl StackDevice {
+    pub fn off() -> StackDevice {
+        StackDevice { nfin: 1, gate: Gate::Off }
+    }
+    pub fn on() -> StackDevice {
+        StackDevice { nfin: 1, gate: Gate::On }
+    }
+}
+
+/// A stack to simulate, at a list of temperatures.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StackSpec {
+    pub mos: MosType,
+    pub flavour: Flavour,
+    pub corner: Corner,
+    /// Rail-to-rail supply (V).
+    pub vdd: f64,
+    /// Device 0 at the source rail, last device at the drain rail.
+    pub devices: Vec<StackDevice>,
+    /// Temperatures (°C), one `.op` each, all in one ngspice process.
+    pub temps: Vec<f64>,
+    /// Drawn gate length (m); 20 nm in the kit's cells.
+    pub l: f64,
+}
+
+impl StackSpec {
+    /// `n` devices of one fin, all off, l = 20 nm.
+    pub fn all_off(mos: MosType, flavour: Flavour, corner: Corner, vdd: f64, n: usize, temps: &[f64]) -> StackSpec {
+        StackSpec {
+            mos,
+            flavour,
+            corner,
+            vdd,
+            devices: vec![StackDevice::off(); n],
+            temps: temps.to_vec(),
+            l: 20e-9,
+        }
+    }
+
+    /// `nmos_rvt TT stack [off,on] 0.7 V`, used in messages.
+    pub fn describe(&self) -> String {
+        let states: Vec<String> = self
+            .devices
+            .iter()
+            .map(|d| format!("{}{}", if d.gate == Gate::On { "on" } else { "off" }, if d.nfin == 1 { String::new() } else { format!("/nfin={}", d.nfin) }))
+            .collect();
+        format!(
+            "{} {} stack [{}] Vdd={} V",
+            self.mos.model_name(self.flavour),
+            self.corner,
+            states.join(","),
+            num(self.vdd)
+        )
+    }
+}
+
+/// Operating point of a stack at one temperature (sign conventions in the module doc).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StackOp {
+    /// °C
+    pub temp: f64,
+    /// Current from the drain rail into the top device's drain, as ngspice reads the rail
+    /// source's branch current. That terminal sits at |Vdd| from ngspice's ground, where branch
+    /// currents are quantised (about 0.11 pA at 0.7 V with these models).
+    pub i_supply: f64,
+    /// The same current from Kirchhoff's law on the three other terminal groups, which are read
+    /// at 0 V without quantisation: `-(i_source + i_bulk + i_gate)`. The more precise value at
+    /// pA levels.
+    pub i_supply_kcl: f64,
+    /// Current into device 0's source (negative: the channel current is `-i_source`).
+    pub i_source: f64,
+    /// Total current into the bulks of all devices.
+    pub i_bulk: f64,
+    /// Total current into the gates of all devices.
+    pub i_gate: f64,
+    /// Current into each device's gate, device 0 first.
+    pub i_gates: Vec<f64>,
+    /// Internal node voltages from the source rail (nmos-equivalent magnitudes), node k lying
+    /// between device k−1 and device k (k = 1..N−1).
+    pub nodes: Vec<f64>,
+}
+
+impl StackOp {
+    /// Channel current leaving the bottom device's source (`-i_source`).
+    pub fn channel(&self) -> f64 {
+        -self.i_source
+    }
+
+    /// `i_supply + i_source + i_bulk + i_gate` with the directly read supply current.
+    pub fn kcl_residual(&self) -> f64 {
+        self.i_supply + self.i_source + self.i_bulk + self.i_gate
+    }
+}
+
+fn output_name(t: f64) -> String {
+    format!("op_{}.txt", num(t))
+}
+
+/// The stack deck with the model card at `card` and model `model` (normally
+/// `spec.mos.model_name(spec.flavour)`).
+pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec) -> Result<Deck> {
+    let n = spec.devices.len();
+    if !(1..=4).contains(&n) {
+        bail!("{}: a stack has 1 to 4 devices, got {n}", spec.describe());
+    }
+    if spec.temps.is_empty() {
+        bail!("{}: no temperatures given", spec.describe());
+    }
+    if !(spec.vdd > 0.0) {
+        bail!("{}: Vdd must be positive", spec.describe());
+    }
+    // nmos-equivalent potentials from the source rail, negated for pmos
+    let s = match spec.mos {
+        MosType::N => 1.0,
+        MosType::P => -1.0,
+    };
+    let mut gate_sources = Vec::new();
+    let mut devices = Vec::new();
+    let mut vectors = vec!["i(VxD)".to_string(), "i(VxS)".into(), "i(VxB)".into()];
+    for (k, d) in spec.devices.iter().enumerate() {
+        if d.nfin == 0 {
+            bail!("{}: device {k} has nfin=0", spec.describe());
+        }
+        let vg = match d.gate {
+            Gate::On => s * spec.vdd,
+            Gate::Off => 0.0,
+        };
+        gate_sources.push(format!("VG{k} g{k} 0 {}", num(vg)));
+        devices.push(format!("N{k} x{} g{k} x{k} bulk {model} l={} nfin={}", k + 1, num(spec.l), d.nfin));
+        vectors.push(format!("i(VG{k})"));
+    }
+    for k in 1..n {
+        vectors.push(format!("v(x{k})"));
+    }
+    let list = spec.temps.iter().map(|t| num(*t)).collect::<Vec<_>>().join(" ");
+    let text = crate::spice::render(
+        "stack_op.sp",
+        &[
+            ("title", spec.describe()),
+            ("model_card", card.display().to_string()),
+            ("n", n.to_string()),
+            ("model", model.to_string()),
+            ("v_drain_rail", num(s * spec.vdd)),
+            ("gate_sources", gate_sources.join("\n")),
+            ("devices", devices.join("\n")),
+            ("temps", list),
+            ("vectors", vectors.join(" ")),
+        ],
+    )?;
+    Ok(Deck {
+        template: "stack_op.sp".into(),
+        label: format!("{}, card {}", spec.describe(), card.display()),
+        text,
+        includes: vec![card.to_path_buf()],
+        osdi: kit.osdi()?,
+        outputs: spec.temps.iter().map(|t| output_name(*t)).collect(),
+    })
+}
+
+/// Operating points of a stack with the kit's model card, one per temperature of the spec.
+pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
+    stack_op_with_card(kit, &kit.model_card(spec.corner)?, spec, cache)
+}
+
+/// [`stack_op`] with the model card at `card`.
+pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
+    let deck = stack_deck(kit, card, &spec.mos.model_name(spec.flavour), spec)?;
+    let out = cache.run(&deck)?;
+    parse_stack_output(&deck, spec, &out)
+}
+
+fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutput) -> Result<Vec<StackOp>> {
+    let s = match spec.mos {
+        MosType::N => 1.0,
+        MosType::P => -1.0,
+    };
+    let n = spec.devices.len();
+    let mut ops = Vec::new();
+    for &t in &spec.temps {
+        let tag = format!("TEMP = {t:.6}");
+        if !out.log.contains(&tag) {
+            bail!("{}: ngspice's log shows no operating point at {t} °C", deck.describe());
+        }
+        let name = output_name(t);
+        let tab = WrTable::parse(out.file(&name)?)
+            .with_context(|| format!("reading {name} of {} at {t} °C", deck.describe()))?;
+        if tab.rows.len() != 1 {
+            bail!("{}: {name} has {} rows, expected one operating point", deck.describe(), tab.rows.len());
+        }
+        let row = &tab.rows[0];
+        let v = |name: &str| -> Result<f64> { Ok(row[tab.col(name).with_context(|| format!("{}: {name}", deck.describe()))?]) };
+        // measurement sources: + at the rail, - at the device: branch current = into the stack
+        let i_supply = s * v("i(VxD)")?;
+        let i_source = s * v("i(VxS)")?;
+        let i_bulk = s * v("i(VxB)")?;
+        // gate drivers have + at the gate: into the gate is minus the branch current
+        let i_gates: Vec<f64> = (0..n).map(|k| v(&format!("i(VG{k})")).map(|i| -s * i)).collect::<Result<_>>()?;
+        let i_gate: f64 = i_gates.iter().sum();
+        let nodes: Vec<f64> = (1..n).map(|k| v(&format!("v(x{k})")).map(|x| s * x)).collect::<Result<_>>()?;
+        ops.push(StackOp {
+            temp: t,
+            i_supply,
+            i_supply_kcl: -(i_source + i_bulk + i_gate),
+            i_source,
+            i_bulk,
+            i_gate,
+            i_gates,
+            nodes,
+        });
+    }
+    Ok(ops)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit() -> Kit {
+        Kit::from_env().expect("the ASAP7 kit must be installed for the tests")
+    }
+
+    #[test]
+    fn two_off_nmos_leak_less_than_one_and_warm_call_runs_nothing() {
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let two = StackSpec::all_off(MosType::N, Flavour::R, Corner::TT, 0.7, 2, &[25.0, 125.0]);
+        let one = StackSpec::all_off(MosType::N, Flavour::R, Corner::TT, 0.7, 1, &[25.0, 125.0]);
+        let ops2 = stack_op(&k, &two, &cache).unwrap();
+        let ops1 = stack_op(&k, &one, &cache).unwrap();
+        for (a, b) in ops2.iter().zip(&ops1) {
+            // plausible single-fin leakage: 0.1 pA .. 10 nA
+            assert!(a.i_supply > 1e-13 && a.i_supply < 1e-8, "{a:?}");
+            assert!(a.channel() > 0.0 && a.channel() < b.channel(), "stacking must cut the channel current: {a:?} {b:?}");
+            assert!(a.i_supply < b.i_supply, "{a:?} {b:?}");
+            assert!(a.nodes[0] > 0.0 && a.nodes[0] < 0.1, "{a:?}");
+            assert!(a.i_bulk <= 0.0, "{a:?}");
+            // KCL between the directly read supply current and the other terminals: within the
+            // supply's read-out quantum (~0.1 pA) and 0.5 %
+            assert!(a.kcl_residual().abs() < 0.3e-12 + 5e-3 * a.i_supply, "{a:?}");
+            assert!((a.i_supply_kcl - a.i_supply).abs() < 0.3e-12 + 5e-3 * a.i_supply, "{a:?}");
+        }
+        assert!(ops2[1].channel() > 5.0 * ops2[0].channel(), "temperature must reach the model: {ops2:?}");
+        let runs = cache.runs();
+        let again = stack_op(&k, &two, &cache).unwrap();
+        assert_eq!(cache.runs(), runs, "a warm call must start no ngspice process");
+        assert_eq!(again, ops2);
+    }
+
+    #[test]
+    fn pmos_stack_follows_the_conventions() {
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let mut spec = StackSpec::all_off(MosType::P, Flavour::R, Corner::TT, 0.7, 3, &[25.0]);
+        spec.devices[2] = StackDevice { nfin: 2, gate: Gate::On };
+        let op = &stack_op(&k, &spec, &cache).unwrap()[0];
+        assert!(op.i_supply > 0.0 && op.i_source < 0.0, "{op:?}");
+        assert_eq!(op.nodes.len(), 2);
+        // the on device at the drain rail passes the drain rail's potential to node 2
+        assert!(op.nodes[1] > 0.65 && op.nodes[1] <= 0.7 + 1e-6, "{op:?}");
+        assert!(op.nodes[0] > 0.0 && op.nodes[0] < op.nodes[1], "{op:?}");
+    }
+
+    #[test]
+    fn bad_model_names_the_deck_and_quotes_ngspice() {
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let spec = StackSpec::all_off(MosType::N, Flavour::R, Corner::TT, 0.7, 2, &[25.0]);
+        let deck = stack_deck(&k, &k.model_card(Corner::TT).unwrap(), "nmos_bogus", &spec).unwrap();
+        let err = format!("{:#}", cache.run(&deck).unwrap_err());
+        assert!(err.contains("decks/stack_op.sp"), "{err}");
+        assert!(err.contains("nmos_rvt TT stack [off,off]"), "{err}");
+        assert!(err.contains("nmos_bogus") && err.contains("ngspice said"), "{err}");
+        // nothing was stored
+        assert_eq!(std::fs::read_dir(dir.path().join("runs")).unwrap().count(), 0);
+    }
+
+    #[test]
+    fn single_device_agrees_with_the_sweep() {
+        use crate::device::table::{sweep_devices_spec, SweepSpec};
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let mut sweep = SweepSpec::coarse();
+        sweep.temps = vec![25.0];
+        sweep.vsb = vec![0.0];
+        let tabs = sweep_devices_spec(&k, Flavour::R, Corner::TT, &sweep, &cache).unwrap();
+        for tab in &tabs {
+            let p = tab.get(25.0, 0.0, 0.7, 0.0).unwrap();
+            let spec = StackSpec::all_off(tab.mos, Flavour::R, Corner::TT, 0.7, 1, &[25.0]);
+            let op = &stack_op(&k, &spec, &cache).unwrap()[0];
+            let close = |a: f64, b: f64| (a - b).abs() <= 1e-3 * a.abs().max(b.abs()) + 1e-16;
+            assert!(close(op.i_source, p.is), "{op:?} {p:?}");
+            assert!(close(op.i_bulk, p.ib), "{op:?} {p:?}");
+            assert!(close(op.i_gate, p.ig), "{op:?} {p:?}");
+            assert!(close(op.i_supply_kcl, p.id), "{op:?} {p:?}");
+        }
+    }
+}
