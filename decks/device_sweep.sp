@@ -23,6 +23,9 @@
 *   VBN 0 b : i = current into the nmos bulk (b = -Vsb)
 *   VBP b 0 : i = current out of the pmos bulk (b = +Vsb)
 .include "{{model_card}}"
+* gmin (default 1e-12 S from every node to ground) would add pA to the currents read at
+* driven nodes away from 0 V (the bulk at -Vsb): keep it far below the leakage.
+.options gmin=1e-18
 
 VGN gn 0 0
 VDN dn 0 0

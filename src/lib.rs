@@ -1,6 +1,7 @@
 //! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
 pub mod cell;
 pub mod device;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod netlist;

@@ -87,9 +87,12 @@ pub struct DrainTermModel {
 }
 
 impl DrainTermModel {
-    /// Channel current drain→source for Vds ≥ 0.
+    /// Channel current drain→source for Vds ≥ 0. Above Vgs = Vdd/2 the exponential is held at
+    /// its Vdd/2 value: a conducting device is then a near-short of about the real on-current's
+    /// order, instead of the subthreshold law's unbounded extrapolation (amperes at Vgs = Vdd),
+    /// which would only ruin the conditioning of a stack solve.
     pub fn isub(&self, vgs: f64, vds: f64, vsb: f64) -> f64 {
-        self.p.exponential(vgs, vds, vsb) * (-(-vds / self.vt).exp_m1())
+        self.p.exponential(vgs.min(0.5 * self.p.vdd), vds, vsb) * (-(-vds / self.vt).exp_m1())
     }
 
     /// Channel current drain→source for any sign of Vds (the device is symmetric).

@@ -1,2 +1,4 @@
 //! Report writing: statistics, histograms and the markdown reports in reports/.
+pub mod device_fit;
+pub mod stack_model;
 pub mod stats;

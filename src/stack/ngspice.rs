@@ -135,7 +135,7 @@ fn output_name(t: f64) -> String {
 
 /// The stack deck with the model card at `card` and model `model` (normally
 /// `spec.mos.model_name(spec.flavour)`).
-pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec) -> Result<Deck> {
+pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str) -> Result<Deck> {
     let n = spec.devices.len();
     if !(1..=4).contains(&n) {
         bail!("{}: a stack has 1 to 4 devices, got {n}", spec.describe());
@@ -182,6 +182,7 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec) -> Resu
             ("devices", devices.join("\n")),
             ("temps", list),
             ("vectors", vectors.join(" ")),
+            ("solver_options", solver_options.to_string()),
         ],
     )?;
     Ok(Deck {
@@ -194,6 +195,10 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec) -> Resu
     })
 }
 
+/// Newton settings tried in turn: the op at 1 fA abstol occasionally fails at reltol 1e-4 (seen
+/// at −40 °C with a conducting device in the stack) and converges at 1e-3.
+const SOLVER_OPTIONS: [&str; 2] = ["reltol=1e-4", "reltol=1e-3"];
+
 /// Operating points of a stack with the kit's model card, one per temperature of the spec.
 pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
     stack_op_with_card(kit, &kit.model_card(spec.corner)?, spec, cache)
@@ -201,9 +206,15 @@ pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackO
 
 /// [`stack_op`] with the model card at `card`.
 pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
-    let deck = stack_deck(kit, card, &spec.mos.model_name(spec.flavour), spec)?;
-    let out = cache.run(&deck)?;
-    parse_stack_output(&deck, spec, &out)
+    let mut failures = Vec::new();
+    for options in SOLVER_OPTIONS {
+        let deck = stack_deck(kit, card, &spec.mos.model_name(spec.flavour), spec, options)?;
+        match cache.run(&deck).and_then(|out| parse_stack_output(&deck, spec, &out)) {
+            Ok(ops) => return Ok(ops),
+            Err(e) => failures.push(format!("with {options}: {e:#}")),
+        }
+    }
+    bail!("{}: no operating point converged:\n{}", spec.describe(), failures.join("\n"))
 }
 
 fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutput) -> Result<Vec<StackOp>> {
@@ -305,7 +316,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
         let spec = StackSpec::all_off(MosType::N, Flavour::R, Corner::TT, 0.7, 2, &[25.0]);
-        let deck = stack_deck(&k, &k.model_card(Corner::TT).unwrap(), "nmos_bogus", &spec).unwrap();
+        let deck = stack_deck(&k, &k.model_card(Corner::TT).unwrap(), "nmos_bogus", &spec, SOLVER_OPTIONS[0]).unwrap();
         let err = format!("{:#}", cache.run(&deck).unwrap_err());
         assert!(err.contains("decks/stack_op.sp"), "{err}");
         assert!(err.contains("nmos_rvt TT stack [off,off]"), "{err}");

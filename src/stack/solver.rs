@@ -66,13 +66,15 @@ impl Stack<'_> {
     }
 
     fn scaled_residual(&self, nodes: &[f64]) -> DVector<f64> {
-        DVector::from_iterator(
-            nodes.len(),
-            (1..=nodes.len()).map(|j| {
-                let (r, scale) = self.kcl(nodes, j);
-                r / scale
-            }),
-        )
+        let (r, scale) = self.residual(nodes);
+        r.component_div(&scale)
+    }
+
+    /// KCL residual at every internal node and the current scale of each node.
+    fn residual(&self, nodes: &[f64]) -> (DVector<f64>, DVector<f64>) {
+        let m = nodes.len();
+        let both: Vec<(f64, f64)> = (1..=m).map(|j| self.kcl(nodes, j)).collect();
+        (DVector::from_iterator(m, both.iter().map(|b| b.0)), DVector::from_iterator(m, both.iter().map(|b| b.1)))
     }
 
     /// Solves node `j` alone by bisection: its KCL residual rises monotonically with its voltage.
@@ -114,9 +116,14 @@ impl Stack<'_> {
                 );
             }
             iterations += 1;
-            let jac = self.jacobian(&x, &r);
-            let Some(step) = jac.lu().solve(&(-&r)) else {
-                bail!("stack of {n} devices: singular Jacobian at nodes {x:?}");
+            let jac = self.jacobian(&x);
+            let step = match jac.clone().lu().solve(&(-&r)) {
+                Some(s) if s.iter().all(|v| v.is_finite()) => s,
+                // rank-deficient within rounding (a node pinned by a conducting device): take
+                // the least-squares step
+                _ => jac.svd(true, true).solve(&(-&r), 1e-14).map_err(|e| {
+                    anyhow::anyhow!("stack of {n} devices: no Newton step at nodes {x:?}: {e}")
+                })?,
             };
             let limit = (MAX_STEP_V / step.amax()).min(1.0);
             let mut alpha = limit;
@@ -136,18 +143,20 @@ impl Stack<'_> {
         Ok(StackSolution { nodes: x, supply: top.d, source_rail: -bottom.s, iterations })
     }
 
-    /// Finite-difference Jacobian of the scaled residual (columns by node).
-    fn jacobian(&self, x: &[f64], r: &DVector<f64>) -> DMatrix<f64> {
+    /// Jacobian of the scaled residual: finite differences of the raw KCL residual, each row
+    /// divided by that node's current scale at `x` (a row scaling, so it keeps the step exact).
+    fn jacobian(&self, x: &[f64]) -> DMatrix<f64> {
         let m = x.len();
+        let (r0, scale) = self.residual(x);
         let mut jac = DMatrix::zeros(m, m);
         let mut xp = x.to_vec();
         for c in 0..m {
-            let h = 1e-7;
+            let h = 1e-6;
             xp[c] = x[c] + h;
-            let rp = self.scaled_residual(&xp);
+            let (rp, _) = self.residual(&xp);
             xp[c] = x[c];
             for row in 0..m {
-                jac[(row, c)] = (rp[row] - r[row]) / h;
+                jac[(row, c)] = (rp[row] - r0[row]) / h / scale[row];
             }
         }
         jac

@@ -1,0 +1,57 @@
+//! The steps of the flow, shared by the CLI subcommands: sweep → fit → stack proof.
+
+use anyhow::Result;
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+
+use crate::device::table::{sweep_devices_spec, SweepSpec};
+use crate::kit::{corner_vdd, Corner, Flavour, Kit};
+use crate::spice::Cache;
+use crate::stack::proof::{compare_device, fit_table, FittedDevice, StackComparison, FIT_TEMPS};
+
+/// A progress bar on stderr (hidden when stderr is not a terminal, e.g. in CI logs).
+pub fn progress(len: usize, what: &str) -> ProgressBar {
+    let bar = ProgressBar::new(len as u64);
+    bar.set_style(
+        ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} {elapsed}")
+            .unwrap_or_else(|_| ProgressStyle::default_bar())
+            .progress_chars("=> "),
+    );
+    bar.set_message(what.to_string());
+    bar
+}
+
+/// Every (flavour, corner) pair of the two lists.
+pub fn pairs(flavours: &[Flavour], corners: &[Corner]) -> Vec<(Flavour, Corner)> {
+    flavours.iter().flat_map(|&f| corners.iter().map(move |&c| (f, c))).collect()
+}
+
+/// Sweeps and fits nmos and pmos of every (flavour, corner), in parallel, one ngspice process
+/// per sweep.
+pub fn fit_all(kit: &Kit, cache: &Cache, jobs: &[(Flavour, Corner)], spec: &SweepSpec) -> Result<Vec<FittedDevice>> {
+    let bar = progress(jobs.len(), "sweep+fit");
+    let out: Vec<Vec<FittedDevice>> = jobs
+        .par_iter()
+        .map(|&(f, c)| -> Result<Vec<FittedDevice>> {
+            let vdd = corner_vdd(kit, c)?;
+            let tables = sweep_devices_spec(kit, f, c, spec, cache)?;
+            let fitted = tables.iter().map(|t| fit_table(t, vdd, &FIT_TEMPS)).collect::<Result<Vec<_>>>()?;
+            bar.inc(1);
+            Ok(fitted)
+        })
+        .collect::<Result<_>>()?;
+    bar.finish_and_clear();
+    Ok(out.into_iter().flatten().collect())
+}
+
+/// The stack proof for every fitted device at `temps`.
+pub fn prove_stacks(kit: &Kit, cache: &Cache, devices: &[FittedDevice], temps: &[f64]) -> Result<Vec<StackComparison>> {
+    let bar = progress(devices.len(), "stacks");
+    let mut all = Vec::new();
+    for d in devices {
+        all.extend(compare_device(kit, cache, d, temps)?);
+        bar.inc(1);
+    }
+    bar.finish_and_clear();
+    Ok(all)
+}

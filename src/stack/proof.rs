@@ -1,0 +1,175 @@
+//! Proof of the stack models against ngspice operating points of the same stacks.
+//!
+//! Models are fitted on [`FIT_TEMPS`] only and evaluated at every temperature of the sweep
+//! through the temperature laws of `device::temperature`; the [`HELD_OUT`] temperatures are
+//! never seen by any fit.
+
+use anyhow::{Context, Result};
+use rayon::prelude::*;
+use serde::Serialize;
+
+use crate::device::fit::{fit_device, DeviceFit};
+use crate::device::model::Device;
+use crate::device::table::DeviceTable;
+use crate::device::temperature::TemperatureModel;
+use crate::kit::{Corner, Flavour, Kit, MosType};
+use crate::spice::Cache;
+use crate::stack::ngspice::{stack_op, Gate, StackDevice, StackOp, StackSpec};
+use crate::stack::solver::Stack;
+
+/// Temperatures the models are fitted on.
+pub const FIT_TEMPS: [f64; 6] = [-40.0, 25.0, 50.0, 75.0, 100.0, 150.0];
+/// Temperatures no fit sees; the proof's bound applies there.
+pub const HELD_OUT: [f64; 2] = [0.0, 125.0];
+
+/// Fitted models of one device type, flavour and corner.
+pub struct FittedDevice {
+    pub flavour: Flavour,
+    pub corner: Corner,
+    pub mos: MosType,
+    pub vdd: f64,
+    /// Per-temperature fits at every swept temperature (for the fit report).
+    pub fits: Vec<DeviceFit>,
+    /// Temperature model built from the fits at [`FIT_TEMPS`] only.
+    pub model: TemperatureModel,
+}
+
+/// Fits a device table at every temperature and builds the temperature model from
+/// `fit_temps`.
+pub fn fit_table(table: &DeviceTable, vdd: f64, fit_temps: &[f64]) -> Result<FittedDevice> {
+    let fits = table
+        .temps()
+        .into_iter()
+        .map(|t| fit_device(table, vdd, t))
+        .collect::<Result<Vec<_>>>()?;
+    let used = fits.iter().filter(|f| fit_temps.iter().any(|&t| (t - f.temp).abs() < 1e-6)).cloned().collect();
+    Ok(FittedDevice {
+        flavour: table.flavour,
+        corner: table.corner,
+        mos: table.mos,
+        vdd,
+        fits,
+        model: TemperatureModel::new(used).with_context(|| format!("{} {}-type {} corner", table.flavour, table.mos, table.corner))?,
+    })
+}
+
+/// Gate patterns for a depth: all off, and (for depth ≥ 2) the bottom, the top, and for depth ≥ 3
+/// a middle device on, the others off.
+pub fn patterns(depth: usize) -> Vec<Vec<Gate>> {
+    let mut out = vec![vec![Gate::Off; depth]];
+    let mut on_at = |k: usize| {
+        let mut p = vec![Gate::Off; depth];
+        p[k] = Gate::On;
+        out.push(p);
+    };
+    if depth >= 2 {
+        on_at(0);
+        on_at(depth - 1);
+    }
+    if depth >= 3 {
+        on_at(1);
+    }
+    out
+}
+
+/// Leakage of a stack by the two models at one temperature: (lecture, drain-term with
+/// components).
+pub fn model_leakage(dev: &FittedDevice, spec: &StackSpec, temp: f64) -> Result<(f64, f64)> {
+    let lecture = dev.model.lecture(temp)?;
+    let gates: Vec<f64> = spec.devices.iter().map(|d| if d.gate == Gate::On { spec.vdd } else { 0.0 }).collect();
+    // The lecture treats conducting devices as ideal pass transistors (lecture lines 219-267):
+    // only the off devices remain in its stack. Its equation has no drain term, so an on device
+    // given to the solver would demand a current no off device can match.
+    let off: Vec<&StackDevice> = spec.devices.iter().filter(|d| d.gate == Gate::Off).collect();
+    let lect: Vec<_> = off.iter().map(|d| crate::device::model::LectureModel(lecture.0.scaled(d.nfin as f64))).collect();
+    let comp: Vec<_> = spec.devices.iter().map(|d| dev.model.with_components(temp, d.nfin as f64)).collect::<Result<_>>()?;
+    let solve = |devices: Vec<&dyn Device>, gates: Vec<f64>| {
+        Stack { devices, gates, v_source: 0.0, v_drain: spec.vdd, v_bulk: 0.0 }
+            .solve()
+            .with_context(|| format!("{} at {temp} C", spec.describe()))
+    };
+    let l = solve(lect.iter().map(|m| m as &dyn Device).collect(), vec![0.0; lect.len()])?;
+    let c = solve(comp.iter().map(|m| m as &dyn Device).collect(), gates)?;
+    Ok((l.supply, c.supply))
+}
+
+/// One stack at one temperature: ngspice against both models.
+#[derive(Clone, Debug, Serialize)]
+pub struct StackComparison {
+    pub flavour: Flavour,
+    pub corner: Corner,
+    pub mos: MosType,
+    pub depth: usize,
+    /// e.g. `off,on,off` from the source rail up.
+    pub gates: String,
+    pub temp: f64,
+    pub held_out: bool,
+    pub ngspice: StackOp,
+    pub lecture: f64,
+    pub component: f64,
+}
+
+impl StackComparison {
+    /// Supply current from ngspice (the KCL-balanced reading).
+    pub fn reference(&self) -> f64 {
+        self.ngspice.i_supply_kcl
+    }
+    pub fn lecture_error(&self) -> f64 {
+        self.lecture / self.reference() - 1.0
+    }
+    pub fn component_error(&self) -> f64 {
+        self.component / self.reference() - 1.0
+    }
+}
+
+fn gate_string(p: &[Gate]) -> String {
+    p.iter().map(|g| if *g == Gate::On { "on" } else { "off" }).collect::<Vec<_>>().join(",")
+}
+
+/// Runs every stack of depth 2..=4 and every pattern for one fitted device, at all `temps`.
+pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64]) -> Result<Vec<StackComparison>> {
+    let specs: Vec<StackSpec> = (2..=4)
+        .flat_map(|depth| patterns(depth).into_iter().map(move |p| (depth, p)))
+        .map(|(_, p)| StackSpec {
+            devices: p.iter().map(|&gate| StackDevice { nfin: 1, gate }).collect(),
+            ..StackSpec::all_off(dev.mos, dev.flavour, dev.corner, dev.vdd, 1, temps)
+        })
+        .collect();
+    let per_spec: Vec<Vec<StackComparison>> = specs
+        .par_iter()
+        .map(|spec| -> Result<Vec<StackComparison>> {
+            let ops = stack_op(kit, spec, cache)?;
+            ops.into_iter()
+                .map(|op| {
+                    let (lecture, component) = model_leakage(dev, spec, op.temp)?;
+                    Ok(StackComparison {
+                        flavour: dev.flavour,
+                        corner: dev.corner,
+                        mos: dev.mos,
+                        depth: spec.devices.len(),
+                        gates: gate_string(&spec.devices.iter().map(|d| d.gate).collect::<Vec<_>>()),
+                        temp: op.temp,
+                        held_out: HELD_OUT.iter().any(|&t| (t - op.temp).abs() < 1e-6),
+                        ngspice: op,
+                        lecture,
+                        component,
+                    })
+                })
+                .collect()
+        })
+        .collect::<Result<_>>()?;
+    Ok(per_spec.into_iter().flatten().collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn patterns_cover_all_off_and_single_on_devices() {
+        assert_eq!(patterns(2).len(), 3);
+        assert_eq!(patterns(3).len(), 4);
+        assert!(patterns(4).iter().all(|p| p.len() == 4 && p.iter().any(|g| *g == Gate::Off)));
+        assert_eq!(gate_string(&patterns(3)[3]), "off,on,off");
+    }
+}
