@@ -14,8 +14,8 @@
 .include "{{model_card}}"
 * gmin=1e-18: the default 1e-12 S from every node to ground shunts pA at the 0.7 V rail and
 * moved the supply current of a 3-stack by 12 %; itl1=5000 lets the op converge at 1 fA abstol;
-* solver_options: reltol, tightest first (a failed op is retried with the next setting).
-.options abstol=1e-15 gmin=1e-18 itl1=5000 {{solver_options}}
+* solver_options: abstol, reltol and gmin, tightest first (a failed op is retried with the next setting).
+.options itl1=5000 {{solver_options}}
 
 VRAIL raild 0 {{v_drain_rail}}
 VxD raild x{{n}} 0

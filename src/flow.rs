@@ -7,7 +7,7 @@ use rayon::prelude::*;
 use crate::device::table::{sweep_devices_spec, SweepSpec};
 use crate::kit::{corner_vdd, Corner, Flavour, Kit};
 use crate::spice::Cache;
-use crate::stack::proof::{compare_device, fit_table, FittedDevice, StackComparison, FIT_TEMPS};
+use crate::stack::proof::{compare_device, fit_table, FittedDevice, ProofRun, FIT_TEMPS};
 
 /// A progress bar on stderr (hidden when stderr is not a terminal, e.g. in CI logs).
 pub fn progress(len: usize, what: &str) -> ProgressBar {
@@ -45,11 +45,13 @@ pub fn fit_all(kit: &Kit, cache: &Cache, jobs: &[(Flavour, Corner)], spec: &Swee
 }
 
 /// The stack proof for every fitted device at `temps`.
-pub fn prove_stacks(kit: &Kit, cache: &Cache, devices: &[FittedDevice], temps: &[f64]) -> Result<Vec<StackComparison>> {
+pub fn prove_stacks(kit: &Kit, cache: &Cache, devices: &[FittedDevice], temps: &[f64]) -> Result<ProofRun> {
     let bar = progress(devices.len(), "stacks");
-    let mut all = Vec::new();
+    let mut all = ProofRun::default();
     for d in devices {
-        all.extend(compare_device(kit, cache, d, temps)?);
+        let run = compare_device(kit, cache, d, temps)?;
+        all.cases.extend(run.cases);
+        all.failures.extend(run.failures);
         bar.inc(1);
     }
     bar.finish_and_clear();

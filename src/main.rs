@@ -228,7 +228,8 @@ fn run(cli: Cli) -> Result<()> {
             let spec = sel.spec();
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             let temps = if temps.is_empty() { spec.temps.clone() } else { temps };
-            let cases = prove_stacks(&kit, &cache, &devices, &temps)?;
+            let run = prove_stacks(&kit, &cache, &devices, &temps)?;
+            let cases = &run.cases;
             if let Some(path) = &report {
                 let svg_path = path.with_extension("svg");
                 let svg_name = svg_path.file_name().and_then(|n| n.to_str()).unwrap_or("stack-model.svg").to_string();
@@ -236,13 +237,14 @@ fn run(cli: Cli) -> Result<()> {
                     "Selection: flavours {:?}, corners {:?}, temperatures {temps:?} C; {} ngspice processes this run, {} cache hits, {:.0} s.",
                     sel.flavour, sel.corner, cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                std::fs::write(path, stack_model::render(&cases, &svg_name, &note)).with_context(|| format!("writing {}", path.display()))?;
-                std::fs::write(&svg_path, stack_model::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+                std::fs::write(path, stack_model::render(cases, &run.failures, &svg_name, &note))
+                    .with_context(|| format!("writing {}", path.display()))?;
+                std::fs::write(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             if json {
-                return print_json(&cases);
+                return print_json(cases);
             }
-            summarise_stacks(&cases);
+            summarise_stacks(cases, &run.failures);
         }
         Command::Flow { sel, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -251,11 +253,11 @@ fn run(cli: Cli) -> Result<()> {
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             let fit_md = out.join("device-fit.md");
             std::fs::write(&fit_md, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))?;
-            let cases = prove_stacks(&kit, &cache, &devices, &HELD_OUT)?;
+            let run = prove_stacks(&kit, &cache, &devices, &HELD_OUT)?;
             let md = out.join("stack-model.md");
-            std::fs::write(&md, stack_model::render(&cases, "stack-model.svg", "Written by `jleak flow`."))?;
-            std::fs::write(out.join("stack-model.svg"), stack_model::svg(&cases))?;
-            summarise_stacks(&cases);
+            std::fs::write(&md, stack_model::render(&run.cases, &run.failures, "stack-model.svg", "Written by `jleak flow`."))?;
+            std::fs::write(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
+            summarise_stacks(&run.cases, &run.failures);
             println!("wrote {} and {}", fit_md.display(), md.display());
         }
     }
@@ -263,8 +265,11 @@ fn run(cli: Cli) -> Result<()> {
     Ok(())
 }
 
-fn summarise_stacks(cases: &[jleak::stack::proof::StackComparison]) {
+fn summarise_stacks(cases: &[jleak::stack::proof::StackComparison], failures: &[String]) {
     use jleak::report::stats::{median_abs, worst};
+    for f in failures {
+        eprintln!("stack failed: {}", f.lines().next().unwrap_or(""));
+    }
     for held in [true, false] {
         let sel: Vec<_> = cases.iter().filter(|c| c.held_out == held).collect();
         if sel.is_empty() {

@@ -10,7 +10,7 @@ use anyhow::{bail, Result};
 use nalgebra::{DMatrix, DVector};
 use serde::{Deserialize, Serialize};
 
-use super::model::{thermal_voltage, Components, Curve, DrainTermModel, LectureModel, Surface, SubthresholdParams};
+use super::model::{thermal_voltage, Components, DrainTermModel, LectureModel, Surface, SubthresholdParams};
 use super::table::{BiasPoint, DeviceTable};
 
 /// The subthreshold fit window (nmos-equivalent biases).
@@ -171,8 +171,8 @@ fn uniform_step(values: &[f64], what: &str) -> Result<f64> {
     Ok(dv)
 }
 
-/// Junction/GIDL curve (−Ib against Vdb at Vgs = Vsb = 0, Vdb ≥ 0) and gate surface
-/// (Ig against Vgs, Vds ≥ 0 at Vsb = 0) of one temperature.
+/// Junction/GIDL surface (−Ib) and gate surface (Ig), both against Vgs and Vds ≥ 0 at
+/// Vsb = 0, of one temperature.
 pub fn components(points: &[BiasPoint]) -> Result<Components> {
     let base: Vec<BiasPoint> = points.iter().copied().filter(|p| near(p.vsb, 0.0) && p.vds >= -VOLT_EPS).collect();
     let vgs = grid(&base, |p| p.vgs).into_iter().filter(|v| *v >= -VOLT_EPS).collect::<Vec<_>>();
@@ -185,17 +185,17 @@ pub fn components(points: &[BiasPoint]) -> Result<Components> {
             .find(|p| near(p.vgs, g) && near(p.vds, d))
             .ok_or_else(|| anyhow::anyhow!("sweep lacks the point Vgs={g} Vds={d} Vsb=0"))
     };
-    let junction = vds.iter().map(|&d| find(0.0, d).map(|p| -p.ib)).collect::<Result<Vec<_>>>()?;
+    let mut junction = Vec::with_capacity(vgs.len() * vds.len());
     let mut gate = Vec::with_capacity(vgs.len() * vds.len());
     for &d in &vds {
         for &g in &vgs {
-            gate.push(find(g, d)?.ig);
+            let p = find(g, d)?;
+            junction.push(-p.ib);
+            gate.push(p.ig);
         }
     }
-    Ok(Components {
-        junction: Curve { v0: vds[0], dv: dds, values: junction },
-        gate: Surface { x0: vgs[0], dx: dgs, y0: vds[0], dy: dds, nx: vgs.len(), values: gate },
-    })
+    let surface = |values| Surface { x0: vgs[0], dx: dgs, y0: vds[0], dy: dds, nx: vgs.len(), values };
+    Ok(Components { junction: surface(junction), gate: surface(gate) })
 }
 
 /// Fits both models and extracts the components at one temperature of a table.
@@ -245,7 +245,7 @@ mod tests {
         assert!((got.s - truth.s).abs() < 1e-9);
         assert!(fit.drain_term.rms_log10 < 1e-9 && fit.drain_term.worst_pct < 1e-6);
         // the junction curve is the bulk current at Vgs = 0
-        assert!((fit.components.junction.at(0.35) - 1e-13 * 0.35).abs() < 1e-20);
+        assert!((fit.components.junction.at(0.0, 0.35) - 1e-13 * 0.35).abs() < 1e-20);
     }
 
     #[test]

@@ -165,9 +165,11 @@ impl Surface {
 /// The non-channel currents of one device at one temperature.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Components {
-    /// Junction + GIDL current from a diffusion into the bulk against its reverse bias
-    /// V(diffusion) − V(bulk), measured at Vgs = 0 (A, ≥ 0 for reverse bias).
-    pub junction: Curve,
+    /// Junction + GIDL current from a diffusion into the bulk, against (Vg − Vb, V(diffusion)
+    /// − Vb): −Ib of the sweep at Vsb = 0, where the source sits at the bulk and the drain is
+    /// the only biased diffusion (A, ≥ 0 for reverse bias). Indexing by the gate keeps GIDL,
+    /// which follows Vdg, out of a conducting device's diffusions.
+    pub junction: Surface,
     /// Current into the gate against (Vgs, Vds) at Vsb = 0 (A).
     pub gate: Surface,
 }
@@ -184,14 +186,18 @@ pub struct ComponentModel {
 impl Device for ComponentModel {
     fn currents(&self, vg: f64, vd: f64, vs: f64, vb: f64) -> TerminalCurrents {
         let ich = self.channel.channel(vg, vd, vs, vb) * self.scale;
-        let jd = self.parts.junction.at(vd - vb) * self.scale;
-        let js = self.parts.junction.at(vs - vb) * self.scale;
+        let jd = self.parts.junction.at(vg - vb, vd - vb) * self.scale;
+        let js = self.parts.junction.at(vg - vb, vs - vb) * self.scale;
         // The gate table is indexed from the lower-voltage diffusion (the source of the moment).
         let (vlow, vhigh) = if vd >= vs { (vs, vd) } else { (vd, vs) };
         let ig = self.parts.gate.at(vg - vlow, vhigh - vlow) * self.scale;
-        // Gate current leaves through the diffusions; split it by the side it is measured on:
-        // the table's drain carries it (source-side tunnelling is folded into the channel fit).
-        let (ig_d, ig_s) = if vd >= vs { (-ig, 0.0) } else { (0.0, -ig) };
+        // Gate current leaves through the diffusions. Away from Vds = 0 the drain carries it (the
+        // source-side part is folded into the channel fit, which is made on the source current);
+        // at Vds = 0 both sides carry half. A logistic share in Vds/VT keeps the split
+        // continuous, so a conducting device with Vds ≈ 0 does not flip its gate current
+        // between its two nodes.
+        let drain_share = 1.0 / (1.0 + (-(vd - vs) / self.channel.vt).exp());
+        let (ig_d, ig_s) = (-ig * drain_share, -ig * (1.0 - drain_share));
         TerminalCurrents { d: ich + jd + ig_d, g: ig, s: -ich + js + ig_s, b: -(jd + js) }
     }
 }
@@ -234,7 +240,7 @@ mod tests {
     #[test]
     fn component_model_conserves_current() {
         let parts = Components {
-            junction: Curve { v0: 0.0, dv: 0.5, values: vec![0.0, 1e-12, 3e-12] },
+            junction: Surface { x0: 0.0, dx: 1.0, y0: 0.0, dy: 0.5, nx: 2, values: vec![0.0, 0.0, 1e-12, 1e-12, 3e-12, 3e-12] },
             gate: Surface { x0: 0.0, dx: 1.0, y0: 0.0, dy: 1.0, nx: 2, values: vec![0.0, -1e-13, 1e-13, 0.0] },
         };
         let m = ComponentModel { channel: DrainTermModel { p: lecture().0, vt: 0.0257 }, parts, scale: 2.0 };

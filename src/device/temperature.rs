@@ -5,13 +5,14 @@
 //! - `ln Ioff = a + b/T + c·ln T` (thermally activated, T in kelvin);
 //! - `S`, `η`, `kγ`: quadratic in T.
 //! The tabulated components are interpolated between the two nearest fitted temperatures:
-//! junction current log-linearly in 1/T, gate current linearly in T.
+//! junction current log-linearly in 1/T (linearly where a value is not positive), gate current
+//! linearly in T.
 
 use anyhow::{bail, Result};
 use nalgebra::{DMatrix, DVector};
 
 use super::fit::DeviceFit;
-use super::model::{thermal_voltage, ComponentModel, Components, Curve, DrainTermModel, LectureModel, SubthresholdParams};
+use super::model::{thermal_voltage, ComponentModel, Components, DrainTermModel, LectureModel, SubthresholdParams, Surface};
 
 fn kelvin(t: f64) -> f64 {
     t + 273.15
@@ -77,8 +78,8 @@ fn components_at(fits: &[DeviceFit], temp: f64) -> Components {
     let (ga, gb) = (&fits[lo].components.gate, &fits[hi].components.gate);
     let gate = ga.values.iter().zip(&gb.values).map(|(&x, &y)| x + w * (y - x)).collect();
     Components {
-        junction: Curve { values: junction, ..a.junction.clone() },
-        gate: super::model::Surface { values: gate, ..ga.clone() },
+        junction: Surface { values: junction, ..a.junction.clone() },
+        gate: Surface { values: gate, ..ga.clone() },
     }
 }
 

@@ -45,7 +45,8 @@ Window: 0 ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb.\n\
 - Both are linear least squares on log10 I (nalgebra SVD); ± is one standard deviation from the fit's covariance (delta method).\n\
   Ioff is per fin (nfin = 1, l = 20 nm); Vdd is the corner's supply from the kit Liberty.\n\
 - Biases are nmos-equivalent magnitudes (pmos: Vsg, Vsd, Vbs).\n\
-- Junction/GIDL (drain-bulk at Vgs = 0 against Vdb) and gate currents are kept as tables per temperature beside the drain-term model.\n\
+- Junction/GIDL (−Ib) and gate currents are kept as tables over (Vgs, Vds) at Vsb = 0 per temperature beside the drain-term model;
+  a diffusion's bulk current is read at (Vg − Vb, V − Vb), so GIDL follows the gate.\n\
 - Temperature laws for temperatures the fit never saw (used by the stack proof): ln Ioff = a + b/T + c·ln T; S, η, kγ quadratic in T;\n  \
 fitted on {:?} C only, {:?} C held out.\n\n",
         LECTURE_WINDOW.vgs_max, LECTURE_WINDOW.vds_min, DRAIN_TERM_WINDOW.vgs_max, DRAIN_TERM_WINDOW.vds_min, FIT_TEMPS, HELD_OUT
@@ -68,7 +69,7 @@ fitted on {:?} C only, {:?} C held out.\n\n",
     s.push_str("| flavour | type | corner | T (C) | junction/GIDL −Ib (A) | gate Ig (A) | junction share of Id |\n|---|---|---|---|---|---|---|\n");
     for d in devices {
         for f in &d.fits {
-            let j = f.components.junction.at(d.vdd);
+            let j = f.components.junction.at(0.0, d.vdd);
             let g = f.components.gate.at(0.0, d.vdd);
             let ioff = f.lecture.params.ioff;
             let _ = writeln!(s, "| {} | {} | {} | {} | {:.3e} | {:.3e} | {:.1} % |", d.flavour, d.mos, d.corner, f.temp, j, g, 100.0 * j / ioff);

@@ -75,7 +75,7 @@ fn worst_cases(s: &mut String, cases: &[&StackComparison], err: fn(&StackCompari
 }
 
 /// Markdown of the stack report; `svg_name` is the histogram's file name beside it.
-pub fn render(cases: &[StackComparison], svg_name: &str, note: &str) -> String {
+pub fn render(cases: &[StackComparison], failures: &[String], svg_name: &str, note: &str) -> String {
     let held: Vec<&StackComparison> = cases.iter().filter(|c| c.held_out).collect();
     let seen: Vec<&StackComparison> = cases.iter().filter(|c| !c.held_out).collect();
     let ce: Vec<f64> = held.iter().map(|c| c.component_error()).collect();
@@ -123,6 +123,11 @@ drawn from the drain rail (channel + junction/GIDL + gate).\n\n\
     worst_cases(&mut s, &held, StackComparison::component_error, |c| c.component, 10);
     s.push_str("\n## Worst cases, lecture model (held-out temperatures)\n\n");
     worst_cases(&mut s, &held, StackComparison::lecture_error, |c| c.lecture, 10);
+    let _ = writeln!(s, "\n## Stacks that failed ({})\n", failures.len());
+    s.push_str("ngspice gave no valid operating point, or the model solver did not converge. These stacks get no value and are left out of every statistic above; each line is the error as reported.\n\n");
+    for f in failures {
+        let _ = writeln!(s, "- {}", f.replace('\n', " / "));
+    }
     s
 }
 

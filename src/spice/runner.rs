@@ -174,7 +174,10 @@ pub fn error_lines(log: &str) -> Vec<String> {
     let mut i = 0;
     while i < lines.len() {
         let low = lines[i].to_ascii_lowercase();
-        if PATTERNS.iter().any(|p| low.contains(p)) {
+        // "Warning: singular matrix: check node x" is followed by gmin stepping, which either
+        // recovers or ends in an error line; the results are checked by their readers.
+        let recovered = low.starts_with("warning: singular matrix");
+        if !recovered && PATTERNS.iter().any(|p| low.contains(p)) {
             out.push(lines[i].trim_end().to_string());
             if let Some(next) = lines.get(i + 1) {
                 if !next.trim().is_empty() {

@@ -195,9 +195,17 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
     })
 }
 
-/// Newton settings tried in turn: the op at 1 fA abstol occasionally fails at reltol 1e-4 (seen
-/// at −40 °C with a conducting device in the stack) and converges at 1e-3.
-const SOLVER_OPTIONS: [&str; 2] = ["reltol=1e-4", "reltol=1e-3"];
+/// Newton settings tried in turn, tightest first. The op at 1 fA abstol occasionally fails at
+/// reltol 1e-4 (seen at −40 °C with a conducting device in the stack) and converges at 1e-3;
+/// some pmos stacks end in a singular matrix or a "converged" nonsense point (nodes at 1e5 V)
+/// at 1 fA abstol, and converge at 10 fA with gmin 1e-15 S (0.7 fA at 0.7 V), giving the
+/// same currents to 1e-5 where both converge. Every result is checked by `check_op`.
+const SOLVER_OPTIONS: [&str; 4] = [
+    "abstol=1e-15 reltol=1e-4 gmin=1e-18",
+    "abstol=1e-15 reltol=1e-3 gmin=1e-18",
+    "abstol=1e-14 reltol=1e-4 gmin=1e-15",
+    "abstol=1e-13 reltol=1e-4 gmin=1e-15",
+];
 
 /// Operating points of a stack with the kit's model card, one per temperature of the spec.
 pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
@@ -215,6 +223,24 @@ pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cach
         }
     }
     bail!("{}: no operating point converged:\n{}", spec.describe(), failures.join("\n"))
+}
+
+/// An operating point that ngspice calls converged must also be physical: internal nodes
+/// between the rails, and the directly read supply current equal to the sum of the others
+/// within its quantisation (about 0.5 pA at the 0.7 V rail) or 5 %.
+fn check_op(op: &StackOp, spec: &StackSpec) -> Result<()> {
+    if let Some(v) = op.nodes.iter().find(|v| !(-0.05..=spec.vdd + 0.05).contains(*v)) {
+        bail!("operating point fails its check: node at {v} V outside the rails 0..{} V", spec.vdd);
+    }
+    let tol = 1e-12_f64.max(0.05 * op.i_supply_kcl.abs());
+    if !(op.kcl_residual().abs() <= tol) {
+        bail!(
+            "operating point fails its check: supply current {:.4e} A read directly, {:.4e} A from the other terminals",
+            op.i_supply,
+            op.i_supply_kcl
+        );
+    }
+    Ok(())
 }
 
 fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutput) -> Result<Vec<StackOp>> {
@@ -245,7 +271,7 @@ fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutp
         let i_gates: Vec<f64> = (0..n).map(|k| v(&format!("i(VG{k})")).map(|i| -s * i)).collect::<Result<_>>()?;
         let i_gate: f64 = i_gates.iter().sum();
         let nodes: Vec<f64> = (1..n).map(|k| v(&format!("v(x{k})")).map(|x| s * x)).collect::<Result<_>>()?;
-        ops.push(StackOp {
+        let op = StackOp {
             temp: t,
             i_supply,
             i_supply_kcl: -(i_source + i_bulk + i_gate),
@@ -254,7 +280,9 @@ fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutp
             i_gate,
             i_gates,
             nodes,
-        });
+        };
+        check_op(&op, spec).with_context(|| format!("{} at {t} °C", deck.describe()))?;
+        ops.push(op);
     }
     Ok(ops)
 }

@@ -126,8 +126,17 @@ fn gate_string(p: &[Gate]) -> String {
     p.iter().map(|g| if *g == Gate::On { "on" } else { "off" }).collect::<Vec<_>>().join(",")
 }
 
+/// The comparisons that ran, and the stacks that failed: ngspice gave no valid operating
+/// point, or the model solver did not converge (each with the full error). Those get no value.
+#[derive(Default)]
+pub struct ProofRun {
+    pub cases: Vec<StackComparison>,
+    pub failures: Vec<String>,
+}
+
 /// Runs every stack of depth 2..=4 and every pattern for one fitted device, at all `temps`.
-pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64]) -> Result<Vec<StackComparison>> {
+/// A failed fit is an error; a failed stack (ngspice or solver) is listed in the run.
+pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64]) -> Result<ProofRun> {
     let specs: Vec<StackSpec> = (2..=4)
         .flat_map(|depth| patterns(depth).into_iter().map(move |p| (depth, p)))
         .map(|(_, p)| StackSpec {
@@ -135,13 +144,14 @@ pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64
             ..StackSpec::all_off(dev.mos, dev.flavour, dev.corner, dev.vdd, 1, temps)
         })
         .collect();
-    let per_spec: Vec<Vec<StackComparison>> = specs
+    let per_spec: Vec<std::result::Result<Vec<StackComparison>, String>> = specs
         .par_iter()
-        .map(|spec| -> Result<Vec<StackComparison>> {
-            let ops = stack_op(kit, spec, cache)?;
+        .map(|spec| -> std::result::Result<Vec<StackComparison>, String> {
+            let ops = stack_op(kit, spec, cache).map_err(|e| format!("{e:#}"))?;
             ops.into_iter()
                 .map(|op| {
-                    let (lecture, component) = model_leakage(dev, spec, op.temp)?;
+                    let (lecture, component) = model_leakage(dev, spec, op.temp)
+                        .map_err(|e| anyhow::anyhow!("model solver: {e:#}"))?;
                     Ok(StackComparison {
                         flavour: dev.flavour,
                         corner: dev.corner,
@@ -155,10 +165,19 @@ pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64
                         component,
                     })
                 })
-                .collect()
+                .collect::<Result<Vec<_>>>()
+                .map_err(|e| format!("{e:#}"))
         })
+        .map(Ok)
         .collect::<Result<_>>()?;
-    Ok(per_spec.into_iter().flatten().collect())
+    let mut run = ProofRun::default();
+    for r in per_spec {
+        match r {
+            Ok(c) => run.cases.extend(c),
+            Err(e) => run.failures.push(e),
+        }
+    }
+    Ok(run)
 }
 
 #[cfg(test)]

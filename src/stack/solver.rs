@@ -37,9 +37,14 @@ pub struct StackSolution {
 }
 
 /// Convergence criterion: every node's current imbalance below this fraction of the current
-/// flowing through that node.
-pub const REL_KCL_TOL: f64 = 1e-10;
-const MAX_NEWTON: usize = 200;
+/// flowing through that node. The floor is rounding: a conducting device (µA-scale
+/// conductance) across a node pair a fraction of a femtovolt apart carries a pA current whose
+/// last bits are lost in `Vd − Vs`, about 1e-8 of the leakage at −40 °C.
+pub const REL_KCL_TOL: f64 = 1e-7;
+const MAX_NEWTON: usize = 2000;
+/// Initial and largest pseudo-capacitance term (scaled residual per volt).
+const DELTA0: f64 = 1.0;
+const DELTA_MAX: f64 = 1e12;
 const GS_SWEEPS: usize = 8;
 const MAX_STEP_V: f64 = 0.05;
 
@@ -106,36 +111,42 @@ impl Stack<'_> {
                 self.relax_node(&mut x, j);
             }
         }
+        // Pseudo-transient continuation (switched evolution relaxation): every node carries a
+        // pseudo-capacitance, so each step solves (J + δ·I)·s = −r. δ starts large (small,
+        // safe moves) and shrinks with the residual, so the last steps are Newton's. The
+        // diagonal term also regularises the near-singular Jacobian of a conducting device
+        // that ties two nodes together.
         let mut iterations = 0;
         let mut r = self.scaled_residual(&x);
+        let mut delta = DELTA0;
         while r.amax() > REL_KCL_TOL {
             if iterations == MAX_NEWTON {
                 bail!(
-                    "stack of {n} devices (gates {:?}, rails {}..{} V) did not converge: worst relative KCL error {:.3e} after {MAX_NEWTON} Newton steps",
+                    "stack of {n} devices (gates {:?}, rails {}..{} V) did not converge: worst relative KCL error {:.3e} after {MAX_NEWTON} steps",
                     self.gates, self.v_source, self.v_drain, r.amax()
                 );
             }
             iterations += 1;
-            let jac = self.jacobian(&x);
+            let mut jac = self.jacobian(&x);
+            for i in 0..m {
+                jac[(i, i)] += delta;
+            }
             let step = match jac.clone().lu().solve(&(-&r)) {
                 Some(s) if s.iter().all(|v| v.is_finite()) => s,
-                // rank-deficient within rounding (a node pinned by a conducting device): take
-                // the least-squares step
                 _ => jac.svd(true, true).solve(&(-&r), 1e-14).map_err(|e| {
-                    anyhow::anyhow!("stack of {n} devices: no Newton step at nodes {x:?}: {e}")
+                    anyhow::anyhow!("stack of {n} devices: no step at nodes {x:?}: {e}")
                 })?,
             };
-            let limit = (MAX_STEP_V / step.amax()).min(1.0);
-            let mut alpha = limit;
-            loop {
-                let trial: Vec<f64> = x.iter().zip(step.iter()).map(|(v, d)| v + alpha * d).collect();
-                let rt = self.scaled_residual(&trial);
-                if rt.norm() < r.norm() || alpha < 1e-6 {
-                    x = trial;
-                    r = rt;
-                    break;
-                }
-                alpha *= 0.5;
+            let alpha = (MAX_STEP_V / step.amax()).min(1.0);
+            let trial: Vec<f64> = x.iter().zip(step.iter()).map(|(v, d)| v + alpha * d).collect();
+            let rt = self.scaled_residual(&trial);
+            if rt.amax() < r.amax() || delta > DELTA_MAX {
+                delta *= rt.amax() / r.amax();
+                x = trial;
+                r = rt;
+            } else {
+                // rejected: a shorter pseudo-time step
+                delta *= 10.0;
             }
         }
         let top = self.devices[n - 1].currents(self.gates[n - 1], self.v_drain, self.node_voltage(&x, n - 1), self.v_bulk);
@@ -143,20 +154,25 @@ impl Stack<'_> {
         Ok(StackSolution { nodes: x, supply: top.d, source_rail: -bottom.s, iterations })
     }
 
-    /// Jacobian of the scaled residual: finite differences of the raw KCL residual, each row
+    /// Jacobian of the scaled residual: central differences of the raw KCL residual, each row
     /// divided by that node's current scale at `x` (a row scaling, so it keeps the step exact).
+    /// A conducting device couples its two nodes with a conductance orders of magnitude above
+    /// the leakage's; a small central step keeps the truncation error of that large term below
+    /// the small terms that decide the solution.
     fn jacobian(&self, x: &[f64]) -> DMatrix<f64> {
         let m = x.len();
-        let (r0, scale) = self.residual(x);
+        let (_, scale) = self.residual(x);
         let mut jac = DMatrix::zeros(m, m);
         let mut xp = x.to_vec();
+        let h = 1e-8;
         for c in 0..m {
-            let h = 1e-6;
             xp[c] = x[c] + h;
             let (rp, _) = self.residual(&xp);
+            xp[c] = x[c] - h;
+            let (rm, _) = self.residual(&xp);
             xp[c] = x[c];
             for row in 0..m {
-                jac[(row, c)] = (rp[row] - r0[row]) / h / scale[row];
+                jac[(row, c)] = (rp[row] - rm[row]) / (2.0 * h) / scale[row];
             }
         }
         jac
