@@ -112,28 +112,6 @@ impl Device for DrainTermModel {
     }
 }
 
-/// A function of one voltage sampled on a uniform grid, linearly interpolated (and linearly
-/// extrapolated from the end segments).
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Curve {
-    pub v0: f64,
-    pub dv: f64,
-    pub values: Vec<f64>,
-}
-
-impl Curve {
-    pub fn at(&self, v: f64) -> f64 {
-        let n = self.values.len();
-        if n == 1 {
-            return self.values[0];
-        }
-        let x = ((v - self.v0) / self.dv).clamp(0.0, (n - 1) as f64);
-        let i = (x.floor() as usize).min(n - 2);
-        let t = (v - self.v0) / self.dv - i as f64;
-        self.values[i] + t * (self.values[i + 1] - self.values[i])
-    }
-}
-
 /// A function of two voltages on a uniform grid, bilinearly interpolated (clamped at the edges).
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Surface {
@@ -229,10 +207,7 @@ mod tests {
     }
 
     #[test]
-    fn interpolation_is_exact_on_grid_and_linear_between() {
-        let c = Curve { v0: 0.0, dv: 0.1, values: vec![0.0, 1.0, 4.0] };
-        assert_eq!(c.at(0.1), 1.0);
-        assert!((c.at(0.15) - 2.5).abs() < 1e-12);
+    fn interpolation_is_bilinear() {
         let s = Surface { x0: 0.0, dx: 1.0, y0: 0.0, dy: 1.0, nx: 2, values: vec![0.0, 1.0, 2.0, 3.0] };
         assert!((s.at(0.5, 0.5) - 1.5).abs() < 1e-12);
     }
