@@ -18,7 +18,7 @@ build:
 
 # The test suite: unit tests, kit readers, lecture cases, ngspice integration tests.
 test:
-	$(CARGO) test --release --locked 2>&1 | tee target/test.log; \
+	mkdir -p target; $(CARGO) test --release --locked 2>&1 | tee target/test.log; \
 	status=$${PIPESTATUS[0]}; \
 	passed=$$(grep -Eo '[0-9]+ passed' target/test.log | awk '{s+=$$1} END {print s+0}'); \
 	failed=$$(grep -Eo '[0-9]+ failed' target/test.log | awk '{s+=$$1} END {print s+0}'); \
