@@ -309,6 +309,8 @@ pub fn sweep_deck(kit: &Kit, card: &Path, flavour: Flavour, corner: Corner, spec
         includes: vec![card.to_path_buf()],
         osdi: kit.osdi()?,
         outputs,
+        // about 40 s on one free core; generous for a loaded 2-core machine
+        time_limit: std::time::Duration::from_secs(1200),
     })
 }
 

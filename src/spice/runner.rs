@@ -103,19 +103,33 @@ impl Ngspice {
             .with_context(|| format!("writing deck.sp in {}", dir.display()))?;
 
         NGSPICE_RUNS.fetch_add(1, Ordering::SeqCst);
-        let out = Command::new(&self.exe)
+        let file = |name: &str| {
+            std::fs::File::create(dir.join(name)).with_context(|| format!("creating {name} in {}", dir.display()))
+        };
+        let mut child = Command::new(&self.exe)
             .arg("-b")
             .arg("deck.sp")
             .current_dir(dir)
             // keep a user's ~/.spiceinit out of the run
             .env("HOME", dir)
-            .output()
+            .stdout(file("stdout.txt")?)
+            .stderr(file("stderr.txt")?)
+            .spawn()
             .with_context(|| format!("{}: cannot start {}", deck.describe(), self.exe.display()))?;
-        let log = format!(
-            "{}{}",
-            String::from_utf8_lossy(&out.stdout),
-            String::from_utf8_lossy(&out.stderr)
-        );
+        let started = std::time::Instant::now();
+        let status = loop {
+            if let Some(status) = child.try_wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))? {
+                break Some(status);
+            }
+            if started.elapsed() > deck.time_limit {
+                let _ = child.kill();
+                let _ = child.wait();
+                break None;
+            }
+            std::thread::sleep(std::time::Duration::from_millis(20));
+        };
+        let read = |name: &str| std::fs::read(dir.join(name)).unwrap_or_default();
+        let log = format!("{}{}", String::from_utf8_lossy(&read("stdout.txt")), String::from_utf8_lossy(&read("stderr.txt")));
 
         let fail = |why: String| -> anyhow::Error {
             let quoted = error_lines(&log);
@@ -132,8 +146,11 @@ impl Ngspice {
             )
         };
 
-        if !out.status.success() {
-            return Err(fail(format!("exit status {}", out.status)));
+        let Some(status) = status else {
+            return Err(fail(format!("no result within its time limit of {} s; stopped", deck.time_limit.as_secs())));
+        };
+        if !status.success() {
+            return Err(fail(format!("exit status {status}")));
         }
         if !error_lines(&log).is_empty() {
             return Err(fail("error messages in its output".into()));

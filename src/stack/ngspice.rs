@@ -192,6 +192,8 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
         includes: vec![card.to_path_buf()],
         osdi: kit.osdi()?,
         outputs: spec.temps.iter().map(|t| output_name(*t)).collect(),
+        // a good op takes well under a second per temperature; a stuck one moves to the next settings
+        time_limit: std::time::Duration::from_secs(60),
     })
 }
 
