@@ -125,14 +125,15 @@ fn parse_gate(s: &str) -> Result<Gate> {
 
 fn sweep_note(spec: &SweepSpec, seconds: f64, cache: &Cache) -> String {
     format!(
-        "Sweep: Vgs {}..{} V and Vds {}..{} V in {} mV steps, Vsb {:?} V, temperatures {:?} C, nfin = {}, l = {} nm; \
-one ngspice process per flavour × corner (both types, all temperatures). This run: {} ngspice processes, {} cache hits, {:.1} s.\n",
+        "Sweep: Vgs {}..{} V and Vds {}..{} V in {} mV steps at Vsb = 0; at Vsb {:?} V the Vds values {:?} V; temperatures {:?} C, nfin = {}, l = {} nm; \
+one ngspice process per flavour × corner (both types, all temperatures), one operating point per bias point. This run: {} ngspice processes, {} cache hits, {:.1} s.\n",
         spec.vgs.start,
         spec.vgs.stop,
         spec.vds.start,
         spec.vds.stop,
         1e3 * spec.vgs.step,
-        spec.vsb,
+        spec.vsb.iter().filter(|v| **v != 0.0).collect::<Vec<_>>(),
+        spec.vds_body,
         spec.temps,
         spec.nfin,
         1e9 * spec.l,

@@ -2,7 +2,7 @@
 
 Written by `jleak fit --report` from the project's own ngspice sweeps; nothing here is typed in.
 
-Sweep: Vgs 0..0.8 V and Vds 0..0.8 V in 10 mV steps, Vsb [0.0, 0.1, 0.2, 0.3] V, temperatures [-40.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0] C, nfin = 1, l = 20 nm; one ngspice process per flavour × corner (both types, all temperatures). This run: 8 ngspice processes, 1 cache hits, 58.2 s.
+Sweep: Vgs 0..0.8 V and Vds 0..0.8 V in 10 mV steps at Vsb = 0; at Vsb [0.1, 0.2, 0.3] V the Vds values [0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8] V; temperatures [-40.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0] C, nfin = 1, l = 20 nm; one ngspice process per flavour × corner (both types, all temperatures), one operating point per bias point. This run: 0 ngspice processes, 9 cache hits, 1.1 s.
 
 ## Models and windows
 

@@ -141,8 +141,9 @@ ngspice gave no valid operating point, or the model solver did not converge. The
   (worst +4.6 %, R 4-stack); medians 0.2-1.5 %.
 - **pmos stacks miss it** at depth 3-4: R worst −14.5 % (FF [off,off,off,on] at 0 C, where the
   gate current is 11 % of the supply current and is only tabulated at Vsb = 0), SL worst +8.4 %
-  (all-off 4-stacks at 125 C, nodes at 12/30/68 mV: the pmos drain-term fit at Vsb > 0 is made on
-  the thinned Vds grid of the sweep, see the sweep note). Not fixed this session.
+  (all-off 4-stacks at 125 C, nodes at 12/30/68 mV). A suspect, not yet tested: at Vsb > 0 the sweep
+  has only a thinned Vds grid, so the body effect of the upper devices is fitted on few points.
+  Not fixed this session.
 - **Fitted temperatures, −40 C**: the worst "+4665 %" points are pmos stacks whose total current is
   0.05 pA, where the ngspice reference itself is at its floor (the op converged only with abstol
   10-100 fA on the settings ladder of `stack::ngspice`). These points are not evidence either way.
