@@ -4,6 +4,7 @@
 //! that follows its physics, by least squares over the fitted temperatures only:
 //! - `ln Ioff = a + b/T + c·ln T` (thermally activated, T in kelvin);
 //! - `S`, `η`, `kγ`: quadratic in T.
+//!
 //! The tabulated components are interpolated between the two nearest fitted temperatures:
 //! junction current log-linearly in 1/T (linearly where a value is not positive), gate current
 //! linearly in T.

@@ -143,7 +143,7 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
     if spec.temps.is_empty() {
         bail!("{}: no temperatures given", spec.describe());
     }
-    if !(spec.vdd > 0.0) {
+    if spec.vdd.is_nan() || spec.vdd <= 0.0 {
         bail!("{}: Vdd must be positive", spec.describe());
     }
     // nmos-equivalent potentials from the source rail, negated for pmos
@@ -235,7 +235,8 @@ fn check_op(op: &StackOp, spec: &StackSpec) -> Result<()> {
         bail!("operating point fails its check: node at {v} V outside the rails 0..{} V", spec.vdd);
     }
     let tol = 1e-12_f64.max(0.05 * op.i_supply_kcl.abs());
-    if !(op.kcl_residual().abs() <= tol) {
+    let residual = op.kcl_residual().abs();
+    if residual.is_nan() || residual > tol {
         bail!(
             "operating point fails its check: supply current {:.4e} A read directly, {:.4e} A from the other terminals",
             op.i_supply,

@@ -188,7 +188,7 @@ mod tests {
     fn patterns_cover_all_off_and_single_on_devices() {
         assert_eq!(patterns(2).len(), 3);
         assert_eq!(patterns(3).len(), 4);
-        assert!(patterns(4).iter().all(|p| p.len() == 4 && p.iter().any(|g| *g == Gate::Off)));
+        assert!(patterns(4).iter().all(|p| p.len() == 4 && p.contains(&Gate::Off)));
         assert_eq!(gate_string(&patterns(3)[3]), "off,on,off");
     }
 }
