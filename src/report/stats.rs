@@ -55,6 +55,11 @@ pub fn text_histogram(values: &[f64], edges: &[f64]) -> String {
     out
 }
 
+/// Text escaped for XML character data.
+fn xml_text(s: &str) -> String {
+    s.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;")
+}
+
 /// A small SVG bar chart of several series over the same bins (one colour per series).
 pub fn svg_histogram(title: &str, edges: &[f64], series: &[(&str, &[f64])]) -> String {
     let labels = bin_labels(edges);
@@ -67,7 +72,8 @@ pub fn svg_histogram(title: &str, edges: &[f64], series: &[(&str, &[f64])]) -> S
     let colours = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e"];
     let mut s = format!(
         "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{w}\" height=\"{h}\" font-family=\"sans-serif\" font-size=\"10\">\n\
-         <rect width=\"100%\" height=\"100%\" fill=\"white\"/>\n<text x=\"{left}\" y=\"18\" font-size=\"13\">{title}</text>\n"
+         <rect width=\"100%\" height=\"100%\" fill=\"white\"/>\n<text x=\"{left}\" y=\"18\" font-size=\"13\">{}</text>\n",
+        xml_text(title)
     );
     for (k, c) in counts.iter().enumerate() {
         for (i, &n) in c.iter().enumerate() {
@@ -81,6 +87,7 @@ pub fn svg_histogram(title: &str, edges: &[f64], series: &[(&str, &[f64])]) -> S
         }
     }
     for (i, l) in labels.iter().enumerate() {
+        let l = xml_text(l);
         let x = left + (i as f64 + 0.5) * slot;
         let y = h - bottom + 12.0;
         s.push_str(&format!("<text x=\"{x:.1}\" y=\"{y:.1}\" text-anchor=\"end\" transform=\"rotate(-40 {x:.1} {y:.1})\">{l}</text>\n"));
@@ -93,7 +100,8 @@ pub fn svg_histogram(title: &str, edges: &[f64], series: &[(&str, &[f64])]) -> S
             "<rect x=\"{x}\" y=\"{:.1}\" width=\"10\" height=\"8\" fill=\"{}\"/><text x=\"{:.1}\" y=\"{y:.1}\">{name}</text>\n",
             y - 8.0,
             colours[k % colours.len()],
-            x + 14.0
+            x + 14.0,
+            name = xml_text(name)
         ));
     }
     s.push_str("</svg>\n");
@@ -120,5 +128,7 @@ mod tests {
         assert!(t.lines().next().unwrap().contains("   2"));
         let s = svg_histogram("x", &[0.05], &[("a", &[0.0, 0.1])]);
         assert_eq!(s.matches("<rect x=").count(), 2 + 1);
+        // labels such as "< 5 %" are escaped
+        assert!(s.contains("&lt; 5 %") && !s.contains(">< 5 %"));
     }
 }
