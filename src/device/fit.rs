@@ -67,23 +67,6 @@ fn near(a: f64, b: f64) -> bool {
     (a - b).abs() < VOLT_EPS
 }
 
-/// Points of one temperature.
-pub fn at_temp(table: &DeviceTable, temp: f64) -> Vec<BiasPoint> {
-    table.points.iter().copied().filter(|p| near(p.temp, temp)).collect()
-}
-
-/// Temperatures present in a table, ascending.
-pub fn temperatures(table: &DeviceTable) -> Vec<f64> {
-    let mut t: Vec<f64> = Vec::new();
-    for p in &table.points {
-        if !t.iter().any(|&x| near(x, p.temp)) {
-            t.push(p.temp);
-        }
-    }
-    t.sort_by(f64::total_cmp);
-    t
-}
-
 /// Fits one model over the window. `drain_term` selects the model, `current` picks the measured
 /// current from a point.
 fn fit_model(
@@ -200,10 +183,7 @@ pub fn components(points: &[BiasPoint]) -> Result<Components> {
 
 /// Fits both models and extracts the components at one temperature of a table.
 pub fn fit_device(table: &DeviceTable, vdd: f64, temp: f64) -> Result<DeviceFit> {
-    let points = at_temp(table, temp);
-    if points.is_empty() {
-        bail!("no sweep points at {temp} C for {} {}", table.flavour, table.mos);
-    }
+    let points = table.at_temp(temp)?.points;
     let ctx = |what: &str| format!("{what} fit of {} {}-type, {} corner, {temp} C", table.flavour, table.mos, table.corner);
     let lecture = fit_model(&points, vdd, temp, LECTURE_WINDOW, false, |p| p.id)
         .map_err(|e| e.context(ctx("lecture-model")))?;
