@@ -7,11 +7,12 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
-.PHONY: run test build sweep fit stacks reports catalogue clean-cache
+.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache
 
-# The main job on a small default: one flavour, one corner.
+# The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
+# and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
 run: build
-	$(JLEAK) flow --flavour R --corner TT --out out/R_TT
+	$(JLEAK) flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run
 
 build:
 	$(CARGO) build --release --locked
@@ -38,7 +39,21 @@ fit: build
 stacks: build
 	$(JLEAK) prove-stacks --flavour $(FLAVOURS) --corner $(CORNERS) --report reports/stack-model.md
 
-reports: fit stacks
+# Liberty of every cell, flavour and corner (sign-off SS/FF at -40/125/150 C and the kit's
+# shipped corners): one file per cell and corner under out/lib/<corner>/, merged per flavour
+# and corner into out/lib/jleak_SEQ_<flavour>_<corner>.lib.
+liberty: build
+	$(JLEAK) liberty --cell all --flavour $(FLAVOURS) --corner SS,FF --temp -40,125,150 --shipped --out out
+
+# The written Liberty against the kit's tables at the shipped corners.
+kit-compare: build
+	$(JLEAK) kit-compare --flavour $(FLAVOURS) --out out --report reports/liberty.md
+
+# Per-state leakage components of the seven cells in R at SS 150 C and FF -40 C.
+components: build
+	$(JLEAK) components --cell all --flavour R --pvt SS_150C,FF_M40C --report reports/leakage-components.md
+
+reports: fit stacks kit-compare components
 
 clean-cache:
 	rm -rf .cache/jleak

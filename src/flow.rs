@@ -1,11 +1,14 @@
-//! The steps of the flow, shared by the CLI subcommands: sweep → fit → stack proof.
+//! The steps of the flow, shared by the CLI subcommands: sweep → fit → stack proof, and the
+//! Liberty of cells at corners.
 
 use anyhow::Result;
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 
+use crate::cell::catalogue::CellInfo;
+use crate::cell::library::{merge, merged_lib_path, write_cell_liberty, CellLiberty, KitLibrary};
 use crate::device::table::{sweep_devices_spec, SweepSpec};
-use crate::kit::{corner_vdd, Corner, Flavour, Kit};
+use crate::kit::{corner_vdd, Corner, Flavour, Kit, Pvt};
 use crate::spice::Cache;
 use crate::stack::proof::{compare_device, fit_table, FittedDevice, ProofRun, FIT_TEMPS};
 
@@ -56,4 +59,45 @@ pub fn prove_stacks(kit: &Kit, cache: &Cache, devices: &[FittedDevice], temps: &
     }
     bar.finish_and_clear();
     Ok(all)
+}
+
+/// Writes the Liberty of every cell at every corner (rayon across cell x corner, one ngspice
+/// process per deck), then merges each flavour x corner into one library. Returns what was
+/// written per cell and the merged files.
+pub fn write_liberty(
+    kit: &Kit,
+    cache: &Cache,
+    cells: &[CellInfo],
+    pvts: &[Pvt],
+    out: &std::path::Path,
+) -> Result<(Vec<CellLiberty>, Vec<std::path::PathBuf>)> {
+    let mut kit_libs = Vec::new();
+    for f in cells.iter().map(|c| c.flavour).collect::<std::collections::BTreeSet<_>>() {
+        for c in pvts.iter().map(|p| p.corner).collect::<std::collections::BTreeSet<_>>() {
+            kit_libs.push(((f, c), KitLibrary::read(kit, f, c)?));
+        }
+    }
+    let kit_lib = |f: Flavour, c: Corner| kit_libs.iter().find(|(k, _)| *k == (f, c)).map(|(_, l)| l);
+    let jobs: Vec<(&CellInfo, Pvt)> = cells.iter().flat_map(|c| pvts.iter().map(move |p| (c, *p))).collect();
+    let bar = progress(jobs.len(), "liberty");
+    let written = jobs
+        .par_iter()
+        .map(|(cell, pvt)| {
+            let lib = kit_lib(cell.flavour, pvt.corner).expect("kit library read above");
+            let r = write_cell_liberty(kit, cache, lib, cell, *pvt, out);
+            bar.inc(1);
+            r
+        })
+        .collect::<Result<Vec<_>>>()?;
+    bar.finish_and_clear();
+    let mut merged = Vec::new();
+    for f in cells.iter().map(|c| c.flavour).collect::<std::collections::BTreeSet<_>>() {
+        for pvt in pvts {
+            let files: Vec<_> = written.iter().filter(|w| w.pvt == *pvt && w.cell.ends_with(f.cell_suffix())).map(|w| w.path.clone()).collect();
+            let path = merged_lib_path(out, f, *pvt);
+            merge(&files, &path)?;
+            merged.push(path);
+        }
+    }
+    Ok((written, merged))
 }

@@ -110,6 +110,59 @@ impl FromStr for Corner {
     }
 }
 
+/// A process corner at a junction temperature: one Liberty library per flavour.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Pvt {
+    pub corner: Corner,
+    /// °C.
+    pub temp: f64,
+}
+
+impl Pvt {
+    /// The sign-off corners: SS and FF at −40, 125 and 150 °C (150 °C is beyond the model
+    /// cards' usual range: an extrapolation of the models).
+    pub const SIGNOFF: [Pvt; 6] = [
+        Pvt { corner: Corner::SS, temp: -40.0 },
+        Pvt { corner: Corner::SS, temp: 125.0 },
+        Pvt { corner: Corner::SS, temp: 150.0 },
+        Pvt { corner: Corner::FF, temp: -40.0 },
+        Pvt { corner: Corner::FF, temp: 125.0 },
+        Pvt { corner: Corner::FF, temp: 150.0 },
+    ];
+    /// The corners the kit ships Liberty for, for comparison.
+    pub const SHIPPED: [Pvt; 3] = [
+        Pvt { corner: Corner::TT, temp: 25.0 },
+        Pvt { corner: Corner::FF, temp: 0.0 },
+        Pvt { corner: Corner::SS, temp: 100.0 },
+    ];
+
+    /// `SS_150C`, `FF_M40C`: folder and library name part.
+    pub fn name(&self) -> String {
+        let t = if self.temp < 0.0 { format!("M{}", -self.temp) } else { format!("{}", self.temp) };
+        format!("{}_{t}C", self.corner)
+    }
+
+    /// Whether the kit ships a Liberty at exactly this corner.
+    pub fn is_shipped(&self) -> bool {
+        Pvt::SHIPPED.contains(self)
+    }
+}
+
+impl FromStr for Pvt {
+    type Err = anyhow::Error;
+    /// `SS_150C`, `FF_M40C`, `ss_-40c` (corner and temperature).
+    fn from_str(s: &str) -> Result<Self> {
+        let up = s.to_ascii_uppercase();
+        let (c, t) = up.split_once('_').with_context(|| format!("corner '{s}': expected e.g. SS_150C or FF_M40C"))?;
+        let t = t.strip_suffix('C').unwrap_or(t);
+        let temp: f64 = match t.strip_prefix('M') {
+            Some(m) => -m.parse::<f64>()?,
+            None => t.parse().with_context(|| format!("corner '{s}': '{t}' is not a temperature"))?,
+        };
+        Ok(Pvt { corner: c.parse()?, temp })
+    }
+}
+
 /// Device polarity.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum MosType {
@@ -253,6 +306,10 @@ mod tests {
         assert_eq!(Flavour::L.cell_suffix(), "_ASAP7_75t_L");
         assert_eq!("slvt".parse::<Flavour>().unwrap(), Flavour::SL);
         assert!("XX".parse::<Corner>().is_err());
+        assert_eq!(Pvt::SIGNOFF[3].name(), "FF_M40C");
+        assert_eq!("ss_150c".parse::<Pvt>().unwrap(), Pvt { corner: Corner::SS, temp: 150.0 });
+        assert_eq!("FF_M40C".parse::<Pvt>().unwrap().temp, -40.0);
+        assert!(Pvt::SHIPPED.iter().all(Pvt::is_shipped) && !Pvt::SIGNOFF[0].is_shipped());
     }
 
     #[test]

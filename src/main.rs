@@ -6,11 +6,15 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use clap::{Args, Parser, Subcommand};
 
-use jleak::cell::catalogue::{catalogue, request_name};
+use jleak::cell::catalogue::{catalogue, request_name, CELLS};
+use jleak::cell::library::merge;
 use jleak::device::table::{sweep_devices_spec, SweepSpec};
-use jleak::flow::{fit_all, pairs, prove_stacks};
-use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType};
-use jleak::report::{device_fit, stack_model};
+use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
+use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType, Pvt};
+use jleak::liberty::read_liberty;
+use jleak::cell::leakage::{state_components, LeakageJob};
+use jleak::report::components::{self, CellComponents};
+use jleak::report::{device_fit, liberty as kit_compare, stack_model};
 use jleak::spice::{ngspice_runs, Cache};
 use jleak::stack::ngspice::{stack_op, Gate, StackDevice, StackSpec};
 use jleak::stack::proof::{fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
@@ -100,14 +104,129 @@ enum Command {
         #[arg(long)]
         json: bool,
     },
-    /// The whole flow for a selection: sweep, fit, stack proof.
+    /// Liberty per cell and corner from ngspice runs of the cells, merged per flavour and corner.
+    Liberty {
+        /// Flavours, comma-separated (R, L, SL).
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Process corners, comma-separated (SS, TT, FF); combined with every --temp.
+        #[arg(long, value_delimiter = ',', default_value = "SS")]
+        corner: Vec<Corner>,
+        #[command(flatten)]
+        lib: LibertySelection,
+        /// Output folder (files go to <out>/lib/).
+        #[arg(short, long, default_value = "out")]
+        out: PathBuf,
+    },
+    /// Liberty of the selected cells at the kit's shipped corners, compared per state with the
+    /// kit's leakage tables; writes reports/liberty.md (and its SVG) when --report is given.
+    KitCompare {
+        /// Flavours, comma-separated (R, L, SL).
+        #[arg(long, value_delimiter = ',', default_value = "R,L,SL")]
+        flavour: Vec<Flavour>,
+        /// Cells by kit base name, comma-separated, or `all`.
+        #[arg(long, value_delimiter = ',', default_value = "all")]
+        cell: Vec<String>,
+        #[arg(short, long, default_value = "out")]
+        out: PathBuf,
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Per-state split of cell leakage into channel, gate and junction/GIDL components.
+    Components {
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Cells by kit base name, comma-separated, or `all`.
+        #[arg(long, value_delimiter = ',', default_value = "all")]
+        cell: Vec<String>,
+        /// Corners such as SS_150C or FF_M40C, comma-separated.
+        #[arg(long, value_delimiter = ',', default_value = "SS_150C,FF_M40C")]
+        pvt: Vec<Pvt>,
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Merge per-cell Liberty files of one flavour and corner into one library.
+    Merge {
+        /// The merged library to write.
+        #[arg(short, long)]
+        out: PathBuf,
+        files: Vec<PathBuf>,
+    },
+    /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
+    /// cells at the selected process corners and temperatures.
     Flow {
         #[command(flatten)]
         sel: Selection,
+        #[command(flatten)]
+        lib: LibertySelection,
         /// Output folder.
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
     },
+}
+
+#[derive(Args, Clone)]
+struct LibertySelection {
+    /// Cells by kit base name (DFFHQNx1, ASYNC_DFFHx1 = DFFASRHQNx1, ...), comma-separated, or `all`.
+    #[arg(long, value_delimiter = ',', default_value = "DFFHQNx1")]
+    cell: Vec<String>,
+    /// Junction temperatures in C, comma-separated; combined with every --corner.
+    #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "150")]
+    temp: Vec<f64>,
+    /// Add the sign-off corners: SS and FF at -40, 125 and 150 C.
+    #[arg(long)]
+    signoff: bool,
+    /// Add the kit's shipped corners (TT 25 C, FF 0 C, SS 100 C), for comparison.
+    #[arg(long)]
+    shipped: bool,
+}
+
+impl LibertySelection {
+    fn bases(&self) -> Result<Vec<&'static str>> {
+        if self.cell.iter().any(|c| c == "all") {
+            return Ok(CELLS.to_vec());
+        }
+        self.cell
+            .iter()
+            .map(|c| {
+                CELLS
+                    .iter()
+                    .find(|b| b.eq_ignore_ascii_case(c) || request_name(b).eq_ignore_ascii_case(c))
+                    .copied()
+                    .with_context(|| format!("unknown cell '{c}': expected one of {CELLS:?} or ASYNC_DFFHx1"))
+            })
+            .collect()
+    }
+
+    fn pvts(&self, corners: &[Corner]) -> Vec<Pvt> {
+        let mut out: Vec<Pvt> = corners.iter().flat_map(|&corner| self.temp.iter().map(move |&temp| Pvt { corner, temp })).collect();
+        let extra = self.signoff.then_some(&Pvt::SIGNOFF[..]).into_iter().chain(self.shipped.then_some(&Pvt::SHIPPED[..]));
+        for p in extra.flatten() {
+            if !out.contains(p) {
+                out.push(*p);
+            }
+        }
+        out
+    }
+
+    fn cells(&self, kit: &Kit, flavours: &[Flavour]) -> Result<Vec<jleak::cell::catalogue::CellInfo>> {
+        let bases = self.bases()?;
+        Ok(catalogue(kit, flavours)?.into_iter().filter(|c| bases.contains(&c.base.as_str())).collect())
+    }
+}
+
+fn liberty(kit: &Kit, cache: &Cache, lib: &LibertySelection, flavours: &[Flavour], corners: &[Corner], out: &std::path::Path) -> Result<()> {
+    let cells = lib.cells(kit, flavours)?;
+    let pvts = lib.pvts(corners);
+    let (written, merged) = write_liberty(kit, cache, &cells, &pvts, out)?;
+    for w in &written {
+        let mean = w.states.iter().map(|s| s.power).sum::<f64>() / w.states.len() as f64;
+        println!("{} {}: {} states, mean leakage {:.2} pW -> {}", w.cell, w.pvt.name(), w.states.len(), mean * 1e12, w.path.display());
+    }
+    for m in &merged {
+        println!("merged {}", m.display());
+    }
+    Ok(())
 }
 
 fn print_json<T: serde::Serialize>(v: &T) -> Result<()> {
@@ -247,7 +366,58 @@ fn run(cli: Cli) -> Result<()> {
             }
             summarise_stacks(cases, &run.failures);
         }
-        Command::Flow { sel, out } => {
+        Command::Liberty { flavour, corner, lib, out } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
+        }
+        Command::Merge { out, files } => merge(&files, &out)?,
+        Command::Components { flavour, cell, pvt, report } => {
+            use rayon::prelude::*;
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
+            let cells = sel.cells(&kit, &flavour)?;
+            let jobs: Vec<_> = cells.iter().flat_map(|c| pvt.iter().map(move |p| (c, *p))).collect();
+            let done = jobs
+                .par_iter()
+                .map(|(c, p)| {
+                    let vdd = corner_vdd(&kit, p.corner)?;
+                    let job = LeakageJob { kit: &kit, cell: c, corner: p.corner, vdd, temp: p.temp };
+                    Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)? })
+                })
+                .collect::<Result<Vec<_>>>()?;
+            let note = format!("Written by `jleak components` ({} ngspice processes this run, {} cache hits, {:.0} s).", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+            let text = components::render(&done, &note);
+            match report {
+                Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
+                None => println!("{text}"),
+            }
+        }
+        Command::KitCompare { flavour, cell, out, report } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: true };
+            let cells = sel.cells(&kit, &flavour)?;
+            let (written, _) = write_liberty(&kit, &cache, &cells, &Pvt::SHIPPED, &out)?;
+            let cases = kit_compare::compare(&written, &|f, c| read_liberty(kit.seq_liberty(f, c)?))?;
+            let errors: Vec<f64> = cases.iter().map(|c| c.error()).collect();
+            let summary = format!(
+                "{} states: median |error| {:.1} %, worst {:+.0} %",
+                cases.len(),
+                100.0 * jleak::report::stats::median_abs(&errors),
+                100.0 * jleak::report::stats::worst(&errors)
+            );
+            if let Some(path) = &report {
+                let svg_path = path.with_extension("svg");
+                let svg_name = svg_path.file_name().and_then(|n| n.to_str()).unwrap_or("liberty.svg").to_string();
+                let note = format!(
+                    "Written by `jleak kit-compare` ({} cells x {} flavours x 3 corners; {} ngspice processes this run, {} cache hits, {:.0} s).",
+                    sel.bases()?.len(), flavour.len(), cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
+                );
+                std::fs::write(path, kit_compare::render(&cases, &svg_name, &note)).with_context(|| format!("writing {}", path.display()))?;
+                std::fs::write(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+            }
+            println!("{summary}");
+        }
+        Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
             let spec = sel.spec();
@@ -260,6 +430,7 @@ fn run(cli: Cli) -> Result<()> {
             std::fs::write(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
             summarise_stacks(&run.cases, &run.failures);
             println!("wrote {} and {}", fit_md.display(), md.display());
+            liberty(&kit, &cache, &lib, &sel.flavour, &sel.corner, &out)?;
         }
     }
     eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());

@@ -55,9 +55,23 @@ pub struct CellInfo {
     /// The kit's `when` strings of the leakage_power groups on the power pin.
     pub kit_when: Vec<String>,
     pub devices: Vec<Device>,
+    /// The kit Liberty's view of the cell: pin functions, ff/latch/statetable groups.
+    pub kit_cell: crate::liberty::Cell,
 }
 
 impl CellInfo {
+    /// The cell as a CDL subckt (its devices, ports in CDL order), for decks.
+    pub fn subckt(&self) -> crate::netlist::Subckt {
+        crate::netlist::Subckt {
+            name: self.name.clone(),
+            ports: self.cdl_ports.clone(),
+            devices: self.devices.clone(),
+            instances: Vec::new(),
+            capacitors: Vec::new(),
+            resistors: Vec::new(),
+        }
+    }
+
     /// Signal and pg pin names of the Liberty cell that must appear as CDL ports.
     pub fn liberty_ports(&self) -> Vec<String> {
         self.pins.iter().map(|p| p.name.clone()).chain(self.pg_pins.iter().cloned()).collect()
@@ -143,6 +157,7 @@ pub fn cell_info(base: &str, flavour: Flavour, cdl: &Netlist, lib: &Library) -> 
         storage: storage(cell).with_context(|| format!("cell {name}"))?,
         kit_when,
         devices: sub.devices.clone(),
+        kit_cell: cell.clone(),
     })
 }
 

@@ -6,7 +6,7 @@ use super::model::{text, Fields};
 use super::tree::Group;
 use super::LibertyError;
 
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, Default, Serialize)]
 pub struct Cell {
     pub name: String,
     pub area: Option<f64>,

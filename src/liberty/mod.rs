@@ -7,6 +7,8 @@ mod model;
 mod parse;
 mod syntax_error;
 mod tree;
+mod write;
+pub mod writer;
 
 #[cfg(test)]
 mod kit_tests;
@@ -20,6 +22,7 @@ pub use expr::{Expr, ExprError};
 pub use model::{CapacitiveLoadUnit, Header, Library, OperatingConditions, PowerUnit, VoltageMap};
 pub use parse::parse_group_tree;
 pub use tree::{Attribute, AttributeValue, Group, Value};
+pub use write::write_group;
 
 /// A Liberty file that could not be read: where, and what was wrong.
 #[derive(Clone, Debug, PartialEq, thiserror::Error)]

@@ -2,3 +2,5 @@
 pub mod device_fit;
 pub mod stack_model;
 pub mod stats;
+pub mod liberty;
+pub mod components;

@@ -8,6 +8,9 @@ use anyhow::{bail, Context, Result};
 const TEMPLATES: &[(&str, &str)] = &[
     ("device_sweep.sp", include_str!("../../decks/device_sweep.sp")),
     ("stack_op.sp", include_str!("../../decks/stack_op.sp")),
+    ("cell_tran.sp", include_str!("../../decks/cell_tran.sp")),
+    ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
+    ("pin_cap.sp", include_str!("../../decks/pin_cap.sp")),
 ];
 
 /// Text of the template `decks/<name>`.

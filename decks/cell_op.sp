@@ -1,0 +1,22 @@
+* jleak cell state operating point: {{title}}
+*
+* The circuit of cell_tran.sp with every input at its final value, as DC sources, and each
+* node seeded (.nodeset) with its voltage at the end of the transient hold: the operating
+* point is then the fully settled state that the switching sequence established. Rails: first
+* shifted (VDD pins at 0 V, VSS at -Vdd: the VDD branch currents are read without the
+* quantisation seen at 0.7 V), plain (VSS at 0 V) if that fails.
+.include "{{model_card}}"
+.options itl1=5000 {{solver_options}}
+
+{{cell_subckt}}
+{{instances}}
+{{nodesets}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option temp={{temp}}
+op
+wrdata op.txt {{vectors}}
+.endc
+.end

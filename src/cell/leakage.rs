@@ -1,0 +1,685 @@
+//! State-dependent leakage of a whole cell in ngspice: each reachable state is set up by its
+//! switching sequence in a transient (decks/cell_tran.sp), held, and then solved as a DC
+//! operating point seeded with the transient's end (decks/cell_op.sp). The operating point is
+//! the settled state; it is accepted only if it holds the same logic levels as the transient's
+//! end and the expected outputs, and if its currents balance (KCL).
+
+use std::collections::BTreeSet;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::catalogue::CellInfo;
+use super::states::{Behaviour, CellState};
+use crate::kit::{Corner, Kit};
+use crate::netlist::to_ngspice_subckt;
+use crate::spice::deck::num;
+use crate::spice::{render, Cache, Deck, RunOutput, WrTable};
+
+/// A transient starts from all nodes at VSS and ramps the supply and inputs up over this time:
+/// the initial operating point is then trivial. (An operating point of the powered cell at
+/// t = 0 failed for DHLx1 at FF -40 C in every setting tried with several instances.)
+const POWER_UP: f64 = 50e-12;
+/// Time per step of a switching sequence and edge time of the inputs.
+const STEP: f64 = 200e-12;
+const EDGE: f64 = 10e-12;
+/// Hold after the last input change. Internal nodes of off stacks settle over microseconds
+/// (pA into fF); the operating point finishes the settling, and where it fails the hold's end
+/// is the sample, after its convergence check over the last half of the hold. A 1 ms hold took
+/// over 6 minutes for the 32 instances of SDFHx2; 10 µs takes seconds.
+const HOLD: f64 = 10e-6;
+/// First time step after an edge, and the growth of the steps after it. The OSDI model fails
+/// with "timestep too small" when ngspice lets the step grow fast right after an edge; a
+/// breakpoint-forcing PWL source keeps it on this schedule.
+const FIRST_STEP: f64 = 2e-12;
+const GROWTH: f64 = 1.2;
+
+/// Picoseconds, as a deck writes times.
+fn ps(t: f64) -> String {
+    format!("{}p", (t * 1e15).round() / 1e3)
+}
+
+/// Breakpoints: a geometric schedule from every input change (step boundaries) to the next one,
+/// and from the last to `tstop`.
+fn breakpoints(steps: usize, tstop: f64) -> Vec<f64> {
+    let mut out = Vec::new();
+    for k in 0..=steps {
+        let start = k as f64 * STEP;
+        let end = if k == steps { tstop } else { start + STEP };
+        let (mut t, mut dt) = (start, FIRST_STEP);
+        while t < end {
+            out.push(t);
+            t += dt;
+            dt *= GROWTH;
+        }
+    }
+    out.push(tstop);
+    out
+}
+/// Newton settings for the operating point, tightest first. With several instances in one
+/// circuit, reltol 1e-4 made the op fail (after a minute of stepping) where the default 1e-3
+/// converges in 0.1 s; on DFFHQNx1 the currents agree to 0.03 % with a single-instance op at
+/// reltol 1e-5. gmin 1e-18 S: the default 1e-12 S shunts pA (see decks/stack_op.sp).
+const SOLVER_OPTIONS: [&str; 3] = ["gmin=1e-18 abstol=1e-15", "gmin=1e-18 abstol=1e-14", "gmin=1e-15 abstol=1e-14"];
+
+/// Transient settings, tried in turn. Now and then the OSDI model stops a transient with
+/// "timestep too small" a few ps after an edge (DFFHQNx1 SL at FF 0 C, node MS at 217 ps); a
+/// tighter charge tolerance for the step control (chgtol 1e-16 C, default 1e-14) ran that
+/// deck clean, as did nothing else tried (reltol 1e-4, abstol 1e-10, gmin 1e-10).
+const TRAN_OPTIONS: [&str; 2] = ["method=gear", "method=gear chgtol=1e-16"];
+
+/// How a transient starts: from the operating point of the powered cells at their first inputs,
+/// or powering up from 0 V (the initial operating point failed for DHLx1 at FF −40 C, where a
+/// power-up ran; a power-up of the 32 instances of SDFHx2 at TT stopped with "timestep too
+/// small" during the ramp, where the operating-point start ran). Tried in this order.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Start {
+    OperatingPoint,
+    PowerUp,
+}
+
+/// Which cell, where: the job of one pair of decks.
+#[derive(Clone, Debug)]
+pub struct LeakageJob<'a> {
+    pub kit: &'a Kit,
+    pub cell: &'a CellInfo,
+    pub corner: Corner,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+impl LeakageJob<'_> {
+    pub fn describe(&self) -> String {
+        format!("cell {} at {} {} V {} C", self.cell.name, self.corner, num(self.vdd), num(self.temp))
+    }
+}
+
+/// The settled leakage of one state.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct StateLeakage {
+    /// `CLK=0 D=1 QN=0`.
+    pub label: String,
+    /// Liberty `when`.
+    pub when: String,
+    /// Current into the VDD pin at the settled operating point, A.
+    pub i_vdd: f64,
+    /// Current out of the VSS pin, A.
+    pub i_vss: f64,
+    /// Current into each input pin (from its driver), A, in input order.
+    pub i_inputs: Vec<f64>,
+    /// Mean VDD current over the last half of the transient hold, A.
+    pub i_vdd_tran: f64,
+    /// Leakage power drawn from VDD, W.
+    pub power: f64,
+    /// Where the value was sampled.
+    pub settled_by: SettledBy,
+    /// The VDD current split by mechanism, when asked for ([`state_components`]).
+    pub components: Option<SupplyComponents>,
+}
+
+/// How a state's leakage was sampled.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub enum SettledBy {
+    /// The DC operating point seeded with the transient's end (the normal case).
+    OperatingPoint,
+    /// The end of the transient hold, after its convergence check (when no operating point converged).
+    Transient,
+}
+
+/// The VDD current of a state split by the mechanism through which it enters the cell at the
+/// devices' VDD-connected terminals (BSIM-CMG operating-point currents of each device):
+/// channel (`ids` of a device with source or drain on VDD), gate tunnelling (`igs`+`igcs` at a
+/// source, `igd`+`igcd` at a drain, `igtot` at a gate on VDD) and junction/GIDL (`ijsb`+`igisl`,
+/// `ijdb`+`igidl` where the source or drain and the bulk are on different nets, one on VDD).
+/// Their sum should close on the VDD current (`closure` = sum / i_vdd − 1).
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct SupplyComponents {
+    pub channel: f64,
+    pub gate: f64,
+    pub junction: f64,
+    pub closure: f64,
+}
+
+/// Operating-point variables of every device read for [`SupplyComponents`].
+const OPVARS: [&str; 10] = ["ids", "igs", "igcs", "igd", "igcd", "igtot", "ijsb", "ijdb", "igisl", "igidl"];
+
+fn opvar(state: usize, device: &str, var: &str) -> String {
+    format!("@n.x{state}.{}[{var}]", crate::netlist::ngspice_device_name(device).to_ascii_lowercase())
+}
+
+fn probe_vectors(cell: &CellInfo, ids: &[usize]) -> Vec<String> {
+    ids.iter().flat_map(|&s| cell.devices.iter().flat_map(move |d| OPVARS.iter().map(move |v| opvar(s, &d.name, v)))).collect()
+}
+
+
+fn components(cell: &CellInfo, vdd_pin: &str, state: usize, i_vdd: f64, get: &dyn Fn(&str) -> Result<f64>) -> Result<SupplyComponents> {
+    let on = |n: &str| n.eq_ignore_ascii_case(vdd_pin);
+    let (mut channel, mut gate, mut junction) = (0.0, 0.0, 0.0);
+    for d in &cell.devices {
+        let v = |var: &str| get(&opvar(state, &d.name, var)).map(f64::abs);
+        let (s, dr, g, b) = (on(&d.source), on(&d.drain), on(&d.gate), on(&d.bulk));
+        if s != dr {
+            channel += v("ids")?;
+        }
+        if s {
+            gate += v("igs")? + v("igcs")?;
+        }
+        if dr {
+            gate += v("igd")? + v("igcd")?;
+        }
+        if g {
+            gate += v("igtot")?;
+        }
+        if s != b {
+            junction += v("ijsb")? + v("igisl")?;
+        }
+        if dr != b {
+            junction += v("ijdb")? + v("igidl")?;
+        }
+    }
+    Ok(SupplyComponents { channel, gate, junction, closure: (channel + gate + junction) / i_vdd - 1.0 })
+}
+
+/// Internal nets of the cell (device terminals that are not ports), sorted.
+fn internal_nets(cell: &CellInfo) -> Vec<String> {
+    let mut nets = BTreeSet::new();
+    for d in &cell.devices {
+        for n in [&d.drain, &d.gate, &d.source, &d.bulk] {
+            if !cell.cdl_ports.iter().any(|p| p.eq_ignore_ascii_case(n)) {
+                nets.insert(n.to_ascii_lowercase());
+            }
+        }
+    }
+    nets.into_iter().collect()
+}
+
+/// Port of the CDL subckt that carries Liberty pin `pin` (case-insensitive: RESETn/RESETN).
+fn port_index(cell: &CellInfo, pin: &str) -> Result<usize> {
+    cell.cdl_ports
+        .iter()
+        .position(|p| p.eq_ignore_ascii_case(pin))
+        .with_context(|| format!("cell {}: pin {pin} is not a port of the CDL subckt", cell.name))
+}
+
+struct Circuit {
+    text: String,
+    /// Nodes whose voltages are written (`x3.mh`, `out3_qn`).
+    nodes: Vec<String>,
+}
+
+/// Where the rails sit. `Shifted`: VDD at ngspice's ground and VSS at −Vdd, so the VDD branch
+/// currents are read without the quantisation seen at 0.7 V; `Plain`: VSS at ground. At FF
+/// −40 C the shifted circuit's initial operating point failed for DHLx1 where the plain one
+/// converged, so the transient runs plain and the operating point tries shifted first.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Frame {
+    Shifted,
+    Plain,
+}
+
+impl Frame {
+    /// Potential of VSS.
+    fn low(self, vdd: f64) -> f64 {
+        match self {
+            Frame::Shifted => -vdd,
+            Frame::Plain => 0.0,
+        }
+    }
+}
+
+/// The instances, one per state. `pwl`: the inputs follow their sequences; otherwise each input
+/// is a DC source at its final value.
+fn circuit(job: &LeakageJob, states: &[CellState], ids: &[usize], pwl: Option<Start>, frame: Frame) -> Result<Circuit> {
+    let cell = job.cell;
+    let (vdd_pin, vss_pin) = (pg(cell, "VDD")?, pg(cell, "VSS")?);
+    let low = frame.low(job.vdd);
+    let high = low + job.vdd;
+    let level = |b: bool| if b { high } else { low };
+    // a power-up: every source starts at VSS and reaches its level at POWER_UP
+    let power_up = pwl == Some(Start::PowerUp);
+    let supply = if power_up { format!("PWL(0 {} {} {})", num(low), ps(POWER_UP), num(high)) } else { num(high) };
+    let mut text = format!("VRAILP vddrail 0 {supply}\nVRAILN vssrail 0 {}\n", num(low));
+    let mut nodes = Vec::new();
+    let nets = internal_nets(cell);
+    for &s in ids {
+        let state = &states[s];
+        let mut ports = vec![String::new(); cell.cdl_ports.len()];
+        ports[port_index(cell, &vdd_pin)?] = format!("vdd{s}");
+        ports[port_index(cell, &vss_pin)?] = format!("vss{s}");
+        text.push_str(&format!("* state {s}: {}\nVDD{s} vddrail vdd{s} 0\nVSS{s} vss{s} vssrail 0\n", state.label()));
+        for (k, (pin, fin)) in state.inputs.iter().enumerate() {
+            let node = format!("in{s}_{k}");
+            ports[port_index(cell, pin)?] = node.clone();
+            let source = if pwl.is_some() {
+                let first = level(state.sequence[0][k]);
+                let mut pts = if power_up { vec![(0.0, low), (POWER_UP, first)] } else { vec![(0.0, first)] };
+                for (step, w) in state.sequence.windows(2).enumerate() {
+                    if w[0][k] != w[1][k] {
+                        let t = (step + 1) as f64 * STEP;
+                        pts.push((t, level(w[0][k])));
+                        pts.push((t + EDGE, level(w[1][k])));
+                    }
+                }
+                let body: Vec<String> = pts.iter().map(|(t, v)| format!("{} {}", ps(*t), num(*v))).collect();
+                format!("PWL({})", body.join(" "))
+            } else {
+                num(level(*fin))
+            };
+            text.push_str(&format!("VIN{s}_{k} {node} 0 {source}\n"));
+        }
+        for (pin, _) in &state.outputs {
+            ports[port_index(cell, pin)?] = format!("out{s}_{pin}").to_ascii_lowercase();
+        }
+        if let Some(i) = ports.iter().position(String::is_empty) {
+            bail!("{}: CDL port {} has no Liberty pin", job.describe(), cell.cdl_ports[i]);
+        }
+        text.push_str(&format!("X{s} {} {}\n", ports.join(" "), cell.name));
+        nodes.extend(nets.iter().map(|n| format!("x{s}.{n}")));
+        nodes.extend(state.outputs.iter().map(|(p, _)| format!("out{s}_{p}").to_ascii_lowercase()));
+    }
+    Ok(Circuit { text, nodes })
+}
+
+fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
+    let want = if kind == "VDD" { "primary_power" } else { "primary_ground" };
+    cell.kit_cell
+        .pg_pins
+        .iter()
+        .find(|p| p.pg_type.as_deref() == Some(want))
+        .map(|p| p.name.clone())
+        .with_context(|| format!("cell {} has no {want} pg_pin", cell.name))
+}
+
+fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {
+    let mut v = Vec::new();
+    for &s in ids {
+        let st = &states[s];
+        v.push(format!("i(VDD{s})"));
+        v.push(format!("i(VSS{s})"));
+        v.extend((0..st.inputs.len()).map(|k| format!("i(VIN{s}_{k})")));
+    }
+    v
+}
+
+fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &str, limit: u64) -> Result<Deck> {
+    let kit_card = (job.kit.model_card(job.corner)?, job.kit.osdi()?);
+    let mut all = vec![
+        ("title", job.describe()),
+        ("model_card", kit_card.0.display().to_string()),
+        ("cell_subckt", to_ngspice_subckt(&job.cell.subckt())),
+        ("temp", num(job.temp)),
+    ];
+    all.extend(vars);
+    Ok(Deck {
+        template: template.into(),
+        label: job.describe(),
+        text: render(template, &all)?,
+        includes: vec![kit_card.0],
+        osdi: kit_card.1,
+        outputs: vec![outputs.into()],
+        time_limit: std::time::Duration::from_secs(limit),
+    })
+}
+
+/// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]).
+pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame) -> Result<Deck> {
+    let c = circuit(job, states, ids, Some(start), frame)?;
+    let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
+    let tstop = steps as f64 * STEP + HOLD;
+    let bp: Vec<String> = breakpoints(steps, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
+    let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
+    vectors.extend(current_vectors(states, ids));
+    deck(
+        job,
+        "cell_tran.sp",
+        vec![
+            ("instances", c.text),
+            ("tran_options", options.into()),
+            ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
+            ("step", ps(STEP)),
+            ("edge", ps(EDGE)),
+            ("tstep", ps(HOLD / 100.0)),
+            ("tstop", ps(tstop)),
+            ("tstart", ps(tstop - HOLD / 2.0)),
+            ("vectors", vectors.join(" ")),
+        ],
+        "tran_end.txt",
+        600,
+    )
+}
+
+/// The operating-point deck seeded with the transient's end voltages (`seed`: node voltages
+/// above VSS).
+pub fn op_deck(
+    job: &LeakageJob,
+    states: &[CellState],
+    ids: &[usize],
+    seed: &[(String, f64)],
+    options: &str,
+    probe: bool,
+    frame: Frame,
+) -> Result<Deck> {
+    let c = circuit(job, states, ids, None, frame)?;
+    let low = frame.low(job.vdd);
+    let nodesets: Vec<String> = seed.iter().map(|(n, v)| format!(".nodeset v({n})={}", num(v + low))).collect();
+    let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
+    vectors.extend(current_vectors(states, ids));
+    if probe {
+        vectors.extend(probe_vectors(job.cell, ids));
+    }
+    deck(
+        job,
+        "cell_op.sp",
+        vec![
+            ("instances", c.text),
+            ("nodesets", nodesets.join("\n")),
+            ("solver_options", options.into()),
+            ("vectors", vectors.join(" ")),
+        ],
+        "op.txt",
+        // a good operating point takes well under a second; a stuck one moves down the ladder
+        10,
+    )
+}
+
+fn table(out: &RunOutput, file: &str, deck: &Deck) -> Result<WrTable> {
+    WrTable::parse(out.file(file)?).with_context(|| format!("{}: reading {file}", deck.describe()))
+}
+
+/// Settled leakage of every reachable state of the job's cell.
+pub fn state_leakage(cache: &Cache, job: &LeakageJob) -> Result<Vec<StateLeakage>> {
+    let states = Behaviour::of(job.cell)?.states()?;
+    state_leakage_of(cache, job, &states, false)
+}
+
+/// [`state_leakage`] with each state's VDD current split into components.
+pub fn state_components(cache: &Cache, job: &LeakageJob) -> Result<Vec<StateLeakage>> {
+    let states = Behaviour::of(job.cell)?.states()?;
+    state_leakage_of(cache, job, &states, true)
+}
+
+/// Settled leakage of the given states (with components when `probe`).
+pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], probe: bool) -> Result<Vec<StateLeakage>> {
+    let all: Vec<usize> = (0..states.len()).collect();
+    match settle_states(cache, job, states, &all, probe) {
+        Ok(v) => Ok(v),
+        // a transient of many instances can fail where each alone runs (SDFHx2's 32): one
+        // transient per state
+        Err(joint) => {
+            let mut out = Vec::new();
+            for s in all {
+                out.extend(settle_states(cache, job, states, &[s], probe).with_context(|| format!("after all states together failed: {joint:#}"))?);
+            }
+            Ok(out)
+        }
+    }
+}
+
+/// The transient that sets up states `ids`, through its ladder of starts, rails and step
+/// controls (all states together: the first two rungs only); the table of its hold and the
+/// potential of its VSS.
+fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize]) -> Result<(WrTable, f64)> {
+    let mut failures = Vec::new();
+    let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
+    let ladder: Vec<(&str, Start, Frame)> = TRAN_OPTIONS.iter().flat_map(|o| starts.iter().map(move |(s, f)| (*o, *s, *f))).collect();
+    let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
+    for &(options, start, frame) in &ladder[..rungs] {
+        let tran = tran_deck(job, states, ids, options, start, frame)?;
+        match cache.run(&tran).and_then(|out| table(&out, "tran_end.txt", &tran)) {
+            Ok(t) if !t.rows.is_empty() => return Ok((t, frame.low(job.vdd))),
+            Ok(_) => failures.push(format!("{}: no rows in the hold", tran.describe())),
+            Err(e) => failures.push(format!("{start:?} start, {frame:?} rails, {options}: {e:#}")),
+        }
+    }
+    let which: Vec<String> = ids.iter().map(|&s| states[s].label()).collect();
+    bail!("{}: the transient that sets up states [{}] failed:\n{}", job.describe(), which.join("; "), failures.join("\n"))
+}
+
+/// Sets up states `ids` in one transient and samples their settled leakage.
+fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
+    let (t, tran_low) = setup_transient(cache, job, states, ids)?;
+    let last = t.rows.last().context("transient wrote no rows")?;
+    let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
+    let seed: Vec<(String, f64)> =
+        nodes.iter().map(|n| Ok((n.clone(), last[t.col(&format!("v({n})"))?] - tran_low))).collect::<Result<_>>()?;
+    match settled(cache, job, states, ids, &seed, &t, probe) {
+        Ok(v) => Ok(v),
+        // several instances in one operating point can fail where each alone converges (DHLx1
+        // at FF -40 C): then one operating point per state
+        Err(joint) => {
+            let mut out = Vec::new();
+            for &s in ids {
+                match settled(cache, job, states, &[s], &seed, &t, probe) {
+                    Ok(v) => out.extend(v),
+                    // the operating point found no solution near the held state, or another
+                    // one (a latch flipped): the end of the hold, if it has settled
+                    Err(alone) if !probe => out.push(from_transient(job, states, s, &t, tran_low).with_context(|| {
+                        format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient")
+                    })?),
+                    Err(alone) => return Err(alone.context(format!("after the states together failed: {joint:#}"))),
+                }
+            }
+            Ok(out)
+        }
+    }
+}
+
+/// Relative change of the mean VDD current between the two halves of the written window (the
+/// last half of the hold) that a transient-sampled state may show (it is then settled).
+const TRAN_SETTLED: f64 = 0.005;
+
+/// A state's leakage from the end of the transient hold, when no operating point converges:
+/// accepted only if the outputs hold their levels, the VDD current changed by less than
+/// [`TRAN_SETTLED`] between the two halves of the written window, and the currents balance
+/// (1 % or 2 pA: transient branch currents are quantised at about 1 pA).
+fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+    let state = &states[s];
+    let fail = |what: String| anyhow::anyhow!("{}, state {} ({}), transient end: {what}", job.describe(), s, state.label());
+    let last = t.rows.last().context("transient wrote no rows")?;
+    for (pin, want) in &state.outputs {
+        let v = last[t.col(&format!("v(out{s}_{})", pin.to_ascii_lowercase()))?] - low;
+        if logic(v, job.vdd) != Some(*want) {
+            return Err(fail(format!("output {pin} at {v} V above VSS, expected {}", u8::from(*want))));
+        }
+    }
+    let mean = |name: &str, rows: &[Vec<f64>]| -> Result<f64> {
+        let c = t.col(name)?;
+        Ok(rows.iter().map(|r| r[c]).sum::<f64>() / rows.len().max(1) as f64)
+    };
+    let half = t.rows.len() / 2;
+    if half < 2 {
+        return Err(fail(format!("only {} points in the window", t.rows.len())));
+    }
+    let vdd_name = format!("i(VDD{s})");
+    let (first, second) = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
+    let drift = (second / first - 1.0).abs();
+    if drift.is_nan() || drift >= TRAN_SETTLED {
+        return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A over the window")));
+    }
+    let i_vdd = mean(&vdd_name, &t.rows)?;
+    let i_vss = mean(&format!("i(VSS{s})"), &t.rows)?;
+    let i_inputs: Vec<f64> = (0..state.inputs.len()).map(|k| mean(&format!("i(VIN{s}_{k})"), &t.rows).map(|i| -i)).collect::<Result<_>>()?;
+    let residual = i_vdd + i_inputs.iter().sum::<f64>() - i_vss;
+    if residual.is_nan() || residual.abs() > 2e-12_f64.max(0.01 * i_vdd.abs()) || i_vdd <= 0.0 {
+        return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_inputs:?} - VSS {i_vss:e} = {residual:e} A")));
+    }
+    Ok(StateLeakage {
+        label: state.label(),
+        when: state.when(),
+        i_vdd,
+        i_vss,
+        i_inputs,
+        i_vdd_tran: i_vdd,
+        power: i_vdd * job.vdd,
+        settled_by: SettledBy::Transient,
+        components: None,
+    })
+}
+
+/// The settled operating point of states `ids` together, through the ladder of rails and
+/// Newton settings.
+fn settled(
+    cache: &Cache,
+    job: &LeakageJob,
+    states: &[CellState],
+    ids: &[usize],
+    seed: &[(String, f64)],
+    t: &WrTable,
+    probe: bool,
+) -> Result<Vec<StateLeakage>> {
+    let mine = |n: &str| ids.iter().any(|s| n.starts_with(&format!("x{s}.")) || n.starts_with(&format!("out{s}_")));
+    let seed: Vec<(String, f64)> = seed.iter().filter(|(n, _)| mine(n)).cloned().collect();
+    let mut failures = Vec::new();
+    // all states together: the shifted rails with each Newton setting; one state alone: both
+    // rails with the tightest setting (a failing ladder costs up to its time limit per step)
+    let ladder: Vec<(Frame, &str)> = if ids.len() > 1 {
+        SOLVER_OPTIONS.iter().map(|o| (Frame::Shifted, *o)).collect()
+    } else {
+        vec![(Frame::Shifted, SOLVER_OPTIONS[0]), (Frame::Plain, SOLVER_OPTIONS[0])]
+    };
+    {
+        for (frame, options) in ladder {
+            let op = op_deck(job, states, ids, &seed, options, probe, frame)?;
+            match cache.run(&op).and_then(|out| {
+                let o = table(&out, "op.txt", &op)?;
+                settle_check(job, states, ids, &seed, t, &o, probe, frame).with_context(|| op.describe())
+            }) {
+                Ok(v) => return Ok(v),
+                Err(e) => failures.push(format!("{frame:?} rails, {options}: {e:#}")),
+            }
+        }
+    }
+    let which: Vec<String> = ids.iter().map(|&s| states[s].label()).collect();
+    bail!("{}: no settled operating point for states [{}]:\n{}", job.describe(), which.join("; "), failures.join("\n"))
+}
+
+/// Logic level of a node voltage above VSS; `None` near mid-rail.
+fn logic(v: f64, vdd: f64) -> Option<bool> {
+    let x = v / vdd;
+    if x > 0.7 {
+        Some(true)
+    } else if x < 0.3 {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// The settle check: the operating point must keep every node that was at a logic level at
+/// the end of the transient at that level, give the state's outputs, and balance its currents
+/// (VDD in = VSS out + inputs out, within 1 % or 1 pA).
+#[allow(clippy::too_many_arguments)]
+fn settle_check(
+    job: &LeakageJob,
+    states: &[CellState],
+    ids: &[usize],
+    seed: &[(String, f64)],
+    tran: &WrTable,
+    op: &WrTable,
+    probe: bool,
+    frame: Frame,
+) -> Result<Vec<StateLeakage>> {
+    let low = frame.low(job.vdd);
+    let vdd_pin = pg(job.cell, "VDD")?;
+    let row = op.rows.first().context("operating point wrote no row")?;
+    let get = |t: &WrTable, r: &[f64], v: &str| -> Result<f64> { Ok(r[t.col(v)?]) };
+    let mut out = Vec::new();
+    for &s in ids {
+        let state = &states[s];
+        let fail = |what: String| anyhow::anyhow!("{}, state {} ({}): {what}", job.describe(), s, state.label());
+        for (n, v_end) in seed.iter().filter(|(n, _)| n.starts_with(&format!("x{s}.")) || n.starts_with(&format!("out{s}_"))) {
+            let v_op = get(op, row, &format!("v({n})"))? - low;
+            if let Some(l) = logic(*v_end, job.vdd) {
+                if logic(v_op, job.vdd) != Some(l) {
+                    return Err(fail(format!("node {n} left its level: {v_end} V at the end of the hold, {v_op} V settled")));
+                }
+            }
+        }
+        for (pin, want) in &state.outputs {
+            let v = get(op, row, &format!("v(out{s}_{})", pin.to_ascii_lowercase()))? - low;
+            if logic(v, job.vdd) != Some(*want) {
+                return Err(fail(format!("output {pin} at {v} V above VSS, expected {}", u8::from(*want))));
+            }
+        }
+        let i_vdd = get(op, row, &format!("i(VDD{s})"))?;
+        let i_vss = get(op, row, &format!("i(VSS{s})"))?;
+        let i_inputs: Vec<f64> =
+            (0..state.inputs.len()).map(|k| get(op, row, &format!("i(VIN{s}_{k})")).map(|i| -i)).collect::<Result<_>>()?;
+        let residual = i_vdd + i_inputs.iter().sum::<f64>() - i_vss;
+        if residual.is_nan() || residual.abs() > 1e-12_f64.max(0.01 * i_vdd.abs()) {
+            return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_inputs:?} - VSS {i_vss:e} = {residual:e} A")));
+        }
+        if i_vdd <= 0.0 {
+            return Err(fail(format!("VDD current {i_vdd:e} A is not positive")));
+        }
+        let col = tran.col(&format!("i(VDD{s})"))?;
+        let i_vdd_tran = tran.rows.iter().map(|r| r[col]).sum::<f64>() / tran.rows.len() as f64;
+        out.push(StateLeakage {
+            label: state.label(),
+            when: state.when(),
+            i_vdd,
+            i_vss,
+            i_inputs,
+            i_vdd_tran,
+            power: i_vdd * job.vdd,
+            settled_by: SettledBy::OperatingPoint,
+            components: if probe {
+                Some(components(job.cell, &vdd_pin, s, i_vdd, &|v: &str| get(op, row, v))?)
+            } else {
+                None
+            },
+        });
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::catalogue::catalogue;
+    use crate::kit::{corner_vdd, Flavour};
+    use crate::liberty::Expr;
+
+    #[test]
+    fn breakpoints_restart_small_at_every_edge() {
+        let bp = breakpoints(3, 3.0 * STEP + HOLD);
+        for k in 1..=3 {
+            let t = k as f64 * STEP;
+            assert!(bp.iter().any(|b| (b - t).abs() < 1e-18), "edge {k}");
+            assert!(bp.iter().any(|b| (b - t - FIRST_STEP).abs() < 1e-18), "first step after edge {k}");
+        }
+        assert!(bp.windows(2).all(|w| w[1] > w[0]));
+        assert_eq!(ps(210e-12), "210p");
+    }
+
+    /// DFFHQNx1 R at the kit's TT corner: every state settles, the states differ, and each is
+    /// within a factor of two of the kit's value for the same `when` (the issue's bound is a
+    /// 50 % median; this guards the order of magnitude and the state bookkeeping).
+    #[test]
+    fn dff_states_settle_and_track_the_kit() {
+        let kit = Kit::from_env().unwrap();
+        let cache = Cache::from_env().unwrap();
+        let cells = catalogue(&kit, &[Flavour::R]).unwrap();
+        let cell = cells.iter().find(|c| c.base == "DFFHQNx1").unwrap();
+        let job = LeakageJob { kit: &kit, cell, corner: Corner::TT, vdd: corner_vdd(&kit, Corner::TT).unwrap(), temp: 25.0 };
+        let res = state_leakage(&cache, &job).unwrap();
+        assert_eq!(res.len(), 8);
+        let (lo, hi) = res.iter().fold((f64::MAX, 0.0_f64), |(l, h), r| (l.min(r.power), h.max(r.power)));
+        assert!(hi / lo > 1.1, "states should differ: {lo:e}..{hi:e}");
+        for r in &res {
+            let ours = Expr::parse(&r.when).unwrap();
+            let kit_pw = cell
+                .kit_cell
+                .leakage_power
+                .iter()
+                .filter(|l| l.related_pg_pin.as_deref() == Some("VDD"))
+                .find(|l| Expr::parse(l.when.as_deref().unwrap()).unwrap().equivalent(&ours) == Some(true))
+                .unwrap()
+                .value;
+            let ratio = r.power * 1e12 / kit_pw;
+            assert!((0.5..2.0).contains(&ratio), "{}: ours {:.1} pW kit {kit_pw} pW", r.label, r.power * 1e12);
+            // the hold's end is close to the settled point: the op finishes a settle, it does not jump
+            assert!((r.i_vdd_tran / r.i_vdd - 1.0).abs() < 0.1, "{}: tran {:e} op {:e}", r.label, r.i_vdd_tran, r.i_vdd);
+        }
+    }
+}

@@ -7,14 +7,16 @@ sign off at 125 and 150 C.
 ## Set-up on a fresh machine: two commands
 
 ```sh
-make run     # the main job on a small default: R flavour, TT corner -> out/R_TT/
-make test    # the test suite (unit, kit readers, lecture cases, ngspice integration)
+make run     # the main job on a small default: R flavour, SS corner -> out/run/ (device fit,
+             # stack proof, and out/run/lib/jleak_SEQ_RVT_SS_150C.lib with DFFHQNx1 at 150 C)
+make test    # the test suite (unit, kit readers, lecture cases, ngspice, OpenSTA and Yosys)
 ```
 
 Both build with cargo, which fetches every Rust dependency from crates.io itself. They need
 what the `chip` machine provides: `cargo`, `ngspice` (45, with OSDI), the ASAP7 kit under
 `$PDK_ROOT/asap7` and the kit Liberty under `$FLOW_HOME/platforms/asap7/lib/NLDM`. A missing
-variable or file is an error that names it. `.ci/run` runs `make test`.
+variable or file is an error that names it; the tests also need `sta` (OpenSTA 3.1) and
+`yosys` (0.69) on PATH. `.ci/run` runs `make test`.
 
 ## What it does now
 
@@ -34,7 +36,32 @@ variable or file is an error that names it. `.ci/run` runs `make test`.
 - **Stack model** (`src/stack`): a general series-stack solver (KCL at every internal node,
   Newton with line search) that takes either model, proven against ngspice operating points.
 
-Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`.
+- **Cell states** (`src/cell/states.rs`): every reachable state of each cell enumerated from
+  its kit Liberty function (ff/latch/statetable, clear/preset, pin functions), with the input
+  sequence that sets it up (a capture, one active edge or a forcing level, then inputs moved
+  one by one without disturbing the stored value). The set equals the kit's `when` list for
+  all seven cells (a test compares them as boolean functions).
+- **State leakage in ngspice** (`src/cell/leakage.rs`, `decks/cell_tran.sp`,
+  `decks/cell_op.sp`): one instance per state in one transient (power-up, the switching
+  sequence, a 1 ms hold), then a DC operating point seeded with the hold's end. The operating
+  point is accepted only if every node keeps its logic level, the outputs are right and the
+  currents balance; where no operating point converges, the hold's end is taken if its VDD
+  current has settled (< 0.5 % change over the last 100 µs). Failures name cell, state,
+  corner and deck.
+- **Pin capacitance** (`src/cell/pin_cap.rs`, `decks/pin_cap.sp`): charge integration on the
+  kit's extracted netlists, worst case over the states of the other inputs.
+- **Liberty** (`src/liberty/writer.rs`, `src/cell/library.rs`): one file per cell and corner
+  (`out/lib/<corner>/<cell>.lib`), merged per flavour and corner
+  (`out/lib/jleak_SEQ_<RVT|LVT|SLVT>_<corner>.lib`). Header syntax, pg_pins, pin functions and
+  ff/latch/statetable groups come from the kit's Liberty by code; every number is ours.
+  Checks: `sta/` (OpenSTA reads every file without a warning; report_power equals the sum of
+  the forced states), `yosys/` (dfflibmap maps flops and latches onto our cells).
+- **Components** (`jleak components`): each state's VDD current split into channel, gate and
+  junction/GIDL currents from the BSIM-CMG operating-point currents of every device.
+
+Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`,
+`reports/liberty.md`, `reports/leakage-components.md`. A small Liberty sample is committed in
+`liberty/`.
 
 ## Commands
 
@@ -45,10 +72,16 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak fit --flavour R,L,SL --corner SS,TT,FF [--report F] [--json]` | model fits |
 | `jleak stack --flavour R --type n --corner SS --temp 150 --depth 3 [--gates off,on,off]` | one stack: models and ngspice |
 | `jleak prove-stacks --flavour ... --corner ... [--temps 0,125] [--report F]` | all stacks of depth 2-4 |
-| `jleak flow --flavour R --corner TT --out out/R_TT` | the whole flow for a selection |
+| `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
+| `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
+| `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
+| `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
+| `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
 
-Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make reports`
-(`FLAVOURS=` and `CORNERS=` select).
+Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`
+(all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
+SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select).
+The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
 
