@@ -50,7 +50,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * QN)";
-      value : 9835.28;
+      value : 9835.31;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -65,22 +65,22 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * !QN)";
-      value : 16376.8;
+      value : 16376.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * !D * QN)";
-      value : 8503.05;
+      value : 8503.02;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * D * !QN)";
-      value : 13675.4;
+      value : 13675.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * D * QN)";
-      value : 9230.12;
+      value : 9230.11;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -124,12 +124,12 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * !QN)";
-      value : 16378;
+      value : 16378.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * !D * QN)";
-      value : 8504.37;
+      value : 8504.34;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -149,7 +149,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * QN)";
-      value : 9833.87;
+      value : 9833.91;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -223,7 +223,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * SE * !SI * !QN)";
-      value : 21564.4;
+      value : 21564.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -253,7 +253,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * D * !SE * SI * !QN)";
-      value : 24696.3;
+      value : 24696.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -268,7 +268,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * D * SE * !SI * QN)";
-      value : 13760.7;
+      value : 13760.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -293,7 +293,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * !SE * SI * !QN)";
-      value : 21291.2;
+      value : 21291.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -313,7 +313,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * SE * SI * !QN)";
-      value : 20455;
+      value : 20455.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -343,7 +343,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * D * SE * !SI * !QN)";
-      value : 22375.9;
+      value : 22376;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -418,12 +418,12 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * !RESETN * !SETN * !QN)";
-      value : 12147.5;
+      value : 12147.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * !D * !RESETN * SETN * QN)";
-      value : 15595.8;
+      value : 15595.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -443,12 +443,12 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * D * !RESETN * !SETN * !QN)";
-      value : 17676.5;
+      value : 17676.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * D * !RESETN * SETN * QN)";
-      value : 19891.6;
+      value : 19891.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -468,7 +468,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * !RESETN * !SETN * !QN)";
-      value : 11209.1;
+      value : 11209.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -478,7 +478,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * RESETN * !SETN * !QN)";
-      value : 22157.2;
+      value : 22157;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -488,12 +488,12 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * RESETN * SETN * QN)";
-      value : 12821.3;
+      value : 12821.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * D * !RESETN * !SETN * !QN)";
-      value : 11934.8;
+      value : 11934.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -508,7 +508,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * D * RESETN * SETN * !QN)";
-      value : 20076.7;
+      value : 20076.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -577,7 +577,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * !Q)";
-      value : 10754.9;
+      value : 10755;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -646,7 +646,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * !Q)";
-      value : 15723.3;
+      value : 15723.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -666,7 +666,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * D * !Q)";
-      value : 15994.2;
+      value : 15994.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -716,7 +716,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !ENA * !SE * !GCLK)";
-      value : 13828.8;
+      value : 13828.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -731,7 +731,7 @@ library (jleak_SEQ_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * ENA * SE * !GCLK)";
-      value : 12311;
+      value : 12311.1;
       related_pg_pin : VDD;
     }
     leakage_power () {

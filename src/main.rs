@@ -377,15 +377,34 @@ fn run(cli: Cli) -> Result<()> {
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
             let cells = sel.cells(&kit, &flavour)?;
             let jobs: Vec<_> = cells.iter().flat_map(|c| pvt.iter().map(move |p| (c, *p))).collect();
-            let done = jobs
+            let results: Vec<Result<CellComponents>> = jobs
                 .par_iter()
                 .map(|(c, p)| {
                     let vdd = corner_vdd(&kit, p.corner)?;
                     let job = LeakageJob { kit: &kit, cell: c, corner: p.corner, vdd, temp: p.temp };
                     Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)? })
                 })
-                .collect::<Result<Vec<_>>>()?;
-            let note = format!("Written by `jleak components` ({} ngspice processes this run, {} cache hits, {:.0} s).", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+                .collect();
+            // a cell that could not be characterised is named in the report with its error, not dropped
+            let mut done = Vec::new();
+            let mut failed = Vec::new();
+            for ((c, p), r) in jobs.iter().zip(results) {
+                match r {
+                    Ok(v) => done.push(v),
+                    Err(e) => {
+                        let first = format!("{e:#}").lines().last().unwrap_or("").chars().take(400).collect::<String>();
+                        eprintln!("{} {}: {first}", c.name, p.name());
+                        failed.push(format!("{} at {}: {first}", c.name, p.name()));
+                    }
+                }
+            }
+            let note = format!(
+                "Written by `jleak components` ({} ngspice processes this run, {} cache hits, {:.0} s).{}",
+                cache.runs(),
+                cache.hits(),
+                started.elapsed().as_secs_f64(),
+                if failed.is_empty() { String::new() } else { format!("\n\n**Not characterised ({}):**\n\n- {}", failed.len(), failed.join("\n- ")) }
+            );
             let text = components::render(&done, &note);
             match report {
                 Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,

@@ -20,6 +20,8 @@ use crate::spice::{render, Cache, Deck, RunOutput, WrTable};
 /// the initial operating point is then trivial. (An operating point of the powered cell at
 /// t = 0 failed for DHLx1 at FF -40 C in every setting tried with several instances.)
 const POWER_UP: f64 = 50e-12;
+/// Capacitance on every output, F.
+const OUTPUT_LOAD: f64 = 1e-15;
 /// Time per step of a switching sequence and edge time of the inputs.
 const STEP: f64 = 200e-12;
 const EDGE: f64 = 10e-12;
@@ -284,6 +286,12 @@ fn circuit(job: &LeakageJob, states: &[CellState], ids: &[usize], pwl: Option<St
             bail!("{}: CDL port {} has no Liberty pin", job.describe(), cell.cdl_ports[i]);
         }
         text.push_str(&format!("X{s} {} {}\n", ports.join(" "), cell.name));
+        // a small load on every output: an unloaded QN stopped the power-up of DFFHQNx1 at
+        // -40 C with "timestep too small" (a DC operating point does not see it)
+        for (pin, _) in &state.outputs {
+            let node = format!("out{s}_{pin}").to_ascii_lowercase();
+            text.push_str(&format!("CL{s}_{pin} {node} vssrail {}\n", num(OUTPUT_LOAD)));
+        }
         nodes.extend(nets.iter().map(|n| format!("x{s}.{n}")));
         nodes.extend(state.outputs.iter().map(|(p, _)| format!("out{s}_{p}").to_ascii_lowercase()));
     }

@@ -4,7 +4,7 @@ Per-state leakage (our ngspice runs of the kit's plain CDL netlists, settled ope
 
 **828 states: median |error| 28.5 %, worst -42 %.**
 
-Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 176 ngspice processes this run, 515 cache hits, 391 s).
+Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 637 ngspice processes this run, 63 cache hits, 449 s).
 
 ![histogram](liberty.svg)
 
@@ -61,26 +61,26 @@ Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 176 ngspice pr
 | cell | flavour | corner | states | median | worst | worst state | ours (pW) | kit (pW) |
 |---|---|---|---|---|---|---|---|---|
 | DFFHQNx1 | R | TT_25C | 8 | 27.5 % | -31 % | `CLK=1 D=1 QN=1` | 159.61 | 232.82 |
-| DFFHQNx1 | R | FF_0C | 8 | 21.1 % | -23 % | `CLK=1 D=1 QN=0` | 84.01 | 108.50 |
+| DFFHQNx1 | R | FF_0C | 8 | 21.1 % | -23 % | `CLK=1 D=1 QN=0` | 84.00 | 108.50 |
 | DFFHQNx1 | R | SS_100C | 8 | 23.9 % | -30 % | `CLK=1 D=1 QN=1` | 1801.73 | 2590.06 |
 | DFFLQNx1 | R | TT_25C | 8 | 27.8 % | -31 % | `CLK=0 D=1 QN=1` | 160.39 | 232.82 |
-| DFFLQNx1 | R | FF_0C | 8 | 20.9 % | -22 % | `CLK=1 D=1 QN=1` | 132.71 | 170.18 |
+| DFFLQNx1 | R | FF_0C | 8 | 20.8 % | -22 % | `CLK=1 D=1 QN=1` | 132.71 | 170.18 |
 | DFFLQNx1 | R | SS_100C | 8 | 23.9 % | -30 % | `CLK=0 D=1 QN=1` | 1802.54 | 2590.09 |
 | SDFHx2 | R | TT_25C | 32 | 27.7 % | -32 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 208.46 | 307.36 |
-| SDFHx2 | R | FF_0C | 32 | 21.6 % | -26 % | `CLK=1 D=1 SE=1 SI=1 QN=0` | 105.21 | 141.29 |
+| SDFHx2 | R | FF_0C | 32 | 21.6 % | -25 % | `CLK=1 D=1 SE=1 SI=1 QN=0` | 105.26 | 141.29 |
 | SDFHx2 | R | SS_100C | 32 | 23.8 % | -32 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 2161.50 | 3198.24 |
 | DFFASRHQNx1 | R | TT_25C | 20 | 27.1 % | -31 % | `CLK=1 D=1 RESETN=1 SETN=1 QN=1` | 203.72 | 294.46 |
-| DFFASRHQNx1 | R | FF_0C | 20 | 20.5 % | -24 % | `CLK=1 D=1 RESETN=1 SETN=1 QN=0` | 123.12 | 161.46 |
-| DFFASRHQNx1 | R | SS_100C | 20 | 24.2 % | -29 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 2351.97 | 3293.52 |
+| DFFASRHQNx1 | R | FF_0C | 20 | 20.5 % | -24 % | `CLK=1 D=1 RESETN=1 SETN=1 QN=0` | 123.22 | 161.46 |
+| DFFASRHQNx1 | R | SS_100C | 20 | 24.2 % | -29 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 2351.87 | 3293.52 |
 | DHLx1 | R | TT_25C | 6 | 27.8 % | -29 % | `CLK=0 D=1 Q=1` | 121.38 | 171.10 |
 | DHLx1 | R | FF_0C | 6 | 21.3 % | -22 % | `CLK=1 D=1 Q=1` | 98.55 | 127.08 |
 | DHLx1 | R | SS_100C | 6 | 24.0 % | -26 % | `CLK=0 D=1 Q=1` | 1645.75 | 2217.78 |
 | DLLx2 | R | TT_25C | 6 | 28.0 % | -30 % | `CLK=1 D=1 Q=1` | 156.00 | 224.43 |
 | DLLx2 | R | FF_0C | 6 | 21.0 % | -23 % | `CLK=1 D=1 Q=0` | 115.13 | 150.26 |
 | DLLx2 | R | SS_100C | 6 | 24.2 % | -28 % | `CLK=1 D=1 Q=1` | 1913.39 | 2671.24 |
-| ICGx1 | R | TT_25C | 12 | 27.0 % | -30 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 208.48 | 299.38 |
-| ICGx1 | R | FF_0C | 12 | 23.0 % | -25 % | `CLK=1 ENA=1 SE=1 GCLK=0` | 124.57 | 166.30 |
-| ICGx1 | R | SS_100C | 12 | 22.6 % | -29 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 2388.74 | 3387.51 |
+| ICGx1 | R | TT_25C | 12 | 27.0 % | -30 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 208.43 | 299.38 |
+| ICGx1 | R | FF_0C | 12 | 23.0 % | -25 % | `CLK=1 ENA=1 SE=1 GCLK=0` | 124.55 | 166.30 |
+| ICGx1 | R | SS_100C | 12 | 22.6 % | -29 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 2388.68 | 3387.51 |
 | DFFHQNx1 | L | TT_25C | 8 | 32.7 % | -39 % | `CLK=1 D=1 QN=1` | 1393.44 | 2266.14 |
 | DFFHQNx1 | L | FF_0C | 8 | 36.0 % | -40 % | `CLK=1 D=1 QN=1` | 795.89 | 1331.64 |
 | DFFHQNx1 | L | SS_100C | 8 | 24.9 % | -31 % | `CLK=1 D=1 QN=1` | 12757.80 | 18606.00 |
@@ -90,53 +90,53 @@ Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 176 ngspice pr
 | SDFHx2 | L | TT_25C | 32 | 32.7 % | -40 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 1784.18 | 2964.47 |
 | SDFHx2 | L | FF_0C | 32 | 36.0 % | -41 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 1046.56 | 1774.91 |
 | SDFHx2 | L | SS_100C | 32 | 24.7 % | -33 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 15532.30 | 23288.60 |
-| DFFASRHQNx1 | L | TT_25C | 20 | 33.0 % | -37 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 1733.99 | 2744.04 |
+| DFFASRHQNx1 | L | TT_25C | 20 | 33.0 % | -37 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 1734.05 | 2744.04 |
 | DFFASRHQNx1 | L | FF_0C | 20 | 35.6 % | -39 % | `CLK=1 D=1 RESETN=1 SETN=1 QN=1` | 990.50 | 1622.10 |
-| DFFASRHQNx1 | L | SS_100C | 20 | 25.2 % | -30 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 16407.44 | 23350.40 |
-| DHLx1 | L | TT_25C | 6 | 32.8 % | -35 % | `CLK=0 D=1 Q=1` | 1083.09 | 1663.82 |
+| DFFASRHQNx1 | L | SS_100C | 20 | 25.2 % | -30 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 16407.47 | 23350.40 |
+| DHLx1 | L | TT_25C | 6 | 32.8 % | -35 % | `CLK=0 D=1 Q=1` | 1083.08 | 1663.82 |
 | DHLx1 | L | FF_0C | 6 | 36.2 % | -38 % | `CLK=0 D=1 Q=1` | 575.49 | 925.49 |
 | DHLx1 | L | SS_100C | 6 | 25.0 % | -27 % | `CLK=0 D=1 Q=1` | 11275.39 | 15417.60 |
 | DLLx2 | L | TT_25C | 6 | 32.8 % | -37 % | `CLK=1 D=1 Q=1` | 1373.40 | 2184.32 |
 | DLLx2 | L | FF_0C | 6 | 36.2 % | -39 % | `CLK=1 D=1 Q=1` | 760.03 | 1253.76 |
-| DLLx2 | L | SS_100C | 6 | 25.1 % | -29 % | `CLK=1 D=1 Q=1` | 13356.78 | 18933.20 |
-| ICGx1 | L | TT_25C | 12 | 31.3 % | -38 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 1792.96 | 2879.54 |
-| ICGx1 | L | FF_0C | 12 | 35.2 % | -39 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 1015.20 | 1677.26 |
-| ICGx1 | L | SS_100C | 12 | 23.5 % | -31 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 16781.42 | 24162.50 |
-| DFFHQNx1 | SL | TT_25C | 8 | 32.2 % | -38 % | `CLK=1 D=1 QN=1` | 14052.73 | 22683.70 |
-| DFFHQNx1 | SL | FF_0C | 8 | 36.5 % | -41 % | `CLK=1 D=1 QN=1` | 9141.86 | 15557.90 |
+| DLLx2 | L | SS_100C | 6 | 25.1 % | -29 % | `CLK=1 D=1 Q=1` | 13356.77 | 18933.20 |
+| ICGx1 | L | TT_25C | 12 | 31.3 % | -38 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 1792.82 | 2879.54 |
+| ICGx1 | L | FF_0C | 12 | 35.2 % | -39 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 1015.04 | 1677.26 |
+| ICGx1 | L | SS_100C | 12 | 23.5 % | -31 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 16781.41 | 24162.50 |
+| DFFHQNx1 | SL | TT_25C | 8 | 32.2 % | -38 % | `CLK=1 D=1 QN=1` | 14052.74 | 22683.70 |
+| DFFHQNx1 | SL | FF_0C | 8 | 36.5 % | -41 % | `CLK=1 D=1 QN=1` | 9141.87 | 15557.90 |
 | DFFHQNx1 | SL | SS_100C | 8 | 24.6 % | -31 % | `CLK=1 D=1 QN=1` | 82564.10 | 119627.00 |
 | DFFLQNx1 | SL | TT_25C | 8 | 32.2 % | -38 % | `CLK=0 D=1 QN=1` | 14054.46 | 22684.20 |
 | DFFLQNx1 | SL | FF_0C | 8 | 36.5 % | -41 % | `CLK=0 D=1 QN=1` | 9143.91 | 15558.00 |
 | DFFLQNx1 | SL | SS_100C | 8 | 24.6 % | -31 % | `CLK=0 D=1 QN=1` | 82579.54 | 119655.00 |
 | SDFHx2 | SL | TT_25C | 32 | 32.1 % | -39 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 17901.85 | 29548.20 |
-| SDFHx2 | SL | FF_0C | 32 | 36.5 % | -42 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 11888.09 | 20579.10 |
+| SDFHx2 | SL | FF_0C | 32 | 36.5 % | -42 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 11888.08 | 20579.10 |
 | SDFHx2 | SL | SS_100C | 32 | 24.4 % | -33 % | `CLK=1 D=1 SE=0 SI=1 QN=1` | 100734.48 | 149890.00 |
-| DFFASRHQNx1 | SL | TT_25C | 20 | 32.4 % | -37 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 17482.94 | 27546.90 |
-| DFFASRHQNx1 | SL | FF_0C | 20 | 36.6 % | -40 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 11187.46 | 18615.70 |
-| DFFASRHQNx1 | SL | SS_100C | 20 | 24.9 % | -29 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 105651.61 | 149475.00 |
-| DHLx1 | SL | TT_25C | 6 | 32.3 % | -34 % | `CLK=0 D=1 Q=1` | 11015.08 | 16781.40 |
-| DHLx1 | SL | FF_0C | 6 | 36.6 % | -38 % | `CLK=0 D=1 Q=1` | 6733.78 | 10944.50 |
+| DFFASRHQNx1 | SL | TT_25C | 20 | 32.4 % | -37 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 17483.04 | 27546.90 |
+| DFFASRHQNx1 | SL | FF_0C | 20 | 36.6 % | -40 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 11187.49 | 18615.70 |
+| DFFASRHQNx1 | SL | SS_100C | 20 | 24.9 % | -29 % | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 105651.52 | 149475.00 |
+| DHLx1 | SL | TT_25C | 6 | 32.3 % | -34 % | `CLK=0 D=1 Q=1` | 11015.07 | 16781.40 |
+| DHLx1 | SL | FF_0C | 6 | 36.6 % | -38 % | `CLK=0 D=1 Q=1` | 6733.79 | 10944.50 |
 | DHLx1 | SL | SS_100C | 6 | 24.8 % | -27 % | `CLK=0 D=1 Q=1` | 72717.03 | 98976.10 |
 | DLLx2 | SL | TT_25C | 6 | 32.3 % | -37 % | `CLK=1 D=1 Q=1` | 13901.10 | 21932.30 |
 | DLLx2 | SL | FF_0C | 6 | 36.6 % | -40 % | `CLK=1 D=1 Q=1` | 8789.64 | 14707.20 |
-| DLLx2 | SL | SS_100C | 6 | 25.0 % | -29 % | `CLK=1 D=1 Q=1` | 86482.06 | 121946.00 |
-| ICGx1 | SL | TT_25C | 12 | 30.6 % | -37 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 18060.06 | 28825.10 |
-| ICGx1 | SL | FF_0C | 12 | 35.2 % | -41 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 11610.84 | 19566.70 |
-| ICGx1 | SL | SS_100C | 12 | 23.2 % | -30 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 108233.65 | 154761.00 |
+| DLLx2 | SL | SS_100C | 6 | 25.0 % | -29 % | `CLK=1 D=1 Q=1` | 86482.05 | 121946.00 |
+| ICGx1 | SL | TT_25C | 12 | 30.6 % | -37 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 18060.07 | 28825.10 |
+| ICGx1 | SL | FF_0C | 12 | 35.2 % | -41 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 11610.90 | 19566.70 |
+| ICGx1 | SL | SS_100C | 12 | 23.2 % | -30 % | `CLK=0 ENA=1 SE=1 GCLK=0` | 108233.62 | 154761.00 |
 
 ## The ten worst states
 
 | cell | corner | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|---|---|
-| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 SE=0 SI=1 QN=1` | 11888.09 | 20579.10 | -42 % |
+| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 SE=0 SI=1 QN=1` | 11888.08 | 20579.10 | -42 % |
 | SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 SE=0 SI=0 QN=1` | 11888.75 | 20576.30 | -42 % |
-| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=0 D=0 SE=0 SI=1 QN=1` | 13867.11 | 23886.90 | -42 % |
-| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=0 SE=0 SI=1 QN=1` | 10888.01 | 18656.20 | -42 % |
-| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=0 SE=0 SI=0 QN=1` | 10744.18 | 18389.10 | -42 % |
-| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=0 D=0 SE=0 SI=0 QN=1` | 12608.72 | 21530.10 | -41 % |
+| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=0 D=0 SE=0 SI=1 QN=1` | 13867.03 | 23886.90 | -42 % |
+| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=0 SE=0 SI=1 QN=1` | 10887.95 | 18656.20 | -42 % |
+| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=0 SE=0 SI=0 QN=1` | 10744.10 | 18389.10 | -42 % |
+| SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=0 D=0 SE=0 SI=0 QN=1` | 12608.71 | 21530.10 | -41 % |
 | SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 SE=1 SI=1 QN=1` | 11906.13 | 20270.10 | -41 % |
 | SDFHx2_ASAP7_75t_SL | FF_0C | `CLK=1 D=0 SE=1 SI=1 QN=1` | 11906.79 | 20267.40 | -41 % |
-| DFFHQNx1_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 QN=1` | 9141.86 | 15557.90 | -41 % |
+| DFFHQNx1_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 QN=1` | 9141.87 | 15557.90 | -41 % |
 | DFFLQNx1_ASAP7_75t_SL | FF_0C | `CLK=0 D=1 QN=1` | 9143.91 | 15558.00 | -41 % |
 
 ## Reading (hand-written; `make kit-compare` regenerates the part above)
