@@ -135,12 +135,7 @@ pub fn cell_info(base: &str, flavour: Flavour, cdl: &Netlist, lib: &Library) -> 
             clock: p.clock,
         })
         .collect();
-    let power = cell
-        .pg_pins
-        .iter()
-        .find(|p| p.pg_type.as_deref() == Some("primary_power"))
-        .map(|p| p.name.clone())
-        .with_context(|| format!("cell {name} has no primary_power pg_pin"))?;
+    let power = cell.pg_pin_of("primary_power")?;
     let kit_when = cell
         .leakage_power
         .iter()

@@ -299,13 +299,7 @@ fn circuit(job: &LeakageJob, states: &[CellState], ids: &[usize], pwl: Option<St
 }
 
 fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
-    let want = if kind == "VDD" { "primary_power" } else { "primary_ground" };
-    cell.kit_cell
-        .pg_pins
-        .iter()
-        .find(|p| p.pg_type.as_deref() == Some(want))
-        .map(|p| p.name.clone())
-        .with_context(|| format!("cell {} has no {want} pg_pin", cell.name))
+    cell.kit_cell.pg_pin_of(if kind == "VDD" { "primary_power" } else { "primary_ground" })
 }
 
 fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {

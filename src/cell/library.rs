@@ -95,13 +95,7 @@ pub fn cell_liberty_text(kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, vdd: f
         if pvt.temp > 125.0 { "; 150 C extrapolates the kit's device models" } else { "" }
     );
     let mut lib = library_group(&kit_lib.tree, &library_name(cell.flavour, pvt), vdd, pvt.temp, &comment)?;
-    let power_pin = cell
-        .kit_cell
-        .pg_pins
-        .iter()
-        .find(|p| p.pg_type.as_deref() == Some("primary_power"))
-        .map(|p| p.name.clone())
-        .with_context(|| format!("cell {} has no primary_power pg_pin", cell.name))?;
+    let power_pin = cell.kit_cell.pg_pin_of("primary_power")?;
     let values: Vec<StateValue> = states.iter().map(|s| StateValue { when: s.when.clone(), value: s.power / unit.watts }).collect();
     let caps: Vec<PinCapacitance> =
         caps.iter().map(|c| PinCapacitance { pin: c.pin.clone(), rise: c.rise / farads, fall: c.fall / farads }).collect();

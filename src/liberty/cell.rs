@@ -165,6 +165,15 @@ impl Cell {
         })
     }
 
+    /// Name of the pg_pin of `pg_type` (`primary_power`, `primary_ground`); an error names the cell.
+    pub fn pg_pin_of(&self, pg_type: &str) -> anyhow::Result<String> {
+        self.pg_pins
+            .iter()
+            .find(|p| p.pg_type.as_deref() == Some(pg_type))
+            .map(|p| p.name.clone())
+            .ok_or_else(|| anyhow::anyhow!("cell {} has no {pg_type} pg_pin", self.name))
+    }
+
     /// The pin called `name`.
     pub fn pin(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)

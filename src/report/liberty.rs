@@ -44,12 +44,7 @@ pub fn compare(written: &[CellLiberty], kit: &dyn Fn(Flavour, crate::kit::Corner
         let lib = kit(w.flavour, w.pvt.corner)?;
         let unit = lib.header.leakage_power_unit.as_ref().context("kit Liberty without leakage_power_unit")?.watts;
         let cell = lib.cell(&w.cell).with_context(|| format!("cell {} missing from the kit Liberty", w.cell))?;
-        let power = cell
-            .pg_pins
-            .iter()
-            .find(|p| p.pg_type.as_deref() == Some("primary_power"))
-            .map(|p| p.name.clone())
-            .context("kit cell without primary_power pin")?;
+        let power = cell.pg_pin_of("primary_power")?;
         for s in &w.states {
             let ours = Expr::parse(&s.when)?;
             let kit_value = cell
