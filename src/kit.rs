@@ -265,20 +265,27 @@ impl Kit {
     /// The kit's sequential Liberty for a flavour and corner
     /// (`asap7sc7p5t_SEQ_<RVT|LVT|SLVT>_<corner>_nldm_<date>.lib`).
     pub fn seq_liberty(&self, flavour: Flavour, corner: Corner) -> Result<PathBuf> {
-        let prefix = format!("asap7sc7p5t_SEQ_{}_{}_nldm_", flavour.lib_tag(), corner.name());
+        self.liberty("SEQ", flavour, corner)
+    }
+
+    /// The kit's Liberty of one cell group (`SEQ`, `INVBUF`, ...) for a flavour and corner
+    /// (`asap7sc7p5t_<group>_<RVT|LVT|SLVT>_<corner>_nldm_<date>.lib`, or `.lib.gz`); the newest
+    /// date where several are installed.
+    pub fn liberty(&self, group: &str, flavour: Flavour, corner: Corner) -> Result<PathBuf> {
+        let prefix = format!("asap7sc7p5t_{group}_{}_{}_nldm_", flavour.lib_tag(), corner.name());
         let mut found: Vec<PathBuf> = std::fs::read_dir(&self.nldm)
             .with_context(|| format!("reading {}", self.nldm.display()))?
             .filter_map(|e| e.ok().map(|e| e.path()))
             .filter(|p| {
                 p.file_name()
                     .and_then(|n| n.to_str())
-                    .is_some_and(|n| n.starts_with(&prefix) && n.ends_with(".lib"))
+                    .is_some_and(|n| n.starts_with(&prefix) && (n.ends_with(".lib") || n.ends_with(".lib.gz")))
             })
             .collect();
         found.sort();
         match found.pop() {
             Some(p) => Ok(p),
-            None => bail!("no kit Liberty {prefix}*.lib in {}", self.nldm.display()),
+            None => bail!("no kit Liberty {prefix}*.lib[.gz] in {}", self.nldm.display()),
         }
     }
 }
@@ -325,6 +332,7 @@ mod tests {
             assert!(kit.cdl(f).is_ok());
             for c in Corner::ALL {
                 assert!(kit.seq_liberty(f, c).unwrap().to_str().unwrap().contains(f.lib_tag()));
+                assert!(kit.liberty("INVBUF", f, c).unwrap().to_str().unwrap().ends_with(".lib.gz"));
             }
         }
         assert!(kit.osdi().is_ok());

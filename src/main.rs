@@ -8,6 +8,7 @@ use clap::{Args, Parser, Subcommand};
 
 use jleak::cell::catalogue::{catalogue, request_name, CELLS};
 use jleak::cell::library::merge;
+use jleak::cell::reference_inverter::inverter_vs_kit;
 use jleak::device::table::{sweep_devices_spec, SweepSpec};
 use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
 use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType, Pvt};
@@ -417,6 +418,12 @@ fn run(cli: Cli) -> Result<()> {
             let cells = sel.cells(&kit, &flavour)?;
             let (written, _) = write_liberty(&kit, &cache, &cells, &Pvt::SHIPPED, &out)?;
             let cases = kit_compare::compare(&written, &|f, c| read_liberty(kit.seq_liberty(f, c)?))?;
+            let refs: Vec<_> = flavour
+                .iter()
+                .flat_map(|&f| Pvt::SHIPPED.map(|p| (f, p)))
+                .map(|(f, p)| inverter_vs_kit(&kit, &cache, f, p))
+                .collect::<Result<Vec<_>>>()?
+                .concat();
             let errors: Vec<f64> = cases.iter().map(|c| c.error()).collect();
             let summary = format!(
                 "{} states: median |error| {:.1} %, worst {:+.0} %",
@@ -431,7 +438,8 @@ fn run(cli: Cli) -> Result<()> {
                     "Written by `jleak kit-compare` ({} cells x {} flavours x 3 corners; {} ngspice processes this run, {} cache hits, {:.0} s).",
                     sel.bases()?.len(), flavour.len(), cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                std::fs::write(path, kit_compare::render(&cases, &svg_name, &note)).with_context(|| format!("writing {}", path.display()))?;
+                let text = kit_compare::render(&cases, &svg_name, &note) + "\n" + &kit_compare::render_reference(&refs, &cases);
+                std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))?;
                 std::fs::write(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             println!("{summary}");

@@ -4,3 +4,4 @@ pub mod states;
 pub mod pin_cap;
 pub mod leakage;
 pub mod library;
+pub mod reference_inverter;

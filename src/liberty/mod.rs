@@ -34,10 +34,18 @@ pub struct LibertyError {
     pub message: String,
 }
 
-/// Reads and parses a plain-text Liberty file.
+/// Reads and parses a Liberty file, plain text or gzip-compressed (`.gz`, as the kit ships most).
 pub fn read_liberty(path: impl AsRef<Path>) -> anyhow::Result<Library> {
     let path = path.as_ref();
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading Liberty file {}", path.display()))?;
+    let reading = || format!("reading Liberty file {}", path.display());
+    let text = if path.extension().is_some_and(|e| e == "gz") {
+        let mut text = String::new();
+        let file = std::fs::File::open(path).with_context(reading)?;
+        std::io::Read::read_to_string(&mut flate2::read::GzDecoder::new(file), &mut text).with_context(reading)?;
+        text
+    } else {
+        std::fs::read_to_string(path).with_context(reading)?
+    };
     Ok(parse_liberty(&text, &path.display().to_string())?)
 }
 

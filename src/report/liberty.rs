@@ -7,6 +7,7 @@ use anyhow::{Context, Result};
 use serde::Serialize;
 
 use crate::cell::library::CellLiberty;
+use crate::cell::reference_inverter::InverterLeakage;
 use crate::kit::{Flavour, Pvt};
 use crate::liberty::{Expr, Library};
 use crate::report::stats::{median_abs, svg_histogram, text_histogram, worst};
@@ -133,4 +134,46 @@ pub fn svg(cases: &[KitComparison]) -> String {
         .collect();
     let series: Vec<(&str, &[f64])> = per.iter().filter(|(_, v)| !v.is_empty()).map(|(n, v)| (n.as_str(), v.as_slice())).collect();
     svg_histogram("Per-state leakage, ours / kit − 1, shipped corners", &EDGES, &series)
+}
+
+/// The section that sets the cells' offset beside the kit's own inverter's: per flavour and
+/// corner, the inverter's error in both input states and the cells' median signed error, and
+/// the cells' median |error| once divided by the inverter's mean ratio (what the device model
+/// alone does not explain).
+pub fn render_reference(refs: &[InverterLeakage], cases: &[KitComparison]) -> String {
+    let mut s = String::from(
+        "## The offset is in the device model: the kit's inverter\n\n\
+The kit's INVx1 (plain CDL, one off device per state, nothing to set up or settle) simulated \
+the same way (`decks/inverter_op.sp`) against the kit's INVBUF table. Its ratio ours/kit is \
+the device model's offset from whatever simulated the kit; the cells' residual is their median \
+|error| after dividing each state's ratio by the inverter's mean ratio at that flavour and corner.\n\n\
+| flavour | corner | INVx1 input low (nmos off) | INVx1 input high (pmos off) | cells: median error | cells: residual median, worst |\n|---|---|---|---|---|---|\n",
+    );
+    for f in Flavour::ALL {
+        for pvt in Pvt::SHIPPED {
+            let inv: Vec<&InverterLeakage> = refs.iter().filter(|r| r.flavour == f && r.pvt == pvt).collect();
+            let sel: Vec<&KitComparison> = cases.iter().filter(|c| c.flavour == f && c.pvt == pvt).collect();
+            if inv.len() != 2 || sel.is_empty() {
+                continue;
+            }
+            let low = inv.iter().find(|r| !r.input_high).expect("two states");
+            let high = inv.iter().find(|r| r.input_high).expect("two states");
+            let ratio = (low.ours / low.kit + high.ours / high.kit) / 2.0;
+            let signed: Vec<f64> = sel.iter().map(|c| c.error()).collect();
+            let mut sorted = signed.clone();
+            sorted.sort_by(f64::total_cmp);
+            let residual: Vec<f64> = sel.iter().map(|c| c.ours / c.kit / ratio - 1.0).collect();
+            let _ = writeln!(
+                s,
+                "| {f} | {} | {} | {} | {} | {:.1} %, {} |",
+                pvt.name(),
+                pct(low.error()),
+                pct(high.error()),
+                pct(sorted[sorted.len() / 2]),
+                100.0 * median_abs(&residual),
+                pct(worst(&residual))
+            );
+        }
+    }
+    s
 }

@@ -11,6 +11,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("cell_tran.sp", include_str!("../../decks/cell_tran.sp")),
     ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
     ("pin_cap.sp", include_str!("../../decks/pin_cap.sp")),
+    ("inverter_op.sp", include_str!("../../decks/inverter_op.sp")),
 ];
 
 /// Text of the template `decks/<name>`.
