@@ -30,6 +30,14 @@ const EDGE: f64 = 10e-12;
 /// is the sample, after its convergence check over the last half of the hold. A 1 ms hold took
 /// over 6 minutes for the 32 instances of SDFHx2; 10 µs takes seconds.
 const HOLD: f64 = 10e-6;
+/// Longer holds, tried in turn for a state that has no operating point and whose end of the
+/// 10 µs hold has not settled. SDFHx2 R at FF -40 C, state CLK=1 D=1 SE=0 SI=0 QN=0: every
+/// operating point of the cell at -30 C and below ends in NaN node voltages (with any gmin,
+/// abstol, reltol, KLU, with or without the seed; -20 C converges), and after 10 µs a floating
+/// pmos island (net0120/net0141, behind three off devices) is still at 0.33 V on its way to
+/// about 0.74 V, moving the VDD current by 0.57 %. A 100 µs hold for every fallback state took
+/// the components run from 7.7 to 12.7 min, so the longer holds run only where needed.
+const LONGER_HOLDS: [f64; 2] = [100e-6, 1e-3];
 /// First time step after an edge, and the growth of the steps after it. The OSDI model fails
 /// with "timestep too small" when ngspice lets the step grow fast right after an edge; a
 /// breakpoint-forcing PWL source keeps it on this schedule.
@@ -334,10 +342,10 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
 }
 
 /// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]).
-pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame) -> Result<Deck> {
+pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64) -> Result<Deck> {
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
-    let tstop = steps as f64 * STEP + HOLD;
+    let tstop = steps as f64 * STEP + hold;
     let bp: Vec<String> = breakpoints(steps, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(states, ids));
@@ -350,9 +358,9 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
             ("step", ps(STEP)),
             ("edge", ps(EDGE)),
-            ("tstep", ps(HOLD / 100.0)),
+            ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(tstop - HOLD / 2.0)),
+            ("tstart", ps(tstop - hold / 2.0)),
             ("vectors", vectors.join(" ")),
         ],
         "tran_end.txt",
@@ -430,13 +438,13 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 /// The transient that sets up states `ids`, through its ladder of starts, rails and step
 /// controls (all states together: the first two rungs only); the table of its hold and the
 /// potential of its VSS.
-fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize]) -> Result<(WrTable, f64)> {
+fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: f64) -> Result<(WrTable, f64)> {
     let mut failures = Vec::new();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
     let ladder: Vec<(&str, Start, Frame)> = TRAN_OPTIONS.iter().flat_map(|o| starts.iter().map(move |(s, f)| (*o, *s, *f))).collect();
     let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
     for &(options, start, frame) in &ladder[..rungs] {
-        let tran = tran_deck(job, states, ids, options, start, frame)?;
+        let tran = tran_deck(job, states, ids, options, start, frame, hold)?;
         match cache.run(&tran).and_then(|out| table(&out, "tran_end.txt", &tran)) {
             Ok(t) if !t.rows.is_empty() => return Ok((t, frame.low(job.vdd))),
             Ok(_) => failures.push(format!("{}: no rows in the hold", tran.describe())),
@@ -449,7 +457,7 @@ fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &
 
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let (t, tran_low) = setup_transient(cache, job, states, ids)?;
+    let (t, tran_low) = setup_transient(cache, job, states, ids, HOLD)?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -466,7 +474,7 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
                     // the operating point found no solution near the held state, or another
                     // one (a latch flipped): the end of the hold, if it has settled
                     // (without a component split: that needs the operating point)
-                    Err(alone) => out.push(from_transient(job, states, s, &t, tran_low).with_context(|| {
+                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low).with_context(|| {
                         format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient")
                     })?),
                 }
@@ -474,6 +482,23 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
             Ok(out)
         }
     }
+}
+
+/// A state's leakage from the end of the transient hold `t` ([`from_transient`]) or, where that
+/// has not settled, from a transient of this state alone with each of [`LONGER_HOLDS`] in turn.
+fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+    let mut failures = Vec::new();
+    match from_transient(job, states, s, t, low) {
+        Ok(v) => return Ok(v),
+        Err(e) => failures.push(format!("{} µs hold: {e:#}", HOLD * 1e6)),
+    }
+    for hold in LONGER_HOLDS {
+        match setup_transient(cache, job, states, &[s], hold).and_then(|(t, low)| from_transient(job, states, s, &t, low)) {
+            Ok(v) => return Ok(v),
+            Err(e) => failures.push(format!("{} µs hold: {e:#}", hold * 1e6)),
+        }
+    }
+    bail!("no settled end of hold:\n{}", failures.join("\n"))
 }
 
 /// Relative change of the mean VDD current between the two halves of the written window (the

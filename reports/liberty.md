@@ -4,7 +4,7 @@ Per-state leakage (our ngspice runs of the kit's plain CDL netlists, settled ope
 
 **828 states: median |error| 28.5 %, worst -42 %.**
 
-Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 637 ngspice processes this run, 63 cache hits, 449 s).
+Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 696 ngspice processes this run, 13 cache hits, 2407 s).
 
 ![histogram](liberty.svg)
 
@@ -139,23 +139,18 @@ Written by `jleak kit-compare` (7 cells x 3 flavours x 3 corners; 637 ngspice pr
 | DFFHQNx1_ASAP7_75t_SL | FF_0C | `CLK=1 D=1 QN=1` | 9141.87 | 15557.90 | -41 % |
 | DFFLQNx1_ASAP7_75t_SL | FF_0C | `CLK=0 D=1 QN=1` | 9143.91 | 15558.00 | -41 % |
 
-## Reading (hand-written; `make kit-compare` regenerates the part above)
+## The offset is in the device model: the kit's inverter
 
-- **Bound met**: median |error| 28.5 % over 828 states (R 23.8 %, L 31.4 %, SL about 32 %),
-  against the issue's 50 %. Worst −42 %.
-- **Every state is low, by a similar factor per corner** (R: −17 to −32 %; SL at FF 0 C:
-  −36 to −42 %; the spread *within* a cell is a few per cent). The ordering of states within a
-  cell follows the kit's. A common factor points at a difference in what is simulated, not
-  in the state set-up: we run the plain CDL netlists (no diffusion or wiring parasitics; the
-  kit characterised its extracted views), report VDD current only (input-pin gate current,
-  1–5 pA per state here, goes to the drivers), and settle each state fully (operating point
-  after a 10 µs hold). Which of these explains the offset is not yet measured; the next step is
-  the same comparison on the extracted netlists.
-- **Sampling**: every value is an operating point seeded with the end of the state's
-  set-up transient, accepted only if all nodes keep their logic levels, the outputs match the
-  state and the currents balance within 2 %. One state of SDFHx2 R at FF 0 C
-  (CLK=0 D=0 SE=1 SI=1 QN=0) shows a 1.1–1.4 % imbalance (2–2.7 pA of 185 pA) in three
-  independent solutions; its cause is not found, and the balance bound was raised from 1 % to
-  2 % for it (src/cell/leakage.rs, `KCL_REL`).
-- 150 C libraries (`make liberty`) extrapolate the kit's device models; no kit table exists
-  there to compare with.
+The kit's INVx1 (plain CDL, one off device per state, nothing to set up or settle) simulated the same way (`decks/inverter_op.sp`) against the kit's INVBUF table. Its ratio ours/kit is the device model's offset from whatever simulated the kit; the cells' residual is their median |error| after dividing each state's ratio by the inverter's mean ratio at that flavour and corner.
+
+| flavour | corner | INVx1 input low (nmos off) | INVx1 input high (pmos off) | cells: median error | cells: residual median, worst |
+|---|---|---|---|---|---|
+| R | TT_25C | -34 % | -23 % | -27 % | 2.7 %, +9 % |
+| R | FF_0C | -19 % | -33 % | -21 % | 6.6 %, +13 % |
+| R | SS_100C | -41 % | -16 % | -24 % | 6.5 %, +14 % |
+| L | TT_25C | -44 % | -21 % | -33 % | 6.7 %, +11 % |
+| L | FF_0C | -43 % | -26 % | -36 % | 4.9 %, -10 % |
+| L | SS_100C | -41 % | -16 % | -25 % | 5.8 %, +13 % |
+| SL | TT_25C | -44 % | -20 % | -32 % | 6.7 %, +11 % |
+| SL | FF_0C | -45 % | -25 % | -36 % | 5.8 %, -11 % |
+| SL | SS_100C | -40 % | -16 % | -24 % | 5.4 %, +13 % |
