@@ -230,6 +230,13 @@ fn liberty(kit: &Kit, cache: &Cache, lib: &LibertySelection, flavours: &[Flavour
     Ok(())
 }
 
+/// The hand-written reading at the end of a report (from its `## Reading` heading on), kept
+/// when the part above it is regenerated.
+fn hand_written_reading(path: &std::path::Path) -> String {
+    let old = std::fs::read_to_string(path).unwrap_or_default();
+    old.find("\n## Reading").map(|i| old[i..].to_string()).unwrap_or_default()
+}
+
 fn print_json<T: serde::Serialize>(v: &T) -> Result<()> {
     println!("{}", serde_json::to_string_pretty(v)?);
     Ok(())
@@ -438,7 +445,7 @@ fn run(cli: Cli) -> Result<()> {
                     "Written by `jleak kit-compare` ({} cells x {} flavours x 3 corners; {} ngspice processes this run, {} cache hits, {:.0} s).",
                     sel.bases()?.len(), flavour.len(), cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                let text = kit_compare::render(&cases, &svg_name, &note) + "\n" + &kit_compare::render_reference(&refs, &cases);
+                let text = kit_compare::render(&cases, &svg_name, &note) + "\n" + &kit_compare::render_reference(&refs, &cases) + &hand_written_reading(path);
                 std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))?;
                 std::fs::write(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
