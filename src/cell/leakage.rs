@@ -484,32 +484,76 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
     }
 }
 
-/// A state's leakage from the end of the transient hold `t` ([`from_transient`]) or, where that
-/// has not settled, from a transient of this state alone with each of [`LONGER_HOLDS`] in turn.
+/// A state's leakage from the end of the transient hold `t` or, where that has not settled,
+/// from a transient of this state alone with each of [`LONGER_HOLDS`] in turn. A hold's end is
+/// settled when its VDD current moved by less than [`TRAN_SETTLED`] between the two halves of
+/// its window, or when its mean is within [`TRAN_SETTLED`] of the previous hold's, ten times
+/// shorter: a current still settling with any time constant near or above the hold would
+/// have moved by much more over that decade. The second test is needed where the current is
+/// small: DFFHQNx1 R at SS -40 C, state CLK=1 D=1 QN=0, 15.8 pA, showed +0.75 %, +0.79 % and
+/// -0.78 % between window halves at 10 µs, 100 µs and 1 ms, while its means over the three holds
+/// agree within 0.3 %: the halves differ by the branch-current quantisation (about 1 pA), not
+/// by drift.
 fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
     let mut failures = Vec::new();
-    match from_transient(job, states, s, t, low) {
-        Ok(v) => return Ok(v),
-        Err(e) => failures.push(format!("{} µs hold: {e:#}", HOLD * 1e6)),
-    }
-    for hold in LONGER_HOLDS {
-        match setup_transient(cache, job, states, &[s], hold).and_then(|(t, low)| from_transient(job, states, s, &t, low)) {
-            Ok(v) => return Ok(v),
-            Err(e) => failures.push(format!("{} µs hold: {e:#}", hold * 1e6)),
+    let mut previous: Option<f64> = None;
+    for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate() {
+        let own;
+        let (t, low) = if k == 0 {
+            (t, low)
+        } else {
+            match setup_transient(cache, job, states, &[s], hold) {
+                Ok(run) => {
+                    own = run;
+                    (&own.0, own.1)
+                }
+                Err(e) => {
+                    failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
+                    previous = None;
+                    continue;
+                }
+            }
+        };
+        match hold_end(job, states, s, t, low) {
+            Ok((v, (first, second))) => {
+                if hold_settled((first, second), v.i_vdd, previous) {
+                    return Ok(v);
+                }
+                let across = previous.map(|p| (v.i_vdd / p - 1.0).abs());
+                let against = across.map(|a| format!(", {:.2} % from the previous hold's mean", 100.0 * a)).unwrap_or_default();
+                failures.push(format!(
+                    "{} µs hold: {}, state {} ({}): VDD current still moving: {first:e} A then {second:e} A over the window{against}",
+                    hold * 1e6,
+                    job.describe(),
+                    s,
+                    states[s].label()
+                ));
+                previous = Some(v.i_vdd);
+            }
+            Err(e) => {
+                failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
+                previous = None;
+            }
         }
     }
     bail!("no settled end of hold:\n{}", failures.join("\n"))
 }
 
-/// Relative change of the mean VDD current between the two halves of the written window (the
-/// last half of the hold) that a transient-sampled state may show (it is then settled).
+/// The settle test of [`from_holds`]: the halves of a hold's window, its mean, and the mean of
+/// the previous (ten times shorter) hold.
+fn hold_settled((first, second): (f64, f64), mean: f64, previous: Option<f64>) -> bool {
+    (second / first - 1.0).abs() < TRAN_SETTLED || previous.is_some_and(|p| (mean / p - 1.0).abs() < TRAN_SETTLED)
+}
+
+/// Relative change of the mean VDD current (between the halves of a hold's window, or between
+/// two holds a decade apart) below which a transient-sampled state is settled.
 const TRAN_SETTLED: f64 = 0.005;
 
-/// A state's leakage from the end of the transient hold, when no operating point converges:
-/// accepted only if the outputs hold their levels, the VDD current changed by less than
-/// [`TRAN_SETTLED`] between the two halves of the written window, and the currents balance
-/// ([`KCL_REL`] or 2 pA: transient branch currents are quantised at about 1 pA).
-fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+/// A state's leakage from the end of a transient hold, with the mean VDD current over the two
+/// halves of the written window (the settle check is the caller's): an error if the outputs
+/// left their levels or the currents do not balance ([`KCL_REL`] or 2 pA: transient branch
+/// currents are quantised at about 1 pA).
+fn hold_end(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<(StateLeakage, (f64, f64))> {
     let state = &states[s];
     let fail = |what: String| anyhow::anyhow!("{}, state {} ({}), transient end: {what}", job.describe(), s, state.label());
     let last = t.rows.last().context("transient wrote no rows")?;
@@ -528,11 +572,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
         return Err(fail(format!("only {} points in the window", t.rows.len())));
     }
     let vdd_name = format!("i(VDD{s})");
-    let (first, second) = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
-    let drift = (second / first - 1.0).abs();
-    if drift.is_nan() || drift >= TRAN_SETTLED {
-        return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A over the window")));
-    }
+    let halves = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
     let i_vdd = mean(&vdd_name, &t.rows)?;
     let i_vss = mean(&format!("i(VSS{s})"), &t.rows)?;
     let i_inputs: Vec<f64> = (0..state.inputs.len()).map(|k| mean(&format!("i(VIN{s}_{k})"), &t.rows).map(|i| -i)).collect::<Result<_>>()?;
@@ -540,7 +580,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
     if residual.is_nan() || residual.abs() > 2e-12_f64.max(KCL_REL * i_vdd.abs()) || i_vdd <= 0.0 {
         return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_inputs:?} - VSS {i_vss:e} = {residual:e} A")));
     }
-    Ok(StateLeakage {
+    Ok((StateLeakage {
         label: state.label(),
         when: state.when(),
         i_vdd,
@@ -550,7 +590,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
         power: i_vdd * job.vdd,
         settled_by: SettledBy::Transient,
         components: None,
-    })
+    }, halves))
 }
 
 /// The settled operating point of states `ids` together, through the ladder of rails and
@@ -678,6 +718,18 @@ mod tests {
     use crate::cell::catalogue::catalogue;
     use crate::kit::{corner_vdd, Flavour};
     use crate::liberty::Expr;
+
+    /// The measured case of DFFHQNx1 R at SS -40 C (state CLK=1 D=1 QN=0): halves apart by the
+    /// quantisation, means over a decade of hold within 0.3 %; a NaN or a real drift is not settled.
+    #[test]
+    fn a_hold_is_settled_by_its_halves_or_by_the_decade_before() {
+        let ten = (1.5752e-11, 1.5870e-11);
+        assert!(!hold_settled(ten, 1.5811e-11, None));
+        assert!(hold_settled((1.5792e-11, 1.5916e-11), 1.5854e-11, Some(1.5811e-11)));
+        assert!(!hold_settled((1.5792e-11, 1.5916e-11), 1.5854e-11, Some(1.50e-11)));
+        assert!(hold_settled((1.0e-11, 1.004e-11), 1.002e-11, None));
+        assert!(!hold_settled((f64::NAN, 1.0), 1.0, None));
+    }
 
     #[test]
     fn breakpoints_restart_small_at_every_edge() {
