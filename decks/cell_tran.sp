@@ -27,6 +27,6 @@ set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 tran {{tstep}} {{tstop}} {{tstart}}
-wrdata tran_end.txt {{vectors}}
+wrdata tran_end.txt {{vectors}}{{measures}}
 .endc
 .end

@@ -37,7 +37,14 @@ const HOLD: f64 = 10e-6;
 /// pmos island (net0120/net0141, behind three off devices) is still at 0.33 V on its way to
 /// about 0.74 V, moving the VDD current by 0.57 %. A 100 µs hold for every fallback state took
 /// the components run from 7.7 to 12.7 min, so the longer holds run only where needed.
-const LONGER_HOLDS: [f64; 2] = [100e-6, 1e-3];
+/// These single-state transients are the sample, so they run at [`SAMPLE_ABSTOL`]; the hold
+/// of the same length as the shared set-up is repeated at that precision first.
+const LONGER_HOLDS: [f64; 3] = [HOLD, 100e-6, 1e-3];
+/// Absolute current tolerance of a transient whose hold's end is the sample. At the default
+/// 1 pA, SDFHx2 R at SS -40 C (state CLK=1 D=1 SE=0 SI=1 QN=0, 21.5 pA) gave window means of
+/// 21.5, 22.0 and 21.4 pA after 10 µs, 100 µs and 1 ms: not a drift but the solution's
+/// tolerance.
+const SAMPLE_ABSTOL: &str = "abstol=1e-14";
 /// First time step after an edge, and the growth of the steps after it. The OSDI model fails
 /// with "timestep too small" when ngspice lets the step grow fast right after an edge; a
 /// breakpoint-forcing PWL source keeps it on this schedule.
@@ -341,15 +348,42 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
     })
 }
 
-/// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]).
-pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64) -> Result<Deck> {
+/// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]). A
+/// `sample` deck also writes tran_avg.txt: each current's time average over the written window
+/// (`meas ... AVG`, which integrates over ngspice's own time points), and the VDD current's
+/// over each half of it. The mean of the written points is not that: at the default tolerances
+/// each point of a pA current is off by up to about 1 pA, while the integral is the charge
+/// delivered, whose error is only a node's capacitance times its voltage error. Without
+/// `sample` the deck text is what it always was (the placeholder renders empty), so cached runs
+/// stay valid.
+pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64, sample: bool) -> Result<Deck> {
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
     let tstop = steps as f64 * STEP + hold;
     let bp: Vec<String> = breakpoints(steps, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(states, ids));
-    deck(
+    let (tstart, tmid) = (tstop - hold / 2.0, tstop - hold / 4.0);
+    let measures = if sample {
+        let mut lines = Vec::new();
+        let mut names = Vec::new();
+        for v in current_vectors(states, ids) {
+            let name = average_name(&v);
+            lines.push(format!("meas tran {name} AVG {v} from={} to={}", ps(tstart), ps(tstop)));
+            names.push(name);
+        }
+        for &s in ids {
+            for (half, (from, to)) in [("a", (tstart, tmid)), ("b", (tmid, tstop))] {
+                let name = format!("{}_{half}", average_name(&format!("i(VDD{s})")));
+                lines.push(format!("meas tran {name} AVG i(VDD{s}) from={} to={}", ps(from), ps(to)));
+                names.push(name);
+            }
+        }
+        format!("\n{}\nwrdata tran_avg.txt {}", lines.join("\n"), names.join(" "))
+    } else {
+        String::new()
+    };
+    let mut d = deck(
         job,
         "cell_tran.sp",
         vec![
@@ -360,12 +394,22 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("edge", ps(EDGE)),
             ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(tstop - hold / 2.0)),
+            ("tstart", ps(tstart)),
             ("vectors", vectors.join(" ")),
+            ("measures", measures),
         ],
         "tran_end.txt",
         600,
-    )
+    )?;
+    if sample {
+        d.outputs.push("tran_avg.txt".into());
+    }
+    Ok(d)
+}
+
+/// The `meas` name of a current's time average: `i(VDD3)` -> `avg_vdd3`.
+fn average_name(current: &str) -> String {
+    format!("avg_{}", current.trim_start_matches("i(").trim_end_matches(')').to_ascii_lowercase())
 }
 
 /// The operating-point deck seeded with the transient's end voltages (`seed`: node voltages
@@ -438,15 +482,20 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 /// The transient that sets up states `ids`, through its ladder of starts, rails and step
 /// controls (all states together: the first two rungs only); the table of its hold and the
 /// potential of its VSS.
-fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: f64) -> Result<(WrTable, f64)> {
+fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: f64, sample: bool) -> Result<Transient> {
     let mut failures = Vec::new();
+    let tran_options: Vec<String> = TRAN_OPTIONS.iter().map(|o| if sample { format!("{o} {SAMPLE_ABSTOL}") } else { o.to_string() }).collect();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
-    let ladder: Vec<(&str, Start, Frame)> = TRAN_OPTIONS.iter().flat_map(|o| starts.iter().map(move |(s, f)| (*o, *s, *f))).collect();
+    let ladder: Vec<(&str, Start, Frame)> = tran_options.iter().flat_map(|o| starts.iter().map(move |(s, f)| (o.as_str(), *s, *f))).collect();
     let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
     for &(options, start, frame) in &ladder[..rungs] {
-        let tran = tran_deck(job, states, ids, options, start, frame, hold)?;
-        match cache.run(&tran).and_then(|out| table(&out, "tran_end.txt", &tran)) {
-            Ok(t) if !t.rows.is_empty() => return Ok((t, frame.low(job.vdd))),
+        let tran = tran_deck(job, states, ids, options, start, frame, hold, sample)?;
+        let run = cache.run(&tran).and_then(|out| {
+            let averages = if sample { Some(table(&out, "tran_avg.txt", &tran)?) } else { None };
+            Ok((table(&out, "tran_end.txt", &tran)?, averages))
+        });
+        match run {
+            Ok((t, averages)) if !t.rows.is_empty() => return Ok(Transient { table: t, low: frame.low(job.vdd), averages }),
             Ok(_) => failures.push(format!("{}: no rows in the hold", tran.describe())),
             Err(e) => failures.push(format!("{start:?} start, {frame:?} rails, {options}: {e:#}")),
         }
@@ -455,9 +504,17 @@ fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &
     bail!("{}: the transient that sets up states [{}] failed:\n{}", job.describe(), which.join("; "), failures.join("\n"))
 }
 
+/// A set-up transient's written window, the potential of its VSS, and (for a sample deck) the
+/// time averages of its currents.
+struct Transient {
+    table: WrTable,
+    low: f64,
+    averages: Option<WrTable>,
+}
+
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let (t, tran_low) = setup_transient(cache, job, states, ids, HOLD)?;
+    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, HOLD, false)?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -485,10 +542,10 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
 }
 
 /// A state's leakage from the end of the transient hold `t` or, where that has not settled,
-/// from a transient of this state alone with each of [`LONGER_HOLDS`] in turn. A hold's end is
-/// settled when its VDD current moved by less than [`TRAN_SETTLED`] between the two halves of
-/// its window, or when its mean is within [`TRAN_SETTLED`] of the previous hold's, ten times
-/// shorter: a current still settling with any time constant near or above the hold would
+/// from a transient of this state alone with each of [`LONGER_HOLDS`] in turn (at
+/// [`SAMPLE_ABSTOL`]). A hold's end is settled when its VDD current moved by less than
+/// [`TRAN_SETTLED`] between the two halves of its window, or when its mean is within
+/// [`TRAN_SETTLED`] of the previous single-state hold's, ten times shorter: a current still settling with any time constant near or above the hold would
 /// have moved by much more over that decade. The second test is needed where the current is
 /// small: DFFHQNx1 R at SS -40 C, state CLK=1 D=1 QN=0, 15.8 pA, showed +0.75 %, +0.79 % and
 /// -0.78 % between window halves at 10 µs, 100 µs and 1 ms, while its means over the three holds
@@ -499,13 +556,13 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
     let mut previous: Option<f64> = None;
     for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate() {
         let own;
-        let (t, low) = if k == 0 {
-            (t, low)
+        let (t, low, averages) = if k == 0 {
+            (t, low, None)
         } else {
-            match setup_transient(cache, job, states, &[s], hold) {
+            match setup_transient(cache, job, states, &[s], hold, true) {
                 Ok(run) => {
                     own = run;
-                    (&own.0, own.1)
+                    (&own.table, own.low, own.averages.as_ref())
                 }
                 Err(e) => {
                     failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
@@ -514,7 +571,7 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
                 }
             }
         };
-        match hold_end(job, states, s, t, low) {
+        match hold_end(job, states, s, t, low, averages) {
             Ok((v, (first, second))) => {
                 if hold_settled((first, second), v.i_vdd, previous) {
                     return Ok(v);
@@ -528,7 +585,8 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
                     s,
                     states[s].label()
                 ));
-                previous = Some(v.i_vdd);
+                // the shared set-up ran at the default tolerance: no mean to compare with
+                previous = (k > 0).then_some(v.i_vdd);
             }
             Err(e) => {
                 failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
@@ -553,7 +611,7 @@ const TRAN_SETTLED: f64 = 0.005;
 /// halves of the written window (the settle check is the caller's): an error if the outputs
 /// left their levels or the currents do not balance ([`KCL_REL`] or 2 pA: transient branch
 /// currents are quantised at about 1 pA).
-fn hold_end(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<(StateLeakage, (f64, f64))> {
+fn hold_end(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, averages: Option<&WrTable>) -> Result<(StateLeakage, (f64, f64))> {
     let state = &states[s];
     let fail = |what: String| anyhow::anyhow!("{}, state {} ({}), transient end: {what}", job.describe(), s, state.label());
     let last = t.rows.last().context("transient wrote no rows")?;
@@ -563,19 +621,30 @@ fn hold_end(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: 
             return Err(fail(format!("output {pin} at {v} V above VSS, expected {}", u8::from(*want))));
         }
     }
-    let mean = |name: &str, rows: &[Vec<f64>]| -> Result<f64> {
-        let c = t.col(name)?;
-        Ok(rows.iter().map(|r| r[c]).sum::<f64>() / rows.len().max(1) as f64)
-    };
     let half = t.rows.len() / 2;
     if half < 2 {
         return Err(fail(format!("only {} points in the window", t.rows.len())));
     }
+    // the time average of a current over the window (or a half of it: "a", "b"): from the
+    // sample deck's meas, else the mean of the written points
+    let mean = |current: &str, part: Option<&str>| -> Result<f64> {
+        if let Some(a) = averages {
+            let name = average_name(current) + &part.map(|p| format!("_{p}")).unwrap_or_default();
+            return Ok(a.rows.first().context("tran_avg.txt has no row")?[a.col(&name)?]);
+        }
+        let c = t.col(current)?;
+        let rows = match part {
+            Some("a") => &t.rows[..half],
+            Some(_) => &t.rows[half..],
+            None => &t.rows[..],
+        };
+        Ok(rows.iter().map(|r| r[c]).sum::<f64>() / rows.len() as f64)
+    };
     let vdd_name = format!("i(VDD{s})");
-    let halves = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
-    let i_vdd = mean(&vdd_name, &t.rows)?;
-    let i_vss = mean(&format!("i(VSS{s})"), &t.rows)?;
-    let i_inputs: Vec<f64> = (0..state.inputs.len()).map(|k| mean(&format!("i(VIN{s}_{k})"), &t.rows).map(|i| -i)).collect::<Result<_>>()?;
+    let halves = (mean(&vdd_name, Some("a"))?, mean(&vdd_name, Some("b"))?);
+    let i_vdd = mean(&vdd_name, None)?;
+    let i_vss = mean(&format!("i(VSS{s})"), None)?;
+    let i_inputs: Vec<f64> = (0..state.inputs.len()).map(|k| mean(&format!("i(VIN{s}_{k})"), None).map(|i| -i)).collect::<Result<_>>()?;
     let residual = i_vdd + i_inputs.iter().sum::<f64>() - i_vss;
     if residual.is_nan() || residual.abs() > 2e-12_f64.max(KCL_REL * i_vdd.abs()) || i_vdd <= 0.0 {
         return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_inputs:?} - VSS {i_vss:e} = {residual:e} A")));
