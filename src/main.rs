@@ -15,6 +15,7 @@ use jleak::liberty::read_liberty;
 use jleak::cell::leakage::{state_components, LeakageJob};
 use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
+use jleak::spice::cache::write_atomic;
 use jleak::spice::{ngspice_runs, Cache};
 use jleak::stack::ngspice::{stack_op, Gate, StackDevice, StackSpec};
 use jleak::stack::proof::{fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
@@ -296,7 +297,7 @@ fn run(cli: Cli) -> Result<()> {
             let spec = sel.spec();
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             if let Some(path) = report {
-                std::fs::write(&path, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))
+                write_atomic(&path, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))
                     .with_context(|| format!("writing {}", path.display()))?;
             }
             if json {
@@ -357,9 +358,9 @@ fn run(cli: Cli) -> Result<()> {
                     "Selection: flavours {:?}, corners {:?}, temperatures {temps:?} C; {} ngspice processes this run, {} cache hits, {:.0} s.",
                     sel.flavour, sel.corner, cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                std::fs::write(path, stack_model::render(cases, &run.failures, &svg_name, &note))
+                write_atomic(path, stack_model::render(cases, &run.failures, &svg_name, &note))
                     .with_context(|| format!("writing {}", path.display()))?;
-                std::fs::write(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+                write_atomic(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             if json {
                 return print_json(cases);
@@ -407,7 +408,7 @@ fn run(cli: Cli) -> Result<()> {
             );
             let text = components::render(&done, &note);
             match report {
-                Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
+                Some(path) => write_atomic(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => println!("{text}"),
             }
         }
@@ -431,8 +432,8 @@ fn run(cli: Cli) -> Result<()> {
                     "Written by `jleak kit-compare` ({} cells x {} flavours x 3 corners; {} ngspice processes this run, {} cache hits, {:.0} s).",
                     sel.bases()?.len(), flavour.len(), cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                std::fs::write(path, kit_compare::render(&cases, &svg_name, &note)).with_context(|| format!("writing {}", path.display()))?;
-                std::fs::write(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+                write_atomic(path, kit_compare::render(&cases, &svg_name, &note)).with_context(|| format!("writing {}", path.display()))?;
+                write_atomic(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             println!("{summary}");
         }
@@ -442,11 +443,11 @@ fn run(cli: Cli) -> Result<()> {
             let spec = sel.spec();
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             let fit_md = out.join("device-fit.md");
-            std::fs::write(&fit_md, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))?;
+            write_atomic(&fit_md, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))?;
             let run = prove_stacks(&kit, &cache, &devices, &HELD_OUT)?;
             let md = out.join("stack-model.md");
-            std::fs::write(&md, stack_model::render(&run.cases, &run.failures, "stack-model.svg", "Written by `jleak flow`."))?;
-            std::fs::write(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
+            write_atomic(&md, stack_model::render(&run.cases, &run.failures, "stack-model.svg", "Written by `jleak flow`."))?;
+            write_atomic(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
             summarise_stacks(&run.cases, &run.failures);
             println!("wrote {} and {}", fit_md.display(), md.display());
             liberty(&kit, &cache, &lib, &sel.flavour, &sel.corner, &out)?;

@@ -7,6 +7,11 @@
 //! to a temporary file in the same folder and renamed into place, so parallel runs and
 //! interrupted runs never leave a partial entry.
 //!
+//! A deterministic failure ([`RunFailed::deterministic`]: ngspice exited and reported an
+//! error) is remembered as well, in `<cache>/failed/<sha256>.json.gz` with its message: a
+//! rerun of a failing settings ladder then costs no ngspice time, and returns the same error.
+//! Runs stopped at their time limit depend on the machine's load and are not remembered.
+//!
 //! The ngspice version is found with `ngspice -v` once per executable (path, size, mtime)
 //! and remembered in `<cache>/ngspice-version-<hash>.txt`, so a warm cache starts no ngspice
 //! process at all.
@@ -19,7 +24,7 @@ use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 
 use super::deck::Deck;
-use super::runner::{Ngspice, RunOutput};
+use super::runner::{Ngspice, RunFailed, RunOutput};
 
 static TMP_SEQ: AtomicUsize = AtomicUsize::new(0);
 
@@ -29,15 +34,40 @@ pub struct Cache {
     dir: PathBuf,
     runs: AtomicUsize,
     hits: AtomicUsize,
+    failed_runs: AtomicUsize,
+    failed_hits: AtomicUsize,
+    /// Wall time spent in deck runs, in ms, of successful and failed runs.
+    run_ms: AtomicUsize,
+    failed_ms: AtomicUsize,
+}
+
+/// What a cache has done so far (for benchmarks and run notes).
+#[derive(Clone, Copy, Debug, Default, PartialEq, serde::Serialize)]
+pub struct CacheStats {
+    /// ngspice processes started (deck runs and version probes).
+    pub runs: usize,
+    /// Runs served from stored outputs.
+    pub hits: usize,
+    /// Deck runs that failed.
+    pub failed_runs: usize,
+    /// Failures served from stored failures.
+    pub failed_hits: usize,
+    /// Seconds of ngspice wall time in runs that succeeded, and in runs that failed (summed
+    /// over parallel runs).
+    pub run_seconds: f64,
+    pub failed_seconds: f64,
 }
 
 fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// Writes `data` to `path` atomically: a temporary file in the same folder, then a rename.
-pub fn write_atomic(path: &Path, data: &[u8]) -> Result<()> {
-    let dir = path.parent().context("cache path without a folder")?;
+/// Writes `data` to `path` atomically: a temporary file in the same folder, then a rename. A
+/// reader (or a run that was killed while writing) sees the old file or the new one, never
+/// part of one. Used for cache entries and for every output file (Liberty, reports).
+pub fn write_atomic(path: impl AsRef<Path>, data: impl AsRef<[u8]>) -> Result<()> {
+    let (path, data) = (path.as_ref(), data.as_ref());
+    let dir = path.parent().with_context(|| format!("{}: not a file path", path.display()))?;
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
     let tmp = dir.join(format!(
         ".{}.tmp-{}-{}",
@@ -75,7 +105,8 @@ impl Cache {
     pub fn at(dir: impl Into<PathBuf>) -> Result<Cache> {
         let dir = dir.into();
         std::fs::create_dir_all(dir.join("runs")).with_context(|| format!("creating cache folder {}", dir.display()))?;
-        Ok(Cache { dir, runs: AtomicUsize::new(0), hits: AtomicUsize::new(0) })
+        let zero = || AtomicUsize::new(0);
+        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), run_ms: zero(), failed_ms: zero() })
     }
 
     pub fn dir(&self) -> &Path {
@@ -90,6 +121,19 @@ impl Cache {
     /// Runs served from the cache.
     pub fn hits(&self) -> usize {
         self.hits.load(Ordering::SeqCst)
+    }
+
+    /// Counters of runs, hits and failures, and ngspice time.
+    pub fn stats(&self) -> CacheStats {
+        let get = |a: &AtomicUsize| a.load(Ordering::SeqCst);
+        CacheStats {
+            runs: get(&self.runs),
+            hits: get(&self.hits),
+            failed_runs: get(&self.failed_runs),
+            failed_hits: get(&self.failed_hits),
+            run_seconds: get(&self.run_ms) as f64 / 1e3,
+            failed_seconds: get(&self.failed_ms) as f64 / 1e3,
+        }
     }
 
     /// ngspice's version line, remembered per executable (path, size, mtime).
@@ -144,11 +188,22 @@ impl Cache {
         self.dir.join("runs").join(format!("{key}.json.gz"))
     }
 
-    fn load(path: &Path) -> Result<RunOutput> {
+    fn failure_path(&self, key: &str) -> PathBuf {
+        self.dir.join("failed").join(format!("{key}.json.gz"))
+    }
+
+    fn load<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
         let f = std::fs::File::open(path)?;
         let mut s = String::new();
         flate2::read::GzDecoder::new(f).read_to_string(&mut s)?;
         Ok(serde_json::from_str(&s)?)
+    }
+
+    fn store<T: serde::Serialize>(path: &Path, value: &T) -> Result<()> {
+        let json = serde_json::to_vec(value)?;
+        let mut gz = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
+        gz.write_all(&json)?;
+        write_atomic(path, &gz.finish()?)
     }
 
     /// The deck's outputs: from the cache when an entry exists, else from a new ngspice run,
@@ -166,13 +221,32 @@ impl Cache {
                 Err(e) => eprintln!("jleak: unreadable cache entry {} ({e}); running ngspice again", path.display()),
             }
         }
+        let failed = self.failure_path(&key);
+        if failed.is_file() {
+            if let Ok(message) = Cache::load::<String>(&failed) {
+                self.failed_hits.fetch_add(1, Ordering::SeqCst);
+                return Err(RunFailed { message: format!("{message}\n  (failure remembered in {})", failed.display()), deterministic: true }.into());
+            }
+        }
         self.runs.fetch_add(1, Ordering::SeqCst);
-        let out = ng.run(deck)?;
-        let json = serde_json::to_vec(&out)?;
-        let mut gz = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
-        gz.write_all(&json)?;
-        write_atomic(&path, &gz.finish()?)?;
-        Ok(out)
+        let started = std::time::Instant::now();
+        let result = ng.run(deck);
+        let ms = started.elapsed().as_millis() as usize;
+        match result {
+            Ok(out) => {
+                self.run_ms.fetch_add(ms, Ordering::SeqCst);
+                Cache::store(&path, &out)?;
+                Ok(out)
+            }
+            Err(e) => {
+                self.failed_ms.fetch_add(ms, Ordering::SeqCst);
+                self.failed_runs.fetch_add(1, Ordering::SeqCst);
+                if let Some(f) = e.downcast_ref::<RunFailed>().filter(|f| f.deterministic) {
+                    Cache::store(&failed, &f.message)?;
+                }
+                Err(e)
+            }
+        }
     }
 
     /// Size in bytes of the stored entry of a deck, if any (for reporting).
@@ -195,5 +269,58 @@ mod tests {
         write_atomic(&p, b"two").unwrap();
         assert_eq!(std::fs::read(&p).unwrap(), b"two");
         assert_eq!(std::fs::read_dir(p.parent().unwrap()).unwrap().count(), 1);
+    }
+
+    fn deck(text: &str, limit: std::time::Duration) -> Deck {
+        let kit = crate::kit::Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
+        Deck {
+            template: "test".into(),
+            label: "cache test".into(),
+            text: text.into(),
+            includes: Vec::new(),
+            osdi: kit.osdi().unwrap(),
+            outputs: vec!["out.txt".into()],
+            time_limit: limit,
+        }
+    }
+
+    const GOOD: &str = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nset wr_vecnames\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
+    const BAD: &str = "* bad\nV1 a 0 1\nM1 a a 0 0 nmos_bogus l=20n nfin=1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
+
+    #[test]
+    fn a_deterministic_failure_is_remembered_and_a_timeout_is_not() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let bad = deck(BAD, std::time::Duration::from_secs(60));
+        let first = format!("{:#}", cache.run(&bad).unwrap_err());
+        assert!(first.contains("nmos_bogus"), "{first}");
+        let runs = cache.runs();
+        let again = format!("{:#}", cache.run(&bad).unwrap_err());
+        assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
+        assert!(again.starts_with(&first) && again.contains("failure remembered"), "{again}");
+        assert_eq!((cache.stats().failed_runs, cache.stats().failed_hits), (1, 1));
+        // a run stopped at its time limit (here: at once) is not remembered
+        let stopped = deck(GOOD, std::time::Duration::ZERO);
+        assert!(cache.run(&stopped).is_err());
+        assert!(cache.run(&stopped).is_err());
+        assert_eq!(cache.stats().failed_runs, 3);
+        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 1);
+    }
+
+    #[test]
+    fn an_unreadable_entry_is_run_again_and_replaced() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let out = cache.run(&good).unwrap();
+        let path = cache.entry_path(&cache.key(&Ngspice::locate().unwrap(), &good).unwrap());
+        // an entry cut short (as by a crash of a writer without the rename)
+        let bytes = std::fs::read(&path).unwrap();
+        std::fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+        let runs = cache.runs();
+        let again = cache.run(&good).unwrap();
+        assert_eq!(cache.runs(), runs + 1);
+        assert_eq!(again.files, out.files);
+        assert_eq!(std::fs::read(&path).unwrap().len(), bytes.len());
     }
 }

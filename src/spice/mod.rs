@@ -9,6 +9,6 @@ pub mod cache;
 pub mod deck;
 pub mod runner;
 
-pub use cache::Cache;
+pub use cache::{Cache, CacheStats};
 pub use deck::{render, Deck, WrTable};
-pub use runner::{ngspice_runs, Ngspice, RunOutput};
+pub use runner::{ngspice_runs, Ngspice, RunFailed, RunOutput};

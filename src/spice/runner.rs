@@ -30,6 +30,19 @@ pub struct RunOutput {
     pub files: BTreeMap<String, String>,
 }
 
+/// A deck that ngspice ran and failed on: its message (naming the deck, quoting ngspice and the
+/// kept run folder) and whether the failure follows from the deck alone. An exit with an
+/// exit code (an error or abort reported by ngspice, a missing output) is deterministic: the
+/// same deck, includes, OSDI model and ngspice fail the same way (ngspice runs on one
+/// thread). A run stopped at its time limit or ended by a signal depends on the machine's load
+/// and is not.
+#[derive(Clone, Debug, thiserror::Error)]
+#[error("{message}")]
+pub struct RunFailed {
+    pub message: String,
+    pub deterministic: bool,
+}
+
 impl RunOutput {
     pub fn file(&self, name: &str) -> Result<&str> {
         self.files
@@ -131,6 +144,7 @@ impl Ngspice {
         let read = |name: &str| std::fs::read(dir.join(name)).unwrap_or_default();
         let log = format!("{}{}", String::from_utf8_lossy(&read("stdout.txt")), String::from_utf8_lossy(&read("stderr.txt")));
 
+        let deterministic = status.is_some_and(|s| s.code().is_some());
         let fail = |why: String| -> anyhow::Error {
             let quoted = error_lines(&log);
             let said = if quoted.is_empty() {
@@ -139,11 +153,8 @@ impl Ngspice {
             } else {
                 format!("ngspice said:\n    {}", quoted.join("\n    "))
             };
-            anyhow::anyhow!(
-                "ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}",
-                deck.describe(),
-                dir.display()
-            )
+            let message = format!("ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}", deck.describe(), dir.display());
+            RunFailed { message, deterministic }.into()
         };
 
         let Some(status) = status else {
