@@ -1,0 +1,88 @@
+//! The Liberty flow under interruption and sharing: a run killed with SIGKILL after some of its
+//! ngspice runs have landed in the cache, then restarted, writes the same bytes as an
+//! uninterrupted run; two runs at once on one cold cache both do too. Each run has its own
+//! cold cache in a temporary folder (DHLx1 R at SS 150 C: a few ngspice runs).
+
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command};
+use std::time::{Duration, Instant};
+
+const ARGS: [&str; 9] = ["liberty", "--cell", "DHLx1", "--flavour", "R", "--corner", "SS", "--temp", "150"];
+
+fn jleak(cache: &Path, out: &Path) -> Command {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_jleak"));
+    c.args(ARGS).arg("--out").arg(out).env("JLEAK_CACHE", cache).env("RAYON_NUM_THREADS", "2");
+    c
+}
+
+fn finish(mut c: Command) {
+    let out = c.output().expect("starting jleak");
+    assert!(out.status.success(), "jleak failed: {}", String::from_utf8_lossy(&out.stderr));
+}
+
+/// Every file under `dir` (none if it does not exist), by path relative to it, with its bytes.
+fn files(dir: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    let mut out = Vec::new();
+    let mut todo: Vec<PathBuf> = dir.is_dir().then(|| dir.to_path_buf()).into_iter().collect();
+    while let Some(d) = todo.pop() {
+        for e in std::fs::read_dir(&d).unwrap() {
+            let p = e.unwrap().path();
+            if p.is_dir() {
+                todo.push(p);
+            } else {
+                out.push((p.strip_prefix(dir).unwrap().to_path_buf(), std::fs::read(&p).unwrap()));
+            }
+        }
+    }
+    out.sort();
+    out
+}
+
+fn entries(cache: &Path) -> usize {
+    std::fs::read_dir(cache.join("runs")).map(|d| d.count()).unwrap_or(0)
+}
+
+/// SIGKILL to the process group of `child` (jleak and the ngspice processes it started).
+fn kill_group(child: &mut Child) {
+    let status = Command::new("kill").args(["-KILL", "--", &format!("-{}", child.id())]).status().unwrap();
+    assert!(status.success());
+    child.wait().unwrap();
+}
+
+#[test]
+fn killed_and_restarted_or_shared_runs_write_the_same_liberty() {
+    use std::os::unix::process::CommandExt;
+    let tmp = tempfile::tempdir().unwrap();
+    let dir = |n: &str| tmp.path().join(n);
+
+    finish(jleak(&dir("cache-ref"), &dir("ref")));
+    let reference = files(&dir("ref"));
+    assert_eq!(reference.len(), 2, "one cell file and one merged library: {:?}", reference.iter().map(|f| &f.0).collect::<Vec<_>>());
+
+    // killed once the first ngspice run has landed in the cache, then run again
+    let mut child = jleak(&dir("cache-kill"), &dir("killed")).process_group(0).spawn().unwrap();
+    let started = Instant::now();
+    while entries(&dir("cache-kill")) == 0 {
+        assert!(child.try_wait().unwrap().is_none(), "jleak finished before any cache entry was seen");
+        assert!(started.elapsed() < Duration::from_secs(120), "no cache entry within 2 minutes");
+        std::thread::sleep(Duration::from_millis(10));
+    }
+    kill_group(&mut child);
+    let landed = entries(&dir("cache-kill"));
+    let left: Vec<_> = files(&dir("killed")).into_iter().filter(|(p, _)| p.extension().is_some_and(|e| e == "lib")).collect();
+    assert!(left.is_empty(), "a killed run left Liberty behind: {:?}", left.iter().map(|f| &f.0).collect::<Vec<_>>());
+    finish(jleak(&dir("cache-kill"), &dir("killed")));
+    assert!(entries(&dir("cache-kill")) > landed, "the restart ran the rest");
+    assert!(files(&dir("killed")) == reference, "restarted run differs from the uninterrupted one");
+
+    // two runs at once on one cold cache
+    let a = jleak(&dir("cache-shared"), &dir("a")).spawn().unwrap();
+    let b = jleak(&dir("cache-shared"), &dir("b")).spawn().unwrap();
+    for child in [a, b] {
+        let out = child.wait_with_output().unwrap();
+        assert!(out.status.success());
+    }
+    assert!(files(&dir("a")) == reference, "first of two concurrent runs differs");
+    assert!(files(&dir("b")) == reference, "second of two concurrent runs differs");
+    println!("killed after {landed} cache entries; restart, and two runs sharing a cache, wrote the reference bytes");
+}
