@@ -161,13 +161,43 @@ pub fn cell_info(base: &str, flavour: Flavour, cdl: &Netlist, lib: &Library) -> 
 pub fn catalogue(kit: &Kit, flavours: &[Flavour]) -> Result<Vec<CellInfo>> {
     let mut out = Vec::new();
     for &f in flavours {
-        let cdl = read_cdl(kit.cdl(f)?)?;
-        let lib = read_liberty(kit.seq_liberty(f, Corner::TT)?)?;
+        let (cdl_path, lib_path) = (kit.cdl(f)?, kit.seq_liberty(f, Corner::TT)?);
+        let cdl = read_cdl(&cdl_path)?;
+        let lib = read_liberty(&lib_path)?;
         for base in CELLS {
-            out.push(cell_info(base, f, &cdl, &lib)?);
+            let info = cell_info(base, f, &cdl, &lib)?;
+            check_pins(&info, &cdl_path, &lib_path)?;
+            out.push(info);
         }
     }
     Ok(out)
+}
+
+/// The CDL subckt must have a port for every Liberty pin and pg_pin and no other: an error
+/// names the CDL file and the line of the `.SUBCKT`, and both pin lists.
+fn check_pins(cell: &CellInfo, cdl: &std::path::Path, lib: &std::path::Path) -> Result<()> {
+    let mismatches = cell.pin_mismatches();
+    if mismatches.is_empty() {
+        return Ok(());
+    }
+    let text = std::fs::read_to_string(cdl).unwrap_or_default();
+    let line = text
+        .lines()
+        .position(|l| {
+            let mut w = l.split_whitespace();
+            w.next().is_some_and(|k| k.eq_ignore_ascii_case(".subckt")) && w.next().is_some_and(|n| n.eq_ignore_ascii_case(&cell.name))
+        })
+        .map_or_else(String::new, |i| format!(" line {}", i + 1));
+    bail!(
+        "{}{line}: .SUBCKT {} has ports {:?}; expected the pins of {} in {}: {:?} ({})",
+        cdl.display(),
+        cell.name,
+        cell.cdl_ports,
+        cell.name,
+        lib.display(),
+        cell.liberty_ports(),
+        mismatches.join(", ")
+    )
 }
 
 #[cfg(test)]

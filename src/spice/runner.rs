@@ -161,7 +161,7 @@ impl Ngspice {
             return Err(fail(format!("no result within its time limit of {} s; stopped", deck.time_limit.as_secs())));
         };
         if !status.success() {
-            return Err(fail(format!("exit status {status}")));
+            return Err(fail(status.to_string()));
         }
         if !error_lines(&log).is_empty() {
             return Err(fail("error messages in its output".into()));
