@@ -57,3 +57,10 @@ reports: fit stacks kit-compare components
 
 clean-cache:
 	rm -rf .cache/jleak
+
+.PHONY: fuzz bench
+# The reader fuzz test at length (the test suite runs 3000 inputs): FUZZ_CASES inputs, seed FUZZ_SEED.
+FUZZ_CASES ?= 100000
+FUZZ_SEED  ?= 1
+fuzz:
+	JLEAK_FUZZ_CASES=$(FUZZ_CASES) JLEAK_FUZZ_SEED=$(FUZZ_SEED) $(CARGO) test --release --locked --test fuzz_readers -- --nocapture

@@ -15,6 +15,10 @@ use serde::Serialize;
 use super::catalogue::CellInfo;
 use crate::liberty::{Direction, Expr, Statetable};
 
+/// Most input pins whose assignments [`Behaviour::states`] enumerates (the product's cells have
+/// at most 4).
+const MAX_INPUTS: usize = 16;
+
 /// How a cell stores its value.
 #[derive(Clone, Debug)]
 enum Memory {
@@ -243,6 +247,10 @@ impl Behaviour {
     /// [`simulate`]: Behaviour::simulate
     pub fn states(&self) -> Result<Vec<CellState>> {
         let n = self.inputs.len();
+        // every input assignment is visited: 2^n (a damaged Liberty could list any number of pins)
+        if n > MAX_INPUTS {
+            bail!("{} input pins ({:?}): at most {MAX_INPUTS} are enumerated", n, self.inputs);
+        }
         let mut out: Vec<CellState> = Vec::new();
         for bits in 0..(1u32 << n) {
             // first input is the most significant bit, so states come in the kit's order
@@ -473,5 +481,14 @@ mod tests {
             let rising = s.sequence.windows(2).filter(|w| !w[0][0] && w[1][0]).count();
             assert_eq!(rising, 1, "{}", s.label());
         }
+    }
+
+    #[test]
+    fn too_many_inputs_is_an_error_not_an_overflow() {
+        let cells = cells();
+        let mut b = Behaviour::of(cells.iter().find(|c| c.base == "DHLx1").unwrap()).unwrap();
+        b.inputs.extend((0..40).map(|k| format!("X{k}")));
+        let e = b.states().unwrap_err().to_string();
+        assert!(e.contains("42 input pins"), "{e}");
     }
 }
