@@ -1,4 +1,5 @@
 //! Jetstack Leakage: state-dependent leakage characterisation of ASAP7 sequential cells.
+pub mod bench;
 pub mod cell;
 pub mod device;
 pub mod flow;

@@ -153,6 +153,21 @@ enum Command {
         out: PathBuf,
         files: Vec<PathBuf>,
     },
+    /// The Liberty flow on growing selections (the first N of --cell for each N of --sizes),
+    /// each cold (empty private cache), warm, and warm with failures forgotten: wall time,
+    /// ngspice runs, states, time per state.
+    Bench {
+        #[arg(long, default_value = "R")]
+        flavour: Flavour,
+        /// Corners such as SS_150C, comma-separated.
+        #[arg(long, value_delimiter = ',', default_value = "SS_150C")]
+        pvt: Vec<Pvt>,
+        /// Cells by kit base name, in the order the sizes take them.
+        #[arg(long, value_delimiter = ',', default_value = "DHLx1,DFFHQNx1,ICGx1,DLLx2,DFFLQNx1,DFFASRHQNx1,SDFHx2")]
+        cell: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "1,3,7")]
+        sizes: Vec<usize>,
+    },
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -436,6 +451,22 @@ fn run(cli: Cli) -> Result<()> {
                 write_atomic(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             println!("{summary}");
+        }
+        Command::Bench { flavour, pvt, cell, sizes } => {
+            let kit = Kit::from_env()?;
+            let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false };
+            let bases = sel.bases()?;
+            let all = catalogue(&kit, &[flavour])?;
+            let ordered: Vec<_> = bases.iter().filter_map(|b| all.iter().find(|c| c.base == *b).cloned()).collect();
+            println!("{} threads (RAYON_NUM_THREADS), {} cores; ngspice single-threaded per process", rayon::current_num_threads(), std::thread::available_parallelism().map_or(0, |n| n.get()));
+            let mut rows = Vec::new();
+            for n in sizes {
+                let cells = ordered.get(..n).with_context(|| format!("size {n}: only {} cells given", ordered.len()))?;
+                let m = jleak::bench::measure(&kit, cells, &pvt)?;
+                print!("{}", jleak::bench::profile(&m));
+                rows.push(m);
+                println!("{}", jleak::bench::table(&rows));
+            }
         }
         Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

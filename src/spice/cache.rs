@@ -36,13 +36,21 @@ pub struct Cache {
     hits: AtomicUsize,
     failed_runs: AtomicUsize,
     failed_hits: AtomicUsize,
-    /// Wall time spent in deck runs, in ms, of successful and failed runs.
-    run_ms: AtomicUsize,
-    failed_ms: AtomicUsize,
+    /// ngspice time per deck template.
+    times: std::sync::Mutex<std::collections::BTreeMap<String, TemplateTime>>,
+}
+
+/// ngspice runs of one deck template and their wall time, successful and failed.
+#[derive(Clone, Debug, Default, PartialEq, serde::Serialize)]
+pub struct TemplateTime {
+    pub runs: usize,
+    pub seconds: f64,
+    pub failed: usize,
+    pub failed_seconds: f64,
 }
 
 /// What a cache has done so far (for benchmarks and run notes).
-#[derive(Clone, Copy, Debug, Default, PartialEq, serde::Serialize)]
+#[derive(Clone, Debug, Default, PartialEq, serde::Serialize)]
 pub struct CacheStats {
     /// ngspice processes started (deck runs and version probes).
     pub runs: usize,
@@ -56,6 +64,8 @@ pub struct CacheStats {
     /// over parallel runs).
     pub run_seconds: f64,
     pub failed_seconds: f64,
+    /// The same per deck template (`cell_tran.sp`, ...).
+    pub by_template: Vec<(String, TemplateTime)>,
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -106,7 +116,7 @@ impl Cache {
         let dir = dir.into();
         std::fs::create_dir_all(dir.join("runs")).with_context(|| format!("creating cache folder {}", dir.display()))?;
         let zero = || AtomicUsize::new(0);
-        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), run_ms: zero(), failed_ms: zero() })
+        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), times: Default::default() })
     }
 
     pub fn dir(&self) -> &Path {
@@ -126,13 +136,16 @@ impl Cache {
     /// Counters of runs, hits and failures, and ngspice time.
     pub fn stats(&self) -> CacheStats {
         let get = |a: &AtomicUsize| a.load(Ordering::SeqCst);
+        let by_template: Vec<(String, TemplateTime)> =
+            self.times.lock().map(|t| t.iter().map(|(k, v)| (k.clone(), v.clone())).collect()).unwrap_or_default();
         CacheStats {
             runs: get(&self.runs),
             hits: get(&self.hits),
             failed_runs: get(&self.failed_runs),
             failed_hits: get(&self.failed_hits),
-            run_seconds: get(&self.run_ms) as f64 / 1e3,
-            failed_seconds: get(&self.failed_ms) as f64 / 1e3,
+            run_seconds: by_template.iter().map(|t| t.1.seconds).sum(),
+            failed_seconds: by_template.iter().map(|t| t.1.failed_seconds).sum(),
+            by_template,
         }
     }
 
@@ -231,15 +244,21 @@ impl Cache {
         self.runs.fetch_add(1, Ordering::SeqCst);
         let started = std::time::Instant::now();
         let result = ng.run(deck);
-        let ms = started.elapsed().as_millis() as usize;
+        let seconds = started.elapsed().as_secs_f64();
+        if let Ok(mut times) = self.times.lock() {
+            let t = times.entry(deck.template.clone()).or_default();
+            if result.is_ok() {
+                (t.runs, t.seconds) = (t.runs + 1, t.seconds + seconds);
+            } else {
+                (t.failed, t.failed_seconds) = (t.failed + 1, t.failed_seconds + seconds);
+            }
+        }
         match result {
             Ok(out) => {
-                self.run_ms.fetch_add(ms, Ordering::SeqCst);
                 Cache::store(&path, &out)?;
                 Ok(out)
             }
             Err(e) => {
-                self.failed_ms.fetch_add(ms, Ordering::SeqCst);
                 self.failed_runs.fetch_add(1, Ordering::SeqCst);
                 if let Some(f) = e.downcast_ref::<RunFailed>().filter(|f| f.deterministic) {
                     Cache::store(&failed, &f.message)?;
