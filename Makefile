@@ -64,3 +64,11 @@ FUZZ_CASES ?= 100000
 FUZZ_SEED  ?= 1
 fuzz:
 	JLEAK_FUZZ_CASES=$(FUZZ_CASES) JLEAK_FUZZ_SEED=$(FUZZ_SEED) $(CARGO) test --release --locked --test fuzz_readers -- --nocapture
+
+# The Liberty flow cold and warm on 1, 3 and 7 cells (R at SS 150 C by default): wall time,
+# ngspice runs, states, time per state. BENCH_THREADS processes at once (default: all cores).
+BENCH_THREADS ?= $(shell nproc)
+BENCH_PVT     ?= SS_150C
+BENCH_SIZES   ?= 1,3,7
+bench: build
+	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --flavour R --pvt $(BENCH_PVT) --sizes $(BENCH_SIZES)
