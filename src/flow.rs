@@ -71,6 +71,8 @@ pub fn write_liberty(
     pvts: &[Pvt],
     out: &std::path::Path,
 ) -> Result<(Vec<CellLiberty>, Vec<std::path::PathBuf>)> {
+    // every run, warm ones too, keys its cache entries by the ngspice version: fail once, at once
+    cache.ngspice_version(&crate::spice::Ngspice::locate()?)?;
     let mut kit_libs = Vec::new();
     for f in cells.iter().map(|c| c.flavour).collect::<std::collections::BTreeSet<_>>() {
         for c in pvts.iter().map(|p| p.corner).collect::<std::collections::BTreeSet<_>>() {

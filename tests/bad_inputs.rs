@@ -238,7 +238,9 @@ fn ngspice_missing_is_named() {
     let kit = FakeKit::new();
     let mut c = kit.jleak(&[]);
     c.env("PATH", path_without_ngspice(None));
-    has(&kit.fails(c), &["ngspice not found on $PATH"]);
+    let err = kit.fails(c);
+    has(&err, &["ngspice not found on $PATH", "install ngspice"]);
+    assert_eq!(err.trim().lines().count(), 1, "one message, before any work: {err}");
 }
 
 #[test]

@@ -261,7 +261,10 @@ impl Cache {
             Err(e) => {
                 self.failed_runs.fetch_add(1, Ordering::SeqCst);
                 if let Some(f) = e.downcast_ref::<RunFailed>().filter(|f| f.deterministic) {
-                    Cache::store(&failed, &f.message)?;
+                    // the run's own error is the one to report
+                    if let Err(w) = Cache::store(&failed, &f.message) {
+                        eprintln!("jleak: could not remember the failure in {} ({w:#})", failed.display());
+                    }
                 }
                 Err(e)
             }
