@@ -120,12 +120,14 @@ pub fn profile(m: &Measurement) -> String {
     let mut s = format!("cold, {}:\n", m.cells.join(", "));
     for (template, t) in &m.cold.stats.by_template {
         s.push_str(&format!(
-            "  decks/{template}: {} runs {:.1} s ({:.2} s each); {} failed {:.1} s\n",
+            "  decks/{template}: {} runs {:.1} s ({:.2} s each); {} failed {:.1} s; slowest {:.1} s: {}\n",
             t.runs,
             t.seconds,
             t.seconds / t.runs.max(1) as f64,
             t.failed,
-            t.failed_seconds
+            t.failed_seconds,
+            t.slowest.0,
+            t.slowest.1
         ));
     }
     s

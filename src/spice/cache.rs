@@ -10,7 +10,9 @@
 //! A deterministic failure ([`RunFailed::deterministic`]: ngspice exited and reported an
 //! error) is remembered as well, in `<cache>/failed/<sha256>.json.gz` with its message: a
 //! rerun of a failing settings ladder then costs no ngspice time, and returns the same error.
-//! Runs stopped at their time limit depend on the machine's load and are not remembered.
+//! A run stopped at its time limit is remembered only when it had used the whole limit in CPU
+//! time (it would be stopped again on an idle machine); one stopped short of that was slowed
+//! by the machine's load and is run again next time.
 //!
 //! The ngspice version is found with `ngspice -v` once per executable (path, size, mtime)
 //! and remembered in `<cache>/ngspice-version-<hash>.txt`, so a warm cache starts no ngspice
@@ -47,6 +49,8 @@ pub struct TemplateTime {
     pub seconds: f64,
     pub failed: usize,
     pub failed_seconds: f64,
+    /// The longest run (successful or not): seconds and deck.
+    pub slowest: (f64, String),
 }
 
 /// What a cache has done so far (for benchmarks and run notes).
@@ -247,6 +251,9 @@ impl Cache {
         let seconds = started.elapsed().as_secs_f64();
         if let Ok(mut times) = self.times.lock() {
             let t = times.entry(deck.template.clone()).or_default();
+            if seconds > t.slowest.0 {
+                t.slowest = (seconds, deck.describe());
+            }
             if result.is_ok() {
                 (t.runs, t.seconds) = (t.runs + 1, t.seconds + seconds);
             } else {

@@ -34,8 +34,8 @@ pub struct RunOutput {
 /// kept run folder) and whether the failure follows from the deck alone. An exit with an
 /// exit code (an error or abort reported by ngspice, a missing output) is deterministic: the
 /// same deck, includes, OSDI model and ngspice fail the same way (ngspice runs on one
-/// thread). A run stopped at its time limit or ended by a signal depends on the machine's load
-/// and is not.
+/// thread). So is a run stopped at its time limit after using all of it in CPU time. A run
+/// stopped earlier in CPU time (slowed by the machine's load) or ended by a signal is not.
 #[derive(Clone, Debug, thiserror::Error)]
 #[error("{message}")]
 pub struct RunFailed {
@@ -130,21 +130,28 @@ impl Ngspice {
             .spawn()
             .with_context(|| format!("{}: cannot start {}", deck.describe(), self.exe.display()))?;
         let started = std::time::Instant::now();
-        let status = loop {
+        // the exit status, or the CPU time of a run stopped at its time limit
+        let (status, cpu) = loop {
             if let Some(status) = child.try_wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))? {
-                break Some(status);
+                break (Some(status), None);
             }
             if started.elapsed() > deck.time_limit {
+                let cpu = cpu_seconds(child.id());
                 let _ = child.kill();
                 let _ = child.wait();
-                break None;
+                break (None, cpu);
             }
             std::thread::sleep(std::time::Duration::from_millis(20));
         };
         let read = |name: &str| std::fs::read(dir.join(name)).unwrap_or_default();
         let log = format!("{}{}", String::from_utf8_lossy(&read("stdout.txt")), String::from_utf8_lossy(&read("stderr.txt")));
 
-        let deterministic = status.is_some_and(|s| s.code().is_some());
+        // a run that used its whole time limit in CPU time would use it again however idle
+        // the machine (its wall time is at least its CPU time); one stopped short of that was
+        // slowed by the machine's load, and may finish another time
+        let limit = deck.time_limit.as_secs_f64();
+        let used_limit = limit > 0.0 && cpu.is_some_and(|c| c >= limit);
+        let deterministic = status.is_some_and(|s| s.code().is_some()) || used_limit;
         let fail = |why: String| -> anyhow::Error {
             let quoted = error_lines(&log);
             let said = if quoted.is_empty() {
@@ -158,7 +165,8 @@ impl Ngspice {
         };
 
         let Some(status) = status else {
-            return Err(fail(format!("no result within its time limit of {} s; stopped", deck.time_limit.as_secs())));
+            let cpu = cpu.map_or_else(String::new, |c| format!(", {c:.1} s of CPU"));
+            return Err(fail(format!("no result within its time limit of {} s{cpu}; stopped", deck.time_limit.as_secs())));
         };
         if !status.success() {
             return Err(fail(status.to_string()));
@@ -219,6 +227,18 @@ pub fn error_lines(log: &str) -> Vec<String> {
     out
 }
 
+/// CPU time (user + system) of a running process, from `/proc/<pid>/stat` (Linux; `None`
+/// elsewhere or when it cannot be read). The kernel reports it in ticks of 1/100 s (USER_HZ).
+fn cpu_seconds(pid: u32) -> Option<f64> {
+    let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).ok()?;
+    // fields after the command name, which is in parentheses and may hold spaces
+    let rest = &stat[stat.rfind(')')? + 2..];
+    let fields: Vec<&str> = rest.split_whitespace().collect();
+    // utime and stime are fields 14 and 15 of the line, 12 and 13 after the name
+    let ticks: u64 = fields.get(11)?.parse::<u64>().ok()? + fields.get(12)?.parse::<u64>().ok()?;
+    Some(ticks as f64 / 100.0)
+}
+
 fn distinct_lines(log: &str) -> String {
     let mut seen = std::collections::HashSet::new();
     let mut out = String::new();
@@ -270,5 +290,16 @@ mod tests {
         let e = error_lines(log);
         assert_eq!(e.len(), 3, "{e:?}");
         assert!(e[1].contains("nmos_bogus"));
+    }
+
+    #[test]
+    fn cpu_time_of_a_busy_process_is_read() {
+        let mut busy = Command::new("sh").args(["-c", "while :; do :; done"]).spawn().unwrap();
+        std::thread::sleep(std::time::Duration::from_millis(300));
+        let cpu = cpu_seconds(busy.id());
+        busy.kill().unwrap();
+        busy.wait().unwrap();
+        let cpu = cpu.expect("readable on Linux");
+        assert!(cpu > 0.0 && cpu < 1.0, "{cpu}");
     }
 }
