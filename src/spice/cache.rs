@@ -316,8 +316,11 @@ mod tests {
     const GOOD: &str = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nset wr_vecnames\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
     const BAD: &str = "* bad\nV1 a 0 1\nM1 a a 0 0 nmos_bogus l=20n nfin=1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
 
+    /// A transient of 10^9 steps: runs for hours.
+    const BUSY: &str = "* busy\nV1 a 0 SIN(0 1 1G)\nR1 a 0 1k\n.control\nset wr_vecnames\ntran 1f 1m\nwrdata out.txt v(a)\n.endc\n.end\n";
+
     #[test]
-    fn a_deterministic_failure_is_remembered_and_a_timeout_is_not() {
+    fn a_deterministic_failure_is_remembered_and_a_starved_stop_is_not() {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
         let bad = deck(BAD, std::time::Duration::from_secs(60));
@@ -334,6 +337,14 @@ mod tests {
         assert!(cache.run(&stopped).is_err());
         assert_eq!(cache.stats().failed_runs, 3);
         assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 1);
+        // a run that uses its whole limit in CPU time is stopped then, and remembered
+        let busy = deck(BUSY, std::time::Duration::from_secs(1));
+        let e = format!("{:#}", cache.run(&busy).unwrap_err());
+        assert!(e.contains("time limit of 1 s") && e.contains("s of CPU time"), "{e}");
+        let runs = cache.runs();
+        assert!(cache.run(&busy).is_err());
+        assert_eq!(cache.runs(), runs);
+        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 2);
     }
 
     #[test]

@@ -71,7 +71,8 @@ pub struct Deck {
     pub osdi: PathBuf,
     /// Output files the deck must write into its run folder.
     pub outputs: Vec<String>,
-    /// A run still going after this long is stopped and reported as a failure.
+    /// A run that has used this much CPU time (or ten times this in wall time) is stopped and
+    /// reported as a failure.
     pub time_limit: std::time::Duration,
 }
 

@@ -130,13 +130,22 @@ impl Ngspice {
             .spawn()
             .with_context(|| format!("{}: cannot start {}", deck.describe(), self.exe.display()))?;
         let started = std::time::Instant::now();
-        // the exit status, or the CPU time of a run stopped at its time limit
+        let limit = deck.time_limit.as_secs_f64();
+        // The limit is on ngspice's CPU time, so that which rung of a settings ladder succeeds
+        // does not depend on the machine's load; wall time is limited too, at WALL_LIMITS times
+        // the limit (and is the limit itself where the CPU time cannot be read).
+        // The exit status, or the CPU time of a run that was stopped.
         let (status, cpu) = loop {
             if let Some(status) = child.try_wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))? {
                 break (Some(status), None);
             }
-            if started.elapsed() > deck.time_limit {
-                let cpu = cpu_seconds(child.id());
+            let wall = started.elapsed().as_secs_f64();
+            let cpu = cpu_seconds(child.id());
+            let over = match cpu {
+                Some(c) => c >= limit || wall >= WALL_LIMITS * limit,
+                None => wall >= limit,
+            };
+            if over {
                 let _ = child.kill();
                 let _ = child.wait();
                 break (None, cpu);
@@ -149,7 +158,6 @@ impl Ngspice {
         // a run that used its whole time limit in CPU time would use it again however idle
         // the machine (its wall time is at least its CPU time); one stopped short of that was
         // slowed by the machine's load, and may finish another time
-        let limit = deck.time_limit.as_secs_f64();
         let used_limit = limit > 0.0 && cpu.is_some_and(|c| c >= limit);
         let deterministic = status.is_some_and(|s| s.code().is_some()) || used_limit;
         let fail = |why: String| -> anyhow::Error {
@@ -165,7 +173,7 @@ impl Ngspice {
         };
 
         let Some(status) = status else {
-            let cpu = cpu.map_or_else(String::new, |c| format!(", {c:.1} s of CPU"));
+            let cpu = cpu.map_or_else(String::new, |c| format!(" ({c:.1} s of CPU time, {:.1} s of wall time)", started.elapsed().as_secs_f64()));
             return Err(fail(format!("no result within its time limit of {} s{cpu}; stopped", deck.time_limit.as_secs())));
         };
         if !status.success() {
@@ -226,6 +234,9 @@ pub fn error_lines(log: &str) -> Vec<String> {
     }
     out
 }
+
+/// A run is stopped after this many times its time limit in wall time, whatever its CPU time.
+const WALL_LIMITS: f64 = 10.0;
 
 /// CPU time (user + system) of a running process, from `/proc/<pid>/stat` (Linux; `None`
 /// elsewhere or when it cannot be read). The kernel reports it in ticks of 1/100 s (USER_HZ).
