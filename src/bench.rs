@@ -12,12 +12,14 @@ use anyhow::{bail, Context, Result};
 use crate::cell::catalogue::CellInfo;
 use crate::flow::write_liberty;
 use crate::kit::{Kit, Pvt};
-use crate::spice::{Cache, CacheStats};
+use crate::spice::{children_cpu_seconds, Cache, CacheStats};
 
 /// One run of the flow on one cache.
 #[derive(Clone, Debug)]
 pub struct Pass {
     pub seconds: f64,
+    /// CPU time of the ngspice processes the pass started, s (0 where it cannot be read).
+    pub ngspice_cpu: f64,
     pub stats: CacheStats,
     /// The merged libraries' text, to check that every pass writes the same bytes.
     pub merged: Vec<Vec<u8>>,
@@ -55,12 +57,13 @@ impl Drop for Scratch {
 fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt]) -> Result<(Pass, usize)> {
     let cache = Cache::at(cache_dir)?;
     let out = Scratch::new("out")?;
-    let started = Instant::now();
+    let (started, cpu) = (Instant::now(), children_cpu_seconds());
     let (written, merged) = write_liberty(kit, &cache, cells, pvts, &out.0)?;
     let seconds = started.elapsed().as_secs_f64();
+    let ngspice_cpu = children_cpu_seconds().zip(cpu).map_or(0.0, |(b, a)| b - a);
     let merged = merged.iter().map(|p| std::fs::read(p).with_context(|| format!("reading {}", p.display()))).collect::<Result<_>>()?;
     let states = written.iter().map(|w| w.states.len()).sum();
-    Ok((Pass { seconds, stats: cache.stats(), merged }, states))
+    Ok((Pass { seconds, ngspice_cpu, stats: cache.stats(), merged }, states))
 }
 
 /// Runs the flow for `cells` at `pvts` cold, warm, and warm without remembered failures; every
@@ -90,13 +93,13 @@ pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt]) -> Result<Measuremen
 /// The markdown table of measurements.
 pub fn table(rows: &[Measurement]) -> String {
     let mut s = String::from(
-        "| cells | corners | states | cold s | cold ngspice runs (failed) | ngspice s ok / failed | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |\n\
-         |---|---|---|---|---|---|---|---|---|---|\n",
+        "| cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | ngspice CPU s | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|\n",
     );
     for m in rows {
         let c = &m.cold.stats;
         s.push_str(&format!(
-            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.2} | {:.2} | {} | {:.1} ({}) |\n",
+            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.0} | {:.2} | {:.2} | {} | {:.1} ({}) |\n",
             m.cells.len(),
             m.pvts.len(),
             m.states,
@@ -105,6 +108,7 @@ pub fn table(rows: &[Measurement]) -> String {
             c.failed_runs,
             c.run_seconds,
             c.failed_seconds,
+            m.cold.ngspice_cpu,
             m.cold.seconds / m.states as f64,
             m.warm.seconds,
             m.warm.stats.runs,

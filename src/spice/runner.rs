@@ -250,6 +250,17 @@ fn cpu_seconds(pid: u32) -> Option<f64> {
     Some(ticks as f64 / 100.0)
 }
 
+/// CPU time (user + system) of this process's children that have ended and been waited for
+/// (the ngspice processes), from `/proc/self/stat` (Linux; `None` elsewhere).
+pub fn children_cpu_seconds() -> Option<f64> {
+    let stat = std::fs::read_to_string("/proc/self/stat").ok()?;
+    let rest = &stat[stat.rfind(')')? + 2..];
+    let fields: Vec<&str> = rest.split_whitespace().collect();
+    // cutime and cstime are fields 16 and 17 of the line, 14 and 15 after the name
+    let ticks: i64 = fields.get(13)?.parse::<i64>().ok()? + fields.get(14)?.parse::<i64>().ok()?;
+    Some(ticks as f64 / 100.0)
+}
+
 fn distinct_lines(log: &str) -> String {
     let mut seen = std::collections::HashSet::new();
     let mut out = String::new();
@@ -312,5 +323,9 @@ mod tests {
         busy.wait().unwrap();
         let cpu = cpu.expect("readable on Linux");
         assert!(cpu > 0.0 && cpu < 1.0, "{cpu}");
+        let mut busy = Command::new("sh").args(["-c", "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done"]).spawn().unwrap();
+        let before = children_cpu_seconds().unwrap();
+        busy.wait().unwrap();
+        assert!(children_cpu_seconds().unwrap() > before, "a waited-for child's CPU time is counted");
     }
 }
