@@ -136,3 +136,25 @@ pub fn profile(m: &Measurement) -> String {
     }
     s
 }
+
+fn load_average() -> String {
+    std::fs::read_to_string("/proc/loadavg").unwrap_or_default().trim().to_string()
+}
+
+/// Measures the first `n` of `cells` for each `n` of `sizes`, printing each profile and the
+/// table so far.
+pub fn run(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], sizes: &[usize]) -> Result<()> {
+    let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
+    println!("{} threads (RAYON_NUM_THREADS), {cores} cores; ngspice single-threaded per process", rayon::current_num_threads());
+    println!("load average before: {}", load_average());
+    let mut rows = Vec::new();
+    for &n in sizes {
+        let chosen = cells.get(..n).with_context(|| format!("size {n}: only {} cells given", cells.len()))?;
+        let m = measure(kit, chosen, pvts)?;
+        print!("{}", profile(&m));
+        println!("load average after: {}", load_average());
+        rows.push(m);
+        println!("{}", table(&rows));
+    }
+    Ok(())
+}

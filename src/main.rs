@@ -458,17 +458,7 @@ fn run(cli: Cli) -> Result<()> {
             let bases = sel.bases()?;
             let all = catalogue(&kit, &[flavour])?;
             let ordered: Vec<_> = bases.iter().filter_map(|b| all.iter().find(|c| c.base == *b).cloned()).collect();
-            println!("{} threads (RAYON_NUM_THREADS), {} cores; ngspice single-threaded per process", rayon::current_num_threads(), std::thread::available_parallelism().map_or(0, |n| n.get()));
-            println!("load average before: {}", std::fs::read_to_string("/proc/loadavg").unwrap_or_default().trim());
-            let mut rows = Vec::new();
-            for n in sizes {
-                let cells = ordered.get(..n).with_context(|| format!("size {n}: only {} cells given", ordered.len()))?;
-                let m = jleak::bench::measure(&kit, cells, &pvt)?;
-                print!("{}", jleak::bench::profile(&m));
-                println!("load average after: {}", std::fs::read_to_string("/proc/loadavg").unwrap_or_default().trim());
-                rows.push(m);
-                println!("{}", jleak::bench::table(&rows));
-            }
+            jleak::bench::run(&kit, &ordered, &pvt, &sizes)?;
         }
         Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
