@@ -77,10 +77,14 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
+| `jleak bench --pvt SS_150C --sizes 1,3,7` | the Liberty flow cold, warm and with failures forgotten (reports/performance.md) |
 
 Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
-SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select).
+SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
+`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`) and `make fuzz` (`FUZZ_CASES=`, `FUZZ_SEED=`).
+The cache also remembers deterministic ngspice failures (`failed/`), and every output is written
+through a temporary file and a rename (reports/robustness.md).
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
