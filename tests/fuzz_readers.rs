@@ -1,5 +1,6 @@
 //! The CDL, extracted-netlist and Liberty readers, and what is built on what they return (cell
-//! catalogue entry, reachable states), never panic: a property test over kit files mutated
+//! catalogue entry, reachable states, the Liberty writer, whose output must read back), never
+//! panic: a property test over kit files mutated
 //! with a seeded generator (truncations, byte flips, deleted/duplicated/swapped lines, random
 //! and syntax bytes). Inputs are excerpts of the kit files (the Liberty header with one product
 //! cell, one extracted cell) and the whole R CDL, so thousands run in seconds.
@@ -15,7 +16,8 @@ use std::time::{Duration, Instant};
 use jleak::cell::catalogue::{cell_info, CELLS};
 use jleak::cell::states::Behaviour;
 use jleak::kit::{Corner, Flavour, Kit};
-use jleak::liberty::{parse_liberty, Expr};
+use jleak::liberty::writer::{cell_group, library_group, PinCapacitance, StateValue};
+use jleak::liberty::{parse_group_tree, parse_liberty, write_group, Expr, Library};
 use jleak::netlist::{flatten_extracted, parse_cdl, parse_extracted, Netlist};
 
 /// SplitMix64: a small, seeded, reproducible generator.
@@ -113,6 +115,8 @@ fn mutate(rng: &mut Rng, mut data: Vec<u8>) -> Vec<u8> {
 struct Sources {
     cdl: String,
     cdl_netlist: Netlist,
+    /// The whole TT Liberty, parsed.
+    lib: Library,
     /// Liberty header (everything before the first cell) and the closing brace.
     lib_header: String,
     /// Each product cell's Liberty group text, by base name.
@@ -140,6 +144,7 @@ impl Sources {
             .collect();
         Sources {
             cdl_netlist: parse_cdl(&cdl, "kit.cdl").unwrap(),
+            lib: parse_liberty(&lib, "kit.lib").unwrap(),
             cdl,
             lib_header: lib[..first_cell].to_string(),
             lib_cells,
@@ -155,6 +160,10 @@ struct Tally {
     liberty: usize,
     liberty_parsed: usize,
     states_built: usize,
+    /// Damaged Liberty trees the writer built a library from, written and read back.
+    rewritten: usize,
+    /// Damaged CDL that parsed and gave a catalogue entry.
+    cdl_cells: usize,
     extracted: usize,
     expr: usize,
 }
@@ -174,12 +183,41 @@ fn input(src: &Sources, kind: usize, rng: &mut Rng) -> (Vec<u8>, &'static str) {
     (mutate(rng, text.into_bytes()), "")
 }
 
+/// The writer on a (damaged) kit tree: the library header and every cell group with made-up
+/// numbers; what it writes must read back.
+fn rewrite(tree: &jleak::liberty::Group, tally: &mut Tally) {
+    let Ok(mut lib) = library_group(tree, "fuzz", 0.7, 25.0, "fuzz") else { return };
+    for cell in tree.groups_of("cell") {
+        let caps: Vec<PinCapacitance> = cell
+            .groups_of("pin")
+            .filter_map(|p| p.names.first())
+            .map(|pin| PinCapacitance { pin: pin.clone(), rise: 1.0, fall: 2.0 })
+            .collect();
+        let states = [StateValue { when: "!A".into(), value: 1.5 }];
+        if let Ok(g) = cell_group(cell, "VDD", &states, &caps) {
+            lib.groups.push(g);
+        }
+    }
+    let written = write_group(&lib);
+    if let Err(e) = parse_group_tree(&written, "rewritten.lib") {
+        panic!("the writer wrote Liberty its reader rejects: {e}\n{written}");
+    }
+    tally.rewritten += 1;
+}
+
 /// Feeds an input to its reader and to what is built on the reader's result.
 fn feed(src: &Sources, kind: usize, base: &str, data: &[u8], tally: &mut Tally) {
     let text = String::from_utf8_lossy(data);
     match kind {
         0 => {
-            let _ = parse_cdl(&text, "fuzz.cdl");
+            if let Ok(cdl) = parse_cdl(&text, "fuzz.cdl") {
+                for base in CELLS {
+                    if let Ok(info) = cell_info(base, Flavour::R, &cdl, &src.lib) {
+                        let _ = info.pin_mismatches();
+                        tally.cdl_cells += 1;
+                    }
+                }
+            }
             tally.cdl += 1;
         }
         1 => {
@@ -189,6 +227,9 @@ fn feed(src: &Sources, kind: usize, base: &str, data: &[u8], tally: &mut Tally) 
             tally.extracted += 1;
         }
         2 => {
+            if let Ok(tree) = parse_group_tree(&text, "fuzz.lib") {
+                rewrite(&tree, tally);
+            }
             if let Ok(lib) = parse_liberty(&text, "fuzz.lib") {
                 tally.liberty_parsed += 1;
                 if let Ok(info) = cell_info(base, Flavour::R, &src.cdl_netlist, &lib) {

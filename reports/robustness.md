@@ -79,16 +79,20 @@ a line deleted, duplicated or swapped with another. Inputs, in equal shares: the
 (`parse_cdl`); DHLx1's subckt from the extracted R netlist (`parse_extracted`, then
 `flatten_extracted`); the TT Liberty header with one of the seven product cells (`parse_liberty`,
 then, when it parses, the catalogue entry `cell_info` and `Behaviour::of(..).states()`); Liberty
-boolean expressions (`Expr::parse`, then `equivalent`). Each input runs under `catch_unwind`; one
+boolean expressions (`Expr::parse`, then `equivalent`). Added after the first three runs below:
+a damaged CDL that parses goes on to `cell_info` for the seven cells, and a damaged Liberty tree
+that parses goes through the writer (`library_group`, `cell_group` for every cell with made-up
+numbers, `write_group`), whose output must parse again (a panic otherwise). Each input runs under `catch_unwind`; one
 that panics is saved to the test's temporary folder and fails the test.
 
 | Run | Inputs | Seed | Time | Panics |
 |---|---|---|---|---|
-| `make test` (default) | 3 000 (735 CDL, 722 extracted, 770 Liberty of which 150 parsed and 144 reached the state enumeration, 773 expressions) | 2026 | 7 s | 0 |
+| `make test` (default, now with the writer round-trip: 154 trees) | 3 000 (735 CDL, 722 extracted, 770 Liberty of which 150 parsed and 144 reached the state enumeration, 773 expressions) | 2026 | 7 s | 0 |
 | longer run | 60 000 (15 004 CDL, 14 958 extracted, 15 098 Liberty of which 2 927 parsed and 2 778 reached states, 14 940 expressions) | 7 | 149 s | 0 |
-| `make fuzz` | FUZZ_RUN | 1 | FUZZ_TIME | 0 |
+| with writer round-trip and CDL catalogue entries | 40 000 (10 122 CDL giving 15 421 catalogue entries, 10 071 extracted, 9 874 Liberty of which 1 942 parsed, 1 862 reached states and 1 989 trees were written and read back, 9 933 expressions) | 3 | 72 s | 0 |
+| `make fuzz` | 100 000 (24 964 CDL, 25 080 extracted, 24 868 Liberty of which 4 944 parsed and 4 727 reached states, 25 088 expressions) | 1 | 200 s | 0 |
 
-No input panicked; the slowest took 41 ms. One overflow was found by reading what the fuzzer
+In all, 203 000 inputs; none panicked, and the slowest took 41 ms. One overflow was found by reading what the fuzzer
 reaches rather than by a panic: `Behaviour::states` enumerates `1u32 << n` input assignments, which
 overflows (a panic in debug builds, a wrong loop in release) for a damaged Liberty cell with 32 or
 more input pins, and takes 2^n steps well before that. It now refuses more than 16 inputs with an
