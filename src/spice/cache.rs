@@ -7,12 +7,13 @@
 //! to a temporary file in the same folder and renamed into place, so parallel runs and
 //! interrupted runs never leave a partial entry.
 //!
-//! A deterministic failure ([`RunFailed::deterministic`]: ngspice exited and reported an
-//! error) is remembered as well, in `<cache>/failed/<sha256>.json.gz` with its message: a
-//! rerun of a failing settings ladder then costs no ngspice time, and returns the same error.
-//! A run stopped at its time limit is remembered only when it had used the whole limit in CPU
-//! time (it would be stopped again on an idle machine); one stopped short of that was slowed
-//! by the machine's load and is run again next time.
+//! A failed run that would fail again ([`Outcome::repeats_under`]: ngspice exited, or was
+//! stopped after using its whole time limit in CPU time) is remembered as well, as its
+//! [`Outcome`] (exit, log, output files) in `<cache>/failed/<sha256>.json.gz`: a rerun of a
+//! failing settings ladder then costs no ngspice time. A remembered outcome is judged again by
+//! the runner's current rules on every use (a changed rule is never stale), and a stop is
+//! reused only under a time limit no larger than the CPU time it used. A run stopped short of
+//! its limit in CPU time was slowed by the machine's load and is run again next time.
 //!
 //! The ngspice version is found with `ngspice -v` once per executable (path, size, mtime)
 //! and remembered in `<cache>/ngspice-version-<hash>.txt`, so a warm cache starts no ngspice
@@ -26,7 +27,7 @@ use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 
 use super::deck::Deck;
-use super::runner::{Ngspice, RunFailed, RunOutput};
+use super::runner::{judge, Ngspice, Outcome, RunFailed, RunOutput};
 
 static TMP_SEQ: AtomicUsize = AtomicUsize::new(0);
 
@@ -239,15 +240,29 @@ impl Cache {
             }
         }
         let failed = self.failure_path(&key);
-        if failed.is_file() {
-            if let Ok(message) = Cache::load::<String>(&failed) {
-                self.failed_hits.fetch_add(1, Ordering::SeqCst);
-                return Err(RunFailed { message: format!("{message}\n  (failure remembered in {})", failed.display()), deterministic: true }.into());
+        // a remembered failure is judged again by today's rules, and holds only if the same
+        // run would end the same way under the deck's time limit
+        if let Ok(outcome) = Cache::load::<Outcome>(&failed) {
+            if outcome.repeats_under(deck.time_limit) {
+                match judge(deck, &outcome) {
+                    Ok(out) => {
+                        self.hits.fetch_add(1, Ordering::SeqCst);
+                        Cache::store(&path, &out)?;
+                        let _ = std::fs::remove_file(&failed);
+                        return Ok(out);
+                    }
+                    Err(f) => {
+                        self.failed_hits.fetch_add(1, Ordering::SeqCst);
+                        let message = format!("{}\n  (failure remembered in {})", f.message, failed.display());
+                        return Err(RunFailed { message, ..f }.into());
+                    }
+                }
             }
         }
         self.runs.fetch_add(1, Ordering::SeqCst);
         let started = std::time::Instant::now();
-        let result = ng.run(deck);
+        let outcome = ng.execute(deck)?;
+        let result = judge(deck, &outcome);
         let seconds = started.elapsed().as_secs_f64();
         if let Ok(mut times) = self.times.lock() {
             let t = times.entry(deck.template.clone()).or_default();
@@ -262,18 +277,19 @@ impl Cache {
         }
         match result {
             Ok(out) => {
+                let _ = std::fs::remove_dir_all(&outcome.run_dir);
                 Cache::store(&path, &out)?;
                 Ok(out)
             }
-            Err(e) => {
+            Err(f) => {
                 self.failed_runs.fetch_add(1, Ordering::SeqCst);
-                if let Some(f) = e.downcast_ref::<RunFailed>().filter(|f| f.deterministic) {
-                    // the run's own error is the one to report
-                    if let Err(w) = Cache::store(&failed, &f.message) {
+                // the run's own error is the one to report
+                if f.deterministic {
+                    if let Err(w) = Cache::store(&failed, &outcome) {
                         eprintln!("jleak: could not remember the failure in {} ({w:#})", failed.display());
                     }
                 }
-                Err(e)
+                Err(f.into())
             }
         }
     }
@@ -289,6 +305,7 @@ impl Cache {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::spice::runner::Ending;
 
     #[test]
     fn atomic_write_replaces() {
@@ -345,6 +362,31 @@ mod tests {
         assert!(cache.run(&busy).is_err());
         assert_eq!(cache.runs(), runs);
         assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 2);
+        // under a larger limit the remembered stop does not hold: run again, stopped at 2 s
+        let longer = Deck { time_limit: std::time::Duration::from_secs(2), ..busy };
+        let e = format!("{:#}", cache.run(&longer).unwrap_err());
+        assert_eq!(cache.runs(), runs + 1);
+        assert!(e.contains("time limit of 2 s") && !e.contains("remembered"), "{e}");
+    }
+
+    #[test]
+    fn a_remembered_outcome_is_judged_again() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let key = cache.key(&Ngspice::locate().unwrap(), &good).unwrap();
+        // an outcome that an older rule had called a failure, and today's rules accept
+        let outcome = Outcome {
+            ending: Ending::Exited(0),
+            log: "Warning: singular matrix: check node a\n".into(),
+            files: [("out.txt".to_string(), Ok("v(a)\n1\n".to_string()))].into(),
+            run_dir: dir.path().join("gone"),
+        };
+        Cache::store(&cache.failure_path(&key), &outcome).unwrap();
+        let out = cache.run(&good).unwrap();
+        assert_eq!(out.files["out.txt"], "v(a)\n1\n");
+        assert_eq!((cache.runs(), cache.hits()), (1, 1), "only the version probe ran");
+        assert!(!cache.failure_path(&key).exists() && cache.entry_path(&key).exists());
     }
 
     #[test]

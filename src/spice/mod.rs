@@ -11,4 +11,4 @@ pub mod runner;
 
 pub use cache::{Cache, CacheStats};
 pub use deck::{render, Deck, WrTable};
-pub use runner::{children_cpu_seconds, ngspice_runs, Ngspice, RunFailed, RunOutput};
+pub use runner::{children_cpu_seconds, judge, ngspice_runs, Ending, Ngspice, Outcome, RunFailed, RunOutput};

@@ -31,11 +31,7 @@ pub struct RunOutput {
 }
 
 /// A deck that ngspice ran and failed on: its message (naming the deck, quoting ngspice and the
-/// kept run folder) and whether the failure follows from the deck alone. An exit with an
-/// exit code (an error or abort reported by ngspice, a missing output) is deterministic: the
-/// same deck, includes, OSDI model and ngspice fail the same way (ngspice runs on one
-/// thread). So is a run stopped at its time limit after using all of it in CPU time. A run
-/// stopped earlier in CPU time (slowed by the machine's load) or ended by a signal is not.
+/// kept run folder) and whether the same run would fail again ([`Outcome::repeats_under`]).
 #[derive(Clone, Debug, thiserror::Error)]
 #[error("{message}")]
 pub struct RunFailed {
@@ -98,15 +94,19 @@ impl Ngspice {
     /// error that names the deck and quotes ngspice's messages; the run folder is then kept
     /// and named.
     pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
-        let dir = new_run_dir()?;
-        let result = self.run_in(deck, &dir);
+        let outcome = self.execute(deck)?;
+        let result = judge(deck, &outcome);
         if result.is_ok() {
-            let _ = std::fs::remove_dir_all(&dir);
+            let _ = std::fs::remove_dir_all(&outcome.run_dir);
         }
-        result
+        Ok(result?)
     }
 
-    fn run_in(&self, deck: &Deck, dir: &Path) -> Result<RunOutput> {
+    /// Runs a deck in a fresh folder (kept) and records how the process ended, what it
+    /// printed and the output files it left; [`judge`] decides whether that is a success. An
+    /// error here is a failure to set up or start the run.
+    pub fn execute(&self, deck: &Deck) -> Result<Outcome> {
+        let dir = new_run_dir()?;
         let osdi = deck.osdi.canonicalize().with_context(|| {
             format!("{}: OSDI model {} not found", deck.describe(), deck.osdi.display())
         })?;
@@ -122,9 +122,9 @@ impl Ngspice {
         let mut child = Command::new(&self.exe)
             .arg("-b")
             .arg("deck.sp")
-            .current_dir(dir)
+            .current_dir(&dir)
             // keep a user's ~/.spiceinit out of the run
-            .env("HOME", dir)
+            .env("HOME", &dir)
             .stdout(file("stdout.txt")?)
             .stderr(file("stderr.txt")?)
             .spawn()
@@ -134,10 +134,12 @@ impl Ngspice {
         // The limit is on ngspice's CPU time, so that which rung of a settings ladder succeeds
         // does not depend on the machine's load; wall time is limited too, at WALL_LIMITS times
         // the limit (and is the limit itself where the CPU time cannot be read).
-        // The exit status, or the CPU time of a run that was stopped.
-        let (status, cpu) = loop {
+        let ending = loop {
             if let Some(status) = child.try_wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))? {
-                break (Some(status), None);
+                break match status.code() {
+                    Some(code) => Ending::Exited(code),
+                    None => Ending::Signalled(status.to_string()),
+                };
             }
             let wall = started.elapsed().as_secs_f64();
             let cpu = cpu_seconds(child.id());
@@ -148,51 +150,101 @@ impl Ngspice {
             if over {
                 let _ = child.kill();
                 let _ = child.wait();
-                break (None, cpu);
+                break Ending::Stopped { cpu, wall };
             }
             std::thread::sleep(std::time::Duration::from_millis(20));
         };
         let read = |name: &str| std::fs::read(dir.join(name)).unwrap_or_default();
         let log = format!("{}{}", String::from_utf8_lossy(&read("stdout.txt")), String::from_utf8_lossy(&read("stderr.txt")));
-
-        // a run that used its whole time limit in CPU time would use it again however idle
-        // the machine (its wall time is at least its CPU time); one stopped short of that was
-        // slowed by the machine's load, and may finish another time
-        let used_limit = limit > 0.0 && cpu.is_some_and(|c| c >= limit);
-        let deterministic = status.is_some_and(|s| s.code().is_some()) || used_limit;
-        let fail = |why: String| -> anyhow::Error {
-            let quoted = error_lines(&log);
-            let said = if quoted.is_empty() {
-                let tail: Vec<&str> = log.lines().rev().take(12).collect::<Vec<_>>().into_iter().rev().collect();
-                format!("last lines of ngspice's output:\n    {}", tail.join("\n    "))
-            } else {
-                format!("ngspice said:\n    {}", quoted.join("\n    "))
-            };
-            let message = format!("ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}", deck.describe(), dir.display());
-            RunFailed { message, deterministic }.into()
-        };
-
-        let Some(status) = status else {
-            let cpu = cpu.map_or_else(String::new, |c| format!(" ({c:.1} s of CPU time, {:.1} s of wall time)", started.elapsed().as_secs_f64()));
-            return Err(fail(format!("no result within its time limit of {} s{cpu}; stopped", deck.time_limit.as_secs())));
-        };
-        if !status.success() {
-            return Err(fail(status.to_string()));
-        }
-        if !error_lines(&log).is_empty() {
-            return Err(fail("error messages in its output".into()));
-        }
-        let mut files = BTreeMap::new();
-        for name in &deck.outputs {
-            let p = dir.join(name);
-            let text = std::fs::read_to_string(&p).map_err(|e| fail(format!("output file {name} missing ({e})")))?;
-            if text.lines().filter(|l| !l.trim().is_empty()).count() < 2 {
-                return Err(fail(format!("output file {name} is empty or has no data rows")));
-            }
-            files.insert(name.clone(), text);
-        }
-        Ok(RunOutput { log: distinct_lines(&log), files })
+        let files = deck
+            .outputs
+            .iter()
+            .map(|name| (name.clone(), std::fs::read_to_string(dir.join(name)).map_err(|e| e.to_string())))
+            .collect();
+        Ok(Outcome { ending, log: distinct_lines(&log), files, run_dir: dir })
     }
+}
+
+/// How an ngspice process ended.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub enum Ending {
+    Exited(i32),
+    /// Ended by a signal (its description).
+    Signalled(String),
+    /// Stopped at the deck's time limit, after this much CPU time (if it could be read) and
+    /// wall time, s.
+    Stopped { cpu: Option<f64>, wall: f64 },
+}
+
+/// What one ngspice process did: how it ended, what it printed (each distinct line once) and
+/// each expected output file's text (or why it could not be read).
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Outcome {
+    pub ending: Ending,
+    pub log: String,
+    pub files: BTreeMap<String, std::result::Result<String, String>>,
+    /// The run folder, kept until the outcome is judged a success.
+    pub run_dir: PathBuf,
+}
+
+impl Outcome {
+    /// Whether the same deck (same text, includes, OSDI model, ngspice) run again ends the
+    /// same way, under a time limit of `limit`: an exit with an exit code (ngspice runs on one
+    /// thread), or a stop after the whole limit in CPU time (its wall time is at least its CPU
+    /// time, however idle the machine). Not a stop short of the limit in CPU time (slowed by
+    /// the machine's load), nor an end by a signal.
+    pub fn repeats_under(&self, limit: std::time::Duration) -> bool {
+        let limit = limit.as_secs_f64();
+        match &self.ending {
+            Ending::Exited(_) => true,
+            Ending::Signalled(_) => false,
+            Ending::Stopped { cpu, .. } => limit > 0.0 && cpu.is_some_and(|c| c >= limit),
+        }
+    }
+}
+
+/// Whether an outcome is a successful run of `deck`: exit code 0, no error lines in ngspice's
+/// output, every output file present with data rows. Otherwise an error that names the deck,
+/// quotes ngspice's messages and the kept run folder.
+pub fn judge(deck: &Deck, outcome: &Outcome) -> std::result::Result<RunOutput, RunFailed> {
+    let log = &outcome.log;
+    let fail = |why: String| -> RunFailed {
+        let quoted = error_lines(log);
+        let said = if quoted.is_empty() {
+            let tail: Vec<&str> = log.lines().rev().take(12).collect::<Vec<_>>().into_iter().rev().collect();
+            format!("last lines of ngspice's output:\n    {}", tail.join("\n    "))
+        } else {
+            format!("ngspice said:\n    {}", quoted.join("\n    "))
+        };
+        let message =
+            format!("ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}", deck.describe(), outcome.run_dir.display());
+        RunFailed { message, deterministic: outcome.repeats_under(deck.time_limit) }
+    };
+    match &outcome.ending {
+        Ending::Stopped { cpu, wall } => {
+            let cpu = cpu.map_or_else(String::new, |c| format!(" ({c:.1} s of CPU time, {wall:.1} s of wall time)"));
+            return Err(fail(format!("no result within its time limit of {} s{cpu}; stopped", deck.time_limit.as_secs())));
+        }
+        Ending::Signalled(how) => return Err(fail(how.clone())),
+        Ending::Exited(0) => {}
+        Ending::Exited(code) => return Err(fail(format!("exit status: {code}"))),
+    }
+    if !error_lines(log).is_empty() {
+        return Err(fail("error messages in its output".into()));
+    }
+    let mut files = BTreeMap::new();
+    for name in &deck.outputs {
+        let text = match outcome.files.get(name) {
+            Some(Ok(text)) => text,
+            Some(Err(e)) => return Err(fail(format!("output file {name} missing ({e})"))),
+            None => return Err(fail(format!("output file {name} missing (not read)"))),
+        };
+        if text.lines().filter(|l| !l.trim().is_empty()).count() < 2 {
+            return Err(fail(format!("output file {name} is empty or has no data rows")));
+        }
+        files.insert(name.clone(), text.clone());
+    }
+    Ok(RunOutput { log: log.clone(), files })
 }
 
 /// Lines of ngspice's output that report a failure (with the line after each, which often

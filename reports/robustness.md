@@ -24,14 +24,18 @@ The whole test costs about 20 s (four small runs, one or two ngspice processes a
 ## Remembered failures and load-independent time limits
 
 A failing rung of a settings ladder used to be paid again on every rerun (failures were not
-cached). Now `Cache::run` stores a deterministic failure in `<cache>/failed/<key>.json.gz` and
-returns the same error next time ("failure remembered in ..."), without ngspice. Deterministic
+cached). Now `Cache::run` stores the outcome of a deterministic failure (how ngspice ended, its
+log, its output files) in `<cache>/failed/<key>.json.gz` and next time judges that outcome again
+with the runner's current rules, without ngspice: the same error ("failure remembered in ..."),
+or, if the rules have changed so that the outcome is now a success, a normal entry that replaces
+the record (`a_remembered_outcome_is_judged_again`). The verdict is never what is stored. Deterministic
 means: ngspice exited with an exit code (an error it reported, a missing output), or it was
 stopped at its time limit after using the whole limit in **CPU** time. Why that is sound: the key
 covers the deck text, every include, the OSDI binary and the ngspice version, and ngspice runs on
 one thread, so the same deck fails the same way; a run that needed more CPU than the limit needs
 it again, and its wall time is at least its CPU time. Not remembered: a run ended by a signal, or
-one stopped before using its limit in CPU time.
+one stopped before using its limit in CPU time. A remembered stop is reused only under a time
+limit no larger than the CPU time it used (raise a deck's limit and it runs again).
 
 While measuring this, one hazard showed: the time limits were **wall-clock**. Under the shared
 machine's load (load average 13-15 on 8 cores during this work), an operating point that fails
@@ -41,7 +45,7 @@ ngspice's CPU time (read from `/proc/<pid>/stat`), with a wall-clock backstop at
 limit (and the plain wall limit where `/proc` cannot be read). Tests: `cpu_time_of_a_busy_process_is_read`,
 `a_deterministic_failure_is_remembered_and_a_starved_stop_is_not` (a bogus model is remembered;
 a deck stopped at a zero limit is not; a deck of 10^9 time steps is stopped at 1 s of CPU time and
-remembered). The effect on rerun time is in reports/performance.md.
+remembered, and runs again under a 2 s limit). The effect on rerun time is in reports/performance.md.
 
 ## Bad inputs
 
