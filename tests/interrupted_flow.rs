@@ -1,7 +1,8 @@
 //! The Liberty flow under interruption and sharing: a run killed with SIGKILL after some of its
 //! ngspice runs have landed in the cache, then restarted, writes the same bytes as an
-//! uninterrupted run; two runs at once on one cold cache both do too. Each run has its own
-//! cold cache in a temporary folder (DHLx1 R at SS 150 C: a few ngspice runs).
+//! uninterrupted run; two runs at once on one cold cache both do too, running each deck once
+//! between them. Each run has its own cold cache in a temporary folder (DHLx1 R at SS 150 C:
+//! a few ngspice runs).
 
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command};
@@ -15,9 +16,18 @@ fn jleak(cache: &Path, out: &Path) -> Command {
     c
 }
 
-fn finish(mut c: Command) {
+/// Runs `c` to success; returns the number of ngspice processes it reports having started.
+fn finish(mut c: Command) -> usize {
     let out = c.output().expect("starting jleak");
     assert!(out.status.success(), "jleak failed: {}", String::from_utf8_lossy(&out.stderr));
+    processes(&out.stderr)
+}
+
+/// `N ngspice processes, T s` from jleak's last line.
+fn processes(stderr: &[u8]) -> usize {
+    let text = String::from_utf8_lossy(stderr);
+    let line = text.lines().rev().find(|l| l.contains("ngspice processes")).unwrap_or_else(|| panic!("no process count: {text}"));
+    line.split_whitespace().next().unwrap().parse().unwrap()
 }
 
 /// Every file under `dir` (none if it does not exist), by path relative to it, with its bytes.
@@ -55,7 +65,7 @@ fn killed_and_restarted_or_shared_runs_write_the_same_liberty() {
     let tmp = tempfile::tempdir().unwrap();
     let dir = |n: &str| tmp.path().join(n);
 
-    finish(jleak(&dir("cache-ref"), &dir("ref")));
+    let alone = finish(jleak(&dir("cache-ref"), &dir("ref")));
     let reference = files(&dir("ref"));
     assert_eq!(reference.len(), 2, "one cell file and one merged library: {:?}", reference.iter().map(|f| &f.0).collect::<Vec<_>>());
 
@@ -75,14 +85,19 @@ fn killed_and_restarted_or_shared_runs_write_the_same_liberty() {
     assert!(entries(&dir("cache-kill")) > landed, "the restart ran the rest");
     assert!(files(&dir("killed")) == reference, "restarted run differs from the uninterrupted one");
 
-    // two runs at once on one cold cache
-    let a = jleak(&dir("cache-shared"), &dir("a")).spawn().unwrap();
-    let b = jleak(&dir("cache-shared"), &dir("b")).spawn().unwrap();
+    // two runs at once on one cold cache: between them each deck runs once (both may probe
+    // the ngspice version)
+    let piped = |mut c: Command| c.stderr(std::process::Stdio::piped()).spawn().unwrap();
+    let a = piped(jleak(&dir("cache-shared"), &dir("a")));
+    let b = piped(jleak(&dir("cache-shared"), &dir("b")));
+    let mut together = 0;
     for child in [a, b] {
         let out = child.wait_with_output().unwrap();
-        assert!(out.status.success());
+        assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+        together += processes(&out.stderr);
     }
+    assert!((alone..=alone + 1).contains(&together), "{together} ngspice processes for two runs sharing a cache, {alone} for one");
     assert!(files(&dir("a")) == reference, "first of two concurrent runs differs");
     assert!(files(&dir("b")) == reference, "second of two concurrent runs differs");
-    println!("killed after {landed} cache entries; restart, and two runs sharing a cache, wrote the reference bytes");
+    println!("killed after {landed} cache entries; restart, and two runs sharing a cache ({together} ngspice processes, {alone} alone), wrote the reference bytes");
 }

@@ -27,7 +27,8 @@ use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 
 use super::deck::Deck;
-use super::runner::{judge, Ngspice, Outcome, RunFailed, RunOutput};
+use super::lock::RunLock;
+use super::runner::{judge, Ngspice, Outcome, RunFailed, RunOutput, WALL_LIMITS};
 
 static TMP_SEQ: AtomicUsize = AtomicUsize::new(0);
 
@@ -225,40 +226,60 @@ impl Cache {
     }
 
     /// The deck's outputs: from the cache when an entry exists, else from a new ngspice run,
-    /// which is then stored.
+    /// which is then stored. While another process (or thread) runs the same deck, this waits
+    /// for its entry rather than running it again ([`RunLock`]).
     pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
         let ng = Ngspice::locate()?;
         let key = self.key(&ng, deck)?;
-        let path = self.entry_path(&key);
+        let stale_after = deck.time_limit.mul_f64(WALL_LIMITS) + std::time::Duration::from_secs(60);
+        loop {
+            if let Some(stored) = self.stored(deck, &key) {
+                return stored;
+            }
+            if let Some(_lock) = RunLock::take(&self.dir, &key, stale_after)? {
+                // the holder before may have stored its result between the look and the lock
+                return match self.stored(deck, &key) {
+                    Some(stored) => stored,
+                    None => self.fresh(&ng, deck, &key),
+                };
+            }
+            std::thread::sleep(std::time::Duration::from_millis(100));
+        }
+    }
+
+    /// The stored result of a deck: its entry, or a remembered failure that still holds.
+    fn stored(&self, deck: &Deck, key: &str) -> Option<Result<RunOutput>> {
+        let path = self.entry_path(key);
         if path.is_file() {
             match Cache::load(&path) {
                 Ok(out) => {
                     self.hits.fetch_add(1, Ordering::SeqCst);
-                    return Ok(out);
+                    return Some(Ok(out));
                 }
                 Err(e) => eprintln!("jleak: unreadable cache entry {} ({e}); running ngspice again", path.display()),
             }
         }
-        let failed = self.failure_path(&key);
+        let failed = self.failure_path(key);
         // a remembered failure is judged again by today's rules, and holds only if the same
         // run would end the same way under the deck's time limit
-        if let Ok(outcome) = Cache::load::<Outcome>(&failed) {
-            if outcome.repeats_under(deck.time_limit) {
-                match judge(deck, &outcome) {
-                    Ok(out) => {
-                        self.hits.fetch_add(1, Ordering::SeqCst);
-                        Cache::store(&path, &out)?;
-                        let _ = std::fs::remove_file(&failed);
-                        return Ok(out);
-                    }
-                    Err(f) => {
-                        self.failed_hits.fetch_add(1, Ordering::SeqCst);
-                        let message = format!("{}\n  (failure remembered in {})", f.message, failed.display());
-                        return Err(RunFailed { message, ..f }.into());
-                    }
-                }
+        let outcome = Cache::load::<Outcome>(&failed).ok().filter(|o| o.repeats_under(deck.time_limit))?;
+        Some(match judge(deck, &outcome) {
+            Ok(out) => {
+                self.hits.fetch_add(1, Ordering::SeqCst);
+                let _ = std::fs::remove_file(&failed);
+                Cache::store(&path, &out).map(|()| out)
             }
-        }
+            Err(f) => {
+                self.failed_hits.fetch_add(1, Ordering::SeqCst);
+                let message = format!("{}\n  (failure remembered in {})", f.message, failed.display());
+                Err(RunFailed { message, ..f }.into())
+            }
+        })
+    }
+
+    /// Runs the deck in ngspice and stores its result (or its remembered failure).
+    fn fresh(&self, ng: &Ngspice, deck: &Deck, key: &str) -> Result<RunOutput> {
+        let (path, failed) = (self.entry_path(key), self.failure_path(key));
         self.runs.fetch_add(1, Ordering::SeqCst);
         let started = std::time::Instant::now();
         let outcome = ng.execute(deck)?;

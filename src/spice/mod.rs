@@ -7,6 +7,7 @@
 //!   SHA-256 of the deck text, every included file and the ngspice version.
 pub mod cache;
 pub mod deck;
+pub mod lock;
 pub mod runner;
 
 pub use cache::{Cache, CacheStats};

@@ -288,7 +288,7 @@ pub fn error_lines(log: &str) -> Vec<String> {
 }
 
 /// A run is stopped after this many times its time limit in wall time, whatever its CPU time.
-const WALL_LIMITS: f64 = 10.0;
+pub const WALL_LIMITS: f64 = 10.0;
 
 /// CPU time (user + system) of a running process, from `/proc/<pid>/stat` (Linux; `None`
 /// elsewhere or when it cannot be read). The kernel reports it in ticks of 1/100 s (USER_HZ).

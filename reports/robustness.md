@@ -15,7 +15,7 @@ and `components` write (they used `std::fs::write`). A reader sees the old file 
 | Fault | How | Result |
 |---|---|---|
 | SIGKILL mid-run | `jleak liberty` DHLx1 R SS 150 C in its own process group with a cold private cache, killed (group: jleak and its ngspice) once the first cache entry lands, then run again | no `.lib` left by the killed run; the restart reuses the landed entry, runs the rest and writes Liberty byte-identical to an uninterrupted run on another cold cache (`killed_and_restarted_or_shared_runs_write_the_same_liberty`) |
-| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference. They do not coordinate: a deck both need is run by both, and the second rename replaces the first entry with the same content (safe, wasted work) |
+| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference, and 5 ngspice processes between them against 4 for one run alone (the extra one is the version probe): a process that misses the cache takes `<cache>/locks/<key>` (created exclusively, with its pid and host) before running the deck, and another that needs the same deck waits for the entry. A lock whose holder is dead (no such pid on this host) or older than ten times the deck's time limit is removed (`src/spice/lock.rs`, `one_holder_and_stale_locks_are_taken_over`); the killed run's lock above is taken over this way on restart. Before the locks both runs ran every deck (harmless with atomic entries, but twice the CPU) |
 | Cache entry cut short | half of a stored entry's bytes (as a writer without the rename would leave) | "unreadable cache entry ... running ngspice again"; ngspice runs and the entry is replaced (`an_unreadable_entry_is_run_again_and_replaced`) |
 | Write fails while remembering a failure | (code path) | the run's own ngspice error is reported, the storage problem is a warning |
 
