@@ -150,6 +150,14 @@ fn cell_missing_from_the_netlist_is_named() {
 }
 
 #[test]
+fn cell_missing_from_the_liberty_is_named() {
+    let kit = FakeKit::new();
+    kit.mutate(LIB_R_TT, |t| t.replace(&format!("cell ({CELL})"), "cell (SOMETHING_ELSE)"));
+    let err = kit.fails(kit.jleak(&[]));
+    has(&err, &[&format!("cell {CELL} is missing from kit Liberty"), LIB_R_TT]);
+}
+
+#[test]
 fn pin_mismatch_between_netlist_and_liberty_is_named() {
     let kit = FakeKit::new();
     let text = kit_text(&kit, CDL_R);

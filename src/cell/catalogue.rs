@@ -165,7 +165,7 @@ pub fn catalogue(kit: &Kit, flavours: &[Flavour]) -> Result<Vec<CellInfo>> {
         let cdl = read_cdl(&cdl_path)?;
         let lib = read_liberty(&lib_path)?;
         for base in CELLS {
-            let info = cell_info(base, f, &cdl, &lib)?;
+            let info = cell_info(base, f, &cdl, &lib).with_context(|| format!("{} and {}", cdl_path.display(), lib_path.display()))?;
             check_pins(&info, &cdl_path, &lib_path)?;
             out.push(info);
         }

@@ -61,7 +61,8 @@ shown, and that no `.lib` file exists under the output folder. (`<tmp>` is the t
 |---|---|
 | CDL truncated at a line end inside DHLx1's subckt | `asap7sc7p5t_28_R.cdl line 1394: .SUBCKT DHLx1_ASAP7_75t_R without .ENDS` |
 | CDL device line with its source and bulk cut off | `asap7sc7p5t_28_R.cdl line 1395: expected a bulk node in the statement, found `MM5 pd1 D nmos_rvt`` |
-| Cell missing from the CDL (subckt renamed) | `cell DHLx1_ASAP7_75t_R in the kit CDL: asap7sc7p5t_28_R.cdl: no subckt DHLx1_ASAP7_75t_R` |
+| Cell missing from the CDL (subckt renamed) | `<tmp>/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl and <tmp>/.../asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: cell DHLx1_ASAP7_75t_R in the kit CDL: asap7sc7p5t_28_R.cdl: no subckt DHLx1_ASAP7_75t_R` (both paths added in this work) |
+| Cell missing from the Liberty (TT cell group renamed) | `<tmp>/...cdl and <tmp>/.../asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: cell DHLx1_ASAP7_75t_R is missing from kit Liberty asap7sc7p5t_SEQ_RVT_TT_nldm_220123` |
 | Pin mismatch: CDL port D renamed DATA | `<tmp>/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl line 1394: .SUBCKT DHLx1_ASAP7_75t_R has ports ["CLK", "DATA", "Q", "VDD", "VSS"]; expected the pins of DHLx1_ASAP7_75t_R in <tmp>/.../asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: ["Q", "CLK", "D", "VDD", "VSS"] (D only in Liberty, DATA only in CDL)` (new check in the catalogue; before, the mismatch surfaced as "pin D is not a port of the CDL subckt" while building a deck, without file or line) |
 | Liberty (TT, read by the catalogue) truncated at a line end inside DHLx1 | `<tmp>/.../asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib:7084: expected an attribute, a group or '}' closing 'leakage_power' of line 7081, found end of file` |
 | Liberty (SS, read for the corner) with DHLx1's `{` replaced by `%` | `<tmp>/.../asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib:7061: expected an attribute, a group or '}' closing 'library' of line 35, found '%'` |
@@ -71,7 +72,7 @@ shown, and that no `.lib` file exists under the output folder. (`<tmp>` is the t
 | ngspice failing every deck (stand-in: prints `Error: ...`, exit 1) | `cell DHLx1_ASAP7_75t_R at SS 0.63 V 150 C: the transient that sets up states [...] failed:` followed by every rung (start, rails, options), each naming `decks/cell_tran.sp`, quoting ngspice and the kept run folder |
 | Settle that never converges (stand-in: every operating point reports no convergence; transients run in the real ngspice with the written hold made to drift 1 % per row) | `... no operating point (together: ...; alone: ...), and the transient: cell DHLx1_ASAP7_75t_R at SS 0.63 V 150 C, state 0 (CLK=0 D=0 Q=0), transient end: VDD current still moving: 2.00e-8 A then 2.53e-8 A over the window`: an error naming cell, corner, state and decks, not a value |
 
-The 11 cases take about 5 s (only the last runs real ngspice: two transients).
+The 12 cases take about 5 s (only the last runs real ngspice: two transients).
 
 ## Fuzzed readers
 
