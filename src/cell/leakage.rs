@@ -30,6 +30,14 @@ const EDGE: f64 = 10e-12;
 /// is the sample, after its convergence check over the last half of the hold. A 1 ms hold took
 /// over 6 minutes for the 32 instances of SDFHx2; 10 µs takes seconds.
 const HOLD: f64 = 10e-6;
+/// Longer holds, tried in turn for a state that has no operating point and whose end of the
+/// 10 µs hold has not settled. SDFHx2 R at FF -40 C, state CLK=1 D=1 SE=0 SI=0 QN=0: every
+/// operating point of the cell at -30 C and below ends in NaN node voltages (with any gmin,
+/// abstol, reltol, KLU, with or without the seed; -20 C converges), and after 10 µs a floating
+/// pmos island (net0120/net0141, behind three off devices) is still at 0.33 V on its way to
+/// about 0.74 V, moving the VDD current by 0.57 %. A 100 µs hold for every fallback state took
+/// the components run from 7.7 to 12.7 min, so the longer holds run only where needed.
+const LONGER_HOLDS: [f64; 2] = [100e-6, 1e-3];
 /// First time step after an edge, and the growth of the steps after it. The OSDI model fails
 /// with "timestep too small" when ngspice lets the step grow fast right after an edge; a
 /// breakpoint-forcing PWL source keeps it on this schedule.
@@ -334,10 +342,10 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
 }
 
 /// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]).
-pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame) -> Result<Deck> {
+pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64) -> Result<Deck> {
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
-    let tstop = steps as f64 * STEP + HOLD;
+    let tstop = steps as f64 * STEP + hold;
     let bp: Vec<String> = breakpoints(steps, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(states, ids));
@@ -350,9 +358,9 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
             ("step", ps(STEP)),
             ("edge", ps(EDGE)),
-            ("tstep", ps(HOLD / 100.0)),
+            ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(tstop - HOLD / 2.0)),
+            ("tstart", ps(tstop - hold / 2.0)),
             ("vectors", vectors.join(" ")),
         ],
         "tran_end.txt",
@@ -430,13 +438,13 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 /// The transient that sets up states `ids`, through its ladder of starts, rails and step
 /// controls (all states together: the first two rungs only); the table of its hold and the
 /// potential of its VSS.
-fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize]) -> Result<(WrTable, f64)> {
+fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: f64) -> Result<(WrTable, f64)> {
     let mut failures = Vec::new();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
     let ladder: Vec<(&str, Start, Frame)> = TRAN_OPTIONS.iter().flat_map(|o| starts.iter().map(move |(s, f)| (*o, *s, *f))).collect();
     let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
     for &(options, start, frame) in &ladder[..rungs] {
-        let tran = tran_deck(job, states, ids, options, start, frame)?;
+        let tran = tran_deck(job, states, ids, options, start, frame, hold)?;
         match cache.run(&tran).and_then(|out| table(&out, "tran_end.txt", &tran)) {
             Ok(t) if !t.rows.is_empty() => return Ok((t, frame.low(job.vdd))),
             Ok(_) => failures.push(format!("{}: no rows in the hold", tran.describe())),
@@ -449,7 +457,7 @@ fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &
 
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let (t, tran_low) = setup_transient(cache, job, states, ids)?;
+    let (t, tran_low) = setup_transient(cache, job, states, ids, HOLD)?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -466,7 +474,7 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
                     // the operating point found no solution near the held state, or another
                     // one (a latch flipped): the end of the hold, if it has settled
                     // (without a component split: that needs the operating point)
-                    Err(alone) => out.push(from_transient(job, states, s, &t, tran_low).with_context(|| {
+                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low).with_context(|| {
                         format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient")
                     })?),
                 }
@@ -476,15 +484,76 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
     }
 }
 
-/// Relative change of the mean VDD current between the two halves of the written window (the
-/// last half of the hold) that a transient-sampled state may show (it is then settled).
+/// A state's leakage from the end of the transient hold `t` or, where that has not settled,
+/// from a transient of this state alone with each of [`LONGER_HOLDS`] in turn. A hold's end is
+/// settled when its VDD current moved by less than [`TRAN_SETTLED`] between the two halves of
+/// its window, or when its mean is within [`TRAN_SETTLED`] of the previous hold's, ten times
+/// shorter: a current still settling with any time constant near or above the hold would
+/// have moved by much more over that decade. The second test is needed where the current is
+/// small: DFFHQNx1 R at SS -40 C, state CLK=1 D=1 QN=0, 15.8 pA, showed +0.75 %, +0.79 % and
+/// -0.78 % between window halves at 10 µs, 100 µs and 1 ms, while its means over the three holds
+/// agree within 0.3 %: the halves differ by the branch-current quantisation (about 1 pA), not
+/// by drift.
+fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+    let mut failures = Vec::new();
+    let mut previous: Option<f64> = None;
+    for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate() {
+        let own;
+        let (t, low) = if k == 0 {
+            (t, low)
+        } else {
+            match setup_transient(cache, job, states, &[s], hold) {
+                Ok(run) => {
+                    own = run;
+                    (&own.0, own.1)
+                }
+                Err(e) => {
+                    failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
+                    previous = None;
+                    continue;
+                }
+            }
+        };
+        match hold_end(job, states, s, t, low) {
+            Ok((v, (first, second))) => {
+                if hold_settled((first, second), v.i_vdd, previous) {
+                    return Ok(v);
+                }
+                let across = previous.map(|p| (v.i_vdd / p - 1.0).abs());
+                let against = across.map(|a| format!(", {:.2} % from the previous hold's mean", 100.0 * a)).unwrap_or_default();
+                failures.push(format!(
+                    "{} µs hold: {}, state {} ({}): VDD current still moving: {first:e} A then {second:e} A over the window{against}",
+                    hold * 1e6,
+                    job.describe(),
+                    s,
+                    states[s].label()
+                ));
+                previous = Some(v.i_vdd);
+            }
+            Err(e) => {
+                failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
+                previous = None;
+            }
+        }
+    }
+    bail!("no settled end of hold:\n{}", failures.join("\n"))
+}
+
+/// The settle test of [`from_holds`]: the halves of a hold's window, its mean, and the mean of
+/// the previous (ten times shorter) hold.
+fn hold_settled((first, second): (f64, f64), mean: f64, previous: Option<f64>) -> bool {
+    (second / first - 1.0).abs() < TRAN_SETTLED || previous.is_some_and(|p| (mean / p - 1.0).abs() < TRAN_SETTLED)
+}
+
+/// Relative change of the mean VDD current (between the halves of a hold's window, or between
+/// two holds a decade apart) below which a transient-sampled state is settled.
 const TRAN_SETTLED: f64 = 0.005;
 
-/// A state's leakage from the end of the transient hold, when no operating point converges:
-/// accepted only if the outputs hold their levels, the VDD current changed by less than
-/// [`TRAN_SETTLED`] between the two halves of the written window, and the currents balance
-/// ([`KCL_REL`] or 2 pA: transient branch currents are quantised at about 1 pA).
-fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+/// A state's leakage from the end of a transient hold, with the mean VDD current over the two
+/// halves of the written window (the settle check is the caller's): an error if the outputs
+/// left their levels or the currents do not balance ([`KCL_REL`] or 2 pA: transient branch
+/// currents are quantised at about 1 pA).
+fn hold_end(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<(StateLeakage, (f64, f64))> {
     let state = &states[s];
     let fail = |what: String| anyhow::anyhow!("{}, state {} ({}), transient end: {what}", job.describe(), s, state.label());
     let last = t.rows.last().context("transient wrote no rows")?;
@@ -503,11 +572,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
         return Err(fail(format!("only {} points in the window", t.rows.len())));
     }
     let vdd_name = format!("i(VDD{s})");
-    let (first, second) = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
-    let drift = (second / first - 1.0).abs();
-    if drift.is_nan() || drift >= TRAN_SETTLED {
-        return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A over the window")));
-    }
+    let halves = (mean(&vdd_name, &t.rows[..half])?, mean(&vdd_name, &t.rows[half..])?);
     let i_vdd = mean(&vdd_name, &t.rows)?;
     let i_vss = mean(&format!("i(VSS{s})"), &t.rows)?;
     let i_inputs: Vec<f64> = (0..state.inputs.len()).map(|k| mean(&format!("i(VIN{s}_{k})"), &t.rows).map(|i| -i)).collect::<Result<_>>()?;
@@ -515,7 +580,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
     if residual.is_nan() || residual.abs() > 2e-12_f64.max(KCL_REL * i_vdd.abs()) || i_vdd <= 0.0 {
         return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_inputs:?} - VSS {i_vss:e} = {residual:e} A")));
     }
-    Ok(StateLeakage {
+    Ok((StateLeakage {
         label: state.label(),
         when: state.when(),
         i_vdd,
@@ -525,7 +590,7 @@ fn from_transient(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable,
         power: i_vdd * job.vdd,
         settled_by: SettledBy::Transient,
         components: None,
-    })
+    }, halves))
 }
 
 /// The settled operating point of states `ids` together, through the ladder of rails and
@@ -653,6 +718,18 @@ mod tests {
     use crate::cell::catalogue::catalogue;
     use crate::kit::{corner_vdd, Flavour};
     use crate::liberty::Expr;
+
+    /// The measured case of DFFHQNx1 R at SS -40 C (state CLK=1 D=1 QN=0): halves apart by the
+    /// quantisation, means over a decade of hold within 0.3 %; a NaN or a real drift is not settled.
+    #[test]
+    fn a_hold_is_settled_by_its_halves_or_by_the_decade_before() {
+        let ten = (1.5752e-11, 1.5870e-11);
+        assert!(!hold_settled(ten, 1.5811e-11, None));
+        assert!(hold_settled((1.5792e-11, 1.5916e-11), 1.5854e-11, Some(1.5811e-11)));
+        assert!(!hold_settled((1.5792e-11, 1.5916e-11), 1.5854e-11, Some(1.50e-11)));
+        assert!(hold_settled((1.0e-11, 1.004e-11), 1.002e-11, None));
+        assert!(!hold_settled((f64::NAN, 1.0), 1.0, None));
+    }
 
     #[test]
     fn breakpoints_restart_small_at_every_edge() {
