@@ -70,7 +70,7 @@ shown, and that no `.lib` file exists under the output folder. (`<tmp>` is the t
 | `$PDK_ROOT` unset; `$FLOW_HOME` unset; `$FLOW_HOME` pointing nowhere | `environment variable $PDK_ROOT is not set; it must point at the installation that holds asap7`; the same for `$FLOW_HOME`; `$FLOW_HOME/platforms/asap7/lib/NLDM = <tmp>/nowhere/... does not exist or is not a folder` |
 | ngspice not on `$PATH` | `ngspice not found on $PATH (...); install ngspice 45 with OSDI support`, one line, before any work (new: `write_liberty` checks ngspice first; before, the same message was repeated through every rung of the transient ladder) |
 | ngspice failing every deck (stand-in: prints `Error: ...`, exit 1) | `cell DHLx1_ASAP7_75t_R at SS 0.63 V 150 C: the transient that sets up states [...] failed:` followed by every rung (start, rails, options), each naming `decks/cell_tran.sp`, quoting ngspice and the kept run folder |
-| Settle that never converges (stand-in: every operating point reports no convergence; transients run in the real ngspice with the written hold made to drift 1 % per row) | `... no operating point (together: ...; alone: ...), and the transient: cell DHLx1_ASAP7_75t_R at SS 0.63 V 150 C, state 0 (CLK=0 D=0 Q=0), transient end: VDD current still moving: 2.00e-8 A then 2.53e-8 A over the window`: an error naming cell, corner, state and decks, not a value |
+| Settle that never converges (stand-in: every operating point reports no convergence; transients run in the real ngspice with every written current scaled by 1 + t / 10 µs, so no hold settles, within its window or against a longer hold) | `... no operating point (together: ...; alone: ...), and the transient: no settled end of hold:` then `10 µs hold: cell DHLx1_ASAP7_75t_R at SS 0.63 V 150 C, state 0 (CLK=0 D=0 Q=0): VDD current still moving: 2.75e-8 A then 3.19e-8 A over the window`, the same for the 100 µs and 1 ms holds (`386 %` and `805 %` from the previous hold's mean): an error naming cell, corner, state and decks, not a value |
 
 The 12 cases take about 5 s (only the last runs real ngspice: two transients).
 
