@@ -73,8 +73,9 @@ pub struct CellLiberty {
 pub fn write_cell_liberty(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, out: &Path) -> Result<CellLiberty> {
     let vdd = corner_vdd(kit, pvt.corner)?;
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
-    let states = state_leakage(cache, &job)?;
-    let caps = pin_capacitances(kit, cache, cell, pvt.corner, vdd, pvt.temp)?;
+    // independent decks: run side by side (the pin capacitance deck is the longest of a cell)
+    let (states, caps) = rayon::join(|| state_leakage(cache, &job), || pin_capacitances(kit, cache, cell, pvt.corner, vdd, pvt.temp));
+    let (states, caps) = (states?, caps?);
     let text = cell_liberty_text(kit_lib, cell, pvt, vdd, &states, &caps)?;
     let path = cell_lib_path(out, pvt, &cell.name);
     write_atomic(&path, text.as_bytes())?;
