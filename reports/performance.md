@@ -70,6 +70,18 @@ remembered.
 - **Failing settings ladders** dominate at -40 C (above) and cost nothing on a rerun now.
 - **Warm runs** read the kit Liberty files and the cache entries: 0.2-0.7 s for these selections.
 
+**Applied: a cell's state-leakage decks and its pin-capacitance deck run side by side**
+(`rayon::join` in `write_cell_liberty`; they are independent). Measured interleaved against the
+build before it, `RAYON_NUM_THREADS=2`, DHLx1 R at SS 150 C cold, three runs each: 5.5, 5.3,
+5.9 s before and 4.9, 4.8, 4.7 s after (ratio 0.86; the same 5 s of ngspice CPU). DFFASRHQNx1
+alone, once each at load 13-15: 104.3 s before, 100.7 s after (-3 %, within the noise here: its
+pin-capacitance deck alone is about 80-100 s of it). It changes no CPU time and so nothing for a large run on few cores; it
+shortens the longest chain of decks (transient + operating point + pin capacitance becomes the
+longer of the two branches), which bounds a cold run on many cores. A
+repeat of the 7-cell cold run with it, at load 12-13, took 226 s (310 s of ngspice CPU against
+250 s in the run above): on this shared machine even CPU time moves by a quarter with the load
+(SMT siblings and caches are shared), so single large runs do not resolve such a change.
+
 Two measured options, not applied (they change the pin-capacitance method, whose owner decides):
 
 1. Drop the cross-check edges 5-6 (the slow ramp) from production pin-capacitance decks and keep
