@@ -369,8 +369,9 @@ mod tests {
         assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
         assert!(again.starts_with(&first) && again.contains("failure remembered"), "{again}");
         assert_eq!((cache.stats().failed_runs, cache.stats().failed_hits), (1, 1));
-        // a run stopped at its time limit (here: at once) is not remembered
-        let stopped = deck(GOOD, std::time::Duration::ZERO);
+        // a run stopped at its time limit before using it in CPU time (here: a zero limit) is
+        // not remembered (a deck that cannot finish at once, however fast the machine)
+        let stopped = deck(BUSY, std::time::Duration::ZERO);
         assert!(cache.run(&stopped).is_err());
         assert!(cache.run(&stopped).is_err());
         assert_eq!(cache.stats().failed_runs, 3);
