@@ -119,3 +119,10 @@ overflow.
 - SDFHx2 R at FF -40 C failed in a profiling run: state 24 (`CLK=1 D=1 SE=0 SI=0 QN=0`) found no
   operating point on any rung, and its transient hold had drifted 0.56 % (bound 0.5 %), so the
   flow stopped with an error (as it must). For the lead (src/cell/leakage.rs).
+- `write_liberty` collects every cell x corner result before merging, so one cell that fails
+  stops the merge of every library, also of the flavour/corner groups whose cells all
+  succeeded (a long `make liberty` that fails late leaves per-cell files and no merged library).
+  Merging each complete group and then reporting the failures would keep those (src/flow.rs,
+  the lead's).
+- The pin-capacitance tests and this report's timings run on a machine shared by several agents:
+  wall times here vary by 2x between runs, and even ngspice CPU time by about 25 %.
