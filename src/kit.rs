@@ -292,15 +292,26 @@ impl Kit {
 
 /// Supply voltage of a corner, read from the kit Liberty's `voltage_map` of its power rail (the
 /// kit's SS, TT and FF libraries are characterised at 0.63, 0.7 and 0.77 V).
+/// Read once per file and process (every cell x corner job asks; parsing the 38 000-line file
+/// was a quarter of a warm run).
 pub fn corner_vdd(kit: &Kit, corner: Corner) -> Result<f64> {
+    static READ: std::sync::Mutex<Vec<(PathBuf, f64)>> = std::sync::Mutex::new(Vec::new());
     let path = kit.seq_liberty(Flavour::R, corner)?;
+    if let Some((_, v)) = READ.lock().ok().and_then(|r| r.iter().find(|(p, _)| *p == path).cloned()) {
+        return Ok(v);
+    }
     let lib = crate::liberty::read_liberty(&path)?;
-    lib.header
+    let vdd = lib
+        .header
         .voltage_map
         .iter()
         .find(|v| v.name == "VDD")
         .map(|v| v.voltage)
-        .with_context(|| format!("{} has no voltage_map for VDD", path.display()))
+        .with_context(|| format!("{} has no voltage_map for VDD", path.display()))?;
+    if let Ok(mut r) = READ.lock() {
+        r.push((path, vdd));
+    }
+    Ok(vdd)
 }
 
 #[cfg(test)]

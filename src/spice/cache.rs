@@ -103,6 +103,69 @@ pub fn write_atomic(path: impl AsRef<Path>, data: impl AsRef<[u8]>) -> Result<()
     res
 }
 
+/// A file modified this recently is hashed by content, never looked up by identity.
+const RECENT: std::time::Duration = std::time::Duration::from_secs(2);
+
+fn field(h: &mut Sha256, tag: &str, data: &[u8]) {
+    h.update(tag.as_bytes());
+    h.update((data.len() as u64).to_le_bytes());
+    h.update(data);
+}
+
+/// The cache key proper (see [`Cache::key`]).
+fn content_key(version: &str, deck: &Deck) -> Result<String> {
+    let mut h = Sha256::new();
+    field(&mut h, "jleak-spice-cache-v1", b"");
+    field(&mut h, "version", version.as_bytes());
+    field(&mut h, "template", deck.template.as_bytes());
+    field(&mut h, "deck", deck.text.as_bytes());
+    for o in &deck.outputs {
+        field(&mut h, "output", o.as_bytes());
+    }
+    for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
+        let data =
+            std::fs::read(inc).with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
+        field(&mut h, "include", &data);
+    }
+    Ok(hex(&h.finalize()))
+}
+
+/// The index key of a deck: [`content_key`]'s fields with each file's identity in place of its
+/// contents; `None` when a file changed within [`RECENT`].
+fn identity_key(version: &str, deck: &Deck) -> Result<Option<String>> {
+    use std::os::unix::fs::MetadataExt;
+    let mut h = Sha256::new();
+    field(&mut h, "jleak-spice-index-v1", b"");
+    field(&mut h, "version", version.as_bytes());
+    field(&mut h, "template", deck.template.as_bytes());
+    field(&mut h, "deck", deck.text.as_bytes());
+    for o in &deck.outputs {
+        field(&mut h, "output", o.as_bytes());
+    }
+    let now = std::time::SystemTime::now();
+    for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
+        let m = std::fs::metadata(inc).with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
+        let changed = std::time::UNIX_EPOCH + std::time::Duration::new(m.ctime().max(0) as u64, m.ctime_nsec().clamp(0, 999_999_999) as u32);
+        let recent = |t: std::time::SystemTime| now.duration_since(t).map_or(true, |age| age < RECENT);
+        if recent(changed) || m.modified().map_or(true, recent) {
+            return Ok(None);
+        }
+        let id = format!(
+            "{}\0{}\0{}\0{}\0{}.{}\0{}.{}",
+            inc.display(),
+            m.dev(),
+            m.ino(),
+            m.size(),
+            m.mtime(),
+            m.mtime_nsec(),
+            m.ctime(),
+            m.ctime_nsec()
+        );
+        field(&mut h, "file", id.as_bytes());
+    }
+    Ok(Some(hex(&h.finalize())))
+}
+
 impl Cache {
     /// `<repo>/.cache/jleak`.
     pub fn default_dir() -> PathBuf {
@@ -180,27 +243,27 @@ impl Cache {
 
     /// The cache key of a deck: hex SHA-256 of the ngspice version, the template name, the
     /// deck text, the expected outputs and the contents of every included file and the OSDI
-    /// binary.
+    /// binary. Hashing the contents (the OSDI binary is 0.75 MB) was half the time of a warm
+    /// run, so the key is also remembered in `<cache>/index/`, under a hash of the same fields
+    /// with each file's identity (path, device, inode, size, modification and change times) in
+    /// place of its contents; an edited or replaced file has another identity. A file changed
+    /// in the last [`RECENT`] is always read (a change within the file system's timestamp
+    /// granularity could leave the times as they were).
     pub fn key(&self, ng: &Ngspice, deck: &Deck) -> Result<String> {
-        let mut h = Sha256::new();
-        let field = |h: &mut Sha256, tag: &str, data: &[u8]| {
-            h.update(tag.as_bytes());
-            h.update((data.len() as u64).to_le_bytes());
-            h.update(data);
+        let version = self.ngspice_version(ng)?;
+        let Some(quick) = identity_key(&version, deck)? else {
+            return content_key(&version, deck);
         };
-        field(&mut h, "jleak-spice-cache-v1", b"");
-        field(&mut h, "version", self.ngspice_version(ng)?.as_bytes());
-        field(&mut h, "template", deck.template.as_bytes());
-        field(&mut h, "deck", deck.text.as_bytes());
-        for o in &deck.outputs {
-            field(&mut h, "output", o.as_bytes());
+        let index = self.dir.join("index").join(&quick);
+        if let Ok(k) = std::fs::read_to_string(&index) {
+            if k.len() == 64 && k.bytes().all(|b| b.is_ascii_hexdigit()) {
+                return Ok(k);
+            }
         }
-        for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
-            let data = std::fs::read(inc)
-                .with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
-            field(&mut h, "include", &data);
-        }
-        Ok(hex(&h.finalize()))
+        let k = content_key(&version, deck)?;
+        // only an optimisation: a key that could not be remembered is computed again next time
+        let _ = write_atomic(&index, &k);
+        Ok(k)
     }
 
     fn entry_path(&self, key: &str) -> PathBuf {
@@ -389,6 +452,29 @@ mod tests {
         let e = format!("{:#}", cache.run(&longer).unwrap_err());
         assert_eq!(cache.runs(), runs + 1);
         assert!(e.contains("time limit of 2 s") && !e.contains("remembered"), "{e}");
+    }
+
+    #[test]
+    fn the_key_index_follows_file_contents() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let ng = Ngspice::locate().unwrap();
+        let card = dir.path().join("card.pm");
+        std::fs::write(&card, "* model card A\n").unwrap();
+        let mut d = deck(GOOD, std::time::Duration::from_secs(60));
+        d.includes = vec![card.clone()];
+        let indexed = || std::fs::read_dir(dir.path().join("index")).map_or(0, |r| r.count());
+        let fresh = cache.key(&ng, &d).unwrap();
+        assert_eq!(indexed(), 0, "a file changed just now is hashed, not indexed");
+        std::thread::sleep(RECENT + std::time::Duration::from_millis(100));
+        assert_eq!(cache.key(&ng, &d).unwrap(), fresh);
+        assert_eq!(indexed(), 1);
+        assert_eq!(cache.key(&ng, &d).unwrap(), fresh, "from the index");
+        // same size, same path, other contents
+        std::fs::write(&card, "* model card B\n").unwrap();
+        let changed = cache.key(&ng, &d).unwrap();
+        assert_ne!(changed, fresh);
+        assert_eq!(changed, content_key(&cache.ngspice_version(&ng).unwrap(), &d).unwrap());
     }
 
     #[test]
