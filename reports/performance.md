@@ -104,9 +104,32 @@ Not run here (the machine is shared; the lead runs `make liberty`). From the mea
   corners against 6 x 5 s), so these are lower bounds; with every corner costing like DHLx1's
   six-corner mean (2x SS 150 C) it is about 28 min on 8 cores and 1.9 h on 2 cores. On 2 cores
   the seven R cells at one corner alone take at least 125 s (250 s of CPU / 2).
-- Warm: 0.5 s for 7 cells x 1 corner and 0.7 s for 1 cell x 6 corners; 189 cell-corners at
-  about 0.07 s each over 8 threads gives about 2-3 s (extrapolated).
-- The issue's targets: warm at most 5 s looks met (extrapolated); **cold at most 2 minutes on
+- Warm, measured on 54 of the 189 cell-corners: the lead's `make liberty` run (main's build,
+  on the shared cache) had finished DFFHQNx1 and DFFLQNx1 in all 3 flavours at all 9 corners.
+  On a copy of that cache, with a stand-in `ngspice` that reports the real version (same keys)
+  and fails any deck at once (a miss costs nothing and shows), `jleak liberty --cell
+  DFFHQNx1,DFFLQNx1 --flavour R,L,SL --corner SS,FF --temp -40,125,150 --shipped` wrote all 54
+  cell files **byte-identical** to the lead's cold run. The first pass met 138 misses: the rungs
+  that had failed in the lead's run (main's build does not remember failures), now failed at
+  once by the stand-in and remembered; later passes started no ngspice:
+
+  | warm pass (54 cell-corners, 3 threads) | wall s | CPU s |
+  |---|---|---|
+  | before the two changes below | 3.5, 3.9 | 7.9, 8.5 |
+  | after (first pass builds the key index) | 5.0, then 1.9, 2.2 | 5.7, then 1.9, 2.3 |
+
+  A profile of the warm pass showed SHA-256 of the cache keys at 53 % of its time (every lookup
+  hashed the 0.75 MB OSDI binary and the model card) and `corner_vdd` at 26 % (it parsed a
+  38 000-line kit Liberty for every cell x corner job). Now the key is remembered in
+  `<cache>/index/` under the included files' identities (path, device, inode, size, mtime,
+  ctime; a file changed in the last 2 s is always hashed; the key itself, and so every entry in
+  the shared cache, is unchanged), and `corner_vdd` reads each file once per process. What is
+  left is mostly fixed per run (the 7 MB extracted netlist of each flavour, 35 %, and the nine
+  kit Liberty files read one after another in `write_liberty`, 16 %; reading those in parallel
+  would be a small change in src/flow.rs). Extrapolated to all 189 cell-corners: about 4 s
+  (the fixed part once, the rest x 3.5), within the 5 s target.
+- The issue's targets: warm at most 5 s is met on 54 cell-corners (2 s) and extrapolates to
+  about 4 s for all 189; **cold at most 2 minutes on
   8 cores is not met**, by a factor of 7 or more, with the current decks. Option 1 above gives
   about a fifth; the rest would need fewer or smaller simulations (for example pin capacitance
   in every state of the other inputs at one reference corner, and in the worst state only at the
