@@ -21,6 +21,13 @@ and `components` write (they used `std::fs::write`). A reader sees the old file 
 
 The whole test costs about 20 s (four small runs, one or two ngspice processes at a time).
 
+**Key index.** For speed, a deck's cache key is also remembered in `<cache>/index/` under a
+hash of the deck and its included files' identities (path, device, inode, size, mtime, ctime).
+Editing a file in place changes its ctime (set by the kernel, not by tools), replacing it gives
+another inode, so a changed kit file never reaches a stale key; a file changed within the last
+2 s is always hashed by content (timestamps are coarse: a same-size rewrite within one tick
+could keep them). The cache key itself is unchanged (`the_key_index_follows_file_contents`).
+
 ## Remembered failures and load-independent time limits
 
 A failing rung of a settings ladder used to be paid again on every rerun (failures were not
