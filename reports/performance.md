@@ -11,8 +11,10 @@ runs cell x corner jobs in parallel.
 **Conditions.** `RAYON_NUM_THREADS=3` on a shared 8-core machine whose load average was 8-14
 throughout (other agents' ngspice batches). Wall times are therefore inflated and vary between
 runs (the 3-cell selection took 28.8 s cold in one run and 61.0 s in another). The **ngspice CPU**
-column (CPU time of the ngspice processes, from `/proc/self/stat`) does not depend on the load
-and is the cost to extrapolate from. "ngspice wall" sums each process's wall time.
+column (CPU time of the ngspice processes, from `/proc/self/stat`) depends much less on the load
+(it still moved by about 25 % between two runs of the same selection: the cores' caches and SMT
+siblings are shared) and is the cost to extrapolate from. The tables below were measured before
+the changes described under "Profile" (same decks and CPU; the warm times are now lower). "ngspice wall" sums each process's wall time.
 
 ## Cost growth: cells at one corner (R, SS 150 C)
 
@@ -62,23 +64,25 @@ remembered.
 - **Pin capacitance is three quarters of the cold cost** at SS 150 C: for the 7 cells,
   `decks/pin_cap.sp` 306 s of ngspice wall time, `decks/cell_tran.sp` 99 s, `decks/cell_op.sp`
   3 s. The longest single deck is DFFASRHQNx1's pin capacitance (100 s wall, 32 instances),
-  then its state transient (45 s); their sum bounds the cold wall time however many cores run.
+  then its state transient (45 s); their sum bounded the cold wall time however many cores ran
+(now the longer of the two, see below).
 - **ngspice start-up is negligible**: a trivial deck with the OSDI model loaded takes 0.01 s;
   DHLx1's whole operating point (model card, 6 instances, solve) 0.04 s. The states of a cell
   already share one transient and one operating point (all states as instances in one deck),
   so there are 3-4 processes per cell and corner when nothing fails.
 - **Failing settings ladders** dominate at -40 C (above) and cost nothing on a rerun now.
-- **Warm runs** read the kit Liberty files and the cache entries: 0.2-0.7 s for these selections.
+- **Warm runs** read the kit Liberty files and the cache entries: 0.2-0.7 s for these selections
+  (before the key index below; 0.05 s for DHLx1 after it).
 
 **Applied: a cell's state-leakage decks and its pin-capacitance deck run side by side**
 (`rayon::join` in `write_cell_liberty`; they are independent). Measured interleaved against the
 build before it, `RAYON_NUM_THREADS=2`, DHLx1 R at SS 150 C cold, three runs each: 5.5, 5.3,
 5.9 s before and 4.9, 4.8, 4.7 s after (ratio 0.86; the same 5 s of ngspice CPU). DFFASRHQNx1
 alone, once each at load 13-15: 104.3 s before, 100.7 s after (-3 %, within the noise here: its
-pin-capacitance deck alone is about 80-100 s of it). It changes no CPU time and so nothing for a large run on few cores; it
-shortens the longest chain of decks (transient + operating point + pin capacitance becomes the
-longer of the two branches), which bounds a cold run on many cores. A
-repeat of the 7-cell cold run with it, at load 12-13, took 226 s (310 s of ngspice CPU against
+pin-capacitance deck alone is about 80-100 s of it). It changes no CPU time and so nothing for
+a large run on few cores; it shortens the longest chain of decks (transient + operating point
++ pin capacitance becomes the longer of the two branches), which bounds a cold run on many
+cores. A repeat of the 7-cell cold run with it, at load 12-13, took 226 s (310 s of ngspice CPU against
 250 s in the run above): on this shared machine even CPU time moves by a quarter with the load
 (SMT siblings and caches are shared), so single large runs do not resolve such a change.
 
@@ -96,7 +100,10 @@ Two measured options, not applied (they change the pin-capacitance method, whose
 
 ## The whole product, 21 cells x 9 corners (extrapolated, not measured)
 
-Not run here (the machine is shared; the lead runs `make liberty`). From the measurements above:
+Not run here (the machine is shared; the lead runs `make liberty`). When looked at (08:10 UTC)
+the lead's run, started about 07:35, had written 112 of the 189 cell files and no merged library,
+and was no longer running, so its cold time is not known to this report. From the measurements
+above:
 
 - At SS 150 C the seven R cells cost 250 s of ngspice CPU. If every flavour and corner cost the
   same, 3 flavours x 9 corners = 27 times that is **6 750 s of CPU**: at least **14 min on 8
@@ -129,8 +136,7 @@ Not run here (the machine is shared; the lead runs `make liberty`). From the mea
   would be a small change in src/flow.rs). Extrapolated to all 189 cell-corners: about 4 s
   (the fixed part once, the rest x 3.5), within the 5 s target.
 - The issue's targets: warm at most 5 s is met on 54 cell-corners (2 s) and extrapolates to
-  about 4 s for all 189; **cold at most 2 minutes on
-  8 cores is not met**, by a factor of 7 or more, with the current decks. Option 1 above gives
+  about 4 s for all 189; **cold at most 2 minutes on 8 cores is not met**, by a factor of 7 or more, with the current decks. Option 1 above gives
   about a fifth; the rest would need fewer or smaller simulations (for example pin capacitance
   in every state of the other inputs at one reference corner, and in the worst state only at the
   others, a method change to be proven first).
