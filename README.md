@@ -83,8 +83,10 @@ Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, 
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
 SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
 `make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`) and `make fuzz` (`FUZZ_CASES=`, `FUZZ_SEED=`).
-The cache also remembers deterministic ngspice failures (`failed/`), and every output is written
-through a temporary file and a rename (reports/robustness.md).
+The cache also remembers deterministic ngspice failures (`failed/`, judged again on every use),
+remembers keys by file identity (`index/`), and lets processes that share it run each deck once
+(`locks/`); ngspice time limits count CPU time; every output is written through a temporary
+file and a rename (reports/robustness.md, reports/performance.md).
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
