@@ -16,6 +16,7 @@ use jleak::liberty::read_liberty;
 use jleak::cell::leakage::{state_components, LeakageJob};
 use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
+use jleak::spice::cache::write_atomic;
 use jleak::spice::{ngspice_runs, Cache};
 use jleak::stack::ngspice::{stack_op, Gate, StackDevice, StackSpec};
 use jleak::stack::proof::{fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
@@ -152,6 +153,21 @@ enum Command {
         #[arg(short, long)]
         out: PathBuf,
         files: Vec<PathBuf>,
+    },
+    /// The Liberty flow on growing selections (the first N of --cell for each N of --sizes),
+    /// each cold (empty private cache), warm, and warm with failures forgotten: wall time,
+    /// ngspice runs, states, time per state.
+    Bench {
+        #[arg(long, default_value = "R")]
+        flavour: Flavour,
+        /// Corners such as SS_150C, comma-separated.
+        #[arg(long, value_delimiter = ',', default_value = "SS_150C")]
+        pvt: Vec<Pvt>,
+        /// Cells by kit base name, in the order the sizes take them.
+        #[arg(long, value_delimiter = ',', default_value = "DHLx1,DFFHQNx1,ICGx1,DLLx2,DFFLQNx1,DFFASRHQNx1,SDFHx2")]
+        cell: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "1,3,7")]
+        sizes: Vec<usize>,
     },
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
@@ -304,7 +320,7 @@ fn run(cli: Cli) -> Result<()> {
             let spec = sel.spec();
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             if let Some(path) = report {
-                std::fs::write(&path, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))
+                write_atomic(&path, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))
                     .with_context(|| format!("writing {}", path.display()))?;
             }
             if json {
@@ -365,9 +381,9 @@ fn run(cli: Cli) -> Result<()> {
                     "Selection: flavours {:?}, corners {:?}, temperatures {temps:?} C; {} ngspice processes this run, {} cache hits, {:.0} s.",
                     sel.flavour, sel.corner, cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
-                std::fs::write(path, stack_model::render(cases, &run.failures, &svg_name, &note))
+                write_atomic(path, stack_model::render(cases, &run.failures, &svg_name, &note))
                     .with_context(|| format!("writing {}", path.display()))?;
-                std::fs::write(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+                write_atomic(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             if json {
                 return print_json(cases);
@@ -415,7 +431,7 @@ fn run(cli: Cli) -> Result<()> {
             );
             let text = components::render(&done, &note);
             match report {
-                Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
+                Some(path) => write_atomic(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => println!("{text}"),
             }
         }
@@ -446,10 +462,18 @@ fn run(cli: Cli) -> Result<()> {
                     sel.bases()?.len(), flavour.len(), cache.runs(), cache.hits(), started.elapsed().as_secs_f64()
                 );
                 let text = kit_compare::render(&cases, &svg_name, &note) + "\n" + &kit_compare::render_reference(&refs, &cases) + &hand_written_reading(path);
-                std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))?;
-                std::fs::write(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
+                write_atomic(path, text).with_context(|| format!("writing {}", path.display()))?;
+                write_atomic(&svg_path, kit_compare::svg(&cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             println!("{summary}");
+        }
+        Command::Bench { flavour, pvt, cell, sizes } => {
+            let kit = Kit::from_env()?;
+            let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false };
+            let bases = sel.bases()?;
+            let all = catalogue(&kit, &[flavour])?;
+            let ordered: Vec<_> = bases.iter().filter_map(|b| all.iter().find(|c| c.base == *b).cloned()).collect();
+            jleak::bench::run(&kit, &ordered, &pvt, &sizes)?;
         }
         Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -457,11 +481,11 @@ fn run(cli: Cli) -> Result<()> {
             let spec = sel.spec();
             let devices = fit_all(&kit, &cache, &pairs(&sel.flavour, &sel.corner), &spec)?;
             let fit_md = out.join("device-fit.md");
-            std::fs::write(&fit_md, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))?;
+            write_atomic(&fit_md, device_fit::render(&devices, &sweep_note(&spec, started.elapsed().as_secs_f64(), &cache)))?;
             let run = prove_stacks(&kit, &cache, &devices, &HELD_OUT)?;
             let md = out.join("stack-model.md");
-            std::fs::write(&md, stack_model::render(&run.cases, &run.failures, "stack-model.svg", "Written by `jleak flow`."))?;
-            std::fs::write(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
+            write_atomic(&md, stack_model::render(&run.cases, &run.failures, "stack-model.svg", "Written by `jleak flow`."))?;
+            write_atomic(out.join("stack-model.svg"), stack_model::svg(&run.cases))?;
             summarise_stacks(&run.cases, &run.failures);
             println!("wrote {} and {}", fit_md.display(), md.display());
             liberty(&kit, &cache, &lib, &sel.flavour, &sel.corner, &out)?;

@@ -7,6 +7,14 @@
 //! to a temporary file in the same folder and renamed into place, so parallel runs and
 //! interrupted runs never leave a partial entry.
 //!
+//! A failed run that would fail again ([`Outcome::repeats_under`]: ngspice exited, or was
+//! stopped after using its whole time limit in CPU time) is remembered as well, as its
+//! [`Outcome`] (exit, log, output files) in `<cache>/failed/<sha256>.json.gz`: a rerun of a
+//! failing settings ladder then costs no ngspice time. A remembered outcome is judged again by
+//! the runner's current rules on every use (a changed rule is never stale), and a stop is
+//! reused only under a time limit no larger than the CPU time it used. A run stopped short of
+//! its limit in CPU time was slowed by the machine's load and is run again next time.
+//!
 //! The ngspice version is found with `ngspice -v` once per executable (path, size, mtime)
 //! and remembered in `<cache>/ngspice-version-<hash>.txt`, so a warm cache starts no ngspice
 //! process at all.
@@ -19,7 +27,8 @@ use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 
 use super::deck::Deck;
-use super::runner::{Ngspice, RunOutput};
+use super::lock::RunLock;
+use super::runner::{judge, Ngspice, Outcome, RunFailed, RunOutput, WALL_LIMITS};
 
 static TMP_SEQ: AtomicUsize = AtomicUsize::new(0);
 
@@ -29,15 +38,52 @@ pub struct Cache {
     dir: PathBuf,
     runs: AtomicUsize,
     hits: AtomicUsize,
+    failed_runs: AtomicUsize,
+    failed_hits: AtomicUsize,
+    /// ngspice time per deck template.
+    times: std::sync::Mutex<std::collections::BTreeMap<String, TemplateTime>>,
+}
+
+/// ngspice runs of one deck template and their wall time, successful and failed.
+#[derive(Clone, Debug, Default, PartialEq, serde::Serialize)]
+pub struct TemplateTime {
+    pub runs: usize,
+    pub seconds: f64,
+    pub failed: usize,
+    pub failed_seconds: f64,
+    /// The longest run (successful or not): seconds and deck.
+    pub slowest: (f64, String),
+}
+
+/// What a cache has done so far (for benchmarks and run notes).
+#[derive(Clone, Debug, Default, PartialEq, serde::Serialize)]
+pub struct CacheStats {
+    /// ngspice processes started (deck runs and version probes).
+    pub runs: usize,
+    /// Runs served from stored outputs.
+    pub hits: usize,
+    /// Deck runs that failed.
+    pub failed_runs: usize,
+    /// Failures served from stored failures.
+    pub failed_hits: usize,
+    /// Seconds of ngspice wall time in runs that succeeded, and in runs that failed (summed
+    /// over parallel runs).
+    pub run_seconds: f64,
+    pub failed_seconds: f64,
+    /// The same per deck template (`cell_tran.sp`, ...).
+    pub by_template: Vec<(String, TemplateTime)>,
 }
 
 fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// Writes `data` to `path` atomically: a temporary file in the same folder, then a rename.
-pub fn write_atomic(path: &Path, data: &[u8]) -> Result<()> {
-    let dir = path.parent().context("cache path without a folder")?;
+/// Writes `data` to `path` atomically: a temporary file in the same folder, then a rename. A
+/// reader (or a run that was killed while writing) sees the old file or the new one, never
+/// part of one. Used for cache entries and for every output file (Liberty, reports).
+pub fn write_atomic(path: impl AsRef<Path>, data: impl AsRef<[u8]>) -> Result<()> {
+    let (path, data) = (path.as_ref(), data.as_ref());
+    let dir = path.parent().with_context(|| format!("{}: not a file path", path.display()))?;
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
     let tmp = dir.join(format!(
         ".{}.tmp-{}-{}",
@@ -55,6 +101,69 @@ pub fn write_atomic(path: &Path, data: &[u8]) -> Result<()> {
         let _ = std::fs::remove_file(&tmp);
     }
     res
+}
+
+/// A file modified this recently is hashed by content, never looked up by identity.
+const RECENT: std::time::Duration = std::time::Duration::from_secs(2);
+
+fn field(h: &mut Sha256, tag: &str, data: &[u8]) {
+    h.update(tag.as_bytes());
+    h.update((data.len() as u64).to_le_bytes());
+    h.update(data);
+}
+
+/// The cache key proper (see [`Cache::key`]).
+fn content_key(version: &str, deck: &Deck) -> Result<String> {
+    let mut h = Sha256::new();
+    field(&mut h, "jleak-spice-cache-v1", b"");
+    field(&mut h, "version", version.as_bytes());
+    field(&mut h, "template", deck.template.as_bytes());
+    field(&mut h, "deck", deck.text.as_bytes());
+    for o in &deck.outputs {
+        field(&mut h, "output", o.as_bytes());
+    }
+    for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
+        let data =
+            std::fs::read(inc).with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
+        field(&mut h, "include", &data);
+    }
+    Ok(hex(&h.finalize()))
+}
+
+/// The index key of a deck: [`content_key`]'s fields with each file's identity in place of its
+/// contents; `None` when a file changed within [`RECENT`].
+fn identity_key(version: &str, deck: &Deck) -> Result<Option<String>> {
+    use std::os::unix::fs::MetadataExt;
+    let mut h = Sha256::new();
+    field(&mut h, "jleak-spice-index-v1", b"");
+    field(&mut h, "version", version.as_bytes());
+    field(&mut h, "template", deck.template.as_bytes());
+    field(&mut h, "deck", deck.text.as_bytes());
+    for o in &deck.outputs {
+        field(&mut h, "output", o.as_bytes());
+    }
+    let now = std::time::SystemTime::now();
+    for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
+        let m = std::fs::metadata(inc).with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
+        let changed = std::time::UNIX_EPOCH + std::time::Duration::new(m.ctime().max(0) as u64, m.ctime_nsec().clamp(0, 999_999_999) as u32);
+        let recent = |t: std::time::SystemTime| now.duration_since(t).map_or(true, |age| age < RECENT);
+        if recent(changed) || m.modified().map_or(true, recent) {
+            return Ok(None);
+        }
+        let id = format!(
+            "{}\0{}\0{}\0{}\0{}.{}\0{}.{}",
+            inc.display(),
+            m.dev(),
+            m.ino(),
+            m.size(),
+            m.mtime(),
+            m.mtime_nsec(),
+            m.ctime(),
+            m.ctime_nsec()
+        );
+        field(&mut h, "file", id.as_bytes());
+    }
+    Ok(Some(hex(&h.finalize())))
 }
 
 impl Cache {
@@ -75,7 +184,8 @@ impl Cache {
     pub fn at(dir: impl Into<PathBuf>) -> Result<Cache> {
         let dir = dir.into();
         std::fs::create_dir_all(dir.join("runs")).with_context(|| format!("creating cache folder {}", dir.display()))?;
-        Ok(Cache { dir, runs: AtomicUsize::new(0), hits: AtomicUsize::new(0) })
+        let zero = || AtomicUsize::new(0);
+        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), times: Default::default() })
     }
 
     pub fn dir(&self) -> &Path {
@@ -90,6 +200,22 @@ impl Cache {
     /// Runs served from the cache.
     pub fn hits(&self) -> usize {
         self.hits.load(Ordering::SeqCst)
+    }
+
+    /// Counters of runs, hits and failures, and ngspice time.
+    pub fn stats(&self) -> CacheStats {
+        let get = |a: &AtomicUsize| a.load(Ordering::SeqCst);
+        let by_template: Vec<(String, TemplateTime)> =
+            self.times.lock().map(|t| t.iter().map(|(k, v)| (k.clone(), v.clone())).collect()).unwrap_or_default();
+        CacheStats {
+            runs: get(&self.runs),
+            hits: get(&self.hits),
+            failed_runs: get(&self.failed_runs),
+            failed_hits: get(&self.failed_hits),
+            run_seconds: by_template.iter().map(|t| t.1.seconds).sum(),
+            failed_seconds: by_template.iter().map(|t| t.1.failed_seconds).sum(),
+            by_template,
+        }
     }
 
     /// ngspice's version line, remembered per executable (path, size, mtime).
@@ -117,62 +243,139 @@ impl Cache {
 
     /// The cache key of a deck: hex SHA-256 of the ngspice version, the template name, the
     /// deck text, the expected outputs and the contents of every included file and the OSDI
-    /// binary.
+    /// binary. Hashing the contents (the OSDI binary is 0.75 MB) was half the time of a warm
+    /// run, so the key is also remembered in `<cache>/index/`, under a hash of the same fields
+    /// with each file's identity (path, device, inode, size, modification and change times) in
+    /// place of its contents; an edited or replaced file has another identity. A file changed
+    /// in the last [`RECENT`] is always read (a change within the file system's timestamp
+    /// granularity could leave the times as they were).
     pub fn key(&self, ng: &Ngspice, deck: &Deck) -> Result<String> {
-        let mut h = Sha256::new();
-        let field = |h: &mut Sha256, tag: &str, data: &[u8]| {
-            h.update(tag.as_bytes());
-            h.update((data.len() as u64).to_le_bytes());
-            h.update(data);
+        let version = self.ngspice_version(ng)?;
+        let Some(quick) = identity_key(&version, deck)? else {
+            return content_key(&version, deck);
         };
-        field(&mut h, "jleak-spice-cache-v1", b"");
-        field(&mut h, "version", self.ngspice_version(ng)?.as_bytes());
-        field(&mut h, "template", deck.template.as_bytes());
-        field(&mut h, "deck", deck.text.as_bytes());
-        for o in &deck.outputs {
-            field(&mut h, "output", o.as_bytes());
+        let index = self.dir.join("index").join(&quick);
+        if let Ok(k) = std::fs::read_to_string(&index) {
+            if k.len() == 64 && k.bytes().all(|b| b.is_ascii_hexdigit()) {
+                return Ok(k);
+            }
         }
-        for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
-            let data = std::fs::read(inc)
-                .with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
-            field(&mut h, "include", &data);
-        }
-        Ok(hex(&h.finalize()))
+        let k = content_key(&version, deck)?;
+        // only an optimisation: a key that could not be remembered is computed again next time
+        let _ = write_atomic(&index, &k);
+        Ok(k)
     }
 
     fn entry_path(&self, key: &str) -> PathBuf {
         self.dir.join("runs").join(format!("{key}.json.gz"))
     }
 
-    fn load(path: &Path) -> Result<RunOutput> {
+    fn failure_path(&self, key: &str) -> PathBuf {
+        self.dir.join("failed").join(format!("{key}.json.gz"))
+    }
+
+    fn load<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
         let f = std::fs::File::open(path)?;
         let mut s = String::new();
         flate2::read::GzDecoder::new(f).read_to_string(&mut s)?;
         Ok(serde_json::from_str(&s)?)
     }
 
+    fn store<T: serde::Serialize>(path: &Path, value: &T) -> Result<()> {
+        let json = serde_json::to_vec(value)?;
+        let mut gz = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
+        gz.write_all(&json)?;
+        write_atomic(path, &gz.finish()?)
+    }
+
     /// The deck's outputs: from the cache when an entry exists, else from a new ngspice run,
-    /// which is then stored.
+    /// which is then stored. While another process (or thread) runs the same deck, this waits
+    /// for its entry rather than running it again ([`RunLock`]).
     pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
         let ng = Ngspice::locate()?;
         let key = self.key(&ng, deck)?;
-        let path = self.entry_path(&key);
+        let stale_after = deck.time_limit.mul_f64(WALL_LIMITS) + std::time::Duration::from_secs(60);
+        loop {
+            if let Some(stored) = self.stored(deck, &key) {
+                return stored;
+            }
+            if let Some(_lock) = RunLock::take(&self.dir, &key, stale_after)? {
+                // the holder before may have stored its result between the look and the lock
+                return match self.stored(deck, &key) {
+                    Some(stored) => stored,
+                    None => self.fresh(&ng, deck, &key),
+                };
+            }
+            std::thread::sleep(std::time::Duration::from_millis(100));
+        }
+    }
+
+    /// The stored result of a deck: its entry, or a remembered failure that still holds.
+    fn stored(&self, deck: &Deck, key: &str) -> Option<Result<RunOutput>> {
+        let path = self.entry_path(key);
         if path.is_file() {
             match Cache::load(&path) {
                 Ok(out) => {
                     self.hits.fetch_add(1, Ordering::SeqCst);
-                    return Ok(out);
+                    return Some(Ok(out));
                 }
                 Err(e) => eprintln!("jleak: unreadable cache entry {} ({e}); running ngspice again", path.display()),
             }
         }
+        let failed = self.failure_path(key);
+        // a remembered failure is judged again by today's rules, and holds only if the same
+        // run would end the same way under the deck's time limit
+        let outcome = Cache::load::<Outcome>(&failed).ok().filter(|o| o.repeats_under(deck.time_limit))?;
+        Some(match judge(deck, &outcome) {
+            Ok(out) => {
+                self.hits.fetch_add(1, Ordering::SeqCst);
+                let _ = std::fs::remove_file(&failed);
+                Cache::store(&path, &out).map(|()| out)
+            }
+            Err(f) => {
+                self.failed_hits.fetch_add(1, Ordering::SeqCst);
+                let message = format!("{}\n  (failure remembered in {})", f.message, failed.display());
+                Err(RunFailed { message, ..f }.into())
+            }
+        })
+    }
+
+    /// Runs the deck in ngspice and stores its result (or its remembered failure).
+    fn fresh(&self, ng: &Ngspice, deck: &Deck, key: &str) -> Result<RunOutput> {
+        let (path, failed) = (self.entry_path(key), self.failure_path(key));
         self.runs.fetch_add(1, Ordering::SeqCst);
-        let out = ng.run(deck)?;
-        let json = serde_json::to_vec(&out)?;
-        let mut gz = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
-        gz.write_all(&json)?;
-        write_atomic(&path, &gz.finish()?)?;
-        Ok(out)
+        let started = std::time::Instant::now();
+        let outcome = ng.execute(deck)?;
+        let result = judge(deck, &outcome);
+        let seconds = started.elapsed().as_secs_f64();
+        if let Ok(mut times) = self.times.lock() {
+            let t = times.entry(deck.template.clone()).or_default();
+            if seconds > t.slowest.0 {
+                t.slowest = (seconds, deck.describe());
+            }
+            if result.is_ok() {
+                (t.runs, t.seconds) = (t.runs + 1, t.seconds + seconds);
+            } else {
+                (t.failed, t.failed_seconds) = (t.failed + 1, t.failed_seconds + seconds);
+            }
+        }
+        match result {
+            Ok(out) => {
+                let _ = std::fs::remove_dir_all(&outcome.run_dir);
+                Cache::store(&path, &out)?;
+                Ok(out)
+            }
+            Err(f) => {
+                self.failed_runs.fetch_add(1, Ordering::SeqCst);
+                // the run's own error is the one to report
+                if f.deterministic {
+                    if let Err(w) = Cache::store(&failed, &outcome) {
+                        eprintln!("jleak: could not remember the failure in {} ({w:#})", failed.display());
+                    }
+                }
+                Err(f.into())
+            }
+        }
     }
 
     /// Size in bytes of the stored entry of a deck, if any (for reporting).
@@ -186,6 +389,7 @@ impl Cache {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::spice::runner::Ending;
 
     #[test]
     fn atomic_write_replaces() {
@@ -195,5 +399,118 @@ mod tests {
         write_atomic(&p, b"two").unwrap();
         assert_eq!(std::fs::read(&p).unwrap(), b"two");
         assert_eq!(std::fs::read_dir(p.parent().unwrap()).unwrap().count(), 1);
+    }
+
+    fn deck(text: &str, limit: std::time::Duration) -> Deck {
+        let kit = crate::kit::Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
+        Deck {
+            template: "test".into(),
+            label: "cache test".into(),
+            text: text.into(),
+            includes: Vec::new(),
+            osdi: kit.osdi().unwrap(),
+            outputs: vec!["out.txt".into()],
+            time_limit: limit,
+        }
+    }
+
+    const GOOD: &str = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nset wr_vecnames\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
+    const BAD: &str = "* bad\nV1 a 0 1\nM1 a a 0 0 nmos_bogus l=20n nfin=1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n";
+
+    /// A transient of 10^9 steps: runs for hours.
+    const BUSY: &str = "* busy\nV1 a 0 SIN(0 1 1G)\nR1 a 0 1k\n.control\nset wr_vecnames\ntran 1f 1m\nwrdata out.txt v(a)\n.endc\n.end\n";
+
+    #[test]
+    fn a_deterministic_failure_is_remembered_and_a_starved_stop_is_not() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let bad = deck(BAD, std::time::Duration::from_secs(60));
+        let first = format!("{:#}", cache.run(&bad).unwrap_err());
+        assert!(first.contains("nmos_bogus"), "{first}");
+        let runs = cache.runs();
+        let again = format!("{:#}", cache.run(&bad).unwrap_err());
+        assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
+        assert!(again.starts_with(&first) && again.contains("failure remembered"), "{again}");
+        assert_eq!((cache.stats().failed_runs, cache.stats().failed_hits), (1, 1));
+        // a run stopped at its time limit before using it in CPU time (here: a zero limit) is
+        // not remembered (a deck that cannot finish at once, however fast the machine)
+        let stopped = deck(BUSY, std::time::Duration::ZERO);
+        assert!(cache.run(&stopped).is_err());
+        assert!(cache.run(&stopped).is_err());
+        assert_eq!(cache.stats().failed_runs, 3);
+        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 1);
+        // a run that uses its whole limit in CPU time is stopped then, and remembered
+        let busy = deck(BUSY, std::time::Duration::from_secs(1));
+        let e = format!("{:#}", cache.run(&busy).unwrap_err());
+        assert!(e.contains("time limit of 1 s") && e.contains("s of CPU time"), "{e}");
+        let runs = cache.runs();
+        assert!(cache.run(&busy).is_err());
+        assert_eq!(cache.runs(), runs);
+        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 2);
+        // under a larger limit the remembered stop does not hold: run again, stopped at 2 s
+        let longer = Deck { time_limit: std::time::Duration::from_secs(2), ..busy };
+        let e = format!("{:#}", cache.run(&longer).unwrap_err());
+        assert_eq!(cache.runs(), runs + 1);
+        assert!(e.contains("time limit of 2 s") && !e.contains("remembered"), "{e}");
+    }
+
+    #[test]
+    fn the_key_index_follows_file_contents() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let ng = Ngspice::locate().unwrap();
+        let card = dir.path().join("card.pm");
+        std::fs::write(&card, "* model card A\n").unwrap();
+        let mut d = deck(GOOD, std::time::Duration::from_secs(60));
+        d.includes = vec![card.clone()];
+        let indexed = || std::fs::read_dir(dir.path().join("index")).map_or(0, |r| r.count());
+        let fresh = cache.key(&ng, &d).unwrap();
+        assert_eq!(indexed(), 0, "a file changed just now is hashed, not indexed");
+        std::thread::sleep(RECENT + std::time::Duration::from_millis(100));
+        assert_eq!(cache.key(&ng, &d).unwrap(), fresh);
+        assert_eq!(indexed(), 1);
+        assert_eq!(cache.key(&ng, &d).unwrap(), fresh, "from the index");
+        // same size, same path, other contents
+        std::fs::write(&card, "* model card B\n").unwrap();
+        let changed = cache.key(&ng, &d).unwrap();
+        assert_ne!(changed, fresh);
+        assert_eq!(changed, content_key(&cache.ngspice_version(&ng).unwrap(), &d).unwrap());
+    }
+
+    #[test]
+    fn a_remembered_outcome_is_judged_again() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let key = cache.key(&Ngspice::locate().unwrap(), &good).unwrap();
+        // an outcome that an older rule had called a failure, and today's rules accept
+        let outcome = Outcome {
+            ending: Ending::Exited(0),
+            log: "Warning: singular matrix: check node a\n".into(),
+            files: [("out.txt".to_string(), Ok("v(a)\n1\n".to_string()))].into(),
+            run_dir: dir.path().join("gone"),
+        };
+        Cache::store(&cache.failure_path(&key), &outcome).unwrap();
+        let out = cache.run(&good).unwrap();
+        assert_eq!(out.files["out.txt"], "v(a)\n1\n");
+        assert_eq!((cache.runs(), cache.hits()), (1, 1), "only the version probe ran");
+        assert!(!cache.failure_path(&key).exists() && cache.entry_path(&key).exists());
+    }
+
+    #[test]
+    fn an_unreadable_entry_is_run_again_and_replaced() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let out = cache.run(&good).unwrap();
+        let path = cache.entry_path(&cache.key(&Ngspice::locate().unwrap(), &good).unwrap());
+        // an entry cut short (as by a crash of a writer without the rename)
+        let bytes = std::fs::read(&path).unwrap();
+        std::fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+        let runs = cache.runs();
+        let again = cache.run(&good).unwrap();
+        assert_eq!(cache.runs(), runs + 1);
+        assert_eq!(again.files, out.files);
+        assert_eq!(std::fs::read(&path).unwrap().len(), bytes.len());
     }
 }

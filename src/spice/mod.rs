@@ -7,8 +7,9 @@
 //!   SHA-256 of the deck text, every included file and the ngspice version.
 pub mod cache;
 pub mod deck;
+pub mod lock;
 pub mod runner;
 
-pub use cache::Cache;
+pub use cache::{Cache, CacheStats};
 pub use deck::{render, Deck, WrTable};
-pub use runner::{ngspice_runs, Ngspice, RunOutput};
+pub use runner::{children_cpu_seconds, judge, ngspice_runs, Ending, Ngspice, Outcome, RunFailed, RunOutput};
