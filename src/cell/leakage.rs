@@ -105,6 +105,14 @@ pub enum Start {
     PowerUp,
 }
 
+/// The hold after a set-up sequence: its length, and whether its end is the sample (see
+/// [`tran_deck`]).
+#[derive(Clone, Copy, Debug)]
+pub struct Hold {
+    pub length: f64,
+    pub sample: bool,
+}
+
 /// Which cell, where: the job of one pair of decks.
 #[derive(Clone, Debug)]
 pub struct LeakageJob<'a> {
@@ -356,7 +364,8 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
 /// delivered, whose error is only a node's capacitance times its voltage error. Without
 /// `sample` the deck text is what it always was (the placeholder renders empty), so cached runs
 /// stay valid.
-pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64, sample: bool) -> Result<Deck> {
+pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, (start, frame): (Start, Frame), hold: Hold) -> Result<Deck> {
+    let Hold { length: hold, sample } = hold;
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
     let tstop = steps as f64 * STEP + hold;
@@ -482,14 +491,15 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 /// The transient that sets up states `ids`, through its ladder of starts, rails and step
 /// controls (all states together: the first two rungs only); the table of its hold and the
 /// potential of its VSS.
-fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: f64, sample: bool) -> Result<Transient> {
+fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: Hold) -> Result<Transient> {
+    let sample = hold.sample;
     let mut failures = Vec::new();
     let tran_options: Vec<String> = TRAN_OPTIONS.iter().map(|o| if sample { format!("{o} {SAMPLE_ABSTOL}") } else { o.to_string() }).collect();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
     let ladder: Vec<(&str, Start, Frame)> = tran_options.iter().flat_map(|o| starts.iter().map(move |(s, f)| (o.as_str(), *s, *f))).collect();
     let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
     for &(options, start, frame) in &ladder[..rungs] {
-        let tran = tran_deck(job, states, ids, options, start, frame, hold, sample)?;
+        let tran = tran_deck(job, states, ids, options, (start, frame), hold)?;
         let run = cache.run(&tran).and_then(|out| {
             let averages = if sample { Some(table(&out, "tran_avg.txt", &tran)?) } else { None };
             Ok((table(&out, "tran_end.txt", &tran)?, averages))
@@ -514,7 +524,7 @@ struct Transient {
 
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, HOLD, false)?;
+    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false })?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -559,7 +569,7 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
         let (t, low, averages) = if k == 0 {
             (t, low, None)
         } else {
-            match setup_transient(cache, job, states, &[s], hold, true) {
+            match setup_transient(cache, job, states, &[s], Hold { length: hold, sample: true }) {
                 Ok(run) => {
                     own = run;
                     (&own.table, own.low, own.averages.as_ref())

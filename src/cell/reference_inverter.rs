@@ -107,7 +107,7 @@ pub fn inverter_vs_kit(kit: &Kit, cache: &Cache, flavour: Flavour, pvt: Pvt) -> 
             // output above VSS must be the inverse of the input, and the supply current positive
             let v_out = get(&format!("v(out{k})"))? + vdd;
             let i_vdd = get(&format!("i(VDD{k})"))?;
-            if (v_out > 0.5 * vdd) == input_high || !(i_vdd > 0.0) {
+            if (v_out > 0.5 * vdd) == input_high || i_vdd.is_nan() || i_vdd <= 0.0 {
                 failures.push(format!("{options}: input {}: output {v_out} V above VSS, VDD current {i_vdd:e} A", u8::from(input_high)));
                 break;
             }
