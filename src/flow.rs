@@ -82,7 +82,7 @@ pub fn write_liberty(
     let kit_lib = |f: Flavour, c: Corner| kit_libs.iter().find(|(k, _)| *k == (f, c)).map(|(_, l)| l);
     let jobs: Vec<(&CellInfo, Pvt)> = cells.iter().flat_map(|c| pvts.iter().map(move |p| (c, *p))).collect();
     let bar = progress(jobs.len(), "liberty");
-    let written = jobs
+    let results: Vec<Result<CellLiberty>> = jobs
         .par_iter()
         .map(|(cell, pvt)| {
             let lib = kit_lib(cell.flavour, pvt.corner).expect("kit library read above");
@@ -90,16 +90,41 @@ pub fn write_liberty(
             bar.inc(1);
             r
         })
-        .collect::<Result<Vec<_>>>()?;
+        .collect();
     bar.finish_and_clear();
+    // every cell that could be characterised is written; a flavour x corner is merged only when
+    // all its cells are; then the failures, all of them, are the error
+    let mut written = Vec::new();
+    let mut failed: Vec<(Flavour, Pvt, String)> = Vec::new();
+    for ((cell, pvt), r) in jobs.iter().zip(results) {
+        match r {
+            Ok(w) => written.push(w),
+            Err(e) => failed.push((cell.flavour, *pvt, format!("{} at {}: {e:#}", cell.name, pvt.name()))),
+        }
+    }
     let mut merged = Vec::new();
     for f in cells.iter().map(|c| c.flavour).collect::<std::collections::BTreeSet<_>>() {
         for pvt in pvts {
+            if failed.iter().any(|(ff, p, _)| *ff == f && p == pvt) {
+                continue;
+            }
             let files: Vec<_> = written.iter().filter(|w| w.pvt == *pvt && w.cell.ends_with(f.cell_suffix())).map(|w| w.path.clone()).collect();
             let path = merged_lib_path(out, f, *pvt);
             merge(&files, &path)?;
             merged.push(path);
         }
+    }
+    if !failed.is_empty() {
+        let names: Vec<String> = merged.iter().map(|m| m.display().to_string()).collect();
+        let errors: Vec<&str> = failed.iter().map(|(_, _, e)| e.as_str()).collect();
+        anyhow::bail!(
+            "{} of {} cell-corners could not be characterised (the other {} were written; merged, where complete: [{}]):\n{}",
+            failed.len(),
+            jobs.len(),
+            written.len(),
+            names.join(", "),
+            errors.join("\n")
+        );
     }
     Ok((written, merged))
 }
