@@ -145,6 +145,28 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// ngspice device tables and capacitances for the own solver (cached), per flavour and corner.
+    SolverTables {
+        #[command(flatten)]
+        sel: Selection,
+    },
+    /// One state of one cell through the own solver: final leakage and settle time; with
+    /// --check also the ngspice figure.
+    Settle {
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "R")]
+        flavour: Flavour,
+        #[arg(long, default_value = "TT")]
+        corner: Corner,
+        #[arg(long, allow_hyphen_values = true)]
+        temp: f64,
+        /// The state as `CLK=0 D=1 QN=0`.
+        #[arg(long)]
+        state: String,
+        #[arg(long)]
+        check: bool,
+    },
     /// Merge per-cell Liberty files of one flavour and corner into one library.
     Merge {
         /// The merged library to write.
@@ -371,6 +393,20 @@ fn run(cli: Cli) -> Result<()> {
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
+        Command::Settle { cell, flavour, corner, temp, state, check } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false };
+            let cells = sel.cells(&kit, &[flavour])?;
+            let c = cells.first().context("no such cell")?;
+            let job = LeakageJob { kit: &kit, cell: c, corner, vdd: corner_vdd(&kit, corner)?, temp };
+            print!("{}", jleak::solver::command::settle_report(&cache, &job, &state, check)?);
+        }
+        Command::SolverTables { sel } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            for line in jleak::solver::table::prepare(&kit, &cache, &pairs(&sel.flavour, &sel.corner))? {
+                println!("{line}");
+            }
+        }
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

@@ -19,12 +19,12 @@ use crate::spice::{render, Cache, Deck, RunOutput, WrTable};
 /// A transient starts from all nodes at VSS and ramps the supply and inputs up over this time:
 /// the initial operating point is then trivial. (An operating point of the powered cell at
 /// t = 0 failed for DHLx1 at FF -40 C in every setting tried with several instances.)
-const POWER_UP: f64 = 50e-12;
+pub const POWER_UP: f64 = 50e-12;
 /// Capacitance on every output, F.
-const OUTPUT_LOAD: f64 = 1e-15;
+pub const OUTPUT_LOAD: f64 = 1e-15;
 /// Time per step of a switching sequence and edge time of the inputs.
-const STEP: f64 = 200e-12;
-const EDGE: f64 = 10e-12;
+pub const STEP: f64 = 200e-12;
+pub const EDGE: f64 = 10e-12;
 /// Hold after the last input change. Internal nodes of off stacks settle over microseconds
 /// (pA into fF); the operating point finishes the settling, and where it fails the hold's end
 /// is the sample, after its convergence check over the last half of the hold. A 1 ms hold took
@@ -136,6 +136,8 @@ pub enum SettledBy {
     OperatingPoint,
     /// The end of the transient hold, after its convergence check (when no operating point converged).
     Transient,
+    /// The settled end of the own solver's transient (src/solver), after its convergence check.
+    Native,
 }
 
 /// The VDD current of a state split by the mechanism through which it enters the cell at the
@@ -298,7 +300,7 @@ fn circuit(job: &LeakageJob, states: &[CellState], ids: &[usize], pwl: Option<St
     Ok(Circuit { text, nodes })
 }
 
-fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
+pub fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
     cell.kit_cell.pg_pin_of(if kind == "VDD" { "primary_power" } else { "primary_ground" })
 }
 

@@ -11,6 +11,8 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("cell_tran.sp", include_str!("../../decks/cell_tran.sp")),
     ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
     ("pin_cap.sp", include_str!("../../decks/pin_cap.sp")),
+    ("solver_devices.sp", include_str!("../../decks/solver_devices.sp")),
+    ("solver_caps.sp", include_str!("../../decks/solver_caps.sp")),
 ];
 
 /// Text of the template `decks/<name>`.
