@@ -167,6 +167,34 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// Own solver against ngspice at held-out temperatures; writes reports/solver.md.
+    ProveSolver {
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        #[arg(long, value_delimiter = ',', default_value = "SS")]
+        corner: Vec<Corner>,
+        /// Cells by kit base name, comma-separated, or `all`.
+        #[arg(long, value_delimiter = ',', default_value = "all")]
+        cell: Vec<String>,
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "0,125")]
+        temps: Vec<f64>,
+        /// Settling plots: `CELL:FLAVOUR:CORNER:TEMP:STATE`, repeatable.
+        #[arg(long)]
+        plot: Vec<String>,
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Times the own solver and ngspice on the same settle jobs and prints the ratio.
+    BenchSolver {
+        #[arg(long, default_value = "DFFHQNx1")]
+        cell: String,
+        #[arg(long, default_value = "R")]
+        flavour: Flavour,
+        #[arg(long, default_value = "SS")]
+        corner: Corner,
+        #[arg(long, default_value_t = 125.0, allow_hyphen_values = true)]
+        temp: f64,
+    },
     /// Merge per-cell Liberty files of one flavour and corner into one library.
     Merge {
         /// The merged library to write.
@@ -400,6 +428,21 @@ fn run(cli: Cli) -> Result<()> {
             let c = cells.first().context("no such cell")?;
             let job = LeakageJob { kit: &kit, cell: c, corner, vdd: corner_vdd(&kit, corner)?, temp };
             print!("{}", jleak::solver::command::settle_report(&cache, &job, &state, check)?);
+        }
+        Command::ProveSolver { flavour, corner, cell, temps, plot, report } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
+            let cells = sel.cells(&kit, &flavour)?;
+            let text = jleak::solver::report::prove_and_report(&kit, &cache, &cells, &corner, &temps, &plot, report.as_deref())?;
+            println!("{text}");
+        }
+        Command::BenchSolver { cell, flavour, corner, temp } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false };
+            let cells = sel.cells(&kit, &[flavour])?;
+            let c = cells.first().context("no such cell")?;
+            let job = LeakageJob { kit: &kit, cell: c, corner, vdd: corner_vdd(&kit, corner)?, temp };
+            print!("{}", jleak::solver::bench::bench(&cache, &job)?);
         }
         Command::SolverTables { sel } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

@@ -337,9 +337,16 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
 
 /// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]).
 pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame) -> Result<Deck> {
+    tran_deck_hold(job, states, ids, options, start, frame, HOLD, false)
+}
+
+/// [`tran_deck`] with a given hold, written out from t = 0 when `whole` (for settling
+/// waveforms), else over the last half of the hold.
+#[allow(clippy::too_many_arguments)]
+pub fn tran_deck_hold(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, start: Start, frame: Frame, hold: f64, whole: bool) -> Result<Deck> {
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
-    let tstop = steps as f64 * STEP + HOLD;
+    let tstop = steps as f64 * STEP + hold;
     let bp: Vec<String> = breakpoints(steps, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(states, ids));
@@ -352,9 +359,9 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
             ("step", ps(STEP)),
             ("edge", ps(EDGE)),
-            ("tstep", ps(HOLD / 100.0)),
+            ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(tstop - HOLD / 2.0)),
+            ("tstart", ps(if whole { 0.0 } else { tstop - hold / 2.0 })),
             ("vectors", vectors.join(" ")),
         ],
         "tran_end.txt",

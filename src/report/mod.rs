@@ -4,3 +4,4 @@ pub mod stack_model;
 pub mod stats;
 pub mod liberty;
 pub mod components;
+pub mod solver;

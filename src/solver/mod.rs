@@ -9,3 +9,7 @@ pub mod circuit;
 pub mod transient;
 pub mod native;
 pub mod command;
+pub mod proof;
+pub mod waveform;
+pub mod bench;
+pub mod report;

@@ -117,8 +117,8 @@ impl DeviceTables {
     }
 }
 
-/// The sweep deck of one flavour and corner.
-pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner) -> Result<Deck> {
+/// The sweep deck of one flavour and corner at one temperature.
+pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner, temp: f64) -> Result<Deck> {
     let card = kit.model_card(corner)?;
     let (nmodel, pmodel) = (MosType::N.model_name(flavour), MosType::P.model_name(flavour));
     let vds = vds_axis();
@@ -135,77 +135,99 @@ pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner) -> Result<Deck>
     let text = render(
         "solver_devices.sp",
         &[
-            ("title", format!("{nmodel}/{pmodel} {corner}")),
+            ("title", format!("{nmodel}/{pmodel} {corner} {} C", num(temp))),
             ("l", "20n".into()),
             ("nfin", "1".into()),
             ("nvds", vds.len().to_string()),
             ("vds_list", list(&vds)),
             ("model_card", card.display().to_string()),
             ("devices", devices.join("\n")),
-            ("temps", list(&TABLE_TEMPS)),
+            ("temp", num(temp)),
             ("vs_list", list(&bias_axis())),
             ("vg_list", list(&bias_axis())),
+            ("vg_list_down", list(&bias_axis().into_iter().rev().collect::<Vec<_>>())),
             ("vectors", vectors.join(" ")),
         ],
     )?;
     Ok(Deck {
         template: "solver_devices.sp".into(),
-        label: format!("{nmodel}/{pmodel} {corner}"),
+        label: format!("{nmodel}/{pmodel} {corner} {} C", num(temp)),
         text,
         includes: vec![card],
         osdi: kit.osdi()?,
-        outputs: TABLE_TEMPS.iter().map(|t| format!("devices_{}.txt", num(*t))).collect(),
-        // about 3.5 minutes on a free core
-        time_limit: std::time::Duration::from_secs(3600),
+        outputs: vec!["devices.txt".into()],
+        // about 1.5 minutes on a free core
+        time_limit: std::time::Duration::from_secs(1800),
     })
 }
 
-/// Runs (or reads from the cache) the sweep of one flavour and corner and builds its tables.
-pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner) -> Result<DeviceTables> {
-    let deck = devices_deck(kit, flavour, corner)?;
-    let out = cache.run(&deck)?;
+/// Runs (or reads from the cache) the sweeps of one flavour and corner at `temps`, in
+/// parallel, and builds its tables.
+pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temps: &[f64]) -> Result<DeviceTables> {
+    use rayon::prelude::*;
     let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
+    let per_temp: Vec<[Grid; 2]> = temps.par_iter().map(|&t| temp_grids(kit, cache, flavour, corner, t)).collect::<Result<_>>()?;
     let mut grids: [Vec<Grid>; 2] = [Vec::new(), Vec::new()];
-    for &temp in &TABLE_TEMPS {
-        let name = format!("devices_{}.txt", num(temp));
-        let t = WrTable::parse(out.file(&name)?).with_context(|| format!("{}: {name}", deck.describe()))?;
-        if t.rows.len() != vg.len() * vs.len() {
-            bail!("{}: {name} has {} rows, expected {}: the run stopped early", deck.describe(), t.rows.len(), vg.len() * vs.len());
-        }
-        let vt = thermal_voltage(temp);
-        for (m, tag, sign) in [(0, "n", 1.0), (1, "p", -1.0)] {
-            let mut values = vec![[0.0; 4]; vg.len() * vs.len() * vds.len()];
-            let cols: Vec<[usize; 4]> = (0..vds.len())
-                .map(|k| {
-                    let c = |q: &str| t.col(&format!("@n{tag}{k}[{q}]"));
-                    Ok([c("ids")?, c("ideff")?, c("iseff")?, c("igtot")?])
-                })
-                .collect::<Result<_>>()?;
-            let (cg, cs) = (t.col("v(gn)")?, t.col("v(sn)")?);
-            for (r, row) in t.rows.iter().enumerate() {
-                // the loop runs vs outer, vg inner
-                let (is, ig) = (r / vg.len(), r % vg.len());
-                if (row[cg] - vg[ig]).abs() > 1e-6 || (row[cs] - vs[is]).abs() > 1e-6 {
-                    bail!("{}: {name} row {r} at Vg={} Vs={}, expected {} {}", deck.describe(), row[cg], row[cs], vg[ig], vs[is]);
-                }
-                for (id, c) in cols.iter().enumerate() {
-                    let ids = sign * row[c[0]];
-                    let (idr, isr, igr) = (sign * row[c[1]], sign * row[c[2]], sign * row[c[3]]);
-                    let ib = -(idr + isr + igr);
-                    let factor = 1.0 - (-vds[id] / vt).exp();
-                    let i = (ig * vs.len() + is) * vds.len() + id;
-                    values[i] = [
-                        (ids.max(1e-30) / factor).ln(),
-                        (igr / I_SCALE).asinh(),
-                        (ib / I_SCALE).asinh(),
-                        ((isr + ids + (igr + ib) / 2.0) / factor / I_SCALE).asinh(),
-                    ];
-                }
-            }
-            grids[m].push(Grid { temp, values });
-        }
+    for [n, p] in per_temp {
+        grids[0].push(n);
+        grids[1].push(p);
     }
     Ok(DeviceTables { flavour, corner, vg, vs, vds, grids })
+}
+
+/// The nmos and pmos grids of one temperature.
+fn temp_grids(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64) -> Result<[Grid; 2]> {
+    let deck = devices_deck(kit, flavour, corner, temp)?;
+    let out = cache.run(&deck)?;
+    let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
+    let name = "devices.txt";
+    let t = WrTable::parse(out.file(name)?).with_context(|| format!("{}: {name}", deck.describe()))?;
+    if t.rows.len() != vg.len() * vs.len() {
+        bail!("{}: {name} has {} rows, expected {}: the run stopped early", deck.describe(), t.rows.len(), vg.len() * vs.len());
+    }
+    if !out.log.contains(&format!("TEMP = {temp:.6}")) {
+        bail!("{}: ngspice's log shows no analysis at {temp} °C", deck.describe());
+    }
+    let vt = thermal_voltage(temp);
+    let mut grids = Vec::new();
+    for (tag, sign) in [("n", 1.0), ("p", -1.0)] {
+        let mut values = vec![[0.0; 4]; vg.len() * vs.len() * vds.len()];
+        let cols: Vec<[usize; 4]> = (0..vds.len())
+            .map(|k| {
+                let c = |q: &str| t.col(&format!("@n{tag}{k}[{q}]"));
+                Ok([c("ids")?, c("ideff")?, c("iseff")?, c("igtot")?])
+            })
+            .collect::<Result<_>>()?;
+        let (cg, cs) = (t.col("v(gn)")?, t.col("v(sn)")?);
+        let mut seen = vec![false; vg.len() * vs.len()];
+        for (r, row) in t.rows.iter().enumerate() {
+            // the loop runs vs outer, vg inner, up and down in turn: place rows by their biases
+            let find = |axis: &[f64], x: f64| axis.iter().position(|a| (a - x).abs() < 1e-6);
+            let (Some(ig), Some(is)) = (find(&vg, row[cg]), find(&vs, row[cs])) else {
+                bail!("{}: {name} row {r} at Vg={} Vs={} is off the grid", deck.describe(), row[cg], row[cs]);
+            };
+            if std::mem::replace(&mut seen[ig * vs.len() + is], true) {
+                bail!("{}: {name} holds Vg={} Vs={} twice", deck.describe(), row[cg], row[cs]);
+            }
+            for (id, c) in cols.iter().enumerate() {
+                let ids = sign * row[c[0]];
+                let (idr, isr, igr) = (sign * row[c[1]], sign * row[c[2]], sign * row[c[3]]);
+                let ib = -(idr + isr + igr);
+                let factor = 1.0 - (-vds[id] / vt).exp();
+                let i = (ig * vs.len() + is) * vds.len() + id;
+                values[i] = [
+                    (ids.max(1e-30) / factor).ln(),
+                    (igr / I_SCALE).asinh(),
+                    (ib / I_SCALE).asinh(),
+                    ((isr + ids + (igr + ib) / 2.0) / factor / I_SCALE).asinh(),
+                ];
+            }
+        }
+        grids.push(Grid { temp, values });
+    }
+    let p = grids.pop().unwrap();
+    let n = grids.pop().unwrap();
+    Ok([n, p])
 }
 
 /// [`device_tables`], read once per process for each flavour and corner.
@@ -215,7 +237,7 @@ pub fn shared_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner)
     if let Some(t) = map.lock().unwrap().get(&(flavour, corner)) {
         return Ok(t.clone());
     }
-    let t = Arc::new(device_tables(kit, cache, flavour, corner)?);
+    let t = Arc::new(device_tables(kit, cache, flavour, corner, &TABLE_TEMPS)?);
     map.lock().unwrap().insert((flavour, corner), t.clone());
     Ok(t)
 }
@@ -282,7 +304,7 @@ pub fn prepare(kit: &Kit, cache: &Cache, pairs: &[(Flavour, Corner)]) -> Result<
         .par_iter()
         .map(|&(f, c)| {
             let vdd = crate::kit::corner_vdd(kit, c)?;
-            let t = device_tables(kit, cache, f, c)?;
+            let t = device_tables(kit, cache, f, c, &TABLE_TEMPS)?;
             let [n, p] = fin_caps(kit, cache, f, c, vdd)?;
             Ok(format!(
                 "{f} {c}: {} x {} x {} points x {} temperatures; per fin Cgs/Cgd/Cgb n {:.1}/{:.1}/{:.1} aF, p {:.1}/{:.1}/{:.1} aF",

@@ -1,0 +1,156 @@
+//! reports/solver.md: the own solver against ngspice, its histogram and settling waveforms.
+
+use std::fmt::Write;
+
+use crate::report::stats::{median_abs, svg_histogram, text_histogram, worst};
+use crate::solver::proof::{ProofRun, StateCase, BOUND};
+
+/// Error bins (fractions) of the histogram.
+pub const EDGES: [f64; 10] = [-0.2, -0.1, -0.05, -0.02, -0.01, 0.01, 0.02, 0.05, 0.1, 0.2];
+
+pub fn svg(run: &ProofRun) -> String {
+    let e: Vec<f64> = run.cases.iter().map(StateCase::error).collect();
+    svg_histogram("own solver vs ngspice: final VDD leakage error", &EDGES, &[("held-out temperatures", &e)])
+}
+
+/// The markdown report. `waveforms`: (caption, SVG file name) of the settling plots.
+pub fn render(run: &ProofRun, svg_name: &str, waveforms: &[(String, String)], note: &str) -> String {
+    let e: Vec<f64> = run.cases.iter().map(StateCase::error).collect();
+    let misses: Vec<&StateCase> = run.cases.iter().filter(|c| c.error().abs() > BOUND).collect();
+    let mut s = String::from("# Own transient solver against ngspice\n\n");
+    let _ = writeln!(
+        s,
+        "{} states compared: median |error| {:.2} %, worst {:+.2} %; {} beyond the {:.0} % bound; {} failed.\n",
+        run.cases.len(),
+        100.0 * median_abs(&e),
+        100.0 * worst(&e),
+        misses.len(),
+        100.0 * BOUND,
+        run.failures.len()
+    );
+    s.push_str(note);
+    s.push_str("\n\n## Histogram\n\n");
+    let _ = writeln!(s, "![histogram]({svg_name})\n\n```\n{}```\n", text_histogram(&e, &EDGES));
+    if !misses.is_empty() {
+        s.push_str("## Beyond the bound\n\n");
+        for c in &misses {
+            let _ = writeln!(s, "- {} {} {} C {}: own {:.4e} A, ngspice {:.4e} A ({:+.2} %)", c.cell, c.corner, c.temp, c.state, c.own, c.ngspice, 100.0 * c.error());
+        }
+        s.push('\n');
+    }
+    if !run.failures.is_empty() {
+        s.push_str("## Failed\n\n");
+        for f in &run.failures {
+            let _ = writeln!(s, "- {f}");
+        }
+        s.push('\n');
+    }
+    if !waveforms.is_empty() {
+        s.push_str("## Settling waveforms\n\nVDD current and the slowest internal node against log time after the last input event, own solver (solid) and ngspice transient (dashed).\n\n");
+        for (caption, file) in waveforms {
+            let _ = writeln!(s, "{caption}\n\n![{caption}]({file})\n");
+        }
+    }
+    s.push_str("## Every state\n\n| cell | corner | T (C) | state | own (pA) | ngspice (pA) | error | ngspice by | own settle time (s) |\n|---|---|---|---|---|---|---|---|---|\n");
+    for c in &run.cases {
+        let _ = writeln!(
+            s,
+            "| {} | {} | {} | {} | {:.3} | {:.3} | {:+.2} % | {:?} | {:.2e} |",
+            c.cell,
+            c.corner,
+            c.temp,
+            c.state,
+            c.own * 1e12,
+            c.ngspice * 1e12,
+            100.0 * c.error(),
+            c.ngspice_by,
+            c.settle_time
+        );
+    }
+    s
+}
+
+/// One curve of a settling plot: (time after the last input event, value).
+pub struct Curve<'a> {
+    pub name: &'a str,
+    pub points: &'a [(f64, f64)],
+    pub dashed: bool,
+    pub colour: &'a str,
+}
+
+/// A small SVG line plot against log time; `log_y` plots the values on a log axis.
+pub fn svg_plot(title: &str, y_label: &str, curves: &[Curve], log_y: bool) -> String {
+    let (w, h, left, right, top, bottom) = (560.0, 260.0, 70.0, 10.0, 28.0, 36.0);
+    let pts: Vec<(f64, f64)> = curves.iter().flat_map(|c| c.points.iter().copied()).filter(|(t, v)| *t > 0.0 && (!log_y || *v > 0.0)).collect();
+    let ty = |v: f64| if log_y { v.log10() } else { v };
+    let (mut x0, mut x1, mut y0, mut y1) = (f64::MAX, f64::MIN, f64::MAX, f64::MIN);
+    for (t, v) in &pts {
+        x0 = x0.min(t.log10());
+        x1 = x1.max(t.log10());
+        y0 = y0.min(ty(*v));
+        y1 = y1.max(ty(*v));
+    }
+    if y1 - y0 < 1e-12 {
+        y1 = y0 + 1.0;
+    }
+    let (x0, x1) = (x0.floor(), x1.ceil().max(x0.floor() + 1.0));
+    let px = |t: f64| left + (t.log10() - x0) / (x1 - x0) * (w - left - right);
+    let py = |v: f64| top + (1.0 - (ty(v) - y0) / (y1 - y0)) * (h - top - bottom);
+    let mut s = format!(
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{w}\" height=\"{h}\" font-family=\"sans-serif\" font-size=\"10\">\n\
+         <rect width=\"100%\" height=\"100%\" fill=\"white\"/>\n<text x=\"{left}\" y=\"16\" font-size=\"12\">{}</text>\n\
+         <rect x=\"{left}\" y=\"{top}\" width=\"{}\" height=\"{}\" fill=\"none\" stroke=\"#999\"/>\n",
+        xml(title),
+        w - left - right,
+        h - top - bottom
+    );
+    for d in (x0 as i32)..=(x1 as i32) {
+        let x = px(10f64.powi(d));
+        let _ = writeln!(s, "<text x=\"{x:.1}\" y=\"{:.1}\" text-anchor=\"middle\">1e{d}</text>", h - bottom + 12.0);
+    }
+    let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">time after the last input event (s)</text>", (left + w) / 2.0, h - 6.0);
+    let fmt = |v: f64| if log_y { format!("{:.2e}", 10f64.powf(v)) } else { format!("{v:.4}") };
+    let _ = writeln!(s, "<text x=\"4\" y=\"{:.1}\">{}</text>\n<text x=\"4\" y=\"{:.1}\">{}</text>", top + 8.0, fmt(y1), h - bottom, fmt(y0));
+    let _ = writeln!(s, "<text x=\"4\" y=\"{:.1}\">{}</text>", (top + h - bottom) / 2.0, xml(y_label));
+    for (k, c) in curves.iter().enumerate() {
+        let path: Vec<String> = c
+            .points
+            .iter()
+            .filter(|(t, v)| *t > 0.0 && (!log_y || *v > 0.0))
+            .map(|(t, v)| format!("{:.1},{:.1}", px(*t), py(*v)))
+            .collect();
+        let dash = if c.dashed { " stroke-dasharray=\"5,3\"" } else { "" };
+        let _ = writeln!(s, "<polyline fill=\"none\" stroke=\"{}\" stroke-width=\"1.5\"{dash} points=\"{}\"/>", c.colour, path.join(" "));
+        let y = top + 12.0 + 12.0 * k as f64;
+        let _ = writeln!(
+            s,
+            "<line x1=\"{:.1}\" y1=\"{:.1}\" x2=\"{:.1}\" y2=\"{:.1}\" stroke=\"{}\"{dash}/><text x=\"{:.1}\" y=\"{y:.1}\">{}</text>",
+            w - 190.0,
+            y - 3.0,
+            w - 170.0,
+            y - 3.0,
+            c.colour,
+            w - 165.0,
+            xml(c.name)
+        );
+    }
+    s.push_str("</svg>\n");
+    s
+}
+
+fn xml(s: &str) -> String {
+    s.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn plot_is_well_formed_and_log_scaled() {
+        let a = [(1e-12, 1e-12), (1e-9, 2e-12), (1e-6, 3e-12)];
+        let s = svg_plot("I < VDD", "A", &[Curve { name: "own", points: &a, dashed: false, colour: "#000" }], true);
+        assert!(s.contains("1e-12") && s.contains("1e-6") && s.contains("I &lt; VDD"));
+        assert_eq!(s.matches("<polyline").count(), 1);
+    }
+}
