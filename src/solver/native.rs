@@ -20,7 +20,7 @@ pub struct Prepared {
 }
 
 pub fn prepare(cache: &Cache, job: &LeakageJob) -> Result<Prepared> {
-    let tables = shared_tables(job.kit, cache, job.cell.flavour, job.corner)?;
+    let tables = shared_tables(job.kit, cache, job.cell.flavour, job.corner, job.temp)?;
     Ok(Prepared {
         models: [DeviceModel::new(&tables, MosType::N, job.temp)?, DeviceModel::new(&tables, MosType::P, job.temp)?],
         caps: fin_caps(job.kit, cache, job.cell.flavour, job.corner, job.vdd)?,

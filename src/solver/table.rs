@@ -91,6 +91,9 @@ impl DeviceTables {
         if let Some(g) = grids.iter().find(|g| (g.temp - temp).abs() < 1e-9) {
             return Ok(g.clone());
         }
+        if temp < -40.0 - 1e-9 || temp > 150.0 + 1e-9 {
+            bail!("{} {} {}: {temp} C is outside the swept temperatures {TABLE_TEMPS:?}", self.flavour, self.corner, mos);
+        }
         let inv = |t: f64| 1.0 / (t + 273.15);
         let mut near: Vec<&Grid> = grids.iter().collect();
         near.sort_by(|a, b| (inv(a.temp) - inv(temp)).abs().total_cmp(&(inv(b.temp) - inv(temp)).abs()));
@@ -117,67 +120,143 @@ impl DeviceTables {
     }
 }
 
-/// The sweep deck of one flavour and corner at one temperature.
-pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner, temp: f64) -> Result<Deck> {
+/// Highest drain voltage relative to the bulk that the sweep applies, V.
+pub const V_MAX: f64 = 0.95;
+
+/// Whether the table point (source voltage, drain-source voltage) is swept (else extrapolated).
+pub fn swept(vs: f64, vds: f64) -> bool {
+    vs + vds <= V_MAX + 1e-9
+}
+
+/// The control-block sweep: for each source voltage, the drain sources of `group` set, then
+/// the gate up (or down, in turn), one operating point each.
+fn sweep(vds: &[f64], group: std::ops::Range<usize>, mos: MosType, vectors: &[String]) -> String {
+    let mut s = String::new();
+    let vg = bias_axis();
+    let tag = match mos {
+        MosType::N => "N",
+        MosType::P => "P",
+    };
+    for (i, &vs) in bias_axis().iter().enumerate() {
+        s.push_str(&format!("alter VS{tag} dc = {}\n", num(vs)));
+        for k in group.clone() {
+            s.push_str(&format!("alter VD{tag}{k} dc = {}\n", num(round_v((vs + vds[k]).min(V_MAX)))));
+        }
+        let order: Vec<f64> = if i % 2 == 0 { vg.clone() } else { vg.iter().rev().copied().collect() };
+        s.push_str(&format!(
+            "foreach vg {}\n  alter VG{tag} dc = $vg\n  op\n  wrdata devices.txt v(g{mos}) v(s{mos}) {}\n  unset wr_vecnames\n  destroy all\nend\n",
+            order.iter().map(|v| num(*v)).collect::<Vec<_>>().join(" "),
+            vectors.join(" ")
+        ));
+    }
+    s
+}
+
+/// Drain-source voltages per deck: operating points of a few devices converge at once where
+/// all 56 together (both types, every Vds) fell into gmin and source stepping for minutes at
+/// some biases, and run about 15 times faster per device.
+pub const GROUP: usize = 7;
+
+/// The sweep deck of one device type of a flavour and corner at one temperature, for the
+/// drain-source voltages `vds_axis()[group]`.
+pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Deck> {
     let card = kit.model_card(corner)?;
-    let (nmodel, pmodel) = (MosType::N.model_name(flavour), MosType::P.model_name(flavour));
+    let model = mos.model_name(flavour);
     let vds = vds_axis();
     let mut devices = Vec::new();
     let mut vectors = Vec::new();
-    for (k, v) in vds.iter().enumerate() {
-        devices.push(format!("VDN{k} dn{k} sn {}\nNN{k} dn{k} gn sn 0 {nmodel} l=20n nfin=1", num(*v)));
-        devices.push(format!("VDP{k} sp dp{k} {}\nNP{k} dp{k} gp sp 0 {pmodel} l=20n nfin=1", num(*v)));
-        for t in ["n", "p"] {
-            vectors.extend(["ids", "ideff", "iseff", "igtot"].iter().map(|q| format!("@n{t}{k}[{q}]")));
-        }
+    for k in group.clone() {
+        devices.push(match mos {
+            MosType::N => format!("VDN{k} dn{k} 0 0\nNN{k} dn{k} gn sn 0 0 {model} l=20n nfin=1"),
+            MosType::P => format!("VDP{k} 0 dp{k} 0\nNP{k} dp{k} gp sp 0 0 {model} l=20n nfin=1"),
+        });
+        vectors.extend(["ids", "ideff", "iseff", "igtot"].iter().map(|q| format!("@n{mos}{k}[{q}]")));
     }
     let list = |v: &[f64]| v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(" ");
+    let label = format!("{model} {corner} {} C, Vds {}..{} V", num(temp), num(vds[group.start]), num(vds[group.end - 1]));
     let text = render(
         "solver_devices.sp",
         &[
-            ("title", format!("{nmodel}/{pmodel} {corner} {} C", num(temp))),
+            ("title", label.clone()),
             ("l", "20n".into()),
             ("nfin", "1".into()),
-            ("nvds", vds.len().to_string()),
-            ("vds_list", list(&vds)),
+            ("nvds", group.len().to_string()),
+            ("vds_list", list(&vds[group.clone()])),
             ("model_card", card.display().to_string()),
             ("devices", devices.join("\n")),
             ("temp", num(temp)),
-            ("vs_list", list(&bias_axis())),
-            ("vg_list", list(&bias_axis())),
-            ("vg_list_down", list(&bias_axis().into_iter().rev().collect::<Vec<_>>())),
-            ("vectors", vectors.join(" ")),
+            ("vmax", num(V_MAX)),
+            ("sweep", sweep(&vds, group, mos, &vectors)),
         ],
     )?;
     Ok(Deck {
         template: "solver_devices.sp".into(),
-        label: format!("{nmodel}/{pmodel} {corner} {} C", num(temp)),
+        label,
         text,
         includes: vec![card],
         osdi: kit.osdi()?,
         outputs: vec!["devices.txt".into()],
-        // about 1.5 minutes on a free core
-        time_limit: std::time::Duration::from_secs(1800),
+        // about 10 s on a free core
+        time_limit: std::time::Duration::from_secs(900),
     })
 }
 
-/// Runs (or reads from the cache) the sweeps of one flavour and corner at `temps`, in
+/// Runs (or reads from the cache) the sweeps of one flavour and corner at `temps`, decks in
 /// parallel, and builds its tables.
 pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temps: &[f64]) -> Result<DeviceTables> {
     use rayon::prelude::*;
     let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
-    let per_temp: Vec<[Grid; 2]> = temps.par_iter().map(|&t| temp_grids(kit, cache, flavour, corner, t)).collect::<Result<_>>()?;
+    let groups: Vec<std::ops::Range<usize>> = (0..vds.len()).step_by(GROUP).map(|s| s..(s + GROUP).min(vds.len())).collect();
+    let mut units: Vec<(f64, MosType, std::ops::Range<usize>)> = Vec::new();
+    for &t in temps {
+        for m in MosType::ALL {
+            units.extend(groups.iter().map(|g| (t, m, g.clone())));
+        }
+    }
+    let parts: Vec<Vec<(usize, [f64; 4])>> = units.par_iter().map(|(t, m, g)| group_values(kit, cache, flavour, corner, *t, *m, g.clone())).collect::<Result<_>>()?;
     let mut grids: [Vec<Grid>; 2] = [Vec::new(), Vec::new()];
-    for [n, p] in per_temp {
-        grids[0].push(n);
-        grids[1].push(p);
+    for &temp in temps {
+        for m in MosType::ALL {
+            let mut values = vec![[f64::NAN; 4]; vg.len() * vs.len() * vds.len()];
+            for ((t, mm, _), part) in units.iter().zip(&parts) {
+                if *t == temp && *mm == m {
+                    for &(i, v) in part {
+                        values[i] = v;
+                    }
+                }
+            }
+            extrapolate_unswept(&mut values, &vs, &vds, vg.len())?;
+            if values.iter().any(|v| v.iter().any(|x| !x.is_finite())) {
+                bail!("{flavour} {corner} {m} {temp} C: the table has points without a value");
+            }
+            grids[m as usize].push(Grid { temp, values });
+        }
     }
     Ok(DeviceTables { flavour, corner, vg, vs, vds, grids })
 }
 
-/// The nmos and pmos grids of one temperature.
-fn temp_grids(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64) -> Result<[Grid; 2]> {
-    let deck = devices_deck(kit, flavour, corner, temp)?;
+/// Entries beyond [`V_MAX`]: linear in Vds from the last two swept ones.
+fn extrapolate_unswept(values: &mut [[f64; 4]], vs: &[f64], vds: &[f64], n_vg: usize) -> Result<()> {
+    for ig in 0..n_vg {
+        for (is, &s) in vs.iter().enumerate() {
+            let base = (ig * vs.len() + is) * vds.len();
+            let n_ok = vds.iter().take_while(|&&d| swept(s, d)).count();
+            if n_ok < 2 {
+                bail!("fewer than two swept Vds values at Vs={s}");
+            }
+            for id in n_ok..vds.len() {
+                let (a, b) = (values[base + n_ok - 2], values[base + n_ok - 1]);
+                let f = (vds[id] - vds[n_ok - 1]) / (vds[n_ok - 1] - vds[n_ok - 2]);
+                values[base + id] = [0, 1, 2, 3].map(|q| b[q] + f * (b[q] - a[q]));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The stored values (table index, quantities) of one deck's devices.
+fn group_values(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Vec<(usize, [f64; 4])>> {
+    let deck = devices_deck(kit, flavour, corner, temp, mos, group.clone())?;
     let out = cache.run(&deck)?;
     let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
     let name = "devices.txt";
@@ -189,56 +268,76 @@ fn temp_grids(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: 
         bail!("{}: ngspice's log shows no analysis at {temp} °C", deck.describe());
     }
     let vt = thermal_voltage(temp);
-    let mut grids = Vec::new();
-    for (tag, sign) in [("n", 1.0), ("p", -1.0)] {
-        let mut values = vec![[0.0; 4]; vg.len() * vs.len() * vds.len()];
-        let cols: Vec<[usize; 4]> = (0..vds.len())
-            .map(|k| {
-                let c = |q: &str| t.col(&format!("@n{tag}{k}[{q}]"));
-                Ok([c("ids")?, c("ideff")?, c("iseff")?, c("igtot")?])
-            })
-            .collect::<Result<_>>()?;
-        let (cg, cs) = (t.col("v(gn)")?, t.col("v(sn)")?);
-        let mut seen = vec![false; vg.len() * vs.len()];
-        for (r, row) in t.rows.iter().enumerate() {
-            // the loop runs vs outer, vg inner, up and down in turn: place rows by their biases
-            let find = |axis: &[f64], x: f64| axis.iter().position(|a| (a - x).abs() < 1e-6);
-            let (Some(ig), Some(is)) = (find(&vg, row[cg]), find(&vs, row[cs])) else {
-                bail!("{}: {name} row {r} at Vg={} Vs={} is off the grid", deck.describe(), row[cg], row[cs]);
-            };
-            if std::mem::replace(&mut seen[ig * vs.len() + is], true) {
-                bail!("{}: {name} holds Vg={} Vs={} twice", deck.describe(), row[cg], row[cs]);
+    let sign = if mos == MosType::P { -1.0 } else { 1.0 };
+    let cols: Vec<(usize, [usize; 4])> = group
+        .map(|k| {
+            let c = |q: &str| t.col(&format!("@n{mos}{k}[{q}]"));
+            Ok((k, [c("ids")?, c("ideff")?, c("iseff")?, c("igtot")?]))
+        })
+        .collect::<Result<_>>()?;
+    let (cg, cs) = (t.col(&format!("v(g{mos})"))?, t.col(&format!("v(s{mos})"))?);
+    let mut seen = vec![false; vg.len() * vs.len()];
+    let mut out_values = Vec::new();
+    for (r, row) in t.rows.iter().enumerate() {
+        // source voltages outer, the gate up and down in turn: place rows by their biases
+        // (nmos-equivalent: the pmos nodes sit at the negated values)
+        let (g, s) = (sign * row[cg], sign * row[cs]);
+        let find = |axis: &[f64], x: f64| axis.iter().position(|a| (a - x).abs() < 1e-6);
+        let (Some(ig), Some(is)) = (find(&vg, g), find(&vs, s)) else {
+            bail!("{}: {name} row {r} at Vg={g} Vs={s} is off the grid", deck.describe());
+        };
+        if std::mem::replace(&mut seen[ig * vs.len() + is], true) {
+            bail!("{}: {name} holds Vg={g} Vs={s} twice", deck.describe());
+        }
+        for &(id, c) in &cols {
+            if !swept(vs[is], vds[id]) {
+                continue;
             }
-            for (id, c) in cols.iter().enumerate() {
-                let ids = sign * row[c[0]];
-                let (idr, isr, igr) = (sign * row[c[1]], sign * row[c[2]], sign * row[c[3]]);
-                let ib = -(idr + isr + igr);
-                let factor = 1.0 - (-vds[id] / vt).exp();
-                let i = (ig * vs.len() + is) * vds.len() + id;
-                values[i] = [
+            let ids = sign * row[c[0]];
+            let (idr, isr, igr) = (sign * row[c[1]], sign * row[c[2]], sign * row[c[3]]);
+            let ib = -(idr + isr + igr);
+            let factor = 1.0 - (-vds[id] / vt).exp();
+            out_values.push((
+                (ig * vs.len() + is) * vds.len() + id,
+                [
                     (ids.max(1e-30) / factor).ln(),
                     (igr / I_SCALE).asinh(),
                     (ib / I_SCALE).asinh(),
                     ((isr + ids + (igr + ib) / 2.0) / factor / I_SCALE).asinh(),
-                ];
-            }
+                ],
+            ));
         }
-        grids.push(Grid { temp, values });
     }
-    let p = grids.pop().unwrap();
-    let n = grids.pop().unwrap();
-    Ok([n, p])
+    Ok(out_values)
 }
 
-/// [`device_tables`], read once per process for each flavour and corner.
-pub fn shared_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner) -> Result<Arc<DeviceTables>> {
-    static TABLES: OnceLock<Mutex<HashMap<(Flavour, Corner), Arc<DeviceTables>>>> = OnceLock::new();
+/// The swept temperatures a grid at `temp` is built from: `temp` itself if swept, else the
+/// three nearest in 1/T (see [`DeviceTables::at_temp`]).
+pub fn temps_for(temp: f64) -> Vec<f64> {
+    if let Some(t) = TABLE_TEMPS.iter().find(|t| (*t - temp).abs() < 1e-9) {
+        return vec![*t];
+    }
+    let inv = |t: f64| 1.0 / (t + 273.15);
+    let mut near = TABLE_TEMPS.to_vec();
+    near.sort_by(|a, b| (inv(*a) - inv(temp)).abs().total_cmp(&(inv(*b) - inv(temp)).abs()));
+    near.truncate(3);
+    near.sort_by(f64::total_cmp);
+    near
+}
+
+/// [`device_tables`] at the temperatures needed for `temp` ([`temps_for`]), read once per
+/// process.
+pub fn shared_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64) -> Result<Arc<DeviceTables>> {
+    type Key = (Flavour, Corner, Vec<i64>);
+    static TABLES: OnceLock<Mutex<HashMap<Key, Arc<DeviceTables>>>> = OnceLock::new();
+    let temps = temps_for(temp);
+    let key = (flavour, corner, temps.iter().map(|t| (t * 1e3).round() as i64).collect());
     let map = TABLES.get_or_init(|| Mutex::new(HashMap::new()));
-    if let Some(t) = map.lock().unwrap().get(&(flavour, corner)) {
+    if let Some(t) = map.lock().unwrap().get(&key) {
         return Ok(t.clone());
     }
-    let t = Arc::new(device_tables(kit, cache, flavour, corner, &TABLE_TEMPS)?);
-    map.lock().unwrap().insert((flavour, corner), t.clone());
+    let t = Arc::new(device_tables(kit, cache, flavour, corner, &temps)?);
+    map.lock().unwrap().insert(key, t.clone());
     Ok(t)
 }
 
@@ -321,4 +420,18 @@ pub fn prepare(kit: &Kit, cache: &Cache, pairs: &[(Flavour, Corner)]) -> Result<
             ))
         })
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn held_out_temperatures_use_their_three_neighbours() {
+        assert_eq!(temps_for(125.0), vec![75.0, 100.0, 150.0]);
+        assert_eq!(temps_for(0.0), vec![-40.0, 25.0, 50.0]);
+        assert_eq!(temps_for(25.0), vec![25.0]);
+        assert!(swept(0.9, 0.05) && !swept(0.9, 0.1) && swept(0.0, 0.95));
+        assert_eq!(vds_axis().len(), 28);
+    }
 }
