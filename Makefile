@@ -7,7 +7,7 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
-.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache
+.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
 # and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
@@ -52,6 +52,18 @@ kit-compare: build
 # Per-state leakage components of the seven cells in R at SS 150 C and FF -40 C.
 components: build
 	$(JLEAK) components --cell all --flavour R --pvt SS_150C,FF_M40C --report reports/leakage-components.md
+
+# The own solver: device tables, its proof against ngspice at held-out temperatures
+# (reports/solver.md), and the benchmark against ngspice on the same settle jobs.
+solver-tables: build
+	$(JLEAK) solver-tables --flavour $(FLAVOURS) --corner $(CORNERS)
+
+SOLVER_PLOTS ?= --plot DFFHQNx1:R:SS:0:"CLK=0 D=1 QN=0" --plot DFFHQNx1:R:SS:125:"CLK=1 D=0 QN=1" --plot DHLx1:R:SS:0:"CLK=0 D=0 Q=1" --plot SDFHx2:R:SS:125:"CLK=0 D=0 SE=1 SI=1 QN=0"
+prove-solver: build
+	$(JLEAK) prove-solver --flavour $(FLAVOURS) --corner SS,FF --cell all --temps 0,125 $(SOLVER_PLOTS) --report reports/solver.md
+
+bench-solver: build
+	$(JLEAK) bench-solver --cell DFFHQNx1 --flavour R --corner SS --temp 125
 
 reports: fit stacks kit-compare components
 

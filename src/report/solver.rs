@@ -5,6 +5,43 @@ use std::fmt::Write;
 use crate::report::stats::{median_abs, svg_histogram, text_histogram, worst};
 use crate::solver::proof::{ProofRun, StateCase, BOUND};
 
+/// How the numbers are made (the report's method section).
+pub const METHOD: &str = "## Method
+
+- **Reference.** ngspice on the full CDL transistor netlist: the state's switching sequence in a \
+transient (power-up or operating-point start, 200 ps steps, 10 ps edges, 10 µs hold), then the DC \
+operating point seeded with the transient's end (`cell::leakage::state_leakage`, the engine of the \
+Liberty flow): the fully settled state. The figure compared is the VDD current.
+- **Own solver** (`src/solver/`). Modified nodal analysis over the cell's free nodes (internal \
+nets and outputs; VDD, VSS and inputs are driven), backward Euler, Newton with a 0.2 V update \
+limit per iteration (converged below 1 nV), dense LU (nalgebra). The run powers up from 0 V \
+(50 ps ramp), applies the same switching sequence, and holds. Steps restart at 0.1 ps at every \
+waveform corner and grow 2x per step (1.2x, 0.7x when a step moves a node by more than 20, \
+50 mV; a step moving a node by over 0.1 V is retried shorter).
+- **Settle criterion.** After the last input event: at least 1 ms of hold, and three consecutive \
+steps, each at least a third of the time since the event, in which no node moves by 1 µV or \
+more and the VDD current changes by less than 1e-5 relative. Not settled within 1 s: an error \
+naming cell, state and corner. The leakage is the VDD current at that point; the settle time \
+shown is when the VDD current entered a 1 % band around it for good.
+- **Devices.** ngspice tables of one nmos and one pmos fin (l = 20 nm, every device of the seven \
+cells) per flavour, corner and temperature (`decks/solver_devices.sp`): the model's own \
+terminal currents (ids, ideff, iseff, igtot) over gate and source voltages −0.1..0.9 V in 25 mV \
+steps and 28 drain-source voltages 2.5 mV..0.95 V, relative to the bulk. Stored as \
+ln(ids/(1−e^(−Vds/VT))) (cubic Hermite interpolation, C1) and asinh(I/1 fA) of the gate \
+current, the bulk current (junction, GIDL: at 0 C the larger part of an off device's drain \
+current) and the source's non-channel share (trilinear). Vd < Vs by swapping drain and source, \
+pmos by symmetry. Currents scale with nfin: measured in ngspice, ids, ideff and igtot of nfin=3 \
+and 12 devices are 3.000 and 12.000 times those of nfin=1 to 6 digits (SS, 0 and 125 C). \
+Temperatures in the tables: −40, 25, 50, 75, 100, 150 C; between them, each stored quantity is \
+quadratic in 1/T through the three nearest (0 C from −40, 25, 50; 125 C from 75, 100, 150).
+- **Capacitances.** Constant gate-source and gate-drain capacitances per fin \
+(`decks/solver_caps.sp`: BSIM-CMG cgs, cgd, mean of the off and on bias at 25 C, about 19 aF \
+each; gate-bulk is zero), and the decks' 1 fF load on every output. Junction capacitances are \
+zero in the model for these cells (no source/drain areas in the CDL: cjst = cjdt = 0). The \
+extracted netlists' parasitic capacitors are not used: the ngspice reference runs the CDL \
+netlist, and capacitances change how fast a state settles, not where.
+";
+
 /// Error bins (fractions) of the histogram.
 pub const EDGES: [f64; 10] = [-0.2, -0.1, -0.05, -0.02, -0.01, 0.01, 0.02, 0.05, 0.1, 0.2];
 
@@ -29,7 +66,9 @@ pub fn render(run: &ProofRun, svg_name: &str, waveforms: &[(String, String)], no
         run.failures.len()
     );
     s.push_str(note);
-    s.push_str("\n\n## Histogram\n\n");
+    s.push_str("\n\n");
+    s.push_str(METHOD);
+    s.push_str("\n## Histogram\n\n");
     let _ = writeln!(s, "![histogram]({svg_name})\n\n```\n{}```\n", text_histogram(&e, &EDGES));
     if !misses.is_empty() {
         s.push_str("## Beyond the bound\n\n");

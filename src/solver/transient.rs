@@ -197,3 +197,54 @@ pub fn settle(c: &Circuit, m: Models) -> Result<Run> {
         .map_or(0.0, |p| p.t - c.last_event);
     Ok(Run { points, settle_time, newton_iterations: iters })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::MosType;
+    use crate::solver::circuit::{Cap, Dev, Pwl, VSS};
+    use crate::solver::device::tests::synthetic;
+
+    /// An inverter of made-up devices driven low, then high at 200 ps, then held.
+    fn inverter() -> Circuit {
+        let (vdd, inp, out) = (Node::Fixed(VDD), Node::Fixed(2), Node::Free(0));
+        let gnd = Node::Fixed(VSS);
+        Circuit {
+            free: vec!["out".into()],
+            fixed: vec!["vdd".into(), "vss".into(), "a".into()],
+            waveforms: vec![Pwl(vec![(0.0, 0.0), (50e-12, 0.7)]), Pwl(vec![(0.0, 0.0)]), Pwl(vec![(0.0, 0.0), (200e-12, 0.0), (210e-12, 0.7)])],
+            devices: vec![
+                Dev { name: "mn".into(), mos: MosType::N, nfin: 2.0, nodes: [out, inp, gnd, gnd] },
+                Dev { name: "mp".into(), mos: MosType::P, nfin: 2.0, nodes: [out, inp, vdd, vdd] },
+            ],
+            caps: vec![Cap { a: out, b: gnd, farads: 1e-15 }, Cap { a: inp, b: out, farads: 4e-17 }],
+            outputs: vec![("Y".into(), 0, false)],
+            last_event: 210e-12,
+            vdd: 0.7,
+        }
+    }
+
+    #[test]
+    fn inverter_switches_settles_and_balances() {
+        let t = synthetic();
+        let (n, p) = (DeviceModel::new(&t, MosType::N, 25.0).unwrap(), DeviceModel::new(&t, MosType::P, 25.0).unwrap());
+        let c = inverter();
+        let run = settle(&c, [&n, &p]).unwrap();
+        // high before the input edge, low at the end
+        let before = run.points.iter().filter(|p| p.t < 200e-12 && p.t > 100e-12).last().unwrap();
+        assert!(before.v[0] > 0.69, "output before the edge: {}", before.v[0]);
+        let end = run.last();
+        assert!(end.v[0] < 0.01, "output at the end: {}", end.v[0]);
+        // settled by the criterion: held at least MIN_HOLD, within MAX_HOLD
+        assert!(end.t - c.last_event >= MIN_HOLD && end.t - c.last_event <= MAX_HOLD);
+        // at DC the supply, ground and input currents balance
+        let sum: f64 = end.i_fixed.iter().sum();
+        assert!(sum.abs() < 1e-6 * end.i_fixed[VDD].abs(), "KCL: {:?}", end.i_fixed);
+        assert!(end.i_fixed[VDD] > 0.0);
+        // the settled point is the DC operating point
+        let mut iters = 0;
+        let u = c.sources(end.t);
+        let (v_dc, _) = solve_step(&c, [&n, &p], &end.v, &u, &u, f64::INFINITY, &mut iters).unwrap();
+        assert!((v_dc[0] - end.v[0]).abs() < 1e-6);
+    }
+}

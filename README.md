@@ -77,10 +77,15 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
+| `jleak settle --cell DFFHQNx1 --flavour R --corner SS --temp 125 --state "CLK=0 D=1 QN=0" [--check]` | one state through the own solver (final leakage, settle time; ngspice figure with `--check`) |
+| `jleak solver-tables --flavour R,L,SL --corner SS,TT,FF` | the own solver's device tables and capacitances (cached) |
+| `jleak prove-solver --flavour R --corner SS --cell all --temps 0,125 [--plot CELL:FL:CORNER:T:STATE] [--report F]` | own solver against ngspice at held-out temperatures |
+| `jleak bench-solver --cell DFFHQNx1 --flavour R --corner SS --temp 125` | own solver and ngspice timed on the same settle jobs |
 
 Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
-SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select).
+SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
+`make solver-tables`, `make prove-solver` (reports/solver.md), `make bench-solver`.
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
