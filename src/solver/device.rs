@@ -101,13 +101,13 @@ impl DeviceModel {
         let (delta, ddelta) = asinh_current(SOURCE_REST);
         let f = 1.0 - e;
         let rs = -(ig + ib) / 2.0 + delta * f;
-        let drs: Vec<f64> = (0..3).map(|k| -(dig[k] + dib[k]) / 2.0 + ddelta[k] * f + if k == 2 { delta * e / self.vt } else { 0.0 }).collect();
+        let drs: [f64; 3] = std::array::from_fn(|k| -(dig[k] + dib[k]) / 2.0 + ddelta[k] * f + if k == 2 { delta * e / self.vt } else { 0.0 });
         let is = rs - ids;
         let id = -(ig + ib + is);
-        let dis: Vec<f64> = (0..3).map(|k| drs[k] - dids[k]).collect();
-        let did: Vec<f64> = (0..3).map(|k| -(dig[k] + dib[k] + dis[k])).collect();
+        let dis: [f64; 3] = std::array::from_fn(|k| drs[k] - dids[k]);
+        let did: [f64; 3] = std::array::from_fn(|k| -(dig[k] + dib[k] + dis[k]));
         // (vg, vs, vds) -> (vg, vd, vs): d/dvd = d/dvds, d/dvs = d/dvs - d/dvds
-        let conv = |d: &[f64]| [d[0], d[2], d[1] - d[2]];
+        let conv = |d: &[f64; 3]| [d[0], d[2], d[1] - d[2]];
         ([id, ig, is], [conv(&did), conv(&dig), conv(&dis)])
     }
 

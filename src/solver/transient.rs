@@ -133,7 +133,8 @@ pub fn solve_step(c: &Circuit, m: Models, v0: &[f64], u0: &[f64], u: &[f64], h: 
             *x += scale * d;
         }
         if big < NEWTON_TOL {
-            let a = assemble(c, m, &v, u, v0, u0, h);
+            // the fixed-node currents of the last assembly, before an update below 1 nV (the
+            // settled point is evaluated once more at the end of the run)
             return Some((v, a.i_fixed));
         }
     }
@@ -175,7 +176,7 @@ pub fn settle(c: &Circuit, m: Models) -> Result<Run> {
         u = u_next;
         points.push(Point { t, v: v.clone(), i_fixed });
         let i_now = points.last().unwrap().i_fixed[VDD];
-        h = if at_bp { FIRST_STEP } else if dv < 0.02 { step * 2.0 } else if dv < 0.05 { step * 1.2 } else { step * 0.7 };
+        h = if at_bp { FIRST_STEP } else if dv < 1e-3 { step * 4.0 } else if dv < 0.02 { step * 2.0 } else if dv < 0.05 { step * 1.2 } else { step * 0.7 };
         if t > c.last_event {
             let since = t - c.last_event;
             let calm = step >= since / 3.0 && dv < SETTLE_DV && (i_now - i_prev).abs() <= SETTLE_DI * i_now.abs();
@@ -188,7 +189,12 @@ pub fn settle(c: &Circuit, m: Models) -> Result<Run> {
             }
         }
     }
-    let final_i = points.last().unwrap().i_fixed[VDD];
+    // the settled point's currents, evaluated at its final voltages
+    let (prev, t_end) = (points[points.len() - 2].clone(), points[points.len() - 1].t);
+    let (h_end, v_prev, u_end) = (t_end - prev.t, prev.v, c.sources(t_end));
+    let end = points.last_mut().unwrap();
+    end.i_fixed = assemble(c, m, &end.v, &u_end, &v_prev, &u_end, h_end).i_fixed;
+    let final_i = end.i_fixed[VDD];
     let settle_time = points
         .iter()
         .rev()
