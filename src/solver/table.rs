@@ -91,7 +91,7 @@ impl DeviceTables {
         if let Some(g) = grids.iter().find(|g| (g.temp - temp).abs() < 1e-9) {
             return Ok(g.clone());
         }
-        if temp < -40.0 - 1e-9 || temp > 150.0 + 1e-9 {
+        if !(-40.0 - 1e-9..=150.0 + 1e-9).contains(&temp) {
             bail!("{} {} {}: {temp} C is outside the swept temperatures {TABLE_TEMPS:?}", self.flavour, self.corner, mos);
         }
         let inv = |t: f64| 1.0 / (t + 273.15);
@@ -109,8 +109,8 @@ impl DeviceTables {
             .map(|i| {
                 let mut v = [0.0; 4];
                 for (j, g) in pts.iter().enumerate() {
-                    for q in 0..4 {
-                        v[q] += lag[j] * g.values[i][q];
+                    for (x, y) in v.iter_mut().zip(&g.values[i]) {
+                        *x += lag[j] * y;
                     }
                 }
                 v

@@ -237,7 +237,7 @@ mod tests {
         let c = inverter();
         let run = settle(&c, [&n, &p]).unwrap();
         // high before the input edge, low at the end
-        let before = run.points.iter().filter(|p| p.t < 200e-12 && p.t > 100e-12).last().unwrap();
+        let before = run.points.iter().rfind(|p| p.t < 200e-12 && p.t > 100e-12).unwrap();
         assert!(before.v[0] > 0.69, "output before the edge: {}", before.v[0]);
         let end = run.last();
         assert!(end.v[0] < 0.01, "output at the end: {}", end.v[0]);
