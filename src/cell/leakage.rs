@@ -19,12 +19,12 @@ use crate::spice::{render, Cache, Deck, RunOutput, WrTable};
 /// A transient starts from all nodes at VSS and ramps the supply and inputs up over this time:
 /// the initial operating point is then trivial. (An operating point of the powered cell at
 /// t = 0 failed for DHLx1 at FF -40 C in every setting tried with several instances.)
-const POWER_UP: f64 = 50e-12;
+pub const POWER_UP: f64 = 50e-12;
 /// Capacitance on every output, F.
-const OUTPUT_LOAD: f64 = 1e-15;
+pub const OUTPUT_LOAD: f64 = 1e-15;
 /// Time per step of a switching sequence and edge time of the inputs.
-const STEP: f64 = 200e-12;
-const EDGE: f64 = 10e-12;
+pub const STEP: f64 = 200e-12;
+pub const EDGE: f64 = 10e-12;
 /// Hold after the last input change. Internal nodes of off stacks settle over microseconds
 /// (pA into fF); the operating point finishes the settling, and where it fails the hold's end
 /// is the sample, after its convergence check over the last half of the hold. A 1 ms hold took
@@ -105,12 +105,14 @@ pub enum Start {
     PowerUp,
 }
 
-/// The hold after a set-up sequence: its length, and whether its end is the sample (see
-/// [`tran_deck`]).
+/// The hold after a set-up sequence: its length, whether its end is the sample (see
+/// [`tran_deck`]), and whether the deck writes the whole run from t = 0 (for settling
+/// waveforms) rather than the last half of the hold.
 #[derive(Clone, Copy, Debug)]
 pub struct Hold {
     pub length: f64,
     pub sample: bool,
+    pub whole: bool,
 }
 
 /// Which cell, where: the job of one pair of decks.
@@ -159,6 +161,8 @@ pub enum SettledBy {
     OperatingPoint,
     /// The end of the transient hold, after its convergence check (when no operating point converged).
     Transient,
+    /// The settled end of the own solver's transient (src/solver), after its convergence check.
+    Native,
 }
 
 /// The VDD current of a state split by the mechanism through which it enters the cell at the
@@ -321,7 +325,7 @@ fn circuit(job: &LeakageJob, states: &[CellState], ids: &[usize], pwl: Option<St
     Ok(Circuit { text, nodes })
 }
 
-fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
+pub fn pg(cell: &CellInfo, kind: &str) -> Result<String> {
     cell.kit_cell.pg_pin_of(if kind == "VDD" { "primary_power" } else { "primary_ground" })
 }
 
@@ -365,7 +369,7 @@ fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &s
 /// `sample` the deck text is what it always was (the placeholder renders empty), so cached runs
 /// stay valid.
 pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, (start, frame): (Start, Frame), hold: Hold) -> Result<Deck> {
-    let Hold { length: hold, sample } = hold;
+    let Hold { length: hold, sample, whole } = hold;
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
     let tstop = steps as f64 * STEP + hold;
@@ -403,7 +407,7 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("edge", ps(EDGE)),
             ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(tstart)),
+            ("tstart", ps(if whole { 0.0 } else { tstart })),
             ("vectors", vectors.join(" ")),
             ("measures", measures),
         ],
@@ -524,7 +528,7 @@ struct Transient {
 
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false })?;
+    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false, whole: false })?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -569,7 +573,7 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
         let (t, low, averages) = if k == 0 {
             (t, low, None)
         } else {
-            match setup_transient(cache, job, states, &[s], Hold { length: hold, sample: true }) {
+            match setup_transient(cache, job, states, &[s], Hold { length: hold, sample: true, whole: false }) {
                 Ok(run) => {
                     own = run;
                     (&own.table, own.low, own.averages.as_ref())

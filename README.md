@@ -78,6 +78,10 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
 | `jleak bench --pvt SS_150C --sizes 1,3,7` | the Liberty flow cold, warm and with failures forgotten (reports/performance.md) |
+| `jleak settle --cell DFFHQNx1 --flavour R --corner SS --temp 125 --state "CLK=0 D=1 QN=0" [--check]` | one state through the own solver (final leakage, settle time; ngspice figure with `--check`) |
+| `jleak solver-tables --flavour R,L,SL --corner SS,TT,FF` | the own solver's device tables and capacitances (cached) |
+| `jleak prove-solver --flavour R --corner SS --cell all --temps 0,125 [--plot CELL:FL:CORNER:T:STATE] [--report F]` | own solver against ngspice at held-out temperatures |
+| `jleak bench-solver --cell DFFHQNx1 --flavour R --corner SS --temp 125` | own solver and ngspice timed on the same settle jobs |
 
 Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
@@ -87,6 +91,7 @@ The cache also remembers deterministic ngspice failures (`failed/`, judged again
 remembers keys by file identity (`index/`), and lets processes that share it run each deck once
 (`locks/`); ngspice time limits count CPU time; every output is written through a temporary
 file and a rename (reports/robustness.md, reports/performance.md).
+`make solver-tables`, `make prove-solver` (reports/solver.md), `make bench-solver`.
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
