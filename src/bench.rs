@@ -10,6 +10,7 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 
 use crate::cell::catalogue::CellInfo;
+use crate::cell::library::Engine;
 use crate::flow::write_liberty;
 use crate::kit::{Kit, Pvt};
 use crate::spice::{children_cpu_seconds, Cache, CacheStats};
@@ -58,7 +59,7 @@ fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt]) -> Result
     let cache = Cache::at(cache_dir)?;
     let out = Scratch::new("out")?;
     let (started, cpu) = (Instant::now(), children_cpu_seconds());
-    let (written, merged) = write_liberty(kit, &cache, cells, pvts, &out.0)?;
+    let (written, merged) = write_liberty(kit, &cache, cells, pvts, Engine::Ngspice, &out.0)?;
     let seconds = started.elapsed().as_secs_f64();
     let ngspice_cpu = children_cpu_seconds().zip(cpu).map_or(0.0, |(b, a)| b - a);
     let merged = merged.iter().map(|p| std::fs::read(p).with_context(|| format!("reading {}", p.display()))).collect::<Result<_>>()?;

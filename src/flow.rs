@@ -6,7 +6,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 
 use crate::cell::catalogue::CellInfo;
-use crate::cell::library::{merge, merged_lib_path, write_cell_liberty, CellLiberty, KitLibrary};
+use crate::cell::library::{merge, merged_lib_path, write_cell_liberty, CellLiberty, Engine, KitLibrary};
 use crate::device::table::{sweep_devices_spec, SweepSpec};
 use crate::kit::{corner_vdd, Corner, Flavour, Kit, Pvt};
 use crate::spice::Cache;
@@ -69,6 +69,7 @@ pub fn write_liberty(
     cache: &Cache,
     cells: &[CellInfo],
     pvts: &[Pvt],
+    engine: Engine,
     out: &std::path::Path,
 ) -> Result<(Vec<CellLiberty>, Vec<std::path::PathBuf>)> {
     // every run, warm ones too, keys its cache entries by the ngspice version: fail once, at once
@@ -86,7 +87,7 @@ pub fn write_liberty(
         .par_iter()
         .map(|(cell, pvt)| {
             let lib = kit_lib(cell.flavour, pvt.corner).expect("kit library read above");
-            let r = write_cell_liberty(kit, cache, lib, cell, *pvt, out);
+            let r = write_cell_liberty(kit, cache, lib, cell, *pvt, engine, out);
             bar.inc(1);
             r
         })

@@ -7,7 +7,7 @@ use anyhow::{bail, Context, Result};
 use clap::{Args, Parser, Subcommand};
 
 use jleak::cell::catalogue::{catalogue, request_name, CELLS};
-use jleak::cell::library::merge;
+use jleak::cell::library::{merge, Engine};
 use jleak::cell::reference_inverter::inverter_vs_kit;
 use jleak::device::table::{sweep_devices_spec, SweepSpec};
 use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
@@ -246,6 +246,10 @@ struct LibertySelection {
     /// Add the kit's shipped corners (TT 25 C, FF 0 C, SS 100 C), for comparison.
     #[arg(long)]
     shipped: bool,
+    /// What computes each state's settled leakage: ngspice (transistor-level runs of the cell)
+    /// or native (the project's own MNA solver on ngspice device tables, reports/solver.md).
+    #[arg(long, default_value = "ngspice")]
+    engine: Engine,
 }
 
 impl LibertySelection {
@@ -285,7 +289,7 @@ impl LibertySelection {
 fn liberty(kit: &Kit, cache: &Cache, lib: &LibertySelection, flavours: &[Flavour], corners: &[Corner], out: &std::path::Path) -> Result<()> {
     let cells = lib.cells(kit, flavours)?;
     let pvts = lib.pvts(corners);
-    let (written, merged) = write_liberty(kit, cache, &cells, &pvts, out)?;
+    let (written, merged) = write_liberty(kit, cache, &cells, &pvts, lib.engine, out)?;
     for w in &written {
         let mean = w.states.iter().map(|s| s.power).sum::<f64>() / w.states.len() as f64;
         println!("{} {}: {} states, mean leakage {:.2} pW -> {}", w.cell, w.pvt.name(), w.states.len(), mean * 1e12, w.path.display());
@@ -447,7 +451,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Merge { out, files } => merge(&files, &out)?,
         Command::Settle { cell, flavour, corner, temp, state, check } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false };
+            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &[flavour])?;
             let c = cells.first().context("no such cell")?;
             let job = LeakageJob { kit: &kit, cell: c, corner, vdd: corner_vdd(&kit, corner)?, temp };
@@ -455,14 +459,14 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::ProveSolver { flavour, corner, cell, temps, plot, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
             let text = jleak::solver::report::prove_and_report(&kit, &cache, &cells, &corner, &temps, &plot, report.as_deref())?;
             println!("{text}");
         }
         Command::BenchSolver { cell, flavour, corner, temp } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false };
+            let sel = LibertySelection { cell: vec![cell], temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &[flavour])?;
             let c = cells.first().context("no such cell")?;
             let job = LeakageJob { kit: &kit, cell: c, corner, vdd: corner_vdd(&kit, corner)?, temp };
@@ -477,7 +481,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
             let jobs: Vec<_> = cells.iter().flat_map(|c| pvt.iter().map(move |p| (c, *p))).collect();
             let results: Vec<Result<CellComponents>> = jobs
@@ -516,9 +520,9 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::KitCompare { flavour, cell, out, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: true };
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: true, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
-            let (written, _) = write_liberty(&kit, &cache, &cells, &Pvt::SHIPPED, &out)?;
+            let (written, _) = write_liberty(&kit, &cache, &cells, &Pvt::SHIPPED, sel.engine, &out)?;
             let cases = kit_compare::compare(&written, &|f, c| read_liberty(kit.seq_liberty(f, c)?))?;
             let refs: Vec<_> = flavour
                 .iter()
@@ -548,7 +552,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Bench { flavour, pvt, cell, sizes } => {
             let kit = Kit::from_env()?;
-            let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false };
+            let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let bases = sel.bases()?;
             let all = catalogue(&kit, &[flavour])?;
             let ordered: Vec<_> = bases.iter().filter_map(|b| all.iter().find(|c| c.base == *b).cloned()).collect();

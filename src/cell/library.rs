@@ -69,27 +69,65 @@ pub struct CellLiberty {
     pub caps: Vec<PinCap>,
 }
 
-/// Characterises `cell` at `pvt` and writes its Liberty file under `out`.
-pub fn write_cell_liberty(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, out: &Path) -> Result<CellLiberty> {
+/// What computes the settled leakage of each state.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
+pub enum Engine {
+    /// Transistor-level ngspice runs of the cell (src/cell/leakage.rs).
+    #[default]
+    Ngspice,
+    /// The project's own MNA solver on ngspice device tables (src/solver).
+    Native,
+}
+
+impl Engine {
+    pub fn state_leakage(self, cache: &Cache, job: &LeakageJob) -> Result<Vec<StateLeakage>> {
+        match self {
+            Engine::Ngspice => state_leakage(cache, job),
+            Engine::Native => crate::solver::native::native_state_leakage(cache, job),
+        }
+    }
+
+    fn describes(self) -> &'static str {
+        match self {
+            Engine::Ngspice => "ngspice transistor-level runs of the kit's CDL netlists",
+            Engine::Native => "the project's own MNA solver (ngspice device tables, kit CDL netlists)",
+        }
+    }
+}
+
+impl std::str::FromStr for Engine {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<Engine> {
+        match s.to_ascii_lowercase().as_str() {
+            "ngspice" => Ok(Engine::Ngspice),
+            "native" => Ok(Engine::Native),
+            _ => anyhow::bail!("unknown engine '{s}': expected ngspice or native"),
+        }
+    }
+}
+
+/// Characterises `cell` at `pvt` with `engine` and writes its Liberty file under `out`.
+pub fn write_cell_liberty(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, engine: Engine, out: &Path) -> Result<CellLiberty> {
     let vdd = corner_vdd(kit, pvt.corner)?;
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
     // independent decks: run side by side (the pin capacitance deck is the longest of a cell)
-    let (states, caps) = rayon::join(|| state_leakage(cache, &job), || pin_capacitances(kit, cache, cell, pvt.corner, vdd, pvt.temp));
+    let (states, caps) = rayon::join(|| engine.state_leakage(cache, &job), || pin_capacitances(kit, cache, cell, pvt.corner, vdd, pvt.temp));
     let (states, caps) = (states?, caps?);
-    let text = cell_liberty_text(kit_lib, cell, pvt, vdd, &states, &caps)?;
+    let text = cell_liberty_text(kit_lib, cell, pvt, vdd, engine, &states, &caps)?;
     let path = cell_lib_path(out, pvt, &cell.name);
     write_atomic(&path, text.as_bytes())?;
     Ok(CellLiberty { cell: cell.name.clone(), base: cell.base.clone(), flavour: cell.flavour, pvt, vdd, path, states, caps })
 }
 
 /// The Liberty text of one cell: the library header for the corner and the cell group.
-pub fn cell_liberty_text(kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, vdd: f64, states: &[StateLeakage], caps: &[PinCap]) -> Result<String> {
+pub fn cell_liberty_text(kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, vdd: f64, engine: Engine, states: &[StateLeakage], caps: &[PinCap]) -> Result<String> {
     let header = &kit_lib.typed.header;
     let unit = header.leakage_power_unit.as_ref().with_context(|| format!("{} has no leakage_power_unit", kit_lib.path.display()))?;
     let cap_unit = header.capacitive_load_unit.as_ref().with_context(|| format!("{} has no capacitive_load_unit", kit_lib.path.display()))?;
     let farads = farads_per_unit(cap_unit)?;
     let comment = format!(
-        "jleak: leakage and pin capacitance from the project's own ngspice runs of the kit netlists ({} {} V {} C){}",
+        "jleak: leakage from {}; pin capacitance from ngspice runs of the kit's extracted netlists; all the project's own runs ({} {} V {} C){}",
+        engine.describes(),
         pvt.corner,
         vdd,
         pvt.temp,
