@@ -152,6 +152,9 @@ enum Command {
         out: PathBuf,
         files: Vec<PathBuf>,
     },
+    /// Plays every leakage value and pin capacitance of a written Liberty back in ngspice and
+    /// compares (exit 2: values out of tolerance, 3: a simulator failure).
+    Validate(ValidateArgs),
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -163,6 +166,27 @@ enum Command {
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
     },
+}
+
+#[derive(Args, Clone)]
+struct ValidateArgs {
+    /// The Liberty file to validate.
+    lib: PathBuf,
+    /// Schematic netlist (CDL) the leakage is replayed on (default: the kit's, of --flavour).
+    #[arg(long)]
+    netlists: Option<PathBuf>,
+    /// Extracted netlist the pin capacitance is measured on (default: the kit's, of --flavour).
+    #[arg(long)]
+    extracted: Option<PathBuf>,
+    #[arg(long, default_value = "R")]
+    flavour: Flavour,
+    #[arg(long)]
+    corner: Corner,
+    #[arg(long, allow_hyphen_values = true)]
+    temp: f64,
+    /// Leakage only (no pin capacitance).
+    #[arg(long)]
+    leakage_only: bool,
 }
 
 #[derive(Args, Clone)]
@@ -371,6 +395,21 @@ fn run(cli: Cli) -> Result<()> {
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
+        Command::Validate(a) => {
+            let kit = Kit::from_env()?;
+            let setup = jleak::validate::Setup {
+                cdl: a.netlists.map_or_else(|| kit.cdl(a.flavour), Ok)?,
+                extracted: a.extracted.map_or_else(|| kit.extracted(a.flavour), Ok)?,
+                kit,
+                corner: a.corner,
+                temp: a.temp,
+                leakage_only: a.leakage_only,
+            };
+            let v = jleak::validate::validate_library(&setup, &Cache::from_env()?, &a.lib)?;
+            print!("{}", v.summary());
+            eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
+            std::process::exit(v.exit_code());
+        }
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

@@ -1,0 +1,232 @@
+//! Planted faults: edits of a written library or of the netlist it is written from, each of
+//! which the validator must catch as values out of tolerance on the right cell and states.
+
+use anyhow::{bail, Context, Result};
+
+use crate::cell::catalogue::CellInfo;
+use crate::cell::states::Behaviour;
+use crate::kit::Flavour;
+use crate::liberty::{parse_group_tree, write_group, AttributeValue, Group, Library, Value};
+use crate::netlist::Device;
+
+fn cell_group<'a>(tree: &'a mut Group, cell: &str) -> Result<&'a mut Group> {
+    tree.groups
+        .iter_mut()
+        .find(|g| g.kind == "cell" && g.names.first().map(String::as_str) == Some(cell))
+        .with_context(|| format!("no cell {cell} in the library"))
+}
+
+fn simple_mut<'a>(g: &'a mut Group, name: &str) -> Option<&'a mut Value> {
+    g.attributes.iter_mut().rev().find_map(|a| match &mut a.value {
+        AttributeValue::Simple(v) if a.name == name => Some(v),
+        _ => None,
+    })
+}
+
+/// The two `when`s of `cell` with the largest and the smallest leakage value (the pair whose
+/// swap moves both values furthest), and their values.
+pub fn extreme_pair(lib: &Library, cell: &str) -> Result<((String, f64), (String, f64))> {
+    let c = lib.cell(cell).with_context(|| format!("no cell {cell}"))?;
+    let with_when: Vec<(String, f64)> = c.leakage_power.iter().filter_map(|l| l.when.clone().map(|w| (w, l.value))).collect();
+    let hi = with_when.iter().max_by(|a, b| a.1.total_cmp(&b.1)).context("no leakage_power groups")?.clone();
+    let lo = with_when.iter().min_by(|a, b| a.1.total_cmp(&b.1)).context("no leakage_power groups")?.clone();
+    Ok((hi, lo))
+}
+
+/// The library text with the `when` strings of two leakage_power groups of `cell` swapped.
+pub fn swap_whens(text: &str, file: &str, cell: &str, a: &str, b: &str) -> Result<String> {
+    let mut tree = parse_group_tree(text, file)?;
+    let c = cell_group(&mut tree, cell)?;
+    let mut hits = 0;
+    for g in c.groups.iter_mut().filter(|g| g.kind == "leakage_power") {
+        if let Some(w) = simple_mut(g, "when") {
+            if w.text == a {
+                w.text = b.to_string();
+                hits += 1;
+            } else if w.text == b {
+                w.text = a.to_string();
+                hits += 1;
+            }
+        }
+    }
+    if hits != 2 {
+        bail!("cell {cell}: {hits} groups with when {a} or {b}, expected 2");
+    }
+    Ok(write_group(&tree))
+}
+
+/// The library text with `leakage_power_unit` a thousand times larger (`1pW` → `1nW`): every
+/// value then claims 1000 times the power.
+pub fn unit_times_1000(text: &str, file: &str) -> Result<String> {
+    const PREFIXES: [&str; 6] = ["f", "p", "n", "u", "m", ""];
+    let mut tree = parse_group_tree(text, file)?;
+    let v = simple_mut(&mut tree, "leakage_power_unit").context("no leakage_power_unit")?;
+    let number: String = v.text.chars().take_while(|c| c.is_ascii_digit()).collect();
+    let prefix = v.text[number.len()..].strip_suffix('W').with_context(|| format!("unit {} is not in watts", v.text))?.to_string();
+    let k = PREFIXES.iter().position(|p| *p == prefix).with_context(|| format!("unit prefix '{prefix}'"))?;
+    let next = PREFIXES.get(k + 1).with_context(|| format!("no prefix above {}W", v.text))?;
+    v.text = format!("{number}{next}W");
+    Ok(write_group(&tree))
+}
+
+/// Lines of `.SUBCKT cell` ... `.ENDS` in a CDL text, as (first, end) line indices.
+fn subckt_lines(lines: &[&str], cell: &str) -> Result<(usize, usize)> {
+    let start = lines
+        .iter()
+        .position(|l| l.split_whitespace().take(2).collect::<Vec<_>>() == [".SUBCKT", cell])
+        .with_context(|| format!("no .SUBCKT {cell}"))?;
+    let end = start + lines[start..].iter().position(|l| l.trim_start().to_ascii_uppercase().starts_with(".ENDS")).context("no .ENDS")?;
+    Ok((start, end))
+}
+
+/// Rewrites the device lines of `cell` with `edit` (device name, tokens); other text unchanged.
+fn edit_devices(text: &str, cell: &str, edit: &mut dyn FnMut(&str, &mut Vec<String>) -> bool) -> Result<(String, usize)> {
+    let lines: Vec<&str> = text.lines().collect();
+    let (start, end) = subckt_lines(&lines, cell)?;
+    let mut changed = 0;
+    let out: Vec<String> = lines
+        .iter()
+        .enumerate()
+        .map(|(i, l)| {
+            let mut tokens: Vec<String> = l.split_whitespace().map(str::to_string).collect();
+            if i > start && i < end && tokens.first().is_some_and(|t| t.starts_with(['M', 'm'])) {
+                let name = tokens[0].clone();
+                if edit(&name, &mut tokens) {
+                    changed += 1;
+                    return tokens.join(" ");
+                }
+            }
+            l.to_string()
+        })
+        .collect();
+    Ok((out.join("\n") + "\n", changed))
+}
+
+/// The CDL text with the gate length of `device` in `cell` doubled.
+pub fn double_length(text: &str, cell: &str, device: &Device) -> Result<String> {
+    let (out, n) = edit_devices(text, cell, &mut |name, tokens| {
+        if name != device.name {
+            return false;
+        }
+        for t in tokens.iter_mut() {
+            if t.to_ascii_lowercase().starts_with("l=") {
+                *t = format!("l={:e}", 2.0 * device.l);
+            }
+        }
+        true
+    })?;
+    if n != 1 {
+        bail!("cell {cell}: {n} devices named {}", device.name);
+    }
+    Ok(out)
+}
+
+/// The CDL text with every device of `cell` bound to the models of another flavour
+/// (`nmos_rvt` → `nmos_slvt`).
+pub fn rebind_models(text: &str, cell: &str, from: Flavour, to: Flavour) -> Result<String> {
+    let (old, new) = (format!("_{}", from.model_suffix()), format!("_{}", to.model_suffix()));
+    let (out, n) = edit_devices(text, cell, &mut |_, tokens| {
+        let Some(model) = tokens.get_mut(5) else { return false };
+        if !model.to_ascii_lowercase().ends_with(&old) {
+            return false;
+        }
+        *model = format!("{}{new}", &model[..model.len() - old.len()]);
+        true
+    })?;
+    if n == 0 {
+        bail!("cell {cell}: no device with a {old} model");
+    }
+    Ok(out)
+}
+
+/// A device that alone carries a leakage path: its channel joins an output pin to a rail with
+/// no other device in parallel, so in every state with the output at the other rail it is off
+/// with the full supply across it.
+#[derive(Clone, Debug)]
+pub struct LeakagePath {
+    pub device: Device,
+    pub output: String,
+    /// The rail its channel reaches (the power or the ground pin).
+    pub rail: String,
+    /// `when` of every state in which it is off with the full supply across (the states the
+    /// fault must show in).
+    pub off_states: Vec<String>,
+}
+
+/// The widest device that alone joins an output pin to a rail (the output stage's nmos on a
+/// tie), and the states where it blocks the full supply.
+pub fn output_leakage_path(cell: &CellInfo) -> Result<LeakagePath> {
+    let power = cell.kit_cell.pg_pin_of("primary_power")?;
+    let ground = cell.kit_cell.pg_pin_of("primary_ground")?;
+    let outputs: Vec<&String> = cell.pins.iter().filter(|p| p.direction == "output").map(|p| &p.name).collect();
+    let joins = |d: &Device, a: &str, b: &str| {
+        let (s, dr) = (d.source.as_str(), d.drain.as_str());
+        (s.eq_ignore_ascii_case(a) && dr.eq_ignore_ascii_case(b)) || (s.eq_ignore_ascii_case(b) && dr.eq_ignore_ascii_case(a))
+    };
+    let mut candidates: Vec<(&Device, &String, &String)> = Vec::new();
+    for out in &outputs {
+        for rail in [&ground, &power] {
+            let parallel: Vec<&Device> = cell.devices.iter().filter(|d| joins(d, out, rail)).collect();
+            if let [only] = parallel.as_slice() {
+                candidates.push((only, out, rail));
+            }
+        }
+    }
+    // most fins; ground first on a tie (listed first, and max_by keeps the last of equals)
+    let (device, output, rail) = candidates
+        .iter()
+        .rev()
+        .max_by_key(|(d, _, _)| d.nfin)
+        .with_context(|| format!("cell {}: no single device joins an output to a rail", cell.name))?;
+    let high_blocks = *rail == &ground;
+    let off_states = Behaviour::of(cell)?
+        .states()?
+        .into_iter()
+        .filter(|s| s.outputs.iter().any(|(p, v)| p == *output && *v == high_blocks))
+        .map(|s| s.when())
+        .collect();
+    Ok(LeakagePath { device: (*device).clone(), output: (*output).clone(), rail: (*rail).clone(), off_states })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIB: &str = "library (x) {\n  leakage_power_unit : \"1pW\";\n  cell (A) {\n    leakage_power () {\n      when : \"(!D)\";\n      value : 2;\n    }\n    leakage_power () {\n      when : \"(D)\";\n      value : 5;\n    }\n  }\n}\n";
+
+    #[test]
+    fn whens_swap_and_unit_grows() {
+        let s = swap_whens(LIB, "t", "A", "(!D)", "(D)").unwrap();
+        let lib = crate::liberty::parse_liberty(&s, "t").unwrap();
+        let c = lib.cell("A").unwrap();
+        assert_eq!((c.leakage_power[0].when.as_deref(), c.leakage_power[0].value), (Some("(D)"), 2.0));
+        assert!(swap_whens(LIB, "t", "A", "(!D)", "(E)").is_err());
+        let u = unit_times_1000(LIB, "t").unwrap();
+        assert_eq!(crate::liberty::parse_liberty(&u, "t").unwrap().header.leakage_power_unit.unwrap().watts, 1e-9);
+        let pair = extreme_pair(&crate::liberty::parse_liberty(LIB, "t").unwrap(), "A").unwrap();
+        assert_eq!(pair, (("(D)".to_string(), 5.0), ("(!D)".to_string(), 2.0)));
+    }
+
+    #[test]
+    fn netlist_edits_touch_one_cell_only() {
+        let cdl = ".SUBCKT B_ASAP7_75t_R A Y VDD VSS\nMM1 Y A VSS VSS nmos_rvt w=27n l=20n nfin=1\n.ENDS\n.SUBCKT A_ASAP7_75t_R A Y VDD VSS\nMM1 Y A VSS VSS nmos_rvt w=27n l=20n nfin=1\nMM2 Y A VDD VDD pmos_rvt w=27n l=20n nfin=1\n.ENDS\n";
+        let dev = Device {
+            name: "MM1".into(),
+            drain: "Y".into(),
+            gate: "A".into(),
+            source: "VSS".into(),
+            bulk: "VSS".into(),
+            model: "nmos_rvt".into(),
+            l: 20e-9,
+            nfin: 1,
+            w: None,
+        };
+        let n = crate::netlist::parse_cdl(&double_length(cdl, "A_ASAP7_75t_R", &dev).unwrap(), "t").unwrap();
+        assert_eq!(n.get("A_ASAP7_75t_R").unwrap().devices[0].l, 40e-9);
+        assert_eq!(n.get("B_ASAP7_75t_R").unwrap().devices[0].l, 20e-9);
+        let s = crate::netlist::parse_cdl(&rebind_models(cdl, "A_ASAP7_75t_R", Flavour::R, Flavour::SL).unwrap(), "t").unwrap();
+        let models: Vec<&str> = s.get("A_ASAP7_75t_R").unwrap().devices.iter().map(|d| d.model.as_str()).collect();
+        assert_eq!(models, ["nmos_slvt", "pmos_slvt"]);
+        assert_eq!(s.get("B_ASAP7_75t_R").unwrap().devices[0].model, "nmos_rvt");
+    }
+}

@@ -1,0 +1,313 @@
+//! Replay of one leakage state (`decks/validate_leakage_tran.sp`, `decks/validate_leakage_op.sp`).
+//!
+//! How it differs from the writer's set-up (`src/cell/leakage.rs`), so that a fault there is
+//! not repeated here: one state per deck (the writer puts every state of a cell in one
+//! circuit); plain rails, VSS at ngspice's ground (the writer reads the VDD branch with VDD at
+//! ground and VSS at −Vdd); a power-up from 0 V as the only start (the writer starts from the
+//! operating point first); 500 ps per input change with 20 ps edges (writer: 200 ps, 10 ps);
+//! a 20 µs hold (writer: 10 µs); 2 fF output loads (writer: 1 fF); the supply current read
+//! from the VDD source itself (writer: a zero-volt ammeter per instance); the state from the
+//! library's `when` and function groups. Shared with the writer: the switching-sequence logic
+//! of `Behaviour` (the issue asks for reuse), the ngspice runner and cache, the netlist
+//! reader, the Newton settings that the writer found to converge (gmin 1e-18 S).
+
+use std::collections::BTreeSet;
+
+use anyhow::{bail, Context, Result};
+
+use super::target::CellTarget;
+use super::{Check, Quantity, Setup, SimulatorFailure};
+use crate::cell::states::CellState;
+use crate::netlist::to_ngspice_subckt;
+use crate::spice::deck::{num, render_text};
+use crate::spice::{Cache, Deck, WrTable};
+
+const TRAN_TEMPLATE: &str = include_str!("../../decks/validate_leakage_tran.sp");
+const OP_TEMPLATE: &str = include_str!("../../decks/validate_leakage_op.sp");
+
+/// Supply and inputs ramp from 0 V to their first levels over this time, s.
+const RAMP: f64 = 100e-12;
+/// Time per input change of the sequence, and edge time, s.
+const STEP: f64 = 500e-12;
+const EDGE: f64 = 20e-12;
+/// Hold at the final inputs, s, and the part of it written out.
+const HOLD: f64 = 20e-6;
+const WRITTEN: f64 = 2e-6;
+/// Load on every output, F.
+const LOAD: f64 = 2e-15;
+/// First step after an edge and the growth of the forced breakpoints after it.
+const FIRST_STEP: f64 = 1e-12;
+const GROWTH: f64 = 1.25;
+/// Transient settings, tried in turn ("timestep too small" now and then after an edge; a
+/// tighter charge tolerance cured it in the writer's runs).
+const TRAN_OPTIONS: [&str; 2] = ["", "chgtol=1e-16"];
+/// Operating-point settings, tried in turn.
+const OP_OPTIONS: [&str; 3] = ["gmin=1e-18 abstol=1e-15 reltol=1e-5", "gmin=1e-18 abstol=1e-14", "gmin=1e-15 abstol=1e-14"];
+/// Accepted current imbalance (VDD in + inputs in − VSS out): this share of the VDD current or 1 pA.
+const KCL_REL: f64 = 0.02;
+
+fn ps(t: f64) -> String {
+    format!("{}p", (t * 1e15).round() / 1e3)
+}
+
+/// Logic level of a voltage; `None` between 30 % and 70 % of the supply.
+fn level(v: f64, vdd: f64) -> Option<bool> {
+    if v > 0.7 * vdd {
+        Some(true)
+    } else if v < 0.3 * vdd {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// The one instance and its sources.
+struct Circuit {
+    ports: String,
+    /// Input sources, by the given level function.
+    inputs: Vec<(String, String)>,
+    outputs: Vec<String>,
+    /// Internal nodes (`x1.mh`) and output nodes, whose voltages are read.
+    nodes: Vec<String>,
+}
+
+fn circuit(t: &CellTarget, state: &CellState) -> Result<Circuit> {
+    let cell = &t.info;
+    let power = cell.kit_cell.pg_pin_of("primary_power")?;
+    let ground = cell.kit_cell.pg_pin_of("primary_ground")?;
+    let mut ports = Vec::new();
+    let mut outputs = Vec::new();
+    for p in &cell.cdl_ports {
+        let is = |n: &str| p.eq_ignore_ascii_case(n);
+        let node = if is(&power) {
+            "vdd".to_string()
+        } else if is(&ground) {
+            "vss".to_string()
+        } else if let Some((pin, _)) = state.inputs.iter().find(|(n, _)| is(n)) {
+            format!("in_{}", pin.to_ascii_lowercase())
+        } else if let Some((pin, _)) = state.outputs.iter().find(|(n, _)| is(n)) {
+            let o = format!("out_{}", pin.to_ascii_lowercase());
+            outputs.push(o.clone());
+            o
+        } else {
+            bail!("cell {}: CDL port {p} is neither a pg pin nor a pin of the library cell", cell.name);
+        };
+        ports.push(node);
+    }
+    let port_set: BTreeSet<String> = cell.cdl_ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    let mut internal = BTreeSet::new();
+    for d in &cell.devices {
+        for n in [&d.drain, &d.gate, &d.source, &d.bulk] {
+            if !port_set.contains(&n.to_ascii_lowercase()) {
+                internal.insert(format!("x1.{}", n.to_ascii_lowercase()));
+            }
+        }
+    }
+    let mut nodes: Vec<String> = internal.into_iter().collect();
+    nodes.extend(outputs.iter().cloned());
+    let inputs = state.inputs.iter().map(|(p, _)| (format!("VIN_{p}"), format!("in_{}", p.to_ascii_lowercase()))).collect();
+    Ok(Circuit { ports: ports.join(" "), inputs, outputs, nodes })
+}
+
+/// Start of sequence step `k` (k = 0: the power-up's end).
+fn step_time(k: usize) -> f64 {
+    RAMP + k as f64 * STEP
+}
+
+/// Breakpoints: geometric from the start of the power-up and from every input change.
+fn breakpoints(steps: usize, tstop: f64) -> String {
+    let mut pts = Vec::new();
+    for k in 0..steps {
+        let start = if k == 0 { 0.0 } else { step_time(k) };
+        let end = if k + 1 == steps { tstop } else { step_time(k + 1) };
+        let (mut t, mut dt) = (start, FIRST_STEP);
+        while t < end {
+            pts.push(t);
+            t += dt;
+            dt *= GROWTH;
+        }
+    }
+    pts.push(tstop);
+    let body: Vec<String> = pts.iter().map(|t| format!("{} 0", ps(*t))).collect();
+    format!("VBRK brk 0 PWL({})", body.join(" "))
+}
+
+fn common(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, c: &Circuit) -> Result<Vec<(&'static str, String)>> {
+    Ok(vec![
+        ("title", format!("{} {} {} C, state {}", t.info.name, setup.corner, num(setup.temp), state.when())),
+        ("model_card", setup.kit.model_card(setup.corner)?.display().to_string()),
+        ("cell_subckt", to_ngspice_subckt(&t.info.subckt())),
+        ("vdd", num(vdd)),
+        ("ports", c.ports.clone()),
+        ("cell", t.info.name.clone()),
+        ("loads", c.outputs.iter().map(|o| format!("CL_{o} {o} vss {}", num(LOAD))).collect::<Vec<_>>().join("\n")),
+        ("temp", num(setup.temp)),
+    ])
+}
+
+fn deck(setup: &Setup, template: &str, text: &str, vars: Vec<(&str, String)>, output: &str, label: String, limit: u64) -> Result<Deck> {
+    Ok(Deck {
+        template: template.into(),
+        label,
+        text: render_text(template, text, &vars)?,
+        includes: vec![setup.kit.model_card(setup.corner)?],
+        osdi: setup.kit.osdi()?,
+        outputs: vec![output.into()],
+        time_limit: std::time::Duration::from_secs(limit),
+    })
+}
+
+fn current_vectors(c: &Circuit) -> Vec<String> {
+    let mut v = vec!["i(VDD)".to_string(), "i(VSS)".to_string()];
+    v.extend(c.inputs.iter().map(|(src, _)| format!("i({src})")));
+    v
+}
+
+/// The set-up transient of one state.
+pub fn tran_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, options: &str) -> Result<Deck> {
+    let c = circuit(t, state)?;
+    let steps = state.sequence.len();
+    let tstop = step_time(steps) + HOLD;
+    let lvl = |b: bool| num(if b { vdd } else { 0.0 });
+    let mut inputs = Vec::new();
+    for (k, (src, node)) in c.inputs.iter().enumerate() {
+        let mut pts = vec![("0".to_string(), "0".to_string()), (ps(RAMP), lvl(state.sequence[0][k]))];
+        for s in 1..steps {
+            if state.sequence[s][k] != state.sequence[s - 1][k] {
+                pts.push((ps(step_time(s)), lvl(state.sequence[s - 1][k])));
+                pts.push((ps(step_time(s) + EDGE), lvl(state.sequence[s][k])));
+            }
+        }
+        let body: Vec<String> = pts.iter().map(|(a, b)| format!("{a} {b}")).collect();
+        inputs.push(format!("{src} {node} 0 PWL({})", body.join(" ")));
+    }
+    let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
+    vectors.extend(current_vectors(&c));
+    let mut vars = common(setup, t, state, vdd, &c)?;
+    vars.extend([
+        ("options", options.to_string()),
+        ("t_ramp", ps(RAMP)),
+        ("step", ps(STEP)),
+        ("edge", ps(EDGE)),
+        ("load", num(LOAD)),
+        ("inputs", inputs.join("\n")),
+        ("breakpoints", breakpoints(steps, tstop)),
+        ("tstep", ps(HOLD / 200.0)),
+        ("tstop", ps(tstop)),
+        ("tstart", ps(tstop - WRITTEN)),
+        ("vectors", vectors.join(" ")),
+    ]);
+    let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
+    deck(setup, "validate_leakage_tran.sp", TRAN_TEMPLATE, vars, "validate_tran.txt", label, 600)
+}
+
+/// The operating point of one state seeded with `seed` (node, volts).
+pub fn op_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, seed: &[(String, f64)], options: &str) -> Result<Deck> {
+    let c = circuit(t, state)?;
+    let inputs: Vec<String> = c
+        .inputs
+        .iter()
+        .zip(&state.inputs)
+        .map(|((src, node), (_, high))| format!("{src} {node} 0 {}", num(if *high { vdd } else { 0.0 })))
+        .collect();
+    let nodesets: Vec<String> = seed.iter().map(|(n, v)| format!(".nodeset v({n})={}", num(*v))).collect();
+    let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
+    vectors.extend(current_vectors(&c));
+    let mut vars = common(setup, t, state, vdd, &c)?;
+    vars.extend([
+        ("options", options.to_string()),
+        ("inputs", inputs.join("\n")),
+        ("nodesets", nodesets.join("\n")),
+        ("vectors", vectors.join(" ")),
+    ]);
+    let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
+    deck(setup, "validate_leakage_op.sp", OP_TEMPLATE, vars, "validate_op.txt", label, 30)
+}
+
+/// Runs the set-up transient through its ladder; the node voltages at the end of the hold.
+fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<Vec<(String, f64)>> {
+    let nodes = circuit(t, state)?.nodes;
+    let mut failures = Vec::new();
+    for options in TRAN_OPTIONS {
+        let d = tran_deck(setup, t, state, vdd, options)?;
+        let result = cache.run(&d).and_then(|out| {
+            let tab = WrTable::parse(out.file("validate_tran.txt")?).with_context(|| d.describe())?;
+            let last = tab.rows.last().with_context(|| format!("{}: no rows in the hold", d.describe()))?;
+            nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()
+        });
+        match result {
+            Ok(seed) => return Ok(seed),
+            Err(e) => failures.push(format!("{e:#}")),
+        }
+    }
+    bail!("the set-up transient failed:\n{}", failures.join("\n"))
+}
+
+/// The settled VDD current of the state: the seeded operating point through its ladder, held
+/// to the state (every node at a logic level at the hold's end keeps it, outputs as `when`
+/// says) and to KCL.
+fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64, seed: &[(String, f64)]) -> Result<f64> {
+    let c = circuit(t, state)?;
+    let mut failures = Vec::new();
+    for options in OP_OPTIONS {
+        let d = op_deck(setup, t, state, vdd, seed, options)?;
+        let result = cache.run(&d).and_then(|out| {
+            let tab = WrTable::parse(out.file("validate_op.txt")?).with_context(|| d.describe())?;
+            let row = tab.rows.first().with_context(|| format!("{}: no operating point row", d.describe()))?;
+            let get = |v: &str| -> Result<f64> { Ok(row[tab.col(v)?]) };
+            for (n, v_end) in seed {
+                let v = get(&format!("v({n})"))?;
+                if let Some(l) = level(*v_end, vdd) {
+                    if level(v, vdd) != Some(l) {
+                        bail!("{}: node {n} left its level ({v_end} V at the end of the hold, {v} V settled)", d.describe());
+                    }
+                }
+            }
+            for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
+                let v = get(&format!("v({node})"))?;
+                if level(v, vdd) != Some(*want) {
+                    bail!("{}: output {pin} at {v} V, the when says {}", d.describe(), u8::from(*want));
+                }
+            }
+            // ngspice's branch current runs from + through the source: the supply delivers −i
+            let i_vdd = -get("i(VDD)")?;
+            let i_vss = get("i(VSS)")?;
+            let mut i_in = 0.0;
+            for (src, _) in &c.inputs {
+                i_in -= get(&format!("i({src})"))?;
+            }
+            let residual = i_vdd + i_in - i_vss;
+            if !(i_vdd > 0.0) || residual.abs() > 1e-12_f64.max(KCL_REL * i_vdd) {
+                bail!("{}: currents do not balance or VDD current not positive: VDD {i_vdd:e} + inputs {i_in:e} - VSS {i_vss:e} A", d.describe());
+            }
+            Ok(i_vdd)
+        });
+        match result {
+            Ok(i) => return Ok(i),
+            Err(e) => failures.push(format!("{e:#}")),
+        }
+    }
+    bail!("no settled operating point:\n{}", failures.join("\n"))
+}
+
+/// Replays leakage group `k` of the cell and compares.
+pub fn check_state(setup: &Setup, cache: &Cache, t: &CellTarget, k: usize, vdd: f64) -> Result<Check, SimulatorFailure> {
+    let target = &t.leakage[k];
+    let state = &t.states[target.state];
+    let measured = set_up(setup, cache, t, state, vdd).and_then(|seed| settle(setup, cache, t, state, vdd, &seed));
+    match measured {
+        Ok(i_vdd) => Ok(Check {
+            cell: t.info.name.clone(),
+            quantity: Quantity::Leakage { when: target.when.clone() },
+            expected: target.expected,
+            found: i_vdd * vdd,
+        }),
+        Err(e) => Err(SimulatorFailure {
+            cell: t.info.name.clone(),
+            what: format!("leakage when {}", target.when),
+            corner: setup.corner,
+            temp: setup.temp,
+            message: format!("{e:#}"),
+        }),
+    }
+}
