@@ -3,9 +3,12 @@
 
 use anyhow::{bail, Context, Result};
 
+use rayon::prelude::*;
+
 use crate::cell::catalogue::CellInfo;
-use crate::cell::states::Behaviour;
-use crate::kit::Flavour;
+use crate::cell::leakage::{state_leakage, LeakageJob};
+use crate::kit::{Corner, Flavour, Kit};
+use crate::spice::Cache;
 use crate::liberty::{parse_group_tree, write_group, AttributeValue, Group, Library, Value};
 use crate::netlist::Device;
 
@@ -139,53 +142,52 @@ pub fn rebind_models(text: &str, cell: &str, from: Flavour, to: Flavour) -> Resu
     Ok(out)
 }
 
-/// A device that alone carries a leakage path: its channel joins an output pin to a rail with
-/// no other device in parallel, so in every state with the output at the other rail it is off
-/// with the full supply across it.
-#[derive(Clone, Debug)]
-pub struct LeakagePath {
-    pub device: Device,
-    pub output: String,
-    /// The rail its channel reaches (the power or the ground pin).
-    pub rail: String,
-    /// `when` of every state in which it is off with the full supply across (the states the
-    /// fault must show in).
-    pub off_states: Vec<String>,
+/// The other devices whose channel joins the same two nets as `device`'s (none: the device
+/// alone carries any leakage path through that channel).
+pub fn parallel_devices<'a>(cell: &'a CellInfo, device: &Device) -> Vec<&'a Device> {
+    let ends = |d: &Device| {
+        let mut e = [d.source.to_ascii_lowercase(), d.drain.to_ascii_lowercase()];
+        e.sort();
+        e
+    };
+    cell.devices.iter().filter(|d| d.name != device.name && ends(d) == ends(device)).collect()
 }
 
-/// The widest device that alone joins an output pin to a rail (the output stage's nmos on a
-/// tie), and the states where it blocks the full supply.
-pub fn output_leakage_path(cell: &CellInfo) -> Result<LeakagePath> {
-    let power = cell.kit_cell.pg_pin_of("primary_power")?;
-    let ground = cell.kit_cell.pg_pin_of("primary_ground")?;
-    let outputs: Vec<&String> = cell.pins.iter().filter(|p| p.direction == "output").map(|p| &p.name).collect();
-    let joins = |d: &Device, a: &str, b: &str| {
-        let (s, dr) = (d.source.as_str(), d.drain.as_str());
-        (s.eq_ignore_ascii_case(a) && dr.eq_ignore_ascii_case(b)) || (s.eq_ignore_ascii_case(b) && dr.eq_ignore_ascii_case(a))
-    };
-    let mut candidates: Vec<(&Device, &String, &String)> = Vec::new();
-    for out in &outputs {
-        for rail in [&ground, &power] {
-            let parallel: Vec<&Device> = cell.devices.iter().filter(|d| joins(d, out, rail)).collect();
-            if let [only] = parallel.as_slice() {
-                candidates.push((only, out, rail));
-            }
-        }
+/// How doubling one device's gate length changes each state's leakage, measured with the
+/// project's leakage set-up (`cell::leakage`) on copies of the cell.
+#[derive(Clone, Debug)]
+pub struct LengthSensitivity {
+    pub device: Device,
+    /// (when, faulted / unfaulted leakage) per state.
+    pub ratios: Vec<(String, f64)>,
+}
+
+impl LengthSensitivity {
+    /// The largest relative change over the states.
+    pub fn largest_change(&self) -> f64 {
+        self.ratios.iter().map(|(_, r)| (r - 1.0).abs()).fold(0.0, f64::max)
     }
-    // most fins; ground first on a tie (listed first, and max_by keeps the last of equals)
-    let (device, output, rail) = candidates
-        .iter()
-        .rev()
-        .max_by_key(|(d, _, _)| d.nfin)
-        .with_context(|| format!("cell {}: no single device joins an output to a rail", cell.name))?;
-    let high_blocks = *rail == &ground;
-    let off_states = Behaviour::of(cell)?
-        .states()?
-        .into_iter()
-        .filter(|s| s.outputs.iter().any(|(p, v)| p == *output && *v == high_blocks))
-        .map(|s| s.when())
-        .collect();
-    Ok(LeakagePath { device: (*device).clone(), output: (*output).clone(), rail: (*rail).clone(), off_states })
+}
+
+/// [`LengthSensitivity`] of every device of `cell` at `corner`, `vdd`, `temp`, most sensitive
+/// first (one leakage run of the cell per device, in parallel).
+pub fn length_sensitivities(kit: &Kit, cache: &Cache, cell: &CellInfo, corner: Corner, vdd: f64, temp: f64) -> Result<Vec<LengthSensitivity>> {
+    let leak = |c: &CellInfo| state_leakage(cache, &LeakageJob { kit, cell: c, corner, vdd, temp });
+    let base = leak(cell)?;
+    let mut out = cell
+        .devices
+        .par_iter()
+        .enumerate()
+        .map(|(k, d)| {
+            let mut faulted = cell.clone();
+            faulted.devices[k].l *= 2.0;
+            let states = leak(&faulted)?;
+            let ratios = base.iter().zip(&states).map(|(b, f)| (b.when.clone(), f.power / b.power)).collect();
+            Ok(LengthSensitivity { device: d.clone(), ratios })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    out.sort_by(|a, b| b.largest_change().total_cmp(&a.largest_change()));
+    Ok(out)
 }
 
 #[cfg(test)]
