@@ -187,6 +187,9 @@ struct ValidateArgs {
     /// Leakage only (no pin capacitance).
     #[arg(long)]
     leakage_only: bool,
+    /// Also print a markdown table of the errors per cell.
+    #[arg(long)]
+    table: bool,
 }
 
 #[derive(Args, Clone)]
@@ -407,6 +410,9 @@ fn run(cli: Cli) -> Result<()> {
             };
             let v = jleak::validate::validate_library(&setup, &Cache::from_env()?, &a.lib)?;
             print!("{}", v.summary());
+            if a.table {
+                print!("{}", v.per_cell_table());
+            }
             eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
             std::process::exit(v.exit_code());
         }

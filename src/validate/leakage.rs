@@ -277,7 +277,7 @@ fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
                 i_in -= get(&format!("i({src})"))?;
             }
             let residual = i_vdd + i_in - i_vss;
-            if !(i_vdd > 0.0) || residual.abs() > 1e-12_f64.max(KCL_REL * i_vdd) {
+            if i_vdd.is_nan() || i_vdd <= 0.0 || residual.abs() > 1e-12_f64.max(KCL_REL * i_vdd) {
                 bail!("{}: currents do not balance or VDD current not positive: VDD {i_vdd:e} + inputs {i_in:e} - VSS {i_vss:e} A", d.describe());
             }
             Ok(i_vdd)

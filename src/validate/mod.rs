@@ -170,24 +170,51 @@ impl Validation {
         }
     }
 
+    /// One markdown table row per cell: leakage values (count, median |error|, worst error)
+    /// and pin capacitance attributes (count, worst error), out of tolerance, failures.
+    pub fn per_cell_table(&self) -> String {
+        use crate::report::stats::{median_abs, worst};
+        let mut cells: Vec<&str> = Vec::new();
+        for c in self.checks.iter().map(|c| c.cell.as_str()).chain(self.failures.iter().map(|f| f.cell.as_str())) {
+            if !cells.contains(&c) {
+                cells.push(c);
+            }
+        }
+        let mut s = String::from("| cell | leakage values | median abs error | worst error | pin cap values | worst error | out of tolerance | simulator failures |\n|---|---|---|---|---|---|---|---|\n");
+        for cell in cells {
+            let errors = |leak: bool| -> Vec<f64> {
+                self.checks.iter().filter(|c| c.cell == cell && matches!(c.quantity, Quantity::Leakage { .. }) == leak).map(Check::error).collect()
+            };
+            let (l, c) = (errors(true), errors(false));
+            let pct = |x: f64| if x.is_nan() { "-".to_string() } else { format!("{:+.3} %", 100.0 * x) };
+            s.push_str(&format!(
+                "| {cell} | {} | {} | {} | {} | {} | {} | {} |\n",
+                l.len(),
+                pct(median_abs(&l)).trim_start_matches('+'),
+                pct(worst(&l)),
+                c.len(),
+                if c.is_empty() { "-".into() } else { pct(worst(&c)) },
+                self.checks.iter().filter(|k| k.cell == cell && !k.passes()).count(),
+                self.failures.iter().filter(|f| f.cell == cell).count()
+            ));
+        }
+        s
+    }
+
     /// Human-readable summary: every value out of tolerance, every failure and problem.
     pub fn summary(&self) -> String {
         let mut s = String::new();
-        let worst = |leak: bool| {
-            self.checks
-                .iter()
-                .filter(|c| matches!(c.quantity, Quantity::Leakage { .. }) == leak)
-                .map(|c| c.error())
-                .fold(0.0_f64, |m, e| if e.abs() > m.abs() { e } else { m })
+        let errors = |leak: bool| -> Vec<f64> {
+            self.checks.iter().filter(|c| matches!(c.quantity, Quantity::Leakage { .. }) == leak).map(Check::error).collect()
         };
-        let count = |leak: bool| self.checks.iter().filter(|c| matches!(c.quantity, Quantity::Leakage { .. }) == leak).count();
+        let (l, c) = (errors(true), errors(false));
         s.push_str(&format!(
             "{}: {} leakage values (worst {:+.2} %), {} pin capacitances (worst {:+.2} %); {} out of tolerance, {} simulator failures, {} library problems\n",
             self.library,
-            count(true),
-            100.0 * worst(true),
-            count(false),
-            100.0 * worst(false),
+            l.len(),
+            100.0 * crate::report::stats::worst(&l),
+            c.len(),
+            100.0 * crate::report::stats::worst(&c),
             self.out_of_tolerance().len(),
             self.failures.len(),
             self.problems.len()
