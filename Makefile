@@ -7,7 +7,7 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
-.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache
+.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache validate
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
 # and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
@@ -52,6 +52,14 @@ kit-compare: build
 # Per-state leakage components of the seven cells in R at SS 150 C and FF -40 C.
 components: build
 	$(JLEAK) components --cell all --flavour R --pvt SS_150C,FF_M40C --report reports/leakage-components.md
+
+# The written Liberty of every cell at SS 150 C replayed in ngspice by the validator
+# (reports/validation.md; exit 2: values out of tolerance, 3: a simulator failure).
+validate: build
+	$(JLEAK) liberty --cell all --flavour R,L,SL --corner SS --temp 150 --out out/validate
+	for t in R:RVT L:LVT SL:SLVT; do \
+	  $(JLEAK) validate out/validate/lib/jleak_SEQ_$${t#*:}_SS_150C.lib --flavour $${t%%:*} --corner SS --temp 150 --table || exit $$?; \
+	done
 
 reports: fit stacks kit-compare components
 

@@ -148,3 +148,29 @@ fn sl_models_for_an_r_cell_are_caught_on_every_state() {
     assert!(found.iter().all(|f| f.0 == DFF && f.2 < 0.5), "{}", v.summary());
 }
 
+
+/// A netlist ngspice cannot run (models that do not exist) gives simulator failures naming
+/// cell, state, corner and deck, and exit code 3: never a value out of tolerance.
+#[test]
+fn a_run_that_fails_is_a_simulator_failure_not_a_finding() {
+    let s = sample();
+    let dir = tempfile::tempdir().unwrap();
+    let cdl = dir.path().join("broken.cdl");
+    let text = std::fs::read_to_string(kit().cdl(Flavour::R).unwrap()).unwrap();
+    std::fs::write(&cdl, text.replace("mos_rvt", "mos_missing")).unwrap();
+    let setup = jleak::validate::Setup { cdl, ..validate_common::setup(true) };
+    let v = jleak::validate::validate_library(&setup, &cache(), &s.per_cell[0]).unwrap();
+    assert!(v.checks.is_empty() && v.out_of_tolerance().is_empty());
+    assert_eq!(v.failures.len(), 8);
+    assert_eq!(v.exit_code(), 3);
+    for f in &v.failures {
+        let text = f.to_string();
+        for want in [DFF, "leakage when (", "SS 150 C", "decks/validate_leakage_tran.sp", "mos_missing"] {
+            assert!(text.contains(want), "no '{want}' in {text}");
+        }
+        // the runner keeps a failed run's folder for inspection; these were expected
+        for dir in text.split("run folder kept: ").skip(1).filter_map(|r| r.lines().next()) {
+            let _ = std::fs::remove_dir_all(dir.trim());
+        }
+    }
+}

@@ -14,10 +14,12 @@ pub const CELLS: [&str; 2] = ["DFFHQNx1", "DHLx1"];
 pub const PVT: Pvt = Pvt { corner: Corner::SS, temp: 150.0 };
 
 pub struct Sample {
-    pub dir: tempfile::TempDir,
+    /// Holds the files; removed when the test binary ends.
+    _dir: tempfile::TempDir,
     /// The merged library of both cells.
     pub merged: PathBuf,
-    /// Per-cell files, in the order of [`CELLS`].
+    /// Per-cell files, in the order of [`CELLS`] (used by the fault tests only).
+    #[allow(dead_code)]
     pub per_cell: Vec<PathBuf>,
 }
 
@@ -48,7 +50,7 @@ pub fn sample() -> &'static Sample {
         let cells: Vec<CellInfo> = CELLS.iter().map(|b| cell(b)).collect();
         let (written, merged) = jleak::flow::write_liberty(&kit(), &cache(), &cells, &[PVT], dir.path()).unwrap();
         eprintln!("stage write sample ({}): {:.1} s", CELLS.join(", "), started.elapsed().as_secs_f64());
-        Sample { merged: merged[0].clone(), per_cell: written.iter().map(|w| w.path.clone()).collect(), dir }
+        Sample { merged: merged[0].clone(), per_cell: written.iter().map(|w| w.path.clone()).collect(), _dir: dir }
     })
 }
 
