@@ -138,9 +138,13 @@ Reading the numbers:
   which value), units, and netlist/model selection — the planted faults below show it catches
   those with large margins.
 - **Pin capacitance: the validator finds +0.4 … +0.9 % more in R and L, ±0.04 % in SL**
-  (ICGx1 +0.1 … +0.6 % in all three). Not investigated further; the likely cause is the longer
-  window (950 ps against 480 ps after the edge), which takes in slow settling charge of the
-  higher-threshold flavours. Well inside 5 %.
+  (ICGx1 +0.1 … +0.6 % in all three). Cause, measured on DFFHQNx1 R SS 150 C: the window. With
+  the validator's edges 500 ps apart instead of 1 ns (window to 430 ps after the edge, like the
+  writer's 480 ps) its D/CLK values move from +0.74 % to −0.09 % of the library's. So about
+  0.8 % of a pin's charge in R arrives more than 0.45 ns after the edge (slow settling of
+  internal nodes behind the pin); the writer's 480 ps window leaves it out. Well inside 5 %, but
+  a systematic low bias of the written pin capacitances in R and L (noted for the writer, not
+  changed here).
 - Not validated here: `cell_leakage_power` (the writer's mean of the states; OpenSTA uses it only
   for uncovered states, and the writer covers all), and `leakage_power` groups on a ground pin
   (none written). The issue's "points the fit never saw" does not apply: the Liberty values are
