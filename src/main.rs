@@ -178,8 +178,9 @@ struct ValidateArgs {
     /// Extracted netlist the pin capacitance is measured on (default: the kit's, of --flavour).
     #[arg(long)]
     extracted: Option<PathBuf>,
-    #[arg(long, default_value = "R")]
-    flavour: Flavour,
+    /// Flavour of the default netlists (default: from the library's cell names).
+    #[arg(long)]
+    flavour: Option<Flavour>,
     #[arg(long)]
     corner: Corner,
     #[arg(long, allow_hyphen_values = true)]
@@ -400,9 +401,13 @@ fn run(cli: Cli) -> Result<()> {
         Command::Merge { out, files } => merge(&files, &out)?,
         Command::Validate(a) => {
             let kit = Kit::from_env()?;
+            let flavour = match a.flavour {
+                Some(f) => f,
+                None => jleak::validate::library_flavour(&read_liberty(&a.lib)?)?,
+            };
             let setup = jleak::validate::Setup {
-                cdl: a.netlists.map_or_else(|| kit.cdl(a.flavour), Ok)?,
-                extracted: a.extracted.map_or_else(|| kit.extracted(a.flavour), Ok)?,
+                cdl: a.netlists.map_or_else(|| kit.cdl(flavour), Ok)?,
+                extracted: a.extracted.map_or_else(|| kit.extracted(flavour), Ok)?,
                 kit,
                 corner: a.corner,
                 temp: a.temp,

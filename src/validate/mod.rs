@@ -26,7 +26,7 @@ use crate::kit::{corner_vdd, Corner, Kit};
 use crate::liberty::{read_liberty, Library};
 use crate::spice::Cache;
 
-pub use target::{cell_target, CellTarget};
+pub use target::{cell_target, library_flavour, CellTarget};
 
 /// Largest accepted |found / expected − 1| of a leakage value.
 pub const LEAKAGE_TOL: f64 = 0.05;

@@ -50,6 +50,17 @@ fn split_name(name: &str) -> Result<(String, Flavour)> {
         .with_context(|| format!("cell {name}: the name does not end in an ASAP7 flavour suffix"))
 }
 
+/// The flavour of every cell of a library (from the names); an error if they differ.
+pub fn library_flavour(lib: &Library) -> Result<Flavour> {
+    let mut flavours = lib.cells.iter().map(|c| split_name(&c.name).map(|(_, f)| f)).collect::<Result<Vec<_>>>()?;
+    flavours.dedup();
+    match flavours.as_slice() {
+        [f] => Ok(*f),
+        [] => anyhow::bail!("the library has no cells"),
+        _ => anyhow::bail!("the library mixes flavours {flavours:?}: give --flavour"),
+    }
+}
+
 /// Resolves one library cell against the CDL `netlist`. `watts` and `farads` are the library's
 /// leakage and capacitance units. Returns the target and what the library leaves unresolved
 /// (a `when` matching no reachable state or the same state as another, a state without a
@@ -105,5 +116,8 @@ mod tests {
         assert_eq!(split_name("DFFHQNx1_ASAP7_75t_SL").unwrap(), ("DFFHQNx1".to_string(), Flavour::SL));
         assert_eq!(split_name("DHLx1_ASAP7_75t_R").unwrap(), ("DHLx1".to_string(), Flavour::R));
         assert!(split_name("INVx1").is_err());
+        let lib = |cells: &str| crate::liberty::parse_liberty(&format!("library (x) {{ {cells} }}"), "t").unwrap();
+        assert_eq!(library_flavour(&lib("cell (A_ASAP7_75t_L) { } cell (B_ASAP7_75t_L) { }")).unwrap(), Flavour::L);
+        assert!(library_flavour(&lib("cell (A_ASAP7_75t_L) { } cell (B_ASAP7_75t_R) { }")).is_err());
     }
 }

@@ -74,7 +74,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak prove-stacks --flavour ... --corner ... [--temps 0,125] [--report F]` | all stacks of depth 2-4 |
 | `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
-| `jleak validate LIB --corner SS --temp 150 [--flavour R] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
+| `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
