@@ -2,14 +2,17 @@
 *
 * The circuit of validate_leakage_tran.sp with every input a DC source at its final level and
 * every node seeded (.nodeset) with its voltage at the end of the hold: the settled state.
-* Plain rails (VSS at ngspice's ground); the VDD source's own branch current is the supply
-* current, VSS is an ammeter.
+* Rails: VSS at {{vss}} V and VDD at {{vdd}} V: plain (VSS at ngspice's ground) first, split
+* (VSS at -Vdd/2, VDD at +Vdd/2) where no plain operating point converges (FF -40 C: "timestep
+* too small" in ngspice's transient op on some states). The VDD source's own branch current is
+* the supply current; VSS is an ammeter to its rail.
 .include "{{model_card}}"
 .options itl1=5000 {{options}}
 
 {{cell_subckt}}
 VDD vdd 0 {{vdd}}
-VSS vss 0 0
+VRAILN vssrail 0 {{vss}}
+VSS vss vssrail 0
 {{inputs}}
 X1 {{ports}} {{cell}}
 {{loads}}

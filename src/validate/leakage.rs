@@ -3,7 +3,8 @@
 //! How it differs from the writer's set-up (`src/cell/leakage.rs`), so that a fault there is
 //! not repeated here: one state per deck (the writer puts every state of a cell in one
 //! circuit); plain rails, VSS at ngspice's ground (the writer reads the VDD branch with VDD at
-//! ground and VSS at −Vdd); a power-up from 0 V as the only start (the writer starts from the
+//! ground and VSS at −Vdd; split rails at ±Vdd/2 are the validator's fallback for the operating
+//! point); a power-up from 0 V as the only start (the writer starts from the
 //! operating point first); 500 ps per input change with 20 ps edges (writer: 200 ps, 10 ps);
 //! a 20 µs hold (writer: 10 µs); 2 fF output loads (writer: 1 fF); the supply current read
 //! from the VDD source itself (writer: a zero-volt ammeter per instance); the state from the
@@ -42,7 +43,8 @@ const GROWTH: f64 = 1.25;
 /// tighter charge tolerance cured it in the writer's runs).
 const TRAN_OPTIONS: [&str; 2] = ["", "chgtol=1e-16"];
 /// Operating-point settings, tried in turn.
-const OP_OPTIONS: [&str; 3] = ["gmin=1e-18 abstol=1e-15 reltol=1e-5", "gmin=1e-18 abstol=1e-14", "gmin=1e-15 abstol=1e-14"];
+const OP_OPTIONS: [&str; 4] =
+    ["gmin=1e-18 abstol=1e-15 reltol=1e-5", "gmin=1e-18 abstol=1e-15 reltol=1e-4", "gmin=1e-18 abstol=1e-14", "gmin=1e-15 abstol=1e-14"];
 /// Accepted current imbalance (VDD in + inputs in − VSS out): this share of the VDD current or 1 pA.
 const KCL_REL: f64 = 0.02;
 
@@ -201,31 +203,39 @@ pub fn tran_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, opt
     deck(setup, "validate_leakage_tran.sp", TRAN_TEMPLATE, vars, "validate_tran.txt", label, 600)
 }
 
-/// The operating point of one state seeded with `seed` (node, volts).
-pub fn op_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, seed: &[(String, f64)], options: &str) -> Result<Deck> {
+/// Potentials of VSS tried in turn for the operating point: plain, then split rails (VSS at
+/// −Vdd/2), as a fraction of Vdd.
+const OP_VSS: [f64; 2] = [0.0, -0.5];
+
+/// The operating point of one state seeded with `seed` (node, volts above VSS), with VSS at
+/// `low` volts.
+pub fn op_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, low: f64, seed: &[(String, f64)], options: &str) -> Result<Deck> {
     let c = circuit(t, state)?;
     let inputs: Vec<String> = c
         .inputs
         .iter()
         .zip(&state.inputs)
-        .map(|((src, node), (_, high))| format!("{src} {node} 0 {}", num(if *high { vdd } else { 0.0 })))
+        .map(|((src, node), (_, high))| format!("{src} {node} 0 {}", num(low + if *high { vdd } else { 0.0 })))
         .collect();
-    let nodesets: Vec<String> = seed.iter().map(|(n, v)| format!(".nodeset v({n})={}", num(*v))).collect();
+    let nodesets: Vec<String> = seed.iter().map(|(n, v)| format!(".nodeset v({n})={}", num(low + *v))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(&c));
     let mut vars = common(setup, t, state, vdd, &c)?;
+    vars.retain(|(k, _)| *k != "vdd");
     vars.extend([
+        ("vdd", num(low + vdd)),
+        ("vss", num(low)),
         ("options", options.to_string()),
         ("inputs", inputs.join("\n")),
         ("nodesets", nodesets.join("\n")),
         ("vectors", vectors.join(" ")),
     ]);
-    let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
+    let label = format!("{} {} {} C, state {}, VSS at {} V, {options}", t.info.name, setup.corner, num(setup.temp), state.when(), num(low));
     deck(setup, "validate_leakage_op.sp", OP_TEMPLATE, vars, "validate_op.txt", label, 30)
 }
 
 /// Runs the set-up transient through its ladder; the node voltages at the end of the hold.
-fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<Vec<(String, f64)>> {
+fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<(Vec<(String, f64)>, WrTable)> {
     let nodes = circuit(t, state)?.nodes;
     let mut failures = Vec::new();
     for options in TRAN_OPTIONS {
@@ -233,7 +243,8 @@ fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
         let result = cache.run(&d).and_then(|out| {
             let tab = WrTable::parse(out.file("validate_tran.txt")?).with_context(|| d.describe())?;
             let last = tab.rows.last().with_context(|| format!("{}: no rows in the hold", d.describe()))?;
-            nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()
+            let seed = nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()?;
+            Ok((seed, tab))
         });
         match result {
             Ok(seed) => return Ok(seed),
@@ -249,14 +260,14 @@ fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
 fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64, seed: &[(String, f64)]) -> Result<f64> {
     let c = circuit(t, state)?;
     let mut failures = Vec::new();
-    for options in OP_OPTIONS {
-        let d = op_deck(setup, t, state, vdd, seed, options)?;
+    for (low, options) in OP_VSS.iter().flat_map(|f| OP_OPTIONS.iter().map(move |o| (f * vdd, *o))) {
+        let d = op_deck(setup, t, state, vdd, low, seed, options)?;
         let result = cache.run(&d).and_then(|out| {
             let tab = WrTable::parse(out.file("validate_op.txt")?).with_context(|| d.describe())?;
             let row = tab.rows.first().with_context(|| format!("{}: no operating point row", d.describe()))?;
             let get = |v: &str| -> Result<f64> { Ok(row[tab.col(v)?]) };
             for (n, v_end) in seed {
-                let v = get(&format!("v({n})"))?;
+                let v = get(&format!("v({n})"))? - low;
                 if let Some(l) = level(*v_end, vdd) {
                     if level(v, vdd) != Some(l) {
                         bail!("{}: node {n} left its level ({v_end} V at the end of the hold, {v} V settled)", d.describe());
@@ -264,7 +275,7 @@ fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
                 }
             }
             for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
-                let v = get(&format!("v({node})"))?;
+                let v = get(&format!("v({node})"))? - low;
                 if level(v, vdd) != Some(*want) {
                     bail!("{}: output {pin} at {v} V, the when says {}", d.describe(), u8::from(*want));
                 }
@@ -290,17 +301,63 @@ fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
     bail!("no settled operating point:\n{}", failures.join("\n"))
 }
 
+/// Relative change of the mean VDD current between the two halves of the written window that a
+/// state sampled at the hold's end may show.
+const HOLD_SETTLED: f64 = 0.005;
+
+/// The VDD current at the end of the hold, where no operating point converges: the mean over
+/// the written window, accepted only if the outputs hold the `when`'s levels, the mean changed
+/// by less than [`HOLD_SETTLED`] between the window's halves, and the mean currents balance
+/// (2 % or 2 pA: transient branch currents are quantised at about 1 pA).
+fn hold_current(t: &CellTarget, state: &CellState, vdd: f64, tab: &WrTable) -> Result<f64> {
+    let c = circuit(t, state)?;
+    let last = tab.rows.last().context("no rows in the hold")?;
+    for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
+        let v = last[tab.col(&format!("v({node})"))?];
+        if level(v, vdd) != Some(*want) {
+            bail!("output {pin} at {v} V at the hold's end, the when says {}", u8::from(*want));
+        }
+    }
+    let half = tab.rows.len() / 2;
+    if half < 2 {
+        bail!("only {} points in the written window", tab.rows.len());
+    }
+    let mean = |name: &str, rows: &[Vec<f64>]| -> Result<f64> {
+        let k = tab.col(name)?;
+        Ok(rows.iter().map(|r| r[k]).sum::<f64>() / rows.len() as f64)
+    };
+    let (first, second) = (-mean("i(VDD)", &tab.rows[..half])?, -mean("i(VDD)", &tab.rows[half..])?);
+    if ((second / first) - 1.0).abs().is_nan() || ((second / first) - 1.0).abs() >= HOLD_SETTLED {
+        bail!("VDD current still moving over the hold's end: {first:e} A then {second:e} A");
+    }
+    let i_vdd = -mean("i(VDD)", &tab.rows)?;
+    let mut i_in = 0.0;
+    for (src, _) in &c.inputs {
+        i_in -= mean(&format!("i({src})"), &tab.rows)?;
+    }
+    let residual = i_vdd + i_in - mean("i(VSS)", &tab.rows)?;
+    if i_vdd.is_nan() || i_vdd <= 0.0 || residual.abs() > 2e-12_f64.max(KCL_REL * i_vdd) {
+        bail!("mean currents over the hold's end do not balance: VDD {i_vdd:e} A, residual {residual:e} A");
+    }
+    Ok(i_vdd)
+}
+
 /// Replays leakage group `k` of the cell and compares.
 pub fn check_state(setup: &Setup, cache: &Cache, t: &CellTarget, k: usize, vdd: f64) -> Result<Check, SimulatorFailure> {
     let target = &t.leakage[k];
     let state = &t.states[target.state];
-    let measured = set_up(setup, cache, t, state, vdd).and_then(|seed| settle(setup, cache, t, state, vdd, &seed));
+    // the settled operating point; where none converges, the end of the hold if it has settled
+    let measured = set_up(setup, cache, t, state, vdd).and_then(|(seed, tab)| match settle(setup, cache, t, state, vdd, &seed) {
+        Ok(i) => Ok((i, false)),
+        Err(op) => hold_current(t, state, vdd, &tab).map(|i| (i, true)).map_err(|hold| anyhow::anyhow!("{op:#}\nand at the hold's end: {hold:#}")),
+    });
     match measured {
-        Ok(i_vdd) => Ok(Check {
+        Ok((i_vdd, from_hold)) => Ok(Check {
             cell: t.info.name.clone(),
             quantity: Quantity::Leakage { when: target.when.clone() },
             expected: target.expected,
             found: i_vdd * vdd,
+            from_hold,
         }),
         Err(e) => Err(SimulatorFailure {
             cell: t.info.name.clone(),

@@ -73,6 +73,8 @@ pub struct Check {
     pub quantity: Quantity,
     pub expected: f64,
     pub found: f64,
+    /// Leakage sampled at the end of the set-up transient's hold (no operating point converged).
+    pub from_hold: bool,
 }
 
 impl Check {
@@ -114,7 +116,11 @@ impl fmt::Display for Check {
             self.ratio(),
             100.0 * self.error(),
             100.0 * self.tolerance()
-        )
+        )?;
+        if self.from_hold {
+            write!(f, " [sampled at the hold's end]")?;
+        }
+        Ok(())
     }
 }
 
@@ -209,9 +215,10 @@ impl Validation {
         };
         let (l, c) = (errors(true), errors(false));
         s.push_str(&format!(
-            "{}: {} leakage values (worst {:+.2} %), {} pin capacitances (worst {:+.2} %); {} out of tolerance, {} simulator failures, {} library problems\n",
+            "{}: {} leakage values ({} sampled at the hold's end; worst {:+.2} %), {} pin capacitances (worst {:+.2} %); {} out of tolerance, {} simulator failures, {} library problems\n",
             self.library,
             l.len(),
+            self.checks.iter().filter(|c| c.from_hold).count(),
             100.0 * crate::report::stats::worst(&l),
             c.len(),
             100.0 * crate::report::stats::worst(&c),

@@ -194,6 +194,7 @@ pub fn check_pin(setup: &Setup, cache: &Cache, netlist: &Netlist, t: &CellTarget
         quantity: Quantity::Capacitance { pin: target.pin.clone(), attribute: attribute.into() },
         expected,
         found,
+        from_hold: false,
     };
     let mut out = Vec::new();
     if let Some(c) = target.capacitance {
