@@ -43,7 +43,7 @@ ngspice, on the transistor netlists, with the validator's own decks, and compare
 | hold | 10 µs, last half written | 20 µs, last 2 µs written |
 | output load | 1 fF | 2 fF |
 | supply current | 0 V ammeter per instance | the VDD source's own branch current |
-| fallbacks | per-state transients, transient-end sample when no op converges | none: no op → simulator failure |
+| op fallbacks | plain rails, per-state ops, transient-end sample | split rails (VSS at −Vdd/2, VDD at +Vdd/2), reltol 1e-4, then the hold's end (last 2 µs; halves within 0.5 %, outputs, KCL 2 % or 2 pA), marked `[sampled at the hold's end]` |
 | pin cap charge | CCCS charge meter into 1 fF ‖ 100 MΩ, all pins in one deck | ngspice `.meas integ` of the source current, one deck per pin |
 | pin cap edges | 10 ps ramps 500 ps apart, 2 ps max step, window to 480 ps after the edge | 20 ps ramps 1 ns apart, 0.5 ps max step, window to 950 ps |
 | states source | kit Liberty groups | the validated library's groups |
@@ -67,6 +67,7 @@ Libraries written afresh with `jleak liberty --cell all --flavour R,L,SL --corne
 | L | SS 150 C | 92 | −0.002 % | 57 | +0.48 % | 0 | 0 | 0 | 37 s / 604 s |
 | SL | SS 150 C | 92 | +0.000 % | 57 | +0.60 % | 0 | 0 | 0 | 30 s / 574 s |
 | R | FF 125 C (0.77 V) | 92 | −0.016 % | 57 | +0.55 % | 0 | 0 | 0 | 26 s / 798 s |
+| R | FF −40 C (0.77 V), 6 cells, leakage only | 58 (6 at the hold's end) | −1.76 % | – | – | 0 | 2 | 0 | 681 s / – |
 
 Per cell kind (worst |error| over R, L, SL at SS 150 C; leakage / pin capacitance):
 
@@ -129,6 +130,28 @@ Per cell and flavour:
 | DHLx1_ASAP7_75t_R | 6 | 0.001 % | -0.004 % | 6 | +0.529 % | 0 | 0 |
 | DLLx2_ASAP7_75t_R | 6 | 0.002 % | -0.006 % | 6 | +0.534 % | 0 | 0 |
 | ICGx1_ASAP7_75t_R | 12 | 0.002 % | +0.006 % | 9 | +0.180 % | 0 | 0 |
+
+**R, FF −40 C, leakage only** (SDFHx2 is missing: the writer stopped on it at FF −40 C, the
+lead's open convergence work; the other six per-cell files were merged with `jleak merge`)
+
+| cell | leakage values | median abs error | worst error | pin cap values | worst error | out of tolerance | simulator failures |
+|---|---|---|---|---|---|---|---|
+| DFFASRHQNx1_ASAP7_75t_R | 19 | 0.075 % | -1.764 % | 0 | - | 0 | 1 |
+| DFFHQNx1_ASAP7_75t_R | 7 | 0.287 % | +1.402 % | 0 | - | 0 | 1 |
+| DFFLQNx1_ASAP7_75t_R | 8 | 0.762 % | +1.724 % | 0 | - | 0 | 0 |
+| DHLx1_ASAP7_75t_R | 6 | 0.654 % | -0.971 % | 0 | - | 0 | 0 |
+| DLLx2_ASAP7_75t_R | 6 | 0.293 % | +0.698 % | 0 | - | 0 | 0 |
+| ICGx1_ASAP7_75t_R | 12 | 0.286 % | +0.785 % | 0 | - | 0 | 0 |
+
+At FF −40 C the leakage is 50–300 pA and the validator's own set-up has a harder time: with plain
+rails alone 12 of 60 states found no operating point ("timestep too small" in ngspice's
+transient op from the nodeset); split rails and reltol 1e-4 brought that to 8, the hold's-end
+sample to **2 simulator failures**, both because the VDD current was still drifting over the
+last 2 µs of the 20 µs hold (0.6 % and 1.1 % between the window's halves):
+DFFHQNx1 `(CLK * D * !QN)` and DFFASRHQNx1 `(!CLK * D * RESETN * !SETN * !QN)`. They are reported
+as simulator failures (exit 3), not values. The agreement is 0.3–1.8 % instead of 1e-4: the
+VDD branch current at plain rails is quantised at about 1 pA (the project notes), 1 % of these
+currents. A longer hold at cold corners would settle the two; not done.
 
 Reading the numbers:
 
