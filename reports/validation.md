@@ -223,5 +223,6 @@ the project's writer, validated: 14 leakage values and 12 pin capacitance attrib
 tolerance) and `tests/validate_faults.rs` (the four faults and the simulator-failure class). Each
 stage prints its time (`stage …: s`). Measured with an empty ngspice cache,
 `RAYON_NUM_THREADS=2 cargo test --test validate_sample --test validate_faults -- --test-threads=2`:
-**93 s wall, 127 s CPU** (write sample 10.5 s, length sensitivity of 24 devices 49 s, pin
-capacitance re-measurement 20 s, the rest seconds); with a warm cache 8 s.
+**83 s wall, 154 s CPU** (write sample 10.9 s, length sensitivity of 24 devices 42 s, pin
+capacitance re-measurement about 20 s, the rest seconds); with a warm cache under 10 s. In the
+whole `cargo test --release` with the shared warm cache the suite took 2 min 30 s.
