@@ -10,3 +10,4 @@ pub mod report;
 pub mod spice;
 pub mod stack;
 pub mod solver;
+pub mod validate;

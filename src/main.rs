@@ -219,6 +219,9 @@ enum Command {
         #[arg(long, value_delimiter = ',', default_value = "1,3,7")]
         sizes: Vec<usize>,
     },
+    /// Plays every leakage value and pin capacitance of a written Liberty back in ngspice and
+    /// compares (exit 2: values out of tolerance, 3: a simulator failure).
+    Validate(ValidateArgs),
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -230,6 +233,31 @@ enum Command {
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
     },
+}
+
+#[derive(Args, Clone)]
+struct ValidateArgs {
+    /// The Liberty file to validate.
+    lib: PathBuf,
+    /// Schematic netlist (CDL) the leakage is replayed on (default: the kit's, of --flavour).
+    #[arg(long)]
+    netlists: Option<PathBuf>,
+    /// Extracted netlist the pin capacitance is measured on (default: the kit's, of --flavour).
+    #[arg(long)]
+    extracted: Option<PathBuf>,
+    /// Flavour of the default netlists (default: from the library's cell names).
+    #[arg(long)]
+    flavour: Option<Flavour>,
+    #[arg(long)]
+    corner: Corner,
+    #[arg(long, allow_hyphen_values = true)]
+    temp: f64,
+    /// Leakage only (no pin capacitance).
+    #[arg(long)]
+    leakage_only: bool,
+    /// Also print a markdown table of the errors per cell.
+    #[arg(long)]
+    table: bool,
 }
 
 #[derive(Args, Clone)]
@@ -477,6 +505,28 @@ fn run(cli: Cli) -> Result<()> {
             for line in jleak::solver::table::prepare(&kit, &cache, &pairs(&sel.flavour, &sel.corner))? {
                 println!("{line}");
             }
+        }
+        Command::Validate(a) => {
+            let kit = Kit::from_env()?;
+            let flavour = match a.flavour {
+                Some(f) => f,
+                None => jleak::validate::library_flavour(&read_liberty(&a.lib)?)?,
+            };
+            let setup = jleak::validate::Setup {
+                cdl: a.netlists.map_or_else(|| kit.cdl(flavour), Ok)?,
+                extracted: a.extracted.map_or_else(|| kit.extracted(flavour), Ok)?,
+                kit,
+                corner: a.corner,
+                temp: a.temp,
+                leakage_only: a.leakage_only,
+            };
+            let v = jleak::validate::validate_library(&setup, &Cache::from_env()?, &a.lib)?;
+            print!("{}", v.summary());
+            if a.table {
+                print!("{}", v.per_cell_table());
+            }
+            eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
+            std::process::exit(v.exit_code());
         }
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;
