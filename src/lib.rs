@@ -8,3 +8,4 @@ pub mod netlist;
 pub mod report;
 pub mod spice;
 pub mod stack;
+pub mod variant;

@@ -153,6 +153,21 @@ enum Command {
         out: PathBuf,
         files: Vec<PathBuf>,
     },
+    /// Stack-forcing variants (split footer, sleepy keeper) of the selected cells: leakage in
+    /// active and sleep mode, retention and clock-to-output delay in ngspice, one JSON file per
+    /// cell, flavour and corner under --out.
+    Variants {
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Cells by kit base name, comma-separated.
+        #[arg(long, value_delimiter = ',', default_value = "DFFHQNx1,DHLx1")]
+        cell: Vec<String>,
+        /// Corners, e.g. SS_125C,SS_150C,FF_M40C.
+        #[arg(long, value_delimiter = ',', default_value = "SS_125C")]
+        pvt: Vec<Pvt>,
+        #[arg(short, long, default_value = "out/variants")]
+        out: PathBuf,
+    },
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -379,6 +394,21 @@ fn run(cli: Cli) -> Result<()> {
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
+        Command::Variants { flavour, cell, pvt, out } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };
+            let (done, failed) = jleak::variant::batch::run(&kit, &cache, &sel.cells(&kit, &flavour)?, &pvt, &out)?;
+            for v in &done {
+                println!("{} {} {}: written", v.base, v.flavour, v.pvt.name());
+            }
+            for f in &failed {
+                eprintln!("FAILED {f}");
+            }
+            println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+            if !failed.is_empty() {
+                bail!("{} of {} jobs failed", failed.len(), failed.len() + done.len());
+            }
+        }
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

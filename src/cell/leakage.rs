@@ -158,6 +158,17 @@ pub struct SupplyComponents {
     pub gate: f64,
     pub junction: f64,
     pub closure: f64,
+    /// Every device's channel current and drain-source voltage at the operating point: the
+    /// devices that hold a large |Vds| are the off devices that set the leakage.
+    pub devices: Vec<DeviceCurrent>,
+}
+
+/// One device's channel current (`ids`, magnitude) and |Vds| at a state's operating point.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct DeviceCurrent {
+    pub device: String,
+    pub ids: f64,
+    pub vds: f64,
 }
 
 /// Operating-point variables of every device read for [`SupplyComponents`].
@@ -171,6 +182,38 @@ fn probe_vectors(cell: &CellInfo, ids: &[usize]) -> Vec<String> {
     ids.iter().flat_map(|&s| cell.devices.iter().flat_map(move |d| OPVARS.iter().map(move |v| opvar(s, &d.name, v)))).collect()
 }
 
+
+/// Absolute potential of net `net` of state instance `s` in an operating point read by `get`:
+/// rails and inputs from their sources, outputs and internal nets from the written vectors.
+fn net_potential(job: &LeakageJob, state: &CellState, s: usize, net: &str, frame: Frame, get: &dyn Fn(&str) -> Result<f64>) -> Result<f64> {
+    let low = frame.low(job.vdd);
+    let is = |pin: &str| net.eq_ignore_ascii_case(pin);
+    if is(&pg(job.cell, "VDD")?) {
+        return Ok(low + job.vdd);
+    }
+    if is(&pg(job.cell, "VSS")?) {
+        return Ok(low);
+    }
+    if let Some((_, v)) = state.inputs.iter().find(|(p, _)| is(p)) {
+        return Ok(if *v { low + job.vdd } else { low });
+    }
+    if let Some((p, _)) = state.outputs.iter().find(|(p, _)| is(p)) {
+        return get(&format!("v(out{s}_{})", p.to_ascii_lowercase()));
+    }
+    get(&format!("v(x{s}.{})", net.to_ascii_lowercase()))
+}
+
+fn device_currents(job: &LeakageJob, state: &CellState, s: usize, frame: Frame, get: &dyn Fn(&str) -> Result<f64>) -> Result<Vec<DeviceCurrent>> {
+    job.cell
+        .devices
+        .iter()
+        .map(|d| {
+            let vd = net_potential(job, state, s, &d.drain, frame, get)?;
+            let vs = net_potential(job, state, s, &d.source, frame, get)?;
+            Ok(DeviceCurrent { device: d.name.clone(), ids: get(&opvar(s, &d.name, "ids"))?.abs(), vds: (vd - vs).abs() })
+        })
+        .collect()
+}
 
 fn components(cell: &CellInfo, vdd_pin: &str, state: usize, i_vdd: f64, get: &dyn Fn(&str) -> Result<f64>) -> Result<SupplyComponents> {
     let on = |n: &str| n.eq_ignore_ascii_case(vdd_pin);
@@ -197,7 +240,7 @@ fn components(cell: &CellInfo, vdd_pin: &str, state: usize, i_vdd: f64, get: &dy
             junction += v("ijdb")? + v("igidl")?;
         }
     }
-    Ok(SupplyComponents { channel, gate, junction, closure: (channel + gate + junction) / i_vdd - 1.0 })
+    Ok(SupplyComponents { channel, gate, junction, closure: (channel + gate + junction) / i_vdd - 1.0, devices: Vec::new() })
 }
 
 /// Internal nets of the cell (device terminals that are not ports), sorted.
@@ -663,7 +706,10 @@ fn settle_check(
             power: i_vdd * job.vdd,
             settled_by: SettledBy::OperatingPoint,
             components: if probe {
-                Some(components(job.cell, &vdd_pin, s, i_vdd, &|v: &str| get(op, row, v))?)
+                let read = |v: &str| get(op, row, v);
+                let mut c = components(job.cell, &vdd_pin, s, i_vdd, &read)?;
+                c.devices = device_currents(job, state, s, frame, &read)?;
+                Some(c)
             } else {
                 None
             },

@@ -12,6 +12,8 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
     ("pin_cap.sp", include_str!("../../decks/pin_cap.sp")),
     ("inverter_op.sp", include_str!("../../decks/inverter_op.sp")),
+    ("variant_sleep.sp", include_str!("../../decks/variant_sleep.sp")),
+    ("variant_delay.sp", include_str!("../../decks/variant_delay.sp")),
 ];
 
 /// Text of the template `decks/<name>`.

@@ -1,0 +1,28 @@
+* jleak sleepy-keeper sleep run: {{title}}
+*
+* One instance of the variant cell per state, each with its own supply, ground and input
+* drivers; SLEEP is one of the inputs. Each instance follows its state's switching sequence in
+* active mode (SLEEP=0, one change per {{step}} s, {{edge}} s edges), then SLEEP rises at
+* {{t_sleep}} s and stays high until {{t_wake}} s, then falls, and the cell runs active until
+* {{tstop}} s.
+* - Sleep leakage: the VDD branch currents averaged over the last half of the sleep window.
+* - Retention: the outputs at {{tstop}} s against the state's expected outputs.
+* Rails shifted (VDD at ngspice's ground, VSS at -Vdd) so that the VDD branch currents are not
+* quantised (see cell_op.sp); abstol in fA because the sleep currents are pA.
+* VBRK forces small, geometrically growing steps after every edge (see cell_tran.sp); the
+* maximum step inside the sleep window is {{tmax}} s.
+.include "{{model_card}}"
+.options {{tran_options}}
+
+{{cell_subckt}}
+{{breakpoints}}
+{{instances}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option temp={{temp}}
+tran {{tmax}} {{tstop}} 0 {{tmax}}
+wrdata sleep.txt {{vectors}}
+.endc
+.end

@@ -1,0 +1,129 @@
+//! Stack-forcing cell variants (split footer, sleepy keeper) derived by code from the kit's
+//! netlists, their state leakage in active and sleep mode, state retention, and the clock-to-
+//! output delay they add.
+//!
+//! Engine: ngspice (src/cell/leakage.rs, decks/variant_*.sp). The native MNA solver (branch
+//! `solver`) is not merged yet: [`Engine`] names the engine of every number, and
+//! [`characterise`] is where a `Engine::Native` arm would compute the same active-mode states.
+
+pub mod batch;
+pub mod delay;
+pub mod rank;
+pub mod sleep;
+pub mod transform;
+
+use anyhow::{bail, Context, Result};
+use serde::Serialize;
+
+use crate::cell::catalogue::CellInfo;
+use crate::cell::leakage::{state_leakage_of, LeakageJob, StateLeakage};
+use crate::cell::states::Behaviour;
+use crate::kit::{corner_vdd, Kit, Pvt};
+use crate::spice::Cache;
+use delay::{clock_to_output, ClockToOutput};
+use rank::OffDevice;
+use sleep::SleepState;
+use transform::Kind;
+
+/// Which engine computed the state leakage.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, serde::Deserialize)]
+pub enum Engine {
+    Ngspice,
+}
+
+/// One cell (original or variant) at one corner.
+#[derive(Clone, Debug, Serialize, serde::Deserialize)]
+pub struct Measured {
+    pub cell: String,
+    /// `None` for the original.
+    pub kind: Option<Kind>,
+    pub devices: usize,
+    /// Active mode: per state, settled operating point (SLEEP=0 for the sleepy keeper).
+    pub active: Vec<StateLeakage>,
+    /// Sleep mode (sleepy keeper only).
+    pub sleep: Vec<SleepState>,
+    pub delay: ClockToOutput,
+}
+
+impl Measured {
+    /// Mean over states of the leakage power, W (the Liberty cell_leakage_power).
+    pub fn mean_active(&self) -> f64 {
+        mean(self.active.iter().map(|s| s.power))
+    }
+
+    pub fn mean_sleep(&self) -> Option<f64> {
+        (!self.sleep.is_empty()).then(|| mean(self.sleep.iter().map(|s| s.power)))
+    }
+
+    /// States whose value was lost in sleep.
+    pub fn lost(&self) -> Vec<&str> {
+        self.sleep.iter().filter(|s| !s.retained).map(|s| s.label.as_str()).collect()
+    }
+}
+
+fn mean(v: impl Iterator<Item = f64>) -> f64 {
+    let (s, n) = v.fold((0.0, 0usize), |(s, n), x| (s + x, n + 1));
+    s / n.max(1) as f64
+}
+
+/// A cell in one flavour at one corner: the original and its variants.
+#[derive(Clone, Debug, Serialize, serde::Deserialize)]
+pub struct CellVariants {
+    pub base: String,
+    pub flavour: crate::kit::Flavour,
+    pub pvt: Pvt,
+    pub vdd: f64,
+    pub engine: Engine,
+    /// The original's off devices by measured off current (the split footer's choice).
+    pub ranking: Vec<OffDevice>,
+    pub split: Vec<String>,
+    pub original: Measured,
+    pub variants: Vec<Measured>,
+}
+
+fn measure(kit: &Kit, cache: &Cache, cell: &CellInfo, kind: Option<Kind>, pvt: Pvt, vdd: f64, orig: &[crate::cell::states::CellState]) -> Result<Measured> {
+    let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
+    let (active, sleep) = match kind {
+        Some(Kind::SleepyKeeper) => {
+            let active = state_leakage_of(cache, &job, &sleep::with_sleep(orig, false), false)?;
+            (active, sleep::sleep_mode(cache, &job, orig)?)
+        }
+        _ => (state_leakage_of(cache, &job, orig, false)?, Vec::new()),
+    };
+    let delay = clock_to_output(cache, &job)?;
+    Ok(Measured { cell: cell.name.clone(), kind, devices: cell.devices.len(), active, sleep, delay })
+}
+
+/// Original, split footer and sleepy keeper of `cell` at `pvt`, all measured in ngspice.
+pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Result<CellVariants> {
+    let vdd = corner_vdd(kit, pvt.corner)?;
+    let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
+    let states = Behaviour::of(cell)?.states()?;
+    let (probed, ranking) = rank::measure_ranking(cache, &job)?;
+    let split = rank::choose(&ranking);
+    let delay = clock_to_output(cache, &job)?;
+    let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay };
+    let mut variants = Vec::new();
+    for kind in Kind::ALL {
+        let v = match kind {
+            Kind::SplitFooter => transform::split_footer(cell, &split)?,
+            Kind::SleepyKeeper => transform::sleepy_keeper(cell)?,
+        };
+        variants.push(measure(kit, cache, &v, Some(kind), pvt, vdd, &states).with_context(|| format!("{} at {}", v.name, pvt.name()))?);
+    }
+    Ok(CellVariants { base: cell.base.clone(), flavour: cell.flavour, pvt, vdd, engine: Engine::Ngspice, ranking, split, original, variants })
+}
+
+/// `<out>/DFFHQNx1_R_SS_125C.json`.
+pub fn result_path(out: &std::path::Path, base: &str, flavour: crate::kit::Flavour, pvt: Pvt) -> std::path::PathBuf {
+    out.join(format!("{base}_{flavour}_{}.json", pvt.name()))
+}
+
+/// The variant cell of `kind` for `cell`, with the split chosen in `result`.
+pub fn variant_cell(cell: &CellInfo, kind: Kind, split: &[String]) -> Result<CellInfo> {
+    match kind {
+        Kind::SplitFooter if split.is_empty() => bail!("{}: no split devices recorded", cell.name),
+        Kind::SplitFooter => transform::split_footer(cell, split),
+        Kind::SleepyKeeper => transform::sleepy_keeper(cell),
+    }
+}

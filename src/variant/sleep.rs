@@ -1,0 +1,322 @@
+//! Sleep mode of the sleepy keeper in ngspice (decks/variant_sleep.sp): every state set up in
+//! active mode, put to sleep, woken; the sleep leakage is the VDD current averaged over the last
+//! half of the sleep window (after a settle check), and retention is whether the outputs after
+//! wake-up are the state's outputs.
+
+use anyhow::{bail, Context, Result};
+use serde::Serialize;
+
+use super::transform::SLEEP_PIN;
+use super::transform::{VIRTUAL_VDD, VIRTUAL_VSS};
+use crate::cell::leakage::LeakageJob;
+use crate::cell::states::CellState;
+use crate::netlist::to_ngspice_subckt;
+use crate::spice::deck::num;
+use crate::spice::{render, Cache, Deck, WrTable};
+
+/// Time per step of a switching sequence, edge time, output load: as the leakage set-up.
+const STEP: f64 = 200e-12;
+const EDGE: f64 = 10e-12;
+const OUTPUT_LOAD: f64 = 1e-15;
+/// Active time after wake-up before the outputs are read.
+const AWAKE: f64 = 1e-9;
+/// Sleep windows tried in turn until the sleep current has settled: the virtual rails are
+/// charged by pA into fF and move over microseconds.
+const SLEEP_WINDOWS: [f64; 3] = [20e-6, 200e-6, 2e-3];
+/// Relative change of the mean VDD current between the two quarters of the last half of the
+/// sleep window below which it counts as settled (the leakage set-up's bound for a
+/// transient-sampled state).
+const SETTLED: f64 = 0.005;
+/// Current balance accepted (VDD in + inputs in − VSS out), relative to VDD or absolute (A):
+/// the leakage set-up's bounds for a transient sample.
+const KCL_REL: f64 = 0.02;
+const KCL_ABS: f64 = 2e-12;
+/// Transient settings tried in turn.
+const TRAN_OPTIONS: [&str; 2] = ["method=gear abstol=1e-15", "method=gear abstol=1e-14 chgtol=1e-16"];
+/// First step after an edge and its geometric growth (see src/cell/leakage.rs).
+const FIRST_STEP: f64 = 2e-12;
+const GROWTH: f64 = 1.2;
+
+/// The states of the original cell with SLEEP added as the last input, held at `sleep` all along.
+pub fn with_sleep(states: &[CellState], sleep: bool) -> Vec<CellState> {
+    states
+        .iter()
+        .map(|s| {
+            let mut s = s.clone();
+            s.inputs.push((SLEEP_PIN.into(), sleep));
+            for row in &mut s.sequence {
+                row.push(sleep);
+            }
+            s
+        })
+        .collect()
+}
+
+/// One state in sleep mode.
+#[derive(Clone, Debug, Serialize, serde::Deserialize)]
+pub struct SleepState {
+    pub label: String,
+    /// Liberty `when` of the state in sleep (`SLEEP` true).
+    pub when: String,
+    /// VDD current averaged over the last half of the sleep window, A.
+    pub i_vdd: f64,
+    pub power: f64,
+    /// Virtual rails at the end of the sleep window, V above VSS.
+    pub vddv: f64,
+    pub vssv: f64,
+    /// Outputs at the end of the sleep window, V above VSS.
+    pub outputs_asleep: Vec<(String, f64)>,
+    /// Whether every output is back at the state's level after wake-up.
+    pub retained: bool,
+    /// Outputs after wake-up, V above VSS.
+    pub outputs_awake: Vec<(String, f64)>,
+    /// Length of the sleep window that settled, s.
+    pub window: f64,
+}
+
+fn ps(t: f64) -> String {
+    format!("{}p", (t * 1e15).round() / 1e3)
+}
+
+/// Geometric step schedule after every edge in `edges` (sorted), to `tstop`, steps at most `tmax`.
+fn breakpoints(edges: &[f64], tstop: f64, tmax: f64) -> Vec<f64> {
+    let mut out = Vec::new();
+    for (k, &start) in edges.iter().enumerate() {
+        let end = edges.get(k + 1).copied().unwrap_or(tstop);
+        let (mut t, mut dt) = (start, FIRST_STEP);
+        while t < end {
+            out.push(t);
+            t += dt;
+            dt = (dt * GROWTH).min(tmax);
+        }
+    }
+    out.push(tstop);
+    out
+}
+
+struct Timeline {
+    t_sleep: f64,
+    t_wake: f64,
+    tstop: f64,
+}
+
+impl Timeline {
+    fn of(states: &[CellState], window: f64) -> Timeline {
+        let steps = states.iter().map(|s| s.sequence.len()).max().unwrap_or(1);
+        let t_sleep = (steps + 1) as f64 * STEP;
+        Timeline { t_sleep, t_wake: t_sleep + window, tstop: t_sleep + window + AWAKE }
+    }
+}
+
+/// The deck: `states` are the active-mode states ([`with_sleep`] false) of the variant.
+pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: &str) -> Result<Deck> {
+    let cell = job.cell;
+    let tl = Timeline::of(states, window);
+    let (vdd_pin, vss_pin) = (cell.kit_cell.pg_pin_of("primary_power")?, cell.kit_cell.pg_pin_of("primary_ground")?);
+    let (low, high) = (-job.vdd, 0.0);
+    let level = |b: bool| if b { high } else { low };
+    let index = |pin: &str| {
+        cell.cdl_ports.iter().position(|p| p.eq_ignore_ascii_case(pin)).with_context(|| format!("cell {}: no port {pin}", cell.name))
+    };
+    let mut text = format!("VRAILP vddrail 0 {}\nVRAILN vssrail 0 {}\n", num(high), num(low));
+    let mut vectors = Vec::new();
+    for (s, state) in states.iter().enumerate() {
+        let mut ports = vec![String::new(); cell.cdl_ports.len()];
+        ports[index(&vdd_pin)?] = format!("vdd{s}");
+        ports[index(&vss_pin)?] = format!("vss{s}");
+        text.push_str(&format!("* state {s}: {}\nVDD{s} vddrail vdd{s} 0\nVSS{s} vss{s} vssrail 0\n", state.label()));
+        for (k, (pin, _)) in state.inputs.iter().enumerate() {
+            ports[index(pin)?] = format!("in{s}_{k}");
+            let mut pts = vec![(0.0, level(state.sequence[0][k]))];
+            if pin == SLEEP_PIN {
+                pts.extend([(tl.t_sleep, low), (tl.t_sleep + EDGE, high), (tl.t_wake, high), (tl.t_wake + EDGE, low)]);
+            } else {
+                for (step, w) in state.sequence.windows(2).enumerate() {
+                    if w[0][k] != w[1][k] {
+                        let t = (step + 1) as f64 * STEP;
+                        pts.extend([(t, level(w[0][k])), (t + EDGE, level(w[1][k]))]);
+                    }
+                }
+            }
+            let body: Vec<String> = pts.iter().map(|(t, v)| format!("{} {}", ps(*t), num(*v))).collect();
+            text.push_str(&format!("VIN{s}_{k} in{s}_{k} 0 PWL({})\n", body.join(" ")));
+            vectors.push(format!("i(VIN{s}_{k})"));
+        }
+        for (pin, _) in &state.outputs {
+            let node = format!("out{s}_{pin}").to_ascii_lowercase();
+            ports[index(pin)?] = node.clone();
+            text.push_str(&format!("CL{s}_{pin} {node} vssrail {}\n", num(OUTPUT_LOAD)));
+            vectors.push(format!("v({node})"));
+        }
+        if let Some(i) = ports.iter().position(String::is_empty) {
+            bail!("{}: CDL port {} has no pin in the state", job.describe(), cell.cdl_ports[i]);
+        }
+        text.push_str(&format!("X{s} {} {}\n", ports.join(" "), cell.name));
+        vectors.extend([format!("i(VDD{s})"), format!("i(VSS{s})"), format!("v(x{s}.{VIRTUAL_VDD})"), format!("v(x{s}.{VIRTUAL_VSS})")]);
+    }
+    let steps = states.iter().map(|s| s.sequence.len()).max().unwrap_or(1);
+    let mut edges: Vec<f64> = (0..steps).map(|k| k as f64 * STEP).collect();
+    edges.extend([tl.t_sleep, tl.t_wake]);
+    let tmax = window / 200.0;
+    let bp: Vec<String> = breakpoints(&edges, tl.tstop, tmax).iter().map(|t| format!("{} 0", ps(*t))).collect();
+    let card = job.kit.model_card(job.corner)?;
+    let vars = vec![
+        ("title", format!("{} sleep {} us", job.describe(), window * 1e6)),
+        ("step", ps(STEP)),
+        ("edge", ps(EDGE)),
+        ("t_sleep", ps(tl.t_sleep)),
+        ("t_wake", ps(tl.t_wake)),
+        ("tstop", ps(tl.tstop)),
+        ("tmax", ps(tmax)),
+        ("model_card", card.display().to_string()),
+        ("tran_options", options.to_string()),
+        ("cell_subckt", to_ngspice_subckt(&cell.subckt())),
+        ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
+        ("instances", text),
+        ("temp", num(job.temp)),
+        ("vectors", vectors.join(" ")),
+    ];
+    Ok(Deck {
+        template: "variant_sleep.sp".into(),
+        label: format!("{} sleep {} us", job.describe(), window * 1e6),
+        text: render("variant_sleep.sp", &vars)?,
+        includes: vec![card],
+        osdi: job.kit.osdi()?,
+        outputs: vec!["sleep.txt".into()],
+        time_limit: std::time::Duration::from_secs(900),
+    })
+}
+
+/// Time-weighted mean of column `c` over rows with time in [a, b].
+fn mean_over(t: &WrTable, c: usize, a: f64, b: f64) -> f64 {
+    let pts: Vec<(f64, f64)> = t.rows.iter().filter(|r| r[0] >= a && r[0] <= b).map(|r| (r[0], r[c])).collect();
+    let (mut area, mut span) = (0.0, 0.0);
+    for w in pts.windows(2) {
+        let dt = w[1].0 - w[0].0;
+        area += dt * (w[0].1 + w[1].1) / 2.0;
+        span += dt;
+    }
+    if span > 0.0 {
+        area / span
+    } else {
+        f64::NAN
+    }
+}
+
+/// Value of column `c` at the last row with time ≤ `at`.
+fn at_time(t: &WrTable, c: usize, at: f64) -> f64 {
+    t.rows.iter().take_while(|r| r[0] <= at).last().map_or(f64::NAN, |r| r[c])
+}
+
+/// Reads one run: per state the settled sleep current, rails and retention; an error names the
+/// state that has not settled or whose currents do not balance.
+fn analyse(job: &LeakageJob, states: &[CellState], window: f64, t: &WrTable) -> Result<Vec<SleepState>> {
+    let tl = Timeline::of(states, window);
+    let low = -job.vdd;
+    let (q1, q2, q3) = (tl.t_wake - window / 2.0, tl.t_wake - window / 4.0, tl.t_wake);
+    let mut out = Vec::new();
+    for (s, state) in states.iter().enumerate() {
+        let fail = |what: String| anyhow::anyhow!("{}, state {s} ({}), sleep {} us: {what}", job.describe(), state.label(), window * 1e6);
+        let vdd_col = t.col(&format!("i(VDD{s})"))?;
+        let (first, second) = (mean_over(t, vdd_col, q1, q2), mean_over(t, vdd_col, q2, q3));
+        let drift = (second / first - 1.0).abs();
+        if drift.is_nan() || drift >= SETTLED {
+            return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A")));
+        }
+        let i_vdd = mean_over(t, vdd_col, q1, q3);
+        let i_vss = mean_over(t, t.col(&format!("i(VSS{s})"))?, q1, q3);
+        let mut i_in = 0.0;
+        for k in 0..state.inputs.len() {
+            i_in -= mean_over(t, t.col(&format!("i(VIN{s}_{k})"))?, q1, q3);
+        }
+        let residual = i_vdd + i_in - i_vss;
+        if residual.is_nan() || residual.abs() > KCL_ABS.max(KCL_REL * i_vdd.abs()) || i_vdd <= 0.0 {
+            return Err(fail(format!("currents do not balance: VDD {i_vdd:e} + inputs {i_in:e} - VSS {i_vss:e} = {residual:e} A")));
+        }
+        let volts = |name: &str, at: f64| -> Result<f64> { Ok(at_time(t, t.col(name)?, at) - low) };
+        let mut retained = true;
+        let (mut asleep, mut awake) = (Vec::new(), Vec::new());
+        for (pin, want) in &state.outputs {
+            let name = format!("v(out{s}_{pin})").to_ascii_lowercase();
+            asleep.push((pin.clone(), volts(&name, tl.t_wake)?));
+            let v = volts(&name, tl.tstop)?;
+            retained &= (v > 0.7 * job.vdd && *want) || (v < 0.3 * job.vdd && !*want);
+            awake.push((pin.clone(), v));
+        }
+        let mut sleeping = state.clone();
+        if let Some(x) = sleeping.inputs.iter_mut().find(|(p, _)| p == SLEEP_PIN) {
+            x.1 = true;
+        }
+        out.push(SleepState {
+            label: sleeping.label(),
+            when: sleeping.when(),
+            i_vdd,
+            power: i_vdd * job.vdd,
+            vddv: volts(&format!("v(x{s}.{VIRTUAL_VDD})"), tl.t_wake)?,
+            vssv: volts(&format!("v(x{s}.{VIRTUAL_VSS})"), tl.t_wake)?,
+            outputs_asleep: asleep,
+            retained,
+            outputs_awake: awake,
+            window,
+        });
+    }
+    Ok(out)
+}
+
+/// Sleep leakage and retention of every state of the sleepy-keeper variant in `job`; `states`
+/// are the original cell's states. Longer sleep windows are tried until every state settles.
+pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState]) -> Result<Vec<SleepState>> {
+    let states = with_sleep(states, false);
+    let mut failures = Vec::new();
+    for window in SLEEP_WINDOWS {
+        for options in TRAN_OPTIONS {
+            let deck = sleep_deck(job, &states, window, options)?;
+            let result = cache
+                .run(&deck)
+                .and_then(|out| WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe()))
+                .and_then(|t| analyse(job, &states, window, &t));
+            match result {
+                Ok(v) => return Ok(v),
+                Err(e) => failures.push(format!("{} us, {options}: {e:#}", window * 1e6)),
+            }
+        }
+    }
+    bail!("{}: no settled sleep run:\n{}", job.describe(), failures.join("\n"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn steps_restart_small_after_each_edge_and_are_capped() {
+        let bp = breakpoints(&[0.0, 1e-9, 2e-9], 1e-6, 50e-12);
+        assert!(bp.windows(2).all(|w| w[1] > w[0] && w[1] - w[0] <= 50e-12 + 1e-18));
+        for e in [1e-9, 2e-9] {
+            assert!(bp.iter().any(|b| (b - e).abs() < 1e-18) && bp.iter().any(|b| (b - e - FIRST_STEP).abs() < 1e-18));
+        }
+    }
+
+    #[test]
+    fn time_weighted_mean_and_sampling() {
+        let t = WrTable { names: vec!["time".into(), "x".into()], rows: vec![vec![0.0, 0.0], vec![1.0, 2.0], vec![3.0, 2.0]] };
+        assert!((mean_over(&t, 1, 0.0, 3.0) - 5.0 / 3.0).abs() < 1e-12);
+        assert_eq!(at_time(&t, 1, 2.0), 2.0);
+        assert!(mean_over(&t, 1, 5.0, 6.0).is_nan());
+    }
+
+    #[test]
+    fn sleep_is_the_last_input_in_every_step() {
+        let s = CellState {
+            inputs: vec![("D".into(), true)],
+            outputs: vec![("Q".into(), true)],
+            stored: true,
+            forced: false,
+            sequence: vec![vec![false], vec![true]],
+        };
+        let w = with_sleep(&[s], false);
+        assert_eq!(w[0].inputs.last().unwrap(), &(SLEEP_PIN.to_string(), false));
+        assert!(w[0].sequence.iter().all(|r| r.len() == 2 && !r[1]));
+        assert_eq!(w[0].when(), "(D * !SLEEP * Q)");
+    }
+}
