@@ -8,7 +8,7 @@
 * - Sleep leakage: the VDD branch currents averaged over the last half of the sleep window.
 * - Retention: the outputs at {{tstop}} s against the state's expected outputs.
 * Rails shifted (VDD at ngspice's ground, VSS at -Vdd) so that the VDD branch currents are not
-* quantised (see cell_op.sp); abstol in fA because the sleep currents are pA.
+* quantised (see cell_op.sp).
 * VBRK forces small, geometrically growing steps after every edge (see cell_tran.sp); the
 * maximum step inside the sleep window is {{tmax}} s.
 .include "{{model_card}}"

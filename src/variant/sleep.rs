@@ -31,8 +31,10 @@ const SETTLED: f64 = 0.005;
 /// the leakage set-up's bounds for a transient sample.
 const KCL_REL: f64 = 0.02;
 const KCL_ABS: f64 = 2e-12;
-/// Transient settings tried in turn.
-const TRAN_OPTIONS: [&str; 2] = ["method=gear abstol=1e-15", "method=gear abstol=1e-14 chgtol=1e-16"];
+/// Transient settings tried in turn (those of the leakage set-up). abstol 1e-15, 1e-14 and 1e-13
+/// stopped DHLx1 R at SS 125 C with "timestep too small" in the first picoseconds; the default
+/// abstol ran, and the current balance check below bounds the error it leaves.
+const TRAN_OPTIONS: [&str; 2] = ["method=gear", "method=gear chgtol=1e-16"];
 /// First step after an edge and its geometric growth (see src/cell/leakage.rs).
 const FIRST_STEP: f64 = 2e-12;
 const GROWTH: f64 = 1.2;
