@@ -168,6 +168,18 @@ enum Command {
         #[arg(short, long, default_value = "out/variants")]
         out: PathBuf,
     },
+    /// From the results of `variants`: the variants' Liberty (one library per flavour and
+    /// corner, with measured pin capacitances) and the report with its plot.
+    VariantsPublish {
+        /// Folder of the `variants` results (JSON).
+        #[arg(long, default_value = "out/variants")]
+        results: PathBuf,
+        /// Folder for the Liberty files.
+        #[arg(long, default_value = "out/variants/lib")]
+        lib_out: PathBuf,
+        #[arg(long, default_value = "reports/variants.md")]
+        report: PathBuf,
+    },
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -394,6 +406,21 @@ fn run(cli: Cli) -> Result<()> {
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
+        Command::VariantsPublish { results, lib_out, report } => {
+            use jleak::variant::{batch, report as variant_report};
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let all = batch::read_all(&results)?;
+            for path in batch::write_libraries(&kit, &cache, &all, &lib_out)? {
+                println!("wrote {}", path.display());
+            }
+            let svg_path = report.with_extension("svg");
+            let svg_name = svg_path.file_name().and_then(|n| n.to_str()).unwrap_or("variants.svg").to_string();
+            let note = format!("Written by `jleak variants` and `jleak variants-publish` from {} results ({} cells x flavours x corners).", results.display(), all.len());
+            let text = variant_report::render(&all, &svg_name, &note) + &hand_written_reading(&report);
+            std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
+            std::fs::write(&svg_path, variant_report::svg(&variant_report::points(&all)))?;
+            println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+        }
         Command::Variants { flavour, cell, pvt, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false };

@@ -249,11 +249,25 @@ pub fn measure_pins(
     temp: f64,
 ) -> Result<Vec<PinCapMeasurement>> {
     let netlist = extracted_netlist(kit, cell.flavour)?;
+    measure_pins_in(kit, cache, &netlist, cell, corner, vdd, temp)
+}
+
+/// [`measure_pins`] on the cell's subckt in `netlist` (the kit's extracted netlist, or a
+/// schematic netlist holding a derived cell).
+pub fn measure_pins_in(
+    kit: &Kit,
+    cache: &Cache,
+    netlist: &Netlist,
+    cell: &CellInfo,
+    corner: Corner,
+    vdd: f64,
+    temp: f64,
+) -> Result<Vec<PinCapMeasurement>> {
     let card = kit.model_card(corner)?;
     let osdi = kit.osdi()?;
     let mut failures = Vec::new();
     for tmax in TMAX {
-        let deck = pin_cap_deck(&netlist, &card, &osdi, cell, corner, vdd, temp, tmax)?;
+        let deck = pin_cap_deck(netlist, &card, &osdi, cell, corner, vdd, temp, tmax)?;
         let out = match cache.run(&deck) {
             Ok(out) => out,
             Err(e) => {

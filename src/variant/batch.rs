@@ -47,3 +47,40 @@ pub fn read_all(dir: &Path) -> Result<Vec<CellVariants>> {
         .map(|p| Ok(serde_json::from_str(&std::fs::read_to_string(p)?).with_context(|| format!("reading {}", p.display()))?))
         .collect()
 }
+
+/// Writes one Liberty file per flavour and corner of `results` (every measured variant) into
+/// `dir`; returns the paths.
+pub fn write_libraries(kit: &Kit, cache: &Cache, results: &[CellVariants], dir: &Path) -> Result<Vec<std::path::PathBuf>> {
+    use super::liberty::{library_text, variant_caps, variant_cell_group, variants_library_name};
+    use crate::cell::library::KitLibrary;
+    let mut groups: Vec<(&CellVariants, Vec<crate::liberty::Group>)> = Vec::new();
+    for r in results {
+        let original = crate::cell::catalogue::catalogue(kit, &[r.flavour])?
+            .into_iter()
+            .find(|c| c.base == r.base)
+            .with_context(|| format!("cell {} not in the catalogue", r.base))?;
+        let kit_lib = KitLibrary::read(kit, r.flavour, crate::kit::Corner::TT)?;
+        let cells = r
+            .variants
+            .par_iter()
+            .map(|m| {
+                let kind = m.kind.context("a variant without kind")?;
+                let v = super::variant_of(&original, kind, r)?;
+                let caps = variant_caps(kit, cache, &original, &v, r)?;
+                variant_cell_group(&kit_lib, &original, &v, m, &caps)
+            })
+            .collect::<Result<Vec<_>>>()?;
+        match groups.iter_mut().find(|(g, _)| g.flavour == r.flavour && g.pvt == r.pvt) {
+            Some((_, c)) => c.extend(cells),
+            None => groups.push((r, cells)),
+        }
+    }
+    let mut out = Vec::new();
+    for (r, cells) in groups {
+        let kit_lib = KitLibrary::read(kit, r.flavour, crate::kit::Corner::TT)?;
+        let path = dir.join(format!("{}.lib", variants_library_name(r)));
+        write_atomic(&path, library_text(&kit_lib, r, cells)?.as_bytes())?;
+        out.push(path);
+    }
+    Ok(out)
+}

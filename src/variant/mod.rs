@@ -8,11 +8,13 @@
 
 pub mod batch;
 pub mod delay;
+pub mod liberty;
 pub mod rank;
+pub mod report;
 pub mod sleep;
 pub mod transform;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 use serde::Serialize;
 
 use crate::cell::catalogue::CellInfo;
@@ -21,7 +23,7 @@ use crate::cell::states::Behaviour;
 use crate::kit::{corner_vdd, Kit, Pvt};
 use crate::spice::Cache;
 use delay::{clock_to_output, ClockToOutput};
-use rank::OffDevice;
+use rank::{OffDevice, SingleSplit};
 use sleep::SleepState;
 use transform::Kind;
 
@@ -77,6 +79,10 @@ pub struct CellVariants {
     /// The original's off devices by measured off current (the split footer's choice).
     pub ranking: Vec<OffDevice>,
     pub split: Vec<String>,
+    /// Delays with each of the leakiest devices split alone, relative to the original's.
+    pub singles: Vec<SingleSplit>,
+    /// The delay-aware split's devices.
+    pub split_off_path: Vec<String>,
     pub original: Measured,
     pub variants: Vec<Measured>,
 }
@@ -102,16 +108,41 @@ pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Resu
     let (probed, ranking) = rank::measure_ranking(cache, &job)?;
     let split = rank::choose(&ranking);
     let delay = clock_to_output(cache, &job)?;
+    let singles = ranking
+        .iter()
+        .take(rank::CANDIDATES)
+        .map(|d| {
+            let v = transform::split_footer(cell, std::slice::from_ref(&d.device), Kind::SplitOffPath)?;
+            let t = clock_to_output(cache, &LeakageJob { cell: &v, ..job.clone() })?;
+            Ok(SingleSplit { device: d.device.clone(), rise: t.rise / delay.rise, fall: t.fall / delay.fall })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let split_off_path = rank::choose_within_budget(&ranking, &singles);
     let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay };
     let mut variants = Vec::new();
     for kind in Kind::ALL {
         let v = match kind {
-            Kind::SplitFooter => transform::split_footer(cell, &split)?,
+            Kind::SplitFooter => transform::split_footer(cell, &split, kind)?,
+            // no device fits the budget: no delay-aware variant (named in the report)
+            Kind::SplitOffPath if split_off_path.is_empty() => continue,
+            Kind::SplitOffPath => transform::split_footer(cell, &split_off_path, kind)?,
             Kind::SleepyKeeper => transform::sleepy_keeper(cell)?,
         };
         variants.push(measure(kit, cache, &v, Some(kind), pvt, vdd, &states).with_context(|| format!("{} at {}", v.name, pvt.name()))?);
     }
-    Ok(CellVariants { base: cell.base.clone(), flavour: cell.flavour, pvt, vdd, engine: Engine::Ngspice, ranking, split, original, variants })
+    Ok(CellVariants {
+        base: cell.base.clone(),
+        flavour: cell.flavour,
+        pvt,
+        vdd,
+        engine: Engine::Ngspice,
+        ranking,
+        split,
+        singles,
+        split_off_path,
+        original,
+        variants,
+    })
 }
 
 /// `<out>/DFFHQNx1_R_SS_125C.json`.
@@ -119,11 +150,11 @@ pub fn result_path(out: &std::path::Path, base: &str, flavour: crate::kit::Flavo
     out.join(format!("{base}_{flavour}_{}.json", pvt.name()))
 }
 
-/// The variant cell of `kind` for `cell`, with the split chosen in `result`.
-pub fn variant_cell(cell: &CellInfo, kind: Kind, split: &[String]) -> Result<CellInfo> {
+/// The variant cell of `kind` derived from `cell` as recorded in `r` (its split devices).
+pub fn variant_of(cell: &CellInfo, kind: Kind, r: &CellVariants) -> Result<CellInfo> {
     match kind {
-        Kind::SplitFooter if split.is_empty() => bail!("{}: no split devices recorded", cell.name),
-        Kind::SplitFooter => transform::split_footer(cell, split),
+        Kind::SplitFooter => transform::split_footer(cell, &r.split, kind),
+        Kind::SplitOffPath => transform::split_footer(cell, &r.split_off_path, kind),
         Kind::SleepyKeeper => transform::sleepy_keeper(cell),
     }
 }

@@ -14,6 +14,25 @@ const OFF_VDS: f64 = 0.5;
 /// covered, or [`MAX_SPLIT`] devices are split.
 pub const COVER: f64 = 0.5;
 pub const MAX_SPLIT: usize = 4;
+/// The delay-aware split skips a device whose split alone adds more than this share to the
+/// clock-to-output rise or fall delay; it considers the [`CANDIDATES`] leakiest devices.
+pub const DELAY_BUDGET: f64 = 0.05;
+pub const CANDIDATES: usize = 8;
+
+/// The clock-to-output delays with one device split, relative to the original's.
+#[derive(Clone, Debug, Serialize, serde::Deserialize)]
+pub struct SingleSplit {
+    pub device: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl SingleSplit {
+    /// The larger relative increase of rise and fall delay.
+    pub fn added(&self) -> f64 {
+        (self.rise - 1.0).max(self.fall - 1.0)
+    }
+}
 
 /// One device's off current, mean over the cell's states (a device counts 0 in a state where
 /// it conducts).
@@ -62,9 +81,18 @@ pub fn rank_off_devices(states: &[StateLeakage], vdd: f64) -> Result<Vec<OffDevi
 
 /// The devices to split: highest off current first, until [`COVER`] of it or [`MAX_SPLIT`].
 pub fn choose(ranked: &[OffDevice]) -> Vec<String> {
+    choose_among(ranked, |_| true)
+}
+
+/// [`choose`] among the devices whose single split stays within [`DELAY_BUDGET`].
+pub fn choose_within_budget(ranked: &[OffDevice], singles: &[SingleSplit]) -> Vec<String> {
+    choose_among(ranked, |d| singles.iter().any(|s| s.device == d.device && s.added() <= DELAY_BUDGET))
+}
+
+fn choose_among(ranked: &[OffDevice], keep: impl Fn(&OffDevice) -> bool) -> Vec<String> {
     let mut out = Vec::new();
     let mut covered = 0.0;
-    for d in ranked {
+    for d in ranked.iter().filter(|d| keep(d)) {
         if covered >= COVER || out.len() == MAX_SPLIT {
             break;
         }
@@ -129,5 +157,8 @@ mod tests {
         assert_eq!(choose(&even).len(), MAX_SPLIT);
         let two = [0.3, 0.3, 0.4].map(|s| OffDevice { device: "M".into(), mean_off: s, share: s, off_in: 1 });
         assert_eq!(choose(&two).len(), 2);
+        let singles = [("M0", 1.2, 1.0), ("M1", 1.01, 1.04), ("M2", 1.0, 1.0)]
+            .map(|(d, rise, fall)| SingleSplit { device: d.into(), rise, fall });
+        assert_eq!(choose_within_budget(&even, &singles), vec!["M1".to_string(), "M2".to_string()]);
     }
 }

@@ -24,17 +24,21 @@ pub const KEEPER_NFIN: u32 = 1;
 pub enum Kind {
     /// Off devices of the leakiest paths each replaced by two devices in series.
     SplitFooter,
+    /// The same, skipping devices whose split alone slows the clock-to-output delay by more
+    /// than [`crate::variant::rank::DELAY_BUDGET`].
+    SplitOffPath,
     /// Sleep header and footer with parallel keepers on shared virtual rails.
     SleepyKeeper,
 }
 
 impl Kind {
-    pub const ALL: [Kind; 2] = [Kind::SplitFooter, Kind::SleepyKeeper];
+    pub const ALL: [Kind; 3] = [Kind::SplitFooter, Kind::SplitOffPath, Kind::SleepyKeeper];
 
     /// Tag inserted into the cell name: `DFFHQNx1_SF_ASAP7_75t_R`.
     pub fn tag(self) -> &'static str {
         match self {
             Kind::SplitFooter => "SF",
+            Kind::SplitOffPath => "SD",
             Kind::SleepyKeeper => "SK",
         }
     }
@@ -42,6 +46,7 @@ impl Kind {
     pub fn describe(self) -> &'static str {
         match self {
             Kind::SplitFooter => "split footer",
+            Kind::SplitOffPath => "split footer, delay-aware",
             Kind::SleepyKeeper => "sleepy keeper",
         }
     }
@@ -68,11 +73,15 @@ pub fn split_fins(nfin: u32) -> (u32, u32) {
 
 /// Split footer: each device named in `devices` becomes two devices in series, same gate, same
 /// model and length, fins from [`split_fins`], joined by a new internal net `<device>_stk`.
-pub fn split_footer(cell: &CellInfo, devices: &[String]) -> Result<CellInfo> {
+/// `kind` is one of the split kinds (it names the cell).
+pub fn split_footer(cell: &CellInfo, devices: &[String], kind: Kind) -> Result<CellInfo> {
     if devices.is_empty() {
         bail!("cell {}: no device to split", cell.name);
     }
-    let mut out = renamed(cell, Kind::SplitFooter);
+    if kind == Kind::SleepyKeeper {
+        bail!("cell {}: the sleepy keeper is not a split", cell.name);
+    }
+    let mut out = renamed(cell, kind);
     for name in devices {
         let i = out
             .devices
@@ -184,7 +193,7 @@ mod tests {
     fn split_footer_puts_two_devices_in_series() {
         let orig = cell("DFFHQNx1", Flavour::R);
         let target = orig.devices.iter().find(|d| d.nfin == 3).unwrap().clone();
-        let v = split_footer(&orig, &[target.name.clone()]).unwrap();
+        let v = split_footer(&orig, &[target.name.clone()], Kind::SplitFooter).unwrap();
         assert_eq!(v.name, "DFFHQNx1_SF_ASAP7_75t_R");
         assert_eq!(v.devices.len(), orig.devices.len() + 1);
         assert_eq!(v.cdl_ports, orig.cdl_ports);
@@ -201,8 +210,10 @@ mod tests {
         // nothing else changed
         let rest = |c: &CellInfo| c.devices.iter().filter(|d| !d.name.starts_with(&target.name)).cloned().collect::<Vec<_>>();
         assert_eq!(rest(&v), rest(&orig));
-        assert!(split_footer(&orig, &["MNOPE".into()]).is_err());
-        assert!(split_footer(&orig, &[]).is_err());
+        assert!(split_footer(&orig, &["MNOPE".into()], Kind::SplitFooter).is_err());
+        assert!(split_footer(&orig, &[], Kind::SplitFooter).is_err());
+        assert!(split_footer(&orig, &[target.name.clone()], Kind::SleepyKeeper).is_err());
+        assert_eq!(split_footer(&orig, &[target.name], Kind::SplitOffPath).unwrap().name, "DFFHQNx1_SD_ASAP7_75t_R");
     }
 
     #[test]
