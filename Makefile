@@ -7,7 +7,7 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
-.PHONY: run test build sweep fit stacks liberty kit-compare components reports catalogue clean-cache
+.PHONY: run test build sweep fit stacks liberty kit-compare components variants reports catalogue clean-cache
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
 # and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
@@ -52,6 +52,13 @@ kit-compare: build
 # Per-state leakage components of the seven cells in R at SS 150 C and FF -40 C.
 components: build
 	$(JLEAK) components --cell all --flavour R --pvt SS_150C,FF_M40C --report reports/leakage-components.md
+
+# Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1 and DHLx1:
+# leakage in active and sleep mode, retention, clock-to-output delay (out/variants/*.json), their
+# Liberty (out/variants/lib/) and reports/variants.md with its plot.
+variants: build
+	$(JLEAK) variants --cell DFFHQNx1,DHLx1 --flavour $(FLAVOURS) --pvt SS_125C,SS_150C,FF_M40C --out out/variants
+	$(JLEAK) variants-publish --results out/variants --lib-out out/variants/lib --report reports/variants.md
 
 reports: fit stacks kit-compare components
 

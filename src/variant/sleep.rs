@@ -307,6 +307,43 @@ mod tests {
         assert!(mean_over(&t, 1, 5.0, 6.0).is_nan());
     }
 
+    /// A synthetic run of one state (Q=1 expected): settled sleep current, Q back high after
+    /// wake-up counts as retained; Q low after wake-up as lost; a drifting current is refused.
+    #[test]
+    fn retention_and_settling_are_read_from_the_run() {
+        let kit = crate::kit::Kit::from_env().unwrap();
+        let cell = crate::cell::catalogue::catalogue(&kit, &[crate::kit::Flavour::R]).unwrap().into_iter().find(|c| c.base == "DHLx1").unwrap();
+        let job = LeakageJob { kit: &kit, cell: &cell, corner: crate::kit::Corner::SS, vdd: 0.63, temp: 125.0 };
+        let state = CellState {
+            inputs: vec![("D".into(), true)],
+            outputs: vec![("Q".into(), true)],
+            stored: true,
+            forced: false,
+            sequence: vec![vec![true]],
+        };
+        let states = with_sleep(&[state], false);
+        let window = 20e-6;
+        let tl = Timeline::of(&states, window);
+        let names = ["time", "i(VIN0_0)", "i(VIN0_1)", "v(out0_q)", "i(VDD0)", "i(VSS0)", "v(x0.vddv)", "v(x0.vssv)"];
+        let run = |q_awake: f64, drift: f64| {
+            let rows = (0..=100)
+                .map(|k| {
+                    let t = tl.tstop * k as f64 / 100.0;
+                    let i = 1e-9 * (1.0 + drift * t / tl.tstop);
+                    let q = if t >= tl.tstop { q_awake } else { -0.2 };
+                    vec![t, 0.0, 0.0, q, i, i, -0.2, -0.5]
+                })
+                .collect();
+            WrTable { names: names.iter().map(|n| n.to_string()).collect(), rows }
+        };
+        let kept = analyse(&job, &states, window, &run(0.0, 0.0)).unwrap();
+        assert!(kept[0].retained && (kept[0].i_vdd - 1e-9).abs() < 1e-15);
+        assert_eq!(kept[0].when, "(D * SLEEP * Q)");
+        assert!((kept[0].vddv - 0.43).abs() < 1e-9 && (kept[0].vssv - 0.13).abs() < 1e-9);
+        assert!(!analyse(&job, &states, window, &run(-0.63, 0.0)).unwrap()[0].retained);
+        assert!(analyse(&job, &states, window, &run(0.0, 0.2)).is_err());
+    }
+
     #[test]
     fn sleep_is_the_last_input_in_every_step() {
         let s = CellState {

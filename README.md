@@ -58,6 +58,13 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   the forced states), `yosys/` (dfflibmap maps flops and latches onto our cells).
 - **Components** (`jleak components`): each state's VDD current split into channel, gate and
   junction/GIDL currents from the BSIM-CMG operating-point currents of every device.
+- **Stack-forcing variants** (`src/variant`, `decks/variant_sleep.sp`,
+  `decks/variant_delay.sp`): derived by code from the kit's CDL cells: split footer (the
+  leakiest off devices, ranked by their measured off current, each replaced by two series
+  devices), a delay-aware split (only devices whose split alone adds ≤ 5 % delay) and a sleepy
+  keeper (higher-Vt sleep header/footer with keepers on shared virtual rails, SLEEP pin).
+  Leakage per state in active and sleep mode, retention through sleep, CLK→output delay, their
+  Liberty (SLEEP as a signal pin), `reports/variants.md`. ngspice engine only for now.
 
 Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`,
 `reports/liberty.md`, `reports/leakage-components.md`. A small Liberty sample is committed in
@@ -76,11 +83,13 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
+| `jleak variants --cell DFFHQNx1,DHLx1 --flavour R,L,SL --pvt SS_125C,SS_150C,FF_M40C` | variants: leakage, sleep, retention, delay (`out/variants/*.json`) |
+| `jleak variants-publish [--report reports/variants.md]` | variants' Liberty and report from those results |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
 
 Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
-SS 100 C), `make kit-compare`, `make components`, `make reports` (`FLAVOURS=` and `CORNERS=` select).
+SS 100 C), `make kit-compare`, `make components`, `make variants`, `make reports` (`FLAVOURS=` and `CORNERS=` select).
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 
 ## Names
