@@ -1,6 +1,7 @@
 * jleak clock-to-output delay: {{title}}
 *
-* One instance of the cell, VSS at ngspice's ground. CLK and D are linear ramps of {{slew}} s
+* One instance of the cell, VSS at ngspice's ground; the supply ramps up from 0 V over the
+* first 50 ps (every input starts at 0 V). CLK and D are linear ramps of {{slew}} s
 * (0-100 %); the output drives {{load}} F. Any further input (SLEEP of a sleepy-keeper
 * variant) is held at 0 (active). CLK edges: {{clk_edges}}; D edges: {{d_edges}}. The first
 * clock pulse sets a known state; the next two rising edges (with D at 1, then at 0) are the

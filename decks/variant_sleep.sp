@@ -8,7 +8,9 @@
 * - Sleep leakage: the VDD branch currents averaged over the last half of the sleep window.
 * - Retention: the outputs at {{tstop}} s against the state's expected outputs.
 * Rails shifted (VDD at ngspice's ground, VSS at -Vdd) so that the VDD branch currents are not
-* quantised (see cell_op.sp).
+* quantised (see cell_op.sp), or plain (VSS at ground) where a shifted start failed. The run
+* starts from the operating point of the powered cells or, where that fails, powers up: every
+* source starts at VSS and reaches its level at 50 ps.
 * VBRK forces small, geometrically growing steps after every edge (see cell_tran.sp); the
 * maximum step inside the sleep window is {{tmax}} s.
 .include "{{model_card}}"

@@ -41,6 +41,10 @@ fn ps(t: f64) -> String {
     format!("{}p", (t * 1e15).round() / 1e3)
 }
 
+/// The supply ramps up from 0 V over this time (the initial operating point of the powered
+/// DHLx1 split footer R at FF −40 C failed; a power-up runs, as in the leakage set-up).
+const POWER_UP: f64 = 50e-12;
+
 /// A PWL source from `from` toggling at each time in `edges` with ramp [`SLEW`].
 fn pwl(edges: &[f64], from: f64, to: f64) -> String {
     let mut pts = vec![format!("0 {}", num(from))];
@@ -97,7 +101,7 @@ pub fn delay_deck(job: &LeakageJob) -> Result<Deck> {
         ("tmax", ps(TMAX)),
         ("model_card", card.display().to_string()),
         ("cell_subckt", to_ngspice_subckt(&cell.subckt())),
-        ("vdd", num(job.vdd)),
+        ("vdd", format!("PWL(0 0 {} {})", ps(POWER_UP), num(job.vdd))),
         ("sources", sources),
         ("ports", ports.join(" ")),
         ("cell", cell.name.clone()),

@@ -47,12 +47,17 @@ pub struct OffDevice {
     pub off_in: usize,
 }
 
-/// Off devices ranked by mean off current, highest first, from settled states with their
-/// per-device currents.
+/// Off devices ranked by mean off current, highest first, from the settled states that have
+/// per-device currents (a state sampled at the end of its transient hold has none: no
+/// operating point converged; at FF −40 C one state of DFFHQNx1 R). At least half of the
+/// states must have them.
 pub fn rank_off_devices(states: &[StateLeakage], vdd: f64) -> Result<Vec<OffDevice>> {
+    let probed: Vec<&StateLeakage> = states.iter().filter(|s| s.components.is_some()).collect();
+    if 2 * probed.len() < states.len() || probed.is_empty() {
+        bail!("only {} of {} states have per-device currents (operating points)", probed.len(), states.len());
+    }
     let mut sums: Vec<(String, f64, usize)> = Vec::new();
-    for s in states {
-        let Some(c) = &s.components else { bail!("state {}: no per-device currents (probe run needed)", s.label) };
+    for c in probed.iter().filter_map(|s| s.components.as_ref()) {
         for d in &c.devices {
             let i = match sums.iter().position(|(n, _, _)| *n == d.device) {
                 Some(i) => i,
@@ -68,12 +73,12 @@ pub fn rank_off_devices(states: &[StateLeakage], vdd: f64) -> Result<Vec<OffDevi
         }
     }
     let total: f64 = sums.iter().map(|s| s.1).sum();
-    if total <= 0.0 || states.is_empty() {
+    if total <= 0.0 {
         bail!("no off device carries current");
     }
     let mut out: Vec<OffDevice> = sums
         .into_iter()
-        .map(|(device, sum, off_in)| OffDevice { device, mean_off: sum / states.len() as f64, share: sum / total, off_in })
+        .map(|(device, sum, off_in)| OffDevice { device, mean_off: sum / probed.len() as f64, share: sum / total, off_in })
         .collect();
     out.sort_by(|a, b| b.mean_off.total_cmp(&a.mean_off));
     Ok(out)
@@ -147,7 +152,11 @@ mod tests {
         assert_eq!(choose(&r), vec!["M1".to_string()]);
         let mut no_probe = state(&[]);
         no_probe.components = None;
-        assert!(rank_off_devices(&[no_probe], 0.7).is_err());
+        assert!(rank_off_devices(&[no_probe.clone()], 0.7).is_err());
+        // a state sampled without an operating point is left out while at least half have one
+        let with_one = [s[0].clone(), s[1].clone(), no_probe.clone()];
+        assert_eq!(rank_off_devices(&with_one, 0.7).unwrap()[0].mean_off, 2.5);
+        assert!(rank_off_devices(&[s[0].clone(), no_probe.clone(), no_probe], 0.7).is_err());
     }
 
     #[test]

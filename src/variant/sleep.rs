@@ -35,6 +35,31 @@ const KCL_ABS: f64 = 2e-12;
 /// stopped DHLx1 R at SS 125 C with "timestep too small" in the first picoseconds; the default
 /// abstol ran, and the current balance check below bounds the error it leaves.
 const TRAN_OPTIONS: [&str; 2] = ["method=gear", "method=gear chgtol=1e-16"];
+/// How a run starts: from the operating point of the powered cells, or powering up from VSS
+/// (every source at VSS, at its level after [`POWER_UP`]); on shifted (VDD at ngspice's
+/// ground) or plain (VSS at ground) rails. Tried in this order: at FF −40 C the initial
+/// operating point of DHLx1 and DFFHQNx1 L failed ("timestep too small" at the first point),
+/// as it does for the leakage set-up.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Start {
+    OperatingPoint,
+    PowerUpShifted,
+    PowerUpPlain,
+}
+const STARTS: [Start; 3] = [Start::OperatingPoint, Start::PowerUpShifted, Start::PowerUpPlain];
+const POWER_UP: f64 = 50e-12;
+
+impl Start {
+    /// Potential of VSS.
+    fn low(self, vdd: f64) -> f64 {
+        if self == Start::PowerUpPlain {
+            0.0
+        } else {
+            -vdd
+        }
+    }
+}
+
 /// First step after an edge and its geometric growth (see src/cell/leakage.rs).
 const FIRST_STEP: f64 = 2e-12;
 const GROWTH: f64 = 1.2;
@@ -111,16 +136,21 @@ impl Timeline {
 }
 
 /// The deck: `states` are the active-mode states ([`with_sleep`] false) of the variant.
-pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: &str) -> Result<Deck> {
+pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: &str, start: Start) -> Result<Deck> {
     let cell = job.cell;
     let tl = Timeline::of(states, window);
     let (vdd_pin, vss_pin) = (cell.kit_cell.pg_pin_of("primary_power")?, cell.kit_cell.pg_pin_of("primary_ground")?);
-    let (low, high) = (-job.vdd, 0.0);
+    let low = start.low(job.vdd);
+    let high = low + job.vdd;
     let level = |b: bool| if b { high } else { low };
+    let power_up = start != Start::OperatingPoint;
+    // a source's first points: at its level from 0, or from VSS to its level over POWER_UP
+    let first = |v: f64| if power_up { vec![(0.0, low), (POWER_UP, v)] } else { vec![(0.0, v)] };
+    let supply = if power_up { format!("PWL(0 {} {} {})", num(low), ps(POWER_UP), num(high)) } else { num(high) };
     let index = |pin: &str| {
         cell.cdl_ports.iter().position(|p| p.eq_ignore_ascii_case(pin)).with_context(|| format!("cell {}: no port {pin}", cell.name))
     };
-    let mut text = format!("VRAILP vddrail 0 {}\nVRAILN vssrail 0 {}\n", num(high), num(low));
+    let mut text = format!("VRAILP vddrail 0 {supply}\nVRAILN vssrail 0 {}\n", num(low));
     let mut vectors = Vec::new();
     for (s, state) in states.iter().enumerate() {
         let mut ports = vec![String::new(); cell.cdl_ports.len()];
@@ -129,7 +159,7 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
         text.push_str(&format!("* state {s}: {}\nVDD{s} vddrail vdd{s} 0\nVSS{s} vss{s} vssrail 0\n", state.label()));
         for (k, (pin, _)) in state.inputs.iter().enumerate() {
             ports[index(pin)?] = format!("in{s}_{k}");
-            let mut pts = vec![(0.0, level(state.sequence[0][k]))];
+            let mut pts = first(level(state.sequence[0][k]));
             if pin == SLEEP_PIN {
                 pts.extend([(tl.t_sleep, low), (tl.t_sleep + EDGE, high), (tl.t_wake, high), (tl.t_wake + EDGE, low)]);
             } else {
@@ -163,7 +193,7 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
     let bp: Vec<String> = breakpoints(&edges, tl.tstop, tmax).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let card = job.kit.model_card(job.corner)?;
     let vars = vec![
-        ("title", format!("{} sleep {} us", job.describe(), window * 1e6)),
+        ("title", format!("{} sleep {} us, {start:?}", job.describe(), window * 1e6)),
         ("step", ps(STEP)),
         ("edge", ps(EDGE)),
         ("t_sleep", ps(tl.t_sleep)),
@@ -180,7 +210,7 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
     ];
     Ok(Deck {
         template: "variant_sleep.sp".into(),
-        label: format!("{} sleep {} us", job.describe(), window * 1e6),
+        label: format!("{} sleep {} us, {start:?}", job.describe(), window * 1e6),
         text: render("variant_sleep.sp", &vars)?,
         includes: vec![card],
         osdi: job.kit.osdi()?,
@@ -212,9 +242,8 @@ fn at_time(t: &WrTable, c: usize, at: f64) -> f64 {
 
 /// Reads one run: per state the settled sleep current, rails and retention; an error names the
 /// state that has not settled or whose currents do not balance.
-fn analyse(job: &LeakageJob, states: &[CellState], window: f64, t: &WrTable) -> Result<Vec<SleepState>> {
+fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &WrTable) -> Result<Vec<SleepState>> {
     let tl = Timeline::of(states, window);
-    let low = -job.vdd;
     let (q1, q2, q3) = (tl.t_wake - window / 2.0, tl.t_wake - window / 4.0, tl.t_wake);
     let mut out = Vec::new();
     for (s, state) in states.iter().enumerate() {
@@ -271,15 +300,17 @@ pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState]) -> Resu
     let states = with_sleep(states, false);
     let mut failures = Vec::new();
     for window in SLEEP_WINDOWS {
-        for options in TRAN_OPTIONS {
-            let deck = sleep_deck(job, &states, window, options)?;
-            let result = cache
-                .run(&deck)
-                .and_then(|out| WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe()))
-                .and_then(|t| analyse(job, &states, window, &t));
-            match result {
-                Ok(v) => return Ok(v),
-                Err(e) => failures.push(format!("{} us, {options}: {e:#}", window * 1e6)),
+        for start in STARTS {
+            for options in TRAN_OPTIONS {
+                let deck = sleep_deck(job, &states, window, options, start)?;
+                let result = cache
+                    .run(&deck)
+                    .and_then(|out| WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe()))
+                    .and_then(|t| analyse(job, &states, window, start.low(job.vdd), &t));
+                match result {
+                    Ok(v) => return Ok(v),
+                    Err(e) => failures.push(format!("{} us, {start:?}, {options}: {e:#}", window * 1e6)),
+                }
             }
         }
     }
@@ -336,12 +367,12 @@ mod tests {
                 .collect();
             WrTable { names: names.iter().map(|n| n.to_string()).collect(), rows }
         };
-        let kept = analyse(&job, &states, window, &run(0.0, 0.0)).unwrap();
+        let kept = analyse(&job, &states, window, -0.63, &run(0.0, 0.0)).unwrap();
         assert!(kept[0].retained && (kept[0].i_vdd - 1e-9).abs() < 1e-15);
         assert_eq!(kept[0].when, "(D * SLEEP * Q)");
         assert!((kept[0].vddv - 0.43).abs() < 1e-9 && (kept[0].vssv - 0.13).abs() < 1e-9);
-        assert!(!analyse(&job, &states, window, &run(-0.63, 0.0)).unwrap()[0].retained);
-        assert!(analyse(&job, &states, window, &run(0.0, 0.2)).is_err());
+        assert!(!analyse(&job, &states, window, -0.63, &run(-0.63, 0.0)).unwrap()[0].retained);
+        assert!(analyse(&job, &states, window, -0.63, &run(0.0, 0.2)).is_err());
     }
 
     #[test]
