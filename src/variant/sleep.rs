@@ -25,8 +25,14 @@ const AWAKE: f64 = 1e-9;
 const SLEEP_WINDOWS: [f64; 3] = [20e-6, 200e-6, 2e-3];
 /// Relative change of the mean VDD current between the two quarters of the last half of the
 /// sleep window below which it counts as settled (the leakage set-up's bound for a
-/// transient-sampled state).
+/// transient-sampled state) ...
 const SETTLED: f64 = 0.005;
+/// ... or by less than this, A. Plain-rail VDD branch currents are quantised at about 0.9 pA
+/// (see the leakage set-up); on DFFHQNx1 R at FF −40 C (sleep currents 19-41 pA, 200 µs
+/// window) the quarter means of the eight states scattered by up to ±0.2 pA (±0.6 %) with no
+/// trend (signs mixed across states, two runs agreeing within 0.5 %), and failed the relative
+/// bound alone.
+const SETTLED_ABS: f64 = 0.25e-12;
 /// Current balance accepted (VDD in + inputs in − VSS out), relative to VDD or absolute (A):
 /// the leakage set-up's bounds for a transient sample.
 const KCL_REL: f64 = 0.02;
@@ -251,7 +257,7 @@ fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &Wr
         let vdd_col = t.col(&format!("i(VDD{s})"))?;
         let (first, second) = (mean_over(t, vdd_col, q1, q2), mean_over(t, vdd_col, q2, q3));
         let drift = (second / first - 1.0).abs();
-        if drift.is_nan() || drift >= SETTLED {
+        if drift.is_nan() || (drift >= SETTLED && (second - first).abs() >= SETTLED_ABS) {
             return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A")));
         }
         let i_vdd = mean_over(t, vdd_col, q1, q3);
