@@ -60,24 +60,27 @@ fn marker(kind: Kind, x: f64, y: f64, colour: &str) -> String {
     }
 }
 
-/// Scatter of leakage ratio (y, 0..1.2) against added delay (x, 0..max).
+/// Scatter of leakage ratio (y, 0..1.2) against added delay (x, from the smallest, at most 0,
+/// to the largest).
 pub fn svg(points: &[Point]) -> String {
-    let (w, h, left, bottom, top, right) = (560.0, 360.0, 60.0, 50.0, 30.0, 150.0);
+    let (w, h, left, bottom, top, right) = (600.0, 360.0, 60.0, 50.0, 30.0, 190.0);
     let xmax = (points.iter().map(|p| p.added_delay).fold(0.0_f64, f64::max) * 1.1).max(0.1);
+    let xmin = points.iter().map(|p| p.added_delay).fold(0.0_f64, f64::min) * 1.1;
     let ymax = 1.2;
-    let px = |x: f64| left + (w - left - right) * x / xmax;
+    let px = |x: f64| left + (w - left - right) * (x - xmin) / (xmax - xmin);
     let py = |y: f64| h - bottom - (h - bottom - top) * y / ymax;
     let mut s = format!("<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{w}\" height=\"{h}\" font-family=\"sans-serif\" font-size=\"11\">\n");
     let _ = writeln!(s, "<rect width=\"{w}\" height=\"{h}\" fill=\"white\"/>");
     let _ = writeln!(s, "<text x=\"{left}\" y=\"18\" font-size=\"13\">Leakage against added clock-to-output delay</text>");
-    let (x0, y0, x1, y1) = (px(0.0), py(0.0), px(xmax), py(ymax));
+    let (x0, y0, x1, y1) = (px(xmin), py(0.0), px(xmax), py(ymax));
     let _ = writeln!(s, "<path d=\"M{x0} {y1} L{x0} {y0} L{x1} {y0}\" stroke=\"black\" fill=\"none\"/>");
     for k in 0..=6 {
         let y = ymax * k as f64 / 6.0;
         let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"end\">{y:.1}</text>", x0 - 5.0, py(y) + 4.0);
     }
+    let _ = writeln!(s, "<line x1=\"{:.1}\" y1=\"{y0}\" x2=\"{:.1}\" y2=\"{y1}\" stroke=\"#ccc\"/>", px(0.0), px(0.0));
     for k in 0..=5 {
-        let x = xmax * k as f64 / 5.0;
+        let x = xmin + (xmax - xmin) * k as f64 / 5.0;
         let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{:.0} %</text>", px(x), y0 + 15.0, 100.0 * x);
     }
     let _ = writeln!(s, "<line x1=\"{x0}\" y1=\"{:.1}\" x2=\"{x1}\" y2=\"{:.1}\" stroke=\"#999\" stroke-dasharray=\"4 3\"/>", py(1.0), py(1.0));

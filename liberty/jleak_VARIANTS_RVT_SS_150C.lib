@@ -1,0 +1,566 @@
+library (jleak_VARIANTS_RVT_SS_150C) {
+  comment : "jleak: stack-forcing variants (split footer, sleepy keeper) derived from the kit schematics; leakage from the project's own ngspice runs (SS 0.63 V 150 C); SLEEP: 0 active, 1 sleep";
+  delay_model : table_lookup;
+  capacitive_load_unit (1, ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  voltage_map (VDD, 0.63);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  nom_temperature : 150;
+  nom_voltage : 0.63;
+  default_operating_conditions : PVT_0P63V_150C;
+  operating_conditions (PVT_0P63V_150C) {
+    process : 1;
+    temperature : 150;
+    voltage : 0.63;
+  }
+  cell (DFFHQNx1_SF_ASAP7_75t_R) {
+    cell_leakage_power : 7477.75;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 8885.03;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 7435.73;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 5842.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 8216.86;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 10207.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 6101.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 6303.08;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 6828.57;
+      related_pg_pin : VDD;
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.435098;
+      rise_capacitance : 0.434711;
+      fall_capacitance : 0.435485;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.514732;
+      rise_capacitance : 0.515124;
+      fall_capacitance : 0.514341;
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "CLK";
+      next_state : "!D";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (DFFHQNx1_SD_ASAP7_75t_R) {
+    cell_leakage_power : 9611.5;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !QN)";
+      value : 14151.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * QN)";
+      value : 9841.09;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !QN)";
+      value : 11098.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * QN)";
+      value : 10618.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !QN)";
+      value : 9321.45;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * QN)";
+      value : 6102.18;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * !QN)";
+      value : 8930.86;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 6828.85;
+      related_pg_pin : VDD;
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.435105;
+      rise_capacitance : 0.434713;
+      fall_capacitance : 0.435497;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.513053;
+      rise_capacitance : 0.513298;
+      fall_capacitance : 0.512808;
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "CLK";
+      next_state : "!D";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (DFFHQNx1_SK_ASAP7_75t_R) {
+    cell_leakage_power : 10365.8;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !SLEEP * !QN)";
+      value : 15090.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !SLEEP * QN)";
+      value : 9879.67;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !SLEEP * !QN)";
+      value : 15674.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !SLEEP * QN)";
+      value : 14292.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !SLEEP * !QN)";
+      value : 16413.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !SLEEP * QN)";
+      value : 8545.25;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * !SLEEP * !QN)";
+      value : 13711.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * !SLEEP * QN)";
+      value : 9272.15;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * SLEEP * !QN)";
+      value : 10618.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * SLEEP * QN)";
+      value : 6845.04;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * SLEEP * !QN)";
+      value : 8756.69;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * SLEEP * QN)";
+      value : 7808.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * SLEEP * !QN)";
+      value : 10846.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * SLEEP * QN)";
+      value : 4798.67;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * SLEEP * !QN)";
+      value : 7575.42;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * SLEEP * QN)";
+      value : 5721.93;
+      related_pg_pin : VDD;
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.445482;
+      rise_capacitance : 0.445483;
+      fall_capacitance : 0.445482;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.523977;
+      rise_capacitance : 0.525194;
+      fall_capacitance : 0.52276;
+    }
+    pin (SLEEP) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.231267;
+      rise_capacitance : 0.231123;
+      fall_capacitance : 0.23141;
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "CLK";
+      next_state : "!D";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (DHLx1_SF_ASAP7_75t_R) {
+    cell_leakage_power : 5557.79;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !Q)";
+      value : 4595.15;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * Q)";
+      value : 5292.25;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !Q)";
+      value : 5322.41;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * Q)";
+      value : 5144.77;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !Q)";
+      value : 5062.95;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * Q)";
+      value : 7929.21;
+      related_pg_pin : VDD;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.433928;
+      rise_capacitance : 0.43354;
+      fall_capacitance : 0.434317;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.512591;
+      rise_capacitance : 0.513809;
+      fall_capacitance : 0.511373;
+    }
+    latch (IQ, IQN) {
+      data_in : "D";
+      enable : "CLK";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (DHLx1_SD_ASAP7_75t_R) {
+    cell_leakage_power : 9437.67;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !Q)";
+      value : 9854.99;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * Q)";
+      value : 11454.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !Q)";
+      value : 10585.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * Q)";
+      value : 8747.95;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !Q)";
+      value : 7915.96;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * Q)";
+      value : 8067.17;
+      related_pg_pin : VDD;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.433945;
+      rise_capacitance : 0.433554;
+      fall_capacitance : 0.434336;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.51508;
+      rise_capacitance : 0.516383;
+      fall_capacitance : 0.513778;
+    }
+    latch (IQ, IQN) {
+      data_in : "D";
+      enable : "CLK";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (DHLx1_SK_ASAP7_75t_R) {
+    cell_leakage_power : 8763.76;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !SLEEP * !Q)";
+      value : 10800.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * !SLEEP * Q)";
+      value : 11493.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !SLEEP * !Q)";
+      value : 11531.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * !SLEEP * Q)";
+      value : 8788.95;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * !SLEEP * !Q)";
+      value : 11257.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * !SLEEP * Q)";
+      value : 10501.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * SLEEP * !Q)";
+      value : 7957.82;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !D * SLEEP * Q)";
+      value : 8863.74;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * SLEEP * !Q)";
+      value : 8890.32;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * D * SLEEP * Q)";
+      value : 5547.32;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !D * SLEEP * !Q)";
+      value : 6203.97;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * D * SLEEP * Q)";
+      value : 3329.13;
+      related_pg_pin : VDD;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.444319;
+      rise_capacitance : 0.444319;
+      fall_capacitance : 0.444319;
+    }
+    pin (D) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.514972;
+      rise_capacitance : 0.516283;
+      fall_capacitance : 0.513662;
+    }
+    pin (SLEEP) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.230809;
+      rise_capacitance : 0.230645;
+      fall_capacitance : 0.230974;
+    }
+    latch (IQ, IQN) {
+      data_in : "D";
+      enable : "CLK";
+      power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+}

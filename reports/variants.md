@@ -1,0 +1,395 @@
+# Stack-forcing variants: leakage against delay
+
+Written by `jleak variants` and `jleak variants-publish` from out/variants results (18 cells x flavours x corners).
+
+Engine: ngspice for every number (leakage per state, sleep runs, delays); the native MNA solver (branch `solver`) is not merged yet.
+
+## Leakage against added delay
+
+![leakage against added delay](variants.svg)
+
+Leakage: mean over states, relative to the original's active mean (the sleepy keeper: its sleep mode; its active mode is in the table below). Added delay: the worse of CLK→output rise and fall, relative to the original's, schematic netlists, 20 ps input ramp, 2 fF load.
+
+| cell | variant | flavour | corner | leakage / original | added delay | leakage × (1 + added delay) |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | split footer | L | FF_M40C | 0.728 | +128.5 % | 1.663 |
+| DFFHQNx1 | split footer, delay-aware | L | FF_M40C | 0.859 | -1.4 % | 0.847 |
+| DFFHQNx1 | sleepy keeper | L | FF_M40C | 0.495 | +19.8 % | 0.593 |
+| DFFHQNx1 | split footer | L | SS_125C | 0.609 | +138.4 % | 1.452 |
+| DFFHQNx1 | split footer, delay-aware | L | SS_125C | 0.765 | +3.8 % | 0.795 |
+| DFFHQNx1 | sleepy keeper | L | SS_125C | 0.592 | +29.1 % | 0.765 |
+| DFFHQNx1 | split footer | L | SS_150C | 0.603 | +139.2 % | 1.443 |
+| DFFHQNx1 | split footer, delay-aware | L | SS_150C | 0.763 | +3.8 % | 0.792 |
+| DFFHQNx1 | sleepy keeper | L | SS_150C | 0.598 | +29.4 % | 0.774 |
+| DFFHQNx1 | split footer | R | FF_M40C | 0.849 | +148.1 % | 2.107 |
+| DFFHQNx1 | split footer, delay-aware | R | FF_M40C | 0.898 | -0.8 % | 0.891 |
+| DFFHQNx1 | sleepy keeper | R | FF_M40C | 0.358 | +20.5 % | 0.432 |
+| DFFHQNx1 | split footer | R | SS_125C | 0.589 | +143.1 % | 1.432 |
+| DFFHQNx1 | split footer, delay-aware | R | SS_125C | 0.753 | +4.0 % | 0.783 |
+| DFFHQNx1 | sleepy keeper | R | SS_125C | 0.608 | +30.9 % | 0.796 |
+| DFFHQNx1 | split footer | R | SS_150C | 0.583 | +143.6 % | 1.421 |
+| DFFHQNx1 | split footer, delay-aware | R | SS_150C | 0.750 | +4.1 % | 0.781 |
+| DFFHQNx1 | sleepy keeper | R | SS_150C | 0.614 | +31.0 % | 0.804 |
+| DFFHQNx1 | split footer | SL | FF_M40C | 0.655 | +132.0 % | 1.520 |
+| DFFHQNx1 | split footer, delay-aware | SL | FF_M40C | 0.767 | -4.9 % | 0.730 |
+| DFFHQNx1 | sleepy keeper | SL | FF_M40C | 0.452 | +19.8 % | 0.541 |
+| DFFHQNx1 | split footer | SL | SS_125C | 0.617 | +133.7 % | 1.441 |
+| DFFHQNx1 | split footer, delay-aware | SL | SS_125C | 0.772 | +2.8 % | 0.794 |
+| DFFHQNx1 | sleepy keeper | SL | SS_125C | 0.536 | +31.6 % | 0.706 |
+| DFFHQNx1 | split footer | SL | SS_150C | 0.614 | +134.7 % | 1.441 |
+| DFFHQNx1 | split footer, delay-aware | SL | SS_150C | 0.773 | +2.8 % | 0.794 |
+| DFFHQNx1 | sleepy keeper | SL | SS_150C | 0.552 | +32.1 % | 0.729 |
+| DHLx1 | split footer | L | FF_M40C | 0.681 | +186.4 % | 1.950 |
+| DHLx1 | split footer, delay-aware | L | FF_M40C | 0.927 | +1.6 % | 0.942 |
+| DHLx1 | sleepy keeper | L | FF_M40C | 0.497 | +29.6 % | 0.644 |
+| DHLx1 | split footer | L | SS_125C | 0.550 | +167.3 % | 1.470 |
+| DHLx1 | split footer, delay-aware | L | SS_125C | 0.890 | +2.3 % | 0.911 |
+| DHLx1 | sleepy keeper | L | SS_125C | 0.605 | +40.0 % | 0.847 |
+| DHLx1 | split footer | L | SS_150C | 0.543 | +167.8 % | 1.455 |
+| DHLx1 | split footer, delay-aware | L | SS_150C | 0.890 | +2.2 % | 0.910 |
+| DHLx1 | sleepy keeper | L | SS_150C | 0.613 | +40.1 % | 0.858 |
+| DHLx1 | split footer | R | FF_M40C | 0.793 | +180.3 % | 2.222 |
+| DHLx1 | split footer, delay-aware | R | FF_M40C | 0.942 | -0.4 % | 0.938 |
+| DHLx1 | sleepy keeper | R | FF_M40C | 0.378 | +30.8 % | 0.495 |
+| DHLx1 | split footer | R | SS_125C | 0.527 | +173.2 % | 1.440 |
+| DHLx1 | split footer, delay-aware | R | SS_125C | 0.884 | +2.8 % | 0.909 |
+| DHLx1 | sleepy keeper | R | SS_125C | 0.628 | +42.6 % | 0.895 |
+| DHLx1 | split footer | R | SS_150C | 0.520 | +173.7 % | 1.423 |
+| DHLx1 | split footer, delay-aware | R | SS_150C | 0.883 | +2.8 % | 0.908 |
+| DHLx1 | sleepy keeper | R | SS_150C | 0.636 | +42.5 % | 0.907 |
+| DHLx1 | split footer | SL | FF_M40C | 0.559 | +191.3 % | 1.629 |
+| DHLx1 | split footer, delay-aware | SL | FF_M40C | 0.907 | +1.1 % | 0.917 |
+| DHLx1 | sleepy keeper | SL | FF_M40C | 0.433 | +28.8 % | 0.558 |
+| DHLx1 | split footer | SL | SS_125C | 0.559 | +160.6 % | 1.456 |
+| DHLx1 | split footer, delay-aware | SL | SS_125C | 0.895 | +0.5 % | 0.900 |
+| DHLx1 | sleepy keeper | SL | SS_125C | 0.543 | +42.5 % | 0.774 |
+| DHLx1 | split footer | SL | SS_150C | 0.556 | +161.4 % | 1.453 |
+| DHLx1 | split footer, delay-aware | SL | SS_150C | 0.897 | +0.2 % | 0.899 |
+| DHLx1 | sleepy keeper | SL | SS_150C | 0.565 | +42.6 % | 0.805 |
+
+Lowest leakage-delay product: **DFFHQNx1 sleepy keeper R at FF_M40C** (0.432: leakage × 0.358, delay +20.5 %).
+
+## Per cell, flavour and corner
+
+| cell | corner | cell name | devices | active mean pW | sleep mean pW | states lost in sleep | rise ps | fall ps |
+|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 L | FF_M40C | DFFHQNx1_ASAP7_75t_L | 24 | 120.8 | – | – | 19.5 | 20.0 |
+| DFFHQNx1 L | FF_M40C | DFFHQNx1_SF_ASAP7_75t_L | 28 | 87.9 | – | – | 44.5 | 42.9 |
+| DFFHQNx1 L | FF_M40C | DFFHQNx1_SD_ASAP7_75t_L | 27 | 103.8 | – | – | 19.2 | 19.6 |
+| DFFHQNx1 L | FF_M40C | DFFHQNx1_SK_ASAP7_75t_L | 30 | 131.6 | 59.8 | none | 23.4 | 23.6 |
+| DFFHQNx1 L | SS_125C | DFFHQNx1_ASAP7_75t_L | 24 | 34722.6 | – | – | 35.6 | 37.2 |
+| DFFHQNx1 L | SS_125C | DFFHQNx1_SF_ASAP7_75t_L | 28 | 21147.3 | – | – | 84.8 | 38.3 |
+| DFFHQNx1 L | SS_125C | DFFHQNx1_SD_ASAP7_75t_L | 28 | 26578.7 | – | – | 35.8 | 38.6 |
+| DFFHQNx1 L | SS_125C | DFFHQNx1_SK_ASAP7_75t_L | 30 | 34871.8 | 20568.1 | none | 45.9 | 45.8 |
+| DFFHQNx1 L | SS_150C | DFFHQNx1_ASAP7_75t_L | 24 | 68468.8 | – | – | 35.8 | 37.4 |
+| DFFHQNx1 L | SS_150C | DFFHQNx1_SF_ASAP7_75t_L | 28 | 41310.7 | – | – | 85.7 | 38.7 |
+| DFFHQNx1 L | SS_150C | DFFHQNx1_SD_ASAP7_75t_L | 28 | 52222.0 | – | – | 36.0 | 38.9 |
+| DFFHQNx1 L | SS_150C | DFFHQNx1_SK_ASAP7_75t_L | 30 | 68682.5 | 40966.0 | none | 46.3 | 46.4 |
+| DFFHQNx1 R | FF_M40C | DFFHQNx1_ASAP7_75t_R | 24 | 68.1 | – | – | 23.5 | 24.6 |
+| DFFHQNx1 R | FF_M40C | DFFHQNx1_SF_ASAP7_75t_R | 28 | 57.8 | – | – | 58.4 | 51.4 |
+| DFFHQNx1 R | FF_M40C | DFFHQNx1_SD_ASAP7_75t_R | 28 | 61.1 | – | – | 23.4 | 24.3 |
+| DFFHQNx1 R | FF_M40C | DFFHQNx1_SK_ASAP7_75t_R | 30 | 75.8 | 24.4 | none | 28.4 | 29.1 |
+| DFFHQNx1 R | SS_125C | DFFHQNx1_ASAP7_75t_R | 24 | 5813.1 | – | – | 45.8 | 49.4 |
+| DFFHQNx1 R | SS_125C | DFFHQNx1_SF_ASAP7_75t_R | 28 | 3424.8 | – | – | 111.4 | 49.8 |
+| DFFHQNx1 R | SS_125C | DFFHQNx1_SD_ASAP7_75t_R | 28 | 4377.2 | – | – | 46.5 | 51.4 |
+| DFFHQNx1 R | SS_125C | DFFHQNx1_SK_ASAP7_75t_R | 30 | 5833.5 | 3534.7 | none | 60.0 | 61.6 |
+| DFFHQNx1 R | SS_150C | DFFHQNx1_ASAP7_75t_R | 24 | 12821.3 | – | – | 45.9 | 49.6 |
+| DFFHQNx1 R | SS_150C | DFFHQNx1_SF_ASAP7_75t_R | 28 | 7477.8 | – | – | 111.9 | 50.2 |
+| DFFHQNx1 R | SS_150C | DFFHQNx1_SD_ASAP7_75t_R | 28 | 9611.5 | – | – | 46.5 | 51.6 |
+| DFFHQNx1 R | SS_150C | DFFHQNx1_SK_ASAP7_75t_R | 30 | 12860.0 | 7871.5 | none | 60.2 | 61.9 |
+| DFFHQNx1 SL | FF_M40C | DFFHQNx1_ASAP7_75t_SL | 24 | 1214.9 | – | – | 17.0 | 17.1 |
+| DFFHQNx1 SL | FF_M40C | DFFHQNx1_SF_ASAP7_75t_SL | 28 | 795.8 | – | – | 39.4 | 38.0 |
+| DFFHQNx1 SL | FF_M40C | DFFHQNx1_SD_ASAP7_75t_SL | 28 | 932.1 | – | – | 16.2 | 16.3 |
+| DFFHQNx1 SL | FF_M40C | DFFHQNx1_SK_ASAP7_75t_SL | 30 | 1225.7 | 548.6 | none | 20.4 | 20.4 |
+| DFFHQNx1 SL | SS_125C | DFFHQNx1_ASAP7_75t_SL | 24 | 195447.6 | – | – | 29.4 | 29.9 |
+| DFFHQNx1 SL | SS_125C | DFFHQNx1_SF_ASAP7_75t_SL | 28 | 120515.7 | – | – | 68.8 | 30.7 |
+| DFFHQNx1 SL | SS_125C | DFFHQNx1_SD_ASAP7_75t_SL | 28 | 150968.8 | – | – | 29.1 | 30.7 |
+| DFFHQNx1 SL | SS_125C | DFFHQNx1_SK_ASAP7_75t_SL | 30 | 194047.2 | 104791.5 | none | 38.7 | 37.9 |
+| DFFHQNx1 SL | SS_150C | DFFHQNx1_ASAP7_75t_SL | 24 | 342330.6 | – | – | 29.8 | 30.2 |
+| DFFHQNx1 SL | SS_150C | DFFHQNx1_SF_ASAP7_75t_SL | 28 | 210075.0 | – | – | 70.0 | 30.9 |
+| DFFHQNx1 SL | SS_150C | DFFHQNx1_SD_ASAP7_75t_SL | 28 | 264501.3 | – | – | 29.4 | 31.1 |
+| DFFHQNx1 SL | SS_150C | DFFHQNx1_SK_ASAP7_75t_SL | 30 | 338108.1 | 188884.0 | none | 39.4 | 38.6 |
+| DHLx1 L | FF_M40C | DHLx1_ASAP7_75t_L | 16 | 98.8 | – | – | 15.5 | 14.6 |
+| DHLx1 L | FF_M40C | DHLx1_SF_ASAP7_75t_L | 20 | 67.3 | – | – | 44.3 | 35.1 |
+| DHLx1 L | FF_M40C | DHLx1_SD_ASAP7_75t_L | 18 | 91.6 | – | – | 15.7 | 14.6 |
+| DHLx1 L | FF_M40C | DHLx1_SK_ASAP7_75t_L | 22 | 109.7 | 49.1 | none | 20.1 | 18.4 |
+| DHLx1 L | SS_125C | DHLx1_ASAP7_75t_L | 16 | 28954.7 | – | – | 29.2 | 26.5 |
+| DHLx1 L | SS_125C | DHLx1_SF_ASAP7_75t_L | 20 | 15920.5 | – | – | 78.0 | 40.3 |
+| DHLx1 L | SS_125C | DHLx1_SD_ASAP7_75t_L | 18 | 25781.0 | – | – | 29.3 | 27.2 |
+| DHLx1 L | SS_125C | DHLx1_SK_ASAP7_75t_L | 22 | 29123.8 | 17507.3 | none | 40.9 | 35.1 |
+| DHLx1 L | SS_150C | DHLx1_ASAP7_75t_L | 16 | 57112.7 | – | – | 29.4 | 26.8 |
+| DHLx1 L | SS_150C | DHLx1_SF_ASAP7_75t_L | 20 | 31033.7 | – | – | 78.8 | 40.5 |
+| DHLx1 L | SS_150C | DHLx1_SD_ASAP7_75t_L | 18 | 50816.3 | – | – | 29.5 | 27.3 |
+| DHLx1 L | SS_150C | DHLx1_SK_ASAP7_75t_L | 22 | 57401.8 | 35004.2 | none | 41.2 | 35.4 |
+| DHLx1 R | FF_M40C | DHLx1_ASAP7_75t_R | 16 | 54.9 | – | – | 18.7 | 17.8 |
+| DHLx1 R | FF_M40C | DHLx1_SF_ASAP7_75t_R | 20 | 43.5 | – | – | 52.5 | 41.1 |
+| DHLx1 R | FF_M40C | DHLx1_SD_ASAP7_75t_R | 18 | 51.7 | – | – | 18.7 | 17.6 |
+| DHLx1 R | FF_M40C | DHLx1_SK_ASAP7_75t_R | 22 | 62.7 | 20.8 | none | 24.5 | 22.5 |
+| DHLx1 R | SS_125C | DHLx1_ASAP7_75t_R | 16 | 4844.9 | – | – | 37.5 | 34.4 |
+| DHLx1 R | SS_125C | DHLx1_SF_ASAP7_75t_R | 20 | 2552.8 | – | – | 102.6 | 53.6 |
+| DHLx1 R | SS_125C | DHLx1_SD_ASAP7_75t_R | 18 | 4284.2 | – | – | 37.9 | 35.4 |
+| DHLx1 R | SS_125C | DHLx1_SK_ASAP7_75t_R | 22 | 4866.0 | 3042.5 | none | 53.5 | 47.1 |
+| DHLx1 R | SS_150C | DHLx1_ASAP7_75t_R | 16 | 10686.7 | – | – | 37.7 | 34.6 |
+| DHLx1 R | SS_150C | DHLx1_SF_ASAP7_75t_R | 20 | 5557.8 | – | – | 103.1 | 53.9 |
+| DHLx1 R | SS_150C | DHLx1_SD_ASAP7_75t_R | 18 | 9437.7 | – | – | 38.1 | 35.5 |
+| DHLx1 R | SS_150C | DHLx1_SK_ASAP7_75t_R | 22 | 10728.8 | 6798.7 | none | 53.7 | 47.2 |
+| DHLx1 SL | FF_M40C | DHLx1_ASAP7_75t_SL | 16 | 1012.4 | – | – | 13.6 | 12.6 |
+| DHLx1 SL | FF_M40C | DHLx1_SF_ASAP7_75t_SL | 20 | 566.2 | – | – | 39.6 | 31.4 |
+| DHLx1 SL | FF_M40C | DHLx1_SD_ASAP7_75t_SL | 18 | 917.8 | – | – | 13.7 | 12.7 |
+| DHLx1 SL | FF_M40C | DHLx1_SK_ASAP7_75t_SL | 22 | 1023.3 | 438.4 | none | 17.5 | 15.9 |
+| DHLx1 SL | SS_125C | DHLx1_ASAP7_75t_SL | 16 | 163296.8 | – | – | 24.2 | 21.8 |
+| DHLx1 SL | SS_125C | DHLx1_SF_ASAP7_75t_SL | 20 | 91250.1 | – | – | 63.1 | 31.7 |
+| DHLx1 SL | SS_125C | DHLx1_SD_ASAP7_75t_SL | 18 | 146188.7 | – | – | 23.8 | 21.9 |
+| DHLx1 SL | SS_125C | DHLx1_SK_ASAP7_75t_SL | 22 | 162472.1 | 88738.4 | none | 34.5 | 29.3 |
+| DHLx1 SL | SS_150C | DHLx1_ASAP7_75t_SL | 16 | 286408.1 | – | – | 24.5 | 22.1 |
+| DHLx1 SL | SS_150C | DHLx1_SF_ASAP7_75t_SL | 20 | 159156.4 | – | – | 64.2 | 32.0 |
+| DHLx1 SL | SS_150C | DHLx1_SD_ASAP7_75t_SL | 18 | 256841.1 | – | – | 24.1 | 22.1 |
+| DHLx1 SL | SS_150C | DHLx1_SK_ASAP7_75t_SL | 22 | 283850.4 | 161804.4 | none | 35.0 | 29.7 |
+
+## Split choices (measured)
+
+Off devices ranked by mean channel current while blocking (|Vds| > Vdd/2) over the original's states; the split footer takes them in order until half of the off current is covered (at most 4); the delay-aware split skips devices whose split alone adds more than 5 % delay.
+
+| cell | corner | leakiest off devices (share) | split footer | single-split added delay | delay-aware split |
+|---|---|---|---|---|---|
+| DFFHQNx1 L | FF_M40C | MM24 14 %, MM25 9 %, MM23 9 %, MM20 9 %, MM5 7 %, MM22 6 % | MM24, MM25, MM23, MM20 | MM24 +70 %, MM25 +90 %, MM23 -0 %, MM20 +43 %, MM5 -0 %, MM22 +22 %, MM21 -1 %, MM6 +15 % | MM23, MM5, MM21 |
+| DFFHQNx1 L | SS_125C | MM25 16 %, MM22 11 %, MM21 11 %, MM3 8 %, MM24 6 %, MM1 6 % | MM25, MM22, MM21, MM3 | MM25 +116 %, MM22 +24 %, MM21 -0 %, MM3 -0 %, MM24 +80 %, MM1 -1 %, MM7 +20 %, MM15 +5 % | MM21, MM3, MM1, MM15 |
+| DFFHQNx1 L | SS_150C | MM25 17 %, MM22 11 %, MM21 11 %, MM3 8 %, MM1 6 %, MM24 6 % | MM25, MM22, MM21, MM3 | MM25 +117 %, MM22 +24 %, MM21 -0 %, MM3 -0 %, MM1 -1 %, MM24 +81 %, MM7 +20 %, MM15 +5 % | MM21, MM3, MM1, MM15 |
+| DFFHQNx1 R | FF_M40C | MM24 13 %, MM25 9 %, MM20 9 %, MM22 8 %, MM23 7 %, MM5 6 % | MM24, MM25, MM20, MM22 | MM24 +68 %, MM25 +89 %, MM20 +39 %, MM22 +22 %, MM23 -0 %, MM5 -0 %, MM21 +0 %, MM3 -0 % | MM23, MM5, MM21, MM3 |
+| DFFHQNx1 R | SS_125C | MM25 17 %, MM22 12 %, MM21 12 %, MM3 8 %, MM1 6 %, MM7 6 % | MM25, MM22, MM21, MM3 | MM25 +118 %, MM22 +26 %, MM21 +0 %, MM3 -0 %, MM1 -1 %, MM7 +21 %, MM15 +5 %, MM24 +80 % | MM21, MM3, MM1, MM15 |
+| DFFHQNx1 R | SS_150C | MM25 18 %, MM22 12 %, MM21 12 %, MM3 9 %, MM1 6 %, MM15 6 % | MM25, MM22, MM21, MM3 | MM25 +119 %, MM22 +26 %, MM21 -0 %, MM3 -0 %, MM1 -1 %, MM15 +5 %, MM7 +21 %, MM24 +80 % | MM21, MM3, MM1, MM15 |
+| DFFHQNx1 SL | FF_M40C | MM24 13 %, MM25 9 %, MM23 9 %, MM20 9 %, MM5 7 %, MM22 6 % | MM24, MM25, MM23, MM20 | MM24 +75 %, MM25 +90 %, MM23 -0 %, MM20 +48 %, MM5 -0 %, MM22 +21 %, MM21 -3 %, MM3 -0 % | MM23, MM5, MM21, MM3 |
+| DFFHQNx1 SL | SS_125C | MM25 16 %, MM22 11 %, MM21 11 %, MM3 8 %, MM24 6 %, MM1 6 % | MM25, MM22, MM21, MM3 | MM25 +115 %, MM22 +22 %, MM21 -1 %, MM3 -0 %, MM24 +84 %, MM1 -0 %, MM7 +20 %, MM15 +5 % | MM21, MM3, MM1, MM15 |
+| DFFHQNx1 SL | SS_150C | MM25 17 %, MM22 11 %, MM21 11 %, MM3 8 %, MM24 6 %, MM1 6 % | MM25, MM22, MM21, MM3 | MM25 +116 %, MM22 +22 %, MM21 -2 %, MM3 -0 %, MM24 +85 %, MM1 -0 %, MM7 +20 %, MM15 +5 % | MM21, MM3, MM1, MM15 |
+| DHLx1 L | FF_M40C | MM24 16 %, MM0 14 %, MM25 11 %, MM13 10 %, MM2 7 %, MM4 7 % | MM24, MM0, MM25, MM13 | MM24 +92 %, MM0 +50 %, MM25 +110 %, MM13 +27 %, MM2 -0 %, MM4 +40 %, MM6 +2 %, MM5 +38 % | MM2, MM6 |
+| DHLx1 L | SS_125C | MM25 20 %, MM13 17 %, MM1 9 %, MM12 9 %, MM24 7 %, MM7 7 % | MM25, MM13, MM1, MM12 | MM25 +141 %, MM13 +28 %, MM1 +55 %, MM12 -0 %, MM24 +107 %, MM7 +3 %, MM0 +39 %, MM3 +50 % | MM12, MM7 |
+| DHLx1 L | SS_150C | MM25 20 %, MM13 18 %, MM1 9 %, MM12 9 %, MM24 7 %, MM7 7 % | MM25, MM13, MM1, MM12 | MM25 +141 %, MM13 +28 %, MM1 +55 %, MM12 -1 %, MM24 +107 %, MM7 +3 %, MM3 +51 %, MM0 +39 % | MM12, MM7 |
+| DHLx1 R | FF_M40C | MM24 14 %, MM25 13 %, MM0 13 %, MM13 12 %, MM2 6 %, MM4 6 % | MM24, MM25, MM0, MM13 | MM24 +90 %, MM25 +110 %, MM0 +45 %, MM13 +28 %, MM2 -0 %, MM4 +39 %, MM12 +0 %, MM1 +48 % | MM2, MM12 |
+| DHLx1 R | SS_125C | MM25 21 %, MM13 18 %, MM1 10 %, MM12 9 %, MM7 7 %, MM3 7 % | MM25, MM13, MM1, MM12 | MM25 +143 %, MM13 +31 %, MM1 +57 %, MM12 +0 %, MM7 +3 %, MM3 +55 %, MM24 +110 %, MM0 +39 % | MM12, MM7 |
+| DHLx1 R | SS_150C | MM25 21 %, MM13 19 %, MM1 10 %, MM12 9 %, MM7 7 %, MM3 7 % | MM25, MM13, MM1, MM12 | MM25 +144 %, MM13 +31 %, MM1 +58 %, MM12 +0 %, MM7 +3 %, MM3 +55 %, MM24 +110 %, MM0 +39 % | MM12, MM7 |
+| DHLx1 SL | FF_M40C | MM24 16 %, MM0 14 %, MM25 11 %, MM13 10 %, MM2 7 %, MM4 7 % | MM24, MM0, MM25, MM13 | MM24 +96 %, MM0 +54 %, MM25 +109 %, MM13 +26 %, MM2 -0 %, MM4 +42 %, MM6 +2 %, MM5 +38 % | MM2, MM6 |
+| DHLx1 SL | SS_125C | MM25 20 %, MM13 17 %, MM1 9 %, MM12 9 %, MM24 8 %, MM0 7 % | MM25, MM13, MM1, MM12 | MM25 +138 %, MM13 +27 %, MM1 +53 %, MM12 -2 %, MM24 +108 %, MM0 +42 %, MM7 +3 %, MM3 +47 % | MM12, MM7 |
+| DHLx1 SL | SS_150C | MM25 20 %, MM13 17 %, MM1 9 %, MM12 9 %, MM24 7 %, MM7 7 % | MM25, MM13, MM1, MM12 | MM25 +139 %, MM13 +27 %, MM1 +54 %, MM12 -3 %, MM24 +108 %, MM7 +3 %, MM0 +42 %, MM3 +48 % | MM12, MM7 |
+
+## Sleep mode of the sleepy keeper
+
+Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and retention (outputs after wake-up).
+
+| cell | corner | state | sleep pW | vddv | vssv | output asleep | retained | window µs |
+|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 L | FF_M40C | CLK=0 D=0 SLEEP=1 QN=0 | 62.0 | 0.636 | 0.125 | QN 0.126 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=0 D=0 SLEEP=1 QN=1 | 68.1 | 0.635 | 0.125 | QN 0.636 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=0 D=1 SLEEP=1 QN=0 | 47.7 | 0.641 | 0.122 | QN 0.123 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=0 D=1 SLEEP=1 QN=1 | 65.7 | 0.635 | 0.129 | QN 0.637 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=1 D=0 SLEEP=1 QN=0 | 48.0 | 0.641 | 0.128 | QN 0.129 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=1 D=0 SLEEP=1 QN=1 | 67.5 | 0.635 | 0.128 | QN 0.636 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=1 D=1 SLEEP=1 QN=0 | 41.7 | 0.643 | 0.124 | QN 0.125 | yes | 200 |
+| DFFHQNx1 L | FF_M40C | CLK=1 D=1 SLEEP=1 QN=1 | 77.4 | 0.632 | 0.134 | QN 0.633 | yes | 200 |
+| DFFHQNx1 L | SS_125C | CLK=0 D=0 SLEEP=1 QN=0 | 26771.1 | 0.449 | 0.145 | QN 0.145 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=0 D=0 SLEEP=1 QN=1 | 17800.2 | 0.465 | 0.130 | QN 0.465 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=0 D=1 SLEEP=1 QN=0 | 21976.1 | 0.457 | 0.138 | QN 0.138 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=0 D=1 SLEEP=1 QN=1 | 20720.1 | 0.459 | 0.136 | QN 0.459 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=1 D=0 SLEEP=1 QN=0 | 27662.4 | 0.448 | 0.146 | QN 0.147 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=1 D=0 SLEEP=1 QN=1 | 13447.1 | 0.476 | 0.119 | QN 0.476 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=1 D=1 SLEEP=1 QN=0 | 19478.6 | 0.461 | 0.133 | QN 0.133 | yes | 20 |
+| DFFHQNx1 L | SS_125C | CLK=1 D=1 SLEEP=1 QN=1 | 16689.4 | 0.468 | 0.128 | QN 0.468 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=0 D=0 SLEEP=1 QN=0 | 54015.1 | 0.439 | 0.152 | QN 0.152 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=0 D=0 SLEEP=1 QN=1 | 35389.5 | 0.458 | 0.134 | QN 0.457 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=0 D=1 SLEEP=1 QN=0 | 44296.7 | 0.448 | 0.143 | QN 0.144 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=0 D=1 SLEEP=1 QN=1 | 41059.9 | 0.451 | 0.140 | QN 0.451 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=1 D=0 SLEEP=1 QN=0 | 55502.0 | 0.438 | 0.153 | QN 0.153 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=1 D=0 SLEEP=1 QN=1 | 26207.9 | 0.471 | 0.122 | QN 0.471 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=1 D=1 SLEEP=1 QN=0 | 38999.9 | 0.453 | 0.138 | QN 0.138 | yes | 20 |
+| DFFHQNx1 L | SS_150C | CLK=1 D=1 SLEEP=1 QN=1 | 32256.9 | 0.462 | 0.130 | QN 0.461 | yes | 20 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 QN=0 | 25.7 | 0.574 | 0.112 | QN 0.113 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 QN=1 | 31.7 | 0.570 | 0.113 | QN 0.572 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 QN=0 | 20.7 | 0.578 | 0.112 | QN 0.113 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 QN=1 | 27.3 | 0.573 | 0.116 | QN 0.575 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 QN=0 | 15.2 | 0.585 | 0.115 | QN 0.116 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 QN=1 | 30.2 | 0.571 | 0.117 | QN 0.573 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 QN=0 | 14.5 | 0.585 | 0.117 | QN 0.117 | yes | 200 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 QN=1 | 29.6 | 0.571 | 0.122 | QN 0.573 | yes | 200 |
+| DFFHQNx1 R | SS_125C | CLK=0 D=0 SLEEP=1 QN=0 | 4723.6 | 0.432 | 0.121 | QN 0.121 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=0 D=0 SLEEP=1 QN=1 | 3078.8 | 0.450 | 0.106 | QN 0.450 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=0 D=1 SLEEP=1 QN=0 | 3891.0 | 0.440 | 0.114 | QN 0.114 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=0 D=1 SLEEP=1 QN=1 | 3519.6 | 0.444 | 0.111 | QN 0.444 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=1 D=0 SLEEP=1 QN=0 | 4838.2 | 0.431 | 0.122 | QN 0.122 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=1 D=0 SLEEP=1 QN=1 | 2198.0 | 0.466 | 0.093 | QN 0.466 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=1 D=1 SLEEP=1 QN=0 | 3384.6 | 0.446 | 0.109 | QN 0.109 | yes | 20 |
+| DFFHQNx1 R | SS_125C | CLK=1 D=1 SLEEP=1 QN=1 | 2643.3 | 0.457 | 0.100 | QN 0.457 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=0 D=0 SLEEP=1 QN=0 | 10618.9 | 0.423 | 0.126 | QN 0.126 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=0 D=0 SLEEP=1 QN=1 | 6845.0 | 0.443 | 0.109 | QN 0.443 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=0 D=1 SLEEP=1 QN=0 | 8756.7 | 0.431 | 0.119 | QN 0.119 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=0 D=1 SLEEP=1 QN=1 | 7808.9 | 0.437 | 0.114 | QN 0.437 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=1 D=0 SLEEP=1 QN=0 | 10846.5 | 0.422 | 0.127 | QN 0.127 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=1 D=0 SLEEP=1 QN=1 | 4798.7 | 0.462 | 0.095 | QN 0.462 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=1 D=1 SLEEP=1 QN=0 | 7575.4 | 0.438 | 0.113 | QN 0.113 | yes | 20 |
+| DFFHQNx1 R | SS_150C | CLK=1 D=1 SLEEP=1 QN=1 | 5721.9 | 0.453 | 0.102 | QN 0.453 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=0 D=0 SLEEP=1 QN=0 | 502.7 | 0.596 | 0.181 | QN 0.181 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=0 D=0 SLEEP=1 QN=1 | 500.7 | 0.596 | 0.181 | QN 0.596 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=0 D=1 SLEEP=1 QN=0 | 406.7 | 0.600 | 0.177 | QN 0.177 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=0 D=1 SLEEP=1 QN=1 | 614.1 | 0.592 | 0.185 | QN 0.592 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=1 D=0 SLEEP=1 QN=0 | 556.8 | 0.594 | 0.184 | QN 0.184 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=1 D=0 SLEEP=1 QN=1 | 577.6 | 0.593 | 0.184 | QN 0.593 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=1 D=1 SLEEP=1 QN=0 | 448.2 | 0.598 | 0.179 | QN 0.179 | yes | 20 |
+| DFFHQNx1 SL | FF_M40C | CLK=1 D=1 SLEEP=1 QN=1 | 782.1 | 0.587 | 0.190 | QN 0.587 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=0 D=0 SLEEP=1 QN=0 | 137162.6 | 0.387 | 0.210 | QN 0.211 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=0 D=0 SLEEP=1 QN=1 | 89456.7 | 0.404 | 0.192 | QN 0.403 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=0 D=1 SLEEP=1 QN=0 | 110018.8 | 0.396 | 0.201 | QN 0.201 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=0 D=1 SLEEP=1 QN=1 | 105675.1 | 0.397 | 0.199 | QN 0.397 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=1 D=0 SLEEP=1 QN=0 | 140962.8 | 0.386 | 0.211 | QN 0.212 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=1 D=0 SLEEP=1 QN=1 | 68978.0 | 0.413 | 0.182 | QN 0.413 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=1 D=1 SLEEP=1 QN=0 | 98086.0 | 0.400 | 0.196 | QN 0.197 | yes | 20 |
+| DFFHQNx1 SL | SS_125C | CLK=1 D=1 SLEEP=1 QN=1 | 87992.2 | 0.404 | 0.191 | QN 0.404 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=0 D=0 SLEEP=1 QN=0 | 251527.2 | 0.375 | 0.221 | QN 0.225 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=0 D=0 SLEEP=1 QN=1 | 159141.2 | 0.395 | 0.199 | QN 0.394 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=0 D=1 SLEEP=1 QN=0 | 197622.8 | 0.385 | 0.209 | QN 0.211 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=0 D=1 SLEEP=1 QN=1 | 188718.6 | 0.387 | 0.207 | QN 0.386 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=1 D=0 SLEEP=1 QN=0 | 262681.7 | 0.373 | 0.224 | QN 0.227 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=1 D=0 SLEEP=1 QN=1 | 120944.8 | 0.406 | 0.186 | QN 0.405 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=1 D=1 SLEEP=1 QN=0 | 175592.4 | 0.390 | 0.204 | QN 0.205 | yes | 20 |
+| DFFHQNx1 SL | SS_150C | CLK=1 D=1 SLEEP=1 QN=1 | 154843.4 | 0.396 | 0.198 | QN 0.395 | yes | 20 |
+| DHLx1 L | FF_M40C | CLK=0 D=0 SLEEP=1 Q=0 | 43.7 | 0.644 | 0.117 | Q 0.117 | yes | 200 |
+| DHLx1 L | FF_M40C | CLK=0 D=0 SLEEP=1 Q=1 | 55.3 | 0.639 | 0.126 | Q 0.640 | yes | 200 |
+| DHLx1 L | FF_M40C | CLK=0 D=1 SLEEP=1 Q=0 | 53.7 | 0.639 | 0.127 | Q 0.127 | yes | 200 |
+| DHLx1 L | FF_M40C | CLK=0 D=1 SLEEP=1 Q=1 | 48.6 | 0.641 | 0.122 | Q 0.643 | yes | 200 |
+| DHLx1 L | FF_M40C | CLK=1 D=0 SLEEP=1 Q=0 | 45.0 | 0.643 | 0.119 | Q 0.120 | yes | 200 |
+| DHLx1 L | FF_M40C | CLK=1 D=1 SLEEP=1 Q=1 | 48.3 | 0.641 | 0.125 | Q 0.643 | yes | 200 |
+| DHLx1 L | SS_125C | CLK=0 D=0 SLEEP=1 Q=0 | 19647.7 | 0.461 | 0.134 | Q 0.134 | yes | 20 |
+| DHLx1 L | SS_125C | CLK=0 D=0 SLEEP=1 Q=1 | 22809.6 | 0.455 | 0.139 | Q 0.455 | yes | 20 |
+| DHLx1 L | SS_125C | CLK=0 D=1 SLEEP=1 Q=0 | 22926.7 | 0.455 | 0.139 | Q 0.140 | yes | 20 |
+| DHLx1 L | SS_125C | CLK=0 D=1 SLEEP=1 Q=1 | 14485.4 | 0.473 | 0.122 | Q 0.473 | yes | 20 |
+| DHLx1 L | SS_125C | CLK=1 D=0 SLEEP=1 Q=0 | 15665.7 | 0.470 | 0.125 | Q 0.125 | yes | 20 |
+| DHLx1 L | SS_125C | CLK=1 D=1 SLEEP=1 Q=1 | 9508.9 | 0.491 | 0.106 | Q 0.491 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=0 D=0 SLEEP=1 Q=0 | 39723.5 | 0.453 | 0.139 | Q 0.139 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=0 D=0 SLEEP=1 Q=1 | 45653.8 | 0.447 | 0.145 | Q 0.446 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=0 D=1 SLEEP=1 Q=0 | 46021.6 | 0.446 | 0.145 | Q 0.145 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=0 D=1 SLEEP=1 Q=1 | 28784.5 | 0.467 | 0.125 | Q 0.467 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=1 D=0 SLEEP=1 Q=0 | 31403.9 | 0.463 | 0.129 | Q 0.129 | yes | 20 |
+| DHLx1 L | SS_150C | CLK=1 D=1 SLEEP=1 Q=1 | 18437.7 | 0.488 | 0.107 | Q 0.488 | yes | 20 |
+| DHLx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 Q=0 | 20.9 | 0.579 | 0.103 | Q 0.103 | yes | 200 |
+| DHLx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 Q=1 | 22.6 | 0.577 | 0.109 | Q 0.579 | yes | 200 |
+| DHLx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 Q=0 | 20.7 | 0.578 | 0.112 | Q 0.113 | yes | 200 |
+| DHLx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 Q=1 | 21.6 | 0.578 | 0.112 | Q 0.580 | yes | 200 |
+| DHLx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 Q=0 | 19.0 | 0.580 | 0.111 | Q 0.112 | yes | 200 |
+| DHLx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 Q=1 | 19.9 | 0.579 | 0.117 | Q 0.581 | yes | 200 |
+| DHLx1 R | SS_125C | CLK=0 D=0 SLEEP=1 Q=0 | 3528.8 | 0.444 | 0.111 | Q 0.111 | yes | 20 |
+| DHLx1 R | SS_125C | CLK=0 D=0 SLEEP=1 Q=1 | 3964.8 | 0.439 | 0.115 | Q 0.439 | yes | 20 |
+| DHLx1 R | SS_125C | CLK=0 D=1 SLEEP=1 Q=0 | 3973.3 | 0.439 | 0.115 | Q 0.115 | yes | 20 |
+| DHLx1 R | SS_125C | CLK=0 D=1 SLEEP=1 Q=1 | 2494.5 | 0.460 | 0.098 | Q 0.460 | yes | 20 |
+| DHLx1 R | SS_125C | CLK=1 D=0 SLEEP=1 Q=0 | 2768.3 | 0.455 | 0.102 | Q 0.102 | yes | 20 |
+| DHLx1 R | SS_125C | CLK=1 D=1 SLEEP=1 Q=1 | 1525.5 | 0.488 | 0.080 | Q 0.488 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=0 D=0 SLEEP=1 Q=0 | 7957.8 | 0.436 | 0.115 | Q 0.115 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=0 D=0 SLEEP=1 Q=1 | 8863.7 | 0.431 | 0.119 | Q 0.431 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=0 D=1 SLEEP=1 Q=0 | 8890.3 | 0.431 | 0.119 | Q 0.120 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=0 D=1 SLEEP=1 Q=1 | 5547.3 | 0.454 | 0.101 | Q 0.454 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=1 D=0 SLEEP=1 Q=0 | 6204.0 | 0.448 | 0.105 | Q 0.106 | yes | 20 |
+| DHLx1 R | SS_150C | CLK=1 D=1 SLEEP=1 Q=1 | 3329.1 | 0.487 | 0.081 | Q 0.487 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=0 D=0 SLEEP=1 Q=0 | 326.0 | 0.605 | 0.172 | Q 0.172 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=0 D=0 SLEEP=1 Q=1 | 532.9 | 0.595 | 0.183 | Q 0.595 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=0 D=1 SLEEP=1 Q=0 | 531.1 | 0.595 | 0.183 | Q 0.183 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=0 D=1 SLEEP=1 Q=1 | 423.7 | 0.599 | 0.178 | Q 0.599 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=1 D=0 SLEEP=1 Q=0 | 352.3 | 0.603 | 0.174 | Q 0.174 | yes | 20 |
+| DHLx1 SL | FF_M40C | CLK=1 D=1 SLEEP=1 Q=1 | 464.6 | 0.598 | 0.180 | Q 0.598 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=0 D=0 SLEEP=1 Q=0 | 97290.9 | 0.401 | 0.195 | Q 0.196 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=0 D=0 SLEEP=1 Q=1 | 118327.4 | 0.393 | 0.204 | Q 0.392 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=0 D=1 SLEEP=1 Q=0 | 120252.5 | 0.392 | 0.204 | Q 0.205 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=0 D=1 SLEEP=1 Q=1 | 72291.7 | 0.412 | 0.183 | Q 0.411 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=1 D=0 SLEEP=1 Q=0 | 76964.2 | 0.409 | 0.186 | Q 0.187 | yes | 20 |
+| DHLx1 SL | SS_125C | CLK=1 D=1 SLEEP=1 Q=1 | 47303.8 | 0.428 | 0.167 | Q 0.427 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=0 D=0 SLEEP=1 Q=0 | 174896.4 | 0.391 | 0.203 | Q 0.205 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=0 D=0 SLEEP=1 Q=1 | 225246.4 | 0.380 | 0.216 | Q 0.378 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=0 D=1 SLEEP=1 Q=0 | 224071.2 | 0.380 | 0.216 | Q 0.219 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=0 D=1 SLEEP=1 Q=1 | 128382.3 | 0.404 | 0.189 | Q 0.403 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=1 D=0 SLEEP=1 Q=0 | 136788.8 | 0.401 | 0.192 | Q 0.193 | yes | 20 |
+| DHLx1 SL | SS_150C | CLK=1 D=1 SLEEP=1 Q=1 | 81441.2 | 0.422 | 0.169 | Q 0.422 | yes | 20 |
+
+## Reading
+
+**What was built.** Both variants are derived by code (`src/variant/transform.rs`) from the kit's
+CDL cells; nothing is hand-edited.
+
+- *Split footer*: the off devices are ranked by measurement. For each device, its channel current is
+  taken in the states where it blocks the supply (|Vds| > Vdd/2). These currents come from the
+  BSIM-CMG operating-point currents of every device at each state's settled operating point of
+  the original cell, and are averaged over the states. The devices are split in that order until
+  half of the off current is covered (at most 4). A split device becomes two series devices with
+  the same gate, model and length. An nfin = n device is split into ceil(n/2) + floor(n/2) fins:
+  the paper's "two half-width devices" at equal total gate width, so the input load stays equal.
+  A one-fin device becomes 1 + 1, because no half fin exists; its gate load doubles.
+- *Delay-aware split*: the same ranking, but the 8 leakiest devices are first split one at a time
+  and their CLK→output delay is measured. Only devices whose split alone adds ≤ 5 % delay are kept.
+- *Sleepy keeper*: shared virtual rails `vddv` and `vssv` for the whole cell.
+  - Sleep header: pmos, gate SLEEP, 4 fins. Sleep footer: nmos, gate !SLEEP (from a one-fin
+    inverter on the real rails), 4 fins. Four fins because the widest cell device has 3.
+  - Keepers: a one-fin nmos from VDD to `vddv` with its gate on VDD, and a one-fin pmos from `vssv`
+    to VSS with its gate on VSS. They are tied to the rails, not to a gate's output as in the
+    single-gate sleepy keeper, because a flop has many stages on one pair of rails.
+  - The sleep devices and keepers use the kit's next higher threshold. L and SL cells get R
+    devices. R cells get the kit's `nmos_sram`/`pmos_sram`, the only flavour above R in the model
+    cards. A probe measured their one-fin off current at SS 125 C and 0.63 V: 28 pA against
+    313 pA for nmos_rvt, and 315 pA against 1060 pA for pmos_rvt.
+
+**Split footer (leakage-first).**
+- Leakage: active leakage falls to 0.52-0.62 of the original at SS 125/150 C and to 0.56-0.85 at
+  FF −40 C.
+- Delay: CLK→Q delay grows by +128 % to +191 %.
+- Why: the leakiest off devices are on the clock-to-output path. They are the output driver (MM25
+  or MM24, 3 fins, split 2 + 1) and the clock inverters (MM21, MM22, MM12, MM13). Measurement alone
+  picks exactly the devices that set the delay.
+
+**Delay-aware split.**
+- Leakage: active leakage falls to 0.75-0.90 of the original (DFFHQNx1; 0.75-0.77 at SS) and 0.88-0.94 (DHLx1).
+- Delay: the added delay is between −5 % and +4.1 %.
+- For a cell that never sleeps, this is the variant to use.
+- DFFHQNx1 chooses MM21, MM3, MM1 and MM15 at SS, and MM23, MM5, MM21 (and MM3) at FF −40 C. DHLx1
+  chooses MM12 and MM7 (MM2 with MM12 or MM6 at FF −40 C).
+- Two of the choices, MM21 and MM12, are clock-inverter pmos devices. Splitting them changes the
+  CLK pin capacitance, which the variant Liberty carries.
+
+**Sleepy keeper.**
+- Active mode: active leakage is within 1.2 % of the original at SS 125/150 C. At FF −40 C it is
+  up to 14 % higher (L and R; about 1 % for SL), because the sleep devices and the SLEEP inverter leak next to a cell that leaks
+  only 55-1200 pW.
+- Delay: CLK→Q delay grows by +20 % to +43 %.
+- Sleep mode: leakage falls to 0.53-0.64 of the original's active leakage at SS 125/150 C, and to
+  0.36-0.50 at FF −40 C.
+- **Every state of every cell, flavour and corner kept its value through sleep**: its outputs were
+  right after wake-up.
+- The virtual rails settle a threshold inside the supply: `vddv` 0.37-0.46 V and `vssv` 0.11-0.22 V
+  at SS (0.63 V supply); 0.57-0.64 V and 0.11-0.19 V at FF −40 C (0.77 V supply). The cell keeps
+  about 0.15-0.52 V across it. That is enough to hold the latches, and the leakage falls by only
+  40-60 %. The rail-tied keepers conduct as soon as a rail moves by about a threshold.
+- Not tried: keepers gated by each stage's output (the single-gate form), and smaller sleep
+  devices.
+
+**Best trade-off.**
+- Lowest leakage-delay product: the sleepy keeper in sleep mode (see the table). It saves leakage
+  only while asleep, and it slows the active cell by 20-43 %.
+- For leakage saved at no delay cost in active mode: the delay-aware split footer. DFFHQNx1 R at
+  SS 150 C: leakage × 0.750 at +4.1 % delay.
+
+**Method and limits.**
+- Engine: ngspice only. The native MNA solver (branch `solver`) is not merged. `variant::Engine`
+  names the engine of every result, and `variant::characterise` is where a native arm would compute
+  the active-mode states (the same `CellState`s and variant `CellInfo`s).
+- Active-mode leakage: the project's state-leakage machinery (`src/cell/leakage.rs`): transient
+  set-up, then a seeded operating point with settle checks.
+- Sleep mode: a transient per cell and corner (`decks/variant_sleep.sp`). Every state is set up
+  active, then held asleep for 20 µs, or 200 µs / 2 ms when the current has not settled, then woken.
+  - The sleep current is averaged over the last half of the sleep window. It is accepted if its two
+    quarters agree within 0.5 % (or 0.25 pA, see `src/variant/sleep.rs` for the measured reason) and
+    the currents balance within 2 % or 2 pA.
+  - For DFFHQNx1 R at FF −40 C, the shifted-rail run (VDD at ngspice's ground) left 29-34 pA
+    unbalanced: VSS drew 45-63 pA against 13-33 pA from VDD. The check rejected it, and the
+    plain-rail run, balanced within 0.2 pA, was used. The cause of the shifted-rail imbalance at
+    −40 C is not known. At SS 125 C the shifted, plain and gmin = 1e-18 runs of DHLx1 R agree to
+    4 digits.
+- Delays are measured on the schematic netlists the variants come from: no wiring or diffusion
+  capacitance, which the notes say gives 25-45 % fast absolute delays. The comparison, variant
+  against original, is on the same footing.
+- Variant pin capacitance = the original's value on the extracted netlist plus (variant −
+  original) on the schematic, both by the project's charge-integration deck. SLEEP has no
+  original and gets its schematic value.
+- The sleepy keeper's Liberty has one `leakage_power` per state and mode: the `when` names SLEEP.
+  Its `cell_leakage_power` is the mean of all of them.
