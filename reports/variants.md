@@ -359,14 +359,14 @@ CDL cells; nothing is hand-edited.
 - The virtual rails settle a threshold inside the supply: `vddv` 0.37-0.46 V and `vssv` 0.11-0.22 V
   at SS (0.63 V supply); 0.57-0.64 V and 0.11-0.19 V at FF −40 C (0.77 V supply). The cell keeps
   about 0.15-0.52 V across it. That is enough to hold the latches, and the leakage falls by only
-  40-60 %. The rail-tied keepers conduct as soon as a rail moves by about a threshold.
+  36-46 % at SS (50-64 % at FF −40 C). The rail-tied keepers conduct as soon as a rail moves by about a threshold.
 - Not tried: keepers gated by each stage's output (the single-gate form), and smaller sleep
   devices.
 
 **Best trade-off.**
 - Lowest leakage-delay product: the sleepy keeper in sleep mode (see the table). It saves leakage
   only while asleep, and it slows the active cell by 20-43 %.
-- For leakage saved at no delay cost in active mode: the delay-aware split footer. DFFHQNx1 R at
+- For leakage saved in active mode at ≤ 4 % delay: the delay-aware split footer. DFFHQNx1 R at
   SS 150 C: leakage × 0.750 at +4.1 % delay.
 
 **Method and limits.**
