@@ -360,8 +360,17 @@ CDL cells; nothing is hand-edited.
   at SS (0.63 V supply); 0.57-0.64 V and 0.11-0.19 V at FF −40 C (0.77 V supply). The cell keeps
   about 0.15-0.52 V across it. That is enough to hold the latches, and the leakage falls by only
   36-46 % at SS (50-64 % at FF −40 C). The rail-tied keepers conduct as soon as a rail moves by about a threshold.
-- Not tried: keepers gated by each stage's output (the single-gate form), and smaller sleep
-  devices.
+- What the keepers cost and buy: a one-off probe, not in the code, and so not reproducible by
+  `make`. It took the generated sleep deck of DHLx1 R at SS 125 C (20 µs) and deleted its two
+  keeper lines, leaving plain sleep transistors.
+  - Both rails floated to within 10 mV of each other: `vddv` 0.623 V, `vssv` 0.619 V.
+  - The sleep current fell to 439-478 pA, against 2.4-6.3 nA with the keepers and 7.7 nA mean
+    active.
+  - The two states storing Q=1 behind a closed latch (CLK=0 Q=1) woke with Q=0. Their state was
+    lost, which is exactly what the retention check reports.
+  - So the keepers hold the state at about 10× the leakage of plain sleep transistors (4.8 nA against 0.46 nA, means over the states).
+- Not tried: keepers gated by each stage's output (the single-gate form), smaller sleep devices,
+  and a plain sleep-transistor variant in the code.
 
 **Best trade-off.**
 - Lowest leakage-delay product: the sleepy keeper in sleep mode (see the table). It saves leakage
