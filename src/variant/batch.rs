@@ -44,7 +44,7 @@ pub fn read_all(dir: &Path) -> Result<Vec<CellVariants>> {
     paths.sort();
     paths
         .iter()
-        .map(|p| Ok(serde_json::from_str(&std::fs::read_to_string(p)?).with_context(|| format!("reading {}", p.display()))?))
+        .map(|p| serde_json::from_str(&std::fs::read_to_string(p)?).with_context(|| format!("reading {}", p.display())))
         .collect()
 }
 

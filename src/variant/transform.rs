@@ -193,7 +193,7 @@ mod tests {
     fn split_footer_puts_two_devices_in_series() {
         let orig = cell("DFFHQNx1", Flavour::R);
         let target = orig.devices.iter().find(|d| d.nfin == 3).unwrap().clone();
-        let v = split_footer(&orig, &[target.name.clone()], Kind::SplitFooter).unwrap();
+        let v = split_footer(&orig, std::slice::from_ref(&target.name), Kind::SplitFooter).unwrap();
         assert_eq!(v.name, "DFFHQNx1_SF_ASAP7_75t_R");
         assert_eq!(v.devices.len(), orig.devices.len() + 1);
         assert_eq!(v.cdl_ports, orig.cdl_ports);
@@ -212,7 +212,7 @@ mod tests {
         assert_eq!(rest(&v), rest(&orig));
         assert!(split_footer(&orig, &["MNOPE".into()], Kind::SplitFooter).is_err());
         assert!(split_footer(&orig, &[], Kind::SplitFooter).is_err());
-        assert!(split_footer(&orig, &[target.name.clone()], Kind::SleepyKeeper).is_err());
+        assert!(split_footer(&orig, std::slice::from_ref(&target.name), Kind::SleepyKeeper).is_err());
         assert_eq!(split_footer(&orig, &[target.name], Kind::SplitOffPath).unwrap().name, "DFFHQNx1_SD_ASAP7_75t_R");
     }
 
