@@ -415,7 +415,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             let svg_path = report.with_extension("svg");
             let svg_name = svg_path.file_name().and_then(|n| n.to_str()).unwrap_or("variants.svg").to_string();
-            let note = format!("Written by `jleak variants` and `jleak variants-publish` from {} results ({} cells x flavours x corners).", results.display(), all.len());
+            let note = format!("Written by `jleak variants` and `jleak variants-publish` from {}: {} results, one per cell x flavour x corner.", results.display(), all.len());
             let text = variant_report::render(&all, &svg_name, &note) + &hand_written_reading(&report);
             std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
             std::fs::write(&svg_path, variant_report::svg(&variant_report::points(&all)))?;

@@ -1,6 +1,6 @@
 # Stack-forcing variants: leakage against delay
 
-Written by `jleak variants` and `jleak variants-publish` from out/variants results (18 cells x flavours x corners).
+Written by `jleak variants` and `jleak variants-publish` from out/variants: 18 results, one per cell x flavour x corner.
 
 Engine: ngspice for every number (leakage per state, sleep runs, delays); the native MNA solver (branch `solver`) is not merged yet.
 
