@@ -11,3 +11,4 @@ pub mod spice;
 pub mod stack;
 pub mod solver;
 pub mod validate;
+pub mod variant;

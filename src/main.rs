@@ -222,6 +222,33 @@ enum Command {
     /// Plays every leakage value and pin capacitance of a written Liberty back in ngspice and
     /// compares (exit 2: values out of tolerance, 3: a simulator failure).
     Validate(ValidateArgs),
+    /// Stack-forcing variants (split footer, sleepy keeper) of the selected cells: leakage in
+    /// active and sleep mode, retention and clock-to-output delay in ngspice, one JSON file per
+    /// cell, flavour and corner under --out.
+    Variants {
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Cells by kit base name, comma-separated.
+        #[arg(long, value_delimiter = ',', default_value = "DFFHQNx1,DHLx1")]
+        cell: Vec<String>,
+        /// Corners, e.g. SS_125C,SS_150C,FF_M40C.
+        #[arg(long, value_delimiter = ',', default_value = "SS_125C")]
+        pvt: Vec<Pvt>,
+        #[arg(short, long, default_value = "out/variants")]
+        out: PathBuf,
+    },
+    /// From the results of `variants`: the variants' Liberty (one library per flavour and
+    /// corner, with measured pin capacitances) and the report with its plot.
+    VariantsPublish {
+        /// Folder of the `variants` results (JSON).
+        #[arg(long, default_value = "out/variants")]
+        results: PathBuf,
+        /// Folder for the Liberty files.
+        #[arg(long, default_value = "out/variants/lib")]
+        lib_out: PathBuf,
+        #[arg(long, default_value = "reports/variants.md")]
+        report: PathBuf,
+    },
     /// The whole flow for a selection: sweep, fit, stack proof, and Liberty of the selected
     /// cells at the selected process corners and temperatures.
     Flow {
@@ -527,6 +554,36 @@ fn run(cli: Cli) -> Result<()> {
             }
             eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
             std::process::exit(v.exit_code());
+        }
+        Command::VariantsPublish { results, lib_out, report } => {
+            use jleak::variant::{batch, report as variant_report};
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let all = batch::read_all(&results)?;
+            for path in batch::write_libraries(&kit, &cache, &all, &lib_out)? {
+                println!("wrote {}", path.display());
+            }
+            let svg_path = report.with_extension("svg");
+            let svg_name = svg_path.file_name().and_then(|n| n.to_str()).unwrap_or("variants.svg").to_string();
+            let note = format!("Written by `jleak variants` and `jleak variants-publish` from {}: {} results, one per cell x flavour x corner.", results.display(), all.len());
+            let text = variant_report::render(&all, &svg_name, &note) + &hand_written_reading(&report);
+            std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
+            std::fs::write(&svg_path, variant_report::svg(&variant_report::points(&all)))?;
+            println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+        }
+        Command::Variants { flavour, cell, pvt, out } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
+            let (done, failed) = jleak::variant::batch::run(&kit, &cache, &sel.cells(&kit, &flavour)?, &pvt, &out)?;
+            for v in &done {
+                println!("{} {} {}: written", v.base, v.flavour, v.pvt.name());
+            }
+            for f in &failed {
+                eprintln!("FAILED {f}");
+            }
+            println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
+            if !failed.is_empty() {
+                bail!("{} of {} jobs failed", failed.len(), failed.len() + done.len());
+            }
         }
         Command::Components { flavour, cell, pvt, report } => {
             use rayon::prelude::*;

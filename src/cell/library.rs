@@ -70,7 +70,7 @@ pub struct CellLiberty {
 }
 
 /// What computes the settled leakage of each state.
-#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, serde::Deserialize)]
 pub enum Engine {
     /// Transistor-level ngspice runs of the cell (src/cell/leakage.rs).
     #[default]

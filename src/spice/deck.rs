@@ -14,6 +14,8 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("inverter_op.sp", include_str!("../../decks/inverter_op.sp")),
     ("solver_devices.sp", include_str!("../../decks/solver_devices.sp")),
     ("solver_caps.sp", include_str!("../../decks/solver_caps.sp")),
+    ("variant_sleep.sp", include_str!("../../decks/variant_sleep.sp")),
+    ("variant_delay.sp", include_str!("../../decks/variant_delay.sp")),
 ];
 
 /// Text of the template `decks/<name>`.
