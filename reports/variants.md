@@ -2,7 +2,7 @@
 
 Written by `jleak variants` and `jleak variants-publish` from out/variants: 18 results, one per cell x flavour x corner.
 
-Engine: ngspice for every number (leakage per state, sleep runs, delays); the native MNA solver (branch `solver`) is not merged yet.
+Engine: ngspice for every number (leakage per state, sleep runs, delays); the own MNA solver is not wired in for variants (they mix flavours; its tables are per flavour).
 
 ## Leakage against added delay
 
@@ -379,9 +379,10 @@ CDL cells; nothing is hand-edited.
   SS 150 C: leakage × 0.750 at +4.1 % delay.
 
 **Method and limits.**
-- Engine: ngspice only. The native MNA solver (branch `solver`) is not merged. `variant::Engine`
-  names the engine of every result, and `variant::characterise` is where a native arm would compute
-  the active-mode states (the same `CellState`s and variant `CellInfo`s).
+- Engine: ngspice only. The own MNA solver (src/solver) is not wired in for the variants: their
+  sleep devices are of another flavour (SRAM or R) than the cell, and the solver's device tables
+  are per flavour. `Engine` names the engine of every result, and `variant::characterise` is where
+  a native arm would compute the active-mode states.
 - Active-mode leakage: the project's state-leakage machinery (`src/cell/leakage.rs`): transient
   set-up, then a seeded operating point with settle checks.
 - Sleep mode: a transient per cell and corner (`decks/variant_sleep.sp`). Every state is set up
