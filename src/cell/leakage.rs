@@ -40,8 +40,8 @@ const HOLD: f64 = 10e-6;
 /// These single-state transients are the sample, so they run at [`SAMPLE_ABSTOL`]; the hold
 /// of the same length as the shared set-up is repeated at that precision first.
 const LONGER_HOLDS: [f64; 3] = [HOLD, 100e-6, 1e-3];
-/// Absolute current tolerance of a transient whose hold's end is the sample. At the default
-/// 1 pA, SDFHx2 R at SS -40 C (state CLK=1 D=1 SE=0 SI=1 QN=0, 21.5 pA) gave window means of
+/// Absolute current tolerance of a transient whose hold's end is the sample, tried first. At the
+/// default 1 pA, with the mean of the written points, SDFHx2 R at SS -40 C (state CLK=1 D=1 SE=0 SI=1 QN=0, 21.5 pA) gave window means of
 /// 21.5, 22.0 and 21.4 pA after 10 µs, 100 µs and 1 ms: not a drift but the solution's
 /// tolerance.
 const SAMPLE_ABSTOL: &str = "abstol=1e-14";
@@ -541,7 +541,11 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: Hold) -> Result<Transient> {
     let sample = hold.sample;
     let mut failures = Vec::new();
-    let tran_options: Vec<String> = TRAN_OPTIONS.iter().map(|o| if sample { format!("{o} {SAMPLE_ABSTOL}") } else { o.to_string() }).collect();
+    // a sample first at the tight tolerance, then (SDFHx2 R at SS -40 C, state CLK=1 D=1 SE=0
+    // SI=0 QN=0: every start failed at 1e-14 A where the default ran) at the default one, its
+    // currents still time-averaged
+    let tight = TRAN_OPTIONS.iter().filter(|_| sample).map(|o| format!("{o} {SAMPLE_ABSTOL}"));
+    let tran_options: Vec<String> = tight.chain(TRAN_OPTIONS.iter().map(|o| o.to_string())).collect();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
     let ladder: Vec<(&str, Start, Frame)> = tran_options.iter().flat_map(|o| starts.iter().map(move |(s, f)| (o.as_str(), *s, *f))).collect();
     let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
