@@ -16,8 +16,9 @@ Liberty flow): the fully settled state. The figure compared is the VDD current.
 nets and outputs; VDD, VSS and inputs are driven), backward Euler, Newton with a 0.2 V update \
 limit per iteration (converged below 1 nV), dense LU (nalgebra). The run powers up from 0 V \
 (50 ps ramp), applies the same switching sequence, and holds. Steps restart at 0.1 ps at every \
-waveform corner and grow 2x per step (1.2x, 0.7x when a step moves a node by more than 20, \
-50 mV; a step moving a node by over 0.1 V is retried shorter).
+waveform corner and grow 4x per step while no node moves by 1 mV, else 2x (1.2x, 0.7x when \
+a step moves a node by more than 20, 50 mV; a step moving a node by over 0.1 V is retried \
+shorter).
 - **Settle criterion.** After the last input event: at least 1 ms of hold, and three consecutive \
 steps, each at least a third of the time since the event, in which no node moves by 1 µV or \
 more and the VDD current changes by less than 1e-5 relative. Not settled within 1 s: an error \
@@ -35,7 +36,7 @@ and 12 devices are 3.000 and 12.000 times those of nfin=1 to 6 digits (SS, 0 and
 Temperatures in the tables: −40, 25, 50, 75, 100, 150 C; between them, each stored quantity is \
 quadratic in 1/T through the three nearest (0 C from −40, 25, 50; 125 C from 75, 100, 150).
 - **Capacitances.** Constant gate-source and gate-drain capacitances per fin \
-(`decks/solver_caps.sp`: BSIM-CMG cgs, cgd, mean of the off and on bias at 25 C, about 19 aF \
+(`decks/solver_caps.sp`: BSIM-CMG cgs, cgd, mean of the off and on bias at 25 C, 19 aF (SS) to 27 aF (FF) \
 each; gate-bulk is zero), and the decks' 1 fF load on every output. Junction capacitances are \
 zero in the model for these cells (no source/drain areas in the CDL: cjst = cjdt = 0). The \
 extracted netlists' parasitic capacitors are not used: the ngspice reference runs the CDL \
