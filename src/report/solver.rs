@@ -41,6 +41,9 @@ each; gate-bulk is zero), and the decks' 1 fF load on every output. Junction cap
 zero in the model for these cells (no source/drain areas in the CDL: cjst = cjdt = 0). The \
 extracted netlists' parasitic capacitors are not used: the ngspice reference runs the CDL \
 netlist, and capacitances change how fast a state settles, not where.
+- **Where the error is.** It is largest at 0 C on R (worst −1.76 %, DFFASRHQNx1 SS \
+CLK=0 D=1 RESETN=1 SETN=0 QN=0) and comes from the temperature interpolation: the same state \
+at 25 C, a table temperature, is +0.01 % off (`jleak settle ... --temp 25 --check`).
 ";
 
 /// Error bins (fractions) of the histogram.
@@ -69,6 +72,20 @@ pub fn render(run: &ProofRun, svg_name: &str, waveforms: &[(String, String)], no
     s.push_str(note);
     s.push_str("\n\n");
     s.push_str(METHOD);
+    s.push_str("\n## By flavour, corner and temperature\n\n| flavour | corner | T (C) | states | median abs error | worst | longest own settle time (s) |\n|---|---|---|---|---|---|---|\n");
+    let mut groups: Vec<(String, String, f64)> = Vec::new();
+    for c in &run.cases {
+        let k = (c.flavour.to_string(), c.corner.to_string(), c.temp);
+        if !groups.contains(&k) {
+            groups.push(k);
+        }
+    }
+    for (f, corner, temp) in &groups {
+        let sel: Vec<&StateCase> = run.cases.iter().filter(|c| c.flavour.to_string() == *f && c.corner.to_string() == *corner && c.temp == *temp).collect();
+        let e: Vec<f64> = sel.iter().map(|c| c.error()).collect();
+        let settle = sel.iter().map(|c| c.settle_time).fold(0.0, f64::max);
+        let _ = writeln!(s, "| {f} | {corner} | {temp} | {} | {:.2} % | {:+.2} % | {settle:.2e} |", sel.len(), 100.0 * median_abs(&e), 100.0 * worst(&e));
+    }
     s.push_str("\n## Histogram\n\n");
     let _ = writeln!(s, "![histogram]({svg_name})\n\n```\n{}```\n", text_histogram(&e, &EDGES));
     if !misses.is_empty() {

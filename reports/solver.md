@@ -11,6 +11,24 @@ Written by `jleak prove-solver` in 1100 s (199 ngspice processes this run, 1053 
 - **Settle criterion.** After the last input event: at least 1 ms of hold, and three consecutive steps, each at least a third of the time since the event, in which no node moves by 1 µV or more and the VDD current changes by less than 1e-5 relative. Not settled within 1 s: an error naming cell, state and corner. The leakage is the VDD current at that point; the settle time shown is when the VDD current entered a 1 % band around it for good.
 - **Devices.** ngspice tables of one nmos and one pmos fin (l = 20 nm, every device of the seven cells) per flavour, corner and temperature (`decks/solver_devices.sp`): the model's own terminal currents (ids, ideff, iseff, igtot) over gate and source voltages −0.1..0.9 V in 25 mV steps and 28 drain-source voltages 2.5 mV..0.95 V, relative to the bulk. Stored as ln(ids/(1−e^(−Vds/VT))) (cubic Hermite interpolation, C1) and asinh(I/1 fA) of the gate current, the bulk current (junction, GIDL: at 0 C the larger part of an off device's drain current) and the source's non-channel share (trilinear). Vd < Vs by swapping drain and source, pmos by symmetry. Currents scale with nfin: measured in ngspice, ids, ideff and igtot of nfin=3 and 12 devices are 3.000 and 12.000 times those of nfin=1 to 6 digits (SS, 0 and 125 C). Temperatures in the tables: −40, 25, 50, 75, 100, 150 C; between them, each stored quantity is quadratic in 1/T through the three nearest (0 C from −40, 25, 50; 125 C from 75, 100, 150).
 - **Capacitances.** Constant gate-source and gate-drain capacitances per fin (`decks/solver_caps.sp`: BSIM-CMG cgs, cgd, mean of the off and on bias at 25 C, 19 aF (SS) to 27 aF (FF) each; gate-bulk is zero), and the decks' 1 fF load on every output. Junction capacitances are zero in the model for these cells (no source/drain areas in the CDL: cjst = cjdt = 0). The extracted netlists' parasitic capacitors are not used: the ngspice reference runs the CDL netlist, and capacitances change how fast a state settles, not where.
+- **Where the error is.** It is largest at 0 C on R (worst −1.76 %, DFFASRHQNx1 SS CLK=0 D=1 RESETN=1 SETN=0 QN=0) and comes from the temperature interpolation: the same state at 25 C, a table temperature, is +0.01 % off (`jleak settle ... --temp 25 --check`).
+
+## By flavour, corner and temperature
+
+| flavour | corner | T (C) | states | median abs error | worst | longest own settle time (s) |
+|---|---|---|---|---|---|---|
+| R | SS | 0 | 92 | 0.29 % | -1.76 % | 2.54e-05 |
+| R | SS | 125 | 92 | 0.03 % | -0.03 % | 9.75e-08 |
+| R | FF | 0 | 92 | 0.21 % | -0.30 % | 1.57e-05 |
+| R | FF | 125 | 92 | 0.03 % | -0.04 % | 7.83e-08 |
+| L | SS | 0 | 92 | 0.14 % | -0.18 % | 2.01e-06 |
+| L | SS | 125 | 92 | 0.04 % | -0.05 % | 1.93e-08 |
+| L | FF | 0 | 92 | 0.11 % | -0.14 % | 1.49e-06 |
+| L | FF | 125 | 92 | 0.04 % | -0.05 % | 1.30e-08 |
+| SL | SS | 0 | 92 | 0.02 % | +0.05 % | 1.82e-07 |
+| SL | SS | 125 | 92 | 0.07 % | -0.09 % | 3.02e-09 |
+| SL | FF | 0 | 92 | 0.03 % | +0.08 % | 1.36e-07 |
+| SL | FF | 125 | 92 | 0.08 % | -0.10 % | 2.13e-09 |
 
 ## Histogram
 
