@@ -12,7 +12,7 @@ use jleak::device::table::{sweep_devices_spec, SweepSpec};
 use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
 use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType, Pvt};
 use jleak::liberty::read_liberty;
-use jleak::cell::leakage::{state_components, LeakageJob};
+use jleak::cell::leakage::{state_components, state_leakage, LeakageJob};
 use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
 use jleak::spice::{ngspice_runs, Cache};
@@ -382,7 +382,9 @@ fn run(cli: Cli) -> Result<()> {
                 .map(|(c, p)| {
                     let vdd = corner_vdd(&kit, p.corner)?;
                     let job = LeakageJob { kit: &kit, cell: c, corner: p.corner, vdd, temp: p.temp };
-                    Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)? })
+                    // the states as the Liberty has them (no probe sources, tight tolerance), to compare
+                    let reference = state_leakage(&cache, &job)?;
+                    Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)?, reference })
                 })
                 .collect();
             // a cell that could not be characterised is named in the report with its error, not dropped

@@ -10,6 +10,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use super::catalogue::CellInfo;
+use super::components::{self, PortCurrents, SupplyComponents};
 use super::states::{Behaviour, CellState};
 use crate::kit::{Corner, Kit};
 use crate::netlist::to_ngspice_subckt;
@@ -138,60 +139,6 @@ pub enum SettledBy {
     Transient,
 }
 
-/// The VDD current of a state split by the mechanism through which it enters the cell at the
-/// devices' VDD-connected terminals (BSIM-CMG operating-point currents of each device):
-/// channel (`ids` of a device with source or drain on VDD), gate tunnelling (`igs`+`igcs` at a
-/// source, `igd`+`igcd` at a drain, `igtot` at a gate on VDD) and junction/GIDL (`ijsb`+`igisl`,
-/// `ijdb`+`igidl` where the source or drain and the bulk are on different nets, one on VDD).
-/// Their sum should close on the VDD current (`closure` = sum / i_vdd − 1).
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct SupplyComponents {
-    pub channel: f64,
-    pub gate: f64,
-    pub junction: f64,
-    pub closure: f64,
-}
-
-/// Operating-point variables of every device read for [`SupplyComponents`].
-const OPVARS: [&str; 10] = ["ids", "igs", "igcs", "igd", "igcd", "igtot", "ijsb", "ijdb", "igisl", "igidl"];
-
-fn opvar(state: usize, device: &str, var: &str) -> String {
-    format!("@n.x{state}.{}[{var}]", crate::netlist::ngspice_device_name(device).to_ascii_lowercase())
-}
-
-fn probe_vectors(cell: &CellInfo, ids: &[usize]) -> Vec<String> {
-    ids.iter().flat_map(|&s| cell.devices.iter().flat_map(move |d| OPVARS.iter().map(move |v| opvar(s, &d.name, v)))).collect()
-}
-
-
-fn components(cell: &CellInfo, vdd_pin: &str, state: usize, i_vdd: f64, get: &dyn Fn(&str) -> Result<f64>) -> Result<SupplyComponents> {
-    let on = |n: &str| n.eq_ignore_ascii_case(vdd_pin);
-    let (mut channel, mut gate, mut junction) = (0.0, 0.0, 0.0);
-    for d in &cell.devices {
-        let v = |var: &str| get(&opvar(state, &d.name, var)).map(f64::abs);
-        let (s, dr, g, b) = (on(&d.source), on(&d.drain), on(&d.gate), on(&d.bulk));
-        if s != dr {
-            channel += v("ids")?;
-        }
-        if s {
-            gate += v("igs")? + v("igcs")?;
-        }
-        if dr {
-            gate += v("igd")? + v("igcd")?;
-        }
-        if g {
-            gate += v("igtot")?;
-        }
-        if s != b {
-            junction += v("ijsb")? + v("igisl")?;
-        }
-        if dr != b {
-            junction += v("ijdb")? + v("igidl")?;
-        }
-    }
-    Ok(SupplyComponents { channel, gate, junction, closure: (channel + gate + junction) / i_vdd - 1.0 })
-}
-
 /// Internal nets of the cell (device terminals that are not ports), sorted.
 fn internal_nets(cell: &CellInfo) -> Vec<String> {
     let mut nets = BTreeSet::new();
@@ -313,12 +260,12 @@ fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {
     v
 }
 
-fn deck(job: &LeakageJob, template: &str, vars: Vec<(&str, String)>, outputs: &str, limit: u64) -> Result<Deck> {
+fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, String)>, outputs: &str, limit: u64) -> Result<Deck> {
     let kit_card = (job.kit.model_card(job.corner)?, job.kit.osdi()?);
     let mut all = vec![
         ("title", job.describe()),
         ("model_card", kit_card.0.display().to_string()),
-        ("cell_subckt", to_ngspice_subckt(&job.cell.subckt())),
+        ("cell_subckt", cell_subckt),
         ("temp", num(job.temp)),
     ];
     all.extend(vars);
@@ -344,6 +291,7 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
     deck(
         job,
         "cell_tran.sp",
+        to_ngspice_subckt(&job.cell.subckt()),
         vec![
             ("instances", c.text),
             ("tran_options", options.into()),
@@ -376,12 +324,17 @@ pub fn op_deck(
     let nodesets: Vec<String> = seed.iter().map(|(n, v)| format!(".nodeset v({n})={}", num(v + low))).collect();
     let mut vectors: Vec<String> = c.nodes.iter().map(|n| format!("v({n})")).collect();
     vectors.extend(current_vectors(states, ids));
-    if probe {
-        vectors.extend(probe_vectors(job.cell, ids));
-    }
+    // the probe deck: the same operating point with a 0 V source on every device terminal
+    let (template, subckt) = if probe {
+        vectors.extend(components::probe_vectors(job.cell, ids));
+        ("cell_probe.sp", components::probe_subckt(job.cell))
+    } else {
+        ("cell_op.sp", to_ngspice_subckt(&job.cell.subckt()))
+    };
     deck(
         job,
-        "cell_op.sp",
+        template,
+        subckt,
         vec![
             ("instances", c.text),
             ("nodesets", nodesets.join("\n")),
@@ -544,7 +497,9 @@ fn settled(
     let mut failures = Vec::new();
     // all states together: the shifted rails with each Newton setting; one state alone: both
     // rails with the tightest setting (a failing ladder costs up to its time limit per step)
-    let ladder: Vec<(Frame, &str)> = if ids.len() > 1 {
+    let ladder: Vec<(Frame, &str)> = if probe {
+        components::PROBE_OPTIONS.iter().flat_map(|o| [(Frame::Shifted, *o), (Frame::Plain, *o)]).collect()
+    } else if ids.len() > 1 {
         SOLVER_OPTIONS.iter().map(|o| (Frame::Shifted, *o)).collect()
     } else {
         // alone, a tight reltol converges (it failed with many instances) and balances the
@@ -594,7 +549,7 @@ fn settle_check(
     frame: Frame,
 ) -> Result<Vec<StateLeakage>> {
     let low = frame.low(job.vdd);
-    let vdd_pin = pg(job.cell, "VDD")?;
+    let (vdd_pin, vss_pin) = (pg(job.cell, "VDD")?, pg(job.cell, "VSS")?);
     let row = op.rows.first().context("operating point wrote no row")?;
     let get = |t: &WrTable, r: &[f64], v: &str| -> Result<f64> { Ok(r[t.col(v)?]) };
     let mut out = Vec::new();
@@ -626,6 +581,18 @@ fn settle_check(
         if i_vdd <= 0.0 {
             return Err(fail(format!("VDD current {i_vdd:e} A is not positive")));
         }
+        let components = if probe {
+            let ports = PortCurrents {
+                vdd_pin: &vdd_pin,
+                vss_pin: &vss_pin,
+                i_vdd,
+                i_vss,
+                inputs: state.inputs.iter().map(|(pin, _)| pin.as_str()).zip(i_inputs.iter().copied()).collect(),
+            };
+            Some(components::split(job.cell, s, &ports, &|v: &str| get(op, row, v)).map_err(|e| fail(format!("{e:#}")))?)
+        } else {
+            None
+        };
         let col = tran.col(&format!("i(VDD{s})"))?;
         let i_vdd_tran = tran.rows.iter().map(|r| r[col]).sum::<f64>() / tran.rows.len() as f64;
         out.push(StateLeakage {
@@ -637,11 +604,7 @@ fn settle_check(
             i_vdd_tran,
             power: i_vdd * job.vdd,
             settled_by: SettledBy::OperatingPoint,
-            components: if probe {
-                Some(components(job.cell, &vdd_pin, s, i_vdd, &|v: &str| get(op, row, v))?)
-            } else {
-                None
-            },
+            components,
         });
     }
     Ok(out)

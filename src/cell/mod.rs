@@ -3,4 +3,5 @@ pub mod catalogue;
 pub mod states;
 pub mod pin_cap;
 pub mod leakage;
+pub mod components;
 pub mod library;

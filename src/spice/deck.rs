@@ -10,6 +10,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("stack_op.sp", include_str!("../../decks/stack_op.sp")),
     ("cell_tran.sp", include_str!("../../decks/cell_tran.sp")),
     ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
+    ("cell_probe.sp", include_str!("../../decks/cell_probe.sp")),
     ("pin_cap.sp", include_str!("../../decks/pin_cap.sp")),
 ];
 
