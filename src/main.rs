@@ -17,7 +17,7 @@ use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
 use jleak::spice::{ngspice_runs, Cache};
 use jleak::stack::ngspice::{stack_op, Gate, StackDevice, StackSpec};
-use jleak::stack::proof::{fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
+use jleak::stack::proof::{device_currents_at, fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
 
 #[derive(Parser)]
 #[command(name = "jleak", version, about = "Hot-corner, state-dependent leakage of ASAP7 sequential cells")]
@@ -342,6 +342,10 @@ fn run(cli: Cli) -> Result<()> {
             println!("  ngspice                 {r:.4e} A   nodes {:?} V", op.nodes);
             println!("  drain-term+components   {component:.4e} A   ({:+.2} %)", 100.0 * (component / r - 1.0));
             println!("  lecture model           {lecture:.4e} A   ({:+.2} %)", 100.0 * (lecture / r - 1.0));
+            println!("  ngspice: source {:.4e} bulk {:.4e} gates {:?} A", op.i_source, op.i_bulk, op.i_gates);
+            for (k, c) in device_currents_at(&dev, &spec, temp, &op.nodes)?.iter().enumerate() {
+                println!("  model at ngspice's nodes, device {k}: d {:.4e} g {:.4e} s {:.4e} b {:.4e} A", c.d, c.g, c.s, c.b);
+            }
         }
         Command::ProveStacks { sel, temps, report, json } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

@@ -16,15 +16,16 @@ use super::table::{BiasPoint, DeviceTable};
 /// The subthreshold fit window (nmos-equivalent biases).
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Window {
+    pub vgs_min: f64,
     pub vgs_max: f64,
     pub vds_min: f64,
 }
 
 /// Lecture model: Vgs ≤ 0.1 V (below every flavour's threshold), Vds ≥ 0.2 V, where the
 /// drain term it lacks is within 0.5 % of 1 at every temperature up to 150 C.
-pub const LECTURE_WINDOW: Window = Window { vgs_max: 0.1, vds_min: 0.2 };
+pub const LECTURE_WINDOW: Window = Window { vgs_min: 0.0, vgs_max: 0.1, vds_min: 0.2 };
 /// Drain-term model: Vgs ≤ 0.1 V, every Vds above zero.
-pub const DRAIN_TERM_WINDOW: Window = Window { vgs_max: 0.1, vds_min: 0.01 };
+pub const DRAIN_TERM_WINDOW: Window = Window { vgs_min: 0.0, vgs_max: 0.1, vds_min: 0.01 };
 
 /// Parameters, their one-sigma uncertainties and the residual of one fit.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -81,7 +82,7 @@ fn fit_model(
     let shape = |vds: f64| if drain_term { -(-vds / vt).exp_m1() } else { 1.0 };
     let used: Vec<(&BiasPoint, f64)> = points
         .iter()
-        .filter(|p| p.vgs >= -VOLT_EPS && p.vgs <= window.vgs_max + VOLT_EPS)
+        .filter(|p| p.vgs >= window.vgs_min - VOLT_EPS && p.vgs <= window.vgs_max + VOLT_EPS)
         .filter(|p| p.vds >= window.vds_min - VOLT_EPS && p.vds <= vdd + VOLT_EPS)
         .map(|p| (p, current(p)))
         .filter(|(_, i)| *i > 0.0)
@@ -154,11 +155,13 @@ fn uniform_step(values: &[f64], what: &str) -> Result<f64> {
     Ok(dv)
 }
 
-/// Junction/GIDL surface (−Ib) and gate surface (Ig), both against Vgs and Vds ≥ 0 at
-/// Vsb = 0, of one temperature.
+/// Junction/GIDL surface (−Ib) and gate surface (Ig), both against every swept Vgs and Vds ≥ 0
+/// at Vsb = 0, of one temperature.
 pub fn components(points: &[BiasPoint]) -> Result<Components> {
     let base: Vec<BiasPoint> = points.iter().copied().filter(|p| near(p.vsb, 0.0) && p.vds >= -VOLT_EPS).collect();
-    let vgs = grid(&base, |p| p.vgs).into_iter().filter(|v| *v >= -VOLT_EPS).collect::<Vec<_>>();
+    // every swept Vgs, negative ones too: a node lifted above an on device's gate makes its gate
+    // current change sign, which a table clamped at Vgs = 0 cannot show
+    let vgs = grid(&base, |p| p.vgs);
     let vds = grid(&base, |p| p.vds);
     let dgs = uniform_step(&vgs, "Vgs")?;
     let dds = uniform_step(&vds, "Vds")?;

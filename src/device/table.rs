@@ -96,17 +96,19 @@ pub struct SweepSpec {
 }
 
 impl SweepSpec {
-    /// The product grid: Vgs 0..0.8 V in 10 mV steps; at Vsb = 0, Vds 0..0.8 V in 10 mV
+    /// The product grid: Vgs −0.1..0.8 V in 10 mV steps; at Vsb = 0, Vds 0..0.8 V in 10 mV
     /// steps; at Vsb = 0.1, 0.2, 0.3 V, Vds 0..0.1 V in 10 mV and 0.15..0.8 V in 50 mV steps;
     /// −40, 0, 25, 50, 75, 100, 125, 150 °C; nfin=1, l=20 nm.
     ///
     /// The full 81 × 81 grid at every Vsb took 102 s per process; the sparser Vds grid at
-    /// Vsb ≠ 0 brings it under a minute.
+    /// Vsb ≠ 0 brings it under a minute. Vgs reaches −0.1 V because the off devices of a stack
+    /// sit there: their gates are at the source rail and their sources are lifted by the
+    /// nodes below them (up to about 70 mV in a 4-stack).
     pub fn full() -> SweepSpec {
         let mut vds_body = Grid::new(0.0, 0.1, 0.01).values();
         vds_body.extend(Grid::new(0.15, 0.8, 0.05).values());
         SweepSpec {
-            vgs: Grid::new(0.0, 0.8, 0.01),
+            vgs: Grid::new(-0.1, 0.8, 0.01),
             vds: Grid::new(0.0, 0.8, 0.01),
             vds_body,
             vsb: vec![0.0, 0.1, 0.2, 0.3],

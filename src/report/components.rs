@@ -91,12 +91,11 @@ fn reading(cells: &[CellComponents]) -> String {
         let channel_min = here.iter().map(|t| t.0).fold(f64::MAX, f64::min);
         let junction_min = here.iter().map(|t| t.1).fold(f64::MAX, f64::min);
         let verdict = if channel_min > 0.9 {
-            "the leakage is subthreshold channel current: it is what stacking (the off-stack factor) and a higher-Vt \
-flavour reduce, so both pay in full here"
+            "the leakage is subthreshold channel current: stacking (the off-stack factor) and a higher-Vt flavour act on all of it"
         } else if junction_min > 0.5 {
-            "most of the leakage is drain-to-bulk GIDL of off devices: stacking does not reduce it (each off device's drain \
-still sees the full supply to its bulk), and a higher-Vt flavour helps only as far as its GIDL differs, so \
-channel-oriented optimisation buys little at this corner"
+            "most of the leakage is drain-to-bulk GIDL of off devices, which stacking does not reduce (each off device's \
+drain still sees the full supply to its bulk); per fin it is nearly the same in every flavour and at every temperature \
+(reports/device-fit.md, components table), so Vt choice does not move it either"
         } else {
             "channel and junction/GIDL share the leakage: stacking and Vt choice act on the channel part only"
         };

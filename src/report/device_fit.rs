@@ -39,9 +39,9 @@ pub fn render(devices: &[FittedDevice], sweep_note: &str) -> String {
         s,
         "\n## Models and windows\n\n\
 - **Lecture model** (lecture 69): `Isub = Ioff·10^((Vgs + η(Vds − Vdd) − kγ·Vsb)/S)`, fitted to the **drain current** Id.\n  \
-Window: 0 ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb of the sweep.\n\
+Window: {} ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb of the sweep.\n\
 - **Drain-term model** (issue 9): the same exponent times `(1 − e^(−Vds/VT))`, VT = kT/q, fitted to the **channel (source-terminal) current**.\n  \
-Window: 0 ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb.\n\
+Window: {} ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb.\n\
 - Both are linear least squares on log10 I (nalgebra SVD); ± is one standard deviation from the fit's covariance (delta method).\n\
   Ioff is per fin (nfin = 1, l = 20 nm); Vdd is the corner's supply from the kit Liberty.\n\
 - Biases are nmos-equivalent magnitudes (pmos: Vsg, Vsd, Vbs).\n\
@@ -49,7 +49,14 @@ Window: 0 ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb.\n\
   a diffusion's bulk current is read at (Vg − Vb, V − Vb), so GIDL follows the gate.\n\
 - Temperature laws for temperatures the fit never saw (used by the stack proof): ln Ioff = a + b/T + c·ln T; S, η, kγ quadratic in T;\n  \
 fitted on {:?} C only, {:?} C held out.\n\n",
-        LECTURE_WINDOW.vgs_max, LECTURE_WINDOW.vds_min, DRAIN_TERM_WINDOW.vgs_max, DRAIN_TERM_WINDOW.vds_min, FIT_TEMPS, HELD_OUT
+        LECTURE_WINDOW.vgs_min,
+        LECTURE_WINDOW.vgs_max,
+        LECTURE_WINDOW.vds_min,
+        DRAIN_TERM_WINDOW.vgs_min,
+        DRAIN_TERM_WINDOW.vgs_max,
+        DRAIN_TERM_WINDOW.vds_min,
+        FIT_TEMPS,
+        HELD_OUT
     );
     s.push_str("## Lecture model (fitted to Id)\n\n");
     s.push_str(HEADER);

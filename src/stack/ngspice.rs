@@ -129,6 +129,24 @@ impl StackOp {
     }
 }
 
+/// Initial guesses of a stack's internal nodes, nmos-equivalent, from the source rail: node k
+/// (between devices k−1 and k) 10 mV below the drain rail when every device above it is on,
+/// at 1 mV when every device below it is on, else 30 mV per off device below it.
+fn guess_nodes(spec: &StackSpec) -> Vec<f64> {
+    let on = |d: &StackDevice| d.gate == Gate::On;
+    (1..spec.devices.len())
+        .map(|k| {
+            if spec.devices[k..].iter().all(on) {
+                spec.vdd - 0.01
+            } else if spec.devices[..k].iter().all(on) {
+                0.001
+            } else {
+                (0.03 * spec.devices[..k].iter().filter(|d| !on(d)).count() as f64).min(spec.vdd / 2.0)
+            }
+        })
+        .collect()
+}
+
 fn output_name(t: f64) -> String {
     format!("op_{}.txt", num(t))
 }
@@ -136,6 +154,12 @@ fn output_name(t: f64) -> String {
 /// The stack deck with the model card at `card` and model `model` (normally
 /// `spec.mos.model_name(spec.flavour)`).
 pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str) -> Result<Deck> {
+    stack_deck_seeded(kit, card, model, spec, solver_options, false)
+}
+
+/// [`stack_deck`], with `.nodeset` initial guesses of the internal nodes ([`guess_nodes`]) when
+/// `seeded`. (Unseeded, the deck text is the same as before seeds existed, so cached runs stay valid.)
+pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, seeded: bool) -> Result<Deck> {
     let n = spec.devices.len();
     if !(1..=4).contains(&n) {
         bail!("{}: a stack has 1 to 4 devices, got {n}", spec.describe());
@@ -168,6 +192,11 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
     }
     for k in 1..n {
         vectors.push(format!("v(x{k})"));
+    }
+    if seeded {
+        for (i, v) in guess_nodes(spec).iter().enumerate() {
+            devices.push(format!(".nodeset v(x{})={}", i + 1, num(s * v)));
+        }
     }
     let list = spec.temps.iter().map(|t| num(*t)).collect::<Vec<_>>().join(" ");
     let text = crate::spice::render(
@@ -217,11 +246,14 @@ pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackO
 /// [`stack_op`] with the model card at `card`.
 pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
     let mut failures = Vec::new();
-    for options in SOLVER_OPTIONS {
-        let deck = stack_deck(kit, card, &spec.mos.model_name(spec.flavour), spec, options)?;
+    // every setting without seeds, then with them: in a pmos stack (all potentials negative)
+    // the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT [on,off,off] at
+    // 100 C) where the seeded one gives the same currents as the op of the mirrored circuit
+    for (seeded, options) in [false, true].into_iter().flat_map(|s| SOLVER_OPTIONS.into_iter().map(move |o| (s, o))) {
+        let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), spec, options, seeded)?;
         match cache.run(&deck).and_then(|out| parse_stack_output(&deck, spec, &out)) {
             Ok(ops) => return Ok(ops),
-            Err(e) => failures.push(format!("with {options}: {e:#}")),
+            Err(e) => failures.push(format!("with {options}{}: {e:#}", if seeded { ", seeded" } else { "" })),
         }
     }
     bail!("{}: no operating point converged:\n{}", spec.describe(), failures.join("\n"))

@@ -93,6 +93,22 @@ pub fn model_leakage(dev: &FittedDevice, spec: &StackSpec, temp: f64) -> Result<
     Ok((l.supply, c.supply))
 }
 
+/// Terminal currents of every device by the drain-term + components model at given internal
+/// node voltages (e.g. ngspice's), device 0 first: where a stack's error comes from.
+pub fn device_currents_at(dev: &FittedDevice, spec: &StackSpec, temp: f64, nodes: &[f64]) -> Result<Vec<crate::device::model::TerminalCurrents>> {
+    let n = spec.devices.len();
+    let v = |k: usize| if k == 0 { 0.0 } else if k == n { spec.vdd } else { nodes[k - 1] };
+    spec.devices
+        .iter()
+        .enumerate()
+        .map(|(k, d)| {
+            let m = dev.model.with_components(temp, d.nfin as f64)?;
+            let vg = if d.gate == Gate::On { spec.vdd } else { 0.0 };
+            Ok(m.currents(vg, v(k + 1), v(k), 0.0))
+        })
+        .collect()
+}
+
 /// One stack at one temperature: ngspice against both models.
 #[derive(Clone, Debug, Serialize)]
 pub struct StackComparison {
