@@ -48,4 +48,10 @@ fn r_tt_stacks_at_held_out_temperatures() {
     }
     // the sign-off temperature carries the 5 % bound of the drain-term model with components
     assert!(worst_125 <= 0.05, "worst error at 125 C: {:.2} %", 100.0 * worst_125);
+    // and the typical stack is close at both held-out temperatures (median 0.9 % over all
+    // flavours and corners in reports/stack-model.md)
+    let mut errors: Vec<f64> = cases.iter().map(|c| c.component_error().abs()).collect();
+    errors.sort_by(f64::total_cmp);
+    let median = errors[errors.len() / 2];
+    assert!(median <= 0.02, "median error at held-out temperatures: {:.2} %", 100.0 * median);
 }

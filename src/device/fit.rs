@@ -6,11 +6,11 @@
 //! (drain-term). So one linear least-squares solve (nalgebra SVD) per device and temperature
 //! gives the parameters, and the covariance of the solve gives their uncertainty.
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use nalgebra::{DMatrix, DVector};
 use serde::{Deserialize, Serialize};
 
-use super::model::{thermal_voltage, Components, DrainTermModel, LectureModel, Surface, SubthresholdParams};
+use super::model::{dibl_coordinate, thermal_voltage, Components, DrainTermModel, LectureModel, Surface, SubthresholdParams};
 use super::table::{BiasPoint, DeviceTable};
 
 /// The subthreshold fit window (nmos-equivalent biases).
@@ -24,8 +24,11 @@ pub struct Window {
 /// Lecture model: Vgs ≤ 0.1 V (below every flavour's threshold), Vds ≥ 0.2 V, where the
 /// drain term it lacks is within 0.5 % of 1 at every temperature up to 150 C.
 pub const LECTURE_WINDOW: Window = Window { vgs_min: 0.0, vgs_max: 0.1, vds_min: 0.2 };
-/// Drain-term model: Vgs ≤ 0.1 V, every Vds above zero.
-pub const DRAIN_TERM_WINDOW: Window = Window { vgs_min: 0.0, vgs_max: 0.1, vds_min: 0.01 };
+/// Drain-term model: where the off devices of a stack sit (gate at the source rail, source
+/// lifted up to ~70 mV: Vgs from −0.1 V to just above 0), every Vds above zero. The earlier
+/// window 0 ≤ Vgs ≤ 0.1 V reached towards threshold, where the swing of SLVT pmos grows (81
+/// mV/dec at Vgs = −0.1 V, 86 at 0, 112 at 0.1 V, 125 C), so stacks came out 8 % high.
+pub const DRAIN_TERM_WINDOW: Window = Window { vgs_min: -0.1, vgs_max: 0.02, vds_min: 0.01 };
 
 /// Parameters, their one-sigma uncertainties and the residual of one fit.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -40,6 +43,8 @@ pub struct FitResult {
     /// Worst |model/measured − 1| over the window, in percent.
     pub worst_pct: f64,
     pub points: usize,
+    /// DIBL knee voltage of the drain-term model (V); 0 for the lecture model.
+    pub knee: f64,
 }
 
 /// Everything fitted for one device type at one temperature.
@@ -58,14 +63,24 @@ impl DeviceFit {
         LectureModel(self.lecture.params)
     }
     pub fn drain_term_model(&self) -> DrainTermModel {
-        DrainTermModel { p: self.drain_term.params, vt: thermal_voltage(self.temp) }
+        DrainTermModel { p: self.drain_term.params, vt: thermal_voltage(self.temp), knee: self.drain_term.knee }
     }
 }
 
 const VOLT_EPS: f64 = 1e-6;
 
+/// Least ratio of source current to the gate tunnelling through the source at a point of the
+/// drain-term fit: that share of the source current is then at most 5 %.
+const CHANNEL_OVER_GATE: f64 = 20.0;
+
 fn near(a: f64, b: f64) -> bool {
     (a - b).abs() < VOLT_EPS
+}
+
+/// Gate current at Vds = 0 by (Vgs, Vsb) in µV, of points of one temperature.
+fn gate_at_zero_vds(points: &[BiasPoint]) -> std::collections::HashMap<(i64, i64), f64> {
+    let key = |v: f64| (v * 1e6).round() as i64;
+    points.iter().filter(|q| near(q.vds, 0.0)).map(|q| ((key(q.vgs), key(q.vsb)), q.ig)).collect()
 }
 
 /// Fits one model over the window. `drain_term` selects the model, `current` picks the measured
@@ -76,9 +91,12 @@ fn fit_model(
     temp: f64,
     window: Window,
     drain_term: bool,
+    knee: f64,
     current: impl Fn(&BiasPoint) -> f64,
 ) -> Result<FitResult> {
     let vt = thermal_voltage(temp);
+    let gate0 = gate_at_zero_vds(points);
+    let gate0_at = |p: &BiasPoint| gate0.get(&((p.vgs * 1e6).round() as i64, (p.vsb * 1e6).round() as i64)).copied().unwrap_or(0.0);
     let shape = |vds: f64| if drain_term { -(-vds / vt).exp_m1() } else { 1.0 };
     let used: Vec<(&BiasPoint, f64)> = points
         .iter()
@@ -86,6 +104,12 @@ fn fit_model(
         .filter(|p| p.vds >= window.vds_min - VOLT_EPS && p.vds <= vdd + VOLT_EPS)
         .map(|p| (p, current(p)))
         .filter(|(_, i)| *i > 0.0)
+        // the drain-term model is fitted to the source current as the channel current: only
+        // where the gate tunnelling that leaves through the source is small beside it (at
+        // −40 C and Vgs < 0 the pmos source current of R devices sinks to a floor of gate
+        // current, 0.3-1 fA, and stops falling with Vgs). Its scale is half the gate current
+        // at Vds = 0 (same Vgs and Vsb), where source and drain share it evenly.
+        .filter(|(p, i)| !drain_term || *i >= CHANNEL_OVER_GATE * 0.5 * gate0_at(p).abs())
         .collect();
     if used.len() < 8 {
         bail!("only {} usable bias points in the fit window at {temp} C (need 8)", used.len());
@@ -94,7 +118,7 @@ fn fit_model(
     let x = DMatrix::from_fn(n, 4, |r, c| match c {
         0 => 1.0,
         1 => used[r].0.vgs,
-        2 => used[r].0.vds,
+        2 => dibl_coordinate(used[r].0.vds, knee),
         _ => used[r].0.vsb,
     });
     let y = DVector::from_iterator(n, used.iter().map(|(p, i)| i.log10() - shape(p.vds).log10()));
@@ -112,7 +136,7 @@ fn fit_model(
     let s = 1.0 / b1;
     let eta = b2 * s;
     let kgamma = -b3 * s;
-    let ioff = 10f64.powf(a + eta * vdd / s);
+    let ioff = 10f64.powf(a + eta * dibl_coordinate(vdd, knee) / s);
     // Delta method: gradients of (S, η, kγ, log10 Ioff) with respect to (a, b1, b2, b3).
     let var = |g: [f64; 4]| -> f64 {
         let gv = DVector::from_row_slice(&g);
@@ -121,7 +145,7 @@ fn fit_model(
     let sigma_s = var([0.0, -s * s, 0.0, 0.0]).sqrt();
     let sigma_eta = var([0.0, -b2 * s * s, s, 0.0]).sqrt();
     let sigma_kgamma = var([0.0, b3 * s * s, 0.0, -s]).sqrt();
-    let sigma_log_ioff = var([1.0, 0.0, vdd, 0.0]).sqrt();
+    let sigma_log_ioff = var([1.0, 0.0, dibl_coordinate(vdd, knee), 0.0]).sqrt();
 
     let worst = resid.iter().map(|r| (10f64.powf(-r) - 1.0).abs()).fold(0.0, f64::max);
     Ok(FitResult {
@@ -133,6 +157,7 @@ fn fit_model(
         rms_log10: (resid.norm_squared() / n as f64).sqrt(),
         worst_pct: 100.0 * worst,
         points: n,
+        knee,
     })
 }
 
@@ -184,14 +209,31 @@ pub fn components(points: &[BiasPoint]) -> Result<Components> {
     Ok(Components { junction: surface(junction), gate: surface(gate) })
 }
 
+/// DIBL knee voltages tried by the drain-term fit (V): 0 (linear DIBL) to 0.2 V in 5 mV steps.
+fn knees() -> impl Iterator<Item = f64> {
+    (0..=40).map(|k| k as f64 * 0.005)
+}
+
+/// The drain-term fit: linear least squares at each knee voltage of [`knees`], keeping the one
+/// with the least RMS error.
+fn fit_drain_term(points: &[BiasPoint], vdd: f64, temp: f64) -> Result<FitResult> {
+    let mut best: Option<FitResult> = None;
+    for knee in knees() {
+        let f = fit_model(points, vdd, temp, DRAIN_TERM_WINDOW, true, knee, |p| -p.is)?;
+        if best.as_ref().is_none_or(|b| f.rms_log10 < b.rms_log10) {
+            best = Some(f);
+        }
+    }
+    best.context("no knee voltage tried")
+}
+
 /// Fits both models and extracts the components at one temperature of a table.
 pub fn fit_device(table: &DeviceTable, vdd: f64, temp: f64) -> Result<DeviceFit> {
     let points = table.at_temp(temp)?.points;
     let ctx = |what: &str| format!("{what} fit of {} {}-type, {} corner, {temp} C", table.flavour, table.mos, table.corner);
-    let lecture = fit_model(&points, vdd, temp, LECTURE_WINDOW, false, |p| p.id)
+    let lecture = fit_model(&points, vdd, temp, LECTURE_WINDOW, false, 0.0, |p| p.id)
         .map_err(|e| e.context(ctx("lecture-model")))?;
-    let drain_term = fit_model(&points, vdd, temp, DRAIN_TERM_WINDOW, true, |p| -p.is)
-        .map_err(|e| e.context(ctx("drain-term")))?;
+    let drain_term = fit_drain_term(&points, vdd, temp).map_err(|e| e.context(ctx("drain-term")))?;
     let components = components(&points).map_err(|e| e.context(ctx("component")))?;
     Ok(DeviceFit { temp, lecture, drain_term, components })
 }
@@ -203,7 +245,11 @@ mod tests {
 
     /// A synthetic table made by a known drain-term model plus a junction current.
     fn synthetic(p: SubthresholdParams, temp: f64) -> DeviceTable {
-        let m = DrainTermModel { p, vt: thermal_voltage(temp) };
+        synthetic_with_knee(p, temp, 0.0)
+    }
+
+    fn synthetic_with_knee(p: SubthresholdParams, temp: f64, knee: f64) -> DeviceTable {
+        let m = DrainTermModel { p, vt: thermal_voltage(temp), knee };
         let mut points = Vec::new();
         for vsb in [0.0, 0.1, 0.2] {
             for ig in 0..=20 {
@@ -229,6 +275,19 @@ mod tests {
         assert!(fit.drain_term.rms_log10 < 1e-9 && fit.drain_term.worst_pct < 1e-6);
         // the junction curve is the bulk current at Vgs = 0
         assert!((fit.components.junction.at(0.0, 0.35) - 1e-13 * 0.35).abs() < 1e-20);
+    }
+
+    #[test]
+    fn drain_term_fit_finds_a_dibl_knee() {
+        let truth = SubthresholdParams { ioff: 2e-10, eta: 0.035, kgamma: 0.0, s: 0.06, vdd: 0.7 };
+        let fit = fit_device(&synthetic_with_knee(truth, 25.0, 0.04), 0.7, 25.0).unwrap();
+        let got = fit.drain_term;
+        assert!((got.knee - 0.04).abs() < 1e-9, "{got:?}");
+        assert!((got.params.ioff / truth.ioff - 1.0).abs() < 1e-6 && (got.params.eta - truth.eta).abs() < 1e-6, "{got:?}");
+        // the fitted model reproduces the flat DIBL at small Vds that a linear DIBL misses
+        let m = fit.drain_term_model();
+        let want = DrainTermModel { p: truth, vt: thermal_voltage(25.0), knee: 0.04 }.isub(0.0, 0.01, 0.0);
+        assert!((m.isub(0.0, 0.01, 0.0) / want - 1.0).abs() < 1e-6);
     }
 
     #[test]

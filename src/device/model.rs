@@ -78,12 +78,28 @@ impl Device for LectureModel {
     }
 }
 
-/// Subthreshold model with the drain term `(1 − e^(−Vds/VT))`.
+/// Subthreshold model with the drain term `(1 − e^(−Vds/VT))` and a DIBL knee: the barrier
+/// lowering follows `f(Vds) = Vds − Vk·(1 − e^(−Vds/Vk))` instead of Vds, flat below the knee
+/// voltage Vk and of slope 1 above it (Vk = 0: the linear DIBL of the lecture). ASAP7 pmos
+/// shows it: at 25 C, log10(Is / drain term) is flat to 2 mV/V up to Vds = 50 mV and rises
+/// with the full DIBL slope from 0.15 V, so a linear DIBL fitted over the whole Vds range puts
+/// the current at Vds ≈ 10 mV (the bottom of an off stack) 8-13 % low.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct DrainTermModel {
     pub p: SubthresholdParams,
     /// Thermal voltage kT/q (V).
     pub vt: f64,
+    /// DIBL knee voltage Vk (V); 0 for a linear DIBL.
+    pub knee: f64,
+}
+
+/// The DIBL coordinate `f(Vds) = Vds − Vk·(1 − e^(−Vds/Vk))` (Vds itself when Vk = 0).
+pub fn dibl_coordinate(vds: f64, knee: f64) -> f64 {
+    if knee > 0.0 {
+        vds + knee * (-vds / knee).exp_m1()
+    } else {
+        vds
+    }
 }
 
 impl DrainTermModel {
@@ -92,7 +108,9 @@ impl DrainTermModel {
     /// order, instead of the subthreshold law's unbounded extrapolation (amperes at Vgs = Vdd),
     /// which would only ruin the conditioning of a stack solve.
     pub fn isub(&self, vgs: f64, vds: f64, vsb: f64) -> f64 {
-        self.p.exponential(vgs.min(0.5 * self.p.vdd), vds, vsb) * (-(-vds / self.vt).exp_m1())
+        // the exponent's η·(Vds − Vdd) with Vds and Vdd taken through the knee
+        let vds_eff = self.p.vdd + dibl_coordinate(vds, self.knee) - dibl_coordinate(self.p.vdd, self.knee);
+        self.p.exponential(vgs.min(0.5 * self.p.vdd), vds_eff, vsb) * (-(-vds / self.vt).exp_m1())
     }
 
     /// Channel current drain→source for any sign of Vds (the device is symmetric).
@@ -197,7 +215,7 @@ mod tests {
 
     #[test]
     fn drain_term_vanishes_at_zero_vds_and_is_antisymmetric() {
-        let m = DrainTermModel { p: lecture().0, vt: thermal_voltage(25.0) };
+        let m = DrainTermModel { p: lecture().0, vt: thermal_voltage(25.0), knee: 0.0 };
         assert_eq!(m.channel(0.0, 0.2, 0.2, 0.0), 0.0);
         let fwd = m.channel(0.0, 0.05, 0.0, 0.0);
         let rev = m.channel(0.0, 0.0, 0.05, 0.0);
@@ -218,7 +236,7 @@ mod tests {
             junction: Surface { x0: 0.0, dx: 1.0, y0: 0.0, dy: 0.5, nx: 2, values: vec![0.0, 0.0, 1e-12, 1e-12, 3e-12, 3e-12] },
             gate: Surface { x0: 0.0, dx: 1.0, y0: 0.0, dy: 1.0, nx: 2, values: vec![0.0, -1e-13, 1e-13, 0.0] },
         };
-        let m = ComponentModel { channel: DrainTermModel { p: lecture().0, vt: 0.0257 }, parts, scale: 2.0 };
+        let m = ComponentModel { channel: DrainTermModel { p: lecture().0, vt: 0.0257, knee: 0.0 }, parts, scale: 2.0 };
         for (vd, vs) in [(0.7, 0.03), (0.03, 0.7)] {
             let t = m.currents(0.0, vd, vs, 0.0);
             assert!((t.d + t.g + t.s + t.b).abs() < 1e-14 * t.d.abs(), "{t:?}");

@@ -410,7 +410,9 @@ mod tests {
     fn grid_counts() {
         assert_eq!(Grid::new(0.0, 0.8, 0.01).len(), 81);
         assert_eq!(Grid::new(0.0, 0.8, 0.1).values()[7], 0.7);
-        assert_eq!(SweepSpec::full().points(), (81 * 81 + 3 * 25 * 81) * 8);
+        // Vgs −0.1..0.8 V (91 values) × (81 Vds at Vsb = 0 + 25 at each of three Vsb) × 8 temperatures
+        assert_eq!(SweepSpec::full().vgs.values()[0], -0.1);
+        assert_eq!(SweepSpec::full().points(), (91 * 81 + 3 * 25 * 91) * 8);
     }
 
     #[test]

@@ -3,7 +3,7 @@
 //! Each parameter of the per-temperature fits is fitted again against temperature with a law
 //! that follows its physics, by least squares over the fitted temperatures only:
 //! - `ln Ioff = a + b/T + c·ln T` (thermally activated, T in kelvin);
-//! - `S`, `η`, `kγ`: quadratic in T.
+//! - `S`, `η`, `kγ` and the drain-term model's DIBL knee: quadratic in T.
 //!
 //! The tabulated components are interpolated between the two nearest fitted temperatures:
 //! junction current log-linearly in 1/T (linearly where a value is not positive), gate current
@@ -110,7 +110,10 @@ impl TemperatureModel {
 
     pub fn drain_term(&self, temp: f64) -> Result<DrainTermModel> {
         let p: Vec<_> = self.fits.iter().map(|f| (f.temp, f.drain_term.params)).collect();
-        Ok(DrainTermModel { p: params_at(&p, temp)?, vt: thermal_voltage(temp) })
+        let temps: Vec<f64> = self.fits.iter().map(|f| f.temp).collect();
+        let knees: Vec<f64> = self.fits.iter().map(|f| f.drain_term.knee).collect();
+        let knee = law(&temps, &knees, &quadratic, temp)?.max(0.0);
+        Ok(DrainTermModel { p: params_at(&p, temp)?, vt: thermal_voltage(temp), knee })
     }
 
     /// Drain-term channel plus junction and gate components, for `scale` characterised devices.

@@ -9,7 +9,7 @@ fn row(out: &mut String, d: &FittedDevice, temp: f64, f: &FitResult) {
     let p = &f.params;
     let _ = writeln!(
         out,
-        "| {} | {} | {} | {} | {:.3e} ± {:.1}% | {:.4} ± {:.4} | {:.4} ± {:.4} | {:.1} ± {:.1} | {:.4} | {:.1} | {} |",
+        "| {} | {} | {} | {} | {:.3e} ± {:.1}% | {:.4} ± {:.4} | {:.4} ± {:.4} | {:.1} ± {:.1} | {:.0} | {:.4} | {:.1} | {} |",
         d.flavour,
         d.mos,
         d.corner,
@@ -22,13 +22,14 @@ fn row(out: &mut String, d: &FittedDevice, temp: f64, f: &FitResult) {
         f.sigma_kgamma,
         1e3 * p.s,
         1e3 * f.sigma_s,
+        1e3 * f.knee,
         f.rms_log10,
         f.worst_pct,
         f.points
     );
 }
 
-const HEADER: &str = "| flavour | type | corner | T (C) | Ioff (A, nfin=1) | η (V/V) | kγ (V/V) | S (mV/dec) | RMS log10 err | worst % err | points |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+const HEADER: &str = "| flavour | type | corner | T (C) | Ioff (A, nfin=1) | η (V/V) | kγ (V/V) | S (mV/dec) | DIBL knee Vk (mV) | RMS log10 err | worst % err | points |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
 /// Markdown of the fit report. `sweep_note` says how the data were made (grid, run time).
 pub fn render(devices: &[FittedDevice], sweep_note: &str) -> String {
@@ -40,8 +41,13 @@ pub fn render(devices: &[FittedDevice], sweep_note: &str) -> String {
         "\n## Models and windows\n\n\
 - **Lecture model** (lecture 69): `Isub = Ioff·10^((Vgs + η(Vds − Vdd) − kγ·Vsb)/S)`, fitted to the **drain current** Id.\n  \
 Window: {} ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb of the sweep.\n\
-- **Drain-term model** (issue 9): the same exponent times `(1 − e^(−Vds/VT))`, VT = kT/q, fitted to the **channel (source-terminal) current**.\n  \
-Window: {} ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb.\n\
+- **Drain-term model** (issue 9): the same exponent times `(1 − e^(−Vds/VT))`, VT = kT/q, with Vds − Vdd in the \
+DIBL term taken through a knee, f(Vds) − f(Vdd) with f(V) = V − Vk·(1 − e^(−V/Vk)) (flat below Vk, slope 1 above; Vk = 0 \
+is the linear DIBL of the lecture; Vk is chosen per fit from 0-200 mV in 5 mV steps by least RMS error), fitted to the \
+**channel (source-terminal) current**.\n  \
+Window: {} ≤ Vgs ≤ {} V, {} V ≤ Vds ≤ Vdd, every Vsb, where the source current is at least 20 × half the gate current \
+at Vds = 0 (the gate tunnelling through the source is then under 5 % of it). The points column counts the points kept: \
+it varies with the device and temperature through that condition.\n\
 - Both are linear least squares on log10 I (nalgebra SVD); ± is one standard deviation from the fit's covariance (delta method).\n\
   Ioff is per fin (nfin = 1, l = 20 nm); Vdd is the corner's supply from the kit Liberty.\n\
 - Biases are nmos-equivalent magnitudes (pmos: Vsg, Vsd, Vbs).\n\
