@@ -330,7 +330,8 @@ fn run(cli: Cli) -> Result<()> {
                 ..StackSpec::all_off(mos, flavour, corner, vdd, depth, &[temp])
             };
             let op = stack_op(&kit, &spec, &cache)?.remove(0);
-            let (lecture, component) = model_leakage(&dev, &spec, temp)?;
+            let (lecture, component) = model_leakage(&dev, &spec, temp)
+                .with_context(|| format!("ngspice: {:.4e} A, nodes {:?} V, gates {:?} A", op.i_supply_kcl, op.nodes, op.i_gates))?;
             if json {
                 return print_json(&serde_json::json!({
                     "stack": spec.describe(), "temp": temp, "ngspice": op, "lecture": lecture, "drain_term_components": component,

@@ -246,17 +246,57 @@ pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackO
 /// [`stack_op`] with the model card at `card`.
 pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
     let mut failures = Vec::new();
-    // every setting without seeds, then with them: in a pmos stack (all potentials negative)
-    // the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT [on,off,off] at
-    // 100 C) where the seeded one gives the same currents as the op of the mirrored circuit
-    for (seeded, options) in [false, true].into_iter().flat_map(|s| SOLVER_OPTIONS.into_iter().map(move |o| (s, o))) {
-        let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), spec, options, seeded)?;
-        match cache.run(&deck).and_then(|out| parse_stack_output(&deck, spec, &out)) {
-            Ok(ops) => return Ok(ops),
-            Err(e) => failures.push(format!("with {options}{}: {e:#}", if seeded { ", seeded" } else { "" })),
+    let mut done: Vec<StackOp> = Vec::new();
+    let mut remaining = spec.temps.clone();
+    let run = |temps: &[f64], options: &str, seeded: bool| -> Result<Vec<StackOp>> {
+        let sub = StackSpec { temps: temps.to_vec(), ..spec.clone() };
+        let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), &sub, options, seeded)?;
+        cache.run(&deck).and_then(|out| parse_stack_output(&deck, &sub, &out))
+    };
+    // Tightest setting first, each without and with seeds: in a pmos stack (all potentials
+    // negative) the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT
+    // [on,off,off] at 100 C) where the seeded one gives the same currents as the op of the
+    // mirrored circuit. When the deck of all remaining temperatures fails at a setting, each
+    // temperature is tried alone at it: otherwise one temperature that needs a looser setting
+    // (often −40 C) takes the others down with it, and at abstol 10 fA the fA gate currents of
+    // a pmos stack come out 5e-14 A off (R FF [off,off,off,on] at 0 C: 11 % of its supply
+    // current at abstol 10 fA, 0.05 % at 1 fA).
+    for options in SOLVER_OPTIONS {
+        for seeded in [false, true] {
+            if remaining.is_empty() {
+                break;
+            }
+            let tag = format!("with {options}{}", if seeded { ", seeded" } else { "" });
+            match run(&remaining, options, seeded) {
+                Ok(ops) => {
+                    done.extend(ops);
+                    remaining.clear();
+                }
+                Err(e) => {
+                    failures.push(format!("{tag} at {remaining:?} C: {e:#}"));
+                    if remaining.len() > 1 {
+                        for t in remaining.clone() {
+                            match run(&[t], options, seeded) {
+                                Ok(ops) => {
+                                    done.extend(ops);
+                                    remaining.retain(|x| *x != t);
+                                }
+                                Err(e) => failures.push(format!("{tag} at {t} C alone: {e:#}")),
+                            }
+                        }
+                    }
+                }
+            }
         }
     }
-    bail!("{}: no operating point converged:\n{}", spec.describe(), failures.join("\n"))
+    if !remaining.is_empty() {
+        bail!("{}: no operating point converged at {remaining:?} C:\n{}", spec.describe(), failures.join("\n"));
+    }
+    done.sort_by(|a, b| {
+        let pos = |t: f64| spec.temps.iter().position(|x| *x == t);
+        pos(a.temp).cmp(&pos(b.temp))
+    });
+    Ok(done)
 }
 
 /// An operating point that ngspice calls converged must also be physical: internal nodes
