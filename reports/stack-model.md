@@ -116,3 +116,61 @@ ngspice gave no valid operating point, or the model solver did not converge. The
 - model solver: pmos_rvt TT stack [off,on,off,off] Vdd=0.7 V at -40 C: stack of 4 devices (gates [0.0, 0.7, 0.0, 0.0], rails 0..0.7 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
 - model solver: pmos_rvt FF stack [off,on,off] Vdd=0.77 V at -40 C: stack of 3 devices (gates [0.0, 0.77, 0.0], rails 0..0.77 V) did not converge: worst relative KCL error 3.593e-1 after 2000 steps
 - model solver: pmos_rvt FF stack [off,on,off,off] Vdd=0.77 V at -40 C: stack of 4 devices (gates [0.0, 0.77, 0.0, 0.0], rails 0..0.77 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
+
+## Reading (by hand, from the run above: `make stacks`, 9 flavour × corner sweeps with Vgs from −0.1 V)
+
+**Bound at held-out temperatures, drain-term + components, worst error per type and flavour (depth 2 / 3 / 4):**
+
+| | before (previous session) | after |
+|---|---|---|
+| R n | −0.8 / −0.9 / +4.6 % | +2.7 / −0.8 / −3.7 % |
+| R p | −3.4 / −6.1 / −14.5 % | +1.2 / −2.6 / −15.7 % (one case, below) |
+| L n | −0.6 / +0.6 / +0.6 % | +3.5 / −0.8 / −0.9 % |
+| L p | −3.0 / −4.9 / −5.9 % | +1.8 / −1.7 / −2.0 % |
+| SL n | +2.6 / +3.3 / +3.6 % | +4.3 / −0.8 / −0.9 % |
+| SL p | +5.6 / +7.4 / +8.4 % | +2.9 / −2.0 / −2.1 % |
+
+381 of 382 held-out points are within ±4.3 %; median 0.87 % (was 0.95 %). The lecture model is unchanged
+(its 144 fit rows in device-fit.md are identical; its window and points too); its errors against the same
+references: median 68.3 %, worst +269.8 %.
+
+**What was wrong with pmos, measured (`jleak stack` prints each device's model current at ngspice's nodes):**
+- *Window.* SL pmos 4-stack at 150 C: at ngspice's nodes the model was +3.5 % on the bottom device
+  (Vgs = 0) rising to +27 % on the top one (Vgs = −71 mV). The swing of SLVT pmos is not constant:
+  81 mV/dec at Vgs = −0.1 V, 86 at 0, 112 at +0.1 V (125 C, ngspice). The old window 0..0.1 V fitted 93 mV/dec;
+  off stack devices sit at −70..0 mV. Window now −0.1 ≤ Vgs ≤ 0.02 V.
+- *DIBL is not linear at small Vds.* L pmos FF 4-stack at 25 C (a fitted temperature) was −6 %: the bottom
+  device (Vds = 9 mV) came out −8 %, the top one −1 %. ngspice: log10(Is / (1 − e^(−Vds/VT))) is flat
+  (slope −0.2..0.1 /V) up to Vds = 70 mV and has the full DIBL slope 0.63 /V from 0.15 V, so a linear DIBL
+  fitted over all Vds puts small-Vds currents 8-13 % low. The drain-term model now takes Vds through
+  f(V) = V − Vk(1 − e^(−V/Vk)) in its DIBL term, Vk fitted (device-fit.md, column "DIBL knee": 0 for
+  most nmos, 40-100 mV for pmos). Still linear least squares at each Vk.
+- *Gate-current floor.* With Vgs < 0 in the window, R pmos at −40 C has source currents that stop falling
+  at 0.3-1.4 fA (gate tunnelling leaving through the source); fitting them broke the −40 C fit and, through
+  the temperature law, 0 C (+16 % on 2-stacks in a trial). Points are kept only where the source current
+  is at least 20 × half the gate current at Vds = 0 (same Vgs, Vsb); "points" in device-fit.md varies for that.
+- *Reference precision.* A stack deck holds all temperatures; when −40 C needed a looser setting, all
+  temperatures fell to it, and at abstol 10 fA the fA gate currents read 5e-14 A off (R FF [off,off,off,on]
+  at 0 C: "gate 11 %" of 0.92 pA, 0.05 % at abstol 1 fA). Each temperature now goes down the ladder alone
+  when the deck of all fails. The one case left, **R p SS [off,off,off,on] at 0 C (−15.7 %)**, converged only
+  at abstol 10 fA even alone; its gate readings (−4.9e-14 and −4.4e-14 A on devices 2 and 3, 16 % of its
+  0.6 pA) are at that tolerance, while its source (channel) current, read at 0 V, agrees with the model's
+  bottom device at ngspice's nodes to −2.8 %. It stays in the statistics as −15.7 %: a reference this
+  coarse is not evidence either way, and no better one was found.
+- *Fitted temperatures, −40 C:* 13 of 192 points beyond 5 %, all R pmos 3-4 stacks of 40-100 fA (worst
+  −75 %), within a few abstol of the ops; not evidence either way.
+
+**639 vs 781 points (previous session's trial):** 781 = 11 Vgs values (0..0.1 V) × 71 (Vds, Vsb) points of the
+lecture window at SS (Vds 0.2..0.63 V: 44 at Vsb = 0, 9 at each of three Vsb); 639 = 9 × 71, the 9 Vgs values
+of a −0.08..0 V window. Nothing else changed.
+
+**Failed stacks: 25 → 7.**
+- 19 of the 20 ngspice failures are gone: pmos stacks (every potential negative in the deck) whose unseeded
+  op "converged" to internal nodes at 1e3-1e5 V or stopped with "timestep too small" (pmos_rvt TT
+  [on,off,off] at 100 C: supply 6.8e6 A unseeded; seeded, −2.1566e-10 A, equal to the mirrored circuit's
+  −2.1567e-10 A). Each setting is now tried again with `.nodeset` guesses of the nodes. Left: nmos_rvt SS
+  [off,off,off,off] at 25 C, all eight settings fail.
+- 6 model-solver failures, pmos_rvt [off,on,off] and [off,on,off,off] at −40 C in every corner (was 5, same
+  family): ngspice puts both nodes at mid-rail (0.37 V, TT) because the on device's gate current (0.12 pA)
+  exceeds the off devices' channel leakage, and the drain rail *receives* current (supply −0.046 pA). The
+  project's solver finds no balance there; why (which table or clamp) is not established.
