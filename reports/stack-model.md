@@ -143,8 +143,8 @@ references: median 68.3 %, worst +269.8 %.
   device (Vds = 9 mV) came out −8 %, the top one −1 %. ngspice: log10(Is / (1 − e^(−Vds/VT))) is flat
   (slope −0.2..0.1 /V) up to Vds = 70 mV and has the full DIBL slope 0.63 /V from 0.15 V, so a linear DIBL
   fitted over all Vds puts small-Vds currents 8-13 % low. The drain-term model now takes Vds through
-  f(V) = V − Vk(1 − e^(−V/Vk)) in its DIBL term, Vk fitted (device-fit.md, column "DIBL knee": 0 for
-  most nmos, 40-100 mV for pmos). Still linear least squares at each Vk.
+  f(V) = V − Vk(1 − e^(−V/Vk)) in its DIBL term, Vk fitted (device-fit.md, column "DIBL knee": 10-45 mV for
+  nmos, 65-130 mV for pmos, rising with temperature). Still linear least squares at each Vk.
 - *Gate-current floor.* With Vgs < 0 in the window, R pmos at −40 C has source currents that stop falling
   at 0.3-1.4 fA (gate tunnelling leaving through the source); fitting them broke the −40 C fit and, through
   the temperature law, 0 C (+16 % on 2-stacks in a trial). Points are kept only where the source current
