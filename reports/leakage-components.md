@@ -2,16 +2,16 @@
 
 Each state of each cell is set up by its switching sequence in an ngspice transient (decks/cell_tran.sp, the same runs as the Liberty) and then solved as a settled operating point in the probe deck (decks/cell_probe.sp): the operating point of decks/cell_op.sp with a 0 V source in series with every drain, gate, source and bulk of every device, so each device's four terminal currents are measured. The VDD current is split by following the current through the cell (src/cell/components.rs): what enters at the VDD pin is channel current until it crosses a bulk terminal (then **junction/GIDL**: drain/source-to-bulk current, which on this model card is all GIDL; the junction diode currents are zero) or a gate terminal (then **gate** tunnelling); every net and every device mixes what flows into it in proportion. What leaves at the VSS pin (or into an input driver) then carries the VDD current split by the mechanism that let it through. So the GIDL current of an off nmos below an on pmos counts as junction/GIDL, not as the pmos's channel current. **Closure** = (channel + junction/GIDL + gate) / VDD current − 1, from measured currents only: it is Kirchhoff's law over all probe sources, not zero by construction. **Probe vs op**: the probe deck's VDD current against the operating point without probes that the Liberty uses (the probe deck converges only at abstol 1 pA where the Liberty's op uses 1 fA; this column shows what that costs). Input-pin current (gate current drawn from or sunk by the input drivers) is listed apart; it is not VDD current. A state with no probe operating point (sampled at the end of the transient hold instead) has no split and is named.
 
-Written by `jleak components` (585 ngspice processes this run, 169 cache hits, 1366 s).
+Written by `jleak components` (370 ngspice processes this run, 361 cache hits, 2219 s).
 
 **Not characterised (1):**
 
-- SDFHx2_ASAP7_75t_R at FF_M40C:   run folder kept: /tmp/jleak-spice/run-27377-387-60150821), and the transient: cell SDFHx2_ASAP7_75t_R at FF 0.77 V -40 C, state 24 (CLK=1 D=1 SE=0 SI=0 QN=0), transient end: VDD current still moving: 6.723685418709678e-11 A then 6.685768842258066e-11 A over the window
+- SDFHx2_ASAP7_75t_R at FF_M40C:   run folder kept: /tmp/jleak-spice/run-22761-134-256447913), and the transient: cell SDFHx2_ASAP7_75t_R at FF 0.77 V -40 C, state 24 (CLK=1 D=1 SE=0 SI=0 QN=0), transient end: VDD current still moving: 6.723685418709678e-11 A then 6.685768842258066e-11 A over the window
 
 ## Reading
 
-- **SS_150C** (7 cells): channel 99.8–99.8 %, junction/GIDL 0.1–0.1 %, gate 0.1–0.1 % of the VDD current. So the leakage is subthreshold channel current: it is what stacking (the off-stack factor) and a higher-Vt flavour reduce, so both pay in full here.
-- **FF_M40C** (6 cells): channel 3.9–4.3 %, junction/GIDL 89.3–89.9 %, gate 6.3–6.6 % of the VDD current. So most of the leakage is drain-to-bulk GIDL of off devices: stacking does not reduce it (each off device's drain still sees the full supply to its bulk), and a higher-Vt flavour helps only as far as its GIDL differs, so channel-oriented optimisation buys little at this corner.
+- **SS_150C** (7 cells): channel 99.8–99.8 %, junction/GIDL 0.1–0.1 %, gate 0.1–0.1 % of the VDD current. So the leakage is subthreshold channel current: stacking (the off-stack factor) and a higher-Vt flavour act on all of it.
+- **FF_M40C** (6 cells): channel 3.9–4.3 %, junction/GIDL 89.3–89.9 %, gate 6.3–6.6 % of the VDD current. So most of the leakage is drain-to-bulk GIDL of off devices, which stacking does not reduce (each off device's drain still sees the full supply to its bulk); per fin it is nearly the same in every flavour and at every temperature (reports/device-fit.md, components table), so Vt choice does not move it either.
 
 ## Summary
 
@@ -131,8 +131,8 @@ Shares are of the summed VDD current of the states with a split.
 | `CLK=0 D=0 RESETN=1 SETN=0 QN=0` | 14117.42 | 99.7 % | 0.2 % | 0.1 % | +0.00 % | -0.00 % | 10.732 |
 | `CLK=0 D=0 RESETN=1 SETN=1 QN=0` | 19952.78 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % | 11.211 |
 | `CLK=0 D=0 RESETN=1 SETN=1 QN=1` | 16143.72 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % | 11.227 |
-| `CLK=0 D=1 RESETN=0 SETN=0 QN=0` | 17676.56 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % | 10.233 |
-| `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 19891.70 | 99.8 % | 0.1 % | 0.1 % | +0.00 % | -0.00 % | 9.867 |
+| `CLK=0 D=1 RESETN=0 SETN=0 QN=0` | 17676.56 | 99.8 % | 0.1 % | 0.1 % | +0.00 % | +0.00 % | 10.233 |
+| `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 19891.70 | 99.8 % | 0.1 % | 0.1 % | +0.00 % | +0.00 % | 9.867 |
 | `CLK=0 D=1 RESETN=1 SETN=0 QN=0` | 18121.20 | 99.8 % | 0.1 % | 0.1 % | +0.00 % | -0.00 % | 9.521 |
 | `CLK=0 D=1 RESETN=1 SETN=1 QN=0` | 19079.21 | 99.9 % | 0.1 % | 0.1 % | +0.00 % | +0.00 % | 10.875 |
 | `CLK=0 D=1 RESETN=1 SETN=1 QN=1` | 19095.52 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % | 10.892 |
