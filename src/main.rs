@@ -13,13 +13,13 @@ use jleak::device::table::{sweep_devices_spec, SweepSpec};
 use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
 use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType, Pvt};
 use jleak::liberty::read_liberty;
-use jleak::cell::leakage::{state_components, LeakageJob};
+use jleak::cell::leakage::{state_components, state_leakage, LeakageJob};
 use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
 use jleak::spice::cache::write_atomic;
 use jleak::spice::{ngspice_runs, Cache};
 use jleak::stack::ngspice::{stack_op, Gate, StackDevice, StackSpec};
-use jleak::stack::proof::{fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
+use jleak::stack::proof::{device_currents_at, fit_table, model_leakage, FIT_TEMPS, HELD_OUT};
 
 #[derive(Parser)]
 #[command(name = "jleak", version, about = "Hot-corner, state-dependent leakage of ASAP7 sequential cells")]
@@ -463,7 +463,8 @@ fn run(cli: Cli) -> Result<()> {
                 ..StackSpec::all_off(mos, flavour, corner, vdd, depth, &[temp])
             };
             let op = stack_op(&kit, &spec, &cache)?.remove(0);
-            let (lecture, component) = model_leakage(&dev, &spec, temp)?;
+            let (lecture, component) = model_leakage(&dev, &spec, temp)
+                .with_context(|| format!("ngspice: {:.4e} A, nodes {:?} V, gates {:?} A", op.i_supply_kcl, op.nodes, op.i_gates))?;
             if json {
                 return print_json(&serde_json::json!({
                     "stack": spec.describe(), "temp": temp, "ngspice": op, "lecture": lecture, "drain_term_components": component,
@@ -475,6 +476,10 @@ fn run(cli: Cli) -> Result<()> {
             println!("  ngspice                 {r:.4e} A   nodes {:?} V", op.nodes);
             println!("  drain-term+components   {component:.4e} A   ({:+.2} %)", 100.0 * (component / r - 1.0));
             println!("  lecture model           {lecture:.4e} A   ({:+.2} %)", 100.0 * (lecture / r - 1.0));
+            println!("  ngspice: source {:.4e} bulk {:.4e} gates {:?} A", op.i_source, op.i_bulk, op.i_gates);
+            for (k, c) in device_currents_at(&dev, &spec, temp, &op.nodes)?.iter().enumerate() {
+                println!("  model at ngspice's nodes, device {k}: d {:.4e} g {:.4e} s {:.4e} b {:.4e} A", c.d, c.g, c.s, c.b);
+            }
         }
         Command::ProveStacks { sel, temps, report, json } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -596,7 +601,9 @@ fn run(cli: Cli) -> Result<()> {
                 .map(|(c, p)| {
                     let vdd = corner_vdd(&kit, p.corner)?;
                     let job = LeakageJob { kit: &kit, cell: c, corner: p.corner, vdd, temp: p.temp };
-                    Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)? })
+                    // the states as the Liberty has them (no probe sources, tight tolerance), to compare
+                    let reference = state_leakage(&cache, &job)?;
+                    Ok(CellComponents { cell: c.name.clone(), pvt: *p, vdd, states: state_components(&cache, &job)?, reference })
                 })
                 .collect();
             // a cell that could not be characterised is named in the report with its error, not dropped

@@ -3,5 +3,6 @@ pub mod catalogue;
 pub mod states;
 pub mod pin_cap;
 pub mod leakage;
+pub mod components;
 pub mod library;
 pub mod reference_inverter;

@@ -129,6 +129,24 @@ impl StackOp {
     }
 }
 
+/// Initial guesses of a stack's internal nodes, nmos-equivalent, from the source rail: node k
+/// (between devices k−1 and k) 10 mV below the drain rail when every device above it is on,
+/// at 1 mV when every device below it is on, else 30 mV per off device below it.
+fn guess_nodes(spec: &StackSpec) -> Vec<f64> {
+    let on = |d: &StackDevice| d.gate == Gate::On;
+    (1..spec.devices.len())
+        .map(|k| {
+            if spec.devices[k..].iter().all(on) {
+                spec.vdd - 0.01
+            } else if spec.devices[..k].iter().all(on) {
+                0.001
+            } else {
+                (0.03 * spec.devices[..k].iter().filter(|d| !on(d)).count() as f64).min(spec.vdd / 2.0)
+            }
+        })
+        .collect()
+}
+
 fn output_name(t: f64) -> String {
     format!("op_{}.txt", num(t))
 }
@@ -136,6 +154,12 @@ fn output_name(t: f64) -> String {
 /// The stack deck with the model card at `card` and model `model` (normally
 /// `spec.mos.model_name(spec.flavour)`).
 pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str) -> Result<Deck> {
+    stack_deck_seeded(kit, card, model, spec, solver_options, false)
+}
+
+/// [`stack_deck`], with `.nodeset` initial guesses of the internal nodes ([`guess_nodes`]) when
+/// `seeded`. (Unseeded, the deck text is the same as before seeds existed, so cached runs stay valid.)
+pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, seeded: bool) -> Result<Deck> {
     let n = spec.devices.len();
     if !(1..=4).contains(&n) {
         bail!("{}: a stack has 1 to 4 devices, got {n}", spec.describe());
@@ -168,6 +192,11 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
     }
     for k in 1..n {
         vectors.push(format!("v(x{k})"));
+    }
+    if seeded {
+        for (i, v) in guess_nodes(spec).iter().enumerate() {
+            devices.push(format!(".nodeset v(x{})={}", i + 1, num(s * v)));
+        }
     }
     let list = spec.temps.iter().map(|t| num(*t)).collect::<Vec<_>>().join(" ");
     let text = crate::spice::render(
@@ -217,14 +246,57 @@ pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackO
 /// [`stack_op`] with the model card at `card`.
 pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
     let mut failures = Vec::new();
+    let mut done: Vec<StackOp> = Vec::new();
+    let mut remaining = spec.temps.clone();
+    let run = |temps: &[f64], options: &str, seeded: bool| -> Result<Vec<StackOp>> {
+        let sub = StackSpec { temps: temps.to_vec(), ..spec.clone() };
+        let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), &sub, options, seeded)?;
+        cache.run(&deck).and_then(|out| parse_stack_output(&deck, &sub, &out))
+    };
+    // Tightest setting first, each without and with seeds: in a pmos stack (all potentials
+    // negative) the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT
+    // [on,off,off] at 100 C) where the seeded one gives the same currents as the op of the
+    // mirrored circuit. When the deck of all remaining temperatures fails at a setting, each
+    // temperature is tried alone at it: otherwise one temperature that needs a looser setting
+    // (often −40 C) takes the others down with it, and at abstol 10 fA the fA gate currents of
+    // a pmos stack come out 5e-14 A off (R FF [off,off,off,on] at 0 C: 11 % of its supply
+    // current at abstol 10 fA, 0.05 % at 1 fA).
     for options in SOLVER_OPTIONS {
-        let deck = stack_deck(kit, card, &spec.mos.model_name(spec.flavour), spec, options)?;
-        match cache.run(&deck).and_then(|out| parse_stack_output(&deck, spec, &out)) {
-            Ok(ops) => return Ok(ops),
-            Err(e) => failures.push(format!("with {options}: {e:#}")),
+        for seeded in [false, true] {
+            if remaining.is_empty() {
+                break;
+            }
+            let tag = format!("with {options}{}", if seeded { ", seeded" } else { "" });
+            match run(&remaining, options, seeded) {
+                Ok(ops) => {
+                    done.extend(ops);
+                    remaining.clear();
+                }
+                Err(e) => {
+                    failures.push(format!("{tag} at {remaining:?} C: {e:#}"));
+                    if remaining.len() > 1 {
+                        for t in remaining.clone() {
+                            match run(&[t], options, seeded) {
+                                Ok(ops) => {
+                                    done.extend(ops);
+                                    remaining.retain(|x| *x != t);
+                                }
+                                Err(e) => failures.push(format!("{tag} at {t} C alone: {e:#}")),
+                            }
+                        }
+                    }
+                }
+            }
         }
     }
-    bail!("{}: no operating point converged:\n{}", spec.describe(), failures.join("\n"))
+    if !remaining.is_empty() {
+        bail!("{}: no operating point converged at {remaining:?} C:\n{}", spec.describe(), failures.join("\n"));
+    }
+    done.sort_by(|a, b| {
+        let pos = |t: f64| spec.temps.iter().position(|x| *x == t);
+        pos(a.temp).cmp(&pos(b.temp))
+    });
+    Ok(done)
 }
 
 /// An operating point that ngspice calls converged must also be physical: internal nodes

@@ -118,7 +118,8 @@ pub fn measure_ranking(cache: &Cache, job: &LeakageJob) -> Result<(Vec<StateLeak
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::leakage::{DeviceCurrent, SettledBy, SupplyComponents};
+    use crate::cell::components::{DeviceCurrent, SupplyComponents};
+    use crate::cell::leakage::SettledBy;
 
     fn state(devices: &[(&str, f64, f64)]) -> StateLeakage {
         StateLeakage {
