@@ -42,12 +42,20 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   one by one without disturbing the stored value). The set equals the kit's `when` list for
   all seven cells (a test compares them as boolean functions).
 - **State leakage in ngspice** (`src/cell/leakage.rs`, `decks/cell_tran.sp`,
-  `decks/cell_op.sp`): one instance per state in one transient (power-up, the switching
-  sequence, a 1 ms hold), then a DC operating point seeded with the hold's end. The operating
-  point is accepted only if every node keeps its logic level, the outputs are right and the
-  currents balance; where no operating point converges, the hold's end is taken if its VDD
-  current has settled (< 0.5 % change over the last 100 µs). Failures name cell, state,
-  corner and deck.
+  `decks/cell_op.sp`): one instance per state in one transient (the switching sequence, a
+  10 µs hold), then a DC operating point seeded with the hold's end. The operating point is
+  accepted only if every node keeps its logic level, the outputs are right and the currents
+  balance; where no operating point converges (at −30 C and below some ops of the kit model
+  end in NaN), the state gets transients of its own with 10 µs, 100 µs and 1 ms holds whose
+  currents are time-averaged (`meas AVG`), and is sampled once its VDD current settles
+  (< 0.5 % between the halves of a window, or between two holds a decade apart). Failures
+  name cell, state, corner and deck.
+- **Own solver** (`src/solver`, `decks/solver_devices.sp`, `decks/solver_caps.sp`):
+  backward-Euler MNA transient with damped Newton and dense LU (nalgebra) on interpolated
+  ngspice device tables (channel, gate and bulk currents; 0 and 125 C held out), runs each
+  state's power-up and switching sequence and settles to a stated criterion. Against ngspice
+  over 1104 states at held-out temperatures: median 0.05 %, worst −1.76 %; 16–27x faster
+  (`reports/solver.md`). `--engine native` makes it the source of the Liberty's leakage.
 - **Pin capacitance** (`src/cell/pin_cap.rs`, `decks/pin_cap.sp`): charge integration on the
   kit's extracted netlists, worst case over the states of the other inputs.
 - **Liberty** (`src/liberty/writer.rs`, `src/cell/library.rs`): one file per cell and corner
@@ -56,18 +64,30 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   ff/latch/statetable groups come from the kit's Liberty by code; every number is ours.
   Checks: `sta/` (OpenSTA reads every file without a warning; report_power equals the sum of
   the forced states), `yosys/` (dfflibmap maps flops and latches onto our cells).
-- **Components** (`jleak components`): each state's VDD current split into channel, gate and
-  junction/GIDL currents from the BSIM-CMG operating-point currents of every device.
+- **Components** (`jleak components`, `decks/cell_probe.sp`): each state's VDD current split
+  into channel, gate and junction/GIDL currents by following the measured terminal currents
+  of every device (a 0 V source on each terminal).
+- **Validator** (`jleak validate LIB`, `src/validate`): plays every leakage value and pin
+  capacitance of a written Liberty back in ngspice with its own decks, states read from the
+  library's `when` strings; 5 % tolerances; planted faults in tests (`reports/validation.md`).
+- **Kit comparison** (`jleak kit-compare`): per state against the kit's tables at its shipped
+  corners, with the kit's own INVx1 as a device-level reference that shows where the offset
+  lies (`reports/liberty.md`).
+- **Robustness and speed**: atomic outputs, a cache safe under SIGKILL and sharing, clear
+  errors on bad inputs, fuzzed readers, `jleak bench` (`reports/robustness.md`,
+  `reports/performance.md`).
 - **Stack-forcing variants** (`src/variant`, `decks/variant_sleep.sp`,
   `decks/variant_delay.sp`): derived by code from the kit's CDL cells: split footer (the
   leakiest off devices, ranked by their measured off current, each replaced by two series
   devices), a delay-aware split (only devices whose split alone adds ≤ 5 % delay) and a sleepy
   keeper (higher-Vt sleep header/footer with keepers on shared virtual rails, SLEEP pin).
   Leakage per state in active and sleep mode, retention through sleep, CLK→output delay, their
-  Liberty (SLEEP as a signal pin), `reports/variants.md`. ngspice engine only for now.
+  Liberty (SLEEP as a signal pin), `reports/variants.md`. ngspice engine for the variants.
 
 Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`,
-`reports/liberty.md`, `reports/leakage-components.md`. A small Liberty sample is committed in
+`reports/liberty.md`, `reports/leakage-components.md`, `reports/solver.md`,
+`reports/validation.md`, `reports/variants.md`, `reports/performance.md`,
+`reports/robustness.md`. A small Liberty sample is committed in
 `liberty/`.
 
 ## Commands
@@ -79,7 +99,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak fit --flavour R,L,SL --corner SS,TT,FF [--report F] [--json]` | model fits |
 | `jleak stack --flavour R --type n --corner SS --temp 150 --depth 3 [--gates off,on,off]` | one stack: models and ngspice |
 | `jleak prove-stacks --flavour ... --corner ... [--temps 0,125] [--report F]` | all stacks of depth 2-4 |
-| `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
+| `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/ [--engine ngspice\|native]` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
