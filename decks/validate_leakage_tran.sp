@@ -25,5 +25,6 @@ set wr_vecnames
 option temp={{temp}}
 tran {{tstep}} {{tstop}} {{tstart}}
 wrdata validate_tran.txt {{vectors}}
+{{averages}}
 .endc
 .end

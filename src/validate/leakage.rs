@@ -198,9 +198,36 @@ pub fn tran_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, opt
         ("tstop", ps(tstop)),
         ("tstart", ps(tstop - WRITTEN)),
         ("vectors", vectors.join(" ")),
+        ("averages", averages(&c, tstop - WRITTEN, tstop)),
     ]);
     let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
-    deck(setup, "validate_leakage_tran.sp", TRAN_TEMPLATE, vars, "validate_tran.txt", label, 600)
+    let mut d = deck(setup, "validate_leakage_tran.sp", TRAN_TEMPLATE, vars, "validate_tran.txt", label, 600)?;
+    d.outputs.push("validate_avg.txt".into());
+    Ok(d)
+}
+
+/// The `meas` name of a current's time average: `i(VDD)` -> `avg_vdd`.
+fn average_name(current: &str) -> String {
+    format!("avg_{}", current.trim_start_matches("i(").trim_end_matches(')').to_ascii_lowercase())
+}
+
+/// Control lines that write validate_avg.txt: every current's time average over the written
+/// window [from, to], and the VDD current's over each half (`avg_vdd_a`, `avg_vdd_b`). `meas
+/// AVG` integrates over ngspice's own time points: the charge delivered, whose error is a node
+/// capacitance times its voltage error, where single written points of a pA current are off by
+/// up to about 1 pA at the default tolerances (the two R FF -40 C states that showed 0.6-1.1 %
+/// "drift" between the halves of their 20 µs hold).
+fn averages(c: &Circuit, from: f64, to: f64) -> String {
+    let mid = (from + to) / 2.0;
+    let mut lines = Vec::new();
+    let mut names = Vec::new();
+    let parts = current_vectors(c).into_iter().map(|v| (v, "", from, to)).chain([("i(VDD)".to_string(), "_a", from, mid), ("i(VDD)".to_string(), "_b", mid, to)]);
+    for (v, part, a, b) in parts {
+        let name = average_name(&v) + part;
+        lines.push(format!("meas tran {name} AVG {v} from={} to={}", ps(a), ps(b)));
+        names.push(name);
+    }
+    format!("{}\nwrdata validate_avg.txt {}", lines.join("\n"), names.join(" "))
 }
 
 /// Potentials of VSS tried in turn for the operating point: plain, then split rails (VSS at
@@ -234,8 +261,11 @@ pub fn op_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, low: 
     deck(setup, "validate_leakage_op.sp", OP_TEMPLATE, vars, "validate_op.txt", label, 30)
 }
 
+/// The written window of a set-up transient and its time averages ([`averages`]).
+type HoldEnd = (WrTable, WrTable);
+
 /// Runs the set-up transient through its ladder; the node voltages at the end of the hold.
-fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<(Vec<(String, f64)>, WrTable)> {
+fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<(Vec<(String, f64)>, HoldEnd)> {
     let nodes = circuit(t, state)?.nodes;
     let mut failures = Vec::new();
     for options in TRAN_OPTIONS {
@@ -244,7 +274,8 @@ fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
             let tab = WrTable::parse(out.file("validate_tran.txt")?).with_context(|| d.describe())?;
             let last = tab.rows.last().with_context(|| format!("{}: no rows in the hold", d.describe()))?;
             let seed = nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()?;
-            Ok((seed, tab))
+            let averages = WrTable::parse(out.file("validate_avg.txt")?).with_context(|| d.describe())?;
+            Ok((seed, (tab, averages)))
         });
         match result {
             Ok(seed) => return Ok(seed),
@@ -305,11 +336,11 @@ fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
 /// state sampled at the hold's end may show.
 const HOLD_SETTLED: f64 = 0.005;
 
-/// The VDD current at the end of the hold, where no operating point converges: the mean over
-/// the written window, accepted only if the outputs hold the `when`'s levels, the mean changed
-/// by less than [`HOLD_SETTLED`] between the window's halves, and the mean currents balance
-/// (2 % or 2 pA: transient branch currents are quantised at about 1 pA).
-fn hold_current(t: &CellTarget, state: &CellState, vdd: f64, tab: &WrTable) -> Result<f64> {
+/// The VDD current at the end of the hold, where no operating point converges: its time average
+/// over the written window ([`averages`]), accepted only if the outputs hold the `when`'s
+/// levels, the average changed by less than [`HOLD_SETTLED`] between the window's halves, and
+/// the averaged currents balance (2 % or 2 pA).
+fn hold_current(t: &CellTarget, state: &CellState, vdd: f64, tab: &WrTable, avg: &WrTable) -> Result<f64> {
     let c = circuit(t, state)?;
     let last = tab.rows.last().context("no rows in the hold")?;
     for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
@@ -318,24 +349,19 @@ fn hold_current(t: &CellTarget, state: &CellState, vdd: f64, tab: &WrTable) -> R
             bail!("output {pin} at {v} V at the hold's end, the when says {}", u8::from(*want));
         }
     }
-    let half = tab.rows.len() / 2;
-    if half < 2 {
-        bail!("only {} points in the written window", tab.rows.len());
-    }
-    let mean = |name: &str, rows: &[Vec<f64>]| -> Result<f64> {
-        let k = tab.col(name)?;
-        Ok(rows.iter().map(|r| r[k]).sum::<f64>() / rows.len() as f64)
-    };
-    let (first, second) = (-mean("i(VDD)", &tab.rows[..half])?, -mean("i(VDD)", &tab.rows[half..])?);
+    let row = avg.rows.first().context("validate_avg.txt has no row")?;
+    let get = |name: &str| -> Result<f64> { Ok(row[avg.col(name)?]) };
+    let mean = |current: &str| get(&average_name(current));
+    let (first, second) = (-get("avg_vdd_a")?, -get("avg_vdd_b")?);
     if ((second / first) - 1.0).abs().is_nan() || ((second / first) - 1.0).abs() >= HOLD_SETTLED {
         bail!("VDD current still moving over the hold's end: {first:e} A then {second:e} A");
     }
-    let i_vdd = -mean("i(VDD)", &tab.rows)?;
+    let i_vdd = -mean("i(VDD)")?;
     let mut i_in = 0.0;
     for (src, _) in &c.inputs {
-        i_in -= mean(&format!("i({src})"), &tab.rows)?;
+        i_in -= mean(&format!("i({src})"))?;
     }
-    let residual = i_vdd + i_in - mean("i(VSS)", &tab.rows)?;
+    let residual = i_vdd + i_in - mean("i(VSS)")?;
     if i_vdd.is_nan() || i_vdd <= 0.0 || residual.abs() > 2e-12_f64.max(KCL_REL * i_vdd) {
         bail!("mean currents over the hold's end do not balance: VDD {i_vdd:e} A, residual {residual:e} A");
     }
@@ -349,7 +375,7 @@ pub fn check_state(setup: &Setup, cache: &Cache, t: &CellTarget, k: usize, vdd: 
     // the settled operating point; where none converges, the end of the hold if it has settled
     let measured = set_up(setup, cache, t, state, vdd).and_then(|(seed, tab)| match settle(setup, cache, t, state, vdd, &seed) {
         Ok(i) => Ok((i, false)),
-        Err(op) => hold_current(t, state, vdd, &tab).map(|i| (i, true)).map_err(|hold| anyhow::anyhow!("{op:#}\nand at the hold's end: {hold:#}")),
+        Err(op) => hold_current(t, state, vdd, &tab.0, &tab.1).map(|i| (i, true)).map_err(|hold| anyhow::anyhow!("{op:#}\nand at the hold's end: {hold:#}")),
     });
     match measured {
         Ok((i_vdd, from_hold)) => Ok(Check {
