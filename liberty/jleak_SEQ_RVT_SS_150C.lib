@@ -1,5 +1,5 @@
 library (jleak_SEQ_RVT_SS_150C) {
-  comment : "jleak: leakage and pin capacitance from the project's own ngspice runs of the kit netlists (SS 0.63 V 150 C); 150 C extrapolates the kit's device models";
+  comment : "jleak: leakage from ngspice transistor-level runs of the kit's CDL netlists; pin capacitance from ngspice runs of the kit's extracted netlists; all the project's own runs (SS 0.63 V 150 C); 150 C extrapolates the kit's device models";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";

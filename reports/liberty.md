@@ -181,5 +181,12 @@ The kit's INVx1 (plain CDL, one off device per state, nothing to set up or settl
   after 10 µs). One state of SDFHx2 R at FF 0 C (CLK=0 D=0 SE=1 SI=1 QN=0) shows a 1.1–1.4 %
   imbalance (2–2.7 pA of 185 pA) in three independent solutions; its cause is not found, and
   the balance bound was raised from 1 % to 2 % for it (src/cell/leakage.rs, `KCL_REL`).
+- **All corners written** (`make liberty`, session 3): 7 cells x R/L/SL at SS and FF
+  −40/125/150 C and the three shipped corners, 189 cell files and 27 merged libraries, every
+  state characterised (the last to pass was SDFHx2 R at FF −40 C, through the longer-hold
+  samples). OpenSTA reads all 216 files with no warning or error. The run's time is not a
+  clean measurement (a shared cache warmed by earlier partial runs, a loaded machine): the
+  last pass took 650 s and 211 ngspice processes on 8 threads; reports/performance.md has
+  the measured cold costs.
 - 150 C libraries (`make liberty`) extrapolate the kit's device models; no kit table exists
   there to compare with.
