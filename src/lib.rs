@@ -8,6 +8,7 @@ pub mod liberty;
 pub mod netlist;
 pub mod report;
 pub mod spice;
+pub mod timing;
 pub mod stack;
 pub mod solver;
 pub mod validate;

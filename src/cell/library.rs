@@ -33,7 +33,7 @@ impl KitLibrary {
         Ok(KitLibrary { path, tree, typed })
     }
 
-    fn cell(&self, name: &str) -> Result<&Group> {
+    pub fn cell(&self, name: &str) -> Result<&Group> {
         self.tree
             .groups_of("cell")
             .find(|g| g.names.first().map(String::as_str) == Some(name))

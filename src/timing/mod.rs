@@ -1,0 +1,11 @@
+//! Timing arcs (NLDM): the shared data model of the timing characterisation. Which arcs a cell
+//! has (pin, related_pin, timing_type, timing_sense, when) and the table templates (index
+//! values) are read from the kit's Liberty by code; every table value written is the project's
+//! own ngspice measurement. The kit's own tables are read through the same types only as the
+//! reference to compare against.
+
+mod arc;
+mod table;
+
+pub use arc::{attach_arcs, kit_arcs, timing_group, TimingArc};
+pub use table::{kit_templates, template_groups, Table, Template};
