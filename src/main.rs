@@ -463,7 +463,9 @@ fn run(cli: Cli) -> Result<()> {
                 ..StackSpec::all_off(mos, flavour, corner, vdd, depth, &[temp])
             };
             let op = stack_op(&kit, &spec, &cache)?.remove(0);
+            let at_ngspice = device_currents_at(&dev, &spec, temp, &op.nodes)?;
             let (lecture, component) = model_leakage(&dev, &spec, temp)
+                .with_context(|| format!("model at ngspice's nodes (d, g, s, b per device): {:?}", at_ngspice.iter().map(|c| [c.d, c.g, c.s, c.b]).collect::<Vec<_>>()))
                 .with_context(|| format!("ngspice: {:.4e} A, nodes {:?} V, gates {:?} A", op.i_supply_kcl, op.nodes, op.i_gates))?;
             if json {
                 return print_json(&serde_json::json!({
@@ -473,11 +475,11 @@ fn run(cli: Cli) -> Result<()> {
             }
             let r = op.i_supply_kcl;
             println!("{} at {temp} C (models fitted at {FIT_TEMPS:?} C)", spec.describe());
-            println!("  ngspice                 {r:.4e} A   nodes {:?} V", op.nodes);
+            println!("  ngspice                 {r:.4e} A   nodes {:?} V   ({})", op.nodes, op.how);
             println!("  drain-term+components   {component:.4e} A   ({:+.2} %)", 100.0 * (component / r - 1.0));
             println!("  lecture model           {lecture:.4e} A   ({:+.2} %)", 100.0 * (lecture / r - 1.0));
             println!("  ngspice: source {:.4e} bulk {:.4e} gates {:?} A", op.i_source, op.i_bulk, op.i_gates);
-            for (k, c) in device_currents_at(&dev, &spec, temp, &op.nodes)?.iter().enumerate() {
+            for (k, c) in at_ngspice.iter().enumerate() {
                 println!("  model at ngspice's nodes, device {k}: d {:.4e} g {:.4e} s {:.4e} b {:.4e} A", c.d, c.g, c.s, c.b);
             }
         }

@@ -108,13 +108,15 @@ pub enum Start {
 }
 
 /// The hold after a set-up sequence: its length, whether its end is the sample (see
-/// [`tran_deck`]), and whether the deck writes the whole run from t = 0 (for settling
-/// waveforms) rather than the last half of the hold.
+/// [`tran_deck`]), whether the deck writes the whole run from t = 0 (for settling
+/// waveforms) rather than the last half of the hold, and whether the cell carries the probe
+/// sources of decks/cell_probe.sp (a sample then also averages every device terminal current).
 #[derive(Clone, Copy, Debug)]
 pub struct Hold {
     pub length: f64,
     pub sample: bool,
     pub whole: bool,
+    pub probe: bool,
 }
 
 /// Which cell, where: the job of one pair of decks.
@@ -349,7 +351,7 @@ fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, 
 /// `sample` the deck text is what it always was (the placeholder renders empty), so cached runs
 /// stay valid.
 pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options: &str, (start, frame): (Start, Frame), hold: Hold) -> Result<Deck> {
-    let Hold { length: hold, sample, whole } = hold;
+    let Hold { length: hold, sample, whole, probe } = hold;
     let c = circuit(job, states, ids, Some(start), frame)?;
     let steps = ids.iter().map(|&s| states[s].sequence.len()).max().unwrap_or(1);
     let tstop = steps as f64 * STEP + hold;
@@ -360,7 +362,8 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
     let measures = if sample {
         let mut lines = Vec::new();
         let mut names = Vec::new();
-        for v in current_vectors(states, ids) {
+        let probes = if probe { components::probe_vectors(job.cell, ids) } else { Vec::new() };
+        for v in current_vectors(states, ids).into_iter().chain(probes) {
             let name = average_name(&v);
             lines.push(format!("meas tran {name} AVG {v} from={} to={}", ps(tstart), ps(tstop)));
             names.push(name);
@@ -376,10 +379,11 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
     } else {
         String::new()
     };
+    let subckt = if probe { components::probe_subckt(job.cell) } else { to_ngspice_subckt(&job.cell.subckt()) };
     let mut d = deck(
         job,
         "cell_tran.sp",
-        to_ngspice_subckt(&job.cell.subckt()),
+        subckt,
         vec![
             ("instances", c.text),
             ("tran_options", options.into()),
@@ -401,9 +405,10 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
     Ok(d)
 }
 
-/// The `meas` name of a current's time average: `i(VDD3)` -> `avg_vdd3`.
+/// The `meas` name of a current's time average: `i(VDD3)` -> `avg_vdd3`,
+/// `i(v.x3.vq_nm4_d)` -> `avg_v_x3_vq_nm4_d`.
 fn average_name(current: &str) -> String {
-    format!("avg_{}", current.trim_start_matches("i(").trim_end_matches(')').to_ascii_lowercase())
+    format!("avg_{}", current.trim_start_matches("i(").trim_end_matches(')').to_ascii_lowercase().replace('.', "_"))
 }
 
 /// The operating-point deck seeded with the transient's end voltages (`seed`: node voltages
@@ -518,7 +523,7 @@ struct Transient {
 
 /// Sets up states `ids` in one transient and samples their settled leakage.
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
-    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false, whole: false })?;
+    let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false, whole: false, probe: false })?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
@@ -535,7 +540,7 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
                     // the operating point found no solution near the held state, or another
                     // one (a latch flipped): the end of the hold, if it has settled
                     // (without a component split: that needs the operating point)
-                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low).with_context(|| {
+                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low, probe).with_context(|| {
                         format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient")
                     })?),
                 }
@@ -555,15 +560,23 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
 /// -0.78 % between window halves at 10 µs, 100 µs and 1 ms, while its means over the three holds
 /// agree within 0.3 %: the halves differ by the branch-current quantisation (about 1 pA), not
 /// by drift.
-fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64) -> Result<StateLeakage> {
+///
+/// With `probe`, every hold is a transient of this state alone with the probe sources, and the
+/// state's components are split from the time averages of every device terminal current over
+/// the settled window, as the probe deck's operating point would (SDFHx2 R at FF −40 C, state
+/// CLK=1 D=1 SE=0 SI=0 QN=0, has no operating point at all).
+#[allow(clippy::too_many_arguments)]
+fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, probe: bool) -> Result<StateLeakage> {
     let mut failures = Vec::new();
     let mut previous: Option<f64> = None;
-    for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate() {
+    // the shared set-up has no probe sources: with probes, the single-state holds only
+    let first = usize::from(probe);
+    for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate().skip(first) {
         let own;
         let (t, low, averages) = if k == 0 {
             (t, low, None)
         } else {
-            match setup_transient(cache, job, states, &[s], Hold { length: hold, sample: true, whole: false }) {
+            match setup_transient(cache, job, states, &[s], Hold { length: hold, sample: true, whole: false, probe }) {
                 Ok(run) => {
                     own = run;
                     (&own.table, own.low, own.averages.as_ref())
@@ -578,7 +591,10 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
         match hold_end(job, states, s, t, low, averages) {
             Ok((v, (first, second))) => {
                 if hold_settled((first, second), v.i_vdd, previous) {
-                    return Ok(v);
+                    return match averages.filter(|_| probe) {
+                        Some(a) => hold_components(job, states, s, t, low, a, v),
+                        None => Ok(v),
+                    };
                 }
                 let across = previous.map(|p| (v.i_vdd / p - 1.0).abs());
                 let against = across.map(|a| format!(", {:.2} % from the previous hold's mean", 100.0 * a)).unwrap_or_default();
@@ -599,6 +615,35 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
         }
     }
     bail!("no settled end of hold:\n{}", failures.join("\n"))
+}
+
+/// A hold-sampled state's VDD current split into components from the time averages `a` of its
+/// probe currents (node voltages from the hold's last point `t`, for the devices' |Vds|).
+fn hold_components(job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, a: &WrTable, mut v: StateLeakage) -> Result<StateLeakage> {
+    let state = &states[s];
+    let (vdd_pin, vss_pin) = (pg(job.cell, "VDD")?, pg(job.cell, "VSS")?);
+    let avg = a.rows.first().context("tran_avg.txt has no row")?;
+    let last = t.rows.last().context("transient wrote no rows")?;
+    let get = |name: &str| -> Result<f64> {
+        if name.starts_with("i(") {
+            Ok(avg[a.col(&average_name(name))?])
+        } else {
+            Ok(last[t.col(name)?])
+        }
+    };
+    let ports = PortCurrents {
+        vdd_pin: &vdd_pin,
+        vss_pin: &vss_pin,
+        i_vdd: v.i_vdd,
+        i_vss: v.i_vss,
+        inputs: state.inputs.iter().map(|(pin, _)| pin.as_str()).zip(v.i_inputs.iter().copied()).collect(),
+    };
+    let fail = |e: anyhow::Error| anyhow::anyhow!("{}, state {} ({}), hold averages: {e:#}", job.describe(), s, state.label());
+    let mut c = components::split(job.cell, s, &ports, &get).map_err(fail)?;
+    let frame = if low == 0.0 { Frame::Plain } else { Frame::Shifted };
+    c.devices = device_currents(job, state, s, frame, &get).map_err(fail)?;
+    v.components = Some(c);
+    Ok(v)
 }
 
 /// The settle test of [`from_holds`]: the halves of a hold's window, its mean, and the mean of

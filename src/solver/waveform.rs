@@ -36,7 +36,7 @@ pub fn waveforms(cache: &Cache, job: &LeakageJob, label: &str) -> Result<Wavefor
     let own_current = run.points.iter().filter(|p| p.t > last).map(|p| (after(p.t), p.i_fixed[0])).collect();
     let own_node = run.points.iter().filter(|p| p.t > last).map(|p| (after(p.t), p.v[node])).collect();
 
-    let deck = tran_deck(job, &states, &[s], "method=gear", (Start::PowerUp, Frame::Plain), Hold { length: NGSPICE_HOLD, sample: false, whole: true })?;
+    let deck = tran_deck(job, &states, &[s], "method=gear", (Start::PowerUp, Frame::Plain), Hold { length: NGSPICE_HOLD, sample: false, whole: true, probe: false })?;
     let out = cache.run(&deck)?;
     let t = WrTable::parse(out.file("tran_end.txt")?).with_context(|| deck.describe())?;
     let (ci, cv) = (t.col(&format!("i(VDD{s})"))?, t.col(&format!("v(x{s}.{})", c.free[node]))?);

@@ -8,6 +8,7 @@ use anyhow::{bail, Context, Result};
 const TEMPLATES: &[(&str, &str)] = &[
     ("device_sweep.sp", include_str!("../../decks/device_sweep.sp")),
     ("stack_op.sp", include_str!("../../decks/stack_op.sp")),
+    ("stack_tran.sp", include_str!("../../decks/stack_tran.sp")),
     ("cell_tran.sp", include_str!("../../decks/cell_tran.sp")),
     ("cell_op.sp", include_str!("../../decks/cell_op.sp")),
     ("cell_probe.sp", include_str!("../../decks/cell_probe.sp")),

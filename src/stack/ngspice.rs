@@ -115,6 +115,10 @@ pub struct StackOp {
     /// Internal node voltages from the source rail (nmos-equivalent magnitudes), node k lying
     /// between device k−1 and device k (k = 1..N−1).
     pub nodes: Vec<f64>,
+    /// How ngspice got it: the solver settings, "seeded", and "settled hold" where the currents
+    /// are time averages of `decks/stack_tran.sp`.
+    #[serde(default)]
+    pub how: String,
 }
 
 impl StackOp {
@@ -157,9 +161,18 @@ pub fn stack_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_
     stack_deck_seeded(kit, card, model, spec, solver_options, false)
 }
 
-/// [`stack_deck`], with `.nodeset` initial guesses of the internal nodes ([`guess_nodes`]) when
-/// `seeded`. (Unseeded, the deck text is the same as before seeds existed, so cached runs stay valid.)
-pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, seeded: bool) -> Result<Deck> {
+/// The parts of a stack's netlist shared by `decks/stack_op.sp` and `decks/stack_tran.sp`.
+struct StackNetlist {
+    /// Potentials are nmos-equivalent times this sign (−1 for pmos).
+    sign: f64,
+    gate_sources: Vec<String>,
+    /// Device lines, then `.nodeset` lines when seeded.
+    devices: Vec<String>,
+    /// The currents and node voltages read back, in the order of the op's wrdata.
+    vectors: Vec<String>,
+}
+
+fn stack_netlist(spec: &StackSpec, model: &str, seeded: bool) -> Result<StackNetlist> {
     let n = spec.devices.len();
     if !(1..=4).contains(&n) {
         bail!("{}: a stack has 1 to 4 devices, got {n}", spec.describe());
@@ -198,19 +211,26 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
             devices.push(format!(".nodeset v(x{})={}", i + 1, num(s * v)));
         }
     }
+    Ok(StackNetlist { sign: s, gate_sources, devices, vectors })
+}
+
+/// [`stack_deck`], with `.nodeset` initial guesses of the internal nodes ([`guess_nodes`]) when
+/// `seeded`. (Unseeded, the deck text is the same as before seeds existed, so cached runs stay valid.)
+pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, seeded: bool) -> Result<Deck> {
+    let net = stack_netlist(spec, model, seeded)?;
     let list = spec.temps.iter().map(|t| num(*t)).collect::<Vec<_>>().join(" ");
     let text = crate::spice::render(
         "stack_op.sp",
         &[
             ("title", spec.describe()),
             ("model_card", card.display().to_string()),
-            ("n", n.to_string()),
+            ("n", spec.devices.len().to_string()),
             ("model", model.to_string()),
-            ("v_drain_rail", num(s * spec.vdd)),
-            ("gate_sources", gate_sources.join("\n")),
-            ("devices", devices.join("\n")),
+            ("v_drain_rail", num(net.sign * spec.vdd)),
+            ("gate_sources", net.gate_sources.join("\n")),
+            ("devices", net.devices.join("\n")),
             ("temps", list),
-            ("vectors", vectors.join(" ")),
+            ("vectors", net.vectors.join(" ")),
             ("solver_options", solver_options.to_string()),
         ],
     )?;
@@ -226,14 +246,120 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
     })
 }
 
+/// Length of the settled hold of `decks/stack_tran.sp` and its step. Every current and node is
+/// averaged over the last half; the channel current also over the two quarters of that half
+/// (the settle check).
+const SETTLE_HOLD: f64 = 2e-6;
+const SETTLE_STEP: f64 = 10e-9;
+
+/// The `meas` name of a vector's average over the window (`part` "a"/"b": its first/second half).
+fn settle_name(vector: &str, part: &str) -> String {
+    let base: String = vector.chars().filter(|c| c.is_ascii_alphanumeric()).collect::<String>().to_ascii_lowercase();
+    format!("avg{part}_{base}")
+}
+
+/// The settled-hold deck (`decks/stack_tran.sp`) of a stack at its one temperature, unseeded.
+pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str) -> Result<Deck> {
+    let net = stack_netlist(spec, model, false)?;
+    let [temp] = spec.temps[..] else { bail!("{}: a settled hold runs one temperature, got {:?}", spec.describe(), spec.temps) };
+    let (from, mid, to) = (SETTLE_HOLD / 2.0, 0.75 * SETTLE_HOLD, SETTLE_HOLD);
+    let mut measures = Vec::new();
+    let mut names = Vec::new();
+    let mut meas = |v: &str, part: &str, a: f64, b: f64| {
+        let name = settle_name(v, part);
+        measures.push(format!("meas tran {name} AVG {v} from={} to={}", num(a), num(b)));
+        names.push(name);
+    };
+    for v in &net.vectors {
+        meas(v, "", from, to);
+    }
+    meas("i(VxS)", "a", from, mid);
+    meas("i(VxS)", "b", mid, to);
+    let text = crate::spice::render(
+        "stack_tran.sp",
+        &[
+            ("title", spec.describe()),
+            ("model_card", card.display().to_string()),
+            ("n", spec.devices.len().to_string()),
+            ("v_drain_rail", num(net.sign * spec.vdd)),
+            ("gate_sources", net.gate_sources.join("\n")),
+            ("devices", net.devices.join("\n")),
+            ("temp", num(temp)),
+            ("tstep", num(SETTLE_STEP)),
+            ("tstop", num(SETTLE_HOLD)),
+            ("measures", measures.join("\n")),
+            ("names", names.join(" ")),
+            ("solver_options", solver_options.to_string()),
+        ],
+    )?;
+    Ok(Deck {
+        template: "stack_tran.sp".into(),
+        label: format!("{} at {} C, settled hold, card {}", spec.describe(), num(temp), card.display()),
+        text,
+        includes: vec![card.to_path_buf()],
+        osdi: kit.osdi()?,
+        outputs: vec!["settled.txt".into()],
+        time_limit: std::time::Duration::from_secs(120),
+    })
+}
+
+/// Settings of the settled hold, tried in turn: the op's own with gear integration, then KLU at
+/// ngspice's default abstol (nmos_rvt SS [off,off,off,off] at 25 C: every hold at a fA abstol
+/// stops with "timestep too small" on a gate branch, also from its operating point; at 1 pA
+/// abstol with KLU its averages agree with the KLU operating point to 0.05 %, nodes to 0.05 mV:
+/// near the solution ngspice's voltage test, 1 µV, is the one that binds).
+fn settle_options(op_options: &str) -> [String; 2] {
+    [format!("{op_options} method=gear"), "abstol=1e-12 reltol=1e-3 gmin=1e-18 klu".to_string()]
+}
+
+/// A stack's operating point at its one temperature from a settled hold: the currents and nodes
+/// time-averaged over the hold's last half. Fails when the channel current still moves by more
+/// than [`SETTLE_REL`] between the two quarters of that half, or when the averages fail
+/// [`check_op`].
+fn settled_op(kit: &Kit, card: &Path, spec: &StackSpec, op_options: &str, cache: &Cache) -> Result<(StackOp, String)> {
+    let model = spec.mos.model_name(spec.flavour);
+    let mut failures = Vec::new();
+    for options in settle_options(op_options) {
+        let deck = settle_deck(kit, card, &model, spec, &options)?;
+        let got = cache.run(&deck).and_then(|out| {
+            let tab = WrTable::parse(out.file("settled.txt")?).with_context(|| format!("reading settled.txt of {}", deck.describe()))?;
+            let row = tab.rows.first().with_context(|| format!("{}: settled.txt has no row", deck.describe()))?;
+            let v = |vector: &str, part: &str| -> Result<f64> { Ok(row[tab.col(&settle_name(vector, part))?]) };
+            let (a, b) = (v("i(VxS)", "a")?, v("i(VxS)", "b")?);
+            if !((b / a - 1.0).abs() < SETTLE_REL) {
+                bail!("{}: channel current still moving: {a:e} A then {b:e} A", deck.describe());
+            }
+            let op = read_op(spec, spec.temps[0], |name| v(name, ""))?;
+            check_op(&op, spec).with_context(|| deck.describe())?;
+            Ok(op)
+        });
+        match got {
+            Ok(op) => return Ok((op, options)),
+            Err(e) => failures.push(format!("settled hold with {options}: {e:#}")),
+        }
+    }
+    bail!("{}", failures.join("\n"))
+}
+
+/// Relative change of the averaged channel current between the quarters of the settled hold's
+/// last half below which the hold is settled.
+const SETTLE_REL: f64 = 0.005;
+
+/// ngspice's note when its operating point came from a transient (`optran`).
+const TRANSIENT_OP: &str = "Transient op started";
+
 /// Newton settings tried in turn, tightest first. The op at 1 fA abstol occasionally fails at
 /// reltol 1e-4 (seen at −40 °C with a conducting device in the stack) and converges at 1e-3;
 /// some pmos stacks end in a singular matrix or a "converged" nonsense point (nodes at 1e5 V)
 /// at 1 fA abstol, and converge at 10 fA with gmin 1e-15 S (0.7 fA at 0.7 V), giving the
-/// same currents to 1e-5 where both converge. Every result is checked by `check_op`.
-const SOLVER_OPTIONS: [&str; 4] = [
+/// same currents to 1e-5 where both converge. KLU instead of ngspice's sparse solver: nmos_rvt
+/// SS [off,off,off,off] at 25 C fails every other setting ("timestep too small" in the
+/// transient op) and converges with it. Every result is checked by `check_op`; a result that
+/// came from ngspice's transient op is replaced by a settled hold ([`settled_op`]).
+const SOLVER_OPTIONS: [&str; 5] = [
     "abstol=1e-15 reltol=1e-4 gmin=1e-18",
     "abstol=1e-15 reltol=1e-3 gmin=1e-18",
+    "abstol=1e-15 reltol=1e-4 gmin=1e-18 klu",
     "abstol=1e-14 reltol=1e-4 gmin=1e-15",
     "abstol=1e-13 reltol=1e-4 gmin=1e-15",
 ];
@@ -251,7 +377,20 @@ pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cach
     let run = |temps: &[f64], options: &str, seeded: bool| -> Result<Vec<StackOp>> {
         let sub = StackSpec { temps: temps.to_vec(), ..spec.clone() };
         let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), &sub, options, seeded)?;
-        cache.run(&deck).and_then(|out| parse_stack_output(&deck, &sub, &out))
+        let out = cache.run(&deck)?;
+        let how = format!("{options}{}", if seeded { ", seeded" } else { "" });
+        let ops = parse_stack_output(&deck, &sub, &out)?;
+        if !out.log.contains(TRANSIENT_OP) {
+            return Ok(ops.into_iter().map(|op| StackOp { how: how.clone(), ..op }).collect());
+        }
+        // ngspice's transient op: its node voltages are right, its currents are one time
+        // point of a hold that still jitters (see decks/stack_tran.sp)
+        if temps.len() > 1 {
+            bail!("{}: an operating point came from ngspice's transient op; each temperature is taken alone", deck.describe());
+        }
+        settled_op(kit, card, &sub, options, cache)
+            .map(|(op, hold)| vec![StackOp { how: format!("{how}; transient op, currents from a settled hold with {hold}"), ..op }])
+            .with_context(|| format!("{}: operating point from ngspice's transient op, its settled hold failed", deck.describe()))
     };
     // Tightest setting first, each without and with seeds: in a pmos stack (all potentials
     // negative) the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT
@@ -319,11 +458,6 @@ fn check_op(op: &StackOp, spec: &StackSpec) -> Result<()> {
 }
 
 fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutput) -> Result<Vec<StackOp>> {
-    let s = match spec.mos {
-        MosType::N => 1.0,
-        MosType::P => -1.0,
-    };
-    let n = spec.devices.len();
     let mut ops = Vec::new();
     for &t in &spec.temps {
         let tag = format!("TEMP = {t:.6}");
@@ -337,29 +471,39 @@ fn parse_stack_output(deck: &Deck, spec: &StackSpec, out: &crate::spice::RunOutp
             bail!("{}: {name} has {} rows, expected one operating point", deck.describe(), tab.rows.len());
         }
         let row = &tab.rows[0];
-        let v = |name: &str| -> Result<f64> { Ok(row[tab.col(name).with_context(|| format!("{}: {name}", deck.describe()))?]) };
-        // measurement sources: + at the rail, - at the device: branch current = into the stack
-        let i_supply = s * v("i(VxD)")?;
-        let i_source = s * v("i(VxS)")?;
-        let i_bulk = s * v("i(VxB)")?;
-        // gate drivers have + at the gate: into the gate is minus the branch current
-        let i_gates: Vec<f64> = (0..n).map(|k| v(&format!("i(VG{k})")).map(|i| -s * i)).collect::<Result<_>>()?;
-        let i_gate: f64 = i_gates.iter().sum();
-        let nodes: Vec<f64> = (1..n).map(|k| v(&format!("v(x{k})")).map(|x| s * x)).collect::<Result<_>>()?;
-        let op = StackOp {
-            temp: t,
-            i_supply,
-            i_supply_kcl: -(i_source + i_bulk + i_gate),
-            i_source,
-            i_bulk,
-            i_gate,
-            i_gates,
-            nodes,
-        };
+        let op = read_op(spec, t, |name| Ok(row[tab.col(name).with_context(|| format!("{}: {name}", deck.describe()))?]))?;
         check_op(&op, spec).with_context(|| format!("{} at {t} °C", deck.describe()))?;
         ops.push(op);
     }
     Ok(ops)
+}
+
+/// A [`StackOp`] from ngspice's vectors (`v` reads one by its name, e.g. `i(VxD)`).
+fn read_op(spec: &StackSpec, t: f64, v: impl Fn(&str) -> Result<f64>) -> Result<StackOp> {
+    let s = match spec.mos {
+        MosType::N => 1.0,
+        MosType::P => -1.0,
+    };
+    let n = spec.devices.len();
+    // measurement sources: + at the rail, - at the device: branch current = into the stack
+    let i_supply = s * v("i(VxD)")?;
+    let i_source = s * v("i(VxS)")?;
+    let i_bulk = s * v("i(VxB)")?;
+    // gate drivers have + at the gate: into the gate is minus the branch current
+    let i_gates: Vec<f64> = (0..n).map(|k| v(&format!("i(VG{k})")).map(|i| -s * i)).collect::<Result<_>>()?;
+    let i_gate: f64 = i_gates.iter().sum();
+    let nodes: Vec<f64> = (1..n).map(|k| v(&format!("v(x{k})")).map(|x| s * x)).collect::<Result<_>>()?;
+    Ok(StackOp {
+        temp: t,
+        i_supply,
+        i_supply_kcl: -(i_source + i_bulk + i_gate),
+        i_source,
+        i_bulk,
+        i_gate,
+        i_gates,
+        nodes,
+        how: String::new(),
+    })
 }
 
 #[cfg(test)]

@@ -47,6 +47,9 @@ const DELTA0: f64 = 1.0;
 const DELTA_MAX: f64 = 1e12;
 const GS_SWEEPS: usize = 8;
 const MAX_STEP_V: f64 = 0.05;
+/// Ulps of the largest rail voltage in a node's rounding floor (the difference of two node
+/// voltages, then the device's own arithmetic on it).
+const ROUNDING_ULPS: f64 = 8.0;
 
 impl Stack<'_> {
     fn node_voltage(&self, nodes: &[f64], k: usize) -> f64 {
@@ -82,20 +85,44 @@ impl Stack<'_> {
         (DVector::from_iterator(m, both.iter().map(|b| b.0)), DVector::from_iterator(m, both.iter().map(|b| b.1)))
     }
 
-    /// Solves node `j` alone by bisection: its KCL residual rises monotonically with its voltage.
-    fn relax_node(&self, nodes: &mut [f64], j: usize) {
+    /// Solves the internal nodes `group` (consecutive, 1-based) as one node by bisection: all
+    /// set to one voltage, their summed KCL residual rises monotonically with it. A group is a
+    /// run of nodes joined by conducting devices; moved one at a time, each stays pinned to its
+    /// neighbour (pmos_rvt SS [off,on,off] at −40 °C: both nodes stuck near 0 V, where ngspice
+    /// puts them at mid-rail).
+    fn relax_group(&self, nodes: &mut [f64], group: std::ops::RangeInclusive<usize>) {
         let span = (self.v_drain - self.v_source).abs() + 0.2;
         let (mut lo, mut hi) = (self.v_source.min(self.v_drain) - 0.1, self.v_source.min(self.v_drain) + span);
+        let set = |nodes: &mut [f64], v: f64| group.clone().for_each(|j| nodes[j - 1] = v);
         for _ in 0..80 {
             let mid = 0.5 * (lo + hi);
-            nodes[j - 1] = mid;
-            if self.kcl(nodes, j).0 > 0.0 {
+            set(nodes, mid);
+            if group.clone().map(|j| self.kcl(nodes, j).0).sum::<f64>() > 0.0 {
                 hi = mid;
             } else {
                 lo = mid;
             }
         }
-        nodes[j - 1] = 0.5 * (lo + hi);
+        set(nodes, 0.5 * (lo + hi));
+    }
+
+    /// Runs of internal nodes joined by conducting devices (gate beyond mid-rail, nmos-equivalent):
+    /// device k joins nodes k and k + 1.
+    fn groups(&self) -> Vec<std::ops::RangeInclusive<usize>> {
+        let m = self.devices.len() - 1;
+        let mid = 0.5 * (self.v_source + self.v_drain);
+        let on = |k: usize| self.gates[k] > mid;
+        let mut out = Vec::new();
+        let mut j = 1;
+        while j <= m {
+            let mut end = j;
+            while end < m && on(end) {
+                end += 1;
+            }
+            out.push(j..=end);
+            j = end + 1;
+        }
+        out
     }
 
     /// Solves the stack. Fails (naming the stack) when Newton does not converge.
@@ -106,9 +133,10 @@ impl Stack<'_> {
         }
         let m = n - 1;
         let mut x = vec![self.v_source; m];
+        let groups = self.groups();
         for _ in 0..GS_SWEEPS {
-            for j in 1..=m {
-                self.relax_node(&mut x, j);
+            for g in &groups {
+                self.relax_group(&mut x, g.clone());
             }
         }
         // Pseudo-transient continuation (switched evolution relaxation): every node carries a
@@ -119,15 +147,24 @@ impl Stack<'_> {
         let mut iterations = 0;
         let mut r = self.scaled_residual(&x);
         let mut delta = DELTA0;
-        while r.amax() > REL_KCL_TOL {
+        let v_max = self.v_source.abs().max(self.v_drain.abs()).max(1e-3);
+        loop {
+            let mut jac = self.jacobian(&x);
+            // Each node's own rounding floor: its conductance times a few ulps of the node
+            // voltages. Where a conducting device ties two nodes and little else flows (pmos_rvt
+            // TT [off,on,off,off] at −40 °C: 1e-4 S across 4e-10 V, 9e-15 A meeting at the
+            // upper node) that floor, 2.7e-21 A, is 3e-7 of the node's currents.
+            let floor: Vec<f64> = (0..m).map(|i| jac[(i, i)].abs() * ROUNDING_ULPS * f64::EPSILON * v_max).collect();
+            if r.iter().zip(&floor).all(|(r, f)| r.abs() <= REL_KCL_TOL + f) {
+                break;
+            }
             if iterations == MAX_NEWTON {
                 bail!(
-                    "stack of {n} devices (gates {:?}, rails {}..{} V) did not converge: worst relative KCL error {:.3e} after {MAX_NEWTON} steps",
+                    "stack of {n} devices (gates {:?}, rails {}..{} V) did not converge: worst relative KCL error {:.3e} after {MAX_NEWTON} steps (nodes {x:?} V)",
                     self.gates, self.v_source, self.v_drain, r.amax()
                 );
             }
             iterations += 1;
-            let mut jac = self.jacobian(&x);
             for i in 0..m {
                 jac[(i, i)] += delta;
             }
@@ -226,6 +263,44 @@ mod tests {
         let s = solve_off(2, 1.0 - 0.3);
         assert!((s.nodes[0] - 0.0553).abs() < 1e-4, "Vx = {}", s.nodes[0]);
         assert!((s.supply - 0.1135).abs() < 1e-4, "I = {}", s.supply);
+    }
+
+    /// A drain-term channel whose gate, when high, injects a fixed gate current that leaves
+    /// half through each diffusion (the on device of a stack at −40 °C).
+    struct LeakyGate {
+        channel: crate::device::model::DrainTermModel,
+        ig: f64,
+    }
+
+    impl Device for LeakyGate {
+        fn currents(&self, vg: f64, vd: f64, vs: f64, vb: f64) -> crate::device::model::TerminalCurrents {
+            let i = self.channel.channel(vg, vd, vs, vb);
+            let ig = if vg > 0.3 { self.ig } else { 0.0 };
+            crate::device::model::TerminalCurrents { d: i - ig / 2.0, g: ig, s: -i - ig / 2.0, b: 0.0 }
+        }
+    }
+
+    /// [off, on, off] where the on device's gate current exceeds what the off devices leak at
+    /// small node voltages: the two nodes joined by the on device must move together to mid-rail
+    /// (pmos_rvt at −40 °C; node by node they stayed pinned near 0 V and Newton stalled).
+    #[test]
+    fn gate_current_of_an_on_device_lifts_both_nodes_together() {
+        let p = SubthresholdParams { ioff: 1e-14, eta: 0.02, kgamma: 0.0, s: 0.05, vdd: 0.63 };
+        let channel = crate::device::model::DrainTermModel { p, vt: 0.02, knee: 0.0 };
+        let (off, on) = (LeakyGate { channel, ig: 0.0 }, LeakyGate { channel, ig: 0.8e-14 });
+        let stack = Stack {
+            devices: vec![&off as &dyn Device, &on, &off],
+            gates: vec![0.0, 0.63, 0.0],
+            v_source: 0.0,
+            v_drain: 0.63,
+            v_bulk: 0.0,
+        };
+        let s = stack.solve().unwrap();
+        // both nodes well above a few VT, within femtovolts of each other
+        assert!(s.nodes[0] > 0.1 && s.nodes[0] < 0.63, "{s:?}");
+        assert!((s.nodes[1] - s.nodes[0]).abs() < 1e-6, "{s:?}");
+        // the bottom device carries the supply current plus the gate current
+        assert!((s.source_rail - s.supply - 0.8e-14).abs() < 1e-6 * 0.8e-14, "{s:?}");
     }
 
     #[test]
