@@ -54,7 +54,10 @@ only: it is Kirchhoff's law over all probe sources, not zero by construction. **
 current against the operating point without probes that the Liberty uses (the probe deck converges only at abstol \
 1 pA where the Liberty's op uses 1 fA; this column shows what that costs). Input-pin current (gate current drawn \
 from or sunk by the input drivers) is listed apart; it is not VDD current. A state with no probe operating point \
-(sampled at the end of the transient hold instead) has no split and is named.";
+(SDFHx2 R at FF −40 C, state CLK=1 D=1 SE=0 SI=0 QN=0: every operating point ends in NaN) is sampled at the settled end \
+of a transient hold of that state alone with the same probe sources (decks/cell_tran.sp with the probe subckt), and \
+split from the time averages (meas AVG) of the same terminal currents over the hold's last half, as the Liberty \
+samples such states; its probe vs op reads \"hold\" (there is no operating point to compare with).";
 
 /// Summed (channel, junction, gate, total) VDD current over the states of `c` with a split.
 fn totals(c: &CellComponents) -> (f64, f64, f64, f64) {
@@ -159,7 +162,7 @@ pub fn render(cells: &[CellComponents], note: &str) -> String {
             let Some(k) = &st.components else {
                 let _ = writeln!(
                     s,
-                    "| `{}` | {:.2} | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | {:.3} |",
+                    "| `{}` | {:.2} | — | — | — | no split: sampled at the end of the transient hold without probe averages | — | {:.3} |",
                     st.label,
                     1e12 * st.power,
                     1e12 * inputs
@@ -175,7 +178,7 @@ pub fn render(cells: &[CellComponents], note: &str) -> String {
                 share(k.junction, st.i_vdd),
                 share(k.gate, st.i_vdd),
                 100.0 * k.closure,
-                signed_pct(c.reference_op(&st.label).map(|r| st.i_vdd / r - 1.0)),
+                if st.settled_by == SettledBy::Transient { "hold".into() } else { signed_pct(c.reference_op(&st.label).map(|r| st.i_vdd / r - 1.0)) },
                 1e12 * inputs
             );
         }

@@ -246,11 +246,12 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
     })
 }
 
-/// Length of the settled hold of `decks/stack_tran.sp` and its step. Every current and node is
-/// averaged over the last half; the channel current also over the two quarters of that half
-/// (the settle check).
-const SETTLE_HOLD: f64 = 2e-6;
-const SETTLE_STEP: f64 = 10e-9;
+/// Lengths of the settled hold of `decks/stack_tran.sp`, tried in turn until the hold has
+/// settled; the step is 1/200 of the hold. Every current and node is averaged over the last
+/// half; the channel current also over the two quarters of that half (the settle check). At
+/// −40 C an off 4-stack leaks a few fA and its internal nodes settle with time constants near
+/// a millisecond (nmos_rvt SS [off,off,off,off]: +6 % between the quarters of a 2 µs hold).
+const SETTLE_HOLDS: [f64; 3] = [2e-6, 200e-6, 20e-3];
 
 /// The `meas` name of a vector's average over the window (`part` "a"/"b": its first/second half).
 fn settle_name(vector: &str, part: &str) -> String {
@@ -259,10 +260,10 @@ fn settle_name(vector: &str, part: &str) -> String {
 }
 
 /// The settled-hold deck (`decks/stack_tran.sp`) of a stack at its one temperature, unseeded.
-pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str) -> Result<Deck> {
+pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, hold: f64) -> Result<Deck> {
     let net = stack_netlist(spec, model, false)?;
     let [temp] = spec.temps[..] else { bail!("{}: a settled hold runs one temperature, got {:?}", spec.describe(), spec.temps) };
-    let (from, mid, to) = (SETTLE_HOLD / 2.0, 0.75 * SETTLE_HOLD, SETTLE_HOLD);
+    let (from, mid, to) = (hold / 2.0, 0.75 * hold, hold);
     let mut measures = Vec::new();
     let mut names = Vec::new();
     let mut meas = |v: &str, part: &str, a: f64, b: f64| {
@@ -285,8 +286,8 @@ pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver
             ("gate_sources", net.gate_sources.join("\n")),
             ("devices", net.devices.join("\n")),
             ("temp", num(temp)),
-            ("tstep", num(SETTLE_STEP)),
-            ("tstop", num(SETTLE_HOLD)),
+            ("tstep", num(hold / 200.0)),
+            ("tstop", num(hold)),
             ("measures", measures.join("\n")),
             ("names", names.join(" ")),
             ("solver_options", solver_options.to_string()),
@@ -320,22 +321,32 @@ fn settled_op(kit: &Kit, card: &Path, spec: &StackSpec, op_options: &str, cache:
     let model = spec.mos.model_name(spec.flavour);
     let mut failures = Vec::new();
     for options in settle_options(op_options) {
-        let deck = settle_deck(kit, card, &model, spec, &options)?;
-        let got = cache.run(&deck).and_then(|out| {
-            let tab = WrTable::parse(out.file("settled.txt")?).with_context(|| format!("reading settled.txt of {}", deck.describe()))?;
-            let row = tab.rows.first().with_context(|| format!("{}: settled.txt has no row", deck.describe()))?;
-            let v = |vector: &str, part: &str| -> Result<f64> { Ok(row[tab.col(&settle_name(vector, part))?]) };
-            let (a, b) = (v("i(VxS)", "a")?, v("i(VxS)", "b")?);
-            if !((b / a - 1.0).abs() < SETTLE_REL) {
-                bail!("{}: channel current still moving: {a:e} A then {b:e} A", deck.describe());
+        for hold in SETTLE_HOLDS {
+            let deck = settle_deck(kit, card, &model, spec, &options, hold)?;
+            let out = match cache.run(&deck) {
+                Ok(out) => out,
+                Err(e) => {
+                    // a failing transient fails at any length: the next settings
+                    failures.push(format!("settled hold with {options}: {e:#}"));
+                    break;
+                }
+            };
+            let got = (|| {
+                let tab = WrTable::parse(out.file("settled.txt")?).with_context(|| format!("reading settled.txt of {}", deck.describe()))?;
+                let row = tab.rows.first().with_context(|| format!("{}: settled.txt has no row", deck.describe()))?;
+                let v = |vector: &str, part: &str| -> Result<f64> { Ok(row[tab.col(&settle_name(vector, part))?]) };
+                let (a, b) = (v("i(VxS)", "a")?, v("i(VxS)", "b")?);
+                if !((b / a - 1.0).abs() < SETTLE_REL) {
+                    bail!("{}: channel current still moving: {a:e} A then {b:e} A", deck.describe());
+                }
+                let op = read_op(spec, spec.temps[0], |name| v(name, ""))?;
+                check_op(&op, spec).with_context(|| deck.describe())?;
+                Ok(op)
+            })();
+            match got {
+                Ok(op) => return Ok((op, format!("{options}, {} µs", num(hold * 1e6)))),
+                Err(e) => failures.push(format!("settled hold with {options}: {e:#}")),
             }
-            let op = read_op(spec, spec.temps[0], |name| v(name, ""))?;
-            check_op(&op, spec).with_context(|| deck.describe())?;
-            Ok(op)
-        });
-        match got {
-            Ok(op) => return Ok((op, options)),
-            Err(e) => failures.push(format!("settled hold with {options}: {e:#}")),
         }
     }
     bail!("{}", failures.join("\n"))
