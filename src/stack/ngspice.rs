@@ -568,6 +568,41 @@ mod tests {
         assert!(op.nodes[0] > 0.0 && op.nodes[0] < op.nodes[1], "{op:?}");
     }
 
+    /// pmos_rvt SS [off,off,off,on] at 0 C reaches its operating point only through ngspice's
+    /// transient op, whose gate branches carried −4.9e-14 and −4.4e-14 A on devices 2 and 3
+    /// (displacement current of a node still moving by 0.1 mV per step). Single-device
+    /// operating points at the same node voltages: −7.7e-15 and +3.2e-16 A.
+    #[test]
+    fn transient_op_currents_come_from_a_settled_hold() {
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let mut spec = StackSpec::all_off(MosType::P, Flavour::R, Corner::SS, 0.63, 4, &[0.0]);
+        spec.devices[3] = StackDevice::on();
+        let op = &stack_op(&k, &spec, &cache).unwrap()[0];
+        assert!(op.how.contains("settled hold"), "{op:?}");
+        assert!(op.i_gates[2] < -4e-15 && op.i_gates[2] > -1e-14, "{op:?}");
+        assert!(op.i_gates[3].abs() < 3e-15, "{op:?}");
+        assert!(op.nodes[2] > 0.6 && op.nodes[0] < op.nodes[1], "{op:?}");
+    }
+
+    /// nmos_rvt SS [off,off,off,off] at 25 C: every setting with ngspice's sparse solver fails
+    /// ("timestep too small" in the transient op); KLU converges, and its currents come from a
+    /// settled hold.
+    #[test]
+    fn four_off_nmos_ss_at_25_converges_with_klu() {
+        let k = kit();
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache::at(dir.path()).unwrap();
+        let four = StackSpec::all_off(MosType::N, Flavour::R, Corner::SS, 0.63, 4, &[25.0]);
+        let three = StackSpec::all_off(MosType::N, Flavour::R, Corner::SS, 0.63, 3, &[25.0]);
+        let op4 = &stack_op(&k, &four, &cache).unwrap()[0];
+        let op3 = &stack_op(&k, &three, &cache).unwrap()[0];
+        assert!(op4.how.contains("klu"), "{op4:?}");
+        assert!(op4.nodes.windows(2).all(|w| 0.0 < w[0] && w[0] < w[1] && w[1] < 0.1), "{op4:?}");
+        assert!(op4.channel() > 0.0 && op4.channel() < op3.channel(), "{op4:?} {op3:?}");
+    }
+
     #[test]
     fn bad_model_names_the_deck_and_quotes_ngspice() {
         let k = kit();
