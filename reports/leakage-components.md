@@ -1,17 +1,13 @@
 # Leakage components per state
 
-Each state of each cell is set up by its switching sequence in an ngspice transient (decks/cell_tran.sp, the same runs as the Liberty) and then solved as a settled operating point in the probe deck (decks/cell_probe.sp): the operating point of decks/cell_op.sp with a 0 V source in series with every drain, gate, source and bulk of every device, so each device's four terminal currents are measured. The VDD current is split by following the current through the cell (src/cell/components.rs): what enters at the VDD pin is channel current until it crosses a bulk terminal (then **junction/GIDL**: drain/source-to-bulk current, which on this model card is all GIDL; the junction diode currents are zero) or a gate terminal (then **gate** tunnelling); every net and every device mixes what flows into it in proportion. What leaves at the VSS pin (or into an input driver) then carries the VDD current split by the mechanism that let it through. So the GIDL current of an off nmos below an on pmos counts as junction/GIDL, not as the pmos's channel current. **Closure** = (channel + junction/GIDL + gate) / VDD current − 1, from measured currents only: it is Kirchhoff's law over all probe sources, not zero by construction. **Probe vs op**: the probe deck's VDD current against the operating point without probes that the Liberty uses (the probe deck converges only at abstol 1 pA where the Liberty's op uses 1 fA; this column shows what that costs). Input-pin current (gate current drawn from or sunk by the input drivers) is listed apart; it is not VDD current. A state with no probe operating point (sampled at the end of the transient hold instead) has no split and is named.
+Each state of each cell is set up by its switching sequence in an ngspice transient (decks/cell_tran.sp, the same runs as the Liberty) and then solved as a settled operating point in the probe deck (decks/cell_probe.sp): the operating point of decks/cell_op.sp with a 0 V source in series with every drain, gate, source and bulk of every device, so each device's four terminal currents are measured. The VDD current is split by following the current through the cell (src/cell/components.rs): what enters at the VDD pin is channel current until it crosses a bulk terminal (then **junction/GIDL**: drain/source-to-bulk current, which on this model card is all GIDL; the junction diode currents are zero) or a gate terminal (then **gate** tunnelling); every net and every device mixes what flows into it in proportion. What leaves at the VSS pin (or into an input driver) then carries the VDD current split by the mechanism that let it through. So the GIDL current of an off nmos below an on pmos counts as junction/GIDL, not as the pmos's channel current. **Closure** = (channel + junction/GIDL + gate) / VDD current − 1, from measured currents only: it is Kirchhoff's law over all probe sources, not zero by construction. **Probe vs op**: the probe deck's VDD current against the operating point without probes that the Liberty uses (the probe deck converges only at abstol 1 pA where the Liberty's op uses 1 fA; this column shows what that costs). Input-pin current (gate current drawn from or sunk by the input drivers) is listed apart; it is not VDD current. A state with no probe operating point (SDFHx2 R at FF −40 C, state CLK=1 D=1 SE=0 SI=0 QN=0: every operating point ends in NaN) is sampled at the settled end of a transient hold of that state alone with the same probe sources (decks/cell_tran.sp with the probe subckt), and split from the time averages (meas AVG) of the same terminal currents over the hold's last half, as the Liberty samples such states; its probe vs op reads "hold" (there is no operating point to compare with).
 
-Written by `jleak components` (370 ngspice processes this run, 361 cache hits, 2219 s).
-
-**Not characterised (1):**
-
-- SDFHx2_ASAP7_75t_R at FF_M40C:   run folder kept: /tmp/jleak-spice/run-22761-134-256447913), and the transient: cell SDFHx2_ASAP7_75t_R at FF 0.77 V -40 C, state 24 (CLK=1 D=1 SE=0 SI=0 QN=0), transient end: VDD current still moving: 6.723685418709678e-11 A then 6.685768842258066e-11 A over the window
+Written by `jleak components` (83 ngspice processes this run, 469 cache hits, 449 s).
 
 ## Reading
 
 - **SS_150C** (7 cells): channel 99.8–99.8 %, junction/GIDL 0.1–0.1 %, gate 0.1–0.1 % of the VDD current. So the leakage is subthreshold channel current: stacking (the off-stack factor) and a higher-Vt flavour act on all of it.
-- **FF_M40C** (6 cells): channel 3.9–4.3 %, junction/GIDL 89.3–89.9 %, gate 6.3–6.6 % of the VDD current. So most of the leakage is drain-to-bulk GIDL of off devices, which stacking does not reduce (each off device's drain still sees the full supply to its bulk); per fin it is nearly the same in every flavour and at every temperature (reports/device-fit.md, components table), so Vt choice does not move it either.
+- **FF_M40C** (7 cells): channel 3.8–4.3 %, junction/GIDL 89.2–90.1 %, gate 6.3–7.1 % of the VDD current. So most of the leakage is drain-to-bulk GIDL of off devices, which stacking does not reduce (each off device's drain still sees the full supply to its bulk); per fin it is nearly the same in every flavour and at every temperature (reports/device-fit.md, components table), so Vt choice does not move it either.
 
 ## Summary
 
@@ -24,8 +20,9 @@ Shares are of the summed VDD current of the states with a split.
 | DFFLQNx1_ASAP7_75t_R | SS_150C | 8 (8 split) | 12821.3 | 99.8 % | 0.1 % | 0.1 % | +0.01 % | +0.00 % |
 | DFFLQNx1_ASAP7_75t_R | FF_M40C | 8 (8 split) | 68.0 | 3.9 % | 89.8 % | 6.5 % | +0.91 % | +0.65 % |
 | SDFHx2_ASAP7_75t_R | SS_150C | 32 (32 split) | 18034.2 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % |
+| SDFHx2_ASAP7_75t_R | FF_M40C | 32 (32 split) | 92.2 | 4.0 % | 89.2 % | 7.1 % | -1.20 % | -1.32 % |
 | DFFASRHQNx1_ASAP7_75t_R | SS_150C | 20 (20 split) | 16536.5 | 99.8 % | 0.1 % | 0.1 % | +0.01 % | +0.00 % |
-| DFFASRHQNx1_ASAP7_75t_R | FF_M40C | 20 (14 split) | 85.6 | 4.0 % | 89.9 % | 6.3 % | +0.85 % | +2.06 % |
+| DFFASRHQNx1_ASAP7_75t_R | FF_M40C | 20 (20 split) | 85.8 | 3.8 % | 90.1 % | 6.4 % | +0.87 % | +2.06 % |
 | DHLx1_ASAP7_75t_R | SS_150C | 6 (6 split) | 10686.7 | 99.8 % | 0.1 % | 0.1 % | +0.00 % | -0.00 % |
 | DHLx1_ASAP7_75t_R | FF_M40C | 6 (6 split) | 54.9 | 3.9 % | 89.7 % | 6.6 % | +0.76 % | -0.27 % |
 | DLLx2_ASAP7_75t_R | SS_150C | 6 (6 split) | 13561.1 | 99.8 % | 0.1 % | 0.1 % | -0.00 % | +0.00 % |
@@ -122,6 +119,43 @@ Shares are of the summed VDD current of the states with a split.
 | `CLK=1 D=1 SE=1 SI=1 QN=0` | 20453.39 | 99.9 % | 0.0 % | 0.0 % | +0.00 % | -0.00 % | 10.470 |
 | `CLK=1 D=1 SE=1 SI=1 QN=1` | 11971.93 | 99.7 % | 0.2 % | 0.1 % | +0.00 % | +0.00 % | 10.455 |
 
+## SDFHx2_ASAP7_75t_R at FF_M40C (0.77 V)
+
+| state | leakage (pW) | channel | junction/GIDL | gate | closure | probe vs op | input-pin current (pA) |
+|---|---|---|---|---|---|---|---|
+| `CLK=0 D=0 SE=0 SI=0 QN=0` | 95.87 | 4.2 % | 87.2 % | 8.7 % | +0.10 % | +0.03 % | 3.181 |
+| `CLK=0 D=0 SE=0 SI=0 QN=1` | 139.59 | 2.6 % | 92.3 % | 5.7 % | +0.55 % | hold | 3.224 |
+| `CLK=0 D=0 SE=0 SI=1 QN=0` | 95.25 | 4.7 % | 87.1 % | 8.4 % | +0.16 % | -0.03 % | 2.838 |
+| `CLK=0 D=0 SE=0 SI=1 QN=1` | 139.92 | 3.1 % | 91.6 % | 5.5 % | +0.19 % | -0.01 % | 2.838 |
+| `CLK=0 D=0 SE=1 SI=0 QN=0` | 85.84 | 4.5 % | 87.6 % | 8.2 % | +0.27 % | -0.05 % | 4.337 |
+| `CLK=0 D=0 SE=1 SI=0 QN=1` | 130.52 | 3.0 % | 92.1 % | 5.1 % | +0.16 % | — | 4.337 |
+| `CLK=0 D=0 SE=1 SI=1 QN=0` | 59.50 | 7.0 % | 82.0 % | 11.8 % | +0.77 % | -0.01 % | 4.426 |
+| `CLK=0 D=0 SE=1 SI=1 QN=1` | 104.96 | 4.1 % | 89.5 % | 6.3 % | -0.07 % | -0.08 % | 4.427 |
+| `CLK=0 D=1 SE=0 SI=0 QN=0` | 68.93 | 6.2 % | 83.3 % | 11.5 % | +0.91 % | -0.01 % | 2.599 |
+| `CLK=0 D=1 SE=0 SI=0 QN=1` | 113.54 | 3.7 % | 90.3 % | 6.7 % | +0.70 % | — | 2.599 |
+| `CLK=0 D=1 SE=0 SI=1 QN=0` | 68.92 | 5.8 % | 83.3 % | 11.3 % | +0.36 % | +0.02 % | 4.033 |
+| `CLK=0 D=1 SE=0 SI=1 QN=1` | 113.98 | 3.7 % | 90.0 % | 6.6 % | +0.30 % | +0.46 % | 4.033 |
+| `CLK=0 D=1 SE=1 SI=0 QN=0` | 85.25 | 5.0 % | 87.3 % | 7.4 % | -0.25 % | -0.12 % | 3.509 |
+| `CLK=0 D=1 SE=1 SI=0 QN=1` | 129.94 | 3.2 % | 92.0 % | 4.8 % | +0.10 % | +0.06 % | 3.509 |
+| `CLK=0 D=1 SE=1 SI=1 QN=0` | 59.26 | 6.9 % | 82.4 % | 11.2 % | +0.51 % | +0.00 % | 5.497 |
+| `CLK=0 D=1 SE=1 SI=1 QN=1` | 104.65 | 4.4 % | 89.8 % | 6.0 % | +0.18 % | +0.00 % | 5.497 |
+| `CLK=1 D=0 SE=0 SI=0 QN=0` | 52.52 | 6.3 % | 81.3 % | 12.8 % | +0.49 % | -1.32 % | 2.337 |
+| `CLK=1 D=0 SE=0 SI=0 QN=1` | 127.11 | 2.6 % | 92.2 % | 5.3 % | +0.16 % | — | 2.342 |
+| `CLK=1 D=0 SE=0 SI=1 QN=0` | 52.48 | 6.1 % | 81.5 % | 12.0 % | -0.38 % | hold | 2.812 |
+| `CLK=1 D=0 SE=0 SI=1 QN=1` | 126.69 | 2.5 % | 92.5 % | 5.4 % | +0.39 % | — | 2.968 |
+| `CLK=1 D=0 SE=1 SI=0 QN=0` | 42.54 | 7.6 % | 80.3 % | 12.5 % | +0.52 % | -0.41 % | 3.496 |
+| `CLK=1 D=0 SE=1 SI=0 QN=1` | 117.22 | 2.8 % | 92.7 % | 5.0 % | +0.52 % | -0.09 % | 3.501 |
+| `CLK=1 D=0 SE=1 SI=1 QN=0` | 41.98 | 6.6 % | 81.4 % | 12.9 % | +0.87 % | hold | 4.171 |
+| `CLK=1 D=0 SE=1 SI=1 QN=1` | 117.35 | 3.1 % | 92.7 % | 4.5 % | +0.34 % | -0.01 % | 4.566 |
+| `CLK=1 D=1 SE=0 SI=0 QN=0` | 51.63 | 5.4 % | 82.7 % | 12.7 % | +0.83 % | hold | 3.428 |
+| `CLK=1 D=1 SE=0 SI=0 QN=1` | 125.89 | 2.7 % | 92.9 % | 4.7 % | +0.31 % | hold | 2.821 |
+| `CLK=1 D=1 SE=0 SI=1 QN=0` | 52.00 | 5.0 % | 82.2 % | 12.5 % | -0.34 % | hold | 4.104 |
+| `CLK=1 D=1 SE=0 SI=1 QN=1` | 127.05 | 2.9 % | 92.2 % | 5.2 % | +0.36 % | -0.00 % | 4.502 |
+| `CLK=1 D=1 SE=1 SI=0 QN=0` | 42.58 | 7.3 % | 80.6 % | 12.1 % | +0.06 % | -0.32 % | 4.300 |
+| `CLK=1 D=1 SE=1 SI=0 QN=1` | 116.74 | 2.6 % | 92.9 % | 4.4 % | -0.06 % | +0.01 % | 3.952 |
+| `CLK=1 D=1 SE=1 SI=1 QN=0` | 42.37 | 6.9 % | 80.7 % | 11.2 % | -1.20 % | — | 5.639 |
+| `CLK=1 D=1 SE=1 SI=1 QN=1` | 117.11 | 3.2 % | 92.8 % | 4.3 % | +0.23 % | +0.00 % | 5.636 |
+
 ## DFFASRHQNx1_ASAP7_75t_R at SS_150C (0.63 V)
 
 | state | leakage (pW) | channel | junction/GIDL | gate | closure | probe vs op | input-pin current (pA) |
@@ -152,23 +186,23 @@ Shares are of the summed VDD current of the states with a split.
 | state | leakage (pW) | channel | junction/GIDL | gate | closure | probe vs op | input-pin current (pA) |
 |---|---|---|---|---|---|---|---|
 | `CLK=0 D=0 RESETN=0 SETN=0 QN=0` | 105.85 | 3.1 % | 91.8 % | 5.3 % | +0.28 % | +0.03 % | 3.491 |
-| `CLK=0 D=0 RESETN=0 SETN=1 QN=1` | 95.08 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 3.907 |
+| `CLK=0 D=0 RESETN=0 SETN=1 QN=1` | 95.94 | 3.3 % | 90.4 % | 6.8 % | +0.50 % | hold | 3.904 |
 | `CLK=0 D=0 RESETN=1 SETN=0 QN=0` | 94.90 | 3.4 % | 90.2 % | 6.5 % | +0.09 % | +0.12 % | 3.862 |
 | `CLK=0 D=0 RESETN=1 SETN=1 QN=0` | 74.51 | 5.2 % | 86.9 % | 7.9 % | +0.02 % | +0.10 % | 4.943 |
 | `CLK=0 D=0 RESETN=1 SETN=1 QN=1` | 96.51 | 3.9 % | 89.9 % | 6.2 % | +0.01 % | -0.03 % | 4.949 |
 | `CLK=0 D=1 RESETN=0 SETN=0 QN=0` | 84.34 | 4.1 % | 89.0 % | 7.3 % | +0.45 % | +2.06 % | 3.674 |
-| `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 95.13 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 4.334 |
-| `CLK=0 D=1 RESETN=1 SETN=0 QN=0` | 71.56 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 3.985 |
+| `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 95.69 | 3.9 % | 89.9 % | 6.7 % | +0.47 % | hold | 4.336 |
+| `CLK=0 D=1 RESETN=1 SETN=0 QN=0` | 71.95 | 3.5 % | 88.3 % | 9.1 % | +0.87 % | hold | 3.989 |
 | `CLK=0 D=1 RESETN=1 SETN=1 QN=0` | 72.79 | 4.8 % | 87.2 % | 8.5 % | +0.54 % | +0.02 % | 5.479 |
 | `CLK=0 D=1 RESETN=1 SETN=1 QN=1` | 95.65 | 4.4 % | 89.3 % | 6.4 % | +0.16 % | +0.42 % | 5.485 |
 | `CLK=1 D=0 RESETN=0 SETN=0 QN=0` | 97.42 | 2.7 % | 92.5 % | 5.0 % | +0.21 % | -0.00 % | 2.971 |
-| `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 97.97 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 3.240 |
+| `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 98.88 | 2.3 % | 92.6 % | 5.4 % | +0.38 % | hold | 3.248 |
 | `CLK=1 D=0 RESETN=1 SETN=0 QN=0` | 59.18 | 5.4 % | 86.6 % | 8.2 % | +0.29 % | -1.74 % | 3.155 |
 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 59.35 | 6.1 % | 86.5 % | 7.5 % | +0.13 % | +0.88 % | 4.579 |
 | `CLK=1 D=0 RESETN=1 SETN=1 QN=1` | 99.69 | 3.1 % | 91.8 % | 5.1 % | +0.07 % | +0.02 % | 4.576 |
 | `CLK=1 D=1 RESETN=0 SETN=0 QN=0` | 97.52 | 3.3 % | 92.4 % | 4.7 % | +0.34 % | -0.08 % | 4.037 |
-| `CLK=1 D=1 RESETN=0 SETN=1 QN=1` | 98.74 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 4.324 |
-| `CLK=1 D=1 RESETN=1 SETN=0 QN=0` | 57.56 | — | — | — | no probe operating point: sampled at the end of the transient hold, no split | — | 4.137 |
+| `CLK=1 D=1 RESETN=0 SETN=1 QN=1` | 99.34 | 2.8 % | 92.2 % | 5.4 % | +0.42 % | hold | 4.312 |
+| `CLK=1 D=1 RESETN=1 SETN=0 QN=0` | 58.18 | 4.4 % | 88.2 % | 8.0 % | +0.57 % | hold | 4.169 |
 | `CLK=1 D=1 RESETN=1 SETN=1 QN=0` | 58.60 | 5.4 % | 87.5 % | 8.0 % | +0.85 % | -0.38 % | 5.651 |
 | `CLK=1 D=1 RESETN=1 SETN=1 QN=1` | 99.80 | 3.6 % | 91.8 % | 4.6 % | -0.05 % | -0.01 % | 5.644 |
 
