@@ -37,17 +37,15 @@ fn r_tt_stacks_at_held_out_temperatures() {
     }
     // 11 gate patterns per type over depths 2-4, two types
     assert!(cases.len() + 2 * failures.len() >= 2 * 11 * 2);
-    assert!(failures.len() <= 2, "{} of 22 stacks failed", failures.len());
-    let mut worst_125: f64 = 0.0;
+    assert!(failures.is_empty(), "{} of 22 stacks failed", failures.len());
+    let mut worst: f64 = 0.0;
     for c in &cases {
         let (e, l) = (c.component_error(), c.lecture_error());
         eprintln!("{} {:?} [{}] {} C: drain-term+components {:+.2} %, lecture {:+.1} %", c.flavour, c.mos, c.gates, c.temp, 100.0 * e, 100.0 * l);
-        if c.temp == 125.0 {
-            worst_125 = worst_125.max(e.abs());
-        }
+        worst = worst.max(e.abs());
     }
-    // the sign-off temperature carries the 5 % bound of the drain-term model with components
-    assert!(worst_125 <= 0.05, "worst error at 125 C: {:.2} %", 100.0 * worst_125);
+    // both held-out temperatures carry the 5 % bound of the drain-term model with components
+    assert!(worst <= 0.05, "worst error at held-out temperatures: {:.2} %", 100.0 * worst);
     // and the typical stack is close at both held-out temperatures (median 0.9 % over all
     // flavours and corners in reports/stack-model.md)
     let mut errors: Vec<f64> = cases.iter().map(|c| c.component_error().abs()).collect();

@@ -8,15 +8,15 @@ Series stacks of 2, 3 and 4 devices (nfin = 1, l = 20 nm), nmos and pmos, all ga
 - **Drain-term + components** (issue 9): drain-term channel model, junction/GIDL and gate tables. Bound: worst |error| ≤ 5 % at held-out temperatures.
 - **Lecture model** (issue 2): the lecture-69 equation fitted to Id, channel only; reported unchanged, no bound.
 
-Selection: flavours [R, L, SL], corners [SS, TT, FF], temperatures [-40.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0] C; 507 ngspice processes this run, 181 cache hits, 610 s.
-## Summary at held-out temperatures (382 stack operating points)
+Selection: flavours [R, L, SL], corners [SS, TT, FF], temperatures [-40.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0] C; 19 ngspice processes this run, 786 cache hits, 419 s.
+## Summary at held-out temperatures (396 stack operating points)
 
 | model | median abs error | worst error |
 |---|---|---|
-| drain-term + components | 0.87 % | -15.7 % |
-| lecture | 68.3 % | +269.8 % |
+| drain-term + components | 0.88 % | +4.3 % |
+| lecture | 68.7 % | +278.4 % |
 
-At the fitted temperatures (1146 points): drain-term + components median 0.85 %, worst -75.0 %; lecture median 63.8 %, worst +269.1 %.
+At the fitted temperatures (1188 points): drain-term + components median 0.86 %, worst -117.6 %; lecture median 64.4 %, worst +830.0 %.
 
 ![error histogram](stack-model.svg)
 
@@ -25,10 +25,10 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
 ```
      < -50 % |    0 
 -50 .. -20 % |    0 
--20 .. -10 % |    1 #
+-20 .. -10 % |    0 
  -10 .. -5 % |    0 
-  -5 .. -2 % |    9 ##
-   -2 .. 2 % |  340 ##################################################
+  -5 .. -2 % |   12 ##
+   -2 .. 2 % |  352 ##################################################
     2 .. 5 % |   32 #####
    5 .. 10 % |    0 
   10 .. 20 % |    0 
@@ -39,7 +39,7 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
 ### Histogram, lecture model, held-out temperatures
 
 ```
-     < -50 % |   26 ######
+     < -50 % |   27 ######
 -50 .. -20 % |    0 
 -20 .. -10 % |    3 #
  -10 .. -5 % |    3 #
@@ -48,8 +48,8 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
     2 .. 5 % |   22 #####
    5 .. 10 % |    9 ##
   10 .. 20 % |    7 ##
-  20 .. 50 % |   49 ###########
-      ≥ 50 % |  225 ##################################################
+  20 .. 50 % |   52 ############
+      ≥ 50 % |  235 ##################################################
 ```
 
 ## Median and worst error per flavour, type and depth (held-out temperatures)
@@ -58,10 +58,10 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
 |---|---|---|---|---|---|---|---|
 | R | n | 2 | 18 | 1.20 % | +2.7 % | 10.1 % | -83.3 % |
 | R | n | 3 | 24 | 0.24 % | -0.8 % | 80.6 % | +180.6 % |
-| R | n | 4 | 22 | 0.69 % | -3.7 % | 126.6 % | +269.8 % |
+| R | n | 4 | 24 | 0.49 % | -0.9 % | 126.6 % | +278.4 % |
 | R | p | 2 | 18 | 0.89 % | +1.2 % | 3.9 % | +54.4 % |
-| R | p | 3 | 18 | 0.98 % | -2.6 % | 47.8 % | +143.4 % |
-| R | p | 4 | 18 | 1.84 % | -15.7 % | 135.6 % | +234.1 % |
+| R | p | 3 | 24 | 0.97 % | -2.0 % | 47.8 % | +143.4 % |
+| R | p | 4 | 24 | 1.84 % | -2.8 % | 135.7 % | +234.1 % |
 | L | n | 2 | 18 | 2.05 % | +3.5 % | 3.5 % | +67.7 % |
 | L | n | 3 | 24 | 0.37 % | -0.8 % | 62.0 % | +164.1 % |
 | L | n | 4 | 24 | 0.41 % | -0.9 % | 127.6 % | +261.1 % |
@@ -79,21 +79,22 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
 
 | case | T (C) | ngspice (A) | model (A) | error | what ngspice shows |
 |---|---|---|---|---|---|
-| R p-type SS [off,off,off,on] | 0 | 5.973e-13 | 5.034e-13 | -15.7 % | nodes [11.7, 36.4, 621.5] mV (VT = 23.5 mV); bulk -0 %, gate 16 % of the supply current |
 | SL n-type FF [on,off] | 0 | 8.900e-10 | 9.279e-10 | +4.3 % | nodes [0.0] mV (VT = 23.5 mV); bulk 1 %, gate -0 % of the supply current |
 | SL n-type TT [on,off] | 0 | 5.242e-10 | 5.451e-10 | +4.0 % | nodes [0.0] mV (VT = 23.5 mV); bulk 1 %, gate -0 % of the supply current |
 | SL n-type SS [on,off] | 0 | 2.809e-10 | 2.918e-10 | +3.9 % | nodes [0.0] mV (VT = 23.5 mV); bulk 1 %, gate -0 % of the supply current |
 | SL n-type FF [off,on] | 0 | 8.708e-10 | 9.035e-10 | +3.8 % | nodes [744.2] mV (VT = 23.5 mV); bulk 1 %, gate 0 % of the supply current |
-| R n-type SS [off,off,off,on] | 0 | 3.207e-12 | 3.090e-12 | -3.7 % | nodes [11.5, 34.4, 591.6] mV (VT = 23.5 mV); bulk 82 %, gate 9 % of the supply current |
 | SL n-type TT [off,on] | 0 | 5.138e-10 | 5.319e-10 | +3.5 % | nodes [675.6] mV (VT = 23.5 mV); bulk 1 %, gate 0 % of the supply current |
 | SL n-type SS [off,on] | 0 | 2.758e-10 | 2.853e-10 | +3.5 % | nodes [606.9] mV (VT = 23.5 mV); bulk 1 %, gate 0 % of the supply current |
 | L n-type FF [on,off] | 0 | 8.031e-11 | 8.309e-11 | +3.5 % | nodes [0.0] mV (VT = 23.5 mV); bulk 13 %, gate -1 % of the supply current |
 | L n-type TT [on,off] | 0 | 4.648e-11 | 4.800e-11 | +3.3 % | nodes [0.0] mV (VT = 23.5 mV); bulk 12 %, gate -1 % of the supply current |
+| L n-type SS [on,off] | 0 | 2.469e-11 | 2.546e-11 | +3.1 % | nodes [0.0] mV (VT = 23.5 mV); bulk 12 %, gate -1 % of the supply current |
+| SL n-type FF [on,off] | 125 | 3.229e-8 | 3.327e-8 | +3.1 % | nodes [0.1] mV (VT = 34.3 mV); bulk 0 %, gate -0 % of the supply current |
 
 ## Worst cases, lecture model (held-out temperatures)
 
 | case | T (C) | ngspice (A) | model (A) | error | what ngspice shows |
 |---|---|---|---|---|---|
+| R n-type SS [off,off,off,off] | 125 | 6.194e-11 | 2.344e-10 | +278.4 % | nodes [11.1, 27.3, 58.6] mV (VT = 34.3 mV); bulk 6 %, gate 1 % of the supply current |
 | R n-type TT [off,off,off,off] | 125 | 1.005e-10 | 3.717e-10 | +269.8 % | nodes [11.2, 27.9, 60.6] mV (VT = 34.3 mV); bulk 6 %, gate 1 % of the supply current |
 | SL n-type SS [off,off,off,off] | 125 | 2.455e-9 | 9.005e-9 | +266.8 % | nodes [11.1, 27.2, 58.0] mV (VT = 34.3 mV); bulk 0 %, gate 0 % of the supply current |
 | SL n-type TT [off,off,off,off] | 125 | 3.893e-9 | 1.427e-8 | +266.5 % | nodes [11.2, 27.8, 59.9] mV (VT = 34.3 mV); bulk 0 %, gate 0 % of the supply current |
@@ -103,21 +104,69 @@ At the fitted temperatures (1146 points): drain-term + components median 0.85 %,
 | L n-type TT [off,off,off,off] | 125 | 6.655e-10 | 2.389e-9 | +259.0 % | nodes [11.2, 27.8, 60.3] mV (VT = 34.3 mV); bulk 1 %, gate 0 % of the supply current |
 | L n-type FF [off,off,off,off] | 125 | 9.649e-10 | 3.445e-9 | +257.0 % | nodes [11.4, 28.3, 62.2] mV (VT = 34.3 mV); bulk 1 %, gate 0 % of the supply current |
 | SL p-type SS [off,off,off,off] | 125 | 6.078e-9 | 2.156e-8 | +254.7 % | nodes [11.4, 28.1, 60.2] mV (VT = 34.3 mV); bulk 0 %, gate 0 % of the supply current |
-| SL p-type TT [off,off,off,off] | 125 | 7.744e-9 | 2.702e-8 | +248.9 % | nodes [11.7, 29.0, 63.8] mV (VT = 34.3 mV); bulk 0 %, gate 0 % of the supply current |
 
-## Stacks that failed (7)
+## Stacks that failed (0)
 
 ngspice gave no valid operating point, or the model solver did not converge. These stacks get no value and are left out of every statistic above; each line is the error as reported.
 
-- nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V: no operating point converged at [25.0] C: / with abstol=1e-15 reltol=1e-4 gmin=1e-18 at [-40.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): error messages in its output /   ngspice said: /     DC solution failed - /     Error: Transient op failed, timestep too small /     Error: The operating point could not be simulated successfully. /         Any of the following steps may fail.! /     doAnalyses: OP:  Timestep too small; trouble with node "vg3#branch" /     op simulation(s) aborted /     Error: no such vector i(VxD) /   run folder kept: /tmp/jleak-spice/run-22472-1-746710240 / with abstol=1e-15 reltol=1e-4 gmin=1e-18 at 25 C alone: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): exit status exit status: 1 /   ngspice said: /     DC solution failed - /     Error: Transient op failed, timestep too small /     Error: The operating point could not be simulated successfully. /         Any of the following steps may fail.! /     doAnalyses: OP:  Timestep too small; trouble with node "vg3#branch" /     op simulation(s) aborted /     Error: no such vector i(VxD) /     Error: incomplete or empty netlist /            or no ".plot", ".print", or ".fourier" lines in batch mode; /   run folder kept: /tmp/jleak-spice/run-22472-7-566139646 / with abstol=1e-15 reltol=1e-4 gmin=1e-18, seeded at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): exit status exit status: 1 /   ngspice said: /     DC solution failed - /     Error: Transient op failed, timestep too small /     Error: The operating point could not be simulated successfully. /         Any of the following steps may fail.! /     doAnalyses: OP:  Timestep too small; trouble with node "vg3#branch" /     op simulation(s) aborted /     Error: no such vector i(VxD) /     Error: incomplete or empty netlist /            or no ".plot", ".print", or ".fourier" lines in batch mode; /   run folder kept: /tmp/jleak-spice/run-22472-22-856084666 / with abstol=1e-15 reltol=1e-3 gmin=1e-18 at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): exit status exit status: 1 /   ngspice said: /     DC solution failed - /     Error: Transient op failed, timestep too small /     Error: The operating point could not be simulated successfully. /         Any of the following steps may fail.! /     doAnalyses: OP:  Timestep too small; trouble with node "vg3#branch" /     op simulation(s) aborted /     Error: no such vector i(VxD) /     Error: incomplete or empty netlist /            or no ".plot", ".print", or ".fourier" lines in batch mode; /   run folder kept: /tmp/jleak-spice/run-22472-24-838594605 / with abstol=1e-15 reltol=1e-3 gmin=1e-18, seeded at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): exit status exit status: 1 /   ngspice said: /     DC solution failed - /     Error: Transient op failed, timestep too small /     Error: The operating point could not be simulated successfully. /         Any of the following steps may fail.! /     doAnalyses: OP:  Timestep too small; trouble with node "vg3#branch" /     op simulation(s) aborted /     Error: no such vector i(VxD) /     Error: incomplete or empty netlist /            or no ".plot", ".print", or ".fourier" lines in batch mode; /   run folder kept: /tmp/jleak-spice/run-22472-29-90213194 / with abstol=1e-14 reltol=1e-4 gmin=1e-15 at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): no result within its time limit of 60 s; stopped /   last lines of ngspice's output: /     unrecognized parameter (version) - ignored /     unrecognized parameter (coremod) - ignored /     unrecognized parameter (capmod) - ignored /     unrecognized parameter (nseg) - ignored /      /     Note: Starting dynamic gmin stepping /     Warning: Dynamic gmin stepping failed /     Note: Starting true gmin stepping /     Warning: True gmin stepping failed /     Note: Starting source stepping /     Warning: source stepping failed /     Note: Transient op started /   run folder kept: /tmp/jleak-spice/run-22472-33-799395860 / with abstol=1e-14 reltol=1e-4 gmin=1e-15, seeded at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): no result within its time limit of 60 s; stopped /   last lines of ngspice's output: /     unrecognized parameter (version) - ignored /     unrecognized parameter (coremod) - ignored /     unrecognized parameter (capmod) - ignored /     unrecognized parameter (nseg) - ignored /      /     Note: Starting dynamic gmin stepping /     Warning: Dynamic gmin stepping failed /     Note: Starting true gmin stepping /     Warning: True gmin stepping failed /     Note: Starting source stepping /     Warning: source stepping failed /     Note: Transient op started /   run folder kept: /tmp/jleak-spice/run-22472-41-824979662 / with abstol=1e-13 reltol=1e-4 gmin=1e-15 at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): no result within its time limit of 60 s; stopped /   last lines of ngspice's output: /     unrecognized parameter (version) - ignored /     unrecognized parameter (coremod) - ignored /     unrecognized parameter (capmod) - ignored /     unrecognized parameter (nseg) - ignored /      /     Note: Starting dynamic gmin stepping /     Warning: Dynamic gmin stepping failed /     Note: Starting true gmin stepping /     Warning: True gmin stepping failed /     Note: Starting source stepping /     Warning: source stepping failed /     Note: Transient op started /   run folder kept: /tmp/jleak-spice/run-22472-42-859384477 / with abstol=1e-13 reltol=1e-4 gmin=1e-15, seeded at [25.0] C: ngspice failed on decks/stack_op.sp (nmos_rvt SS stack [off,off,off,off] Vdd=0.63 V, card /opt/pdk/asap7/models/ngspice/7nm_SS.pm): no result within its time limit of 60 s; stopped /   last lines of ngspice's output: /     unrecognized parameter (version) - ignored /     unrecognized parameter (coremod) - ignored /     unrecognized parameter (capmod) - ignored /     unrecognized parameter (nseg) - ignored /      /     Note: Starting dynamic gmin stepping /     Warning: Dynamic gmin stepping failed /     Note: Starting true gmin stepping /     Warning: True gmin stepping failed /     Note: Starting source stepping /     Warning: source stepping failed /     Note: Transient op started /   run folder kept: /tmp/jleak-spice/run-22472-43-883343928
-- model solver: pmos_rvt SS stack [off,on,off] Vdd=0.63 V at -40 C: stack of 3 devices (gates [0.0, 0.63, 0.0], rails 0..0.63 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
-- model solver: pmos_rvt SS stack [off,on,off,off] Vdd=0.63 V at -40 C: stack of 4 devices (gates [0.0, 0.63, 0.0, 0.0], rails 0..0.63 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
-- model solver: pmos_rvt TT stack [off,on,off] Vdd=0.7 V at -40 C: stack of 3 devices (gates [0.0, 0.7, 0.0], rails 0..0.7 V) did not converge: worst relative KCL error 9.134e-1 after 2000 steps
-- model solver: pmos_rvt TT stack [off,on,off,off] Vdd=0.7 V at -40 C: stack of 4 devices (gates [0.0, 0.7, 0.0, 0.0], rails 0..0.7 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
-- model solver: pmos_rvt FF stack [off,on,off] Vdd=0.77 V at -40 C: stack of 3 devices (gates [0.0, 0.77, 0.0], rails 0..0.77 V) did not converge: worst relative KCL error 3.593e-1 after 2000 steps
-- model solver: pmos_rvt FF stack [off,on,off,off] Vdd=0.77 V at -40 C: stack of 4 devices (gates [0.0, 0.77, 0.0, 0.0], rails 0..0.77 V) did not converge: worst relative KCL error 1.000e0 after 2000 steps
+## Reading (by hand, this session: the last outlier and the failures of issue 9)
 
-## Reading (by hand, from the run above: `make stacks`, 9 flavour × corner sweeps with Vgs from −0.1 V)
+**Bound at held-out temperatures:** 396 of 396 points (every stack of the selection; none failed), drain-term +
+components worst **+4.3 %** (SL n FF [on,off] at 0 C), median 0.88 %. Worst per type and flavour (depth 2 / 3 / 4):
+R n +2.7 / −0.8 / −0.9 %, R p +1.2 / −2.0 / −2.8 %, L n +3.5 / −0.8 / −0.9 %, L p +1.8 / −1.7 / −2.0 %,
+SL n +4.3 / −0.8 / −0.9 %, SL p +2.9 / −2.0 / −2.1 %. The lecture model is unchanged (same fits); against the
+corrected and the 14 added references its errors are median 68.7 %, worst +278.4 % (R n SS [off,off,off,off] at
+125 C, one of the added points).
+
+**(a) R p SS [off,off,off,on] at 0 C, −15.7 %: the reference was wrong.** Its op never converged by Newton (nor
+seeded with its own solution, nor with KLU); ngspice reached it through its *transient op* (a 10 µs transient whose
+last point is taken as the operating point). Its node voltages are right (11.73 / 36.35 / 621.52 mV, the same to
+0.1 mV in every run), but its gate currents are not DC: −4.9e-14 and −4.4e-14 A on devices 2 and 3, +2.2e-14 and
++2.7e-14 A with vntol = 1 nV, −6.0e-14 and −5.5e-14 A with reltol 1e-6, +3.3e-14 / +4.1e-14 A with a 100 µs
+transient op: the displacement current of node x3 still jittering by ~0.1 mV from step to step, through the gate
+capacitances of the two devices on it. Single-device operating points with all four terminals driven at those node
+voltages give −7.7e-15 A (device 2) and +3.2e-16 A (device 3), the model −7.9e-15 and +3.4e-16 A. Fix: a stack op
+whose log shows ngspice's transient op is taken one temperature at a time, and its currents come from a settled hold
+(decks/stack_tran.sp: the same circuit held at DC for 2 µs, 200 µs or 20 ms until the channel current changes by
+< 0.5 % between the quarters of the last half; every current and node time-averaged by `meas AVG` over the last half,
+where a displacement current averages to C·ΔV/T). This case now reads 5.107e-13 A (gates −6.8e-15 and +8.0e-16 A),
+model −1.4 %. 11 held-out points now come from settled holds, all within −2.1..+0.2 %; the others are Newton ops.
+The "abstol 10 fA" of the previous reading was a symptom, not the cause: every 0 C point now converges at 1 fA.
+
+**(b) The 7 failures.**
+- *nmos_rvt SS [off,off,off,off] at 25 C (ngspice):* every setting with ngspice's sparse solver ends in "timestep
+  too small" on a gate branch in the transient op (also single devices with all terminals driven need the transient
+  op at this temperature). With `klu` (now the third rung of the ladder) the op converges; its settled hold at 1 fA
+  abstol fails the same way, at 1 pA abstol with KLU it runs and agrees with the op to 0.05 % (nodes 8.43 / 20.97 /
+  46.01 mV). Model −0.04 % (25 C is a fitted temperature).
+- *pmos_rvt [off,on,off] and [off,on,off,off] at −40 C, SS/TT/FF (model solver):* the solver relaxed one node at a
+  time; the on device ties its two nodes, so each stayed pinned to the other near 0 V, and Newton could not move
+  them. Nodes joined by conducting devices are now relaxed as one (bisection of their summed KCL), and a node's
+  convergence test includes its rounding floor (its conductance × 8 ulps of the rail: 1e-4 S across 4e-10 V left
+  2.7e-21 A, 3e-7 of the 9e-15 A meeting at that node). All six converge, at mid-rail nodes like ngspice's. Their
+  errors are large (−118 .. +17 %) because the references are not DC either: only abstol 10 fA, gmin 1e-15 S
+  converges, the mid-rail node is held by ~1e-13 S (its currents change only through DIBL), and in a 50 ms hold at
+  that setting it wanders ±20 mV from step to step; the supply current is a few fA, the small difference of the on
+  device's 1e-13 A gate current and the bottom device's channel. These are at −40 C, a fitted temperature, outside
+  the bound.
+- **Failed stacks: 7 → 0.**
+
+**Fitted temperatures, −40 C:** 13 of 198 points beyond 5 % (same count as before), all R pmos stacks of 5–85 fA:
+the six above and [on,off,off,off] SS/FF (−42, −31 %), [off,off,on] SS (+9 %), [off,off,off] SS/TT (−8, +6 %),
+[off,off,off,on] SS/TT (+5, −6 %). Most of these come from settled holds at 1 fA abstol and are a few abstol from
+their ops; not evidence either way. 25 C: 0 of 198 beyond 5 % (worst +3.9 %).
+
+**Test time added:** `cargo test` on an empty cache, 2 threads: the two stack-op tests in src/stack/ngspice.rs 12 s,
+the solver test 0.01 s; the components test in tests/components_split.rs adds 54 s (see
+reports/leakage-components.md). tests/stack_sample.rs now holds the 5 % bound at both held-out temperatures and no
+failures (it held 125 C only, ≤ 2 failures).
+
+## Reading (by hand, previous session)
+
+*Superseded where the section above says so: the −15.7 % case was the reference's error, and the 7 failed stacks now
+converge. Kept for the measured causes of the pmos model changes.*
+
+(From its run: `make stacks`, 9 flavour × corner sweeps with Vgs from −0.1 V.)
 
 **Bound at held-out temperatures, drain-term + components, worst error per type and flavour (depth 2 / 3 / 4):**
 
