@@ -565,7 +565,6 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
 /// state's components are split from the time averages of every device terminal current over
 /// the settled window, as the probe deck's operating point would (SDFHx2 R at FF −40 C, state
 /// CLK=1 D=1 SE=0 SI=0 QN=0, has no operating point at all).
-#[allow(clippy::too_many_arguments)]
 fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, probe: bool) -> Result<StateLeakage> {
     let mut failures = Vec::new();
     let mut previous: Option<f64> = None;
