@@ -16,8 +16,7 @@
 * both active: singular matrix, gmin and source stepping failed).
 *
 * Every driven pin leaves its rest level at {{edges}} edges {{period}} apart: edges 1-2 (ramp
-* {{slew_fast}}, 0-100 %) condition the stored state, edges 3-4 are the measured pair, edges
-* 5-6 repeat the pair with a ramp of {{slew_slow}} as the cross-check.
+* {{slew_fast}}, 0-100 %) condition the stored state, {{cross_check}}
 .include "{{model_card}}"
 * klu: the default sparse solver pivots badly on extracted flops (NaN op); gear: trapezoidal
 * rings on ideal-source branch currents after edges; abstol: see src/cell/pin_cap.rs.

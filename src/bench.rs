@@ -13,6 +13,7 @@ use crate::cell::catalogue::CellInfo;
 use crate::cell::library::Engine;
 use crate::flow::write_liberty;
 use crate::kit::{Kit, Pvt};
+use crate::spice::cache::RunRecord;
 use crate::spice::{children_cpu_seconds, Cache, CacheStats};
 
 /// One run of the flow on one cache.
@@ -55,11 +56,14 @@ impl Drop for Scratch {
     }
 }
 
-fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt]) -> Result<(Pass, usize)> {
+/// One pass; its Liberty goes to `keep` (to compare the values of two builds), else to a
+/// temporary folder.
+fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt], keep: Option<&Path>) -> Result<(Pass, usize)> {
     let cache = Cache::at(cache_dir)?;
-    let out = Scratch::new("out")?;
+    let scratch = Scratch::new("out")?;
+    let out = keep.unwrap_or(&scratch.0);
     let (started, cpu) = (Instant::now(), children_cpu_seconds());
-    let (written, merged) = write_liberty(kit, &cache, cells, pvts, Engine::Ngspice, &out.0)?;
+    let (written, merged) = write_liberty(kit, &cache, cells, pvts, Engine::Ngspice, out)?;
     let seconds = started.elapsed().as_secs_f64();
     let ngspice_cpu = children_cpu_seconds().zip(cpu).map_or(0.0, |(b, a)| b - a);
     let merged = merged.iter().map(|p| std::fs::read(p).with_context(|| format!("reading {}", p.display()))).collect::<Result<_>>()?;
@@ -68,16 +72,16 @@ fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt]) -> Result
 }
 
 /// Runs the flow for `cells` at `pvts` cold, warm, and warm without remembered failures; every
-/// pass must write the same merged libraries.
-pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt]) -> Result<Measurement> {
+/// pass must write the same merged libraries, which the cold pass writes under `keep` if given.
+pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], keep: Option<&Path>) -> Result<Measurement> {
     let cache = Scratch::new("cache")?;
-    let (cold, states) = pass(kit, &cache.0, cells, pvts)?;
-    let (warm, _) = pass(kit, &cache.0, cells, pvts)?;
+    let (cold, states) = pass(kit, &cache.0, cells, pvts, keep)?;
+    let (warm, _) = pass(kit, &cache.0, cells, pvts, None)?;
     let failed = cache.0.join("failed");
     if failed.is_dir() {
         std::fs::remove_dir_all(&failed).with_context(|| format!("removing {}", failed.display()))?;
     }
-    let (warm_forgetting_failures, _) = pass(kit, &cache.0, cells, pvts)?;
+    let (warm_forgetting_failures, _) = pass(kit, &cache.0, cells, pvts, None)?;
     if warm.merged != cold.merged || warm_forgetting_failures.merged != cold.merged {
         bail!("a warm pass wrote other Liberty than the cold pass");
     }
@@ -94,13 +98,13 @@ pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt]) -> Result<Measuremen
 /// The markdown table of measurements.
 pub fn table(rows: &[Measurement]) -> String {
     let mut s = String::from(
-        "| cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | ngspice CPU s | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |\n\
-         |---|---|---|---|---|---|---|---|---|---|---|\n",
+        "| cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | ngspice CPU s | longest chain CPU s | 8 / 2 quiet cores s (computed) | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
     );
     for m in rows {
         let c = &m.cold.stats;
         s.push_str(&format!(
-            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.0} | {:.2} | {:.2} | {} | {:.1} ({}) |\n",
+            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.0} | {:.0} | {:.0} / {:.0} | {:.2} | {:.2} | {} | {:.1} ({}) |\n",
             m.cells.len(),
             m.pvts.len(),
             m.states,
@@ -110,6 +114,9 @@ pub fn table(rows: &[Measurement]) -> String {
             c.run_seconds,
             c.failed_seconds,
             m.cold.ngspice_cpu,
+            longest_chain(&m.cold.stats.log).1,
+            on_cores(m, 8),
+            on_cores(m, 2),
             m.cold.seconds / m.states as f64,
             m.warm.seconds,
             m.warm.stats.runs,
@@ -120,22 +127,37 @@ pub fn table(rows: &[Measurement]) -> String {
     s
 }
 
-/// Where the cold ngspice time of a measurement went, per deck template.
+/// Where the cold ngspice time of a measurement went, per deck template (CPU and wall time of
+/// the ngspice processes), and the longest chain of decks that must run one after another.
 pub fn profile(m: &Measurement) -> String {
     let mut s = format!("cold, {}:\n", m.cells.join(", "));
     for (template, t) in &m.cold.stats.by_template {
         s.push_str(&format!(
-            "  decks/{template}: {} runs {:.1} s ({:.2} s each); {} failed {:.1} s; slowest {:.1} s: {}\n",
-            t.runs,
-            t.seconds,
-            t.seconds / t.runs.max(1) as f64,
-            t.failed,
-            t.failed_seconds,
-            t.slowest.0,
-            t.slowest.1
+            "  decks/{template}: {} runs {:.1} s CPU ({:.1} s wall); {} failed {:.1} s CPU ({:.1} s wall); most CPU {:.1} s: {}\n",
+            t.runs, t.cpu, t.seconds, t.failed, t.failed_cpu, t.failed_seconds, t.slowest.0, t.slowest.1
         ));
     }
+    let (chain, cpu) = longest_chain(&m.cold.stats.log);
+    s.push_str(&format!("  longest chain: {cpu:.1} s CPU: {chain}\n"));
     s
+}
+
+/// The chain of runs (successful or failed) with the most CPU time: a cell-corner's leakage
+/// decks run one after another, its pin-capacitance deck (and its retries) beside them; the
+/// leakage decks of a job share a label, a pin-capacitance deck's label ends in its step.
+pub fn longest_chain(log: &[RunRecord]) -> (String, f64) {
+    let mut chains = std::collections::BTreeMap::<String, f64>::new();
+    for r in log {
+        let label = r.label.split(", tmax").next().unwrap_or(&r.label);
+        *chains.entry(format!("{} {label}", if r.template == "pin_cap.sp" { "pin_cap" } else { "leakage" })).or_default() += r.cpu;
+    }
+    chains.into_iter().max_by(|a, b| a.1.total_cmp(&b.1)).unwrap_or_default()
+}
+
+/// What `cores` quiet cores would take for a measurement, computed (not measured): the CPU
+/// time shared out, but at least the longest chain.
+pub fn on_cores(m: &Measurement, cores: usize) -> f64 {
+    (m.cold.ngspice_cpu / cores as f64).max(longest_chain(&m.cold.stats.log).1)
 }
 
 fn load_average() -> String {
@@ -143,15 +165,15 @@ fn load_average() -> String {
 }
 
 /// Measures the first `n` of `cells` for each `n` of `sizes`, printing each profile and the
-/// table so far.
-pub fn run(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], sizes: &[usize]) -> Result<()> {
+/// table so far; the Liberty of each size's cold pass goes to `<keep>/<n>` if given.
+pub fn run(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], sizes: &[usize], keep: Option<&Path>) -> Result<()> {
     let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
     println!("{} threads (RAYON_NUM_THREADS), {cores} cores; ngspice single-threaded per process", rayon::current_num_threads());
     println!("load average before: {}", load_average());
     let mut rows = Vec::new();
     for &n in sizes {
         let chosen = cells.get(..n).with_context(|| format!("size {n}: only {} cells given", cells.len()))?;
-        let m = measure(kit, chosen, pvts)?;
+        let m = measure(kit, chosen, pvts, keep.map(|k| k.join(n.to_string())).as_deref())?;
         print!("{}", profile(&m));
         println!("load average after: {}", load_average());
         rows.push(m);

@@ -208,8 +208,9 @@ enum Command {
     /// each cold (empty private cache), warm, and warm with failures forgotten: wall time,
     /// ngspice runs, states, time per state.
     Bench {
-        #[arg(long, default_value = "R")]
-        flavour: Flavour,
+        /// Flavours, comma-separated: each cell is taken in every flavour (a size counts cell-flavours).
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
         /// Corners such as SS_150C, comma-separated.
         #[arg(long, value_delimiter = ',', default_value = "SS_150C")]
         pvt: Vec<Pvt>,
@@ -218,6 +219,9 @@ enum Command {
         cell: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = "1,3,7")]
         sizes: Vec<usize>,
+        /// Keep the Liberty of each size's cold pass under this folder (`<folder>/<size>/lib`).
+        #[arg(long)]
+        keep: Option<PathBuf>,
     },
     /// Plays every leakage value and pin capacitance of a written Liberty back in ngspice and
     /// compares (exit 2: values out of tolerance, 3: a simulator failure).
@@ -664,13 +668,14 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("{summary}");
         }
-        Command::Bench { flavour, pvt, cell, sizes } => {
+        Command::Bench { flavour, pvt, cell, sizes, keep } => {
             let kit = Kit::from_env()?;
             let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let bases = sel.bases()?;
-            let all = catalogue(&kit, &[flavour])?;
-            let ordered: Vec<_> = bases.iter().filter_map(|b| all.iter().find(|c| c.base == *b).cloned()).collect();
-            jleak::bench::run(&kit, &ordered, &pvt, &sizes)?;
+            let all = catalogue(&kit, &flavour)?;
+            let ordered: Vec<_> =
+                bases.iter().flat_map(|b| flavour.iter().filter_map(|f| all.iter().find(|c| c.base == *b && c.flavour == *f).cloned())).collect();
+            jleak::bench::run(&kit, &ordered, &pvt, &sizes, keep.as_deref())?;
         }
         Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

@@ -15,10 +15,15 @@
 //! two take 70-80 s each (32 instances per deck), the default three about 25 s together.
 
 use jleak::cell::catalogue::catalogue;
-use jleak::cell::pin_cap::{farads_per_unit, measure_pins};
+use jleak::cell::pin_cap::{farads_per_unit, measure_pins, StateCap};
 use jleak::kit::{corner_vdd, Corner, Flavour, Kit};
 use jleak::liberty::read_liberty;
 use jleak::spice::Cache;
+
+/// The two ramps' disagreement in a state (`measure_pins` measures the slow ramp).
+fn slew(s: &StateCap) -> f64 {
+    s.slew_disagreement().expect("measure_pins measures the slow ramp")
+}
 
 #[test]
 fn r_tt_pin_caps_track_the_kit() {
@@ -66,12 +71,12 @@ fn r_tt_pin_caps_track_the_kit() {
                 100.0 * err,
                 100.0 * err_r,
                 100.0 * err_f,
-                100.0 * m.worst_state().slew_disagreement(),
-                100.0 * m.slew_disagreement(),
+                100.0 * slew(m.worst_state()),
+                100.0 * m.slew_disagreement().expect("the kit test measures the slow ramp"),
                 100.0 * m.method_disagreement(),
                 m.worst_state().describe()
             );
-            assert!(m.worst_state().slew_disagreement() < 0.01, "{} {}: ramps disagree in the worst state: {m:?}", cell.name, m.pin);
+            assert!(slew(m.worst_state()) < 0.01, "{} {}: ramps disagree in the worst state: {m:?}", cell.name, m.pin);
             for s in &m.states {
                 println!(
                     "{:<30}   {:<24} rise {:.4} fall {:.4} static {:.2} nA slew {:.2}% trapz {:.2}%{}",
@@ -80,15 +85,15 @@ fn r_tt_pin_caps_track_the_kit() {
                     s.rise / unit,
                     s.fall / unit,
                     s.static_current * 1e9,
-                    100.0 * s.slew_disagreement(),
+                    100.0 * slew(s),
                     100.0 * s.method_disagreement(),
                     if s.output_moves { "  (output follows)" } else { "" }
                 );
-                assert!(s.rise > 0.0 && s.fall > 0.0 && s.rise_slow > 0.0 && s.fall_slow > 0.0, "{m:?}");
+                assert!(s.rise > 0.0 && s.fall > 0.0 && s.rise_slow > Some(0.0) && s.fall_slow > Some(0.0), "{m:?}");
                 // the static current subtracted is small next to the switched charge
                 assert!(s.static_current * 500e-12 < 0.02 * s.rise.min(s.fall) * vdd, "{} {}: {s:?}", cell.name, m.pin);
                 // charge does not depend on the ramp: 10 and 80 ps agree
-                assert!(s.slew_disagreement() < 0.02, "{} {}: ramps disagree: {s:?}", cell.name, m.pin);
+                assert!(slew(s) < 0.02, "{} {}: ramps disagree: {s:?}", cell.name, m.pin);
                 // the independent trapezoidal integration of the sampled current agrees
                 assert!(s.method_disagreement() < 0.03, "{} {}: charge meter and trapezoids disagree: {s:?}", cell.name, m.pin);
             }

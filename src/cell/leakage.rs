@@ -530,13 +530,17 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
         Err(joint) => {
             let mut out = Vec::new();
             for &s in ids {
-                match settled(cache, job, states, &[s], &seed, &t, probe) {
+                // a single state's ladder has already run (and failed) as `joint`: its rungs
+                // are quoted once
+                let alone = if ids.len() > 1 { settled(cache, job, states, &[s], &seed, &t, probe).map_err(Some) } else { Err(None) };
+                match alone {
                     Ok(v) => out.extend(v),
                     // the operating point found no solution near the held state, or another
                     // one (a latch flipped): the end of the hold, if it has settled
                     // (without a component split: that needs the operating point)
-                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low).with_context(|| {
-                        format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient")
+                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low).with_context(|| match alone {
+                        Some(alone) => format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient"),
+                        None => format!("no operating point ({joint:#}), and the transient"),
                     })?),
                 }
             }

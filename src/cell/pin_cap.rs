@@ -100,8 +100,24 @@ pub const SLEW_SLOW: f64 = 80e-12;
 pub const PERIOD: f64 = 500e-12;
 /// The supply ramps up from 0 over this time at the start of the transient, s.
 const POWER_UP: f64 = 50e-12;
-/// Number of edges every driven pin makes.
-const EDGES: usize = 6;
+/// The edges every driven pin makes: two that condition the stored state and the measured
+/// pair, and for the cross-check the measured pair again with the slow ramp. The Liberty flow
+/// measures without the cross-check (2/7 of the deck's time less; the edges it makes are the
+/// same, so are its values: see reports/performance.md); `measure_pins` (the kit test) with it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edges {
+    Measured,
+    WithSlowCheck,
+}
+
+impl Edges {
+    fn count(self) -> usize {
+        match self {
+            Edges::Measured => 4,
+            Edges::WithSlowCheck => 6,
+        }
+    }
+}
 /// Each edge's integration window starts this long before its ramp and ends this long before
 /// the next edge, s.
 const GUARD: f64 = 20e-12;
@@ -111,6 +127,23 @@ const METER_R: f64 = 1e8;
 /// Maximum time steps tried in turn (s): a run that stops with "timestep too small" is retried
 /// with the next one (the notes saw such stops vanish with a slightly different step).
 const TMAX: [f64; 3] = [2e-12, 1.7e-12, 1.1e-12];
+/// The first maximum time step of the Liberty flow's decks ([`Edges::Measured`]), before the
+/// [`TMAX`] ladder. Between the edges the step is at its maximum (at 2 ps, 1 250 of DFFHQNx1's
+/// 1 286 time points), and the charge meter makes the result independent of the step: at 5 ps
+/// the deck takes half the CPU time and the reported values moved by at most 0.03 %
+/// (reports/performance.md; 10 ps moved DFFHQNx1's D by 0.3 %). The kit test's decks with the
+/// cross-check keep 2 ps: their trapezoidal integration of the sampled current needs it.
+const TMAX_MEASURED: f64 = 5e-12;
+
+impl Edges {
+    /// Maximum time steps tried in turn, s.
+    fn tmax_ladder(self) -> Vec<f64> {
+        match self {
+            Edges::Measured => std::iter::once(TMAX_MEASURED).chain(TMAX).collect(),
+            Edges::WithSlowCheck => TMAX.to_vec(),
+        }
+    }
+}
 /// Newton's absolute current tolerance. At the default 1 pA, ngspice needed 17 iterations a
 /// time point on ICGx1 (Newton hunting at pA on weakly held internal nodes; 50 s a run); at
 /// 10 pA the run takes 4 s and the charges agree to 1e-4. 10 pA over a 500 ps window is
@@ -138,9 +171,9 @@ pub struct StateCap {
     /// Charge meter, [`SLEW_FAST`] ramp: the measured values.
     pub rise: f64,
     pub fall: f64,
-    /// Charge meter, [`SLEW_SLOW`] ramp (cross-check).
-    pub rise_slow: f64,
-    pub fall_slow: f64,
+    /// Charge meter, [`SLEW_SLOW`] ramp (cross-check; measured with [`Edges::WithSlowCheck`]).
+    pub rise_slow: Option<f64>,
+    pub fall_slow: Option<f64>,
     /// Trapezoidal integral of the sampled pin current, [`SLEW_FAST`] ramp (cross-check).
     pub rise_trapz: f64,
     pub fall_trapz: f64,
@@ -166,9 +199,10 @@ impl StateCap {
         }
     }
 
-    /// Largest relative difference between the two ramps (rise vs rise, fall vs fall).
-    pub fn slew_disagreement(&self) -> f64 {
-        rel(self.rise, self.rise_slow).max(rel(self.fall, self.fall_slow))
+    /// Largest relative difference between the two ramps (rise vs rise, fall vs fall), where
+    /// the slow ramp was measured.
+    pub fn slew_disagreement(&self) -> Option<f64> {
+        Some(rel(self.rise, self.rise_slow?).max(rel(self.fall, self.fall_slow?)))
     }
 
     /// Largest relative difference between the charge meter and the trapezoids.
@@ -205,8 +239,8 @@ impl PinCapMeasurement {
             .expect("a measurement has at least one state")
     }
 
-    pub fn slew_disagreement(&self) -> f64 {
-        self.states.iter().map(StateCap::slew_disagreement).fold(0.0, f64::max)
+    pub fn slew_disagreement(&self) -> Option<f64> {
+        self.states.iter().map(StateCap::slew_disagreement).try_fold(0.0, |a, d| Some(f64::max(a, d?)))
     }
 
     pub fn method_disagreement(&self) -> f64 {
@@ -236,10 +270,12 @@ pub fn pin_capacitances(
     vdd: f64,
     temp: f64,
 ) -> Result<Vec<PinCap>> {
-    Ok(measure_pins(kit, cache, cell, corner, vdd, temp)?.iter().map(PinCapMeasurement::pin_cap).collect())
+    let netlist = extracted_netlist(kit, cell.flavour)?;
+    let measured = measure_pins_in(kit, cache, &netlist, cell, corner, vdd, temp, Edges::Measured)?;
+    Ok(measured.iter().map(PinCapMeasurement::pin_cap).collect())
 }
 
-/// [`pin_capacitances`] with every state and the cross-check values.
+/// [`pin_capacitances`] with every state and the cross-check values (the slow ramp too).
 pub fn measure_pins(
     kit: &Kit,
     cache: &Cache,
@@ -249,11 +285,12 @@ pub fn measure_pins(
     temp: f64,
 ) -> Result<Vec<PinCapMeasurement>> {
     let netlist = extracted_netlist(kit, cell.flavour)?;
-    measure_pins_in(kit, cache, &netlist, cell, corner, vdd, temp)
+    measure_pins_in(kit, cache, &netlist, cell, corner, vdd, temp, Edges::WithSlowCheck)
 }
 
 /// [`measure_pins`] on the cell's subckt in `netlist` (the kit's extracted netlist, or a
-/// schematic netlist holding a derived cell).
+/// schematic netlist holding a derived cell), making `edges`.
+#[allow(clippy::too_many_arguments)]
 pub fn measure_pins_in(
     kit: &Kit,
     cache: &Cache,
@@ -262,12 +299,13 @@ pub fn measure_pins_in(
     corner: Corner,
     vdd: f64,
     temp: f64,
+    edges: Edges,
 ) -> Result<Vec<PinCapMeasurement>> {
     let card = kit.model_card(corner)?;
     let osdi = kit.osdi()?;
     let mut failures = Vec::new();
-    for tmax in TMAX {
-        let deck = pin_cap_deck(netlist, &card, &osdi, cell, corner, vdd, temp, tmax)?;
+    for tmax in edges.tmax_ladder() {
+        let deck = pin_cap_deck(netlist, &card, &osdi, cell, corner, vdd, temp, tmax, edges)?;
         let out = match cache.run(&deck) {
             Ok(out) => out,
             Err(e) => {
@@ -281,7 +319,7 @@ pub fn measure_pins_in(
             }
         };
         // a run that finished with unusable numbers is not retried: that is a finding
-        return parse_output(&deck, cell, vdd, &out)
+        return parse_output(&deck, cell, vdd, edges, &out)
             .with_context(|| format!("pin capacitance of {} at {corner}, {} C", cell.name, num(temp)));
     }
     bail!(
@@ -390,6 +428,7 @@ pub fn pin_cap_deck(
     vdd: f64,
     temp: f64,
     tmax: f64,
+    edges: Edges,
 ) -> Result<Deck> {
     if vdd.is_nan() || vdd <= 0.0 {
         bail!("pin capacitance of {}: Vdd must be positive, got {vdd}", cell.name);
@@ -412,7 +451,7 @@ pub fn pin_cap_deck(
         // from 0 V at the operating point, with the supply, to the rest level
         let mut pwl = vec!["0 0".to_string(), format!("{} {}", ps(POWER_UP), num(level(rest)))];
         let mut at = rest;
-        for n in 1..=EDGES {
+        for n in 1..=edges.count() {
             let t0 = edge_start(n);
             pwl.push(format!("{} {}", ps(t0), num(level(at))));
             at = !at;
@@ -459,10 +498,10 @@ pub fn pin_cap_deck(
         "pin_cap.sp",
         &[
             ("title", title.clone()),
-            ("edges", EDGES.to_string()),
+            ("edges", edges.count().to_string()),
             ("period", ps(PERIOD)),
             ("slew_fast", ps(SLEW_FAST)),
-            ("slew_slow", ps(SLEW_SLOW)),
+            ("cross_check", cross_check_comment(edges)),
             ("meter_c", format!("{METER_C:e}")),
             ("meter_r", format!("{METER_R:e}")),
             ("model_card", card.display().to_string()),
@@ -475,7 +514,7 @@ pub fn pin_cap_deck(
             ("meters", meters.join("\n")),
             ("instances", instances.join("\n")),
             ("tstep", ps(1e-12)),
-            ("tstop", ps(edge_start(EDGES + 1))),
+            ("tstop", ps(edge_start(edges.count() + 1))),
             ("tmax", ps(tmax)),
             ("vectors", vectors.join(" ")),
         ],
@@ -514,7 +553,19 @@ fn integrate(t: &[f64], y: &[f64], a: f64, b: f64) -> f64 {
     sum + 0.5 * (prev.1 + interp(t, y, b)) * (b - prev.0)
 }
 
-fn parse_output(deck: &Deck, cell: &CellInfo, vdd: f64, out: &RunOutput) -> Result<Vec<PinCapMeasurement>> {
+/// The deck's comment on its last two edges (the six-edge deck's text is what it always was,
+/// so its cached runs stay valid).
+fn cross_check_comment(edges: Edges) -> String {
+    match edges {
+        Edges::WithSlowCheck => format!(
+            "edges 3-4 are the measured pair, edges\n* 5-6 repeat the pair with a ramp of {} as the cross-check.",
+            ps(SLEW_SLOW)
+        ),
+        Edges::Measured => "edges 3-4 are the measured pair\n* (no cross-check edges).".into(),
+    }
+}
+
+fn parse_output(deck: &Deck, cell: &CellInfo, vdd: f64, edges: Edges, out: &RunOutput) -> Result<Vec<PinCapMeasurement>> {
     let tab =
         WrTable::parse(out.file("pin_cap.txt")?).with_context(|| format!("reading pin_cap.txt of {}", deck.describe()))?;
     let col = |name: &str| -> Result<Vec<f64>> {
@@ -522,7 +573,7 @@ fn parse_output(deck: &Deck, cell: &CellInfo, vdd: f64, out: &RunOutput) -> Resu
         Ok(tab.rows.iter().map(|r| r[c]).collect())
     };
     let t: Vec<f64> = tab.rows.iter().map(|r| r[0]).collect();
-    let t_end = edge_start(EDGES + 1);
+    let t_end = edge_start(edges.count() + 1);
     if t.len() < 100 || t.last().is_none_or(|&l| l < 0.999 * t_end) {
         bail!("{}: the transient ended at {:?} s, expected {t_end} s", deck.describe(), t.last());
     }
@@ -551,16 +602,16 @@ fn parse_output(deck: &Deck, cell: &CellInfo, vdd: f64, out: &RunOutput) -> Resu
                 (meter - base, integrate(&t, &i, a, b) - base)
             };
             // edges 3 and 5 leave the rest level, 4 and 6 return to it
-            let (e3, e4, e5, e6) = (charge(3), charge(4), charge(5), charge(6));
-            let (up, down, up_slow, down_slow) = if rest { (e4, e3, e6, e5) } else { (e3, e4, e5, e6) };
-            let values = [
-                ("rise", up.0),
-                ("fall", -down.0),
-                ("slow rise", up_slow.0),
-                ("slow fall", -down_slow.0),
-                ("rise (trapezoids)", up.1),
-                ("fall (trapezoids)", -down.1),
-            ];
+            let (e3, e4) = (charge(3), charge(4));
+            let (up, down) = if rest { (e4, e3) } else { (e3, e4) };
+            let slow = (edges == Edges::WithSlowCheck).then(|| {
+                let (e5, e6) = (charge(5), charge(6));
+                if rest { (e6.0, -e5.0) } else { (e5.0, -e6.0) }
+            });
+            let mut values = vec![("rise", up.0), ("fall", -down.0), ("rise (trapezoids)", up.1), ("fall (trapezoids)", -down.1)];
+            if let Some((r, f)) = slow {
+                values.extend([("slow rise", r), ("slow fall", f)]);
+            }
             for (what, c) in values {
                 if !(c.is_finite() && c > 0.0) {
                     bail!("{}: the {what} edge moved a charge of {c:e} C (sign: delivered on rises, removed on falls); expected a positive one", pin_err());
@@ -580,8 +631,8 @@ fn parse_output(deck: &Deck, cell: &CellInfo, vdd: f64, out: &RunOutput) -> Resu
                 others,
                 rise: up.0 / vdd,
                 fall: -down.0 / vdd,
-                rise_slow: up_slow.0 / vdd,
-                fall_slow: -down_slow.0 / vdd,
+                rise_slow: slow.map(|(r, _)| r / vdd),
+                fall_slow: slow.map(|(_, f)| f / vdd),
                 rise_trapz: up.1 / vdd,
                 fall_trapz: -down.1 / vdd,
                 output_moves,
@@ -660,7 +711,7 @@ mod tests {
         let text = ".SUBCKT T_ASAP7_75t_R VSS VDD D CLK Q\nMM1 Q D VSS VSS nmos_rvt l=20n nfin=1\n.ENDS\n";
         let n = crate::netlist::parse_extracted(text, "t.sp").unwrap();
         let c = latch("CLK");
-        let deck = pin_cap_deck(&n, Path::new("card.pm"), Path::new("x.osdi"), &c, Corner::TT, 0.7, 25.0, 2e-12).unwrap();
+        let deck = pin_cap_deck(&n, Path::new("card.pm"), Path::new("x.osdi"), &c, Corner::TT, 0.7, 25.0, 2e-12, Edges::WithSlowCheck).unwrap();
         let has = |s: &str| assert!(deck.text.contains(s), "no '{s}' in\n{}", deck.text);
         has("X_CLK_0 0 vdd 0 d_CLK_0 o_CLK_0_Q T_ASAP7_75t_R\n");
         has("X_CLK_1 0 vdd vdd d_CLK_1 o_CLK_1_Q T_ASAP7_75t_R\n");

@@ -42,6 +42,18 @@ pub struct Cache {
     failed_hits: AtomicUsize,
     /// ngspice time per deck template.
     times: std::sync::Mutex<std::collections::BTreeMap<String, TemplateTime>>,
+    /// Every ngspice run of a deck, in the order they ended.
+    log: std::sync::Mutex<Vec<RunRecord>>,
+}
+
+/// One ngspice run of a deck: template, label, CPU and wall time, success.
+#[derive(Clone, Debug, PartialEq, serde::Serialize)]
+pub struct RunRecord {
+    pub template: String,
+    pub label: String,
+    pub cpu: f64,
+    pub wall: f64,
+    pub ok: bool,
 }
 
 /// ngspice runs of one deck template and their wall time, successful and failed.
@@ -51,7 +63,10 @@ pub struct TemplateTime {
     pub seconds: f64,
     pub failed: usize,
     pub failed_seconds: f64,
-    /// The longest run (successful or not): seconds and deck.
+    /// ngspice CPU time of the successful and of the failed runs, s.
+    pub cpu: f64,
+    pub failed_cpu: f64,
+    /// The run with the most CPU time (successful or not): CPU seconds and deck.
     pub slowest: (f64, String),
 }
 
@@ -72,6 +87,8 @@ pub struct CacheStats {
     pub failed_seconds: f64,
     /// The same per deck template (`cell_tran.sp`, ...).
     pub by_template: Vec<(String, TemplateTime)>,
+    /// Every ngspice run of a deck.
+    pub log: Vec<RunRecord>,
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -185,7 +202,7 @@ impl Cache {
         let dir = dir.into();
         std::fs::create_dir_all(dir.join("runs")).with_context(|| format!("creating cache folder {}", dir.display()))?;
         let zero = || AtomicUsize::new(0);
-        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), times: Default::default() })
+        Ok(Cache { dir, runs: zero(), hits: zero(), failed_runs: zero(), failed_hits: zero(), times: Default::default(), log: Default::default() })
     }
 
     pub fn dir(&self) -> &Path {
@@ -215,6 +232,7 @@ impl Cache {
             run_seconds: by_template.iter().map(|t| t.1.seconds).sum(),
             failed_seconds: by_template.iter().map(|t| t.1.failed_seconds).sum(),
             by_template,
+            log: self.log.lock().map(|l| l.clone()).unwrap_or_default(),
         }
     }
 
@@ -334,7 +352,7 @@ impl Cache {
             }
             Err(f) => {
                 self.failed_hits.fetch_add(1, Ordering::SeqCst);
-                let message = format!("{}\n  (failure remembered in {})", f.message, failed.display());
+                let message = format!("{}\n  (failure remembered in {})", without_run_dir(&f.message, &outcome, &failed), failed.display());
                 Err(RunFailed { message, ..f }.into())
             }
         })
@@ -350,14 +368,19 @@ impl Cache {
         let seconds = started.elapsed().as_secs_f64();
         if let Ok(mut times) = self.times.lock() {
             let t = times.entry(deck.template.clone()).or_default();
-            if seconds > t.slowest.0 {
-                t.slowest = (seconds, deck.describe());
+            let cpu = outcome.cpu.unwrap_or(0.0);
+            if cpu > t.slowest.0 {
+                t.slowest = (cpu, deck.describe());
             }
             if result.is_ok() {
-                (t.runs, t.seconds) = (t.runs + 1, t.seconds + seconds);
+                (t.runs, t.seconds, t.cpu) = (t.runs + 1, t.seconds + seconds, t.cpu + cpu);
             } else {
-                (t.failed, t.failed_seconds) = (t.failed + 1, t.failed_seconds + seconds);
+                (t.failed, t.failed_seconds, t.failed_cpu) = (t.failed + 1, t.failed_seconds + seconds, t.failed_cpu + cpu);
             }
+        }
+        if let Ok(mut log) = self.log.lock() {
+            let cpu = outcome.cpu.unwrap_or(0.0);
+            log.push(RunRecord { template: deck.template.clone(), label: deck.label.clone(), cpu, wall: seconds, ok: result.is_ok() });
         }
         match result {
             Ok(out) => {
@@ -369,8 +392,14 @@ impl Cache {
                 self.failed_runs.fetch_add(1, Ordering::SeqCst);
                 // the run's own error is the one to report
                 if f.deterministic {
-                    if let Err(w) = Cache::store(&failed, &outcome) {
-                        eprintln!("jleak: could not remember the failure in {} ({w:#})", failed.display());
+                    match Cache::store(&failed, &outcome) {
+                        // what ngspice printed and wrote is in the remembered outcome: the run
+                        // folder goes (a cold run at -40 C left thousands of them)
+                        Ok(()) => {
+                            let _ = std::fs::remove_dir_all(&outcome.run_dir);
+                            return Err(RunFailed { message: without_run_dir(&f.message, &outcome, &failed), ..f }.into());
+                        }
+                        Err(w) => eprintln!("jleak: could not remember the failure in {} ({w:#})", failed.display()),
                     }
                 }
                 Err(f.into())
@@ -384,6 +413,18 @@ impl Cache {
         let path = self.entry_path(&self.key(&ng, deck)?);
         Ok(std::fs::metadata(path).ok().map(|m| m.len()))
     }
+}
+
+/// A failure's message with the kept run folder replaced by where its outcome is remembered,
+/// once the folder is gone.
+fn without_run_dir(message: &str, outcome: &Outcome, failed: &Path) -> String {
+    if outcome.run_dir.exists() {
+        return message.to_string();
+    }
+    message.replace(
+        &format!("run folder kept: {}", outcome.run_dir.display()),
+        &format!("run folder removed; ngspice's output and files are remembered in {}", failed.display()),
+    )
 }
 
 #[cfg(test)]
@@ -426,7 +467,9 @@ mod tests {
         let cache = Cache::at(dir.path()).unwrap();
         let bad = deck(BAD, std::time::Duration::from_secs(60));
         let first = format!("{:#}", cache.run(&bad).unwrap_err());
-        assert!(first.contains("nmos_bogus"), "{first}");
+        assert!(first.contains("nmos_bogus") && first.contains("run folder removed"), "{first}");
+        let remembered = Cache::load::<Outcome>(&cache.failure_path(&cache.key(&Ngspice::locate().unwrap(), &bad).unwrap())).unwrap();
+        assert!(!remembered.run_dir.exists() && remembered.log.contains("nmos_bogus"), "the folder of a remembered failure is removed");
         let runs = cache.runs();
         let again = format!("{:#}", cache.run(&bad).unwrap_err());
         assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
@@ -489,6 +532,7 @@ mod tests {
             log: "Warning: singular matrix: check node a\n".into(),
             files: [("out.txt".to_string(), Ok("v(a)\n1\n".to_string()))].into(),
             run_dir: dir.path().join("gone"),
+            cpu: None,
         };
         Cache::store(&cache.failure_path(&key), &outcome).unwrap();
         let out = cache.run(&good).unwrap();

@@ -134,7 +134,17 @@ impl Ngspice {
         // The limit is on ngspice's CPU time, so that which rung of a settings ladder succeeds
         // does not depend on the machine's load; wall time is limited too, at WALL_LIMITS times
         // the limit (and is the limit itself where the CPU time cannot be read).
+        let mut final_cpu = None;
         let ending = loop {
+            // an ended child that is not yet waited for still shows its final CPU time
+            if let Some(('Z', c)) = proc_state(child.id()) {
+                final_cpu = Some(c);
+                let status = child.wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))?;
+                break match status.code() {
+                    Some(code) => Ending::Exited(code),
+                    None => Ending::Signalled(status.to_string()),
+                };
+            }
             if let Some(status) = child.try_wait().with_context(|| format!("{}: waiting for ngspice", deck.describe()))? {
                 break match status.code() {
                     Some(code) => Ending::Exited(code),
@@ -150,6 +160,7 @@ impl Ngspice {
             if over {
                 let _ = child.kill();
                 let _ = child.wait();
+                final_cpu = cpu;
                 break Ending::Stopped { cpu, wall };
             }
             std::thread::sleep(std::time::Duration::from_millis(20));
@@ -161,7 +172,7 @@ impl Ngspice {
             .iter()
             .map(|name| (name.clone(), std::fs::read_to_string(dir.join(name)).map_err(|e| e.to_string())))
             .collect();
-        Ok(Outcome { ending, log: distinct_lines(&log), files, run_dir: dir })
+        Ok(Outcome { ending, log: distinct_lines(&log), files, run_dir: dir, cpu: final_cpu })
     }
 }
 
@@ -185,6 +196,9 @@ pub struct Outcome {
     pub files: BTreeMap<String, std::result::Result<String, String>>,
     /// The run folder, kept until the outcome is judged a success.
     pub run_dir: PathBuf,
+    /// CPU time (user + system) of the ngspice process, s, where it could be read.
+    #[serde(default)]
+    pub cpu: Option<f64>,
 }
 
 impl Outcome {
@@ -293,13 +307,20 @@ pub const WALL_LIMITS: f64 = 10.0;
 /// CPU time (user + system) of a running process, from `/proc/<pid>/stat` (Linux; `None`
 /// elsewhere or when it cannot be read). The kernel reports it in ticks of 1/100 s (USER_HZ).
 fn cpu_seconds(pid: u32) -> Option<f64> {
+    proc_state(pid).map(|(_, c)| c)
+}
+
+/// State letter (`R`, `S`, `Z` for an ended process not yet waited for) and CPU time of a
+/// process, from `/proc/<pid>/stat`.
+fn proc_state(pid: u32) -> Option<(char, f64)> {
     let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).ok()?;
     // fields after the command name, which is in parentheses and may hold spaces
     let rest = &stat[stat.rfind(')')? + 2..];
     let fields: Vec<&str> = rest.split_whitespace().collect();
+    let state = fields.first()?.chars().next()?;
     // utime and stime are fields 14 and 15 of the line, 12 and 13 after the name
     let ticks: u64 = fields.get(11)?.parse::<u64>().ok()? + fields.get(12)?.parse::<u64>().ok()?;
-    Some(ticks as f64 / 100.0)
+    Some((state, ticks as f64 / 100.0))
 }
 
 /// CPU time (user + system) of this process's children that have ended and been waited for

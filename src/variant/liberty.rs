@@ -13,7 +13,7 @@ use anyhow::{Context, Result};
 use super::{CellVariants, Measured};
 use crate::cell::catalogue::CellInfo;
 use crate::cell::library::{KitLibrary, library_name};
-use crate::cell::pin_cap::{farads_per_unit, measure_pins_in, pin_capacitances, PinCap};
+use crate::cell::pin_cap::{farads_per_unit, measure_pins_in, pin_capacitances, Edges, PinCap};
 use crate::kit::Kit;
 use crate::liberty::writer::{cell_group, library_group, PinCapacitance, StateValue};
 use crate::liberty::{write_group, Group};
@@ -28,7 +28,7 @@ pub fn variants_library_name(r: &CellVariants) -> String {
 
 fn schematic_caps(kit: &Kit, cache: &Cache, cell: &CellInfo, r: &CellVariants) -> Result<Vec<PinCap>> {
     let netlist = Netlist { file: format!("{} (derived schematic)", cell.name), subckts: vec![cell.subckt()] };
-    Ok(measure_pins_in(kit, cache, &netlist, cell, r.pvt.corner, r.vdd, r.pvt.temp)?.iter().map(|m| m.pin_cap()).collect())
+    Ok(measure_pins_in(kit, cache, &netlist, cell, r.pvt.corner, r.vdd, r.pvt.temp, Edges::Measured)?.iter().map(|m| m.pin_cap()).collect())
 }
 
 /// Pin capacitances of a variant (see the module documentation), F.
