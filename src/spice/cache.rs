@@ -423,7 +423,7 @@ fn without_run_dir(message: &str, outcome: &Outcome, failed: &Path) -> String {
     }
     message.replace(
         &format!("run folder kept: {}", outcome.run_dir.display()),
-        &format!("run folder removed; ngspice's output and files are remembered in {}", failed.display()),
+        &format!("run folder removed; ngspice's output and files are kept in {}", failed.display()),
     )
 }
 
