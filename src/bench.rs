@@ -35,7 +35,8 @@ pub struct Measurement {
     pub states: usize,
     pub cold: Pass,
     pub warm: Pass,
-    pub warm_forgetting_failures: Pass,
+    /// Absent when skipped (it pays every failed run of the cold pass again).
+    pub warm_forgetting_failures: Option<Pass>,
 }
 
 /// A folder under the system's temporary folder, removed when dropped.
@@ -73,16 +74,21 @@ fn pass(kit: &Kit, cache_dir: &Path, cells: &[CellInfo], pvts: &[Pvt], keep: Opt
 
 /// Runs the flow for `cells` at `pvts` cold, warm, and warm without remembered failures; every
 /// pass must write the same merged libraries, which the cold pass writes under `keep` if given.
-pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], keep: Option<&Path>) -> Result<Measurement> {
+/// `forget`: run the third pass.
+pub fn measure(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], keep: Option<&Path>, forget: bool) -> Result<Measurement> {
     let cache = Scratch::new("cache")?;
     let (cold, states) = pass(kit, &cache.0, cells, pvts, keep)?;
     let (warm, _) = pass(kit, &cache.0, cells, pvts, None)?;
-    let failed = cache.0.join("failed");
-    if failed.is_dir() {
-        std::fs::remove_dir_all(&failed).with_context(|| format!("removing {}", failed.display()))?;
-    }
-    let (warm_forgetting_failures, _) = pass(kit, &cache.0, cells, pvts, None)?;
-    if warm.merged != cold.merged || warm_forgetting_failures.merged != cold.merged {
+    let warm_forgetting_failures = if forget {
+        let failed = cache.0.join("failed");
+        if failed.is_dir() {
+            std::fs::remove_dir_all(&failed).with_context(|| format!("removing {}", failed.display()))?;
+        }
+        Some(pass(kit, &cache.0, cells, pvts, None)?.0)
+    } else {
+        None
+    };
+    if warm.merged != cold.merged || warm_forgetting_failures.as_ref().is_some_and(|p| p.merged != cold.merged) {
         bail!("a warm pass wrote other Liberty than the cold pass");
     }
     Ok(Measurement {
@@ -104,7 +110,7 @@ pub fn table(rows: &[Measurement]) -> String {
     for m in rows {
         let c = &m.cold.stats;
         s.push_str(&format!(
-            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.0} | {:.0} | {:.0} / {:.0} | {:.2} | {:.2} | {} | {:.1} ({}) |\n",
+            "| {} | {} | {} | {:.1} | {} ({}) | {:.0} / {:.0} | {:.0} | {:.0} | {:.0} / {:.0} | {:.2} | {:.2} | {} | {} |\n",
             m.cells.len(),
             m.pvts.len(),
             m.states,
@@ -120,8 +126,7 @@ pub fn table(rows: &[Measurement]) -> String {
             m.cold.seconds / m.states as f64,
             m.warm.seconds,
             m.warm.stats.runs,
-            m.warm_forgetting_failures.seconds,
-            m.warm_forgetting_failures.stats.runs,
+            m.warm_forgetting_failures.as_ref().map_or("-".into(), |p| format!("{:.1} ({})", p.seconds, p.stats.runs)),
         ));
     }
     s
@@ -166,14 +171,14 @@ fn load_average() -> String {
 
 /// Measures the first `n` of `cells` for each `n` of `sizes`, printing each profile and the
 /// table so far; the Liberty of each size's cold pass goes to `<keep>/<n>` if given.
-pub fn run(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], sizes: &[usize], keep: Option<&Path>) -> Result<()> {
+pub fn run(kit: &Kit, cells: &[CellInfo], pvts: &[Pvt], sizes: &[usize], keep: Option<&Path>, forget: bool) -> Result<()> {
     let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
     println!("{} threads (RAYON_NUM_THREADS), {cores} cores; ngspice single-threaded per process", rayon::current_num_threads());
     println!("load average before: {}", load_average());
     let mut rows = Vec::new();
     for &n in sizes {
         let chosen = cells.get(..n).with_context(|| format!("size {n}: only {} cells given", cells.len()))?;
-        let m = measure(kit, chosen, pvts, keep.map(|k| k.join(n.to_string())).as_deref())?;
+        let m = measure(kit, chosen, pvts, keep.map(|k| k.join(n.to_string())).as_deref(), forget)?;
         print!("{}", profile(&m));
         println!("load average after: {}", load_average());
         rows.push(m);

@@ -222,6 +222,9 @@ enum Command {
         /// Keep the Liberty of each size's cold pass under this folder (`<folder>/<size>/lib`).
         #[arg(long)]
         keep: Option<PathBuf>,
+        /// Skip the third pass (remembered failures deleted, every failed run paid again).
+        #[arg(long)]
+        no_forgetting: bool,
     },
     /// Plays every leakage value and pin capacitance of a written Liberty back in ngspice and
     /// compares (exit 2: values out of tolerance, 3: a simulator failure).
@@ -668,14 +671,14 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("{summary}");
         }
-        Command::Bench { flavour, pvt, cell, sizes, keep } => {
+        Command::Bench { flavour, pvt, cell, sizes, keep, no_forgetting } => {
             let kit = Kit::from_env()?;
             let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let bases = sel.bases()?;
             let all = catalogue(&kit, &flavour)?;
             let ordered: Vec<_> =
                 bases.iter().flat_map(|b| flavour.iter().filter_map(|f| all.iter().find(|c| c.base == *b && c.flavour == *f).cloned())).collect();
-            jleak::bench::run(&kit, &ordered, &pvt, &sizes, keep.as_deref())?;
+            jleak::bench::run(&kit, &ordered, &pvt, &sizes, keep.as_deref(), !no_forgetting)?;
         }
         Command::Flow { sel, lib, out } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
