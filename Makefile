@@ -99,5 +99,7 @@ fuzz:
 BENCH_THREADS ?= $(shell nproc)
 BENCH_PVT     ?= SS_150C
 BENCH_SIZES   ?= 1,3,7
+# e.g. BENCH_FLAGS="--no-forgetting --keep out/bench" (see jleak bench --help)
+BENCH_FLAGS   ?=
 bench: build
-	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --flavour R --pvt $(BENCH_PVT) --sizes $(BENCH_SIZES)
+	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --flavour R --pvt $(BENCH_PVT) --sizes $(BENCH_SIZES) $(BENCH_FLAGS)

@@ -125,25 +125,11 @@ const GUARD: f64 = 20e-12;
 const METER_C: f64 = 1e-15;
 const METER_R: f64 = 1e8;
 /// Maximum time steps tried in turn (s): a run that stops with "timestep too small" is retried
-/// with the next one (the notes saw such stops vanish with a slightly different step).
+/// with the next one (the notes saw such stops vanish with a slightly different step). Larger
+/// first steps were measured and not taken: the values depend on the step at low temperature
+/// (DFFHQNx1's D at FF -40 C: +0.16 % at 3 ps, +1.15 % at 5 ps), and the time saved depends on
+/// the cell (DLLx2 at SS 150 C took more CPU at 3 and 5 ps than at 2 ps).
 const TMAX: [f64; 3] = [2e-12, 1.7e-12, 1.1e-12];
-/// The first maximum time step of the Liberty flow's decks ([`Edges::Measured`]), before the
-/// [`TMAX`] ladder. Between the edges the step is at its maximum (at 2 ps, 1 250 of DFFHQNx1's
-/// 1 286 time points), and the charge meter makes the result independent of the step: at 5 ps
-/// the deck takes half the CPU time and the reported values moved by at most 0.03 %
-/// (reports/performance.md; 10 ps moved DFFHQNx1's D by 0.3 %). The kit test's decks with the
-/// cross-check keep 2 ps: their trapezoidal integration of the sampled current needs it.
-const TMAX_MEASURED: f64 = 5e-12;
-
-impl Edges {
-    /// Maximum time steps tried in turn, s.
-    fn tmax_ladder(self) -> Vec<f64> {
-        match self {
-            Edges::Measured => std::iter::once(TMAX_MEASURED).chain(TMAX).collect(),
-            Edges::WithSlowCheck => TMAX.to_vec(),
-        }
-    }
-}
 /// Newton's absolute current tolerance. At the default 1 pA, ngspice needed 17 iterations a
 /// time point on ICGx1 (Newton hunting at pA on weakly held internal nodes; 50 s a run); at
 /// 10 pA the run takes 4 s and the charges agree to 1e-4. 10 pA over a 500 ps window is
@@ -304,7 +290,7 @@ pub fn measure_pins_in(
     let card = kit.model_card(corner)?;
     let osdi = kit.osdi()?;
     let mut failures = Vec::new();
-    for tmax in edges.tmax_ladder() {
+    for tmax in TMAX {
         let deck = pin_cap_deck(netlist, &card, &osdi, cell, corner, vdd, temp, tmax, edges)?;
         let out = match cache.run(&deck) {
             Ok(out) => out,
