@@ -16,7 +16,165 @@ column (CPU time of the ngspice processes, from `/proc/self/stat`) depends much 
 siblings are shared) and is the cost to extrapolate from. The tables below were measured before
 the changes described under "Profile" (same decks and CPU; the warm times are now lower). "ngspice wall" sums each process's wall time.
 
-## Cost growth: cells at one corner (R, SS 150 C)
+## Cold cost before and after the speed work (issue 8, second round)
+
+**Conditions of this round.** The machine's load average was 5-8 for the first "before" runs
+and 12-27 for the rest (other agents and these runs). Wall times are given but mean little.
+The leakage decks did not change in this round, yet at SS 150 C they took 90.2 s of CPU in
+the before run (load 5-8) and 112.7 s in the after run (load 11.4-14.7): CPU time itself
+grows with the load here (SMT siblings and caches are shared), by about 25 %. Compare CPU
+of runs made at similar load, or correct by that factor, as done below where said.
+
+What changed (branch `speed`):
+
+1. **The Liberty flow's pin-capacitance decks make 4 edges, not 6**: the slow-ramp cross-check
+   pair (edges 5-6) is measured only by `measure_pins`, which the kit test
+   (`tests/pin_cap_kit.rs`) uses and still asserts; `pin_capacitances` (the Liberty flow and
+   the variants) uses `Edges::Measured`. The transient stops at 2.5 ns instead of 3.5 ns; the
+   first four edges are the same, and so are the values (below). The six-edge deck's text is
+   unchanged, so its cached runs stay valid.
+2. **Measured and not taken: a larger maximum step** for those decks. At SS 150 C 5 ps halved
+   the CPU of DFFHQNx1's and ICGx1's decks and moved no value by more than 0.03 %, but at FF
+   -40 C it moved DFFHQNx1's and DFFLQNx1's D by +1.15 % (3 ps: +0.16 %), and for DLLx2 at SS
+   150 C it cost more CPU (2, 3, 5 ps: 36.5, 44.3, 46.4 s, run side by side): larger steps
+   there cost more Newton iterations than they save time points. The step stays 2 ps.
+3. **Measuring**: the runner records each ngspice process's CPU time (read from
+   `/proc/<pid>/stat` once the process has ended and before it is reaped, so it is exact), the
+   cache sums it per deck kind, and `jleak bench` prints CPU and wall time per deck kind, the
+   **longest chain** (the CPU of the decks of one cell and corner that must run one after
+   another: its leakage ladder, or its pin-capacitance deck with its retries) and the computed
+   time on 8 and 2 quiet cores, `max(CPU / cores, longest chain)`. `--keep DIR` keeps each
+   cold pass's Liberty (to compare builds), `--flavour R,L,SL` takes several flavours,
+   `--no-forgetting` skips the third pass, which pays every failed run again (3 072 s of wall
+   time in the before run at FF -40 C below; `make bench BENCH_FLAGS=--no-forgetting`).
+4. Failed runs whose outcome the cache remembers no longer leave their run folder in
+   `/tmp/jleak-spice` (8 000 folders, 250 MB there when looked at): the remembered outcome
+   holds ngspice's output and files, and the message names it (runs not remembered, such as
+   those stopped by the wall-time limit under load, still keep theirs). In the settle error a
+   single state's operating-point ladder is quoted once, not twice (its "together" and "alone"
+   parts were the same ladder, the second served from the cache).
+
+### Per deck kind, the 7 R cells (DHLx1 ... SDFHx2) at one corner, `RAYON_NUM_THREADS=3`
+
+ngspice CPU seconds summed over the cold pass, and in brackets the summed wall time of the
+ngspice processes.
+
+| corner | deck kind | before: runs, CPU s (wall s) | failed before | after: runs, CPU s (wall s) | failed after |
+|---|---|---|---|---|---|
+| SS 150 C | `cell_op.sp` | 7, 2.7 (2.9) | 0 | 7, 3.5 (11.4) | 0 |
+| SS 150 C | `cell_tran.sp` | 7, 87.5 (88.2) | 0 | 7, 109.2 (311.8) | 0 |
+| SS 150 C | `pin_cap.sp` | 7, **436.6** (473.3) | 0 | 7, **357.8** (953.7) | 0 |
+| SS 150 C | all (cold wall, load) | **527** (262 s, load 4.7-8.1) | | **471** (496 s, load 11.4-14.7) | |
+| FF -40 C | `cell_op.sp` | 99, 57.4 (147.7) | 116, 991.2 (2600.5) | 99, 55.5 (240.7) | 116, 971.6 (4082.0) |
+| FF -40 C | `cell_tran.sp` | 94, 38.7 (104.5) | 128, 470.6 (1284.0) | 94, 36.9 (152.4) | 128, 445.4 (1922.7) |
+| FF -40 C | `pin_cap.sp` | 7, 467.6 (1189.0) | 1, 70.5 (134.8) | 7, **345.8** | **0** |
+| FF -40 C | all (cold wall, load) | **2 101** (2 524 s, load 9-20) | | **1 855** | |
+
+The FF -40 C after column is put together: its leakage decks are those of a bench run of the
+build with 5 ps pin-capacitance decks (the leakage decks are the final ones; load 12-23), its
+pin-capacitance decks were run one cell at a time with the final build (load 11-15; SDFHx2's
+deck now runs at the first rung, where the six-edge one stopped with "timestep too small" at
+2 ps and needed 1.7 ps). Per cell (CPU s, SS 150 C / FF -40 C): DHLx1 5.2 / 5.6, DFFHQNx1
+12.4 / 11.2, ICGx1 29.8 / 30.8, DLLx2 33.5 / 7.6, DFFLQNx1 11.9 / 10.1, DFFASRHQNx1 139.4 /
+130.9, SDFHx2 128.0 / 149.6.
+
+The pin-capacitance decks lost 2/7 of their simulated time; their CPU went from 436.6 s to
+357.8 s at SS 150 C (-18 %, at the higher load; -34 % corrected by the leakage decks' +25 %) and from 538.1 s (with the failed rung) to 345.8 s at FF -40 C
+(-36 %). At -40 C the cold pass is dominated by failing ladders (73 % of its CPU before, 76 %
+after), which this round did not reduce.
+
+### Three sizes (R, SS 150 C): how cost grows
+
+| cells | states | before: CPU s (pin cap), longest chain | after: CPU s (pin cap), longest chain | after on 8 / 2 quiet cores (computed) | cold wall s before / after |
+|---|---|---|---|---|---|
+| 1 (DHLx1) | 6 | 10 (8.1), 8 | 7 (5.7), 6 | 6 / 6 s | 8.5 / 10.2 |
+| 3 (+ DFFHQNx1, ICGx1) | 26 | 73 (56.4), 39 | 64 (48.9), 30 | 30 / 32 s | 47.4 / 67.5 |
+| 7 (+ DLLx2, DFFLQNx1, DFFASRHQNx1, SDFHx2) | 92 | 527 (436.6), 172 | 471 (357.8), 131 | 131 / 235 s | 262.1 / 495.7 |
+
+Before at load 4.7-8.1, after at load 11.4-14.7 (`jleak bench --flavour R --pvt SS_150C --sizes
+1,3,7 --no-forgetting`); warm passes 0.06-0.36 s, no ngspice run.
+
+Cost grows with the device instances simulated (states x devices for the leakage decks,
+pins x 2^(inputs-1) instances of the extracted cell for pin capacitance), not with the count
+of states. The longest chain is DFFASRHQNx1's pin-capacitance deck (32 instances) at hot
+corners (172 s of CPU before, 131 s after) and SDFHx2's leakage ladder at -40 C (736 s
+before, 689 s after).
+
+### Equal results
+
+Before: the Liberty of all 189 cell-corners written by the before build from the shared cache
+(`jleak liberty --cell all --flavour R,L,SL --corner SS,FF --temp -40,125,150 --shipped`, no
+ngspice run; a second run was byte-identical). After, compared value by value (leakage per
+state and `cell_leakage_power`, pin `capacitance`, `rise_capacitance`, `fall_capacitance`):
+
+| selection | leakage values | largest leakage change | pin-capacitance values | largest pin-capacitance change |
+|---|---|---|---|---|
+| R, SS 150 C, 7 cells (final bench, Liberty kept) | 99 | 0 (identical) | 57 | 0 (identical at Liberty's 6 digits) |
+| R, FF -40 C, 7 cells, leakage (bench with unchanged leakage decks) | 99 | 0 (identical) | | |
+| R, FF -40 C, 7 cells, pin capacitance (final decks, cell by cell) | | | 38 (rise and fall of 19 pins) | 0.000 % (identical at Liberty's 6 digits) |
+
+With 5 ps (not taken) the largest changes were 0.024 % at SS 150 C and 1.16 % at FF -40 C.
+Tests (with `JLEAK_CACHE=/work/jleak-cache`): the 145 unit tests, `pin_cap_kit` (cross-check
+decks unchanged; worst error against the kit 3.7 % as before), `validate_sample` (the written
+Liberty replayed in ngspice), `validate_faults`, `sta_liberty`, `interrupted_flow` and
+`variants_sample` pass.
+
+### The whole product, 21 cells x 9 corners (computed, not measured)
+
+Not run cold here: at this load, with 3 threads, it would have taken hours. Per flavour and
+corner the 7 cells cost (after) 471 s of CPU at SS 150 C and 1 855 s at FF -40 C. With the
+seven corners above 0 C (SS/FF 125 and 150 C, SS 100 C, TT 25 C, FF 0 C) costing like SS 150 C
+and the two at -40 C like FF -40 C, and L and SL like R:
+
+| | before | after |
+|---|---|---|
+| CPU s, 189 cell-corners | 3 x (7 x 527 + 2 x 2 101) = 23 673 | 3 x (7 x 471 + 2 x 1 855) = 21 021 |
+| 8 quiet cores: CPU / 8 (the longest chain, 736 / 689 s, is shorter) | 49 min | 44 min (40 min with the SS 150 C CPU corrected for the load) |
+| 2 cores: CPU / 2 | 3.3 h | 2.9 h |
+
+These are computations (CPU shared out evenly, no load; the after CPU at SS 150 C measured at
+a higher load than the before), and FF 0 C has failing ladders too, so they are lower bounds.
+**The 2-minute cold target on 8 cores is not met**, by a factor of about 22: it needs
+about 960 s of CPU for all 189 cell-corners, 5 s per cell-corner, against about 67 s
+(hot) and 265 s (-40 C) per cell-corner now.
+
+Warm, measured: the whole product (189 cell files, 27 merged libraries) from the shared cache,
+no ngspice started: 9.5 s wall, 10.3 s of CPU, `RAYON_NUM_THREADS=3`, load 12-15 (before build;
+byte-identical to its cold Liberty). The 5 s warm target is plausible on quiet cores but not
+shown here.
+
+### Where the cold time is now, and what is left
+
+- **Failed rungs at -40 C**: 1 417 of the 1 855 s of CPU at FF -40 C. Almost all failed
+  operating points end in NaN node voltages (87 of the 116 in the before run; the rest stopped
+  at the 10 s CPU limit), each after about 7.5 s: direct Newton, dynamic and true gmin
+  stepping, source stepping, and a 10 µs "transient op" (4.6 of the 7.5 s on a DFFHQNx1
+  state). Checked and rejected, as they change results or are unproven:
+  - *Stop a ladder at its first NaN*: wrong. Of 67 single-state operating points that failed
+    with NaN at the first rung (reltol 1e-5), 58 did not fail at the next (default reltol;
+    matched by deck text among the kept failed runs of the before run).
+  - *Skip the first rung at -40 C*: changes the values of the states where it converges.
+  - *Turn the transient op off* (`optran 1 1 1 100n 0 0`): ngspice then reports the
+    operating point "finished successfully" on the NaN circuit. Source stepping off saved
+    nothing (7.48 s against 7.57 s). None of the 1 314 successful `cell_op.sp` runs in the
+    shared cache used source stepping or the transient op, so a way to stop them that does not
+    fake a success would keep every value; ngspice 45 offers none found here.
+- **SDFHx2's leakage at -40 C** is the longest chain: its 32-state transient fails at both
+  rungs, then each state runs its own transient and operating-point ladders and, where the
+  operating point fails, longer holds.
+- **Leakage transients** are about a quarter of the hot cost. ICGx1's (12 states) takes 767
+  time points, 58 % of them in the 1.6 ns switching sequence (the breakpoint schedule restarts
+  at 2 ps after each input change). Its hold is not the cost: raising `tstep` left the 767
+  points unchanged.
+- Not tried: splitting a cell's pin-capacitance deck per pin (no CPU saved, a shorter longest
+  chain); pin capacitance in every state of the other inputs at one reference corner and in
+  the worst state only at the others (a method change, to be proven first).
+
+## Earlier measurements (first round)
+
+The sections below are the first round's, before the changes above.
+
+### Cost growth: cells at one corner (R, SS 150 C)
 
 | cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | ngspice CPU s | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -34,7 +192,7 @@ devices x instances over both decks: 160, 1 024 and 5 184 device-instances for t
 and 0.031, 0.044 and 0.048 s of ngspice CPU per device-instance: close to linear in that count
 (the extracted netlists of the larger cells carry more parasitics per device).
 
-## Cells x corners: DHLx1 R at the six sign-off corners
+### Cells x corners: DHLx1 R at the six sign-off corners
 
 | cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | ngspice CPU s | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -44,7 +202,7 @@ SS/FF x 150/125/-40 C. At SS 150 C alone the cell costs 5 s of CPU; the six corn
 not 30: at -40 C the operating points and transients fail on several rungs of their settings
 ladders before one succeeds (21 of 62 runs failed, 58 s of the 111 s of ngspice wall time).
 
-## Failure-heavy corner: R at FF -40 C
+### Failure-heavy corner: R at FF -40 C
 
 | cells | corners | states | cold s | cold ngspice runs (failed) | ngspice wall s ok / failed | cold s per state | warm s | warm ngspice runs | warm s, failures forgotten (runs) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -59,7 +217,7 @@ under load, which were not remembered. Time limits now count CPU time (reports/r
 which rung succeeds no longer depends on the load, and a rung that uses its whole limit is
 remembered.
 
-## Profile: where the time goes
+### Profile: where the time goes
 
 - **Pin capacitance is three quarters of the cold cost** at SS 150 C: for the 7 cells,
   `decks/pin_cap.sp` 306 s of ngspice wall time, `decks/cell_tran.sp` 99 s, `decks/cell_op.sp`
@@ -86,7 +244,7 @@ cores. A repeat of the 7-cell cold run with it, at load 12-13, took 226 s (310 s
 250 s in the run above): on this shared machine even CPU time moves by a quarter with the load
 (SMT siblings and caches are shared), so single large runs do not resolve such a change.
 
-Two measured options, not applied (they change the pin-capacitance method, whose owner decides):
+Two measured options (option 1 was applied in the second round, above):
 
 1. Drop the cross-check edges 5-6 (the slow ramp) from production pin-capacitance decks and keep
    that cross-check in `tests/pin_cap_kit.rs`: on SDFHx2's CLK pin (8 instances, SS 150 C) the
@@ -98,7 +256,7 @@ Two measured options, not applied (they change the pin-capacitance method, whose
    instances), but the longest job becomes a quarter, which shortens the tail of a cold run on
    many cores.
 
-## The whole product, 21 cells x 9 corners (extrapolated, not measured)
+### The whole product, 21 cells x 9 corners (extrapolated, not measured)
 
 Not run here (the machine is shared; the lead runs `make liberty`). When looked at (08:10 UTC)
 the lead's run, started about 07:35, had written 112 of the 189 cell files and no merged library,
