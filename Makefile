@@ -75,11 +75,11 @@ validate: build
 	  $(JLEAK) validate out/validate/lib/jleak_SEQ_$${t#*:}_SS_150C.lib --flavour $${t%%:*} --corner SS --temp 150 --table || exit $$?; \
 	done
 
-# Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1 and DHLx1:
+# Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1, DHLx1 and ICGx1:
 # leakage in active and sleep mode, retention, clock-to-output delay (out/variants/*.json), their
 # Liberty (out/variants/lib/) and reports/variants.md with its plot.
 variants: build
-	$(JLEAK) variants --cell DFFHQNx1,DHLx1 --flavour $(FLAVOURS) --pvt SS_125C,SS_150C,FF_M40C --out out/variants
+	$(JLEAK) variants --cell DFFHQNx1,DHLx1,ICGx1 --flavour $(FLAVOURS) --pvt SS_125C,SS_150C,FF_M40C --out out/variants
 	$(JLEAK) variants-publish --results out/variants --lib-out out/variants/lib --report reports/variants.md
 
 reports: fit stacks kit-compare components

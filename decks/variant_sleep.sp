@@ -5,7 +5,9 @@
 * active mode (SLEEP=0, one change per {{step}} s, {{edge}} s edges), then SLEEP rises at
 * {{t_sleep}} s and stays high until {{t_wake}} s, then falls, and the cell runs active until
 * {{tstop}} s.
-* - Sleep leakage: the VDD branch currents averaged over the last half of the sleep window.
+* - Sleep leakage: each branch current's time average (meas AVG, over ngspice's own time
+*   points) over the last half of the sleep window, and the VDD current's over each of its
+*   two quarters (the settle check); written to sleep_avg.txt.
 * - Retention: the outputs at {{tstop}} s against the state's expected outputs.
 * Rails shifted (VDD at ngspice's ground, VSS at -Vdd) so that the VDD branch currents are not
 * quantised (see cell_op.sp), or plain (VSS at ground) where a shifted start failed. The run
@@ -26,5 +28,6 @@ set wr_vecnames
 option temp={{temp}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 wrdata sleep.txt {{vectors}}
+{{measures}}
 .endc
 .end

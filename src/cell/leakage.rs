@@ -402,7 +402,7 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
 }
 
 /// The `meas` name of a current's time average: `i(VDD3)` -> `avg_vdd3`.
-fn average_name(current: &str) -> String {
+pub(crate) fn average_name(current: &str) -> String {
     format!("avg_{}", current.trim_start_matches("i(").trim_end_matches(')').to_ascii_lowercase())
 }
 
@@ -603,13 +603,13 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
 
 /// The settle test of [`from_holds`]: the halves of a hold's window, its mean, and the mean of
 /// the previous (ten times shorter) hold.
-fn hold_settled((first, second): (f64, f64), mean: f64, previous: Option<f64>) -> bool {
+pub(crate) fn hold_settled((first, second): (f64, f64), mean: f64, previous: Option<f64>) -> bool {
     (second / first - 1.0).abs() < TRAN_SETTLED || previous.is_some_and(|p| (mean / p - 1.0).abs() < TRAN_SETTLED)
 }
 
 /// Relative change of the mean VDD current (between the halves of a hold's window, or between
 /// two holds a decade apart) below which a transient-sampled state is settled.
-const TRAN_SETTLED: f64 = 0.005;
+pub(crate) const TRAN_SETTLED: f64 = 0.005;
 
 /// A state's leakage from the end of a transient hold, with the mean VDD current over the two
 /// halves of the written window (the settle check is the caller's): an error if the outputs

@@ -9,7 +9,6 @@ use super::table::FinCaps;
 use crate::cell::catalogue::CellInfo;
 use crate::cell::leakage::{pg, EDGE, OUTPUT_LOAD, POWER_UP, STEP};
 use crate::cell::states::CellState;
-use crate::kit::MosType;
 
 /// A node: solved for (free) or driven (fixed).
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -18,11 +17,12 @@ pub enum Node {
     Fixed(usize),
 }
 
-/// A device: terminals drain, gate, source, bulk.
+/// A device: its model (index into the run's device models, see [`Circuit::of`]), terminals
+/// drain, gate, source, bulk.
 #[derive(Clone, Debug)]
 pub struct Dev {
     pub name: String,
-    pub mos: MosType,
+    pub model: usize,
     pub nfin: f64,
     pub nodes: [Node; 4],
 }
@@ -73,8 +73,10 @@ pub const VDD: usize = 0;
 pub const VSS: usize = 1;
 
 impl Circuit {
-    /// The cell in state `state`, with caps per fin `[nmos, pmos]`.
-    pub fn of(cell: &CellInfo, state: &CellState, vdd: f64, caps: &[FinCaps; 2]) -> Result<Circuit> {
+    /// The cell in state `state`; `models` names the device models (lower case) the solver has,
+    /// `caps` their capacitances per fin, in the same order. A device of a model not in `models`
+    /// is an error.
+    pub fn of(cell: &CellInfo, state: &CellState, vdd: f64, models: &[String], caps: &[FinCaps]) -> Result<Circuit> {
         let (vdd_pin, vss_pin) = (pg(cell, "VDD")?, pg(cell, "VSS")?);
         let mut fixed = vec![vdd_pin.to_ascii_lowercase(), vss_pin.to_ascii_lowercase()];
         fixed.extend(state.inputs.iter().map(|(p, _)| p.to_ascii_lowercase()));
@@ -110,25 +112,21 @@ impl Circuit {
         let mut devices = Vec::new();
         let mut cap_list = Vec::new();
         for d in &cell.devices {
-            let mos = if d.model.to_ascii_lowercase().starts_with("pmos") {
-                MosType::P
-            } else if d.model.to_ascii_lowercase().starts_with("nmos") {
-                MosType::N
-            } else {
-                bail!("cell {}: device {} has model {}, neither nmos nor pmos", cell.name, d.name, d.model);
+            let Some(model) = models.iter().position(|m| m.eq_ignore_ascii_case(&d.model)) else {
+                bail!("cell {}: device {} has model {}, for which the solver has no tables (has {models:?})", cell.name, d.name, d.model);
             };
             if (d.l - 20e-9).abs() > 1e-12 {
                 bail!("cell {}: device {} has l={} m; the solver tables are for l=20 nm", cell.name, d.name, d.l);
             }
             let nodes = [node(&d.drain), node(&d.gate), node(&d.source), node(&d.bulk)];
-            let c = caps[mos as usize];
+            let c = caps[model];
             let nfin = d.nfin as f64;
             cap_list.push(Cap { a: nodes[1], b: nodes[2], farads: nfin * c.cgs });
             cap_list.push(Cap { a: nodes[1], b: nodes[0], farads: nfin * c.cgd });
             if c.cgb > 0.0 {
                 cap_list.push(Cap { a: nodes[1], b: nodes[3], farads: nfin * c.cgb });
             }
-            devices.push(Dev { name: d.name.clone(), mos, nfin, nodes });
+            devices.push(Dev { name: d.name.clone(), model, nfin, nodes });
         }
         let mut outputs = Vec::new();
         for (pin, want) in &state.outputs {

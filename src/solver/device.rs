@@ -173,7 +173,7 @@ pub(crate) mod tests {
             }
         }
         let grids = [-40.0, 25.0, 150.0].map(|temp| Grid { temp, values: values.clone() }).to_vec();
-        DeviceTables { flavour: Flavour::R, corner: Corner::TT, vg, vs, vds, grids: [grids.clone(), grids] }
+        DeviceTables { family: Flavour::R.into(), corner: Corner::TT, vg, vs, vds, grids: [grids.clone(), grids] }
     }
 
     #[test]

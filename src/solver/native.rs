@@ -6,25 +6,35 @@ use rayon::prelude::*;
 
 use super::circuit::{Circuit, VDD, VSS};
 use super::device::DeviceModel;
-use super::table::{fin_caps, shared_tables};
+use super::table::{fin_caps, shared_tables, Family, FinCaps};
 use super::transient::{settle, Run};
 use crate::cell::leakage::{LeakageJob, SettledBy, StateLeakage};
 use crate::cell::states::{Behaviour, CellState};
-use crate::kit::MosType;
 use crate::spice::Cache;
 
-/// Everything a job's states share: device models at the job's temperature, and caps.
+/// Everything a job's states share: the models of the cell's devices at the job's temperature
+/// (one per model name, of whatever families the cell mixes), and their caps per fin.
 pub struct Prepared {
-    pub models: [DeviceModel; 2],
-    pub caps: [super::table::FinCaps; 2],
+    /// Model names, lower case, sorted; `models` and `caps` in the same order.
+    pub names: Vec<String>,
+    pub models: Vec<DeviceModel>,
+    pub caps: Vec<FinCaps>,
 }
 
+/// Loads the tables of every family the job's cell uses (a sleepy-keeper variant mixes the
+/// cell's flavour with a higher-Vt one).
 pub fn prepare(cache: &Cache, job: &LeakageJob) -> Result<Prepared> {
-    let tables = shared_tables(job.kit, cache, job.cell.flavour, job.corner, job.temp)?;
-    Ok(Prepared {
-        models: [DeviceModel::new(&tables, MosType::N, job.temp)?, DeviceModel::new(&tables, MosType::P, job.temp)?],
-        caps: fin_caps(job.kit, cache, job.cell.flavour, job.corner, job.vdd)?,
-    })
+    let mut names: Vec<String> = job.cell.devices.iter().map(|d| d.model.to_ascii_lowercase()).collect();
+    names.sort();
+    names.dedup();
+    let (mut models, mut caps) = (Vec::new(), Vec::new());
+    for name in &names {
+        let (mos, family) = Family::of_model(name).with_context(|| format!("cell {}", job.cell.name))?;
+        let tables = shared_tables(job.kit, cache, family, job.corner, job.temp)?;
+        models.push(DeviceModel::new(&tables, mos, job.temp)?);
+        caps.push(fin_caps(job.kit, cache, family, job.corner, job.vdd)?[mos as usize]);
+    }
+    Ok(Prepared { names, models, caps })
 }
 
 /// A settled state: its leakage, the circuit and the run.
@@ -43,8 +53,8 @@ fn logic(v: f64, vdd: f64) -> Option<bool> {
 /// Settles one state and checks its outputs.
 pub fn settle_state(job: &LeakageJob, prep: &Prepared, state: &CellState) -> Result<Settled> {
     let what = || format!("{}, state {}: own solver", job.describe(), state.label());
-    let circuit = Circuit::of(job.cell, state, job.vdd, &prep.caps).with_context(what)?;
-    let run = settle(&circuit, [&prep.models[0], &prep.models[1]]).with_context(what)?;
+    let circuit = Circuit::of(job.cell, state, job.vdd, &prep.names, &prep.caps).with_context(what)?;
+    let run = settle(&circuit, &prep.models).with_context(what)?;
     let end = run.last();
     for (pin, node, want) in &circuit.outputs {
         let v = end.v[*node];

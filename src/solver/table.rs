@@ -28,6 +28,62 @@ use crate::spice::{deck::num, render, Cache, Deck, WrTable};
 /// proof (src/solver/proof.rs) holds them out, as the stack proof does.
 pub const TABLE_TEMPS: [f64; 6] = [-40.0, 25.0, 50.0, 75.0, 100.0, 150.0];
 
+/// A threshold family of the kit's device models: a cell flavour (`nmos_rvt`, ...) or the SRAM
+/// devices (`nmos_sram`, `pmos_sram`), which the sleepy-keeper variant of an R cell uses. A
+/// circuit may mix families; each has its own tables.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Family {
+    Cell(Flavour),
+    Sram,
+}
+
+impl Family {
+    fn suffix(self) -> &'static str {
+        match self {
+            Family::Cell(f) => f.model_suffix(),
+            Family::Sram => "sram",
+        }
+    }
+
+    /// `nmos_rvt`, `pmos_sram`.
+    pub fn model_name(self, mos: MosType) -> String {
+        let p = match mos {
+            MosType::N => "nmos",
+            MosType::P => "pmos",
+        };
+        format!("{p}_{}", self.suffix())
+    }
+
+    /// The type and family of a device model name of the kit (case-insensitive).
+    pub fn of_model(model: &str) -> Result<(MosType, Family)> {
+        let m = model.to_ascii_lowercase();
+        let families = Flavour::ALL.iter().map(|f| Family::Cell(*f)).chain([Family::Sram]);
+        for family in families {
+            for mos in MosType::ALL {
+                if family.model_name(mos) == m {
+                    return Ok((mos, family));
+                }
+            }
+        }
+        bail!("device model {model}: not one the solver has tables for (nmos/pmos of rvt, lvt, slvt, sram)")
+    }
+}
+
+impl From<Flavour> for Family {
+    fn from(f: Flavour) -> Family {
+        Family::Cell(f)
+    }
+}
+
+impl std::fmt::Display for Family {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Family::Cell(flavour) => write!(f, "{flavour}"),
+            Family::Sram => f.write_str("SRAM"),
+        }
+    }
+}
+
 /// Scale of the asinh transform of the secondary currents, A.
 pub const I_SCALE: f64 = 1e-15;
 
@@ -67,10 +123,10 @@ pub struct Grid {
     pub values: Vec<[f64; 4]>,
 }
 
-/// The tables of one flavour and corner: nmos and pmos at every swept temperature.
+/// The tables of one family and corner: nmos and pmos at every swept temperature.
 #[derive(Clone, Debug)]
 pub struct DeviceTables {
-    pub flavour: Flavour,
+    pub family: Family,
     pub corner: Corner,
     pub vg: Vec<f64>,
     pub vs: Vec<f64>,
@@ -92,13 +148,13 @@ impl DeviceTables {
             return Ok(g.clone());
         }
         if !(-40.0 - 1e-9..=150.0 + 1e-9).contains(&temp) {
-            bail!("{} {} {}: {temp} C is outside the swept temperatures {TABLE_TEMPS:?}", self.flavour, self.corner, mos);
+            bail!("{} {} {}: {temp} C is outside the swept temperatures {TABLE_TEMPS:?}", self.family, self.corner, mos);
         }
         let inv = |t: f64| 1.0 / (t + 273.15);
         let mut near: Vec<&Grid> = grids.iter().collect();
         near.sort_by(|a, b| (inv(a.temp) - inv(temp)).abs().total_cmp(&(inv(b.temp) - inv(temp)).abs()));
         if near.len() < 3 {
-            bail!("{} {} {}: {} swept temperatures, three are needed", self.flavour, self.corner, mos, near.len());
+            bail!("{} {} {}: {} swept temperatures, three are needed", self.family, self.corner, mos, near.len());
         }
         let (x, pts) = (inv(temp), &near[..3]);
         let xs: Vec<f64> = pts.iter().map(|g| inv(g.temp)).collect();
@@ -159,9 +215,9 @@ pub const GROUP: usize = 7;
 
 /// The sweep deck of one device type of a flavour and corner at one temperature, for the
 /// drain-source voltages `vds_axis()[group]`.
-pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Deck> {
+pub fn devices_deck(kit: &Kit, family: Family, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Deck> {
     let card = kit.model_card(corner)?;
-    let model = mos.model_name(flavour);
+    let model = family.model_name(mos);
     let vds = vds_axis();
     let mut devices = Vec::new();
     let mut vectors = Vec::new();
@@ -203,7 +259,7 @@ pub fn devices_deck(kit: &Kit, flavour: Flavour, corner: Corner, temp: f64, mos:
 
 /// Runs (or reads from the cache) the sweeps of one flavour and corner at `temps`, decks in
 /// parallel, and builds its tables.
-pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temps: &[f64]) -> Result<DeviceTables> {
+pub fn device_tables(kit: &Kit, cache: &Cache, family: Family, corner: Corner, temps: &[f64]) -> Result<DeviceTables> {
     use rayon::prelude::*;
     let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
     let groups: Vec<std::ops::Range<usize>> = (0..vds.len()).step_by(GROUP).map(|s| s..(s + GROUP).min(vds.len())).collect();
@@ -213,7 +269,7 @@ pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner,
             units.extend(groups.iter().map(|g| (t, m, g.clone())));
         }
     }
-    let parts: Vec<Vec<(usize, [f64; 4])>> = units.par_iter().map(|(t, m, g)| group_values(kit, cache, flavour, corner, *t, *m, g.clone())).collect::<Result<_>>()?;
+    let parts: Vec<Vec<(usize, [f64; 4])>> = units.par_iter().map(|(t, m, g)| group_values(kit, cache, family, corner, *t, *m, g.clone())).collect::<Result<_>>()?;
     let mut grids: [Vec<Grid>; 2] = [Vec::new(), Vec::new()];
     for &temp in temps {
         for m in MosType::ALL {
@@ -227,12 +283,12 @@ pub fn device_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner,
             }
             extrapolate_unswept(&mut values, &vs, &vds, vg.len())?;
             if values.iter().any(|v| v.iter().any(|x| !x.is_finite())) {
-                bail!("{flavour} {corner} {m} {temp} C: the table has points without a value");
+                bail!("{family} {corner} {m} {temp} C: the table has points without a value");
             }
             grids[m as usize].push(Grid { temp, values });
         }
     }
-    Ok(DeviceTables { flavour, corner, vg, vs, vds, grids })
+    Ok(DeviceTables { family, corner, vg, vs, vds, grids })
 }
 
 /// Entries beyond [`V_MAX`]: linear in Vds from the last two swept ones.
@@ -255,8 +311,8 @@ fn extrapolate_unswept(values: &mut [[f64; 4]], vs: &[f64], vds: &[f64], n_vg: u
 }
 
 /// The stored values (table index, quantities) of one deck's devices.
-fn group_values(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Vec<(usize, [f64; 4])>> {
-    let deck = devices_deck(kit, flavour, corner, temp, mos, group.clone())?;
+fn group_values(kit: &Kit, cache: &Cache, family: Family, corner: Corner, temp: f64, mos: MosType, group: std::ops::Range<usize>) -> Result<Vec<(usize, [f64; 4])>> {
+    let deck = devices_deck(kit, family, corner, temp, mos, group.clone())?;
     let out = cache.run(&deck)?;
     let (vg, vs, vds) = (bias_axis(), bias_axis(), vds_axis());
     let name = "devices.txt";
@@ -327,16 +383,16 @@ pub fn temps_for(temp: f64) -> Vec<f64> {
 
 /// [`device_tables`] at the temperatures needed for `temp` ([`temps_for`]), read once per
 /// process.
-pub fn shared_tables(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, temp: f64) -> Result<Arc<DeviceTables>> {
-    type Key = (Flavour, Corner, Vec<i64>);
+pub fn shared_tables(kit: &Kit, cache: &Cache, family: Family, corner: Corner, temp: f64) -> Result<Arc<DeviceTables>> {
+    type Key = (Family, Corner, Vec<i64>);
     static TABLES: OnceLock<Mutex<HashMap<Key, Arc<DeviceTables>>>> = OnceLock::new();
     let temps = temps_for(temp);
-    let key = (flavour, corner, temps.iter().map(|t| (t * 1e3).round() as i64).collect());
+    let key = (family, corner, temps.iter().map(|t| (t * 1e3).round() as i64).collect());
     let map = TABLES.get_or_init(|| Mutex::new(HashMap::new()));
     if let Some(t) = map.lock().unwrap().get(&key) {
         return Ok(t.clone());
     }
-    let t = Arc::new(device_tables(kit, cache, flavour, corner, &temps)?);
+    let t = Arc::new(device_tables(kit, cache, family, corner, &temps)?);
     map.lock().unwrap().insert(key, t.clone());
     Ok(t)
 }
@@ -349,11 +405,11 @@ pub struct FinCaps {
     pub cgb: f64,
 }
 
-/// Capacitances of nmos and pmos (`[n, p]`) of a flavour and corner at 25 °C and `vdd`, from
+/// Capacitances of nmos and pmos (`[n, p]`) of a family and corner at 25 °C and `vdd`, from
 /// `decks/solver_caps.sp`: the mean over the off and on biases.
-pub fn fin_caps(kit: &Kit, cache: &Cache, flavour: Flavour, corner: Corner, vdd: f64) -> Result<[FinCaps; 2]> {
+pub fn fin_caps(kit: &Kit, cache: &Cache, family: Family, corner: Corner, vdd: f64) -> Result<[FinCaps; 2]> {
     let card = kit.model_card(corner)?;
-    let (nmodel, pmodel) = (MosType::N.model_name(flavour), MosType::P.model_name(flavour));
+    let (nmodel, pmodel) = (family.model_name(MosType::N), family.model_name(MosType::P));
     let text = render(
         "solver_caps.sp",
         &[
@@ -403,8 +459,8 @@ pub fn prepare(kit: &Kit, cache: &Cache, pairs: &[(Flavour, Corner)]) -> Result<
         .par_iter()
         .map(|&(f, c)| {
             let vdd = crate::kit::corner_vdd(kit, c)?;
-            let t = device_tables(kit, cache, f, c, &TABLE_TEMPS)?;
-            let [n, p] = fin_caps(kit, cache, f, c, vdd)?;
+            let t = device_tables(kit, cache, f.into(), c, &TABLE_TEMPS)?;
+            let [n, p] = fin_caps(kit, cache, f.into(), c, vdd)?;
             Ok(format!(
                 "{f} {c}: {} x {} x {} points x {} temperatures; per fin Cgs/Cgd/Cgb n {:.1}/{:.1}/{:.1} aF, p {:.1}/{:.1}/{:.1} aF",
                 t.vg.len(),
@@ -433,5 +489,13 @@ mod tests {
         assert_eq!(temps_for(25.0), vec![25.0]);
         assert!(swept(0.9, 0.05) && !swept(0.9, 0.1) && swept(0.0, 0.95));
         assert_eq!(vds_axis().len(), 28);
+    }
+
+    #[test]
+    fn model_names_name_their_type_and_family() {
+        assert_eq!(Family::of_model("NMOS_RVT").unwrap(), (MosType::N, Family::Cell(Flavour::R)));
+        assert_eq!(Family::of_model("pmos_sram").unwrap(), (MosType::P, Family::Sram));
+        assert_eq!(Family::Cell(Flavour::SL).model_name(MosType::P), "pmos_slvt");
+        assert!(Family::of_model("nmos_hvt").is_err());
     }
 }

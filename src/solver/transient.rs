@@ -57,8 +57,8 @@ impl Run {
     }
 }
 
-/// The device models `[nmos, pmos]` at the run's temperature.
-pub type Models<'a> = [&'a DeviceModel; 2];
+/// The device models at the run's temperature, indexed by [`crate::solver::circuit::Dev::model`].
+pub type Models<'a> = &'a [DeviceModel];
 
 struct Assembly {
     f: DVector<f64>,
@@ -80,7 +80,7 @@ fn assemble(c: &Circuit, m: Models, v: &[f64], u: &[f64], v0: &[f64], u0: &[f64]
     let mut a = Assembly { f: DVector::zeros(n), j: DMatrix::zeros(n, n), i_fixed: vec![0.0; c.fixed.len()] };
     for d in &c.devices {
         let vt = [0, 1, 2, 3].map(|k| volt(d.nodes[k], v, u));
-        let cur = m[d.mos as usize].currents(d.nfin, vt);
+        let cur = m[d.model].currents(d.nfin, vt);
         for (k, &nk) in d.nodes.iter().enumerate() {
             match nk {
                 Node::Free(i) => {
@@ -220,8 +220,8 @@ mod tests {
             fixed: vec!["vdd".into(), "vss".into(), "a".into()],
             waveforms: vec![Pwl(vec![(0.0, 0.0), (50e-12, 0.7)]), Pwl(vec![(0.0, 0.0)]), Pwl(vec![(0.0, 0.0), (200e-12, 0.0), (210e-12, 0.7)])],
             devices: vec![
-                Dev { name: "mn".into(), mos: MosType::N, nfin: 2.0, nodes: [out, inp, gnd, gnd] },
-                Dev { name: "mp".into(), mos: MosType::P, nfin: 2.0, nodes: [out, inp, vdd, vdd] },
+                Dev { name: "mn".into(), model: 0, nfin: 2.0, nodes: [out, inp, gnd, gnd] },
+                Dev { name: "mp".into(), model: 1, nfin: 2.0, nodes: [out, inp, vdd, vdd] },
             ],
             caps: vec![Cap { a: out, b: gnd, farads: 1e-15 }, Cap { a: inp, b: out, farads: 4e-17 }],
             outputs: vec![("Y".into(), 0, false)],
@@ -233,9 +233,9 @@ mod tests {
     #[test]
     fn inverter_switches_settles_and_balances() {
         let t = synthetic();
-        let (n, p) = (DeviceModel::new(&t, MosType::N, 25.0).unwrap(), DeviceModel::new(&t, MosType::P, 25.0).unwrap());
+        let models = [DeviceModel::new(&t, MosType::N, 25.0).unwrap(), DeviceModel::new(&t, MosType::P, 25.0).unwrap()];
         let c = inverter();
-        let run = settle(&c, [&n, &p]).unwrap();
+        let run = settle(&c, &models).unwrap();
         // high before the input edge, low at the end
         let before = run.points.iter().rfind(|p| p.t < 200e-12 && p.t > 100e-12).unwrap();
         assert!(before.v[0] > 0.69, "output before the edge: {}", before.v[0]);
@@ -250,7 +250,7 @@ mod tests {
         // the settled point is the DC operating point
         let mut iters = 0;
         let u = c.sources(end.t);
-        let (v_dc, _) = solve_step(&c, [&n, &p], &end.v, &u, &u, f64::INFINITY, &mut iters).unwrap();
+        let (v_dc, _) = solve_step(&c, &models, &end.v, &u, &u, f64::INFINITY, &mut iters).unwrap();
         assert!((v_dc[0] - end.v[0]).abs() < 1e-6);
     }
 }

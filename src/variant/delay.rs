@@ -1,6 +1,9 @@
 //! Clock-to-output delay in ngspice (decks/variant_delay.sp): the rising clock edge that makes
 //! the output rise and the one that makes it fall, at a fixed input slew and output load, for
-//! an original cell and its variants (active mode).
+//! an original cell and its variants (active mode). A clock gate (ICGx1) is measured enabled:
+//! its enable ENA takes the data input's waveform (high before the measured clock pulse, low
+//! before the next), and the delays are CLK rise to GCLK rise and CLK fall to GCLK fall of the
+//! enabled pulse; the next, disabled pulse must leave GCLK low.
 //!
 //! The decks run on the schematic (CDL) netlists the variants are derived from: they carry no
 //! wiring or diffusion capacitance, so absolute delays are fast (25-45 % at small loads, see
@@ -57,19 +60,29 @@ fn pwl(edges: &[f64], from: f64, to: f64) -> String {
     format!("PWL({})", pts.join(" "))
 }
 
-/// The cell's clock, data and output pins: CLK, D and its single output.
-fn pins(cell: &CellInfo) -> Result<(String, String, String)> {
+/// What the measured edges are: a flop or latch captures D on the rising clock; a clock gate
+/// passes the clock while enabled.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Measure {
+    Capture,
+    ClockGate,
+}
+
+/// The cell's clock, data (or enable) and output pins: CLK, D and its single output, or for a
+/// clock gate CLK, ENA and GCLK.
+fn pins(cell: &CellInfo) -> Result<(String, String, String, Measure)> {
     let find = |name: &str| cell.pins.iter().find(|p| p.name == name).map(|p| p.name.clone());
     let outputs: Vec<&str> = cell.pins.iter().filter(|p| p.direction == "output").map(|p| p.name.as_str()).collect();
-    match (find("CLK"), find("D"), outputs.as_slice()) {
-        (Some(c), Some(d), [o]) => Ok((c, d, o.to_string())),
-        _ => bail!("cell {}: delay deck needs pins CLK, D and one output (has {:?})", cell.name, cell.pins),
+    match (find("CLK"), find("D"), find("ENA"), outputs.as_slice()) {
+        (Some(c), Some(d), None, [o]) => Ok((c, d, o.to_string(), Measure::Capture)),
+        (Some(c), None, Some(e), ["GCLK"]) => Ok((c, e, "GCLK".into(), Measure::ClockGate)),
+        _ => bail!("cell {}: delay deck needs pins CLK, D and one output, or CLK, ENA and GCLK (has {:?})", cell.name, cell.pins),
     }
 }
 
 pub fn delay_deck(job: &LeakageJob) -> Result<Deck> {
     let cell = job.cell;
-    let (clk, d, out) = pins(cell)?;
+    let (clk, d, out, _) = pins(cell)?;
     let vdd_pin = cell.kit_cell.pg_pin_of("primary_power")?;
     let vss_pin = cell.kit_cell.pg_pin_of("primary_ground")?;
     let clk_edges: Vec<f64> = CLK_RISE.iter().flat_map(|&t| [t, t + HALF_PERIOD]).collect();
@@ -129,9 +142,28 @@ fn crossing(t: &WrTable, c: usize, level: f64, after: f64) -> Option<(f64, bool)
 }
 
 /// Clock-to-output delays from the written waveforms: for each measured clock edge, the first
-/// output crossing after the clock's own crossing.
-fn delays(t: &WrTable, vdd: f64) -> Result<(f64, f64)> {
+/// output crossing after the clock's own crossing; for a clock gate, see the module text.
+fn delays(t: &WrTable, vdd: f64, measure: Measure) -> Result<(f64, f64)> {
     let (clk, out) = (t.col("v(clk)")?, t.col("v(out)")?);
+    if measure == Measure::ClockGate {
+        let edge = |at: f64, rising: bool| -> Result<f64> {
+            let (tc, r) = crossing(t, clk, vdd / 2.0, at).context("clock did not cross 50 %")?;
+            if r != rising {
+                bail!("clock crossed 50 % the wrong way after {at:e} s");
+            }
+            let (to, up) = crossing(t, out, vdd / 2.0, tc).filter(|(to, _)| *to < at + HALF_PERIOD).context("GCLK did not follow the enabled clock")?;
+            if up != rising {
+                bail!("GCLK switched the wrong way after the clock edge at {at:e} s");
+            }
+            Ok(to - tc)
+        };
+        let (enabled, disabled) = (CLK_RISE[1], CLK_RISE[2]);
+        let (rise, fall) = (edge(enabled, true)?, edge(enabled + HALF_PERIOD, false)?);
+        if let Some((to, _)) = crossing(t, out, vdd / 2.0, disabled).filter(|(to, _)| *to < disabled + 2.0 * HALF_PERIOD) {
+            bail!("GCLK crossed 50 % at {to:e} s in the disabled clock pulse");
+        }
+        return Ok((rise, fall));
+    }
     let (mut rise, mut fall) = (None, None);
     for &edge in &CLK_RISE[1..] {
         let (tc, _) = crossing(t, clk, vdd / 2.0, edge).context("clock did not cross 50 %")?;
@@ -146,8 +178,9 @@ pub fn clock_to_output(cache: &Cache, job: &LeakageJob) -> Result<ClockToOutput>
     let deck = delay_deck(job)?;
     let out = cache.run(&deck)?;
     let t = WrTable::parse(out.file("delay.txt")?).with_context(|| deck.describe())?;
-    let (rise, fall) = delays(&t, job.vdd).with_context(|| deck.describe())?;
-    Ok(ClockToOutput { cell: job.cell.name.clone(), output: pins(job.cell)?.2, rise, fall })
+    let (_, _, output, measure) = pins(job.cell)?;
+    let (rise, fall) = delays(&t, job.vdd, measure).with_context(|| deck.describe())?;
+    Ok(ClockToOutput { cell: job.cell.name.clone(), output, rise, fall })
 }
 
 #[cfg(test)]
@@ -164,6 +197,27 @@ mod tests {
         assert_eq!(crossing(&t, 2, 0.5, 0.5), Some((1.5, false)));
         assert_eq!(crossing(&t, 1, 0.5, 1.0), Some((2.5, false)));
         assert_eq!(crossing(&t, 1, 2.0, 0.0), None);
+    }
+
+    /// A clock gate enabled for the pulse at 700 ps (crossing 50 % 5 ps into its ramp; GCLK
+    /// follows it 10 ps late) and disabled for the one at 1300 ps; a GCLK that also follows the
+    /// disabled pulse is refused.
+    #[test]
+    fn a_clock_gate_passes_the_enabled_pulse_only() {
+        let clk = |t: f64| if (705e-12..1005e-12).contains(&t) || (1305e-12..1605e-12).contains(&t) { 1.0 } else { 0.0 };
+        let table = |leaky: bool| WrTable {
+            names: vec!["time".into(), "v(clk)".into(), "v(out)".into()],
+            rows: (0..1700)
+                .map(|k| {
+                    let t = k as f64 * 1e-12;
+                    let g = if t < 1200e-12 || leaky { clk(t - 10e-12) } else { 0.0 };
+                    vec![t, clk(t), g]
+                })
+                .collect(),
+        };
+        let (rise, fall) = delays(&table(false), 1.0, Measure::ClockGate).unwrap();
+        assert!((rise - 10e-12).abs() < 1.5e-12 && (fall - 10e-12).abs() < 1.5e-12, "{rise:e} {fall:e}");
+        assert!(delays(&table(true), 1.0, Measure::ClockGate).is_err());
     }
 
     #[test]

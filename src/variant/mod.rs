@@ -2,15 +2,15 @@
 //! netlists, their state leakage in active and sleep mode, state retention, and the clock-to-
 //! output delay they add.
 //!
-//! Engine: ngspice (src/cell/leakage.rs, decks/variant_*.sp) for every number. The own MNA
-//! solver (src/solver) is not wired in here: a variant mixes flavours (sleep devices of the
-//! SRAM or R flavour in an L or SL cell) and the solver's tables are per flavour; [`Engine`]
-//! names the engine of every number, and [`characterise`] is where an `Engine::Native` arm
-//! would compute the active-mode states.
+//! Engines: ngspice (src/cell/leakage.rs, decks/variant_*.sp) for every reported number (the
+//! leakage, retention, delays and Liberty); the own MNA solver (src/solver) computes the same
+//! states' leakage, active and asleep, beside it ([`native`]), with the tables of every device
+//! family a variant mixes (sleep devices of the SRAM or R flavour in an R, L or SL cell).
 
 pub mod batch;
 pub mod delay;
 pub mod liberty;
+pub mod native;
 pub mod rank;
 pub mod report;
 pub mod sleep;
@@ -42,6 +42,9 @@ pub struct Measured {
     /// Sleep mode (sleepy keeper only).
     pub sleep: Vec<SleepState>,
     pub delay: ClockToOutput,
+    /// The own solver's leakage of the same states beside ngspice's (active, then asleep).
+    #[serde(default)]
+    pub native: Vec<native::NativeState>,
 }
 
 impl Measured {
@@ -94,10 +97,18 @@ fn measure(kit: &Kit, cache: &Cache, cell: &CellInfo, kind: Option<Kind>, pvt: P
         _ => (state_leakage_of(cache, &job, orig, false)?, Vec::new()),
     };
     let delay = clock_to_output(cache, &job)?;
-    Ok(Measured { cell: cell.name.clone(), kind, devices: cell.devices.len(), active, sleep, delay })
+    let native = match kind {
+        Some(Kind::SleepyKeeper) => {
+            let asleep: Vec<f64> = sleep.iter().map(|s| s.i_vdd).collect();
+            native::compare(cache, &job, &sleep::with_sleep(orig, false), &active, Some(&asleep))?
+        }
+        _ => native::compare(cache, &job, orig, &active, None)?,
+    };
+    Ok(Measured { cell: cell.name.clone(), kind, devices: cell.devices.len(), active, sleep, delay, native })
 }
 
-/// Original, split footer and sleepy keeper of `cell` at `pvt`, all measured in ngspice.
+/// Original, split footer and sleepy keeper of `cell` at `pvt`, measured in ngspice, with the
+/// own solver's leakage of the same states beside it.
 pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Result<CellVariants> {
     let vdd = corner_vdd(kit, pvt.corner)?;
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
@@ -115,7 +126,8 @@ pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Resu
         })
         .collect::<Result<Vec<_>>>()?;
     let split_off_path = rank::choose_within_budget(&ranking, &singles);
-    let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay };
+    let native = native::compare(cache, &job, &states, &probed, None)?;
+    let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay, native };
     let mut variants = Vec::new();
     for kind in Kind::ALL {
         let v = match kind {

@@ -1,6 +1,8 @@
 //! Sleep mode of the sleepy keeper in ngspice (decks/variant_sleep.sp): every state set up in
-//! active mode, put to sleep, woken; the sleep leakage is the VDD current averaged over the last
-//! half of the sleep window (after a settle check), and retention is whether the outputs after
+//! active mode, put to sleep, woken; the sleep leakage is the VDD current's time average
+//! (`meas AVG`) over the last half of the sleep window, after the leakage set-up's settle check
+//! (the averages over the two quarters agree within 0.5 %, or the mean agrees within 0.5 % with
+//! the mean of the window ten times shorter), and retention is whether the outputs after
 //! wake-up are the state's outputs.
 
 use anyhow::{bail, Context, Result};
@@ -8,7 +10,7 @@ use serde::Serialize;
 
 use super::transform::SLEEP_PIN;
 use super::transform::{VIRTUAL_VDD, VIRTUAL_VSS};
-use crate::cell::leakage::LeakageJob;
+use crate::cell::leakage::{average_name, hold_settled, LeakageJob, TRAN_SETTLED};
 use crate::cell::states::CellState;
 use crate::netlist::to_ngspice_subckt;
 use crate::spice::deck::num;
@@ -20,19 +22,10 @@ const EDGE: f64 = 10e-12;
 const OUTPUT_LOAD: f64 = 1e-15;
 /// Active time after wake-up before the outputs are read.
 const AWAKE: f64 = 1e-9;
-/// Sleep windows tried in turn until the sleep current has settled: the virtual rails are
-/// charged by pA into fF and move over microseconds.
-const SLEEP_WINDOWS: [f64; 3] = [20e-6, 200e-6, 2e-3];
-/// Relative change of the mean VDD current between the two quarters of the last half of the
-/// sleep window below which it counts as settled (the leakage set-up's bound for a
-/// transient-sampled state) ...
-const SETTLED: f64 = 0.005;
-/// ... or by less than this, A. Plain-rail VDD branch currents are quantised at about 0.9 pA
-/// (see the leakage set-up); on DFFHQNx1 R at FF −40 C (sleep currents 19-41 pA, 200 µs
-/// window) the quarter means of the eight states scattered by up to ±0.2 pA (±0.6 %) with no
-/// trend (signs mixed across states, two runs agreeing within 0.5 %), and failed the relative
-/// bound alone.
-const SETTLED_ABS: f64 = 0.25e-12;
+/// Sleep windows tried in turn until the sleep current has settled (the leakage set-up's
+/// ladder of holds, src/cell/leakage.rs): the virtual rails are charged by pA into fF and move
+/// over microseconds.
+const SLEEP_WINDOWS: [f64; 3] = [10e-6, 100e-6, 1e-3];
 /// Current balance accepted (VDD in + inputs in − VSS out), relative to VDD or absolute (A):
 /// the leakage set-up's bounds for a transient sample.
 const KCL_REL: f64 = 0.02;
@@ -198,6 +191,24 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
     let tmax = window / 200.0;
     let bp: Vec<String> = breakpoints(&edges, tl.tstop, tmax).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let card = job.kit.model_card(job.corner)?;
+    let (q1, q2, q3) = quarters(&tl, window);
+    let mut measures = Vec::new();
+    let mut names = Vec::new();
+    for (s, state) in states.iter().enumerate() {
+        let mut currents = vec![format!("i(VDD{s})"), format!("i(VSS{s})")];
+        currents.extend((0..state.inputs.len()).map(|k| format!("i(VIN{s}_{k})")));
+        for (i, current) in currents.iter().enumerate() {
+            let name = average_name(current);
+            measures.push(format!("meas tran {name} AVG {current} from={} to={}", ps(q1), ps(q3)));
+            names.push(name.clone());
+            if i == 0 {
+                for (half, (a, b)) in [("a", (q1, q2)), ("b", (q2, q3))] {
+                    measures.push(format!("meas tran {name}_{half} AVG {current} from={} to={}", ps(a), ps(b)));
+                    names.push(format!("{name}_{half}"));
+                }
+            }
+        }
+    }
     let vars = vec![
         ("title", format!("{} sleep {} us, {start:?}", job.describe(), window * 1e6)),
         ("step", ps(STEP)),
@@ -213,6 +224,7 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
         ("instances", text),
         ("temp", num(job.temp)),
         ("vectors", vectors.join(" ")),
+        ("measures", format!("{}\nwrdata sleep_avg.txt {}", measures.join("\n"), names.join(" "))),
     ];
     Ok(Deck {
         template: "variant_sleep.sp".into(),
@@ -220,25 +232,9 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
         text: render("variant_sleep.sp", &vars)?,
         includes: vec![card],
         osdi: job.kit.osdi()?,
-        outputs: vec!["sleep.txt".into()],
+        outputs: vec!["sleep.txt".into(), "sleep_avg.txt".into()],
         time_limit: std::time::Duration::from_secs(900),
     })
-}
-
-/// Time-weighted mean of column `c` over rows with time in [a, b].
-fn mean_over(t: &WrTable, c: usize, a: f64, b: f64) -> f64 {
-    let pts: Vec<(f64, f64)> = t.rows.iter().filter(|r| r[0] >= a && r[0] <= b).map(|r| (r[0], r[c])).collect();
-    let (mut area, mut span) = (0.0, 0.0);
-    for w in pts.windows(2) {
-        let dt = w[1].0 - w[0].0;
-        area += dt * (w[0].1 + w[1].1) / 2.0;
-        span += dt;
-    }
-    if span > 0.0 {
-        area / span
-    } else {
-        f64::NAN
-    }
 }
 
 /// Value of column `c` at the last row with time ≤ `at`.
@@ -246,25 +242,56 @@ fn at_time(t: &WrTable, c: usize, at: f64) -> f64 {
     t.rows.iter().take_while(|r| r[0] <= at).last().map_or(f64::NAN, |r| r[c])
 }
 
-/// Reads one run: per state the settled sleep current, rails and retention; an error names the
-/// state that has not settled or whose currents do not balance.
-fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &WrTable) -> Result<Vec<SleepState>> {
+/// The sleep window's last half, split in quarters: (start, middle, end).
+fn quarters(tl: &Timeline, window: f64) -> (f64, f64, f64) {
+    (tl.t_wake - window / 2.0, tl.t_wake - window / 4.0, tl.t_wake)
+}
+
+/// One run read: per state its sleep values and the time averages of its VDD current over the
+/// two quarters of the window's last half.
+struct Sampled {
+    states: Vec<SleepState>,
+    halves: Vec<(f64, f64)>,
+}
+
+impl Sampled {
+    /// The states that have not settled (see the module text), one line each; `previous`: the
+    /// states' mean VDD currents over the window ten times shorter, where it ran.
+    fn unsettled(&self, job: &LeakageJob, previous: Option<&[f64]>) -> Vec<String> {
+        self.states
+            .iter()
+            .zip(&self.halves)
+            .enumerate()
+            .filter(|(s, (st, halves))| !hold_settled(**halves, st.i_vdd, previous.map(|p| p[*s])))
+            .map(|(s, (st, (first, second)))| {
+                let against = previous.map(|p| format!(", {:.2} % from the shorter window's mean", 100.0 * (st.i_vdd / p[s] - 1.0))).unwrap_or_default();
+                format!(
+                    "{}, state {s} ({}), sleep {} us: VDD current still moving: {first:e} A then {second:e} A (bound {} %){against}",
+                    job.describe(),
+                    st.label,
+                    st.window * 1e6,
+                    100.0 * TRAN_SETTLED
+                )
+            })
+            .collect()
+    }
+}
+
+/// Reads one run: per state the time-averaged sleep currents (`averages`: the deck's
+/// sleep_avg.txt), rails and retention; an error names a state whose currents do not balance.
+fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &WrTable, averages: &WrTable) -> Result<Sampled> {
     let tl = Timeline::of(states, window);
-    let (q1, q2, q3) = (tl.t_wake - window / 2.0, tl.t_wake - window / 4.0, tl.t_wake);
-    let mut out = Vec::new();
+    let avg = |name: String| -> Result<f64> { Ok(averages.rows.first().context("sleep_avg.txt has no row")?[averages.col(&name)?]) };
+    let mut out = Sampled { states: Vec::new(), halves: Vec::new() };
     for (s, state) in states.iter().enumerate() {
         let fail = |what: String| anyhow::anyhow!("{}, state {s} ({}), sleep {} us: {what}", job.describe(), state.label(), window * 1e6);
-        let vdd_col = t.col(&format!("i(VDD{s})"))?;
-        let (first, second) = (mean_over(t, vdd_col, q1, q2), mean_over(t, vdd_col, q2, q3));
-        let drift = (second / first - 1.0).abs();
-        if drift.is_nan() || (drift >= SETTLED && (second - first).abs() >= SETTLED_ABS) {
-            return Err(fail(format!("VDD current still moving: {first:e} A then {second:e} A")));
-        }
-        let i_vdd = mean_over(t, vdd_col, q1, q3);
-        let i_vss = mean_over(t, t.col(&format!("i(VSS{s})"))?, q1, q3);
+        let vdd = average_name(&format!("i(VDD{s})"));
+        let halves = (avg(format!("{vdd}_a"))?, avg(format!("{vdd}_b"))?);
+        let i_vdd = avg(vdd)?;
+        let i_vss = avg(average_name(&format!("i(VSS{s})")))?;
         let mut i_in = 0.0;
         for k in 0..state.inputs.len() {
-            i_in -= mean_over(t, t.col(&format!("i(VIN{s}_{k})"))?, q1, q3);
+            i_in -= avg(average_name(&format!("i(VIN{s}_{k})")))?;
         }
         let residual = i_vdd + i_in - i_vss;
         if residual.is_nan() || residual.abs() > KCL_ABS.max(KCL_REL * i_vdd.abs()) || i_vdd <= 0.0 {
@@ -280,11 +307,8 @@ fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &Wr
             retained &= (v > 0.7 * job.vdd && *want) || (v < 0.3 * job.vdd && !*want);
             awake.push((pin.clone(), v));
         }
-        let mut sleeping = state.clone();
-        if let Some(x) = sleeping.inputs.iter_mut().find(|(p, _)| p == SLEEP_PIN) {
-            x.1 = true;
-        }
-        out.push(SleepState {
+        let sleeping = asleep_state(state);
+        out.states.push(SleepState {
             label: sleeping.label(),
             when: sleeping.when(),
             i_vdd,
@@ -296,29 +320,53 @@ fn analyse(job: &LeakageJob, states: &[CellState], window: f64, low: f64, t: &Wr
             outputs_awake: awake,
             window,
         });
+        out.halves.push(halves);
     }
     Ok(out)
 }
 
+/// A state of [`with_sleep`] with SLEEP at 1 (its label and `when` in sleep mode).
+pub fn asleep_state(state: &CellState) -> CellState {
+    let mut sleeping = state.clone();
+    if let Some(x) = sleeping.inputs.iter_mut().find(|(p, _)| p == SLEEP_PIN) {
+        x.1 = true;
+    }
+    sleeping
+}
+
 /// Sleep leakage and retention of every state of the sleepy-keeper variant in `job`; `states`
-/// are the original cell's states. Longer sleep windows are tried until every state settles.
+/// are the original cell's states. Each window of [`SLEEP_WINDOWS`] runs through the ladder of
+/// starts and settings until one run completes and balances; if a state has not settled in it,
+/// the next, ten times longer window is tried.
 pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState]) -> Result<Vec<SleepState>> {
     let states = with_sleep(states, false);
     let mut failures = Vec::new();
+    let mut previous: Option<Vec<f64>> = None;
     for window in SLEEP_WINDOWS {
-        for start in STARTS {
+        let mut ran = None;
+        'ladder: for start in STARTS {
             for options in TRAN_OPTIONS {
                 let deck = sleep_deck(job, &states, window, options, start)?;
-                let result = cache
-                    .run(&deck)
-                    .and_then(|out| WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe()))
-                    .and_then(|t| analyse(job, &states, window, start.low(job.vdd), &t));
+                let result = cache.run(&deck).and_then(|out| {
+                    let t = WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe())?;
+                    let a = WrTable::parse(out.file("sleep_avg.txt")?).with_context(|| deck.describe())?;
+                    analyse(job, &states, window, start.low(job.vdd), &t, &a)
+                });
                 match result {
-                    Ok(v) => return Ok(v),
+                    Ok(v) => {
+                        let moving = v.unsettled(job, previous.as_deref());
+                        if moving.is_empty() {
+                            return Ok(v.states);
+                        }
+                        failures.extend(moving.into_iter().map(|m| format!("{} us, {start:?}, {options}: {m}", window * 1e6)));
+                        ran = Some(v.states.iter().map(|s| s.i_vdd).collect());
+                        break 'ladder;
+                    }
                     Err(e) => failures.push(format!("{} us, {start:?}, {options}: {e:#}", window * 1e6)),
                 }
             }
         }
+        previous = ran;
     }
     bail!("{}: no settled sleep run:\n{}", job.describe(), failures.join("\n"))
 }
@@ -337,15 +385,15 @@ mod tests {
     }
 
     #[test]
-    fn time_weighted_mean_and_sampling() {
-        let t = WrTable { names: vec!["time".into(), "x".into()], rows: vec![vec![0.0, 0.0], vec![1.0, 2.0], vec![3.0, 2.0]] };
-        assert!((mean_over(&t, 1, 0.0, 3.0) - 5.0 / 3.0).abs() < 1e-12);
+    fn sampling_takes_the_last_row_at_or_before() {
+        let t = WrTable { names: vec!["time".into(), "x".into()], rows: vec![vec![0.0, 0.0], vec![1.0, 2.0], vec![3.0, 3.0]] };
         assert_eq!(at_time(&t, 1, 2.0), 2.0);
-        assert!(mean_over(&t, 1, 5.0, 6.0).is_nan());
+        assert!(at_time(&t, 1, -1.0).is_nan());
     }
 
-    /// A synthetic run of one state (Q=1 expected): settled sleep current, Q back high after
-    /// wake-up counts as retained; Q low after wake-up as lost; a drifting current is refused.
+    /// A synthetic run of one state (Q=1 expected): Q back high after wake-up counts as
+    /// retained, Q low as lost; the time averages are the sample; quarters 0.6 % apart are not
+    /// settled unless the shorter window's mean agrees within 0.5 %; unbalanced currents are refused.
     #[test]
     fn retention_and_settling_are_read_from_the_run() {
         let kit = crate::kit::Kit::from_env().unwrap();
@@ -359,26 +407,34 @@ mod tests {
             sequence: vec![vec![true]],
         };
         let states = with_sleep(&[state], false);
-        let window = 20e-6;
+        let window = 10e-6;
         let tl = Timeline::of(&states, window);
-        let names = ["time", "i(VIN0_0)", "i(VIN0_1)", "v(out0_q)", "i(VDD0)", "i(VSS0)", "v(x0.vddv)", "v(x0.vssv)"];
-        let run = |q_awake: f64, drift: f64| {
+        let names = ["time", "v(out0_q)", "v(x0.vddv)", "v(x0.vssv)"];
+        let run = |q_awake: f64| {
             let rows = (0..=100)
                 .map(|k| {
                     let t = tl.tstop * k as f64 / 100.0;
-                    let i = 1e-9 * (1.0 + drift * t / tl.tstop);
-                    let q = if t >= tl.tstop { q_awake } else { -0.2 };
-                    vec![t, 0.0, 0.0, q, i, i, -0.2, -0.5]
+                    vec![t, if t >= tl.tstop { q_awake } else { -0.2 }, -0.2, -0.5]
                 })
                 .collect();
             WrTable { names: names.iter().map(|n| n.to_string()).collect(), rows }
         };
-        let kept = analyse(&job, &states, window, -0.63, &run(0.0, 0.0)).unwrap();
-        assert!(kept[0].retained && (kept[0].i_vdd - 1e-9).abs() < 1e-15);
-        assert_eq!(kept[0].when, "(D * SLEEP * Q)");
-        assert!((kept[0].vddv - 0.43).abs() < 1e-9 && (kept[0].vssv - 0.13).abs() < 1e-9);
-        assert!(!analyse(&job, &states, window, -0.63, &run(-0.63, 0.0)).unwrap()[0].retained);
-        assert!(analyse(&job, &states, window, -0.63, &run(0.0, 0.2)).is_err());
+        let averages = |a: f64, b: f64, vss: f64| WrTable {
+            names: ["avg_vdd0", "avg_vdd0_a", "avg_vdd0_b", "avg_vss0", "avg_vin0_0", "avg_vin0_1"].iter().map(|n| n.to_string()).collect(),
+            rows: vec![vec![(a + b) / 2.0, a, b, vss, 0.0, 0.0]],
+        };
+        let kept = analyse(&job, &states, window, -0.63, &run(0.0), &averages(1e-9, 1e-9, 1e-9)).unwrap();
+        let st = &kept.states[0];
+        assert!(st.retained && (st.i_vdd - 1e-9).abs() < 1e-21);
+        assert_eq!(st.when, "(D * SLEEP * Q)");
+        assert!((st.vddv - 0.43).abs() < 1e-9 && (st.vssv - 0.13).abs() < 1e-9);
+        assert!(kept.unsettled(&job, None).is_empty());
+        assert!(!analyse(&job, &states, window, -0.63, &run(-0.63), &averages(1e-9, 1e-9, 1e-9)).unwrap().states[0].retained);
+        let moving = analyse(&job, &states, window, -0.63, &run(0.0), &averages(1e-9, 1.006e-9, 1.003e-9)).unwrap();
+        assert_eq!(moving.unsettled(&job, None).len(), 1);
+        assert_eq!(moving.unsettled(&job, Some(&[1.001e-9])).len(), 0);
+        assert_eq!(moving.unsettled(&job, Some(&[0.98e-9])).len(), 1);
+        assert!(analyse(&job, &states, window, -0.63, &run(0.0), &averages(1e-9, 1e-9, 0.9e-9)).is_err());
     }
 
     #[test]

@@ -13,9 +13,10 @@ pub const SLEEP_PIN: &str = "SLEEP";
 pub const VIRTUAL_VDD: &str = "vddv";
 pub const VIRTUAL_VSS: &str = "vssv";
 pub const SLEEP_N: &str = "sleepn";
-/// Fins of the sleep header and footer: the widest device of DFFHQNx1 and DHLx1 has 3 fins;
-/// one more keeps the series resistance of the rails below that of any pull path of the cell.
-pub const SLEEP_NFIN: u32 = 4;
+/// Fins of the sleep header and footer beyond the cell's widest device (3 fins in DFFHQNx1 and
+/// DHLx1, 4 in ICGx1's clock inverter): one more keeps the series resistance of the rails below
+/// that of any pull path of the cell.
+pub const SLEEP_EXTRA_NFIN: u32 = 1;
 /// Fins of the keepers and of the sleep-signal inverter: minimum size (they carry leakage only).
 pub const KEEPER_NFIN: u32 = 1;
 
@@ -111,12 +112,17 @@ pub fn sleep_model(flavour: Flavour, nmos: bool) -> String {
     format!("{}_{suffix}", if nmos { "nmos" } else { "pmos" })
 }
 
+/// Fins of the sleep header and footer of `cell`: its widest device plus [`SLEEP_EXTRA_NFIN`].
+pub fn sleep_nfin(cell: &CellInfo) -> u32 {
+    cell.devices.iter().map(|d| d.nfin).max().unwrap_or(1) + SLEEP_EXTRA_NFIN
+}
+
 /// Sleepy keeper on shared virtual rails. Every device terminal (drain or source) on VDD moves
 /// to `vddv`, on VSS to `vssv`; bulks stay on the real rails. Added devices, all of the
 /// higher-Vt [`sleep_model`]:
-/// - sleep header: pmos VDD→vddv, gate SLEEP ([`SLEEP_NFIN`]);
+/// - sleep header: pmos VDD→vddv, gate SLEEP ([`sleep_nfin`]);
 /// - header keeper: nmos VDD→vddv, gate VDD (conducts once vddv falls a threshold below VDD);
-/// - sleep footer: nmos vssv→VSS, gate sleepn ([`SLEEP_NFIN`]);
+/// - sleep footer: nmos vssv→VSS, gate sleepn ([`sleep_nfin`]);
 /// - footer keeper: pmos vssv→VSS, gate VSS;
 /// - sleepn = !SLEEP by an inverter on the real rails (one sleep pin for the cell).
 ///
@@ -129,6 +135,7 @@ pub fn sleepy_keeper(cell: &CellInfo) -> Result<CellInfo> {
         bail!("cell {} already has a {SLEEP_PIN} port", cell.name);
     }
     let mut out = renamed(cell, Kind::SleepyKeeper);
+    let sleep_fins = sleep_nfin(cell);
     let on = |n: &str, rail: &str| n.eq_ignore_ascii_case(rail);
     for d in &mut out.devices {
         for t in [&mut d.drain, &mut d.source] {
@@ -153,9 +160,9 @@ pub fn sleepy_keeper(cell: &CellInfo) -> Result<CellInfo> {
         w: None,
     };
     out.devices.extend([
-        dev("MSLEEPP", VIRTUAL_VDD, SLEEP_PIN, &vdd, &vdd, &p, SLEEP_NFIN),
+        dev("MSLEEPP", VIRTUAL_VDD, SLEEP_PIN, &vdd, &vdd, &p, sleep_fins),
         dev("MKEEPN", &vdd, &vdd, VIRTUAL_VDD, &vss, &n, KEEPER_NFIN),
-        dev("MSLEEPN", VIRTUAL_VSS, SLEEP_N, &vss, &vss, &n, SLEEP_NFIN),
+        dev("MSLEEPN", VIRTUAL_VSS, SLEEP_N, &vss, &vss, &n, sleep_fins),
         dev("MKEEPP", &vss, &vss, VIRTUAL_VSS, &vdd, &p, KEEPER_NFIN),
         dev("MSINVP", SLEEP_N, SLEEP_PIN, &vdd, &vdd, &p, KEEPER_NFIN),
         dev("MSINVN", SLEEP_N, SLEEP_PIN, &vss, &vss, &n, KEEPER_NFIN),
@@ -239,6 +246,9 @@ mod tests {
             assert_eq!(on_net(&v, VIRTUAL_VSS).iter().filter(|d| added.contains(d)).count(), 2);
             assert_eq!(on_net(&v, SLEEP_N).len(), 3, "inverter output and footer gate");
             assert!(sleepy_keeper(&v).is_err(), "a second sleep pin");
+            assert!(added.iter().filter(|d| d.name.starts_with("MSLEEP")).all(|d| d.nfin == 4), "DHLx1's widest device has 3 fins");
         }
+        let icg = sleepy_keeper(&cell("ICGx1", Flavour::R)).unwrap();
+        assert!(icg.devices.iter().filter(|d| d.name.starts_with("MSLEEP")).all(|d| d.nfin == 5), "ICGx1's widest device has 4 fins");
     }
 }
