@@ -5,6 +5,9 @@
 //! - the sleepy keeper in sleep mode leaks less than the original in every state, holds every
 //!   state (outputs right after wake-up), and its active-mode leakage is within 2 % of the
 //!   original's (the sleep devices are on);
+//! - the own solver (tables of the cell's R devices and of the sleep devices' SRAM family in one
+//!   circuit) gives every state's leakage, active and asleep, within the solver proof's bound of
+//!   ngspice's;
 //! - the variants' Liberty (SLEEP as a signal pin, one leakage_power per state and mode) reads
 //!   back with jleak's reader and into OpenSTA with no Warning or Error (`sta/read_liberty.tcl`).
 //!
@@ -17,6 +20,8 @@ use jleak::cell::catalogue::catalogue;
 use jleak::kit::{Corner, Flavour, Kit, Pvt};
 use jleak::liberty::read_liberty;
 use jleak::spice::Cache;
+use jleak::solver::proof::BOUND;
+use jleak::variant::native::Mode;
 use jleak::variant::transform::{Kind, SLEEP_PIN};
 use jleak::variant::{batch, characterise, CellVariants};
 
@@ -52,6 +57,22 @@ fn variants_trade_leakage_for_delay_and_the_keeper_retains_state() {
     if let Some(sd) = get(Kind::SplitOffPath) {
         assert!(!r.split_off_path.is_empty() && sd.mean_active() < o.mean_active());
     }
+}
+
+#[test]
+fn the_own_solver_agrees_with_ngspice_active_and_asleep() {
+    let r = result();
+    for m in std::iter::once(&r.original).chain(&r.variants) {
+        let asleep = m.native.iter().filter(|n| n.mode == Mode::Sleep).count();
+        assert_eq!(m.native.len() - asleep, m.active.len(), "{}: one native result per active state", m.cell);
+        assert_eq!(asleep, m.sleep.len(), "{}: one native result per sleep state", m.cell);
+        for n in &m.native {
+            let e = n.error().unwrap_or_else(|| panic!("{} {}: {:?}", m.cell, n.label, n.failure));
+            assert!(e.abs() < BOUND, "{} {} {:?}: native {:e} A, ngspice {:e} A", m.cell, n.label, n.mode, n.native.unwrap(), n.ngspice);
+        }
+    }
+    let sk = r.variants.iter().find(|m| m.kind == Some(Kind::SleepyKeeper)).unwrap();
+    assert!(sk.native.iter().any(|n| n.mode == Mode::Sleep), "the sleep mode went through the solver");
 }
 
 #[test]

@@ -52,6 +52,9 @@ pub fn variant_caps(kit: &Kit, cache: &Cache, original: &CellInfo, variant: &Cel
         .collect()
 }
 
+/// The attributes of the SLEEP pin, taken from the kit cell's first input pin.
+const SLEEP_ATTRIBUTES: [&str; 3] = ["direction", "related_ground_pin", "related_power_pin"];
+
 /// The kit cell group of `original` renamed to the variant, with SLEEP added when the variant has it.
 fn variant_kit_group(kit_lib: &KitLibrary, original: &CellInfo, variant: &CellInfo) -> Result<Group> {
     let mut g = kit_lib
@@ -62,9 +65,14 @@ fn variant_kit_group(kit_lib: &KitLibrary, original: &CellInfo, variant: &CellIn
         .clone();
     g.names = vec![variant.name.clone()];
     if variant.pins.iter().any(|p| p.name == SLEEP_PIN) {
-        let data = g.groups_of("pin").find(|p| p.names.first().map(String::as_str) == Some("D")).context("kit cell without pin D")?;
-        let mut sleep = data.clone();
-        sleep.names = vec![SLEEP_PIN.into()];
+        // a plain input: direction and related rails of the kit's first input pin, none of its
+        // roles (an ICG's inputs are its clock, enable and test pins)
+        let input = g
+            .groups_of("pin")
+            .find(|p| p.simple("direction").is_some_and(|(v, _)| v.text == "input"))
+            .context("kit cell without an input pin")?;
+        let mut sleep = Group::new("pin", &[SLEEP_PIN]);
+        sleep.attributes = input.attributes.iter().filter(|a| SLEEP_ATTRIBUTES.contains(&a.name.as_str())).cloned().collect();
         g.groups.push(sleep);
     }
     Ok(g)

@@ -3,8 +3,10 @@
 
 use std::fmt::Write;
 
+use super::native::Mode;
 use super::transform::Kind;
 use super::{CellVariants, Measured};
+use crate::report::stats::{median_abs, text_histogram, worst};
 
 /// One point: a variant's leakage (its sleep leakage where it has a sleep mode) relative to the
 /// original's active leakage, against its added clock-to-output delay.
@@ -84,7 +86,7 @@ pub fn svg(points: &[Point]) -> String {
         let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{:.0} %</text>", px(x), y0 + 15.0, 100.0 * x);
     }
     let _ = writeln!(s, "<line x1=\"{x0}\" y1=\"{:.1}\" x2=\"{x1}\" y2=\"{:.1}\" stroke=\"#999\" stroke-dasharray=\"4 3\"/>", py(1.0), py(1.0));
-    let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">added delay (worse of CLK-&gt;Q rise, fall)</text>", (x0 + x1) / 2.0, h - 12.0);
+    let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">added delay (worse of CLK-&gt;output rise, fall)</text>", (x0 + x1) / 2.0, h - 12.0);
     let _ = writeln!(s, "<text x=\"14\" y=\"{:.1}\" transform=\"rotate(-90 14 {:.1})\" text-anchor=\"middle\">leakage / original</text>", (y0 + y1) / 2.0, (y0 + y1) / 2.0);
     for p in points {
         let colour = COLOURS.iter().find(|(f, _)| *f == p.flavour).map_or("black", |c| c.1);
@@ -116,10 +118,10 @@ pub fn render(results: &[CellVariants], svg_name: &str, note: &str) -> String {
     let pts = points(results);
     let mut s = String::from("# Stack-forcing variants: leakage against delay\n\n");
     let _ = writeln!(s, "{note}\n");
-    s.push_str("Engine: ngspice for every number (leakage per state, sleep runs, delays); the own MNA solver is not wired in for variants (they mix flavours; its tables are per flavour).\n\n");
+    s.push_str("Engines: ngspice for every number in the tables and the Liberty (leakage per state, sleep runs, delays); the own MNA solver computes the same states' leakage, active and asleep, beside it (see *Own solver against ngspice*).\n\n");
     s.push_str("## Leakage against added delay\n\n");
     let _ = writeln!(s, "![leakage against added delay]({svg_name})\n");
-    s.push_str("Leakage: mean over states, relative to the original's active mean (the sleepy keeper: its sleep mode; its active mode is in the table below). Added delay: the worse of CLK→output rise and fall, relative to the original's, schematic netlists, 20 ps input ramp, 2 fF load.\n\n");
+    s.push_str("Leakage: mean over states, relative to the original's active mean (the sleepy keeper: its sleep mode; its active mode is in the table below). Added delay: the worse of CLK→output rise and fall (ICGx1: CLK→GCLK with ENA=1, rise and fall of the enabled pulse), relative to the original's, schematic netlists, 20 ps input ramp, 2 fF load.\n\n");
     s.push_str("| cell | variant | flavour | corner | leakage / original | added delay | leakage × (1 + added delay) |\n|---|---|---|---|---|---|---|\n");
     for p in &pts {
         let _ = writeln!(s, "| {} | {} | {} | {} | {:.3} | {:+.1} % | {:.3} |", p.cell, p.kind.describe(), p.flavour, p.pvt, p.leakage, 100.0 * p.added_delay, p.product());
@@ -194,5 +196,86 @@ pub fn render(results: &[CellVariants], svg_name: &str, note: &str) -> String {
             }
         }
     }
+    s.push_str(&native_section(results));
     s
+}
+
+/// Bin edges of the error histogram (native / ngspice − 1).
+const ERROR_EDGES: [f64; 8] = [-0.05, -0.01, -0.003, -0.001, 0.001, 0.003, 0.01, 0.05];
+
+/// The own solver against ngspice, per state: by cell, variant and mode, a histogram, the
+/// largest errors, the failures.
+pub fn native_section(results: &[CellVariants]) -> String {
+    let mut s = String::from("\n## Own solver against ngspice\n\n");
+    s.push_str("The same states through the own MNA solver (src/solver; `variant::native`): device tables per family and corner (the sleepy keeper's SRAM or R sleep devices with their own tables beside the cell's flavour), power-up, the state's switching sequence, then a hold until the solver's settle criterion (at least 1 ms, then three quiet steps; not settled in 1 s: a failure). Asleep: SLEEP rises after the sequence, and each output must sit on its state's side of the virtual rails' midpoint. Error: native VDD current / ngspice's − 1; ngspice is the settled operating point (active) or the time-averaged sleep current (asleep). 125 C lies between the tables' temperatures (quadratic in 1/T); 150 and −40 C are table temperatures.\n\n");
+    let label = |m: &Measured| m.kind.map_or("original", |k| k.describe());
+    let mut all = Vec::new();
+    let mut failures = Vec::new();
+    s.push_str("| cell | variant | mode | states | median abs error | worst | longest settle (s) |\n|---|---|---|---|---|---|---|\n");
+    for base in unique(results.iter().map(|r| r.base.clone())) {
+        let mine: Vec<&CellVariants> = results.iter().filter(|r| r.base == base).collect();
+        let kinds = unique(mine.iter().flat_map(|r| std::iter::once(&r.original).chain(&r.variants)).map(|m| label(m).to_string()));
+        for kind in kinds {
+            for mode in [Mode::Active, Mode::Sleep] {
+                let states: Vec<_> = mine
+                    .iter()
+                    .flat_map(|r| std::iter::once(&r.original).chain(&r.variants).filter(|m| label(m) == kind).map(move |m| (r, m)))
+                    .flat_map(|(r, m)| m.native.iter().filter(|n| n.mode == mode).map(move |n| (r, m, n)))
+                    .collect();
+                if states.is_empty() {
+                    continue;
+                }
+                let e: Vec<f64> = states.iter().filter_map(|(_, _, n)| n.error()).collect();
+                let settle = states.iter().filter_map(|(_, _, n)| n.settle_time).fold(0.0, f64::max);
+                for (r, m, n) in &states {
+                    match (n.error(), &n.failure) {
+                        (Some(x), _) => all.push((x, format!("{} {} {} {}", m.cell, r.pvt.name(), n.label, if n.mode == Mode::Sleep { "asleep" } else { "active" }))),
+                        (None, f) => failures.push(format!("{} {}: {}", m.cell, r.pvt.name(), f.as_deref().unwrap_or("no result"))),
+                    }
+                }
+                let _ = writeln!(
+                    s,
+                    "| {base} | {kind} | {} | {} | {:.3} % | {:+.3} % | {settle:.2e} |",
+                    if mode == Mode::Sleep { "asleep" } else { "active" },
+                    e.len(),
+                    100.0 * median_abs(&e),
+                    100.0 * worst(&e)
+                );
+            }
+        }
+    }
+    let e: Vec<f64> = all.iter().map(|a| a.0).collect();
+    let _ = writeln!(
+        s,
+        "\nAll: {} states, median |error| {:.3} %, worst {:+.3} %, {} beyond 1 %, {} failed.\n",
+        e.len(),
+        100.0 * median_abs(&e),
+        100.0 * worst(&e),
+        e.iter().filter(|x| x.abs() > 0.01).count(),
+        failures.len()
+    );
+    let _ = writeln!(s, "```\n{}```\n", text_histogram(&e, &ERROR_EDGES));
+    all.sort_by(|a, b| b.0.abs().total_cmp(&a.0.abs()));
+    s.push_str("Largest errors:\n\n| state | error |\n|---|---|\n");
+    for (x, what) in all.iter().take(8) {
+        let _ = writeln!(s, "| {what} | {:+.3} % |", 100.0 * x);
+    }
+    if !failures.is_empty() {
+        s.push_str("\nFailed:\n\n");
+        for f in &failures {
+            let _ = writeln!(s, "- {f}");
+        }
+    }
+    s
+}
+
+/// Items in first-seen order without repeats.
+fn unique(items: impl Iterator<Item = String>) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    for i in items {
+        if !out.contains(&i) {
+            out.push(i);
+        }
+    }
+    out
 }
