@@ -248,17 +248,17 @@ library (jleak_VARIANTS_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * SLEEP * QN)";
-      value : 6845.04;
+      value : 6845.07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * D * SLEEP * !QN)";
-      value : 8756.69;
+      value : 8756.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * D * SLEEP * QN)";
-      value : 7808.92;
+      value : 7808.94;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -268,7 +268,7 @@ library (jleak_VARIANTS_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(CLK * !D * SLEEP * QN)";
-      value : 4798.67;
+      value : 4798.66;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -498,32 +498,32 @@ library (jleak_VARIANTS_RVT_SS_150C) {
     }
     leakage_power () {
       when : "(!CLK * !D * SLEEP * !Q)";
-      value : 7957.82;
+      value : 7957.79;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * !D * SLEEP * Q)";
-      value : 8863.74;
+      value : 8863.73;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * D * SLEEP * !Q)";
-      value : 8890.32;
+      value : 8890.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(!CLK * D * SLEEP * Q)";
-      value : 5547.32;
+      value : 5547.33;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * !D * SLEEP * !Q)";
-      value : 6203.97;
+      value : 6203.98;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(CLK * D * SLEEP * Q)";
-      value : 3329.13;
+      value : 3329.14;
       related_pg_pin : VDD;
     }
     pin (Q) {
@@ -561,6 +561,416 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       data_in : "D";
       enable : "CLK";
       power_down_function : "(!VDD) + (VSS)";
+    }
+  }
+  cell (ICGx1_SF_ASAP7_75t_R) {
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    cell_leakage_power : 10273.5;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 10074.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 10282.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 10356.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 8555.69;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 9256.8;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 9187.79;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 13229.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 9728.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 13303.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 9802.45;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 11503.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 8002.35;
+      related_pg_pin : VDD;
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      state_function : "CLK & IQ";
+    }
+    pin (CLK) {
+      clock : true;
+      clock_gate_clock_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 1.9664;
+      rise_capacitance : 1.96458;
+      fall_capacitance : 1.96821;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.397435;
+      rise_capacitance : 0.397445;
+      fall_capacitance : 0.397425;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.393968;
+      rise_capacitance : 0.393566;
+      fall_capacitance : 0.394369;
+    }
+    statetable ("CLK ENA SE", IQ) {
+      table : "L L L : - : L ,                 L L H : - : H ,                L H L : - : H ,                L H H : - : H ,                H - - : - : N ";
+    }
+  }
+  cell (ICGx1_SD_ASAP7_75t_R) {
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    cell_leakage_power : 12524.8;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !GCLK)";
+      value : 13697.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !GCLK)";
+      value : 13955.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !GCLK)";
+      value : 11714.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !GCLK)";
+      value : 11577.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !GCLK)";
+      value : 11815.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * GCLK)";
+      value : 13989.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !GCLK)";
+      value : 13147.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * GCLK)";
+      value : 14447.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !GCLK)";
+      value : 10907.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * GCLK)";
+      value : 12206.5;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !GCLK)";
+      value : 10770;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * GCLK)";
+      value : 12069.3;
+      related_pg_pin : VDD;
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      state_function : "CLK & IQ";
+    }
+    pin (CLK) {
+      clock : true;
+      clock_gate_clock_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 1.98656;
+      rise_capacitance : 1.9852;
+      fall_capacitance : 1.98793;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.387029;
+      rise_capacitance : 0.386646;
+      fall_capacitance : 0.387411;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.392355;
+      rise_capacitance : 0.391807;
+      fall_capacitance : 0.392904;
+    }
+    statetable ("CLK ENA SE", IQ) {
+      table : "L L L : - : L ,                 L L H : - : H ,                L H L : - : H ,                L H H : - : H ,                H - - : - : N ";
+    }
+  }
+  cell (ICGx1_SK_ASAP7_75t_R) {
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    cell_leakage_power : 13099.6;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * !SLEEP * !GCLK)";
+      value : 13871.6;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * !SLEEP * !GCLK)";
+      value : 14074;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * !SLEEP * !GCLK)";
+      value : 14147.6;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * !SLEEP * !GCLK)";
+      value : 12351.8;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !SLEEP * !GCLK)";
+      value : 16798.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * !SLEEP * GCLK)";
+      value : 22565;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !SLEEP * !GCLK)";
+      value : 20750.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * !SLEEP * GCLK)";
+      value : 23094.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !SLEEP * !GCLK)";
+      value : 20823.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * !SLEEP * GCLK)";
+      value : 23167.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !SLEEP * !GCLK)";
+      value : 19032;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * !SLEEP * GCLK)";
+      value : 21376.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * !SE * SLEEP * !GCLK)";
+      value : 8590.86;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * !ENA * SE * SLEEP * !GCLK)";
+      value : 6511.07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * !SE * SLEEP * !GCLK)";
+      value : 6512.02;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(!CLK * ENA * SE * SLEEP * !GCLK)";
+      value : 6502.03;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * SLEEP * !GCLK)";
+      value : 7691.75;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * !SE * SLEEP * GCLK)";
+      value : 8836.46;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * SLEEP * !GCLK)";
+      value : 7639.56;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * !ENA * SE * SLEEP * GCLK)";
+      value : 8262.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * SLEEP * !GCLK)";
+      value : 7640.43;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * !SE * SLEEP * GCLK)";
+      value : 8263.26;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * SLEEP * !GCLK)";
+      value : 7632.32;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "(CLK * ENA * SE * SLEEP * GCLK)";
+      value : 8255.87;
+      related_pg_pin : VDD;
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      state_function : "CLK & IQ";
+    }
+    pin (CLK) {
+      clock : true;
+      clock_gate_clock_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 1.99712;
+      rise_capacitance : 1.9968;
+      fall_capacitance : 1.99744;
+    }
+    pin (ENA) {
+      clock_gate_enable_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.397407;
+      rise_capacitance : 0.397418;
+      fall_capacitance : 0.397395;
+    }
+    pin (SE) {
+      clock_gate_test_pin : true;
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.393941;
+      rise_capacitance : 0.393536;
+      fall_capacitance : 0.394346;
+    }
+    pin (SLEEP) {
+      direction : input;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      capacitance : 0.266544;
+      rise_capacitance : 0.266327;
+      fall_capacitance : 0.26676;
+    }
+    statetable ("CLK ENA SE", IQ) {
+      table : "L L L : - : L ,                 L L H : - : H ,                L H L : - : H ,                L H H : - : H ,                H - - : - : N ";
     }
   }
 }

@@ -236,6 +236,9 @@ enum Command {
         pvt: Vec<Pvt>,
         #[arg(short, long, default_value = "out/variants")]
         out: PathBuf,
+        /// Longest sleep window tried (s) of the ladder 10 µs, 100 µs, 1 ms.
+        #[arg(long, default_value_t = 1e-3)]
+        max_sleep_window: f64,
     },
     /// From the results of `variants`: the variants' Liberty (one library per flavour and
     /// corner, with measured pin capacitances) and the report with its plot.
@@ -575,10 +578,10 @@ fn run(cli: Cli) -> Result<()> {
             std::fs::write(&svg_path, variant_report::svg(&variant_report::points(&all)))?;
             println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
         }
-        Command::Variants { flavour, cell, pvt, out } => {
+        Command::Variants { flavour, cell, pvt, out, max_sleep_window } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
-            let (done, failed) = jleak::variant::batch::run(&kit, &cache, &sel.cells(&kit, &flavour)?, &pvt, &out)?;
+            let (done, failed) = jleak::variant::batch::run(&kit, &cache, &sel.cells(&kit, &flavour)?, &pvt, &out, max_sleep_window)?;
             for v in &done {
                 println!("{} {} {}: written", v.base, v.flavour, v.pvt.name());
             }

@@ -1,5 +1,7 @@
-//! The stack-forcing variants of DHLx1 R at SS 125 C, measured in ngspice (results from the
-//! project cache, `$JLEAK_CACHE` or `.cache/jleak`):
+//! The stack-forcing variants of DHLx1 R at SS 150 C, measured in ngspice (results from the
+//! project cache, `$JLEAK_CACHE` or `.cache/jleak`). 150 C is a temperature of the solver's
+//! tables: cold, the solver needs one sweep of the SRAM devices (8 decks) and the R sweep at
+//! 150 C that tests/solver_sample.rs runs anyway; at 125 C it would need three of each.
 //!
 //! - the split footers leak less than the original in active mode, and are slower;
 //! - the sleepy keeper in sleep mode leaks less than the original in every state, holds every
@@ -25,7 +27,7 @@ use jleak::variant::native::Mode;
 use jleak::variant::transform::{Kind, SLEEP_PIN};
 use jleak::variant::{batch, characterise, CellVariants};
 
-const PVT: Pvt = Pvt { corner: Corner::SS, temp: 125.0 };
+const PVT: Pvt = Pvt { corner: Corner::SS, temp: 150.0 };
 
 fn result() -> &'static CellVariants {
     static R: OnceLock<CellVariants> = OnceLock::new();

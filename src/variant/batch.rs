@@ -6,19 +6,20 @@ use std::path::Path;
 use anyhow::{Context, Result};
 use rayon::prelude::*;
 
-use super::{characterise, result_path, CellVariants};
+use super::{characterise_until, result_path, CellVariants};
 use crate::cell::catalogue::CellInfo;
 use crate::kit::{Kit, Pvt};
 use crate::spice::cache::write_atomic;
 use crate::spice::Cache;
 
-/// Characterises every (cell, corner) pair; returns the results and the failures (one line each).
-pub fn run(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], out: &Path) -> Result<(Vec<CellVariants>, Vec<String>)> {
+/// Characterises every (cell, corner) pair, sleep windows up to `longest_sleep` (s); returns the
+/// results and the failures (one line each).
+pub fn run(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], out: &Path, longest_sleep: f64) -> Result<(Vec<CellVariants>, Vec<String>)> {
     let jobs: Vec<(&CellInfo, Pvt)> = cells.iter().flat_map(|c| pvts.iter().map(move |p| (c, *p))).collect();
     let results: Vec<Result<CellVariants>> = jobs
         .par_iter()
         .map(|(c, p)| {
-            let r = characterise(kit, cache, c, *p).with_context(|| format!("{} at {}", c.name, p.name()))?;
+            let r = characterise_until(kit, cache, c, *p, longest_sleep).with_context(|| format!("{} at {}", c.name, p.name()))?;
             let path = result_path(out, &c.base, c.flavour, *p);
             write_atomic(&path, serde_json::to_string_pretty(&r)?.as_bytes())?;
             Ok(r)
@@ -60,9 +61,11 @@ pub fn write_libraries(kit: &Kit, cache: &Cache, results: &[CellVariants], dir: 
             .find(|c| c.base == r.base)
             .with_context(|| format!("cell {} not in the catalogue", r.base))?;
         let kit_lib = KitLibrary::read(kit, r.flavour, crate::kit::Corner::TT)?;
+        // a sleepy keeper whose sleep mode did not settle has no Liberty cell (named in the report)
         let cells = r
             .variants
             .par_iter()
+            .filter(|m| m.sleep_failure.is_none())
             .map(|m| {
                 let kind = m.kind.context("a variant without kind")?;
                 let v = super::variant_of(&original, kind, r)?;

@@ -45,6 +45,11 @@ pub struct Measured {
     /// The own solver's leakage of the same states beside ngspice's (active, then asleep).
     #[serde(default)]
     pub native: Vec<native::NativeState>,
+    /// Why the sleep mode has no result (the sleepy keeper whose sleep current did not settle in
+    /// any window of the ladder): the ladder's failures. The variant then has no sleep numbers,
+    /// no point in the plot and no Liberty cell.
+    #[serde(default)]
+    pub sleep_failure: Option<String>,
 }
 
 impl Measured {
@@ -87,29 +92,39 @@ pub struct CellVariants {
     pub variants: Vec<Measured>,
 }
 
-fn measure(kit: &Kit, cache: &Cache, cell: &CellInfo, kind: Option<Kind>, pvt: Pvt, vdd: f64, orig: &[crate::cell::states::CellState]) -> Result<Measured> {
+#[allow(clippy::too_many_arguments)]
+fn measure(kit: &Kit, cache: &Cache, cell: &CellInfo, kind: Option<Kind>, pvt: Pvt, vdd: f64, orig: &[crate::cell::states::CellState], longest: f64) -> Result<Measured> {
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
-    let (active, sleep) = match kind {
+    let (active, sleep, sleep_failure) = match kind {
         Some(Kind::SleepyKeeper) => {
             let active = state_leakage_of(cache, &job, &sleep::with_sleep(orig, false), false)?;
-            (active, sleep::sleep_mode(cache, &job, orig)?)
+            match sleep::sleep_mode(cache, &job, orig, longest) {
+                Ok(s) => (active, s, None),
+                Err(e) => (active, Vec::new(), Some(format!("{e:#}"))),
+            }
         }
-        _ => (state_leakage_of(cache, &job, orig, false)?, Vec::new()),
+        _ => (state_leakage_of(cache, &job, orig, false)?, Vec::new(), None),
     };
     let delay = clock_to_output(cache, &job)?;
     let native = match kind {
         Some(Kind::SleepyKeeper) => {
             let asleep: Vec<f64> = sleep.iter().map(|s| s.i_vdd).collect();
-            native::compare(cache, &job, &sleep::with_sleep(orig, false), &active, Some(&asleep))?
+            let asleep = (sleep_failure.is_none()).then_some(asleep.as_slice());
+            native::compare(cache, &job, &sleep::with_sleep(orig, false), &active, asleep)?
         }
         _ => native::compare(cache, &job, orig, &active, None)?,
     };
-    Ok(Measured { cell: cell.name.clone(), kind, devices: cell.devices.len(), active, sleep, delay, native })
+    Ok(Measured { cell: cell.name.clone(), kind, devices: cell.devices.len(), active, sleep, delay, native, sleep_failure })
 }
 
 /// Original, split footer and sleepy keeper of `cell` at `pvt`, measured in ngspice, with the
 /// own solver's leakage of the same states beside it.
 pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Result<CellVariants> {
+    characterise_until(kit, cache, cell, pvt, sleep::SLEEP_WINDOWS[sleep::SLEEP_WINDOWS.len() - 1])
+}
+
+/// [`characterise`] with the sleep windows tried up to `longest_sleep`, s.
+pub fn characterise_until(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, longest_sleep: f64) -> Result<CellVariants> {
     let vdd = corner_vdd(kit, pvt.corner)?;
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
     let states = Behaviour::of(cell)?.states()?;
@@ -127,7 +142,7 @@ pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Resu
         .collect::<Result<Vec<_>>>()?;
     let split_off_path = rank::choose_within_budget(&ranking, &singles);
     let native = native::compare(cache, &job, &states, &probed, None)?;
-    let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay, native };
+    let original = Measured { cell: cell.name.clone(), kind: None, devices: cell.devices.len(), active: probed, sleep: Vec::new(), delay, native, sleep_failure: None };
     let mut variants = Vec::new();
     for kind in Kind::ALL {
         let v = match kind {
@@ -137,7 +152,7 @@ pub fn characterise(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt) -> Resu
             Kind::SplitOffPath => transform::split_footer(cell, &split_off_path, kind)?,
             Kind::SleepyKeeper => transform::sleepy_keeper(cell)?,
         };
-        variants.push(measure(kit, cache, &v, Some(kind), pvt, vdd, &states).with_context(|| format!("{} at {}", v.name, pvt.name()))?);
+        variants.push(measure(kit, cache, &v, Some(kind), pvt, vdd, &states, longest_sleep).with_context(|| format!("{} at {}", v.name, pvt.name()))?);
     }
     Ok(CellVariants {
         base: cell.base.clone(),

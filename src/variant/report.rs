@@ -37,7 +37,7 @@ pub fn points(results: &[CellVariants]) -> Vec<Point> {
     let mut out = Vec::new();
     for r in results {
         let o = &r.original;
-        for m in &r.variants {
+        for m in r.variants.iter().filter(|m| m.sleep_failure.is_none()) {
             let Some(kind) = m.kind else { continue };
             out.push(Point {
                 cell: r.base.clone(),
@@ -148,7 +148,7 @@ pub fn render(results: &[CellVariants], svg_name: &str, note: &str) -> String {
                 m.devices,
                 pw(m.mean_active()),
                 m.mean_sleep().map_or("–".into(), pw),
-                if m.sleep.is_empty() { "–".into() } else if lost.is_empty() { "none".into() } else { lost.join("; ") },
+                if m.sleep_failure.is_some() { "sleep not settled".into() } else if m.sleep.is_empty() { "–".into() } else if lost.is_empty() { "none".into() } else { lost.join("; ") },
                 ps(m.delay.rise),
                 ps(m.delay.fall)
             );
@@ -171,6 +171,16 @@ pub fn render(results: &[CellVariants], svg_name: &str, note: &str) -> String {
             singles.join(", "),
             if r.split_off_path.is_empty() { "none within budget".into() } else { r.split_off_path.join(", ") }
         );
+    }
+    let unsettled: Vec<(&CellVariants, &Measured)> = results.iter().flat_map(|r| r.variants.iter().filter(|m| m.sleep_failure.is_some()).map(move |m| (r, m))).collect();
+    if !unsettled.is_empty() {
+        s.push_str("\n## Sleep mode not settled\n\nThese sleepy keepers have no sleep result: no point in the plot, no Liberty cell. The last failures of their ladder of sleep windows:\n\n");
+        for (r, m) in unsettled {
+            let text = m.sleep_failure.as_deref().unwrap_or_default();
+            let lines: Vec<&str> = text.lines().collect();
+            let last: String = lines.last().copied().unwrap_or_default().chars().take(320).collect();
+            let _ = writeln!(s, "- {} at {}: {} lines of failures; the last: {last}", m.cell, r.pvt.name(), lines.len().saturating_sub(1));
+        }
     }
     s.push_str("\n## Sleep mode of the sleepy keeper\n\n");
     s.push_str("Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and retention (outputs after wake-up).\n\n");

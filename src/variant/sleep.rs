@@ -25,15 +25,20 @@ const AWAKE: f64 = 1e-9;
 /// Sleep windows tried in turn until the sleep current has settled (the leakage set-up's
 /// ladder of holds, src/cell/leakage.rs): the virtual rails are charged by pA into fF and move
 /// over microseconds.
-const SLEEP_WINDOWS: [f64; 3] = [10e-6, 100e-6, 1e-3];
+pub const SLEEP_WINDOWS: [f64; 3] = [10e-6, 100e-6, 1e-3];
 /// Current balance accepted (VDD in + inputs in − VSS out), relative to VDD or absolute (A):
 /// the leakage set-up's bounds for a transient sample.
 const KCL_REL: f64 = 0.02;
 const KCL_ABS: f64 = 2e-12;
-/// Transient settings tried in turn (those of the leakage set-up). abstol 1e-15, 1e-14 and 1e-13
-/// stopped DHLx1 R at SS 125 C with "timestep too small" in the first picoseconds; the default
-/// abstol ran, and the current balance check below bounds the error it leaves.
-const TRAN_OPTIONS: [&str; 2] = ["method=gear", "method=gear chgtol=1e-16"];
+/// Transient settings tried in turn (those of the leakage set-up, with gmin 1e-18 S). abstol
+/// 1e-15, 1e-14 and 1e-13 stopped DHLx1 R at SS 125 C with "timestep too small" in the first
+/// picoseconds; the default abstol ran, and the current balance check below bounds the error it
+/// leaves. gmin: at the default 1e-12 S, DFFHQNx1 R at FF −40 C (sleep currents 13-33 pA) on
+/// shifted rails drew 29-34 pA more from VSS than from VDD and the inputs (the shunts to
+/// ngspice's ground, which is VDD there), and its virtual VSS sat 0.15 V above VSS; at 1e-18 S
+/// the same 30 µs run balanced within 3.6 pA with vssv 0.02-0.08 V above VSS (one-off runs of
+/// the generated deck, not in the code). The operating points use 1e-18 S too.
+const TRAN_OPTIONS: [&str; 2] = ["method=gear gmin=1e-18", "method=gear chgtol=1e-16 gmin=1e-18"];
 /// How a run starts: from the operating point of the powered cells, or powering up from VSS
 /// (every source at VSS, at its level after [`POWER_UP`]); on shifted (VDD at ngspice's
 /// ground) or plain (VSS at ground) rails. Tried in this order: at FF −40 C the initial
@@ -335,14 +340,14 @@ pub fn asleep_state(state: &CellState) -> CellState {
 }
 
 /// Sleep leakage and retention of every state of the sleepy-keeper variant in `job`; `states`
-/// are the original cell's states. Each window of [`SLEEP_WINDOWS`] runs through the ladder of
-/// starts and settings until one run completes and balances; if a state has not settled in it,
-/// the next, ten times longer window is tried.
-pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState]) -> Result<Vec<SleepState>> {
+/// are the original cell's states. Each window of [`SLEEP_WINDOWS`] up to `longest` runs through
+/// the ladder of starts and settings until one run completes and balances; if a state has not
+/// settled in it, the next, ten times longer window is tried.
+pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState], longest: f64) -> Result<Vec<SleepState>> {
     let states = with_sleep(states, false);
     let mut failures = Vec::new();
     let mut previous: Option<Vec<f64>> = None;
-    for window in SLEEP_WINDOWS {
+    for window in SLEEP_WINDOWS.into_iter().filter(|w| *w <= longest * (1.0 + 1e-9)) {
         let mut ran = None;
         'ladder: for start in STARTS {
             for options in TRAN_OPTIONS {
