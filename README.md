@@ -82,7 +82,9 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   devices), a delay-aware split (only devices whose split alone adds ≤ 5 % delay) and a sleepy
   keeper (higher-Vt sleep header/footer with keepers on shared virtual rails, SLEEP pin).
   Leakage per state in active and sleep mode, retention through sleep, CLK→output delay, their
-  Liberty (SLEEP as a signal pin), `reports/variants.md`. ngspice engine for the variants.
+  Liberty (SLEEP as a signal pin), `reports/variants.md`. DFFHQNx1, DHLx1 and ICGx1 (CLK→GCLK
+  with ENA=1). ngspice for the reported numbers; the own solver (tables per device family, so
+  the sleep devices' higher-Vt flavour too) computes the same states beside it.
 
 Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`,
 `reports/liberty.md`, `reports/leakage-components.md`, `reports/solver.md`,
@@ -104,7 +106,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
-| `jleak variants --cell DFFHQNx1,DHLx1 --flavour R,L,SL --pvt SS_125C,SS_150C,FF_M40C` | variants: leakage, sleep, retention, delay (`out/variants/*.json`) |
+| `jleak variants --cell DFFHQNx1,DHLx1,ICGx1 --flavour R,L,SL --pvt SS_125C,SS_150C,FF_M40C` | variants: leakage, sleep, retention, delay (`out/variants/*.json`) |
 | `jleak variants-publish [--report reports/variants.md]` | variants' Liberty and report from those results |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
 | `jleak bench --pvt SS_150C --sizes 1,3,7` | the Liberty flow cold, warm and with failures forgotten (reports/performance.md) |
