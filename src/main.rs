@@ -13,6 +13,7 @@ use jleak::device::table::{sweep_devices_spec, SweepSpec};
 use jleak::flow::{fit_all, pairs, prove_stacks, write_liberty};
 use jleak::kit::{corner_vdd, Corner, Flavour, Kit, MosType, Pvt};
 use jleak::liberty::read_liberty;
+use jleak::timing::NetlistKind;
 use jleak::cell::leakage::{state_components, state_leakage, LeakageJob};
 use jleak::report::components::{self, CellComponents};
 use jleak::report::{device_fit, liberty as kit_compare, stack_model};
@@ -119,6 +120,32 @@ enum Command {
         /// Output folder (files go to <out>/lib/).
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
+        /// Also write the libraries with timing arcs (extracted netlists), as `jleak timing`
+        /// does: <out>/lib/<corner>/<cell>_timing.lib and <out>/lib/jleak_SEQ_<flavour>_<corner>_timing.lib.
+        #[arg(long)]
+        timing: bool,
+    },
+    /// Timing Liberty (delay arcs measured in ngspice, plus leakage and pin capacitance) of the
+    /// selected cells and corners; at the kit's shipped corners, the error against the kit's
+    /// tables (and reports/timing.md with --report).
+    Timing {
+        /// Flavours, comma-separated (R, L, SL).
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Process corners, comma-separated (SS, TT, FF); combined with every --temp.
+        #[arg(long, value_delimiter = ',', default_value = "SS")]
+        corner: Vec<Corner>,
+        #[command(flatten)]
+        lib: LibertySelection,
+        /// Netlists the cells are timed from: extracted (with parasitics) and/or cdl.
+        #[arg(long, value_delimiter = ',', default_value = "extracted")]
+        netlist: Vec<NetlistKind>,
+        /// Output folder (files go to <out>/lib/).
+        #[arg(short, long, default_value = "out")]
+        out: PathBuf,
+        /// Write the comparison with the kit (markdown) here.
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Liberty of the selected cells at the kit's shipped corners, compared per state with the
     /// kit's leakage tables; writes reports/liberty.md (and its SVG) when --report is given.
@@ -355,6 +382,35 @@ fn liberty(kit: &Kit, cache: &Cache, lib: &LibertySelection, flavours: &[Flavour
     Ok(())
 }
 
+#[allow(clippy::too_many_arguments)]
+fn timing(
+    kit: &Kit,
+    cache: &Cache,
+    lib: &LibertySelection,
+    flavours: &[Flavour],
+    corners: &[Corner],
+    netlists: &[NetlistKind],
+    out: &std::path::Path,
+    report: Option<&std::path::Path>,
+) -> Result<()> {
+    let cells = lib.cells(kit, flavours)?;
+    let pvts = lib.pvts(corners);
+    let (written, merged) = jleak::timing::flow::write_timing(kit, cache, &cells, &pvts, netlists, lib.engine, out)?;
+    for w in &written {
+        println!("{} {} ({} netlist): {} arcs -> {}", w.cell, w.pvt.name(), w.netlist, w.arcs.len(), w.path.display());
+    }
+    for m in &merged {
+        println!("merged {}", m.display());
+    }
+    let errors = jleak::timing::flow::compare_with_kit(kit, &written)?;
+    print!("{}", jleak::timing::report::summary(&errors));
+    if let Some(path) = report {
+        jleak::timing::report::write_report(path, &errors)?;
+        println!("report {}", path.display());
+    }
+    Ok(())
+}
+
 /// The hand-written reading at the end of a report (from its `## Reading` heading on), kept
 /// when the part above it is regenerated.
 fn hand_written_reading(path: &std::path::Path) -> String {
@@ -504,9 +560,16 @@ fn run(cli: Cli) -> Result<()> {
             }
             summarise_stacks(cases, &run.failures);
         }
-        Command::Liberty { flavour, corner, lib, out } => {
+        Command::Liberty { flavour, corner, lib, out, timing: with_timing } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
+            if with_timing {
+                timing(&kit, &cache, &lib, &flavour, &corner, &[NetlistKind::Extracted], &out, None)?;
+            }
+        }
+        Command::Timing { flavour, corner, lib, netlist, out, report } => {
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            timing(&kit, &cache, &lib, &flavour, &corner, &netlist, &out, report.as_deref())?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
         Command::Settle { cell, flavour, corner, temp, state, check } => {

@@ -5,7 +5,16 @@
 //! reference to compare against.
 
 mod arc;
+pub mod characterise;
+pub mod compare;
+pub mod delay;
+pub mod flow;
+pub mod liberty;
+pub mod report;
+pub mod stimulus;
 mod table;
 
 pub use arc::{attach_arcs, kit_arcs, timing_group, TimingArc};
+pub use characterise::{cell_arcs, cell_arcs_with};
+pub use delay::NetlistKind;
 pub use table::{kit_templates, template_groups, Table, Template};

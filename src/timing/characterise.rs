@@ -1,0 +1,127 @@
+//! The delay arcs of one cell at one corner, measured in ngspice: which arcs exist (pin,
+//! related_pin, timing_type, timing_sense, when) and their table templates come from the kit's
+//! Liberty by code; every value is the project's own measurement ([`super::delay`]).
+//!
+//! Delay arcs are the timing groups with `cell_rise`/`cell_fall` tables: `rising_edge` and
+//! `falling_edge` (CLK to Q/QN, a latch opening), `combinational` (a transparent latch's D to Q,
+//! the clock gate's CLK to GCLK) and the asynchronous `clear`/`preset` arcs. Per arc and output
+//! edge a [`Scenario`] sets the cell up; per input transition of the template one deck holds
+//! one instance per output load.
+
+use std::collections::HashMap;
+
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+
+use super::delay::{measure, CellNetlist, DelayJob, NetlistKind, Point};
+use super::stimulus::{scenario, Scenario, Thresholds};
+use super::{kit_arcs, kit_templates, Table, Template, TimingArc};
+use crate::cell::catalogue::CellInfo;
+use crate::cell::library::KitLibrary;
+use crate::cell::states::Behaviour;
+use crate::kit::{corner_vdd, Kit, Pvt};
+use crate::spice::Cache;
+
+/// Timing types of the delay arcs this module measures.
+const DELAY_TYPES: &[&str] = &["rising_edge", "falling_edge", "combinational", "clear", "preset"];
+
+/// Whether an arc is a delay arc (see the module documentation).
+pub fn is_delay_arc(arc: &TimingArc) -> bool {
+    DELAY_TYPES.contains(&arc.timing_type.as_str()) && (arc.table("cell_rise").is_some() || arc.table("cell_fall").is_some())
+}
+
+/// (delay table, transition table, output rises) of the two output edges.
+const EDGES: [(&str, &str, bool); 2] = [("cell_rise", "rise_transition", true), ("cell_fall", "fall_transition", false)];
+
+/// The template of a kit table, checked to be (input transition, output load).
+fn delay_template<'a>(templates: &'a [Template], name: &str) -> Result<&'a Template> {
+    let t = templates.iter().find(|t| t.name == name).with_context(|| format!("template {name} is not in the kit's library"))?;
+    if t.variables != ["input_net_transition", "total_output_net_capacitance"] {
+        bail!("template {name}: variables {:?}, expected input_net_transition and total_output_net_capacitance", t.variables);
+    }
+    Ok(t)
+}
+
+/// Every timing arc of `cell` at `pvt`: the delay arcs measured here, then (once merged) the
+/// constraint arcs. Reads the kit's Liberty for the corner; see [`cell_arcs_with`].
+pub fn cell_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
+    let kit_lib = KitLibrary::read(kit, cell.flavour, pvt.corner)?;
+    cell_arcs_with(kit, cache, &kit_lib, cell, pvt, netlist)
+}
+
+/// [`cell_arcs`] with the kit's library already read.
+pub fn cell_arcs_with(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
+    #[allow(unused_mut)]
+    let mut arcs = delay_arcs(kit, cache, kit_lib, cell, pvt, netlist)?;
+    // The constraint arcs (setup/hold, recovery/removal, min_pulse_width, clock gating) are
+    // appended here once crate::timing::constraint is merged:
+    // arcs.extend(crate::timing::constraint::constraint_arcs(...)?);
+    Ok(arcs)
+}
+
+/// The delay arcs of `cell` at `pvt`, in the kit's order.
+pub fn delay_arcs(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
+    let kit_cell = kit_lib.cell(&cell.name)?;
+    let templates = kit_templates(&kit_lib.tree)?;
+    let thresholds = Thresholds::from_library(&kit_lib.tree)?;
+    let behaviour = Behaviour::of(cell)?;
+    let states = behaviour.states()?;
+    let reference: Vec<TimingArc> = kit_arcs(kit_cell)?.into_iter().filter(is_delay_arc).collect();
+
+    // (arc, edge) -> scenario and template; identical scenarios are measured once
+    let mut plan: Vec<(usize, usize, usize, &Template)> = Vec::new();
+    let mut scenarios: Vec<Scenario> = Vec::new();
+    for (a, arc) in reference.iter().enumerate() {
+        let mut prefer: Option<Vec<bool>> = None;
+        for (e, (kind, _, rises)) in EDGES.iter().enumerate() {
+            let Some(table) = arc.table(kind) else { continue };
+            let s = scenario(cell, &behaviour, &states, arc, *rises, prefer.as_deref())?;
+            prefer = Some(s.after.clone());
+            let id = scenarios.iter().position(|x| *x == s).unwrap_or_else(|| {
+                scenarios.push(s);
+                scenarios.len() - 1
+            });
+            plan.push((a, e, id, delay_template(&templates, &table.template)?));
+        }
+    }
+    // one job per scenario and input transition
+    let mut jobs: Vec<(usize, f64, Vec<f64>)> = Vec::new();
+    for &(_, _, id, t) in &plan {
+        for &slew in &t.indices[0] {
+            if !jobs.iter().any(|(j, s, l)| *j == id && *s == slew && *l == t.indices[1]) {
+                jobs.push((id, slew, t.indices[1].clone()));
+            }
+        }
+    }
+    let vdd = corner_vdd(kit, pvt.corner)?;
+    let net = CellNetlist::of(kit, cell, netlist)?;
+    let (card, osdi) = (kit.model_card(pvt.corner)?, kit.osdi()?);
+    let job = DelayJob { cell, netlist: &net, card: &card, osdi: &osdi, corner: pvt.corner, vdd, temp: pvt.temp, thresholds: &thresholds };
+    let measured: Vec<Vec<Point>> = jobs
+        .par_iter()
+        .map(|(id, slew, loads)| measure(cache, &job, &scenarios[*id], *slew, loads))
+        .collect::<Result<_>>()?;
+    let mut results: HashMap<(usize, u64), &Vec<Point>> = HashMap::new();
+    for ((id, slew, _), m) in jobs.iter().zip(&measured) {
+        results.insert((*id, slew.to_bits()), m);
+    }
+
+    let mut out = Vec::new();
+    for (a, arc) in reference.iter().enumerate() {
+        let mut tables = Vec::new();
+        for &(pa, e, id, t) in plan.iter().filter(|p| p.0 == a) {
+            debug_assert_eq!(pa, a);
+            let (delay_kind, transition_kind, _) = EDGES[e];
+            let rows = |f: fn(&Point) -> f64| -> Vec<Vec<f64>> {
+                t.indices[0].iter().map(|s| results[&(id, s.to_bits())].iter().map(f).collect()).collect()
+            };
+            tables.push((delay_kind.to_string(), Table { template: t.name.clone(), indices: t.indices.clone(), values: rows(|p| p.delay) }));
+            tables.push((
+                transition_kind.to_string(),
+                Table { template: t.name.clone(), indices: t.indices.clone(), values: rows(|p| p.transition) },
+            ));
+        }
+        out.push(TimingArc { tables, ..arc.clone() });
+    }
+    Ok(out)
+}

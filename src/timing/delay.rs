@@ -1,0 +1,360 @@
+//! One delay measurement in ngspice (`decks/timing_delay.sp`): a [`Scenario`] at one input
+//! transition, with one instance of the cell per output load, all driven by the same sources.
+//! Delay is from the related pin's input-threshold crossing (exact: the source is an ideal
+//! linear ramp) to the output's output-threshold crossing; transition is the time between the
+//! output's slew thresholds over the derate. Both in the library's time unit.
+
+use std::path::Path;
+use std::sync::Arc;
+
+use anyhow::{bail, Context, Result};
+
+use super::stimulus::{Scenario, Thresholds};
+use crate::cell::catalogue::CellInfo;
+use crate::kit::{Corner, Kit};
+use crate::netlist::{extracted_to_ngspice, ngspice_name, to_ngspice_subckt, Netlist};
+use crate::spice::{deck::num, Cache, Deck, WrTable};
+
+/// Which netlist of the kit the cell is simulated from.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, serde::Serialize, serde::Deserialize)]
+pub enum NetlistKind {
+    /// The schematic CDL: devices only, no wiring or diffusion parasitics.
+    Schematic,
+    /// The Calibre xACT extracted `.sp`: devices with the parasitic RC network.
+    Extracted,
+}
+
+impl NetlistKind {
+    pub const ALL: [NetlistKind; 2] = [NetlistKind::Schematic, NetlistKind::Extracted];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            NetlistKind::Schematic => "cdl",
+            NetlistKind::Extracted => "extracted",
+        }
+    }
+}
+
+impl std::fmt::Display for NetlistKind {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+impl std::str::FromStr for NetlistKind {
+    type Err = anyhow::Error;
+    fn from_str(s: &str) -> Result<NetlistKind> {
+        match s.to_ascii_lowercase().as_str() {
+            "cdl" | "schematic" => Ok(NetlistKind::Schematic),
+            "extracted" | "pex" | "sp" => Ok(NetlistKind::Extracted),
+            _ => bail!("unknown netlist kind '{s}': expected cdl or extracted"),
+        }
+    }
+}
+
+/// The supply and the inputs reach their first levels after this time, s.
+const POWER_UP: f64 = 50e-12;
+/// Time per step of the set-up sequence, s: the loaded outputs settle (DFFHQNx1's QN rise
+/// transition at the largest load measured 413 ps at TT; a deck whose output has not settled
+/// at the measured edge is an error, see [`RAIL`]).
+const STEP: f64 = 1000e-12;
+/// 0-100 % time of the set-up edges, s.
+const EDGE: f64 = 10e-12;
+/// Time after the measured ramp's end until the run stops, s.
+const SETTLE: f64 = 2000e-12;
+/// The waveforms are written from this long before the measured edge, s.
+const LEAD: f64 = 20e-12;
+/// Maximum time steps tried in turn, s (10 ps moved DFFHQNx1's delays by under 0.1 ps from a
+/// 2 ps run at a third of the time points; a run that stops with "timestep too small" is retried
+/// with the next: such stops vanish with a slightly different step, see the project notes).
+const TMAX: [f64; 4] = [10e-12, 8.5e-12, 5.5e-12, 2e-12];
+/// Breakpoint schedule: from every input corner the steps start at `FIRST_STEP` and grow by
+/// `GROWTH` up to `SETUP_CAP` (set-up) or `MEASURE_CAP` (from the measured edge on). The OSDI
+/// model stops with "timestep too small" when ngspice lets the step grow fast after an edge
+/// (seen here with a 50 ps maximum step and no schedule); the cap in the measured window keeps
+/// the sampled waveforms fine enough for linear interpolation of the crossings.
+const FIRST_STEP: f64 = 1e-12;
+const GROWTH: f64 = 1.2;
+const SETUP_CAP: f64 = 50e-12;
+const MEASURE_CAP: f64 = 50e-12;
+/// An output must start and end within this share of the supply of its rails.
+const RAIL: f64 = 0.05;
+
+/// Delay and output transition at one load, library time units.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+/// The cell as ngspice text and its subckt's port order.
+pub struct CellNetlist {
+    pub kind: NetlistKind,
+    pub text: String,
+    pub ports: Vec<String>,
+}
+
+impl CellNetlist {
+    pub fn of(kit: &Kit, cell: &CellInfo, kind: NetlistKind) -> Result<CellNetlist> {
+        match kind {
+            NetlistKind::Schematic => {
+                let sub = cell.subckt();
+                Ok(CellNetlist { kind, text: to_ngspice_subckt(&sub), ports: sub.ports })
+            }
+            NetlistKind::Extracted => {
+                let n: Arc<Netlist> = crate::cell::pin_cap::extracted_netlist(kit, cell.flavour)?;
+                let sub = n.require(&cell.name).with_context(|| format!("cell {} in the kit's extracted netlist", cell.name))?;
+                Ok(CellNetlist { kind, text: extracted_to_ngspice(&n, &cell.name)?, ports: sub.ports.clone() })
+            }
+        }
+    }
+}
+
+/// Everything fixed for one cell at one corner.
+pub struct DelayJob<'a> {
+    pub cell: &'a CellInfo,
+    pub netlist: &'a CellNetlist,
+    pub card: &'a Path,
+    pub osdi: &'a Path,
+    pub corner: Corner,
+    pub vdd: f64,
+    pub temp: f64,
+    pub thresholds: &'a Thresholds,
+}
+
+fn ps(t: f64) -> String {
+    format!("{}p", num((t * 1e15).round() / 1e3))
+}
+
+/// Start of the measured edge, s.
+fn edge_time(s: &Scenario) -> f64 {
+    POWER_UP + s.sequence.len() as f64 * STEP
+}
+
+/// Breakpoint times: a geometric schedule from every corner of the input waveforms.
+fn breakpoints(corners: &[f64], t_edge: f64, tstop: f64) -> Vec<f64> {
+    let mut c: Vec<f64> = corners.to_vec();
+    c.push(tstop);
+    c.sort_by(f64::total_cmp);
+    c.dedup();
+    let mut out = Vec::new();
+    for w in c.windows(2) {
+        let cap = if w[0] >= t_edge { MEASURE_CAP } else { SETUP_CAP };
+        let (mut t, mut dt) = (w[0], FIRST_STEP);
+        while t < w[1] - 0.5 * FIRST_STEP {
+            out.push(t);
+            t += dt;
+            dt = (dt * GROWTH).min(cap);
+        }
+    }
+    out.push(tstop);
+    out
+}
+
+/// The deck of one scenario at one input transition `slew` with output `loads` (library units).
+pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tmax: f64) -> Result<Deck> {
+    let cell = job.cell;
+    let th = job.thresholds;
+    let level = |h: bool| num(if h { job.vdd } else { 0.0 });
+    let t_edge = edge_time(s);
+    let ramp = th.ramp(slew, s.related_rises());
+    let mut sources = Vec::new();
+    let mut corners = vec![0.0, POWER_UP, t_edge, t_edge + ramp];
+    for (i, pin) in s.inputs.iter().enumerate() {
+        let mut pwl = vec!["0 0".to_string(), format!("{} {}", ps(POWER_UP), level(s.sequence[0][i]))];
+        for (k, w) in s.sequence.windows(2).enumerate() {
+            if w[0][i] != w[1][i] {
+                let t = POWER_UP + (k + 1) as f64 * STEP;
+                pwl.push(format!("{} {} {} {}", ps(t), level(w[0][i]), ps(t + EDGE), level(w[1][i])));
+                corners.extend([t, t + EDGE]);
+            }
+        }
+        let last = s.sequence.last().context("empty set-up sequence")?[i];
+        if last != s.after[i] {
+            pwl.push(format!("{} {} {} {}", ps(t_edge), level(last), ps(t_edge + ramp), level(s.after[i])));
+        }
+        sources.push(format!("V_{0} in_{0} 0 PWL({1})", ngspice_name(pin), pwl.join(" ")));
+    }
+    let mut instances = Vec::new();
+    let mut caps = Vec::new();
+    let mut vectors = vec![format!("v(in_{})", ngspice_name(&s.inputs[s.related]))];
+    for (k, &load) in loads.iter().enumerate() {
+        let mut nodes = Vec::new();
+        for port in &job.netlist.ports {
+            let node = if port.eq_ignore_ascii_case("VSS") {
+                "0".to_string()
+            } else if port.eq_ignore_ascii_case("VDD") {
+                "vdd".to_string()
+            } else if let Some(p) = s.inputs.iter().find(|p| p.eq_ignore_ascii_case(port)) {
+                format!("in_{}", ngspice_name(p))
+            } else if let Some(o) = cell.pins.iter().find(|o| o.direction == "output" && o.name.eq_ignore_ascii_case(port)) {
+                format!("o{k}_{}", ngspice_name(&o.name))
+            } else {
+                bail!("cell {}: port {port} of the {} netlist is neither a supply nor a Liberty pin", cell.name, job.netlist.kind);
+            };
+            nodes.push(node);
+        }
+        instances.push(format!("X_L{k} {} {}", nodes.join(" "), ngspice_name(&cell.name)));
+        let out = format!("o{k}_{}", ngspice_name(&s.output));
+        caps.push(format!("C_L{k} {out} 0 {:e}", load * th.cap_unit));
+        vectors.push(format!("v({out})"));
+    }
+    let tstop = t_edge + ramp + SETTLE;
+    let bp: Vec<String> = breakpoints(&corners, t_edge, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
+    let title = format!(
+        "{} {} {} C Vdd={} V, {}, input transition {} (library units)",
+        cell.name,
+        job.corner,
+        num(job.temp),
+        num(job.vdd),
+        s.describe(),
+        num(slew)
+    );
+    let text = crate::spice::render(
+        "timing_delay.sp",
+        &[
+            ("title", title.clone()),
+            ("loads", loads.iter().map(|l| format!("{:e}", l * th.cap_unit)).collect::<Vec<_>>().join(" ")),
+            ("netlist", job.netlist.kind.to_string()),
+            ("t_powerup", ps(POWER_UP)),
+            ("step", ps(STEP)),
+            ("edge", ps(EDGE)),
+            ("t_edge", ps(t_edge)),
+            ("ramp", ps(ramp)),
+            ("tstop", ps(tstop)),
+            ("tstart", ps(t_edge - LEAD)),
+            ("model_card", job.card.display().to_string()),
+            ("temp", num(job.temp)),
+            ("subckts", job.netlist.text.clone()),
+            ("vdd", num(job.vdd)),
+            ("sources", sources.join("\n")),
+            ("breakpoints", format!("VBRK brk 0 PWL({})", bp.join(" "))),
+            ("instances", instances.join("\n")),
+            ("load_caps", caps.join("\n")),
+            ("tstep", ps(1e-12)),
+            ("tmax", ps(tmax)),
+            ("vectors", vectors.join(" ")),
+        ],
+    )?;
+    Ok(Deck {
+        template: "timing_delay.sp".into(),
+        label: format!("{title}, {} netlist, tmax {}", job.netlist.kind, ps(tmax)),
+        text,
+        includes: vec![job.card.to_path_buf()],
+        osdi: job.osdi.to_path_buf(),
+        outputs: vec!["timing_delay.txt".into()],
+        time_limit: std::time::Duration::from_secs(600),
+    })
+}
+
+/// First time at or after `after` where `v` crosses `level` in the given direction,
+/// interpolated linearly between samples.
+pub fn crossing(t: &[f64], v: &[f64], level: f64, rising: bool, after: f64) -> Option<f64> {
+    (1..t.len()).find_map(|i| {
+        if t[i] < after {
+            return None;
+        }
+        let (a, b) = (v[i - 1], v[i]);
+        let hit = if rising { a < level && b >= level } else { a > level && b <= level };
+        hit.then(|| t[i - 1] + (level - a) / (b - a) * (t[i] - t[i - 1]))
+    })
+}
+
+/// Delay and transition at every load of one scenario and input transition.
+pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64]) -> Result<Vec<Point>> {
+    let mut failures = Vec::new();
+    for tmax in TMAX {
+        let deck = delay_deck(job, s, slew, loads, tmax)?;
+        match cache.run(&deck) {
+            Ok(out) => {
+                let tab = WrTable::parse(out.file("timing_delay.txt")?).with_context(|| deck.describe())?;
+                return points(job, s, slew, loads, &tab).with_context(|| deck.describe());
+            }
+            Err(e) => {
+                let text = format!("{e:#}");
+                let retry = text.to_ascii_lowercase().contains("timestep too small");
+                failures.push(text);
+                if !retry {
+                    break;
+                }
+            }
+        }
+    }
+    bail!(
+        "delay of {} ({}) at {}, {} C, {} netlist, input transition {}: ngspice failed:\n{}",
+        job.cell.name,
+        s.describe(),
+        job.corner,
+        num(job.temp),
+        job.netlist.kind,
+        num(slew),
+        failures.join("\n")
+    )
+}
+
+fn points(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tab: &WrTable) -> Result<Vec<Point>> {
+    let th = job.thresholds;
+    let vdd = job.vdd;
+    let t: Vec<f64> = tab.rows.iter().map(|r| r[0]).collect();
+    let t_edge = edge_time(s);
+    let ramp = th.ramp(slew, s.related_rises());
+    let t_stop = t_edge + ramp + SETTLE;
+    if t.len() < 10 || t.last().is_none_or(|&l| l < t_stop * 0.999) {
+        bail!("the transient ended at {:?} s, expected {t_stop} s", t.last());
+    }
+    let input_th = if s.related_rises() { th.input_rise } else { th.input_fall };
+    let frac = if s.related_rises() { input_th } else { 1.0 - input_th };
+    let t_in = t_edge + ramp * frac;
+    let rises = s.output_rises;
+    let (out_th, (lo, hi)) = (if rises { th.output_rise } else { th.output_fall }, th.slew_band(rises));
+    let mut res = Vec::new();
+    for (k, &load) in loads.iter().enumerate() {
+        let name = format!("v(o{k}_{})", ngspice_name(&s.output));
+        let c = tab.col(&name)?;
+        let v: Vec<f64> = tab.rows.iter().map(|r| r[c]).collect();
+        let (start, end) = (v[0], *v.last().unwrap_or(&f64::NAN));
+        let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+        if (start - from).abs() > RAIL * vdd || (end - to).abs() > RAIL * vdd {
+            bail!(
+                "load {} (library units): output {} went from {start} V to {end} V, expected {from} V to {to} V",
+                num(load),
+                s.output
+            );
+        }
+        let at = |level: f64| {
+            crossing(&t, &v, level * vdd, rises, t_edge - LEAD)
+                .with_context(|| format!("load {}: output {} never crosses {} V", num(load), s.output, level * vdd))
+        };
+        let t_out = at(out_th)?;
+        let (t_first, t_second) = if rises { (at(lo)?, at(hi)?) } else { (at(hi)?, at(lo)?) };
+        res.push(Point { delay: (t_out - t_in) / th.time_unit, transition: th.transition(t_second - t_first) });
+    }
+    Ok(res)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn crossings_interpolate_in_the_asked_direction() {
+        let t = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let v = [0.0, 1.0, 0.0, 1.0, 0.0];
+        assert_eq!(crossing(&t, &v, 0.25, true, 0.0), Some(0.25));
+        assert_eq!(crossing(&t, &v, 0.25, false, 0.0), Some(1.75));
+        assert_eq!(crossing(&t, &v, 0.5, true, 1.5), Some(2.5));
+        assert_eq!(crossing(&t, &v, 2.0, true, 0.0), None);
+        assert_eq!("extracted".parse::<NetlistKind>().unwrap(), NetlistKind::Extracted);
+        assert!("spf".parse::<NetlistKind>().is_err());
+    }
+
+    #[test]
+    fn breakpoints_restart_at_every_corner_and_stay_fine_after_the_edge() {
+        let bp = breakpoints(&[0.0, 100e-12], 100e-12, 200e-12);
+        assert_eq!(bp[0], 0.0);
+        assert!(bp.iter().any(|&t| (t - 100e-12).abs() < 1e-18));
+        let after: Vec<f64> = bp.iter().copied().filter(|&t| t >= 100e-12).collect();
+        assert!(after.windows(2).all(|w| w[1] - w[0] <= MEASURE_CAP + 1e-18));
+        assert!(bp.windows(2).all(|w| w[1] > w[0]) && *bp.last().unwrap() == 200e-12);
+    }
+}
