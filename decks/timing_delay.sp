@@ -14,9 +14,9 @@
 * waveforms, growing geometrically (ngspice's own step growth after an edge ends in "timestep
 * too small" with this model), and fine steps from the measured edge on.
 .include "{{model_card}}"
-* klu: the default sparse solver pivots badly on extracted flops (NaN op); gear: trapezoidal
-* integration rings after edges.
-.options klu method=gear
+* klu: the default sparse solver pivots badly on extracted flops (NaN op). method: trap first
+* (only node voltages are measured), gear where trap stops (see src/timing/delay.rs).
+.options klu method={{method}}
 .temp {{temp}}
 
 {{subckts}}

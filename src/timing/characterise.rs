@@ -6,7 +6,9 @@
 //! `falling_edge` (CLK to Q/QN, a latch opening), `combinational` (a transparent latch's D to Q,
 //! the clock gate's CLK to GCLK) and the asynchronous `clear`/`preset` arcs. Per arc and output
 //! edge a [`Scenario`] sets the cell up; per input transition of the template one deck holds
-//! one instance per output load.
+//! one instance per output load. The related pin's measured edge has the shape of the kit's
+//! driver waveform named by the pin (`driver_waveform_rise/fall`, read by code: the input the
+//! kit's tables were measured with), or is a linear ramp where the pin names none.
 
 use std::collections::HashMap;
 
@@ -14,7 +16,7 @@ use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 
 use super::delay::{measure, CellNetlist, DelayJob, NetlistKind, Point};
-use super::stimulus::{scenario, Scenario, Thresholds};
+use super::stimulus::{pin_drivers, scenario, DriverWaveform, Scenario, Thresholds};
 use super::{kit_arcs, kit_templates, Table, Template, TimingArc};
 use crate::cell::catalogue::CellInfo;
 use crate::cell::library::KitLibrary;
@@ -97,9 +99,18 @@ pub fn delay_arcs(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInf
     let net = CellNetlist::of(kit, cell, netlist)?;
     let (card, osdi) = (kit.model_card(pvt.corner)?, kit.osdi()?);
     let job = DelayJob { cell, netlist: &net, card: &card, osdi: &osdi, corner: pvt.corner, vdd, temp: pvt.temp, thresholds: &thresholds };
+    // the kit's driver waveform of each related pin (its tables were measured with that shape)
+    let mut drivers: HashMap<String, Option<(DriverWaveform, DriverWaveform)>> = HashMap::new();
+    for s in &scenarios {
+        let pin = &s.inputs[s.related];
+        if !drivers.contains_key(pin) {
+            drivers.insert(pin.clone(), pin_drivers(&kit_lib.tree, kit_cell, pin)?);
+        }
+    }
+    let driver = |s: &Scenario| drivers[&s.inputs[s.related]].as_ref().map(|(r, f)| if s.related_rises() { r } else { f });
     let measured: Vec<Vec<Point>> = jobs
         .par_iter()
-        .map(|(id, slew, loads)| measure(cache, &job, &scenarios[*id], *slew, loads))
+        .map(|(id, slew, loads)| measure(cache, &job, &scenarios[*id], *slew, loads, driver(&scenarios[*id])))
         .collect::<Result<_>>()?;
     let mut results: HashMap<(usize, u64), &Vec<Point>> = HashMap::new();
     for ((id, slew, _), m) in jobs.iter().zip(&measured) {

@@ -9,7 +9,7 @@ use std::sync::Arc;
 
 use anyhow::{bail, Context, Result};
 
-use super::stimulus::{Scenario, Thresholds};
+use super::stimulus::{DriverWaveform, Scenario, Thresholds};
 use crate::cell::catalogue::CellInfo;
 use crate::kit::{Corner, Kit};
 use crate::netlist::{extracted_to_ngspice, ngspice_name, to_ngspice_subckt, Netlist};
@@ -64,10 +64,17 @@ const EDGE: f64 = 10e-12;
 const SETTLE: f64 = 2000e-12;
 /// The waveforms are written from this long before the measured edge, s.
 const LEAD: f64 = 20e-12;
-/// Maximum time steps tried in turn, s (10 ps moved DFFHQNx1's delays by under 0.1 ps from a
-/// 2 ps run at a third of the time points; a run that stops with "timestep too small" is retried
-/// with the next: such stops vanish with a slightly different step, see the project notes).
-const TMAX: [f64; 4] = [10e-12, 8.5e-12, 5.5e-12, 2e-12];
+/// Integration method and maximum time step (s) tried in turn: a run that stops with "timestep
+/// too small" is retried with the next. Gear stopped so at 10 ps on the kit's driver waveform
+/// (DFFHQNx1, input transition 320) where trapezoidal ran through; both agreed with a 1 ps gear
+/// run within 0.3 ps in delay (trapezoidal integration rings on source branch currents, not
+/// measured here).
+const ATTEMPTS: [(&str, f64); 4] = [("trap", 10e-12), ("gear", 10e-12), ("gear", 5.5e-12), ("gear", 2e-12)];
+/// Around the input's threshold crossing the breakpoint schedule restarts every
+/// `DENSE_EVERY` for `DENSE_SPAN`, where the outputs at small loads switch: a 10 ps step there
+/// made the 18 ps output transition of DFFHQNx1 at the smallest load 2.5 ps (13 %) long.
+const DENSE_EVERY: f64 = 10e-12;
+const DENSE_SPAN: f64 = 200e-12;
 /// Breakpoint schedule: from every input corner the steps start at `FIRST_STEP` and grow by
 /// `GROWTH` up to `SETUP_CAP` (set-up) or `MEASURE_CAP` (from the measured edge on). The OSDI
 /// model stops with "timestep too small" when ngspice lets the step grow fast after an edge
@@ -126,6 +133,24 @@ fn ps(t: f64) -> String {
     format!("{}p", num((t * 1e15).round() / 1e3))
 }
 
+/// The measured edge of the related pin: (time from the edge's start in s, completed fraction
+/// of the swing) corners, and the time of its input-threshold crossing from the edge's start.
+/// With the kit's driver waveform for the pin and direction, its shape; otherwise a linear ramp
+/// whose transition between the slew thresholds is `slew` (times the derate).
+pub fn edge_shape(th: &Thresholds, rising: bool, slew: f64, driver: Option<&DriverWaveform>) -> (Vec<(f64, f64)>, f64) {
+    let threshold = if rising { th.input_rise } else { 1.0 - th.input_fall };
+    let corners: Vec<(f64, f64)> = match driver {
+        Some(w) => w.times_at(slew).iter().map(|t| t * th.time_unit).zip(w.fractions.iter().copied()).collect(),
+        None => vec![(0.0, 0.0), (th.ramp(slew, rising), 1.0)],
+    };
+    let cross = corners
+        .windows(2)
+        .find(|w| w[1].1 >= threshold)
+        .map(|w| w[0].0 + (threshold - w[0].1) / (w[1].1 - w[0].1) * (w[1].0 - w[0].0))
+        .unwrap_or(f64::NAN);
+    (corners, cross)
+}
+
 /// Start of the measured edge, s.
 fn edge_time(s: &Scenario) -> f64 {
     POWER_UP + s.sequence.len() as f64 * STEP
@@ -133,14 +158,16 @@ fn edge_time(s: &Scenario) -> f64 {
 
 /// Breakpoint times: a geometric schedule from every corner of the input waveforms.
 fn breakpoints(corners: &[f64], t_edge: f64, tstop: f64) -> Vec<f64> {
-    let mut c: Vec<f64> = corners.to_vec();
-    c.push(tstop);
+    // times as the deck writes them (femtoseconds), so that equal corners merge
+    let mut c: Vec<f64> = corners.iter().chain([&tstop]).map(|t| (t * 1e15).round() / 1e15).collect();
     c.sort_by(f64::total_cmp);
     c.dedup();
     let mut out = Vec::new();
     for w in c.windows(2) {
         let cap = if w[0] >= t_edge { MEASURE_CAP } else { SETUP_CAP };
         let (mut t, mut dt) = (w[0], FIRST_STEP);
+        // no breakpoint closer than half a first step to the next corner (two breakpoints a
+        // femtosecond apart stopped a run with "timestep too small")
         while t < w[1] - 0.5 * FIRST_STEP {
             out.push(t);
             t += dt;
@@ -152,14 +179,20 @@ fn breakpoints(corners: &[f64], t_edge: f64, tstop: f64) -> Vec<f64> {
 }
 
 /// The deck of one scenario at one input transition `slew` with output `loads` (library units).
-pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tmax: f64) -> Result<Deck> {
+pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>, (method, tmax): (&str, f64)) -> Result<Deck> {
     let cell = job.cell;
     let th = job.thresholds;
     let level = |h: bool| num(if h { job.vdd } else { 0.0 });
     let t_edge = edge_time(s);
-    let ramp = th.ramp(slew, s.related_rises());
+    let (shape, _) = edge_shape(th, s.related_rises(), slew, driver);
+    let ramp = shape.last().map_or(0.0, |c| c.0);
     let mut sources = Vec::new();
+    // the schedule restarts at the start and end of every edge (not at the driver waveform's
+    // inner corners: a schedule restarted there stopped DFFHQNx1 with "timestep too small")
     let mut corners = vec![0.0, POWER_UP, t_edge, t_edge + ramp];
+    let (_, cross) = edge_shape(th, s.related_rises(), slew, driver);
+    let dense = (DENSE_SPAN / DENSE_EVERY).round() as usize;
+    corners.extend((0..=dense).map(|k| t_edge + cross - DENSE_EVERY + k as f64 * DENSE_EVERY).filter(|&t| t > t_edge));
     for (i, pin) in s.inputs.iter().enumerate() {
         let mut pwl = vec!["0 0".to_string(), format!("{} {}", ps(POWER_UP), level(s.sequence[0][i]))];
         for (k, w) in s.sequence.windows(2).enumerate() {
@@ -171,7 +204,10 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tmax: 
         }
         let last = s.sequence.last().context("empty set-up sequence")?[i];
         if last != s.after[i] {
-            pwl.push(format!("{} {} {} {}", ps(t_edge), level(last), ps(t_edge + ramp), level(s.after[i])));
+            for &(dt, f) in &shape {
+                let v = if s.after[i] { f } else { 1.0 - f };
+                pwl.push(format!("{} {}", ps(t_edge + dt), num(v * job.vdd)));
+            }
         }
         sources.push(format!("V_{0} in_{0} 0 PWL({1})", ngspice_name(pin), pwl.join(" ")));
     }
@@ -202,13 +238,14 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tmax: 
     let tstop = t_edge + ramp + SETTLE;
     let bp: Vec<String> = breakpoints(&corners, t_edge, tstop).iter().map(|t| format!("{} 0", ps(*t))).collect();
     let title = format!(
-        "{} {} {} C Vdd={} V, {}, input transition {} (library units)",
+        "{} {} {} C Vdd={} V, {}, input transition {} (library units, {})",
         cell.name,
         job.corner,
         num(job.temp),
         num(job.vdd),
         s.describe(),
-        num(slew)
+        num(slew),
+        driver.map_or("linear ramp".to_string(), |w| format!("driver waveform {}", w.name))
     );
     let text = crate::spice::render(
         "timing_delay.sp",
@@ -233,12 +270,13 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tmax: 
             ("load_caps", caps.join("\n")),
             ("tstep", ps(1e-12)),
             ("tmax", ps(tmax)),
+            ("method", method.to_string()),
             ("vectors", vectors.join(" ")),
         ],
     )?;
     Ok(Deck {
         template: "timing_delay.sp".into(),
-        label: format!("{title}, {} netlist, tmax {}", job.netlist.kind, ps(tmax)),
+        label: format!("{title}, {} netlist, {method} tmax {}", job.netlist.kind, ps(tmax)),
         text,
         includes: vec![job.card.to_path_buf()],
         osdi: job.osdi.to_path_buf(),
@@ -261,14 +299,14 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, rising: bool, after: f64) -> O
 }
 
 /// Delay and transition at every load of one scenario and input transition.
-pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64]) -> Result<Vec<Point>> {
+pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>) -> Result<Vec<Point>> {
     let mut failures = Vec::new();
-    for tmax in TMAX {
-        let deck = delay_deck(job, s, slew, loads, tmax)?;
+    for attempt in ATTEMPTS {
+        let deck = delay_deck(job, s, slew, loads, driver, attempt)?;
         match cache.run(&deck) {
             Ok(out) => {
                 let tab = WrTable::parse(out.file("timing_delay.txt")?).with_context(|| deck.describe())?;
-                return points(job, s, slew, loads, &tab).with_context(|| deck.describe());
+                return points(job, s, slew, loads, driver, &tab).with_context(|| deck.describe());
             }
             Err(e) => {
                 let text = format!("{e:#}");
@@ -292,19 +330,17 @@ pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[
     )
 }
 
-fn points(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], tab: &WrTable) -> Result<Vec<Point>> {
+fn points(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>, tab: &WrTable) -> Result<Vec<Point>> {
     let th = job.thresholds;
     let vdd = job.vdd;
     let t: Vec<f64> = tab.rows.iter().map(|r| r[0]).collect();
     let t_edge = edge_time(s);
-    let ramp = th.ramp(slew, s.related_rises());
-    let t_stop = t_edge + ramp + SETTLE;
+    let (shape, cross) = edge_shape(th, s.related_rises(), slew, driver);
+    let t_stop = t_edge + shape.last().map_or(0.0, |c| c.0) + SETTLE;
     if t.len() < 10 || t.last().is_none_or(|&l| l < t_stop * 0.999) {
         bail!("the transient ended at {:?} s, expected {t_stop} s", t.last());
     }
-    let input_th = if s.related_rises() { th.input_rise } else { th.input_fall };
-    let frac = if s.related_rises() { input_th } else { 1.0 - input_th };
-    let t_in = t_edge + ramp * frac;
+    let t_in = t_edge + cross;
     let rises = s.output_rises;
     let (out_th, (lo, hi)) = (if rises { th.output_rise } else { th.output_fall }, th.slew_band(rises));
     let mut res = Vec::new();
@@ -346,6 +382,33 @@ mod tests {
         assert_eq!(crossing(&t, &v, 2.0, true, 0.0), None);
         assert_eq!("extracted".parse::<NetlistKind>().unwrap(), NetlistKind::Extracted);
         assert!("spf".parse::<NetlistKind>().is_err());
+    }
+
+    #[test]
+    fn edge_shapes_cross_the_input_threshold() {
+        let th = Thresholds {
+            slew_lower_rise: 0.1,
+            slew_upper_rise: 0.9,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+            input_rise: 0.5,
+            input_fall: 0.4,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            time_unit: 1e-12,
+            cap_unit: 1e-15,
+        };
+        let (c, x) = edge_shape(&th, true, 8.0, None);
+        assert_eq!(c, vec![(0.0, 0.0), (10e-12, 1.0)]);
+        assert!((x - 5e-12).abs() < 1e-24);
+        // falling to 40 % of the supply is 60 % of the swing; 20-80 % in 6 ps: a 10 ps ramp
+        let (c, x) = edge_shape(&th, false, 6.0, None);
+        assert!((c[1].0 - 10e-12).abs() < 1e-24 && (x - 6e-12).abs() < 1e-24);
+        let w = DriverWaveform { name: "w".into(), slews: vec![1.0, 2.0], fractions: vec![0.0, 0.5, 1.0], times: vec![vec![0.0, 1.0, 4.0], vec![0.0, 2.0, 8.0]] };
+        let (c, x) = edge_shape(&th, true, 2.0, Some(&w));
+        assert_eq!(c, vec![(0.0, 0.0), (2e-12, 0.5), (8e-12, 1.0)]);
+        assert!((x - 2e-12).abs() < 1e-24);
     }
 
     #[test]

@@ -110,6 +110,54 @@ impl Thresholds {
     }
 }
 
+/// A `normalized_driver_waveform` of the kit's library: per input transition (`index_1`,
+/// library time units) the times (`values`, library time units) at which the input has completed
+/// the fractions `index_2` of its swing. A pin names its waveforms with `driver_waveform_rise`
+/// and `driver_waveform_fall`; it is the input shape the kit's tables were measured with.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DriverWaveform {
+    pub name: String,
+    pub slews: Vec<f64>,
+    pub fractions: Vec<f64>,
+    pub times: Vec<Vec<f64>>,
+}
+
+impl DriverWaveform {
+    /// The waveform called `name` in a library group.
+    pub fn from_library(lib: &Group, name: &str) -> Result<DriverWaveform> {
+        let g = lib
+            .groups_of("normalized_driver_waveform")
+            .find(|g| g.simple("driver_waveform_name").is_some_and(|(v, _)| v.text == name))
+            .with_context(|| format!("library {} has no normalized_driver_waveform {name}", lib.names.join(",")))?;
+        let t = super::Table::from_group(g, &format!("normalized_driver_waveform {name}"))?;
+        let [slews, fractions] = t.indices.as_slice() else { bail!("normalized_driver_waveform {name}: expected two indices") };
+        let w = DriverWaveform { name: name.into(), slews: slews.clone(), fractions: fractions.clone(), times: t.values.clone() };
+        if w.fractions.first() != Some(&0.0) || w.fractions.last() != Some(&1.0) || w.fractions.windows(2).any(|p| p[1] <= p[0]) {
+            bail!("normalized_driver_waveform {name}: index_2 must rise from 0 to 1");
+        }
+        Ok(w)
+    }
+
+    /// The times (library units) at [`Self::fractions`] for input transition `slew`: the row of
+    /// that transition, interpolated linearly between rows (extrapolated beyond the ends).
+    pub fn times_at(&self, slew: f64) -> Vec<f64> {
+        let table = super::Table { template: self.name.clone(), indices: vec![self.slews.clone(), self.fractions.clone()], values: self.times.clone() };
+        self.fractions.iter().map(|&f| table.at(&[slew, f])).collect()
+    }
+}
+
+/// The driver waveforms (rise, fall) a kit cell's pin names, if it names them.
+pub fn pin_drivers(lib: &Group, kit_cell: &Group, pin: &str) -> Result<Option<(DriverWaveform, DriverWaveform)>> {
+    let Some(p) = kit_cell.groups_of("pin").find(|g| g.names.first().is_some_and(|n| n == pin)) else {
+        bail!("cell {}: no pin {pin}", kit_cell.names.join(","));
+    };
+    match (p.simple("driver_waveform_rise"), p.simple("driver_waveform_fall")) {
+        (Some((r, _)), Some((f, _))) => Ok(Some((DriverWaveform::from_library(lib, &r.text)?, DriverWaveform::from_library(lib, &f.text)?))),
+        (None, None) => Ok(None),
+        _ => bail!("cell {} pin {pin}: only one of driver_waveform_rise/fall", kit_cell.names.join(",")),
+    }
+}
+
 /// One measurement set-up: inputs step by step (in [`Behaviour::inputs`] order), the last step
 /// being the pre-edge state; `after` is the same with the related pin moved (the measured edge).
 #[derive(Clone, Debug, PartialEq)]
@@ -241,6 +289,16 @@ mod tests {
         assert_eq!((t.time_unit, t.cap_unit), (1e-12, 1e-15));
         assert!((t.ramp(8.0, true) - 10e-12).abs() < 1e-24);
         assert!((t.transition(8e-12) - 8.0).abs() < 1e-12);
+        let cell = lib.cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let (rise, fall) = pin_drivers(&lib.tree, cell, "CLK").unwrap().unwrap();
+        assert_eq!((rise.slews.len(), fall.fractions.len()), (7, 17));
+        // the waveform's transition between the slew thresholds is its index
+        for (k, &slew) in rise.slews.iter().enumerate() {
+            let at = |f: f64| rise.times[k][rise.fractions.iter().position(|&x| x == f).unwrap()];
+            assert!((at(0.9) - at(0.1) - slew).abs() < 1e-6 * slew, "{slew}");
+        }
+        let mid = rise.times_at(7.5);
+        assert!(mid.iter().zip(rise.times_at(5.0)).zip(rise.times_at(10.0)).all(|((m, a), b)| (m - 0.5 * (a + b)).abs() < 1e-9));
     }
 
     /// Every delay arc of the seven kit cells gets a set-up for each of its output edges, and
