@@ -111,3 +111,34 @@ pub fn write_cell_timing(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &
     write_atomic(&path, text.as_bytes())?;
     Ok(CellTiming { cell: cell.name.clone(), base: cell.base.clone(), flavour: cell.flavour, pvt, netlist, path, arcs })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Corner;
+    use crate::timing::kit_arcs;
+
+    /// Templates go before the cell, arcs onto their pins, max_capacitance onto the output; the
+    /// library is renamed and the comment says where the timing came from.
+    #[test]
+    fn timing_is_added_to_a_leakage_library() {
+        let kit = Kit::from_env().unwrap();
+        let kit_lib = KitLibrary::read(&kit, Flavour::R, Corner::TT).unwrap();
+        let name = "DFFHQNx1_ASAP7_75t_R";
+        let arcs: Vec<TimingArc> =
+            kit_arcs(kit_lib.cell(name).unwrap()).unwrap().into_iter().filter(crate::timing::characterise::is_delay_arc).collect();
+        let leakage = format!(
+            "library (jleak_SEQ_RVT_TT_25C) {{\n  comment : \"leakage\";\n  cell ({name}) {{\n    pin (QN) {{\n      direction : output;\n    }}\n    pin (CLK) {{\n      direction : input;\n    }}\n  }}\n}}\n"
+        );
+        let text = add_timing(&leakage, &kit_lib, &arcs, "jleak_SEQ_RVT_TT_25C_timing", "timing note").unwrap();
+        let lib = parse_group_tree(&text, "t").unwrap();
+        assert_eq!(lib.names, ["jleak_SEQ_RVT_TT_25C_timing"]);
+        assert_eq!(lib.simple("comment").unwrap().0.text, "leakage; timing note");
+        let kinds: Vec<&str> = lib.groups.iter().map(|g| g.kind.as_str()).collect();
+        assert_eq!(kinds, ["lu_table_template", "cell"]);
+        let qn = lib.groups[1].groups_of("pin").next().unwrap();
+        assert_eq!(qn.simple("max_capacitance").unwrap().0.text, "46.08");
+        assert_eq!(qn.groups_of("timing").count(), 1);
+        assert!(lib.groups[1].groups_of("pin").nth(1).unwrap().simple("max_capacitance").is_none());
+    }
+}

@@ -64,6 +64,15 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   ff/latch/statetable groups come from the kit's Liberty by code; every number is ours.
   Checks: `sta/` (OpenSTA reads every file without a warning; report_power equals the sum of
   the forced states), `yosys/` (dfflibmap maps flops and latches onto our cells).
+- **Timing, delay arcs** (`src/timing`, `decks/timing_delay.sp`; `jleak timing`,
+  `jleak liberty --timing`, `make timing`): cell_rise/cell_fall/rise_transition/fall_transition
+  on the kit's 7x7 templates for every rising_edge, falling_edge, combinational (latch D to Q,
+  ICG CLK to GCLK), clear and preset arc the kit's cell has, measured in ngspice from the
+  extracted (default) or CDL netlists; input edges shaped by the kit's driver waveform, thresholds
+  and units from the kit's header, set-up sequences found from the cell's function. Written as
+  `out/lib/<corner>/<cell>_timing.lib` and `out/lib/jleak_SEQ_<flavour>_<corner>_timing.lib`
+  (leakage and capacitance as above, plus templates, arcs and `max_capacitance`); against the
+  kit in `reports/timing.md`.
 - **Components** (`jleak components`, `decks/cell_probe.sp`): each state's VDD current split
   into channel, gate and junction/GIDL currents by following the measured terminal currents
   of every device (a 0 V source on each terminal).
@@ -100,6 +109,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak stack --flavour R --type n --corner SS --temp 150 --depth 3 [--gates off,on,off]` | one stack: models and ngspice |
 | `jleak prove-stacks --flavour ... --corner ... [--temps 0,125] [--report F]` | all stacks of depth 2-4 |
 | `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/ [--engine ngspice\|native]` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
+| `jleak timing --cell all --flavour R --corner SS --temp 150 [--shipped] [--netlist extracted,cdl] -o out/ [--report reports/timing.md]` | Liberty with delay arcs per cell and corner, merged; at shipped corners the error against the kit's tables |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
