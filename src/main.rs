@@ -143,7 +143,8 @@ enum Command {
         /// Output folder (files go to <out>/lib/).
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
-        /// Write the comparison with the kit (markdown) here.
+        /// Write the comparison with the kit (markdown) here: every comparison saved under
+        /// <out>/timing-errors/, by this run and earlier ones into the same folder.
         #[arg(long)]
         report: Option<PathBuf>,
     },
@@ -404,9 +405,12 @@ fn timing(
     }
     let errors = jleak::timing::flow::compare_with_kit(kit, &written)?;
     print!("{}", jleak::timing::report::summary(&errors));
+    jleak::timing::flow::save_errors(out, &errors)?;
     if let Some(path) = report {
-        jleak::timing::report::write_report(path, &errors)?;
-        println!("report {}", path.display());
+        // every comparison saved in this output folder, this run's and earlier ones'
+        let all = jleak::timing::flow::load_errors(out)?;
+        jleak::timing::report::write_report(path, &all)?;
+        println!("report {} ({} cell-corners against the kit)", path.display(), all.len());
     }
     Ok(())
 }

@@ -1,7 +1,7 @@
 //! Our delay arcs against the kit's shipped tables, point by point.
 
 use anyhow::{bail, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use super::TimingArc;
 
@@ -10,7 +10,7 @@ use super::TimingArc;
 pub const FLOOR: f64 = 1.0;
 
 /// The errors of one table of one arc.
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct TableErrors {
     pub arc: String,
     pub timing_type: String,

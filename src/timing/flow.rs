@@ -64,7 +64,7 @@ pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], 
 }
 
 /// The errors of one written cell against the kit, at a shipped corner.
-#[derive(Clone, Debug, serde::Serialize)]
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
 pub struct CellErrors {
     pub base: String,
     pub flavour: Flavour,
@@ -83,4 +83,53 @@ pub fn compare_with_kit(kit: &Kit, written: &[CellTiming]) -> Result<Vec<CellErr
         out.push(CellErrors { base: w.base.clone(), flavour: w.flavour, pvt: w.pvt, netlist: w.netlist, tables: compare(&delay, &reference)? });
     }
     Ok(out)
+}
+
+/// `<out>/timing-errors/`: one JSON file per cell, flavour, shipped corner and netlist kind, so
+/// that runs into the same output folder add up in the report.
+pub fn errors_dir(out: &Path) -> PathBuf {
+    out.join("timing-errors")
+}
+
+/// Saves each cell's errors under [`errors_dir`].
+pub fn save_errors(out: &Path, errors: &[CellErrors]) -> Result<()> {
+    for e in errors {
+        let path = errors_dir(out).join(format!("{}_{}_{}_{}.json", e.base, e.flavour, e.pvt.name(), e.netlist));
+        crate::spice::cache::write_atomic(&path, serde_json::to_string(e)?.as_bytes())?;
+    }
+    Ok(())
+}
+
+/// Every saved [`CellErrors`] under [`errors_dir`], in file name order.
+pub fn load_errors(out: &Path) -> Result<Vec<CellErrors>> {
+    let dir = errors_dir(out);
+    let mut paths: Vec<PathBuf> = match std::fs::read_dir(&dir) {
+        Ok(r) => r.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.extension().is_some_and(|x| x == "json")).collect(),
+        Err(_) => Vec::new(),
+    };
+    paths.sort();
+    paths
+        .iter()
+        .map(|p| {
+            let text = std::fs::read_to_string(p)?;
+            serde_json::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {e}", p.display()))
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn saved_errors_add_up_across_runs() {
+        let dir = tempfile::tempdir().unwrap();
+        let e = |base: &str, netlist| CellErrors { base: base.into(), flavour: Flavour::R, pvt: Pvt::SHIPPED[1], netlist, tables: Vec::new() };
+        save_errors(dir.path(), &[e("DHLx1", NetlistKind::Extracted)]).unwrap();
+        save_errors(dir.path(), &[e("DFFHQNx1", NetlistKind::Schematic), e("DHLx1", NetlistKind::Extracted)]).unwrap();
+        let all = load_errors(dir.path()).unwrap();
+        let names: Vec<String> = all.iter().map(|c| format!("{} {}", c.base, c.netlist)).collect();
+        assert_eq!(names, ["DFFHQNx1 cdl", "DHLx1 extracted"]);
+        assert!(load_errors(&dir.path().join("none")).unwrap().is_empty());
+    }
 }
