@@ -503,8 +503,8 @@ three shipped corners, DFFLQNx1 and DHLx1 at TT 25 C), worst 14.7 %. The error i
 scatter: ours are 2-7 % slower than the kit everywhere (median signed error = median |error|);
 it grows with the input transition (DFFHQNx1 TT cell_rise +5 % at 5 ps to +12 % at 320 ps and
 the smallest load). A linear input ramp instead of the kit's driver waveform gave 4.0 % instead
-of 5.3 % on DFFHQNx1 TT (coarser time steps then); we keep the kit's waveform, the stimulus its
-tables were measured with.
+of 4.2 % on DFFHQNx1 TT extracted (the waveform adds about 1 % at the largest input
+transitions); we keep the kit's waveform, the stimulus its tables were measured with.
 
 **CDL netlists: overall median 22.2 % (bound 25 % met over all points), but missed on the
 flip-flops' clock arcs** (DFFHQNx1 27.6 %, DFFLQNx1 27.1 %; DFFASRHQNx1 22.5 %, DHLx1 15.7 %).
