@@ -1,0 +1,135 @@
+//! Timing Liberty of many cells, corners and netlist kinds: one file per cell and corner, merged
+//! per flavour, corner and netlist kind; and the comparison with the kit at the shipped corners.
+
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Result};
+use rayon::prelude::*;
+
+use super::compare::{compare, TableErrors};
+use super::delay::NetlistKind;
+use super::liberty::{timing_merged_path, write_cell_timing, CellTiming};
+use super::{characterise::is_delay_arc, kit_arcs};
+use crate::cell::catalogue::CellInfo;
+use crate::cell::library::{merge, Engine, KitLibrary};
+use crate::kit::{Corner, Flavour, Kit, Pvt};
+use crate::spice::Cache;
+
+/// Every cell x corner x netlist kind written, and the merged files.
+pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], engine: Engine, out: &Path) -> Result<(Vec<CellTiming>, Vec<PathBuf>)> {
+    cache.ngspice_version(&crate::spice::Ngspice::locate()?)?;
+    let flavours: BTreeSet<Flavour> = cells.iter().map(|c| c.flavour).collect();
+    let corners: BTreeSet<Corner> = pvts.iter().map(|p| p.corner).collect();
+    let mut kit_libs = Vec::new();
+    for &f in &flavours {
+        for &c in &corners {
+            kit_libs.push(((f, c), KitLibrary::read(kit, f, c)?));
+        }
+    }
+    let kit_lib = |f: Flavour, c: Corner| &kit_libs.iter().find(|(k, _)| *k == (f, c)).expect("read above").1;
+    let jobs: Vec<(&CellInfo, Pvt, NetlistKind)> =
+        cells.iter().flat_map(|c| pvts.iter().flat_map(move |p| netlists.iter().map(move |n| (c, *p, *n)))).collect();
+    let results: Vec<Result<CellTiming>> = jobs
+        .par_iter()
+        .map(|(cell, pvt, n)| write_cell_timing(kit, cache, kit_lib(cell.flavour, pvt.corner), cell, *pvt, engine, *n, out))
+        .collect();
+    let mut written = Vec::new();
+    let mut failed = Vec::new();
+    for ((cell, pvt, n), r) in jobs.iter().zip(results) {
+        match r {
+            Ok(w) => written.push(w),
+            Err(e) => failed.push(format!("{} at {} ({n} netlist): {e:#}", cell.name, pvt.name())),
+        }
+    }
+    let mut merged = Vec::new();
+    for &f in &flavours {
+        for &pvt in pvts {
+            for &n in netlists {
+                let files: Vec<PathBuf> =
+                    written.iter().filter(|w| w.flavour == f && w.pvt == pvt && w.netlist == n).map(|w| w.path.clone()).collect();
+                let expected = cells.iter().filter(|c| c.flavour == f).count();
+                if files.len() == expected {
+                    let path = timing_merged_path(out, f, pvt, n);
+                    merge(&files, &path)?;
+                    merged.push(path);
+                }
+            }
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{} of {} cell-corners failed (the others were written):\n{}", failed.len(), jobs.len(), failed.join("\n"));
+    }
+    Ok((written, merged))
+}
+
+/// The errors of one written cell against the kit, at a shipped corner.
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
+pub struct CellErrors {
+    pub base: String,
+    pub flavour: Flavour,
+    pub pvt: Pvt,
+    pub netlist: NetlistKind,
+    pub tables: Vec<TableErrors>,
+}
+
+/// The comparison with the kit of every written cell at a shipped corner.
+pub fn compare_with_kit(kit: &Kit, written: &[CellTiming]) -> Result<Vec<CellErrors>> {
+    let mut out = Vec::new();
+    for w in written.iter().filter(|w| w.pvt.is_shipped()) {
+        let lib = KitLibrary::read(kit, w.flavour, w.pvt.corner)?;
+        let reference: Vec<_> = kit_arcs(lib.cell(&w.cell)?)?.into_iter().filter(is_delay_arc).collect();
+        let delay: Vec<_> = w.arcs.iter().filter(|a| is_delay_arc(a)).cloned().collect();
+        out.push(CellErrors { base: w.base.clone(), flavour: w.flavour, pvt: w.pvt, netlist: w.netlist, tables: compare(&delay, &reference)? });
+    }
+    Ok(out)
+}
+
+/// `<out>/timing-errors/`: one JSON file per cell, flavour, shipped corner and netlist kind, so
+/// that runs into the same output folder add up in the report.
+pub fn errors_dir(out: &Path) -> PathBuf {
+    out.join("timing-errors")
+}
+
+/// Saves each cell's errors under [`errors_dir`].
+pub fn save_errors(out: &Path, errors: &[CellErrors]) -> Result<()> {
+    for e in errors {
+        let path = errors_dir(out).join(format!("{}_{}_{}_{}.json", e.base, e.flavour, e.pvt.name(), e.netlist));
+        crate::spice::cache::write_atomic(&path, serde_json::to_string(e)?.as_bytes())?;
+    }
+    Ok(())
+}
+
+/// Every saved [`CellErrors`] under [`errors_dir`], in file name order.
+pub fn load_errors(out: &Path) -> Result<Vec<CellErrors>> {
+    let dir = errors_dir(out);
+    let mut paths: Vec<PathBuf> = match std::fs::read_dir(&dir) {
+        Ok(r) => r.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.extension().is_some_and(|x| x == "json")).collect(),
+        Err(_) => Vec::new(),
+    };
+    paths.sort();
+    paths
+        .iter()
+        .map(|p| {
+            let text = std::fs::read_to_string(p)?;
+            serde_json::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {e}", p.display()))
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn saved_errors_add_up_across_runs() {
+        let dir = tempfile::tempdir().unwrap();
+        let e = |base: &str, netlist| CellErrors { base: base.into(), flavour: Flavour::R, pvt: Pvt::SHIPPED[1], netlist, tables: Vec::new() };
+        save_errors(dir.path(), &[e("DHLx1", NetlistKind::Extracted)]).unwrap();
+        save_errors(dir.path(), &[e("DFFHQNx1", NetlistKind::Schematic), e("DHLx1", NetlistKind::Extracted)]).unwrap();
+        let all = load_errors(dir.path()).unwrap();
+        let names: Vec<String> = all.iter().map(|c| format!("{} {}", c.base, c.netlist)).collect();
+        assert_eq!(names, ["DFFHQNx1 cdl", "DHLx1 extracted"]);
+        assert!(load_errors(&dir.path().join("none")).unwrap().is_empty());
+    }
+}
