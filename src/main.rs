@@ -285,6 +285,16 @@ struct ValidateArgs {
     /// Also print a markdown table of the errors per cell.
     #[arg(long)]
     table: bool,
+    /// Validate the delay arcs instead (off-grid points against the validator's own ngspice
+    /// runs on the extracted netlist, and each timing_sense against the measured directions).
+    #[arg(long)]
+    timing: bool,
+    /// With --timing: off-grid points per arc and direction.
+    #[arg(long, default_value_t = 12)]
+    points: usize,
+    /// With --timing: only these cells (full names), comma-separated.
+    #[arg(long, value_delimiter = ',')]
+    cell: Vec<String>,
 }
 
 #[derive(Args, Clone)]
@@ -552,6 +562,13 @@ fn run(cli: Cli) -> Result<()> {
                 temp: a.temp,
                 leakage_only: a.leakage_only,
             };
+            if a.timing {
+                let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points };
+                let v = jleak::validate::timing::validate_timing(&setup, &Cache::from_env()?, &a.lib, &opts)?;
+                print!("{}", v.summary());
+                eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
+                std::process::exit(v.exit_code());
+            }
             let v = jleak::validate::validate_library(&setup, &Cache::from_env()?, &a.lib)?;
             print!("{}", v.summary());
             if a.table {

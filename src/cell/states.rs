@@ -242,6 +242,17 @@ impl Behaviour {
         Ok(state)
     }
 
+    /// The output pin values after a sequence (the stored value from [`simulate`], the
+    /// complementary variable from the forcing inputs where they force both); `None` if nothing
+    /// set the stored value.
+    ///
+    /// [`simulate`]: Behaviour::simulate
+    pub fn outputs_after(&self, sequence: &[Vec<bool>]) -> Result<Option<Vec<(String, bool)>>> {
+        let (Some(stored), Some(last)) = (self.simulate(sequence)?, sequence.last()) else { return Ok(None) };
+        let (v1, v2) = self.forced(last)?.unwrap_or((stored, !stored));
+        self.outputs_for(last, v1, v2).map(Some)
+    }
+
     /// Every reachable state, each with a sequence that sets it up (checked by [`simulate`]).
     ///
     /// [`simulate`]: Behaviour::simulate

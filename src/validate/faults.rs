@@ -72,11 +72,14 @@ pub fn unit_times_1000(text: &str, file: &str) -> Result<String> {
     Ok(write_group(&tree))
 }
 
-/// Lines of `.SUBCKT cell` ... `.ENDS` in a CDL text, as (first, end) line indices.
+/// Lines of `.SUBCKT cell` ... `.ENDS` in a CDL or extracted text (either case), as (first, end) line indices.
 fn subckt_lines(lines: &[&str], cell: &str) -> Result<(usize, usize)> {
     let start = lines
         .iter()
-        .position(|l| l.split_whitespace().take(2).collect::<Vec<_>>() == [".SUBCKT", cell])
+        .position(|l| {
+            let t: Vec<&str> = l.split_whitespace().take(2).collect();
+            t.len() == 2 && t[0].eq_ignore_ascii_case(".SUBCKT") && t[1] == cell
+        })
         .with_context(|| format!("no .SUBCKT {cell}"))?;
     let end = start + lines[start..].iter().position(|l| l.trim_start().to_ascii_uppercase().starts_with(".ENDS")).context("no .ENDS")?;
     Ok((start, end))

@@ -14,6 +14,7 @@ pub mod faults;
 pub mod leakage;
 pub mod pin_cap;
 mod target;
+pub mod timing;
 
 use std::fmt;
 use std::path::{Path, PathBuf};

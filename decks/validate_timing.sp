@@ -1,0 +1,32 @@
+* jleak validate, timing: {{title}}
+*
+* The validator's own replay of one delay arc in one direction at off-grid table points,
+* independent of the characteriser's decks. One instance X_<k> of the cell per point, from the
+* kit's extracted netlist (parasitics included), VSS at ngspice's ground. The supply and every
+* input start at 0 V and reach their first levels at {{t_ramp}}; the side inputs follow the
+* starting state's switching sequence (one change per {{step}}, {{edge}} edges) and then hold.
+* The related pin of instance k follows the same sequence, then makes the measured edge at
+* {{t_edge}}: a linear ramp whose time between the library's slew thresholds is the point's
+* input transition divided by slew_derate_from_library. The measured output of instance k
+* carries the point's load to ground; other outputs are open.
+*
+* Measured per instance (ngspice .meas): the related pin's crossing of the input threshold,
+* the output's crossings of its output threshold and both slew thresholds in the claimed
+* direction, and the output's voltage just before the edge and at the end (the direction the
+* output actually moved).
+.include "{{model_card}}"
+.options klu method=gear {{options}}
+.temp {{temp}}
+
+{{subckts}}
+VDD vdd 0 PWL(0 0 {{t_ramp}} {{vdd}})
+{{sources}}
+{{instances}}
+{{loads}}
+
+.control
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{measures}}
+{{echoes}}
+.endc
+.end
