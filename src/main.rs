@@ -295,6 +295,19 @@ struct ValidateArgs {
     /// With --timing: only these cells (full names), comma-separated.
     #[arg(long, value_delimiter = ',')]
     cell: Vec<String>,
+    /// Time sta/path_design.v with the library in OpenSTA (with its SPEF, SDF written and
+    /// read back) and compare its arrivals with the design simulated in ngspice.
+    #[arg(long)]
+    path: bool,
+    /// With --path: input transition (ps), output load (fF), clock period (ps), SDF written to.
+    #[arg(long, default_value_t = 20.0)]
+    path_slew_ps: f64,
+    #[arg(long, default_value_t = 2.0)]
+    path_load_ff: f64,
+    #[arg(long, default_value_t = 1000.0)]
+    path_period_ps: f64,
+    #[arg(long, default_value = "out/path_design.sdf")]
+    sdf: PathBuf,
 }
 
 #[derive(Args, Clone)]
@@ -562,6 +575,12 @@ fn run(cli: Cli) -> Result<()> {
                 temp: a.temp,
                 leakage_only: a.leakage_only,
             };
+            if a.path {
+                let c = jleak::validate::path::PathConditions { slew: a.path_slew_ps * 1e-12, load: a.path_load_ff * 1e-15, period: a.path_period_ps * 1e-12 };
+                let (arrivals, sta) = jleak::validate::path::compare(&setup, &Cache::from_env()?, &a.lib, &c, &a.sdf)?;
+                print!("{}", jleak::validate::path::summary(&arrivals, &sta));
+                std::process::exit(jleak::validate::path::exit_code(&arrivals, &sta));
+            }
             if a.timing {
                 let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points };
                 let v = jleak::validate::timing::validate_timing(&setup, &Cache::from_env()?, &a.lib, &opts)?;

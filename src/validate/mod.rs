@@ -12,6 +12,7 @@
 
 pub mod faults;
 pub mod leakage;
+pub mod path;
 pub mod pin_cap;
 mod target;
 pub mod timing;

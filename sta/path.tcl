@@ -1,0 +1,59 @@
+# Times sta/path_design.v with a written library and the design's SPEF, writes its SDF with
+# write_sdf and reads it back; prints the arrivals the timing validation compares with ngspice.
+#
+#   JLEAK_LIB=<lib> JLEAK_SDF=<out.sdf> JLEAK_SLEW=<input transition> JLEAK_LOAD=<q load> \
+#   JLEAK_PERIOD=<clock period> sta -no_init -no_splash -exit sta/path.tcl
+#
+# Units are the library's (time_unit, capacitive_load_unit). Clock clk is propagated (through
+# the ICG); every input has the transition JLEAK_SLEW; d, en and se arrive at the clock edge.
+# Output lines:
+#   ARRIVAL <stage> <pin> <rise|fall> <time>   stage: spef (Liberty + SPEF) or sdf (after
+#                                              read_sdf of the SDF just written)
+#   WARNINGS <count>                           Warning/Error lines from every command
+# Exit codes: 0 clean, 2 a variable missing, 3 a Warning or Error was printed, 4 a command raised.
+
+set here [file dirname [file normalize [info script]]]
+foreach v {JLEAK_LIB JLEAK_SDF JLEAK_SLEW JLEAK_LOAD JLEAK_PERIOD} {
+  if {![info exists env($v)]} { puts "path.tcl: set $v"; exit 2 }
+}
+set pins {ff1/QN ff2/D ff2/CLK ff2/QN}
+set warnings 0
+
+proc quiet {script} {
+  global warnings
+  sta::redirect_string_begin
+  set rc [catch {uplevel 1 $script} err]
+  set out [sta::redirect_string_end]
+  puts -nonewline $out
+  incr warnings [llength [regexp -all -line -inline {^(?:Warning|Error).*$} $out]]
+  if {$rc != 0} { puts "path.tcl: $err"; puts "WARNINGS $warnings"; exit 4 }
+}
+
+proc arrivals {stage} {
+  global pins
+  foreach p $pins {
+    foreach {dir prop} {rise arrival_max_rise fall arrival_max_fall} {
+      puts "ARRIVAL $stage $p $dir [get_property [get_pins $p] $prop]"
+    }
+  }
+}
+
+quiet {
+  read_liberty $env(JLEAK_LIB)
+  read_verilog $here/path_design.v
+  link_design path_design
+  create_clock -name clk -period $env(JLEAK_PERIOD) [get_ports clk]
+  set_propagated_clock [all_clocks]
+  set_input_transition $env(JLEAK_SLEW) [all_inputs]
+  set_input_delay 0 -clock clk [get_ports {d en se}]
+  set_load $env(JLEAK_LOAD) [get_ports q]
+  read_spef $here/path_design.spef
+}
+quiet { report_checks -path_delay max -digits 3 -fields {slew cap} }
+quiet { arrivals spef }
+quiet { write_sdf -digits 4 $env(JLEAK_SDF) }
+quiet { read_sdf $env(JLEAK_SDF) }
+quiet { arrivals sdf }
+puts "WARNINGS $warnings"
+if {$warnings > 0} { exit 3 }
+exit 0
