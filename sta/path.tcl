@@ -53,6 +53,9 @@ quiet { report_checks -path_delay max -digits 3 -fields {slew cap} }
 quiet { arrivals spef }
 quiet { write_sdf -digits 4 $env(JLEAK_SDF) }
 quiet { read_sdf $env(JLEAK_SDF) }
+# a report first: the latch's time borrowing is searched by report_checks, and the arrival
+# properties read before it miss the path through the latch's D
+quiet { report_checks -path_delay max -digits 3 }
 quiet { arrivals sdf }
 puts "WARNINGS $warnings"
 if {$warnings > 0} { exit 3 }
