@@ -585,6 +585,9 @@ fn run(cli: Cli) -> Result<()> {
                 let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points };
                 let v = jleak::validate::timing::validate_timing(&setup, &Cache::from_env()?, &a.lib, &opts)?;
                 print!("{}", v.summary());
+                if a.table {
+                    print!("{}", v.per_arc_table());
+                }
                 eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
                 std::process::exit(v.exit_code());
             }

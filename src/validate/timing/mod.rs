@@ -227,6 +227,26 @@ impl TimingValidation {
         self.checks.iter().max_by(|a, b| key(a).total_cmp(&key(b)))
     }
 
+    /// One markdown row per cell, arc and table: values, median |error|, worst error, out of
+    /// tolerance.
+    pub fn per_arc_table(&self) -> String {
+        use crate::report::stats::{median_abs, worst};
+        let mut keys: Vec<(&str, &str, &str)> = Vec::new();
+        for c in &self.checks {
+            let k = (c.cell.as_str(), c.arc.as_str(), c.table.as_str());
+            if !keys.contains(&k) {
+                keys.push(k);
+            }
+        }
+        let mut s = String::from("| cell | arc | table | points | median abs error | worst error | out of tolerance |\n|---|---|---|---|---|---|---|\n");
+        for (cell, arc, table) in keys {
+            let e: Vec<f64> = self.checks.iter().filter(|c| c.cell == cell && c.arc == arc && c.table == table).map(TimingCheck::error).collect();
+            let out = e.iter().filter(|x| !(x.abs() <= TIMING_TOL)).count();
+            s.push_str(&format!("| {cell} | {arc} | {table} | {} | {:.2} % | {:+.2} % | {out} |\n", e.len(), 100.0 * median_abs(&e), 100.0 * worst(&e)));
+        }
+        s
+    }
+
     pub fn summary(&self) -> String {
         let mut s = format!(
             "{}: {} timing values at off-grid points, {} timing_sense checks; {} out of tolerance, {} wrong senses, {} simulator failures, {} library problems\n",
