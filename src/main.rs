@@ -319,6 +319,9 @@ struct ValidateArgs {
     /// With --timing: off-grid points per arc and direction.
     #[arg(long, default_value_t = 12)]
     points: usize,
+    /// With --timing: at grid points (the characterised values) instead of off the grid.
+    #[arg(long)]
+    on_grid: bool,
     /// With --timing: only these cells (full names), comma-separated.
     #[arg(long, value_delimiter = ',')]
     cell: Vec<String>,
@@ -645,7 +648,7 @@ fn run(cli: Cli) -> Result<()> {
                 std::process::exit(jleak::validate::path::exit_code(&arrivals, &sta));
             }
             if a.timing {
-                let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points };
+                let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points, on_grid: a.on_grid };
                 let v = jleak::validate::timing::validate_timing(&setup, &Cache::from_env()?, &a.lib, &opts)?;
                 print!("{}", v.summary());
                 if a.table {

@@ -1,6 +1,6 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "path_design"
-*DATE "written by hand for jleak"
+*DATE "written by hand for jleak: one lumped capacitance per net at its driver, 5 ohm to each load pin"
 *VENDOR "jleak"
 *PROGRAM "jleak"
 *VERSION "1"
@@ -22,6 +22,8 @@ q O
 *I lat:D I *D DHLx1_ASAP7_75t_R
 *CAP
 1 ff1:QN 0.8
+*RES
+1 ff1:QN lat:D 5
 *END
 
 *D_NET n2 0.6
@@ -30,6 +32,8 @@ q O
 *I ff2:D I *D DFFHQNx1_ASAP7_75t_R
 *CAP
 1 lat:Q 0.6
+*RES
+1 lat:Q ff2:D 5
 *END
 
 *D_NET gclk 1.2
@@ -38,6 +42,8 @@ q O
 *I ff2:CLK I *D DFFHQNx1_ASAP7_75t_R
 *CAP
 1 icg:GCLK 1.2
+*RES
+1 icg:GCLK ff2:CLK 5
 *END
 
 *D_NET q 0.5
@@ -46,4 +52,6 @@ q O
 *I ff2:QN O *D DFFHQNx1_ASAP7_75t_R
 *CAP
 1 ff2:QN 0.5
+*RES
+1 ff2:QN q 5
 *END

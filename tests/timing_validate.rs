@@ -60,7 +60,7 @@ fn setup_for(extracted: Option<PathBuf>) -> Setup {
 
 fn validate(stage: &str, lib: &Path, cells: &[&str], extracted: Option<PathBuf>) -> TimingValidation {
     let started = Instant::now();
-    let opts = TimingOptions { cells: cells.iter().map(|c| c.to_string()).collect(), points: POINTS };
+    let opts = TimingOptions { cells: cells.iter().map(|c| c.to_string()).collect(), points: POINTS, on_grid: false };
     let v = validate_timing(&setup_for(extracted), &Cache::from_env().unwrap(), lib, &opts).unwrap();
     eprint!("{}", v.summary());
     eprintln!("stage {stage}: {:.1} s", started.elapsed().as_secs_f64());

@@ -16,8 +16,11 @@ const OUTPUT: &str = "validate_timing.txt";
 const RAMP: f64 = 100e-12;
 const STEP: f64 = 400e-12;
 const EDGE: f64 = 20e-12;
-/// Time after the measured ramp's end for the output to settle, s.
+/// Least time for the output to settle before and after the measured edge, s; the deck waits
+/// longer where the library claims slower output transitions (see [`settle_time`]).
 const SETTLE: f64 = 1.5e-9;
+/// Longest wait, s (a library claiming absurd transitions must not make the run endless).
+const SETTLE_MAX: f64 = 20e-9;
 /// Maximum time step tried in turn, s ("timestep too small" vanishes with another step).
 pub const TMAX: [f64; 2] = [1e-12, 0.8e-12];
 const OPTIONS: &str = "abstol=1e-10";
@@ -31,9 +34,16 @@ fn step_time(j: usize) -> f64 {
     RAMP + j as f64 * STEP
 }
 
-/// The measured edge's start.
-pub fn edge_time(stim: &Stimulus) -> f64 {
-    step_time(stim.sequence.len())
+/// How long the output needs to settle: four times the slowest output transition (s) the
+/// library claims at the deck's points, within [`SETTLE`, `SETTLE_MAX`]. At large loads the
+/// set-up sequence's last output change (a transparent latch's Q) takes longer than a step.
+pub fn settle_time(claimed_transition: f64) -> f64 {
+    (4.0 * claimed_transition).clamp(SETTLE, SETTLE_MAX)
+}
+
+/// The measured edge's start: the set-up sequence's last change plus the settling time.
+pub fn edge_time(stim: &Stimulus, settle: f64) -> f64 {
+    step_time(stim.sequence.len() - 1) + settle.max(STEP)
 }
 
 /// Time of the full swing of the related pin's ramp for an input transition `slew` (library
@@ -75,11 +85,11 @@ const NAMES: [&str; 6] = ["tin", "tout", "tlo", "thi", "vb", "ve"];
 /// the stimulus' order; `pin` the measured output; `claimed_rise` the direction the library's
 /// table claims.
 #[allow(clippy::too_many_arguments)]
-pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInfo, inputs: &[String], pin: &str, stim: &Stimulus, claimed_rise: bool, points: &[Point], vdd: f64, tmax: f64, label: &str) -> Result<Deck> {
+pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInfo, inputs: &[String], pin: &str, stim: &Stimulus, claimed_rise: bool, points: &[Point], settle: f64, vdd: f64, tmax: f64, label: &str) -> Result<Deck> {
     let sub = netlist.require(&cell.name).with_context(|| format!("cell {} in the extracted netlist", cell.name))?;
     let power = cell.kit_cell.pg_pin_of("primary_power")?;
     let ground = cell.kit_cell.pg_pin_of("primary_ground")?;
-    let t0 = edge_time(stim);
+    let t0 = edge_time(stim, settle);
     let rel = stim.related;
     let mut sources = Vec::new();
     for (i, name) in inputs.iter().enumerate().filter(|(i, _)| *i != rel) {
@@ -94,7 +104,7 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
     let mut tstop: f64 = 0.0;
     for (k, p) in points.iter().enumerate() {
         let swing = full_swing(conv, p.slew, stim.related_rises);
-        tstop = tstop.max(t0 + swing + SETTLE);
+        tstop = tstop.max(t0 + swing + settle);
         let mut pwl = sequence_pwl(stim, rel, vdd);
         let lvl = |b: bool| num(if b { vdd } else { 0.0 });
         pwl.push(format!("{} {}", ps(t0), lvl(!stim.related_rises)));
@@ -128,7 +138,7 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
         measures.push(format!("meas tran tlo_{k} when v(o_{k})={} {dir}=1 td={td}", num(lo * vdd)));
         measures.push(format!("meas tran thi_{k} when v(o_{k})={} {dir}=1 td={td}", num(hi * vdd)));
         measures.push(format!("meas tran vb_{k} find v(o_{k}) at={td}"));
-        measures.push(format!("meas tran ve_{k} find v(o_{k}) at={}", ps(tstop_for(t0, swing))));
+        measures.push(format!("meas tran ve_{k} find v(o_{k}) at={}", ps(t0 + swing + 0.95 * settle)));
         for v in NAMES {
             let redirect = if echoes.is_empty() { ">" } else { ">>" };
             echoes.push(format!("echo \"{v}_{k} $&{v}_{k}\" {redirect} {OUTPUT}"));
@@ -164,12 +174,6 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
         outputs: vec![OUTPUT.into()],
         time_limit: std::time::Duration::from_secs(900),
     })
-}
-
-/// Where instance's end voltage is read: its own ramp's end plus the settling time (every
-/// instance's stop time is at least that).
-fn tstop_for(t0: f64, swing: f64) -> f64 {
-    t0 + swing + SETTLE * 0.95
 }
 
 /// The measured quantities of `n` instances from the deck's output; a failed measure (the

@@ -4,7 +4,8 @@
 //! falling_edge, combinational, clear, preset) and each output direction, the arc is measured
 //! in ngspice with the validator's own deck (`decks/validate_timing.sp`, see [`deck`]) at table
 //! points OFF the grid: the geometric midpoints between consecutive index values of the
-//! table's own indices (see [`stimulus::off_grid_points`]), never a characterised point. The
+//! table's own indices (see [`stimulus::off_grid_points`]), never a characterised point
+//! (or, with [`TimingOptions::on_grid`], at the grid points themselves). The
 //! library's value there is its bilinear interpolation ([`Table::at`], as a timer reads it).
 //! cell_rise/cell_fall are compared with the measured input-threshold to output-threshold
 //! delay, rise/fall_transition with the time between the slew thresholds times
@@ -36,7 +37,7 @@ use crate::kit::corner_vdd;
 use crate::liberty::{parse_group_tree, Group, Library};
 use crate::spice::Cache;
 use crate::timing::{kit_arcs, kit_templates, Table, TimingArc};
-use stimulus::{measured_sense, off_grid_points, stimulus, Point};
+use stimulus::{grid_points, measured_sense, off_grid_points, stimulus, Point};
 
 /// Largest accepted |found / expected − 1| of a delay or transition at an off-grid point.
 pub const TIMING_TOL: f64 = 0.05;
@@ -285,6 +286,8 @@ pub struct TimingOptions {
     pub cells: Vec<String>,
     /// Off-grid points per arc direction (at most 2 × (index length − 1) − 2 distinct).
     pub points: usize,
+    /// Check at grid points (index values) instead: the characterised values themselves.
+    pub on_grid: bool,
 }
 
 /// The delay tables an arc direction holds: (delay kind, transition kind).
@@ -359,7 +362,7 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
         .par_iter()
         .map(|(ci, job)| {
             let (t, b, _) = &cells[*ci];
-            run_job(setup, cache, &conv, &templates, &extracted, t, b, job, opts.points, vdd)
+            run_job(setup, cache, &conv, &templates, &extracted, t, b, job, opts, vdd)
         })
         .collect();
     // measured (related rose, output rose) per arc, for the sense check
@@ -398,7 +401,7 @@ fn run_job(
     t: &super::CellTarget,
     b: &Behaviour,
     job: &Job,
-    n_points: usize,
+    opts: &TimingOptions,
     vdd: f64,
 ) -> Result<(Vec<TimingCheck>, Vec<(bool, bool)>), Result<SimulatorFailure, Problem>> {
     let (delay_kind, trans_kind) = direction_tables(job.rise);
@@ -407,13 +410,21 @@ fn run_job(
     let problem = |e: anyhow::Error| Err(Problem { cell: job.cell.clone(), message: format!("{label}: {e:#}") });
     let delay = job.arc.table(delay_kind).expect("jobs are made for arcs with the table");
     let (slews, loads, swapped) = slew_load_axes(delay, templates).map_err(problem)?;
-    let points: Vec<Point> = off_grid_points(&slews, &loads, n_points);
+    let points: Vec<Point> = if opts.on_grid { grid_points(&slews, &loads, opts.points) } else { off_grid_points(&slews, &loads, opts.points) };
     let stim = stimulus(b, &t.states, job.arc, job.rise).map_err(problem)?;
     let fail = |message: String| Ok(SimulatorFailure { cell: job.cell.clone(), what: label.clone(), corner: setup.corner, temp: setup.temp, message });
+    let at = |table: &Table, p: &Point| if swapped { table.at(&[p.load, p.slew]) } else { table.at(&[p.slew, p.load]) };
+    let claimed_transition = ["rise_transition", "fall_transition"]
+        .iter()
+        .filter_map(|k| job.arc.table(k))
+        .flat_map(|t| points.iter().map(move |p| at(t, p)))
+        .fold(0.0, f64::max)
+        * conv.time;
+    let settle = deck::settle_time(claimed_transition);
     let mut errors = Vec::new();
     let mut measured = None;
     for tmax in deck::TMAX {
-        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, vdd, tmax, &label).map_err(|e| fail(format!("{e:#}")))?;
+        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, settle, vdd, tmax, &label).map_err(|e| fail(format!("{e:#}")))?;
         match cache.run(&d).and_then(|out| deck::parse(out.file("validate_timing.txt")?, points.len()).with_context(|| d.describe())) {
             Ok(m) if m.iter().all(|x| x.t_in.is_some() && x.v_before.is_some() && x.v_end.is_some()) => {
                 measured = Some(m);
@@ -424,7 +435,6 @@ fn run_job(
         }
     }
     let measured = measured.ok_or_else(|| fail(errors.join("\n")))?;
-    let at = |table: &Table, p: &Point| if swapped { table.at(&[p.load, p.slew]) } else { table.at(&[p.slew, p.load]) };
     let mut checks = Vec::new();
     let mut dirs = Vec::new();
     for (p, m) in points.iter().zip(&measured) {

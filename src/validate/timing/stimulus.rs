@@ -108,7 +108,17 @@ fn midpoints(index: &[f64]) -> Vec<f64> {
 /// and back), in the order: the four extreme corners, then the rest of the diagonal, then of
 /// the anti-diagonal; the first `n`.
 pub fn off_grid_points(slews: &[f64], loads: &[f64], n: usize) -> Vec<Point> {
-    let (s, c) = (midpoints(slews), midpoints(loads));
+    pattern(&midpoints(slews), &midpoints(loads), n)
+}
+
+/// The same pattern on the grid itself (index values): where the library holds measured
+/// values, so that the validator's agreement with the characteriser can be told apart from
+/// the interpolation's error.
+pub fn grid_points(slews: &[f64], loads: &[f64], n: usize) -> Vec<Point> {
+    pattern(slews, loads, n)
+}
+
+fn pattern(s: &[f64], c: &[f64], n: usize) -> Vec<Point> {
     let k = s.len().min(c.len());
     if k == 0 {
         return Vec::new();
@@ -141,6 +151,7 @@ mod tests {
         assert_eq!(p[2], Point { slew: 50f64.sqrt(), load: 32f64.sqrt() });
         assert!(p.iter().all(|q| !idx.contains(&q.slew)));
         assert_eq!(off_grid_points(&idx, &idx, 2).len(), 2);
+        assert_eq!(grid_points(&idx, &idx, 3)[1], Point { slew: 40.0, load: 40.0 });
     }
 
     #[test]
