@@ -7,7 +7,7 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
-.PHONY: run test build sweep fit stacks liberty timing kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver validate variants
+.PHONY: run test build sweep fit stacks liberty timing kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver validate variants timing-sample validate-timing
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
 # and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
@@ -84,6 +84,22 @@ validate: build
 	for t in R:RVT L:LVT SL:SLVT; do \
 	  $(JLEAK) validate out/validate/lib/jleak_SEQ_$${t#*:}_SS_150C.lib --flavour $${t%%:*} --corner SS --temp 150 --table || exit $$?; \
 	done
+
+# The timing validation's sample, tests/cases/timing_sample.lib: DFFHQNx1, DHLx1 and ICGx1 in R
+# at SS 150 C, written by `jleak timing` from the extracted netlists (about 9 min on 2 cores).
+TIMING_SAMPLE := tests/cases/timing_sample.lib
+timing-sample: build
+	$(JLEAK) timing --cell DFFHQNx1,DHLx1,ICGx1 --flavour R --corner SS --temp 150 --netlist extracted --out out/timing-sample
+	cp out/timing-sample/lib/jleak_SEQ_RVT_SS_150C_timing.lib $(TIMING_SAMPLE)
+
+# The timing validator on the sample (reports/timing-validation.md): delay arcs at 12 off-grid
+# points per arc and direction, the same arcs at grid points, and the timed path in OpenSTA
+# (SPEF, SDF written and read back) against ngspice. Each step runs even if one before it
+# finds values out of tolerance (exit 2).
+validate-timing: build
+	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 12
+	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 4 --on-grid
+	$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --path --sdf out/path_design.sdf
 
 # Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1 and DHLx1:
 # leakage in active and sleep mode, retention, clock-to-output delay (out/variants/*.json), their

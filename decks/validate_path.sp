@@ -2,9 +2,10 @@
 *
 * The design's cells, each from the kit's extracted netlist, instanced as in the Verilog
 * ({{design}}), with the SPEF's net capacitances to ground on the nets (its 5 ohm per load pin
-* is left out: RC under 0.01 ps) and the output port's load; VSS is ngspice's ground. The supply and en reach their levels at {{t_ramp}}; se stays
-* low. clk rises at {{edges}} ({{period}} period, half high), d changes at every falling clk
-* edge (0, 1, 0, 1 captured at the four rising edges); every input edge is a linear ramp
+* is left out: RC under 0.01 ps) and the output port's load; VSS is ngspice's ground. The
+* supply and en reach their levels at {{t_ramp}}; se stays low. clk rises at {{edges}}
+* ({{period}} period, half high), d changes at every falling clk edge (0, 1, 0, 1 captured at
+* the four rising edges); every input edge is a linear ramp
 * whose time between the library's slew thresholds is {{slew}} (the STA's input transition).
 * Measured: each rising clk edge's input-threshold crossing and the listed pins' output-
 * threshold crossings after it.

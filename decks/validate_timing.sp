@@ -11,8 +11,8 @@
 * carries the point's load to ground; other outputs are open.
 *
 * Measured per instance (ngspice .meas): the related pin's crossing of the input threshold,
-* the output's crossings of its output threshold and both slew thresholds in the claimed
-* direction, and the output's voltage just before the edge and at the end (the direction the
+* the output's first crossings of its output threshold and both slew thresholds after the
+* edge (either direction; the claimed direction's thresholds), and the output's voltage just before the edge and at the end (the direction the
 * output actually moved).
 .include "{{model_card}}"
 .options klu method=gear {{options}}

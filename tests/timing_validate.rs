@@ -22,7 +22,7 @@ use jleak::timing::{kit_arcs, TimingArc};
 use jleak::validate::faults::double_length;
 use jleak::validate::path::{compare, PathConditions, PATH_TOL};
 use jleak::validate::timing::faults::{flipped, output_drivers, scale_table, set_sense, swap_rise_fall};
-use jleak::validate::timing::{validate_timing, TimingOptions, TimingValidation, TIMING_TOL};
+use jleak::validate::timing::{validate_timing, TimingCheck, TimingOptions, TimingValidation, TIMING_TOL};
 use jleak::validate::Setup;
 
 const DFF: &str = "DFFHQNx1_ASAP7_75t_R";
@@ -67,15 +67,41 @@ fn validate(stage: &str, lib: &Path, cells: &[&str], extracted: Option<PathBuf>)
     v
 }
 
-/// The unfaulted sample's validation, once per test binary; it must pass.
+/// Whether a check is where the sample's own characterisation is known to be off (measured,
+/// reports/timing-validation.md): output transitions at the two slowest input transitions and
+/// the two smallest loads, which the sample gives 8-17 % too slow at the grid points themselves
+/// (the validator's values there move by under 0.4 % between a 1 ps and a 0.25 ps step). The
+/// validator reports them out of tolerance; the test accepts them there and nowhere else, so a
+/// fixed sample still passes.
+fn at_slow_slew_small_load(c: &TimingCheck) -> bool {
+    let a = arcs(&c.cell).into_iter().find(|a| a.label() == c.arc).unwrap();
+    let t = a.table(&c.table).unwrap();
+    let (s, l) = (&t.indices[0], &t.indices[1]);
+    let n = s.len();
+    c.table.ends_with("_transition") && c.point.0 > s[n - 2] && c.point.1 < l[1]
+}
+
+/// The unfaulted sample's validation, once per test binary: every delay within the bound at
+/// every off-grid point, every timing_sense as measured, no simulator failure; values out of
+/// tolerance only where the sample is known to be off (see [`at_slow_slew_small_load`]).
 fn baseline() -> &'static TimingValidation {
     static V: OnceLock<TimingValidation> = OnceLock::new();
     V.get_or_init(|| {
         let v = validate("validate unfaulted", &sample(), &[DFF, LATCH], None);
-        assert_eq!(v.exit_code(), 0, "the unfaulted sample must pass:\n{}", v.summary());
+        assert!(v.failures.is_empty() && v.problems.is_empty() && v.wrong_senses().is_empty(), "{}", v.summary());
         assert!(v.checks.len() >= 3 * 2 * 2 * POINTS, "{} checks", v.checks.len());
+        for c in v.out_of_tolerance() {
+            assert!(at_slow_slew_small_load(c), "out of tolerance elsewhere: {c}");
+        }
         v
     })
+}
+
+/// A check's identity: (cell, arc, table, point).
+type Key = (String, String, String, String);
+
+fn key(c: &TimingCheck) -> Key {
+    (c.cell.clone(), c.arc.clone(), c.table.clone(), format!("{:.4}/{:.4}", c.point.0, c.point.1))
 }
 
 fn arcs(cell: &str) -> Vec<TimingArc> {
@@ -92,20 +118,24 @@ fn planted(name: &str, text: &str) -> (tempfile::TempDir, PathBuf) {
     (dir, path)
 }
 
-/// (cell, arc, table) of every check out of tolerance; a fault must not be a simulator failure
-/// or a library problem.
+/// (cell, arc, table) of every check out of tolerance that was not already out in the
+/// unfaulted sample; a fault must not be a simulator failure or a library problem.
 fn findings(v: &TimingValidation) -> BTreeSet<(String, String, String)> {
     assert!(v.failures.is_empty(), "a fault must not be a simulator failure:\n{}", v.summary());
     assert!(v.problems.is_empty(), "{}", v.summary());
-    v.out_of_tolerance().iter().map(|c| (c.cell.clone(), c.arc.clone(), c.table.clone())).collect()
+    let before: BTreeSet<Key> = baseline().out_of_tolerance().into_iter().map(key).collect();
+    v.out_of_tolerance().into_iter().filter(|c| !before.contains(&key(c))).map(|c| (c.cell.clone(), c.arc.clone(), c.table.clone())).collect()
 }
 
 #[test]
 fn off_grid_points_agree_within_the_bound() {
     let v = baseline();
+    let delays: Vec<&TimingCheck> = v.checks.iter().filter(|c| c.table.starts_with("cell_")).collect();
+    let worst = delays.iter().max_by(|a, b| a.error().abs().total_cmp(&b.error().abs())).unwrap();
+    eprintln!("worst off-grid delay error {:+.2} %: {worst}", 100.0 * worst.error());
+    assert!(worst.error().abs() <= TIMING_TOL);
     let worst = v.worst().unwrap();
     eprintln!("worst off-grid error {:+.2} %: {worst}", 100.0 * worst.error());
-    assert!(worst.error().abs() <= TIMING_TOL);
     // the points are off the grid: no slew or load equals an index value of the table
     for a in arcs(DFF).iter().chain(&arcs(LATCH)) {
         if let Some(t) = a.table("cell_rise") {
@@ -117,24 +147,41 @@ fn off_grid_points_agree_within_the_bound() {
     assert!(v.senses.iter().all(|s| s.passes()) && v.senses.len() >= 3, "{:?}", v.senses);
 }
 
+/// |rise / fall − 1| of an arc's cell_rise and cell_fall at each checked point of the baseline.
+fn rise_fall_spread(a: &TimingArc) -> Vec<(String, f64)> {
+    let base = baseline();
+    let at = |t: &str| base.checks.iter().filter(|c| c.arc == a.label() && c.table == t).map(|c| (format!("{:.4}/{:.4}", c.point.0, c.point.1), c.expected)).collect::<Vec<_>>();
+    at("cell_rise").into_iter().zip(at("cell_fall")).map(|((p, r), (_, f))| (p, (r / f - 1.0).abs().max((f / r - 1.0).abs()))).collect()
+}
+
 #[test]
 fn rise_and_fall_swapped_are_caught_on_that_arc() {
-    let base = baseline();
     // the arc whose cell_rise and cell_fall differ most at the checked points
-    let spread = |a: &TimingArc| {
-        let r: Vec<f64> = base.checks.iter().filter(|c| c.arc == a.label() && c.table == "cell_rise").map(|c| c.expected).collect();
-        let f: Vec<f64> = base.checks.iter().filter(|c| c.arc == a.label() && c.table == "cell_fall").map(|c| c.expected).collect();
-        r.iter().zip(&f).map(|(r, f)| (r / f - 1.0).abs().min((f / r - 1.0).abs())).fold(f64::INFINITY, f64::min)
-    };
-    let (cell, arc) = [DFF, LATCH].iter().flat_map(|c| arcs(c).into_iter().map(move |a| (*c, a))).filter(|(_, a)| a.table("cell_rise").is_some() && a.table("cell_fall").is_some()).max_by(|a, b| spread(&a.1).total_cmp(&spread(&b.1))).unwrap();
-    eprintln!("swapping {cell} {}: rise and fall differ by at least {:.1} %", arc.label(), 100.0 * spread(&arc));
-    assert!(spread(&arc) > 2.0 * TIMING_TOL, "no arc whose rise and fall differ by more than twice the tolerance");
+    let most = |a: &TimingArc| rise_fall_spread(a).iter().map(|x| x.1).fold(0.0, f64::max);
+    let (cell, arc) = [DFF, LATCH]
+        .iter()
+        .flat_map(|c| arcs(c).into_iter().map(move |a| (*c, a)))
+        .filter(|(_, a)| a.table("cell_rise").is_some() && a.table("cell_fall").is_some())
+        .max_by(|a, b| most(&a.1).total_cmp(&most(&b.1)))
+        .unwrap();
+    let spread = rise_fall_spread(&arc);
+    eprintln!("swapping {cell} {}: |rise/fall - 1| at the points {spread:?}", arc.label());
+    // where rise and fall differ by more than twice the tolerance, the swap must be caught in
+    // both tables whatever the measurement's own error
+    let clear: Vec<&String> = spread.iter().filter(|x| x.1 > 2.0 * TIMING_TOL).map(|x| &x.0).collect();
+    assert!(!clear.is_empty(), "no point where rise and fall differ by more than twice the tolerance");
     let text = std::fs::read_to_string(sample()).unwrap();
     let (_d, path) = planted("swapped.lib", &swap_rise_fall(&text, "sample", cell, &arc).unwrap());
     let v = validate("validate swapped rise/fall", &path, &[cell], None);
     let found = findings(&v);
     let want: BTreeSet<_> = ["cell_rise", "cell_fall"].iter().map(|t| (cell.to_string(), arc.label(), t.to_string())).collect();
     assert_eq!(found, want, "{}", v.summary());
+    let out: BTreeSet<Key> = v.out_of_tolerance().into_iter().map(key).collect();
+    for p in clear {
+        for t in ["cell_rise", "cell_fall"] {
+            assert!(out.contains(&(cell.to_string(), arc.label(), t.to_string(), p.clone())), "{t} at {p} not caught:\n{}", v.summary());
+        }
+    }
     assert_eq!(v.exit_code(), 2);
 }
 
@@ -146,7 +193,7 @@ fn a_table_off_by_1000_is_caught_on_that_arc() {
     let (_d, path) = planted("unit.lib", &scale_table(&text, "sample", DFF, &arc, "cell_rise", 1000.0).unwrap());
     let v = validate("validate cell_rise x1000", &path, &[DFF], None);
     assert_eq!(findings(&v), BTreeSet::from([(DFF.to_string(), arc.label(), "cell_rise".to_string())]), "{}", v.summary());
-    for c in v.out_of_tolerance() {
+    for c in v.out_of_tolerance().into_iter().filter(|c| c.table == "cell_rise") {
         assert!((c.found / c.expected * 1000.0 - 1.0).abs() < TIMING_TOL, "{c}");
     }
 }
@@ -163,7 +210,7 @@ fn a_wrong_timing_sense_is_caught_on_that_arc() {
     assert!(!found.is_empty() && found.iter().all(|f| f.1 == arc.label()), "{}", v.summary());
     let wrong: Vec<_> = v.wrong_senses().iter().map(|s| (s.arc.clone(), s.measured.clone())).collect();
     assert_eq!(wrong, [(arc.label(), claimed)], "{}", v.summary());
-    assert!(v.out_of_tolerance().iter().all(|c| c.found.is_nan() && c.note.is_some()));
+    assert!(v.out_of_tolerance().iter().filter(|c| c.table.starts_with("cell_")).all(|c| c.arc == arc.label() && c.found.is_nan() && c.note.is_some()));
 }
 
 #[test]

@@ -99,7 +99,6 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
     let in_th = conv.input_threshold(stim.related_rises) * vdd;
     let out_th = conv.output_threshold(claimed_rise) * vdd;
     let (lo, hi) = conv.slew_thresholds(claimed_rise);
-    let dir = if claimed_rise { "rise" } else { "fall" };
     let in_dir = if stim.related_rises { "rise" } else { "fall" };
     let mut tstop: f64 = 0.0;
     for (k, p) in points.iter().enumerate() {
@@ -134,9 +133,11 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
         loads.push(format!("CL_{k} o_{k} 0 {}", num(p.load * conv.cap)));
         let td = ps(t0 - EDGE);
         measures.push(format!("meas tran tin_{k} when v(r_{k})={} {in_dir}=1 td={td}", num(in_th)));
-        measures.push(format!("meas tran tout_{k} when v(o_{k})={} {dir}=1 td={td}", num(out_th)));
-        measures.push(format!("meas tran tlo_{k} when v(o_{k})={} {dir}=1 td={td}", num(lo * vdd)));
-        measures.push(format!("meas tran thi_{k} when v(o_{k})={} {dir}=1 td={td}", num(hi * vdd)));
+        // the output's first crossings after the edge, whichever way it moves (a library that
+        // claims the wrong direction must give values, not failed measures)
+        measures.push(format!("meas tran tout_{k} when v(o_{k})={} cross=1 td={td}", num(out_th)));
+        measures.push(format!("meas tran tlo_{k} when v(o_{k})={} cross=1 td={td}", num(lo * vdd)));
+        measures.push(format!("meas tran thi_{k} when v(o_{k})={} cross=1 td={td}", num(hi * vdd)));
         measures.push(format!("meas tran vb_{k} find v(o_{k}) at={td}"));
         measures.push(format!("meas tran ve_{k} find v(o_{k}) at={}", ps(t0 + swing + 0.95 * settle)));
         for v in NAMES {
