@@ -5,8 +5,8 @@
 * is left out: RC under 0.01 ps) and the output port's load; VSS is ngspice's ground. The
 * supply and en reach their levels at {{t_ramp}}; se stays low. clk rises at {{edges}}
 * ({{period}} period, half high), d changes at every falling clk edge (0, 1, 0, 1 captured at
-* the four rising edges); every input edge is a linear ramp
-* whose time between the library's slew thresholds is {{slew}} (the STA's input transition).
+* the four rising edges); every clk and d edge has the library's input shape (its driver
+* waveform, else a linear ramp) at input transition {{slew}} (the STA's input transition).
 * Measured: each rising clk edge's input-threshold crossing and the listed pins' output-
 * threshold crossings after it.
 .include "{{model_card}}"

@@ -6,8 +6,7 @@
 * input start at 0 V and reach their first levels at {{t_ramp}}; the side inputs follow the
 * starting state's switching sequence (one change per {{step}}, {{edge}} edges) and then hold.
 * The related pin of instance k follows the same sequence, then makes the measured edge at
-* {{t_edge}}: a linear ramp whose time between the library's slew thresholds is the point's
-* input transition divided by slew_derate_from_library. The measured output of instance k
+* {{t_edge}}: {{edge_shape}}. The measured output of instance k
 * carries the point's load to ground; other outputs are open.
 *
 * Measured per instance (ngspice .meas): the related pin's crossing of the input threshold,

@@ -14,7 +14,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
 
-use super::timing::Conventions;
+use super::timing::deck::{edge_pwl, edge_shape};
+use super::timing::{input_shape, Conventions};
+use crate::timing::stimulus::DriverWaveform;
 use super::Setup;
 use crate::kit::corner_vdd;
 use crate::liberty::Library;
@@ -157,7 +159,8 @@ fn edge_start(k: usize, period: f64) -> f64 {
 /// The ngspice deck of the design.
 /// The pg pins of every cell come from the library `lib`.
 #[allow(clippy::too_many_arguments)]
-pub fn path_deck(setup: &Setup, lib: &Library, conv: &Conventions, netlist: &Netlist, design: &Design, caps: &[(String, f64)], c: &PathConditions, vdd: f64) -> Result<Deck> {
+/// `shape`: the driver waveforms (rise, fall) of clk and d's edges, or linear ramps.
+pub fn path_deck(setup: &Setup, lib: &Library, conv: &Conventions, netlist: &Netlist, design: &Design, caps: &[(String, f64)], c: &PathConditions, shape: Option<&(DriverWaveform, DriverWaveform)>, vdd: f64) -> Result<Deck> {
     let mut subckts = String::new();
     let mut done: Vec<&str> = Vec::new();
     let mut instances = Vec::new();
@@ -188,19 +191,21 @@ pub fn path_deck(setup: &Setup, lib: &Library, conv: &Conventions, netlist: &Net
     for o in &design.outputs {
         cap_lines.push(format!("CL_{o} {o} 0 {}", num(c.load)));
     }
-    // input ramps: time between the slew thresholds = slew / derate
-    let (lo, hi) = conv.slew_thresholds(true);
-    let swing = c.slew / conv.derate / (hi - lo);
+    // input edges: the library's driver waveform at the input transition, or linear ramps
+    let slew = c.slew / conv.time;
+    let (rise, _) = edge_shape(conv, shape.map(|s| &s.0), slew, true);
+    let (fall, _) = edge_shape(conv, shape.map(|s| &s.1), slew, false);
     let lvl = |b: bool| num(if b { vdd } else { 0.0 });
     let mut clk = vec!["0 0".to_string()];
     let mut d = vec!["0 0".to_string()];
     for k in 0..EDGES {
         let t = edge_start(k, c.period);
-        clk.push(format!("{} 0 {} {} {} {} {} 0", ps(t), ps(t + swing), lvl(true), ps(t + c.period / 2.0), lvl(true), ps(t + c.period / 2.0 + swing)));
+        clk.extend(edge_pwl(&rise, t, true, vdd));
+        clk.extend(edge_pwl(&fall, t + c.period / 2.0, false, vdd));
         // d changes at the falling edge before rising edge k + 1: 1, 0, 1 captured at 1, 2, 3
         let next = k % 2 == 0;
         if k + 1 < EDGES {
-            d.push(format!("{} {} {} {}", ps(t + c.period / 2.0), lvl(!next), ps(t + c.period / 2.0 + swing), lvl(next)));
+            d.extend(edge_pwl(if next { &rise } else { &fall }, t + c.period / 2.0, next, vdd));
         }
     }
     for i in &design.inputs {
@@ -293,7 +298,12 @@ pub fn simulate(setup: &Setup, cache: &Cache, lib_path: &Path, c: &PathCondition
     let conv = Conventions::of(&tree, &lib)?;
     let vdd = corner_vdd(&setup.kit, setup.corner)?;
     let netlist = crate::netlist::read_extracted(&setup.extracted)?;
-    let deck = path_deck(setup, &lib, &conv, &netlist, &design, &caps, c, vdd)?;
+    // the input shape the library's slew is defined with, from the first instance's clock pin
+    let (_, cell, _) = design.instances.first().context("the design has no instances")?;
+    let cell_group = tree.groups_of("cell").find(|g| g.names.first() == Some(cell)).with_context(|| format!("no cell {cell} in the library"))?;
+    let kit_lib = crate::cell::library::KitLibrary::read(&setup.kit, super::library_flavour(&lib)?, setup.corner)?;
+    let shape = input_shape(&tree, cell_group, &kit_lib, cell, "CLK")?;
+    let deck = path_deck(setup, &lib, &conv, &netlist, &design, &caps, c, shape.as_ref(), vdd)?;
     let out = cache.run(&deck)?;
     let text = out.file(OUTPUT)?;
     let get = |n: &str| -> Result<f64> {

@@ -102,22 +102,22 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("72.7218, 80.9294, 94.4513, 117.161, 157.807, 236.827, 394.117", "74.1876, 82.39, 95.9085, 118.602, 159.268, 238.274, 395.575", "77.1368, 85.4182, 98.9131, 121.611, 162.317, 241.286, 398.571", "83.2333, 91.4801, 104.989, 127.681, 168.337, 247.352, 404.646", "93.9578, 102.208, 115.727, 138.428, 179.095, 258.142, 415.411", "110.559, 118.767, 132.244, 154.933, 195.599, 274.633, 431.905", "134.103, 142.546, 156.173, 178.761, 219.27, 298.25, 455.523");
+          values ("72.9977, 81.2469, 94.749, 117.425, 158.101, 237.141, 394.452", "74.8328, 83.0819, 96.584, 119.261, 159.936, 238.972, 396.29", "78.5426, 86.7921, 100.294, 122.97, 163.646, 242.684, 399.994", "85.5549, 93.8059, 107.309, 129.985, 170.66, 249.697, 407.015", "96.5837, 104.84, 118.347, 141.024, 181.699, 260.745, 418.041", "112.389, 120.651, 134.161, 156.834, 197.509, 276.552, 433.867", "135.077, 143.347, 156.86, 179.549, 220.225, 299.258, 456.567");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("31.6368, 43.4365, 64.5336, 106.046, 189.698, 361.565, 709.949", "31.5957, 43.645, 64.6452, 106.107, 189.735, 361.554, 709.941", "31.5316, 43.5493, 64.5442, 105.799, 189.834, 361.435, 709.916", "31.4434, 43.2372, 64.7769, 105.839, 189.721, 361.512, 709.92", "31.1217, 43.045, 64.4925, 105.858, 189.875, 361.451, 709.931", "31.5083, 43.3679, 64.4033, 105.944, 189.739, 361.541, 709.95", "34.9805, 45.2733, 65.9669, 106.332, 189.908, 361.459, 709.887");
+          values ("30.856, 42.7695, 64.1426, 105.496, 189.649, 361.388, 709.933", "30.8272, 42.7695, 64.141, 105.49, 189.638, 361.4, 709.909", "30.8328, 42.7737, 64.1417, 105.495, 189.618, 361.428, 709.937", "30.8268, 42.7704, 64.1456, 105.492, 189.716, 361.415, 709.901", "30.8473, 42.7883, 64.1581, 105.51, 189.631, 361.446, 709.907", "30.8743, 42.8066, 64.1813, 105.53, 189.718, 361.454, 709.941", "30.9239, 42.8628, 64.2389, 105.586, 189.687, 361.403, 709.944");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("74.6449, 83.7226, 98.1181, 119.239, 153.666, 216.59, 339.725", "76.0944, 85.2213, 99.6052, 120.733, 155.159, 218.068, 341.219", "79.1275, 88.2596, 102.647, 123.751, 158.168, 221.102, 344.24", "85.2009, 94.2797, 108.686, 129.811, 164.2, 227.131, 350.279", "95.8742, 104.974, 119.351, 140.488, 174.892, 237.829, 360.994", "112.132, 121.182, 135.586, 156.657, 191.053, 254.011, 377.167", "135.822, 144.95, 159.21, 180.424, 214.844, 277.782, 400.936");
+          values ("75.0319, 84.1301, 98.5638, 119.601, 153.966, 216.92, 340.098", "76.891, 85.988, 100.422, 121.46, 155.825, 218.779, 341.951", "80.6257, 89.7223, 104.157, 125.196, 159.562, 222.515, 345.683", "87.7123, 96.81, 111.248, 132.29, 166.658, 229.613, 352.785", "98.7984, 107.887, 122.322, 143.369, 177.742, 240.701, 363.882", "114.718, 123.791, 138.227, 159.292, 193.676, 256.647, 379.812", "137.668, 146.706, 161.124, 182.188, 216.588, 279.569, 402.754");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("34.9537, 45.4044, 61.9573, 91.0083, 148.36, 267.116, 512.773", "35.1059, 45.6418, 61.8231, 91.0445, 148.337, 267.174, 512.796", "34.9714, 45.7163, 61.7133, 90.9096, 148.34, 267.226, 512.802", "34.8377, 45.3767, 61.6434, 91.0383, 148.296, 267.228, 512.794", "34.7869, 45.1702, 61.9435, 91.0384, 148.542, 267.188, 512.742", "34.791, 45.4867, 61.7405, 90.8969, 148.602, 267.271, 512.793", "37.6723, 47.2907, 63.058, 91.3995, 148.858, 267.357, 512.805");
+          values ("34.4167, 44.7732, 61.1452, 90.4999, 148.109, 267.051, 512.727", "34.4263, 44.7744, 61.1541, 90.499, 148.097, 267.027, 512.757", "34.4389, 44.7894, 61.1523, 90.5039, 148.084, 266.995, 512.755", "34.4865, 44.8327, 61.1937, 90.5291, 148.094, 267.075, 512.706", "34.4965, 44.8748, 61.2134, 90.5558, 148.204, 267.136, 512.744", "34.5891, 44.955, 61.3095, 90.6291, 148.202, 267.03, 512.733", "34.7145, 45.0599, 61.3932, 90.7224, 148.187, 267.059, 512.784");
         }
       }
     }
@@ -197,22 +197,22 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("55.802, 62.0704, 73.113, 93.3797, 132.963, 211.786, 369.125", "57.2715, 63.5636, 74.5168, 94.8356, 134.417, 213.249, 370.592", "60.3364, 66.5591, 77.577, 97.8795, 137.481, 216.274, 373.634", "66.4264, 72.6517, 83.6807, 103.99, 143.596, 222.389, 379.743", "76.8445, 83.0681, 94.1176, 114.433, 154.022, 232.84, 390.211", "93.1985, 99.5947, 110.488, 130.746, 170.301, 249.113, 406.447", "115.452, 121.818, 132.846, 153.202, 192.595, 271.266, 428.617");
+          values ("56.0945, 62.3116, 73.3448, 93.664, 133.263, 212.074, 369.452", "57.9299, 64.1472, 75.1806, 95.4993, 135.099, 213.909, 371.291", "61.6717, 67.8892, 78.9232, 99.2418, 138.839, 217.65, 375.032", "68.7253, 74.9453, 85.9777, 106.293, 145.889, 224.701, 382.08", "79.418, 85.6401, 96.6775, 116.988, 156.579, 235.392, 392.772", "94.5539, 100.789, 111.835, 132.144, 171.723, 250.528, 407.919", "115.785, 122.025, 133.08, 153.394, 192.969, 271.766, 429.141");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("22.1842, 32.5508, 53.3558, 96.2402, 182.768, 357.519, 708.708", "21.922, 32.6463, 53.6167, 96.2854, 182.733, 357.548, 708.729", "21.8966, 32.3128, 53.7432, 96.1185, 182.601, 357.539, 708.75", "21.7291, 32.5265, 53.3686, 96.1689, 182.66, 357.491, 708.732", "21.659, 32.3863, 53.3476, 96.0893, 182.698, 357.574, 708.746", "23.8826, 33.8424, 53.9458, 96.2287, 182.658, 357.521, 708.707", "25.8274, 35.4375, 55.6011, 96.6388, 182.81, 357.553, 708.665");
+          values ("21.457, 32.1341, 53.1594, 95.859, 182.552, 357.515, 708.698", "21.4528, 32.1237, 53.1613, 95.8609, 182.543, 357.483, 708.715", "21.4449, 32.1259, 53.1559, 95.8563, 182.569, 357.561, 708.707", "21.4476, 32.1202, 53.1572, 95.8562, 182.563, 357.507, 708.733", "21.4281, 32.1098, 53.1451, 95.8559, 182.578, 357.469, 708.728", "21.4558, 32.1068, 53.1388, 95.8523, 182.644, 357.5, 708.693", "21.4239, 32.0901, 53.135, 95.8567, 182.549, 357.471, 708.726");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("52.4451, 58.5051, 68.3811, 85.3201, 116.602, 178.217, 300.982", "53.9277, 59.9873, 69.8745, 86.8107, 118.084, 179.7, 302.46", "56.9185, 62.9894, 72.8959, 89.7922, 121.091, 182.692, 305.483", "62.8544, 68.9211, 78.8117, 95.7339, 127.035, 188.642, 311.418", "73.2778, 79.3313, 89.2213, 106.158, 137.455, 199.09, 321.856", "89.0232, 95.2931, 105.319, 122.271, 153.601, 215.224, 338.008", "111.695, 118.342, 128.6, 145.871, 177.182, 238.733, 361.521");
+          values ("52.8084, 58.8699, 68.7443, 85.6392, 116.948, 178.553, 301.347", "54.6559, 60.719, 70.5924, 87.4874, 118.797, 180.402, 303.195", "58.3591, 64.4208, 74.2949, 91.1905, 122.499, 184.105, 306.905", "65.1723, 71.2304, 81.1067, 98.0068, 129.319, 190.926, 313.725", "75.9151, 81.9857, 91.8811, 108.797, 140.119, 201.731, 324.528", "91.516, 97.6378, 107.592, 124.56, 155.921, 217.548, 340.361", "114.052, 120.316, 130.408, 147.486, 178.897, 240.545, 363.37");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("20.8315, 28.813, 43.3527, 72.9497, 133.016, 255.905, 504.445", "21.0511, 28.3297, 43.2935, 72.8098, 133.045, 255.91, 504.443", "20.8949, 28.7185, 43.5922, 73.0467, 132.966, 255.883, 504.393", "20.5125, 28.4982, 43.3857, 72.8491, 132.995, 255.882, 504.452", "20.4237, 28.4813, 43.2922, 73.0684, 133.176, 256.018, 504.393", "23.9887, 29.973, 44.5944, 73.3033, 133.272, 255.984, 504.467", "25.4786, 33.3508, 47.3619, 75.4434, 133.882, 256.132, 504.379");
+          values ("20.1381, 28.0745, 43.0251, 72.5676, 132.862, 255.87, 504.368", "20.1507, 28.0911, 43.0157, 72.5668, 132.864, 255.853, 504.345", "20.1492, 28.0928, 43.0199, 72.5688, 132.862, 255.962, 504.346", "20.179, 28.0993, 43.033, 72.5778, 132.868, 255.82, 504.35", "20.3832, 28.2973, 43.1669, 72.6439, 132.902, 255.926, 504.393", "20.9211, 28.7518, 43.5106, 72.8839, 133.078, 255.937, 504.424", "22.201, 29.8793, 44.3958, 73.4594, 133.424, 256.065, 504.494");
         }
       }
       timing () {
@@ -222,22 +222,22 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("33.1961, 39.4862, 50.5588, 70.8893, 110.425, 189.199, 346.544", "34.5631, 40.8539, 51.9522, 72.2569, 111.806, 190.591, 347.93", "36.8596, 43.1572, 54.2195, 74.5353, 114.116, 192.883, 350.226", "41.094, 47.3601, 58.4342, 78.7588, 118.338, 197.136, 354.463", "48.8756, 55.193, 66.2896, 86.6367, 126.226, 205.02, 362.387", "60.543, 67.5254, 79.244, 99.6882, 139.251, 218.061, 375.402", "77.8013, 85.4948, 98.0359, 119.079, 158.795, 237.652, 395.009");
+          values ("33.5133, 39.7968, 50.8744, 71.1793, 110.747, 189.522, 346.869", "35.0394, 41.32, 52.3991, 72.7056, 112.274, 191.049, 348.397", "37.6446, 43.9207, 55.002, 75.313, 114.886, 193.663, 351.013", "42.4628, 48.7428, 59.8303, 80.1543, 119.739, 198.524, 355.887", "50.4501, 56.921, 68.1807, 88.5823, 128.194, 206.995, 364.373", "62.3489, 69.1833, 80.7692, 101.402, 141.176, 220.016, 377.388", "79.3814, 86.9801, 99.2797, 120.366, 160.361, 239.433, 396.895");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("21.5515, 32.4692, 53.4086, 95.9323, 182.514, 357.567, 708.746", "21.5631, 32.3117, 53.2625, 96.0416, 182.58, 357.577, 708.753", "21.714, 32.143, 53.1656, 95.9252, 182.705, 357.513, 708.721", "21.5537, 32.1845, 53.3091, 95.9401, 182.703, 357.564, 708.724", "23.1668, 33.3734, 53.9012, 96.3092, 182.654, 357.573, 708.76", "29.3226, 38.102, 56.4808, 97.7956, 183.42, 357.712, 708.754", "33.17, 43.6176, 61.4438, 101.007, 185.467, 358.654, 709.197");
+          values ("21.4014, 32.0509, 53.0852, 95.8161, 182.515, 357.465, 708.692", "21.4014, 32.0419, 53.0814, 95.8162, 182.522, 357.467, 708.713", "21.4312, 32.0538, 53.0867, 95.8209, 182.503, 357.48, 708.736", "21.6531, 32.2166, 53.1789, 95.8589, 182.526, 357.525, 708.696", "22.9326, 33.3594, 54.0207, 96.3669, 182.769, 357.612, 708.701", "25.3973, 35.6512, 55.8928, 97.6883, 183.553, 357.993, 708.88", "30.1642, 40.2694, 59.8144, 100.541, 185.353, 358.96, 709.436");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("40.5617, 46.6334, 56.6076, 73.4436, 104.717, 166.231, 273.151", "41.6529, 47.715, 57.6913, 74.5375, 105.819, 167.315, 274.539", "43.4515, 49.5156, 59.4955, 76.3135, 107.607, 169.129, 276.892", "46.9145, 52.962, 62.9432, 79.7791, 111.065, 172.636, 281.344", "53.6784, 59.7539, 69.7756, 86.6338, 117.971, 179.527, 289.913", "63.4194, 70.2267, 80.9561, 98.214, 129.627, 191.241, 304.255", "76.6862, 84.0767, 95.7343, 113.988, 145.778, 207.654, 324.283");
+          values ("40.8981, 46.9584, 56.9301, 73.7271, 105.017, 166.537, 273.444", "42.1212, 48.1814, 58.1543, 74.9531, 106.243, 167.766, 274.931", "44.2752, 50.3324, 60.3069, 77.1093, 108.403, 169.934, 277.564", "48.4385, 54.4894, 64.4716, 81.2868, 112.591, 174.137, 282.608", "55.454, 61.7291, 71.927, 88.8517, 120.202, 181.783, 291.666", "64.9834, 71.7081, 82.4428, 99.8351, 131.48, 193.175, 305.324", "77.7133, 85.1145, 96.6674, 114.742, 146.774, 208.744, 324.349");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("20.4557, 28.4488, 43.3523, 72.8533, 132.877, 255.804, 504.7", "20.5856, 28.4458, 43.2842, 72.7916, 133.045, 255.871, 504.685", "20.3457, 28.4326, 43.4624, 72.7021, 133.142, 255.952, 504.681", "20.2433, 28.3133, 43.1542, 72.9162, 133.047, 255.962, 504.702", "21.5738, 29.2787, 43.9264, 73.0504, 133.231, 255.952, 504.67", "28.6312, 34.0649, 47.0325, 75.4011, 134.529, 256.481, 504.796", "31.7163, 40.2272, 52.5654, 79.1265, 137.217, 257.996, 505.464");
+          values ("20.0699, 28.1159, 43.0093, 72.5581, 132.767, 255.763, 504.68", "20.0789, 28.1164, 43.0092, 72.5568, 132.767, 255.758, 504.7", "20.0899, 28.1419, 43.0176, 72.56, 132.768, 255.78, 504.703", "20.2024, 28.2387, 43.072, 72.5862, 132.776, 255.836, 504.605", "21.6634, 29.5572, 44.1231, 73.2756, 133.12, 255.979, 504.66", "24.2348, 32.1929, 46.6183, 75.3414, 134.539, 256.663, 505.064", "28.2774, 36.3384, 50.5361, 78.6203, 136.918, 258.208, 505.959");
         }
       }
     }
@@ -353,22 +353,22 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("19.7476, 25.016, 35.0423, 54.7987, 94.1421, 172.728, 329.86", "21.0325, 26.3157, 36.3741, 56.1269, 95.4849, 174.094, 331.215", "23.7275, 29.0124, 39.1051, 58.9392, 98.3176, 176.938, 334.06", "28.4334, 33.7599, 43.8725, 63.7238, 103.133, 181.769, 338.928", "34.6918, 40.0684, 50.3915, 70.2978, 109.709, 188.375, 345.519", "43.0556, 49.2523, 59.4132, 79.4379, 119.115, 197.739, 354.893", "54.4866, 60.9378, 71.8101, 91.984, 131.751, 210.828, 367.969");
+          values ("20.1103, 25.3834, 35.4136, 55.1621, 94.5007, 173.09, 330.236", "21.7082, 26.9959, 37.0574, 56.8322, 96.1875, 174.785, 331.93", "24.7869, 30.0937, 40.1959, 60.0138, 99.3996, 178.011, 335.169", "29.0261, 34.5473, 44.7682, 64.6213, 104.037, 182.668, 339.839", "34.8223, 40.3147, 50.6833, 70.9098, 110.356, 189.002, 346.171", "43.0361, 48.6464, 59.0299, 79.1993, 119.039, 197.833, 355.015", "54.2725, 60.3003, 70.9183, 91.2841, 131.26, 210.409, 367.83");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("16.9429, 27.7149, 49.457, 93.0929, 180.769, 355.937, 706.615", "17, 27.8147, 49.4064, 93.0435, 180.727, 355.989, 706.615", "17.0736, 27.7814, 49.4392, 93.0587, 180.694, 356.021, 706.626", "17.9772, 28.374, 49.7277, 93.3586, 180.658, 355.996, 706.666", "20.3886, 30.1999, 51.1037, 93.9263, 181.176, 355.984, 706.659", "24.1061, 32.9904, 53.4116, 95.2773, 181.751, 356.537, 706.759", "28.9123, 37.992, 56.6636, 98.0447, 183.434, 357.543, 707.478");
+          values ("16.9027, 27.6314, 49.3108, 92.9607, 180.556, 355.959, 706.615", "16.9494, 27.6595, 49.3301, 92.9748, 180.566, 355.929, 706.631", "17.1785, 27.7898, 49.3883, 93.0061, 180.584, 355.955, 706.628", "18.1017, 28.5643, 49.9575, 93.3257, 180.625, 355.984, 706.621", "18.9814, 29.365, 50.7406, 93.9592, 181.193, 356.131, 706.614", "20.9877, 30.8386, 51.6815, 94.8192, 181.843, 356.755, 707.012", "24.7869, 34.0825, 54.1235, 96.3852, 183.183, 357.78, 707.769");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("19.2071, 23.3957, 31.264, 46.6998, 77.3874, 138.588, 243.525", "20.4009, 24.6017, 32.4912, 47.9302, 78.6247, 139.838, 245.105", "23.1112, 27.3357, 35.2532, 50.7218, 81.4275, 142.65, 248.529", "28.1681, 32.4446, 40.3988, 55.8933, 86.6216, 147.881, 254.799", "34.7383, 39.2856, 47.537, 63.0749, 93.7835, 155.039, 263.735", "43.031, 48.375, 56.8241, 72.6536, 103.627, 164.843, 276.379", "53.6852, 59.2523, 68.7232, 84.8354, 116.028, 177.72, 293.343");
+          values ("19.6088, 23.8035, 31.6794, 47.1049, 77.7951, 138.992, 243.919", "21.1451, 25.3564, 33.2505, 48.6901, 79.3869, 140.591, 245.815", "24.3524, 28.5897, 36.5164, 51.9817, 82.6961, 143.916, 249.655", "29.1183, 33.5616, 41.6124, 57.095, 87.8191, 149.057, 255.66", "35.1646, 39.7724, 48.0384, 63.8275, 94.6246, 155.861, 263.938", "43.1607, 48.067, 56.5568, 72.4182, 103.479, 164.957, 275.459", "53.6653, 59.0909, 68.0912, 84.3289, 115.615, 177.338, 291.837");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("12.7642, 20.2893, 35.659, 66.6782, 128.991, 253.796, 503.37", "12.7582, 20.4084, 35.6926, 66.9103, 129.119, 253.719, 503.389", "12.8055, 20.3498, 35.7783, 66.6525, 129.16, 253.769, 503.391", "13.916, 20.9303, 36.0136, 66.7987, 129.103, 253.694, 503.363", "16.2822, 23.4138, 37.6378, 67.6315, 129.329, 253.766, 503.319", "20.8293, 26.048, 40.6575, 69.5985, 130.493, 254.471, 503.749", "26.0884, 31.4559, 44.607, 72.9015, 132.585, 255.506, 504.497");
+          values ("12.6543, 20.2459, 35.5918, 66.56, 128.834, 253.644, 503.31", "12.6839, 20.2671, 35.5977, 66.558, 128.834, 253.637, 503.338", "12.8177, 20.3356, 35.6231, 66.5628, 128.832, 253.625, 503.329", "13.9487, 21.2334, 36.2245, 66.8644, 128.874, 253.64, 503.284", "15.2901, 22.4911, 37.376, 67.7112, 129.472, 253.959, 503.367", "17.4643, 24.3941, 38.8225, 68.8705, 130.35, 254.538, 503.972", "20.8922, 27.6763, 41.6686, 71.0603, 131.954, 255.785, 504.791");
         }
       }
     }

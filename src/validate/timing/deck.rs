@@ -8,6 +8,7 @@ use crate::cell::catalogue::CellInfo;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, Netlist};
 use crate::spice::deck::{num, render_text};
 use crate::spice::Deck;
+use crate::timing::stimulus::DriverWaveform;
 use crate::validate::Setup;
 
 const TEMPLATE: &str = include_str!("../../../decks/validate_timing.sp");
@@ -46,11 +47,33 @@ pub fn edge_time(stim: &Stimulus, settle: f64) -> f64 {
     step_time(stim.sequence.len() - 1) + settle.max(STEP)
 }
 
-/// Time of the full swing of the related pin's ramp for an input transition `slew` (library
-/// units).
+/// Time of the full swing of a linear ramp for an input transition `slew` (library units).
 pub fn full_swing(conv: &Conventions, slew: f64, rising: bool) -> f64 {
     let (lo, hi) = conv.slew_thresholds(rising);
     slew * conv.time / conv.derate / (hi - lo)
+}
+
+/// An input edge from `t0` for input transition `slew` (library units): the driver waveform's
+/// times at its fractions of the swing (rows interpolated at `slew`), or a linear ramp whose
+/// time between the slew thresholds is `slew` / derate. (time after t0 s, fraction of the
+/// final level's swing) points, and the edge's duration.
+pub fn edge_shape(conv: &Conventions, shape: Option<&DriverWaveform>, slew: f64, rising: bool) -> (Vec<(f64, f64)>, f64) {
+    match shape {
+        Some(w) => {
+            let pts: Vec<(f64, f64)> = w.times_at(slew).into_iter().zip(w.fractions.iter().copied()).map(|(t, f)| (t * conv.time, f)).collect();
+            let end = pts.last().map_or(0.0, |p| p.0);
+            (pts, end)
+        }
+        None => {
+            let swing = full_swing(conv, slew, rising);
+            (vec![(0.0, 0.0), (swing, 1.0)], swing)
+        }
+    }
+}
+
+/// PWL points (`t v`) of an edge from `t0` between 0 and `vdd`.
+pub fn edge_pwl(points: &[(f64, f64)], t0: f64, rising: bool, vdd: f64) -> Vec<String> {
+    points.iter().map(|(t, f)| format!("{} {}", ps(t0 + t), num(vdd * if rising { *f } else { 1.0 - f }))).collect()
 }
 
 /// PWL points of input `i` through the set-up sequence.
@@ -85,7 +108,7 @@ const NAMES: [&str; 6] = ["tin", "tout", "tlo", "thi", "vb", "ve"];
 /// the stimulus' order; `pin` the measured output; `claimed_rise` the direction the library's
 /// table claims.
 #[allow(clippy::too_many_arguments)]
-pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInfo, inputs: &[String], pin: &str, stim: &Stimulus, claimed_rise: bool, points: &[Point], settle: f64, vdd: f64, tmax: f64, label: &str) -> Result<Deck> {
+pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInfo, inputs: &[String], pin: &str, stim: &Stimulus, claimed_rise: bool, points: &[Point], shape: Option<&DriverWaveform>, settle: f64, vdd: f64, tmax: f64, label: &str) -> Result<Deck> {
     let sub = netlist.require(&cell.name).with_context(|| format!("cell {} in the extracted netlist", cell.name))?;
     let power = cell.kit_cell.pg_pin_of("primary_power")?;
     let ground = cell.kit_cell.pg_pin_of("primary_ground")?;
@@ -102,12 +125,10 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
     let in_dir = if stim.related_rises { "rise" } else { "fall" };
     let mut tstop: f64 = 0.0;
     for (k, p) in points.iter().enumerate() {
-        let swing = full_swing(conv, p.slew, stim.related_rises);
+        let (edge, swing) = edge_shape(conv, shape, p.slew, stim.related_rises);
         tstop = tstop.max(t0 + swing + settle);
         let mut pwl = sequence_pwl(stim, rel, vdd);
-        let lvl = |b: bool| num(if b { vdd } else { 0.0 });
-        pwl.push(format!("{} {}", ps(t0), lvl(!stim.related_rises)));
-        pwl.push(format!("{} {}", ps(t0 + swing), lvl(stim.related_rises)));
+        pwl.extend(edge_pwl(&edge, t0, stim.related_rises, vdd));
         sources.push(format!("VR_{k} r_{k} 0 PWL({})", pwl.join(" ")));
         let mut nodes = Vec::new();
         for port in &sub.ports {
@@ -152,6 +173,13 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
         ("step", ps(STEP)),
         ("edge", ps(EDGE)),
         ("t_edge", ps(t0)),
+        (
+            "edge_shape",
+            match shape {
+                Some(w) => format!("the driver waveform {} (normalized_driver_waveform, its rows interpolated at the point's input transition)", w.name),
+                None => "a linear ramp whose time between the library's slew thresholds is the point's\n* input transition divided by slew_derate_from_library".to_string(),
+            },
+        ),
         ("model_card", setup.kit.model_card(setup.corner)?.display().to_string()),
         ("options", OPTIONS.to_string()),
         ("temp", num(setup.temp)),

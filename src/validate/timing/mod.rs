@@ -10,8 +10,10 @@
 //! cell_rise/cell_fall are compared with the measured input-threshold to output-threshold
 //! delay, rise/fall_transition with the time between the slew thresholds times
 //! slew_derate_from_library; thresholds, derate and units are read from the library's header.
-//! The input is a linear ramp (its time between the slew thresholds is the point's
-//! transition / derate).
+//! The input edge has the shape the library's slew is defined with: the driver waveform its pin
+//! names (`normalized_driver_waveform`; in the validated library, else in the kit's, whose slew
+//! definition the written library inherits), else a linear ramp (its time between the slew
+//! thresholds is the point's transition / derate); see [`input_shape`].
 //!
 //! The starting state and the edge come from the library's function groups and its claimed
 //! timing_sense (see [`stimulus`]); the direction the output actually moved is measured, and
@@ -36,6 +38,7 @@ use crate::cell::states::Behaviour;
 use crate::kit::corner_vdd;
 use crate::liberty::{parse_group_tree, Group, Library};
 use crate::spice::Cache;
+use crate::timing::stimulus::{pin_drivers, DriverWaveform};
 use crate::timing::{kit_arcs, kit_templates, Table, TimingArc};
 use stimulus::{grid_points, measured_sense, off_grid_points, stimulus, Point};
 
@@ -310,6 +313,20 @@ fn slew_load_axes(t: &Table, templates: &[crate::timing::Template]) -> Result<(V
     }
 }
 
+/// The input edge's shape for `pin` of `cell`: the driver waveforms (rise, fall) its pin names
+/// (`driver_waveform_rise/fall`, `normalized_driver_waveform` in the header) in the validated
+/// library, else in the kit's library (the kit's own slew definition, which the written
+/// library inherits), else none (a linear ramp).
+pub fn input_shape(tree: &Group, cell_group: &Group, kit_lib: &crate::cell::library::KitLibrary, cell: &str, pin: &str) -> Result<Option<(DriverWaveform, DriverWaveform)>> {
+    if let Some(w) = pin_drivers(tree, cell_group, pin)? {
+        return Ok(Some(w));
+    }
+    match kit_lib.cell(cell) {
+        Ok(k) => pin_drivers(&kit_lib.tree, k, pin),
+        Err(_) => Ok(None),
+    }
+}
+
 /// One arc direction to run.
 struct Job<'a> {
     cell: String,
@@ -327,6 +344,7 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
     let conv = Conventions::of(&tree, &lib)?;
     let templates = kit_templates(&tree)?;
     let vdd = corner_vdd(&setup.kit, setup.corner)?;
+    let kit_lib = crate::cell::library::KitLibrary::read(&setup.kit, super::library_flavour(&lib)?, setup.corner)?;
     let cdl = crate::netlist::read_cdl(&setup.cdl)?;
     let extracted = crate::netlist::read_extracted(&setup.extracted)?;
     let mut v = TimingValidation { library: file, problems: super::header_problems(&lib, vdd, setup.temp), ..Default::default() };
@@ -341,7 +359,13 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
         let prepared = cell_target(cell, &cdl, &lib, watts, farads).and_then(|(t, _)| {
             let b = Behaviour::of(&t.info)?;
             let arcs: Vec<TimingArc> = kit_arcs(group)?.into_iter().filter(|a| a.table("cell_rise").is_some() || a.table("cell_fall").is_some()).collect();
-            Ok((t, b, arcs))
+            let mut shapes = Vec::new();
+            for a in &arcs {
+                if !shapes.iter().any(|(p, _): &(String, _)| *p == a.related_pin) {
+                    shapes.push((a.related_pin.clone(), input_shape(&tree, group, &kit_lib, &name, &a.related_pin)?));
+                }
+            }
+            Ok((t, b, arcs, shapes))
         });
         match prepared {
             Ok(p) => cells.push(p),
@@ -351,7 +375,7 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
     let jobs: Vec<(usize, Job)> = cells
         .iter()
         .enumerate()
-        .flat_map(|(ci, (t, _, arcs))| {
+        .flat_map(|(ci, (t, _, arcs, _))| {
             arcs.iter().flat_map(move |a| {
                 [true, false].into_iter().filter(|&r| a.table(direction_tables(r).0).is_some()).map(move |rise| (ci, Job { cell: t.info.name.clone(), arc: a, rise }))
             })
@@ -361,8 +385,9 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
     let results: Vec<Outcome> = jobs
         .par_iter()
         .map(|(ci, job)| {
-            let (t, b, _) = &cells[*ci];
-            run_job(setup, cache, &conv, &templates, &extracted, t, b, job, opts, vdd)
+            let (t, b, _, shapes) = &cells[*ci];
+            let shape = shapes.iter().find(|(p, _)| *p == job.arc.related_pin).and_then(|(_, s)| s.as_ref());
+            run_job(setup, cache, &conv, &templates, &extracted, (t, b, shape), job, opts, vdd)
         })
         .collect();
     // measured (related rose, output rose) per arc, for the sense check
@@ -398,8 +423,7 @@ fn run_job(
     conv: &Conventions,
     templates: &[crate::timing::Template],
     netlist: &crate::netlist::Netlist,
-    t: &super::CellTarget,
-    b: &Behaviour,
+    (t, b, shape): (&super::CellTarget, &Behaviour, Option<&(DriverWaveform, DriverWaveform)>),
     job: &Job,
     opts: &TimingOptions,
     vdd: f64,
@@ -421,10 +445,11 @@ fn run_job(
         .fold(0.0, f64::max)
         * conv.time;
     let settle = deck::settle_time(claimed_transition);
+    let shape = shape.map(|(r, f)| if stim.related_rises { r } else { f });
     let mut errors = Vec::new();
     let mut measured = None;
     for tmax in deck::TMAX {
-        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, settle, vdd, tmax, &label).map_err(|e| fail(format!("{e:#}")))?;
+        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, shape, settle, vdd, tmax, &label).map_err(|e| fail(format!("{e:#}")))?;
         match cache.run(&d).and_then(|out| deck::parse(out.file("validate_timing.txt")?, points.len()).with_context(|| d.describe())) {
             Ok(m) if m.iter().all(|x| x.t_in.is_some() && x.v_before.is_some() && x.v_end.is_some()) => {
                 measured = Some(m);
