@@ -134,6 +134,29 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Constraint arcs (setup, hold, recovery, removal, min_pulse_width) measured in ngspice by
+    /// bisection and compared with the kit; one JSON per combination in --out, and the report
+    /// over every result there (src/timing/constraint).
+    Constraints {
+        /// Cells by kit base name, comma-separated, or `all`.
+        #[arg(long, value_delimiter = ',', default_value = "DFFHQNx1")]
+        cell: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Corners such as TT_25C or SS_100C, comma-separated (default: the kit's shipped ones).
+        #[arg(long, value_delimiter = ',', default_value = "TT_25C,FF_0C,SS_100C")]
+        pvt: Vec<Pvt>,
+        /// cdl, extracted or both (comma-separated).
+        #[arg(long, value_delimiter = ',', default_value = "extracted")]
+        netlist: Vec<jleak::timing::constraint::NetlistKind>,
+        /// Points of each table: all, or the diagonal.
+        #[arg(long, default_value = "all")]
+        points: jleak::timing::constraint::batch::Sample,
+        #[arg(short, long, default_value = "out/constraints")]
+        out: PathBuf,
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Per-state split of cell leakage into channel, gate and junction/GIDL components.
     Components {
         #[arg(long, value_delimiter = ',', default_value = "R")]
@@ -588,6 +611,26 @@ fn run(cli: Cli) -> Result<()> {
             println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
             if !failed.is_empty() {
                 bail!("{} of {} jobs failed", failed.len(), failed.len() + done.len());
+            }
+        }
+        Command::Constraints { cell, flavour, pvt, netlist, points, out, report } => {
+            use jleak::timing::constraint::batch;
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
+            let cells = sel.cells(&kit, &flavour)?;
+            let failed = batch::run(&kit, &cache, &cells, &pvt, &netlist, points, &out)?;
+            if let Some(report) = report {
+                let note = format!(
+                    "Written by `jleak constraints` (last run: {} ngspice processes, {} cache hits, {:.0} s).{}",
+                    cache.runs(),
+                    cache.hits(),
+                    started.elapsed().as_secs_f64(),
+                    if failed.is_empty() { String::new() } else { format!("\n\n**Failed in the last run ({}):**\n\n- {}", failed.len(), failed.join("\n- ")) }
+                );
+                batch::write_report(&out, &report, &note)?;
+            }
+            if !failed.is_empty() {
+                bail!("{} combinations failed:\n{}", failed.len(), failed.join("\n"));
             }
         }
         Command::Components { flavour, cell, pvt, report } => {

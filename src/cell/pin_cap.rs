@@ -295,7 +295,7 @@ pub fn measure_pins_in(
 }
 
 /// The kit's extracted netlist of a flavour, read once per process.
-fn extracted_netlist(kit: &Kit, flavour: Flavour) -> Result<Arc<Netlist>> {
+pub fn extracted_netlist(kit: &Kit, flavour: Flavour) -> Result<Arc<Netlist>> {
     static READ: OnceLock<Mutex<HashMap<PathBuf, Arc<Netlist>>>> = OnceLock::new();
     let path = kit.extracted(flavour)?;
     let memo = READ.get_or_init(Default::default);

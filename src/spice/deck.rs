@@ -17,6 +17,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("solver_caps.sp", include_str!("../../decks/solver_caps.sp")),
     ("variant_sleep.sp", include_str!("../../decks/variant_sleep.sp")),
     ("variant_delay.sp", include_str!("../../decks/variant_delay.sp")),
+    ("timing_constraint.sp", include_str!("../../decks/timing_constraint.sp")),
 ];
 
 /// Text of the template `decks/<name>`.

@@ -6,6 +6,7 @@
 
 mod arc;
 mod table;
+pub mod constraint;
 
 pub use arc::{attach_arcs, kit_arcs, timing_group, TimingArc};
 pub use table::{kit_templates, template_groups, Table, Template};

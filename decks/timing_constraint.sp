@@ -1,0 +1,28 @@
+* jleak timing constraint trials: {{title}}
+*
+* Many independent trials of one constraint table in one run: instance X_<k> is one trial (one
+* table point at one offset or pulse width). The supply and every input ramp up from 0 V over
+* {{t_power}}; the start state's switching sequence follows, one input change per {{step}}
+* with {{seq_slew}} edges; then the trial's two events (linear ramps whose transition is the
+* kit's slew definition, timed at the input threshold). Inputs with the same waveform share a
+* source. Every output carries {{load}} F.
+*
+* Measures (all of them succeed on any waveform, so that a failing trial is a value, not a
+* simulator error): max/min of an output over a window, the output at the end; on the relaxed
+* trials also the threshold crossing times of the expected output changes.
+.include "{{model_card}}"
+.options klu method=gear {{options}}
+.temp {{temp}}
+
+{{subckts}}
+VDD vdd 0 PWL(0 0 {{t_power}} {{vdd}})
+{{sources}}
+{{instances}}
+{{loads}}
+
+.control
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{measures}}
+{{echoes}}
+.endc
+.end
