@@ -82,6 +82,14 @@ variants: build
 	$(JLEAK) variants --cell DFFHQNx1,DHLx1 --flavour $(FLAVOURS) --pvt SS_125C,SS_150C,FF_M40C --out out/variants
 	$(JLEAK) variants-publish --results out/variants --lib-out out/variants/lib --report reports/variants.md
 
+# Constraint arcs (setup, hold, recovery, removal, min_pulse_width) by bisection in ngspice at
+# the kit's shipped corners, on the schematic and extracted netlists, against the kit's tables
+# (reports/timing-constraints.md). CONSTRAINT_POINTS=diagonal measures 7 points per 7x7 table.
+CONSTRAINT_POINTS ?= all
+.PHONY: constraints
+constraints: build
+	$(JLEAK) constraints --cell all --flavour $(FLAVOURS) --pvt TT_25C,FF_0C,SS_100C --netlist cdl,extracted --points $(CONSTRAINT_POINTS) --out out/constraints --report reports/timing-constraints.md
+
 reports: fit stacks kit-compare components
 
 clean-cache:

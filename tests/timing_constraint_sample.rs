@@ -1,0 +1,56 @@
+//! A fixed sample of DFFHQNx1 R constraint tables at the kit's TT 25 C corner, measured in
+//! ngspice on the extracted netlist by bisection (src/timing/constraint) and compared with the
+//! kit: setup_rising and hold_rising (rise and fall) at two diagonal points, and the clock's
+//! min_pulse_width (when D, high and low pulse) at the two fastest transitions.
+
+use jleak::cell::catalogue::catalogue;
+use jleak::kit::{corner_vdd, Corner, Flavour, Kit, Pvt};
+use jleak::report::stats::median_abs;
+use jleak::spice::Cache;
+use jleak::timing::constraint::compare::compare;
+use jleak::timing::constraint::deck::Bench;
+use jleak::timing::constraint::report::bound;
+use jleak::timing::constraint::{measure_table, KitTiming, Measured, NetlistKind};
+
+#[test]
+fn dffhqnx1_setup_hold_and_pulse_width_agree_with_the_kit() {
+    let kit = Kit::from_env().expect("the ASAP7 kit must be installed");
+    let cache = Cache::from_env().unwrap();
+    let cells = catalogue(&kit, &[Flavour::R]).unwrap();
+    let cell = cells.iter().find(|c| c.base == "DFFHQNx1").unwrap();
+    let pvt = Pvt { corner: Corner::TT, temp: 25.0 };
+    let netlist = NetlistKind::Extracted;
+    let kt = KitTiming::read(&kit, cell, pvt).unwrap();
+    let bench = Bench::new(&kit, &cache, cell, pvt, corner_vdd(&kit, pvt.corner).unwrap(), netlist, kt.thresholds, kt.out_mid, kt.load).unwrap();
+    let arcs = kt.arcs(cell).unwrap();
+    let mut measured = Vec::new();
+    let mut sample = |timing_type: &str, when: Option<&str>, kind: &str, points: &[(usize, usize)]| {
+        let arc = arcs.iter().find(|a| a.timing_type == timing_type && a.when.as_deref() == when).unwrap();
+        let values = measure_table(&bench, &kt, arc, kind, points).unwrap();
+        measured.push(Measured { arc: arc.clone(), kind: kind.into(), points: points.iter().copied().zip(values).collect() });
+    };
+    for t in ["setup_rising", "hold_rising"] {
+        for kind in ["rise_constraint", "fall_constraint"] {
+            sample(t, None, kind, &[(1, 1), (3, 3)]);
+        }
+    }
+    for kind in ["rise_constraint", "fall_constraint"] {
+        sample("min_pulse_width", Some("D"), kind, &[(0, 0), (0, 1)]);
+    }
+    let points = compare(&kt, cell, pvt, netlist, &measured).unwrap();
+    assert_eq!(points.len(), 12);
+    for p in &points {
+        eprintln!("{} {} {:?}: ours {:.2} kit {:.2} error {:+.1} %", p.arc, p.table, p.index, p.ours, p.kit, 100.0 * p.error);
+        assert!(p.ours.is_finite());
+    }
+    let errors: Vec<f64> = points.iter().map(|p| p.error).collect();
+    let median = median_abs(&errors);
+    assert!(median <= bound(netlist), "median abs error {:.1} % over the bound {:.0} %", 100.0 * median, 100.0 * bound(netlist));
+    // a flop has a positive setup + hold window at equal transitions
+    for kind in ["rise_constraint", "fall_constraint"] {
+        let at = |t: &str, ij| points.iter().find(|p| p.timing_type == t && p.table == kind && p.index == ij).unwrap().ours;
+        for ij in [(1, 1), (3, 3)] {
+            assert!(at("setup_rising", ij) + at("hold_rising", ij) > 0.0, "{kind} {ij:?}");
+        }
+    }
+}
