@@ -34,6 +34,7 @@ pub fn settle(refs: &[f64]) -> f64 {
 /// 4 ps where 2 ps ran).
 const TMAX: [f64; 2] = [2e-12, 1.7e-12];
 const OUTPUT: &str = "constraint.txt";
+const HEADER: &str = "trials";
 
 /// The cell in one netlist at one corner, with the kit's thresholds and the output load.
 pub struct Bench<'a> {
@@ -246,12 +247,9 @@ impl<'a> Bench<'a> {
             }
             plans.push(plan);
         }
-        let echoes: Vec<String> = plans
-            .iter()
-            .flat_map(|p| p.names.iter().map(|(n, _)| n.clone()))
-            .enumerate()
-            .map(|(i, n)| format!("echo \"{n} $&{n}\" {} {OUTPUT}", if i == 0 { ">" } else { ">>" }))
-            .collect();
+        // a first line, so that a deck of one measure still writes a header and a data row
+        let mut echoes = vec![format!("echo \"{HEADER} {}\" > {OUTPUT}", trials.len())];
+        echoes.extend(plans.iter().flat_map(|p| p.names.iter().map(|(n, _)| format!("echo \"{n} $&{n}\" >> {OUTPUT}"))));
         let card = self.kit.model_card(self.pvt.corner)?;
         let title = format!("{}, {label}, {} trials", self.describe(), trials.len());
         let vars = vec![
@@ -293,7 +291,7 @@ pub const PUSH_OUT: f64 = 1.1;
 
 /// The level output `o` ends at in the relaxed ordering.
 fn final_level(probe: &Probe, o: &str, start: bool) -> bool {
-    probe.transitions.iter().filter(|t| t.output == o).last().map_or(start, |t| t.rising)
+    probe.transitions.iter().rfind(|t| t.output == o).map_or(start, |t| t.rising)
 }
 
 #[derive(Clone, Debug)]
@@ -313,7 +311,7 @@ pub struct Plan {
 /// Outcomes from the echoed `name value` lines.
 fn judge(plans: &[Plan], text: &str, mid: f64) -> Result<Vec<Outcome>> {
     let mut vals: HashMap<String, f64> = HashMap::new();
-    for l in text.lines().filter(|l| !l.trim().is_empty()) {
+    for l in text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with(HEADER)) {
         let (n, v) = l.trim().split_once(' ').with_context(|| format!("line '{l}'"))?;
         let v: f64 = v.trim().parse().with_context(|| format!("measure {n}: '{v}' is not a number"))?;
         vals.insert(n.to_ascii_lowercase(), v);
@@ -345,7 +343,7 @@ mod tests {
             Plan { names: vec![("r0_0".into(), Test::Delay { from: 1e-9 }), ("f0_0".into(), Test::Side { high: false })], refs: true },
             Plan { names: vec![("m1_0".into(), Test::Side { high: true })], refs: false },
         ];
-        let out = judge(&plans, "r0_0 1.02e-09\nf0_0 0.01\nm1_0 0.2\n", 0.35).unwrap();
+        let out = judge(&plans, "trials 2\nr0_0 1.02e-09\nf0_0 0.01\nm1_0 0.2\n", 0.35).unwrap();
         match &out[0] {
             Outcome::Relaxed { delays, settled } => {
                 assert!((delays[0] - 2e-11).abs() < 1e-15);

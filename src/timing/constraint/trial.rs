@@ -167,7 +167,7 @@ pub fn probe(b: &Behaviour, states: &[CellState], arc: &TimingArc, table: &str) 
         let (first, second) = if kind.b_first() { (&bev, &a) } else { (&a, &bev) };
         let v1 = apply(b, &v0, first)?;
         let v2 = apply(b, &v1, second)?;
-        let o1 = outputs_after(b, states, s, &[v1.clone()])?;
+        let o1 = outputs_after(b, states, s, std::slice::from_ref(&v1))?;
         let o2 = outputs_after(b, states, s, &[v1, v2.clone()])?;
         let violating = if kind == Kind::MinPulseWidth {
             o0.clone()
