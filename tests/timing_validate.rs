@@ -67,32 +67,13 @@ fn validate(stage: &str, lib: &Path, cells: &[&str], extracted: Option<PathBuf>)
     v
 }
 
-/// Whether a check is where the sample's own characterisation is known to be off (measured,
-/// reports/timing-validation.md): output transitions at the two slowest input transitions and
-/// the two smallest loads, which the sample gives 8-17 % too slow at the grid points themselves
-/// (the validator's values there move by under 0.4 % between a 1 ps and a 0.25 ps step). The
-/// validator reports them out of tolerance; the test accepts them there and nowhere else, so a
-/// fixed sample still passes.
-fn at_slow_slew_small_load(c: &TimingCheck) -> bool {
-    let a = arcs(&c.cell).into_iter().find(|a| a.label() == c.arc).unwrap();
-    let t = a.table(&c.table).unwrap();
-    let (s, l) = (&t.indices[0], &t.indices[1]);
-    let n = s.len();
-    c.table.ends_with("_transition") && c.point.0 > s[n - 2] && c.point.1 < l[1]
-}
-
-/// The unfaulted sample's validation, once per test binary: every delay within the bound at
-/// every off-grid point, every timing_sense as measured, no simulator failure; values out of
-/// tolerance only where the sample is known to be off (see [`at_slow_slew_small_load`]).
+/// The unfaulted sample's validation, once per test binary; it must pass.
 fn baseline() -> &'static TimingValidation {
     static V: OnceLock<TimingValidation> = OnceLock::new();
     V.get_or_init(|| {
         let v = validate("validate unfaulted", &sample(), &[DFF, LATCH], None);
-        assert!(v.failures.is_empty() && v.problems.is_empty() && v.wrong_senses().is_empty(), "{}", v.summary());
+        assert_eq!(v.exit_code(), 0, "the unfaulted sample must pass:\n{}", v.summary());
         assert!(v.checks.len() >= 3 * 2 * 2 * POINTS, "{} checks", v.checks.len());
-        for c in v.out_of_tolerance() {
-            assert!(at_slow_slew_small_load(c), "out of tolerance elsewhere: {c}");
-        }
         v
     })
 }
@@ -118,24 +99,20 @@ fn planted(name: &str, text: &str) -> (tempfile::TempDir, PathBuf) {
     (dir, path)
 }
 
-/// (cell, arc, table) of every check out of tolerance that was not already out in the
-/// unfaulted sample; a fault must not be a simulator failure or a library problem.
+/// (cell, arc, table) of every check out of tolerance (the unfaulted sample has none); a fault
+/// must not be a simulator failure or a library problem.
 fn findings(v: &TimingValidation) -> BTreeSet<(String, String, String)> {
     assert!(v.failures.is_empty(), "a fault must not be a simulator failure:\n{}", v.summary());
     assert!(v.problems.is_empty(), "{}", v.summary());
-    let before: BTreeSet<Key> = baseline().out_of_tolerance().into_iter().map(key).collect();
-    v.out_of_tolerance().into_iter().filter(|c| !before.contains(&key(c))).map(|c| (c.cell.clone(), c.arc.clone(), c.table.clone())).collect()
+    v.out_of_tolerance().into_iter().map(|c| (c.cell.clone(), c.arc.clone(), c.table.clone())).collect()
 }
 
 #[test]
 fn off_grid_points_agree_within_the_bound() {
     let v = baseline();
-    let delays: Vec<&TimingCheck> = v.checks.iter().filter(|c| c.table.starts_with("cell_")).collect();
-    let worst = delays.iter().max_by(|a, b| a.error().abs().total_cmp(&b.error().abs())).unwrap();
-    eprintln!("worst off-grid delay error {:+.2} %: {worst}", 100.0 * worst.error());
-    assert!(worst.error().abs() <= TIMING_TOL);
     let worst = v.worst().unwrap();
     eprintln!("worst off-grid error {:+.2} %: {worst}", 100.0 * worst.error());
+    assert!(worst.error().abs() <= TIMING_TOL);
     // the points are off the grid: no slew or load equals an index value of the table
     for a in arcs(DFF).iter().chain(&arcs(LATCH)) {
         if let Some(t) = a.table("cell_rise") {
@@ -193,7 +170,7 @@ fn a_table_off_by_1000_is_caught_on_that_arc() {
     let (_d, path) = planted("unit.lib", &scale_table(&text, "sample", DFF, &arc, "cell_rise", 1000.0).unwrap());
     let v = validate("validate cell_rise x1000", &path, &[DFF], None);
     assert_eq!(findings(&v), BTreeSet::from([(DFF.to_string(), arc.label(), "cell_rise".to_string())]), "{}", v.summary());
-    for c in v.out_of_tolerance().into_iter().filter(|c| c.table == "cell_rise") {
+    for c in v.out_of_tolerance() {
         assert!((c.found / c.expected * 1000.0 - 1.0).abs() < TIMING_TOL, "{c}");
     }
 }
@@ -210,7 +187,7 @@ fn a_wrong_timing_sense_is_caught_on_that_arc() {
     assert!(!found.is_empty() && found.iter().all(|f| f.1 == arc.label()), "{}", v.summary());
     let wrong: Vec<_> = v.wrong_senses().iter().map(|s| (s.arc.clone(), s.measured.clone())).collect();
     assert_eq!(wrong, [(arc.label(), claimed)], "{}", v.summary());
-    assert!(v.out_of_tolerance().iter().filter(|c| c.table.starts_with("cell_")).all(|c| c.arc == arc.label() && c.found.is_nan() && c.note.is_some()));
+    assert!(v.out_of_tolerance().iter().all(|c| c.found.is_nan() && c.note.is_some()));
 }
 
 #[test]
