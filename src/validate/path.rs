@@ -55,6 +55,9 @@ pub const PROBES: [Probe; 7] = [
     Probe { pin: "ff2/QN", rise: false, edge: 3 },
 ];
 
+/// An instance's (pin, net) pairs.
+pub type Connections = Vec<(String, String)>;
+
 /// A structural Verilog module: ports and instances with named connections.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
@@ -62,7 +65,7 @@ pub struct Design {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     /// (instance, cell, [(pin, net)]).
-    pub instances: Vec<(String, String, Vec<(String, String)>)>,
+    pub instances: Vec<(String, String, Connections)>,
 }
 
 impl Design {

@@ -113,7 +113,7 @@ pub fn output_drivers(netlist: &Netlist, cell: &str, pin: &str, nmos: bool) -> R
         .filter(|d| d.model.to_ascii_lowercase().starts_with(if nmos { "nmos" } else { "pmos" }) && (on_net(&d.drain) || on_net(&d.source)))
         .cloned()
         .collect();
-    out.sort_by(|a, b| b.nfin.cmp(&a.nfin));
+    out.sort_by_key(|d| std::cmp::Reverse(d.nfin));
     if out.is_empty() {
         bail!("cell {cell}: no {} device on the net of {pin}", if nmos { "nmos" } else { "pmos" });
     }

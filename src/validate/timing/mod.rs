@@ -245,7 +245,7 @@ impl TimingValidation {
         let mut s = String::from("| cell | arc | table | points | median abs error | worst error | out of tolerance |\n|---|---|---|---|---|---|---|\n");
         for (cell, arc, table) in keys {
             let e: Vec<f64> = self.checks.iter().filter(|c| c.cell == cell && c.arc == arc && c.table == table).map(TimingCheck::error).collect();
-            let out = e.iter().filter(|x| !(x.abs() <= TIMING_TOL)).count();
+            let out = e.iter().filter(|x| x.is_nan() || x.abs() > TIMING_TOL).count();
             s.push_str(&format!("| {cell} | {arc} | {table} | {} | {:.2} % | {:+.2} % | {out} |\n", e.len(), 100.0 * median_abs(&e), 100.0 * worst(&e)));
         }
         s
@@ -327,6 +327,13 @@ pub fn input_shape(tree: &Group, cell_group: &Group, kit_lib: &crate::cell::libr
     }
 }
 
+/// What one arc direction gives: its checks and the measured (related pin rose, output rose)
+/// per point, or a simulator failure (Err(Ok)) or a library problem (Err(Err)).
+type JobOutcome = Result<(Vec<TimingCheck>, Vec<(bool, bool)>), Result<SimulatorFailure, Problem>>;
+
+/// Measured directions of one arc over its runs: (cell, arc, (related pin rose, output rose)).
+type ArcRuns<'a> = (String, &'a TimingArc, Vec<(bool, bool)>);
+
 /// One arc direction to run.
 struct Job<'a> {
     cell: String,
@@ -381,8 +388,7 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
             })
         })
         .collect();
-    type Outcome = Result<(Vec<TimingCheck>, Vec<(bool, bool)>), Result<SimulatorFailure, Problem>>;
-    let results: Vec<Outcome> = jobs
+    let results: Vec<JobOutcome> = jobs
         .par_iter()
         .map(|(ci, job)| {
             let (t, b, _, shapes) = &cells[*ci];
@@ -391,7 +397,7 @@ pub fn validate_timing(setup: &Setup, cache: &Cache, path: &Path, opts: &TimingO
         })
         .collect();
     // measured (related rose, output rose) per arc, for the sense check
-    let mut runs: Vec<(String, &TimingArc, Vec<(bool, bool)>)> = Vec::new();
+    let mut runs: Vec<ArcRuns> = Vec::new();
     for ((_, job), r) in jobs.iter().zip(results) {
         match r {
             Ok((checks, dirs)) => {
@@ -427,7 +433,7 @@ fn run_job(
     job: &Job,
     opts: &TimingOptions,
     vdd: f64,
-) -> Result<(Vec<TimingCheck>, Vec<(bool, bool)>), Result<SimulatorFailure, Problem>> {
+) -> JobOutcome {
     let (delay_kind, trans_kind) = direction_tables(job.rise);
     let dir = if job.rise { "rise" } else { "fall" };
     let label = format!("{} {dir}", job.arc.label());
