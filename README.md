@@ -79,6 +79,11 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
 - **Validator** (`jleak validate LIB`, `src/validate`): plays every leakage value and pin
   capacitance of a written Liberty back in ngspice with its own decks, states read from the
   library's `when` strings; 5 % tolerances; planted faults in tests (`reports/validation.md`).
+  With `--timing`, the delay arcs at off-grid table points against its own ngspice runs
+  (`decks/validate_timing.sp`) and each timing_sense against the measured directions; with
+  `--path`, `sta/path_design.v` timed by OpenSTA (SPEF, SDF written and read back) against the
+  same design in ngspice; timing faults and Yosys' timing-driven abc in
+  `tests/timing_validate.rs` (`reports/timing-validation.md`).
 - **Kit comparison** (`jleak kit-compare`): per state against the kit's tables at its shipped
   corners, with the kit's own INVx1 as a device-level reference that shows where the offset
   lies (`reports/liberty.md`).
@@ -112,6 +117,8 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak timing --cell all --flavour R --corner SS --temp 150 [--shipped] [--netlist extracted,cdl] -o out/ [--report reports/timing.md]` | Liberty with delay arcs per cell and corner, merged; at shipped corners the error against the kit's tables |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
+| `jleak validate LIB --corner SS --temp 150 --timing [--points 12] [--on-grid] [--cell NAMES] [--table]` | delay arcs at off-grid (or grid) points replayed in ngspice, timing_sense checked; 5 %; exit 2/3 as above (reports/timing-validation.md) |
+| `jleak validate LIB --corner SS --temp 150 --path [--path-slew-ps 20] [--path-load-ff 2] [--sdf F]` | sta/path_design.v: OpenSTA arrivals (Liberty + SPEF, then its own SDF read back) against ngspice; 10 % |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak variants --cell DFFHQNx1,DHLx1 --flavour R,L,SL --pvt SS_125C,SS_150C,FF_M40C` | variants: leakage, sleep, retention, delay (`out/variants/*.json`) |
