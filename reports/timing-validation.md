@@ -130,11 +130,15 @@ None of the four gives a simulator failure or a library problem.
 
 ## The validator against the kit's shipped library (reference, not a bound)
 
-The kit's TT 25 C library, the 7 product cells (34 arc directions, 4 points each), first with a
-linear-ramp input (before the driver waveform was read): 280 values, every delay measured
-3-7 % slower than the kit (median |error| 2-7 % per table, worst +17 % at slow input
-transitions), all 26 senses as claimed. The slow-slew excess is the input shape: the same
-points with the kit's driver waveform are in `out/kit_tt_shape.log` when run (see below).
+The kit's TT 25 C library (Liberate), the 7 product cells, 34 arc directions at the 4 extreme
+off-grid points (280 values), with the kit's own driver waveform: every timing_sense as claimed
+(26), no simulator failure, but the kit is systematically faster than the validator's runs on the
+kit's extracted netlists: median |error| per table 4.8-7.8 % for delays (105 of 280 values beyond
+5 %, worst +17 % on ICGx1 cell_rise at 226 ps / 1.0 fF) and 2-4.6 % for transitions (except
+DFFASRHQNx1's SETN/RESETN arcs, up to −25 %). The same run with a linear-ramp input gave 70
+values beyond 5 %, so the shape explains little of it; the characteriser on the same netlists
+shows the same offset against the kit (reports/timing.md). This is why the bound is applied to
+the written library, not to the kit's.
 
 ## Tests and time
 
