@@ -137,7 +137,8 @@ kit's extracted netlists: median |error| per table 4.8-7.8 % for delays (105 of 
 5 %, worst +17 % on ICGx1 cell_rise at 226 ps / 1.0 fF) and 2-4.6 % for transitions (except
 DFFASRHQNx1's SETN/RESETN arcs, up to −25 %). The same run with a linear-ramp input gave 70
 values beyond 5 %, so the shape explains little of it; the characteriser on the same netlists
-shows the same offset against the kit (reports/timing.md). This is why the bound is applied to
+reports the same kind of offset against the kit (timing-delay's commit 6aea165: DFFHQNx1 R TT
+25 C extracted, median |error| 4.0 %). This is why the bound is applied to
 the written library, not to the kit's.
 
 ## Tests and time
