@@ -66,13 +66,19 @@ not, all falling outputs:
 | ICGx1 | fall_transition | 320, 0.72 | 20.89 | 22.03 | +5.45 % |
 
 The validator's values are converged in its step: at 0.25 ps instead of 1 ps they move by under
-0.4 % (ICGx1 cell_fall at (5, 46.08): 261.95 vs 261.90 ps; measured on the earlier sample). The
-two max-load fall delays are where the output's previous (rising) transition is slowest:
-GCLK rises in 707 ps (10-90) at 46 fF; the characteriser's set-up step is 1000 ps, after which
-an RC-like output is still about 4 % of Vdd below the rail, and a fall starting 4 % low reaches
-50 % about 15-20 ps sooner, the size of the difference. That is a likely cause, not a checked
-one: a characteriser run with a longer last step would settle it. These grid points are
-outside the off-grid check's cells (the nearest midpoints, at 32.6 fF, agree within 4.4 %).
+0.4 % (ICGx1 cell_fall at (5, 46.08): 261.95 vs 261.90 ps; measured on the earlier sample).
+The two max-load fall delays are where the output's previous (rising) transition is slowest
+(GCLK rises in 707 ps at 46 fF), and the characteriser's set-up step is 1000 ps, after which
+the output is still a few % of Vdd below the rail. Checked by giving the validator the same
+1000 ps wait instead of four claimed transitions: DHLx1 Q <- D cell_fall at (5, 46.08) then
+agrees within 0.30 % (was +5.84 %), so the characteriser's set-up is too short there.
+ICGx1 GCLK cell_fall only drops to +6.30 % (was +7.56 %): the rest is most likely the
+starting state, which the arc (no `when`) leaves open: the validator takes the first
+sensitising state of the library's function (CLK=1, ENA=0, SE=0, the stored IQ=1), the
+characteriser ENA=1, SE=0; the kit splits this arc by `when` into (ENA)+(!ENA*SE) and
+(!ENA*!SE). Not checked further. The ICGx1 fall_transition at (320, 0.72) (+5.45 %) is not
+explained. These grid points lie outside the off-grid check's cells (the nearest midpoints,
+at 32.6 fF and 226 ps, agree within 4.4 %).
 
 ## Whole path (`sta/path_design.v`, `jleak validate LIB --path`)
 
