@@ -162,6 +162,29 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Constraint arcs (setup, hold, recovery, removal, min_pulse_width) measured in ngspice by
+    /// bisection and compared with the kit; one JSON per combination in --out, and the report
+    /// over every result there (src/timing/constraint).
+    Constraints {
+        /// Cells by kit base name, comma-separated, or `all`.
+        #[arg(long, value_delimiter = ',', default_value = "DFFHQNx1")]
+        cell: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavour: Vec<Flavour>,
+        /// Corners such as TT_25C or SS_100C, comma-separated (default: the kit's shipped ones).
+        #[arg(long, value_delimiter = ',', default_value = "TT_25C,FF_0C,SS_100C")]
+        pvt: Vec<Pvt>,
+        /// cdl, extracted or both (comma-separated).
+        #[arg(long, value_delimiter = ',', default_value = "extracted")]
+        netlist: Vec<jleak::timing::constraint::NetlistKind>,
+        /// Points of each table: all, or the diagonal.
+        #[arg(long, default_value = "all")]
+        points: jleak::timing::constraint::batch::Sample,
+        #[arg(short, long, default_value = "out/constraints")]
+        out: PathBuf,
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Per-state split of cell leakage into channel, gate and junction/GIDL components.
     Components {
         #[arg(long, value_delimiter = ',', default_value = "R")]
@@ -323,6 +346,32 @@ struct ValidateArgs {
     /// Also print a markdown table of the errors per cell.
     #[arg(long)]
     table: bool,
+    /// Validate the delay arcs instead (off-grid points against the validator's own ngspice
+    /// runs on the extracted netlist, and each timing_sense against the measured directions).
+    #[arg(long)]
+    timing: bool,
+    /// With --timing: off-grid points per arc and direction.
+    #[arg(long, default_value_t = 12)]
+    points: usize,
+    /// With --timing: at grid points (the characterised values) instead of off the grid.
+    #[arg(long)]
+    on_grid: bool,
+    /// With --timing: only these cells (full names), comma-separated.
+    #[arg(long, value_delimiter = ',')]
+    cell: Vec<String>,
+    /// Time sta/path_design.v with the library in OpenSTA (with its SPEF, SDF written and
+    /// read back) and compare its arrivals with the design simulated in ngspice.
+    #[arg(long)]
+    path: bool,
+    /// With --path: input transition (ps), output load (fF), clock period (ps), SDF written to.
+    #[arg(long, default_value_t = 20.0)]
+    path_slew_ps: f64,
+    #[arg(long, default_value_t = 2.0)]
+    path_load_ff: f64,
+    #[arg(long, default_value_t = 1000.0)]
+    path_period_ps: f64,
+    #[arg(long, default_value = "out/path_design.sdf")]
+    sdf: PathBuf,
 }
 
 #[derive(Args, Clone)]
@@ -631,6 +680,22 @@ fn run(cli: Cli) -> Result<()> {
                 temp: a.temp,
                 leakage_only: a.leakage_only,
             };
+            if a.path {
+                let c = jleak::validate::path::PathConditions { slew: a.path_slew_ps * 1e-12, load: a.path_load_ff * 1e-15, period: a.path_period_ps * 1e-12 };
+                let (arrivals, sta) = jleak::validate::path::compare(&setup, &Cache::from_env()?, &a.lib, &c, &a.sdf)?;
+                print!("{}", jleak::validate::path::summary(&arrivals, &sta));
+                std::process::exit(jleak::validate::path::exit_code(&arrivals, &sta));
+            }
+            if a.timing {
+                let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points, on_grid: a.on_grid };
+                let v = jleak::validate::timing::validate_timing(&setup, &Cache::from_env()?, &a.lib, &opts)?;
+                print!("{}", v.summary());
+                if a.table {
+                    print!("{}", v.per_arc_table());
+                }
+                eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
+                std::process::exit(v.exit_code());
+            }
             let v = jleak::validate::validate_library(&setup, &Cache::from_env()?, &a.lib)?;
             print!("{}", v.summary());
             if a.table {
@@ -667,6 +732,26 @@ fn run(cli: Cli) -> Result<()> {
             println!("{} ngspice processes, {} cache hits, {:.0} s", cache.runs(), cache.hits(), started.elapsed().as_secs_f64());
             if !failed.is_empty() {
                 bail!("{} of {} jobs failed", failed.len(), failed.len() + done.len());
+            }
+        }
+        Command::Constraints { cell, flavour, pvt, netlist, points, out, report } => {
+            use jleak::timing::constraint::batch;
+            let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
+            let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
+            let cells = sel.cells(&kit, &flavour)?;
+            let failed = batch::run(&kit, &cache, &cells, &pvt, &netlist, points, &out)?;
+            if let Some(report) = report {
+                let note = format!(
+                    "Written by `jleak constraints` (last run: {} ngspice processes, {} cache hits, {:.0} s).{}",
+                    cache.runs(),
+                    cache.hits(),
+                    started.elapsed().as_secs_f64(),
+                    if failed.is_empty() { String::new() } else { format!("\n\n**Failed in the last run ({}):**\n\n- {}", failed.len(), failed.join("\n- ")) }
+                );
+                batch::write_report(&out, &report, &note)?;
+            }
+            if !failed.is_empty() {
+                bail!("{} combinations failed:\n{}", failed.len(), failed.join("\n"));
             }
         }
         Command::Components { flavour, cell, pvt, report } => {

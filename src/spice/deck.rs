@@ -19,6 +19,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("variant_sleep.sp", include_str!("../../decks/variant_sleep.sp")),
     ("variant_delay.sp", include_str!("../../decks/variant_delay.sp")),
     ("timing_delay.sp", include_str!("../../decks/timing_delay.sp")),
+    ("timing_constraint.sp", include_str!("../../decks/timing_constraint.sp")),
 ];
 
 /// Text of the template `decks/<name>`.

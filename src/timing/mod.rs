@@ -13,6 +13,7 @@ pub mod liberty;
 pub mod report;
 pub mod stimulus;
 mod table;
+pub mod constraint;
 
 pub use arc::{attach_arcs, kit_arcs, timing_group, TimingArc};
 pub use characterise::{cell_arcs, cell_arcs_with};

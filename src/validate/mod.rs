@@ -12,8 +12,10 @@
 
 pub mod faults;
 pub mod leakage;
+pub mod path;
 pub mod pin_cap;
 mod target;
+pub mod timing;
 
 use std::fmt;
 use std::path::{Path, PathBuf};
