@@ -35,6 +35,12 @@ pub fn is_delay_arc(arc: &TimingArc) -> bool {
 /// (delay table, transition table, output rises) of the two output edges.
 const EDGES: [(&str, &str, bool); 2] = [("cell_rise", "rise_transition", true), ("cell_fall", "fall_transition", false)];
 
+/// A table's template name and the index values it is measured on.
+struct Grid {
+    template: String,
+    indices: Vec<Vec<f64>>,
+}
+
 /// The template of a kit table, checked to be (input transition, output load).
 fn delay_template<'a>(templates: &'a [Template], name: &str) -> Result<&'a Template> {
     let t = templates.iter().find(|t| t.name == name).with_context(|| format!("template {name} is not in the kit's library"))?;
@@ -71,7 +77,9 @@ pub fn delay_arcs(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInf
     let reference: Vec<TimingArc> = kit_arcs(kit_cell)?.into_iter().filter(is_delay_arc).collect();
 
     // (arc, edge) -> scenario and template; identical scenarios are measured once
-    let mut plan: Vec<(usize, usize, usize, &Template)> = Vec::new();
+    // the grid is the kit table's own index values where it gives them (the x2 cells double
+    // the template's loads), else the template's
+    let mut plan: Vec<(usize, usize, usize, Grid)> = Vec::new();
     let mut scenarios: Vec<Scenario> = Vec::new();
     for (a, arc) in reference.iter().enumerate() {
         let mut prefer: Option<Vec<bool>> = None;
@@ -83,12 +91,15 @@ pub fn delay_arcs(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInf
                 scenarios.push(s);
                 scenarios.len() - 1
             });
-            plan.push((a, e, id, delay_template(&templates, &table.template)?));
+            let t = delay_template(&templates, &table.template)?;
+            let indices = if table.indices.len() == 2 { table.indices.clone() } else { t.indices.clone() };
+            plan.push((a, e, id, Grid { template: t.name.clone(), indices }));
         }
     }
     // one job per scenario and input transition
     let mut jobs: Vec<(usize, f64, Vec<f64>)> = Vec::new();
-    for &(_, _, id, t) in &plan {
+    for (_, _, id, t) in &plan {
+        let id = *id;
         for &slew in &t.indices[0] {
             if !jobs.iter().any(|(j, s, l)| *j == id && *s == slew && *l == t.indices[1]) {
                 jobs.push((id, slew, t.indices[1].clone()));
@@ -112,24 +123,25 @@ pub fn delay_arcs(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInf
         .par_iter()
         .map(|(id, slew, loads)| measure(cache, &job, &scenarios[*id], *slew, loads, driver(&scenarios[*id])))
         .collect::<Result<_>>()?;
-    let mut results: HashMap<(usize, u64), &Vec<Point>> = HashMap::new();
-    for ((id, slew, _), m) in jobs.iter().zip(&measured) {
-        results.insert((*id, slew.to_bits()), m);
+    let bits = |v: &[f64]| v.iter().map(|x| x.to_bits()).collect::<Vec<u64>>();
+    let mut results: HashMap<(usize, u64, Vec<u64>), &Vec<Point>> = HashMap::new();
+    for ((id, slew, loads), m) in jobs.iter().zip(&measured) {
+        results.insert((*id, slew.to_bits(), bits(loads)), m);
     }
 
     let mut out = Vec::new();
     for (a, arc) in reference.iter().enumerate() {
         let mut tables = Vec::new();
-        for &(pa, e, id, t) in plan.iter().filter(|p| p.0 == a) {
-            debug_assert_eq!(pa, a);
+        for (_, e, id, t) in plan.iter().filter(|p| p.0 == a) {
+            let (e, id) = (*e, *id);
             let (delay_kind, transition_kind, _) = EDGES[e];
             let rows = |f: fn(&Point) -> f64| -> Vec<Vec<f64>> {
-                t.indices[0].iter().map(|s| results[&(id, s.to_bits())].iter().map(f).collect()).collect()
+                t.indices[0].iter().map(|s| results[&(id, s.to_bits(), bits(&t.indices[1]))].iter().map(f).collect()).collect()
             };
-            tables.push((delay_kind.to_string(), Table { template: t.name.clone(), indices: t.indices.clone(), values: rows(|p| p.delay) }));
+            tables.push((delay_kind.to_string(), Table { template: t.template.clone(), indices: t.indices.clone(), values: rows(|p| p.delay) }));
             tables.push((
                 transition_kind.to_string(),
-                Table { template: t.name.clone(), indices: t.indices.clone(), values: rows(|p| p.transition) },
+                Table { template: t.template.clone(), indices: t.indices.clone(), values: rows(|p| p.transition) },
             ));
         }
         out.push(TimingArc { tables, ..arc.clone() });
