@@ -109,5 +109,6 @@ pub fn write_report(out: &Path, path: &Path, note: &str) -> Result<()> {
     if let Some(dir) = path.parent() {
         std::fs::create_dir_all(dir)?;
     }
+    write_atomic(path.with_extension("svg"), report::svg(&points))?;
     write_atomic(path, report::markdown(&points, &intro))
 }

@@ -4,7 +4,8 @@
 //! kit's value means nothing. The error of a point is `(ours - kit) / scale` with
 //! `scale = max(|kit|, D)`, `D` the kit's own clock-to-output delay at that point's clock
 //! transition and its first load (the mean of cell_rise and cell_fall of the first arc related
-//! to that clock pin): a constraint is judged relative to the timing it sits beside. For
+//! to that clock pin; for a set/reset pin's pulse width, its own arc to the output): a
+//! constraint is judged relative to the timing it sits beside. For
 //! min_pulse_width (tens of ps and more) the scale is the kit value itself.
 
 use anyhow::{Context, Result};
@@ -34,18 +35,21 @@ pub struct PointError {
     pub error: f64,
 }
 
-/// The kit's clock-to-output delay related to `clock` at transition `slew` (time unit).
+/// The kit's delay from `clock` to an output at transition `slew` and the first load (time
+/// unit): the mean of cell_rise and cell_fall of the first arc related to it that has either
+/// (an asynchronous pin's arc has one of them).
 fn clock_delay(kit_arcs: &[TimingArc], clock: &str, slew: f64) -> Result<f64> {
+    let kinds = ["cell_rise", "cell_fall"];
     let arc = kit_arcs
         .iter()
-        .find(|a| a.related_pin == clock && a.table("cell_rise").is_some() && a.table("cell_fall").is_some())
+        .find(|a| a.related_pin == clock && kinds.iter().any(|k| a.table(k).is_some()))
         .with_context(|| format!("no kit delay arc related to {clock}"))?;
-    let at = |kind: &str| {
-        let t = arc.table(kind).unwrap();
-        let load = t.indices.get(1).and_then(|l| l.first()).copied().unwrap_or(0.0);
-        t.at(&[slew, load])
-    };
-    Ok(0.5 * (at("cell_rise") + at("cell_fall")))
+    let at: Vec<f64> = kinds
+        .iter()
+        .filter_map(|k| arc.table(k))
+        .map(|t| t.at(&[slew, t.indices.get(1).and_then(|l| l.first()).copied().unwrap_or(0.0)]))
+        .collect();
+    Ok(at.iter().sum::<f64>() / at.len() as f64)
 }
 
 /// The same arc (pin, related pin, type, when) among `arcs`.

@@ -31,8 +31,8 @@ pub fn settle(refs: &[f64]) -> f64 {
 /// Maximum time steps tried in turn ("timestep too small" vanishes with another step). The
 /// device evaluations dominate the run time and scale with the time points (5 ps halved a run
 /// against 2 ps, but then a hold deck of DFFHQNx1 stopped with "timestep too small" at 5 and
-/// 4 ps where 2 ps ran).
-const TMAX: [f64; 2] = [2e-12, 1.7e-12];
+/// 4 ps where 2 ps ran; a DFFASRHQNx1 recovery deck stopped at 2 and 1.7 ps and ran at 1 ps).
+const TMAX: [f64; 4] = [2e-12, 1.7e-12, 1e-12, 0.6e-12];
 const OUTPUT: &str = "constraint.txt";
 const HEADER: &str = "trials";
 

@@ -6,7 +6,7 @@ use std::fmt::Write;
 
 use super::compare::PointError;
 use super::NetlistKind;
-use crate::report::stats::{median_abs, text_histogram, worst};
+use crate::report::stats::{median_abs, svg_histogram, text_histogram, worst};
 
 /// Bin edges of the histograms (error as a fraction of the scale).
 const EDGES: [f64; 8] = [-1.0, -0.5, -0.25, -0.1, 0.1, 0.25, 0.5, 1.0];
@@ -43,6 +43,7 @@ fn by<'a>(points: &[&'a PointError], key: impl Fn(&PointError) -> String) -> BTr
 pub fn markdown(points: &[PointError], intro: &str) -> String {
     let mut out = String::from("# Timing constraints against the kit\n\n");
     out.push_str(intro);
+    out.push_str("\n![error histogram](timing-constraints.svg)\n");
     for netlist in [NetlistKind::Cdl, NetlistKind::Extracted] {
         let ps: Vec<&PointError> = points.iter().filter(|p| p.netlist == netlist).collect();
         if ps.is_empty() {
@@ -77,4 +78,11 @@ pub fn markdown(points: &[PointError], intro: &str) -> String {
         }
     }
     out
+}
+
+/// The error histogram of every point, one series per netlist.
+pub fn svg(points: &[PointError]) -> String {
+    let of = |n: NetlistKind| points.iter().filter(|p| p.netlist == n).map(|p| p.error).collect::<Vec<f64>>();
+    let (cdl, ext) = (of(NetlistKind::Cdl), of(NetlistKind::Extracted));
+    svg_histogram("Constraint error vs the kit (fraction of max(|kit|, kit CLK->Q))", &EDGES, &[("cdl", &cdl), ("extracted", &ext)])
 }
