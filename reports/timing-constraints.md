@@ -554,6 +554,7 @@ DLLx2 (42 points):
   pulse-shape floor (width = transition), so those points test the floor rule, not the cell.
   At the three fastest transitions the median is 33.9 % with CDL (81 points, all short: no
   wiring capacitance) and 1.6 % extracted (36 points).
-- CDL runs are fast (short setup and hold of the falling data edge by 10-20 ps, removal of
+- CDL runs are fast (DFFHQNx1: hold of the falling data edge 10-22 ps short, setup of the
+  rising data edge 2-8 ps short; removal of
   DFFASRHQNx1 by about 20 ps, ICGx1 setup about half the kit's); the extracted netlists close
   these gaps on every cell measured with both.
