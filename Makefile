@@ -47,14 +47,14 @@ stacks: build
 liberty: build
 	$(JLEAK) liberty --cell all --flavour $(FLAVOURS) --corner SS,FF --temp -40,125,150 --shipped --out out
 
-# Liberty with timing (delay arcs from ngspice runs of the extracted netlists) at the sign-off
+# Liberty with timing (delay and constraint arcs from ngspice runs of the extracted netlists) at the sign-off
 # corners, and the delay tables against the kit's at the shipped corners with both netlist kinds
 # (reports/timing.md, delay section). TIMING_CELLS/TIMING_FLAVOURS narrow it (hours of ngspice
 # on all cells and flavours).
 TIMING_CELLS ?= all
 TIMING_FLAVOURS ?= R
 timing: build
-	$(JLEAK) timing --cell $(TIMING_CELLS) --flavour $(TIMING_FLAVOURS) --corner SS,FF --temp 125,150 --netlist extracted --out out/timing
+	$(JLEAK) timing --cell $(TIMING_CELLS) --flavour $(TIMING_FLAVOURS) --corner SS,FF --temp 125,150 --netlist extracted --constraints --out out/timing
 	$(JLEAK) timing --cell $(TIMING_CELLS) --flavour $(TIMING_FLAVOURS) --corner TT --temp 25 --shipped --netlist extracted,cdl --out out/timing-kit --report reports/timing.md
 
 # The written Liberty against the kit's tables at the shipped corners.

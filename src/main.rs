@@ -120,8 +120,8 @@ enum Command {
         /// Output folder (files go to <out>/lib/).
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
-        /// Also write the libraries with timing arcs (extracted netlists), as `jleak timing`
-        /// does: <out>/lib/<corner>/<cell>_timing.lib and <out>/lib/jleak_SEQ_<flavour>_<corner>_timing.lib.
+        /// Also write the libraries with delay arcs (extracted netlists), as `jleak timing` without
+        /// --constraints does: <out>/lib/<corner>/<cell>_timing.lib and <out>/lib/jleak_SEQ_<flavour>_<corner>_timing.lib.
         #[arg(long)]
         timing: bool,
     },
@@ -140,6 +140,10 @@ enum Command {
         /// Netlists the cells are timed from: extracted (with parasitics) and/or cdl.
         #[arg(long, value_delimiter = ',', default_value = "extracted")]
         netlist: Vec<NetlistKind>,
+        /// Also measure the constraint arcs (setup/hold, recovery/removal, min_pulse_width) at
+        /// every table point: costly (a bisection per point).
+        #[arg(long)]
+        constraints: bool,
         /// Output folder (files go to <out>/lib/).
         #[arg(short, long, default_value = "out")]
         out: PathBuf,
@@ -450,12 +454,13 @@ fn timing(
     flavours: &[Flavour],
     corners: &[Corner],
     netlists: &[NetlistKind],
+    constraints: bool,
     out: &std::path::Path,
     report: Option<&std::path::Path>,
 ) -> Result<()> {
     let cells = lib.cells(kit, flavours)?;
     let pvts = lib.pvts(corners);
-    let (written, merged) = jleak::timing::flow::write_timing(kit, cache, &cells, &pvts, netlists, lib.engine, out)?;
+    let (written, merged) = jleak::timing::flow::write_timing(kit, cache, &cells, &pvts, netlists, lib.engine, constraints, out)?;
     for w in &written {
         println!("{} {} ({} netlist): {} arcs -> {}", w.cell, w.pvt.name(), w.netlist, w.arcs.len(), w.path.display());
     }
@@ -629,12 +634,12 @@ fn run(cli: Cli) -> Result<()> {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
             if with_timing {
-                timing(&kit, &cache, &lib, &flavour, &corner, &[NetlistKind::Extracted], &out, None)?;
+                timing(&kit, &cache, &lib, &flavour, &corner, &[NetlistKind::Extracted], false, &out, None)?;
             }
         }
-        Command::Timing { flavour, corner, lib, netlist, out, report } => {
+        Command::Timing { flavour, corner, lib, netlist, constraints, out, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            timing(&kit, &cache, &lib, &flavour, &corner, &netlist, &out, report.as_deref())?;
+            timing(&kit, &cache, &lib, &flavour, &corner, &netlist, constraints, &out, report.as_deref())?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
         Command::Settle { cell, flavour, corner, temp, state, check } => {

@@ -50,20 +50,21 @@ fn delay_template<'a>(templates: &'a [Template], name: &str) -> Result<&'a Templ
     Ok(t)
 }
 
-/// Every timing arc of `cell` at `pvt`: the delay arcs measured here, then (once merged) the
-/// constraint arcs. Reads the kit's Liberty for the corner; see [`cell_arcs_with`].
-pub fn cell_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
+/// Every timing arc of `cell` at `pvt`: the delay arcs measured here, then, with
+/// `constraints`, the constraint arcs of [`crate::timing::constraint`]. Reads the kit's Liberty
+/// for the corner; see [`cell_arcs_with`].
+pub fn cell_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: bool) -> Result<Vec<TimingArc>> {
     let kit_lib = KitLibrary::read(kit, cell.flavour, pvt.corner)?;
-    cell_arcs_with(kit, cache, &kit_lib, cell, pvt, netlist)
+    cell_arcs_with(kit, cache, &kit_lib, cell, pvt, netlist, constraints)
 }
 
 /// [`cell_arcs`] with the kit's library already read.
-pub fn cell_arcs_with(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
-    #[allow(unused_mut)]
+/// The constraint arcs (setup/hold, recovery/removal, min_pulse_width) follow the delay arcs.
+pub fn cell_arcs_with(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: bool) -> Result<Vec<TimingArc>> {
     let mut arcs = delay_arcs(kit, cache, kit_lib, cell, pvt, netlist)?;
-    // The constraint arcs (setup/hold, recovery/removal, min_pulse_width, clock gating) are
-    // appended here once crate::timing::constraint is merged:
-    // arcs.extend(crate::timing::constraint::constraint_arcs(...)?);
+    if constraints {
+        arcs.extend(crate::timing::constraint::constraint_arcs(kit, cache, cell, pvt, netlist)?);
+    }
     Ok(arcs)
 }
 

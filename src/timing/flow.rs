@@ -17,7 +17,7 @@ use crate::kit::{Corner, Flavour, Kit, Pvt};
 use crate::spice::Cache;
 
 /// Every cell x corner x netlist kind written, and the merged files.
-pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], engine: Engine, out: &Path) -> Result<(Vec<CellTiming>, Vec<PathBuf>)> {
+pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], engine: Engine, constraints: bool, out: &Path) -> Result<(Vec<CellTiming>, Vec<PathBuf>)> {
     cache.ngspice_version(&crate::spice::Ngspice::locate()?)?;
     let flavours: BTreeSet<Flavour> = cells.iter().map(|c| c.flavour).collect();
     let corners: BTreeSet<Corner> = pvts.iter().map(|p| p.corner).collect();
@@ -32,7 +32,7 @@ pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], 
         cells.iter().flat_map(|c| pvts.iter().flat_map(move |p| netlists.iter().map(move |n| (c, *p, *n)))).collect();
     let results: Vec<Result<CellTiming>> = jobs
         .par_iter()
-        .map(|(cell, pvt, n)| write_cell_timing(kit, cache, kit_lib(cell.flavour, pvt.corner), cell, *pvt, engine, *n, out))
+        .map(|(cell, pvt, n)| write_cell_timing(kit, cache, kit_lib(cell.flavour, pvt.corner), cell, *pvt, engine, *n, constraints, out))
         .collect();
     let mut written = Vec::new();
     let mut failed = Vec::new();

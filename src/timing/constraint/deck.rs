@@ -81,7 +81,7 @@ impl<'a> Bench<'a> {
     #[allow(clippy::too_many_arguments)]
     pub fn new(kit: &'a Kit, cache: &'a Cache, cell: &'a CellInfo, pvt: Pvt, vdd: f64, netlist: NetlistKind, th: Thresholds, out_mid: f64, load: f64) -> Result<Bench<'a>> {
         let (subckts, ports, subckt) = match netlist {
-            NetlistKind::Cdl => (to_ngspice_subckt(&cell.subckt()), cell.cdl_ports.clone(), cell.name.clone()),
+            NetlistKind::Schematic => (to_ngspice_subckt(&cell.subckt()), cell.cdl_ports.clone(), cell.name.clone()),
             NetlistKind::Extracted => {
                 let n = crate::cell::pin_cap::extracted_netlist(kit, cell.flavour)?;
                 let sub = n.require(&cell.name).with_context(|| format!("cell {} in the extracted netlist", cell.name))?;

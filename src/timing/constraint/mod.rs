@@ -30,7 +30,6 @@ pub mod report;
 pub mod search;
 pub mod trial;
 
-use std::str::FromStr;
 
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
@@ -47,34 +46,7 @@ use ramp::Thresholds;
 use search::{boundaries, Slews};
 use trial::{probe, Kind};
 
-/// Which netlist of the kit the trials run on.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
-pub enum NetlistKind {
-    /// The schematic (netlist/*.cdl): devices only.
-    Cdl,
-    /// The extracted netlist (netlist/*.sp): devices with wiring parasitics.
-    Extracted,
-}
-
-impl NetlistKind {
-    pub fn name(self) -> &'static str {
-        match self {
-            NetlistKind::Cdl => "cdl",
-            NetlistKind::Extracted => "extracted",
-        }
-    }
-}
-
-impl FromStr for NetlistKind {
-    type Err = anyhow::Error;
-    fn from_str(s: &str) -> Result<Self> {
-        match s.to_ascii_lowercase().as_str() {
-            "cdl" => Ok(NetlistKind::Cdl),
-            "extracted" | "sp" | "pex" => Ok(NetlistKind::Extracted),
-            _ => bail!("unknown netlist '{s}': expected cdl or extracted"),
-        }
-    }
-}
+pub use crate::timing::delay::NetlistKind;
 
 /// What the kit's Liberty of one flavour and process corner says about constraints.
 pub struct KitTiming {

@@ -14,7 +14,7 @@ const EDGES: [f64; 8] = [-1.0, -0.5, -0.25, -0.1, 0.1, 0.25, 0.5, 1.0];
 /// The bound of the issue on the median error per netlist.
 pub fn bound(netlist: NetlistKind) -> f64 {
     match netlist {
-        NetlistKind::Cdl => 0.25,
+        NetlistKind::Schematic => 0.25,
         NetlistKind::Extracted => 0.10,
     }
 }
@@ -44,7 +44,7 @@ pub fn markdown(points: &[PointError], intro: &str) -> String {
     let mut out = String::from("# Timing constraints against the kit\n\n");
     out.push_str(intro);
     out.push_str("\n![error histogram](timing-constraints.svg)\n");
-    for netlist in [NetlistKind::Cdl, NetlistKind::Extracted] {
+    for netlist in [NetlistKind::Schematic, NetlistKind::Extracted] {
         let ps: Vec<&PointError> = points.iter().filter(|p| p.netlist == netlist).collect();
         if ps.is_empty() {
             continue;
@@ -83,6 +83,6 @@ pub fn markdown(points: &[PointError], intro: &str) -> String {
 /// The error histogram of every point, one series per netlist.
 pub fn svg(points: &[PointError]) -> String {
     let of = |n: NetlistKind| points.iter().filter(|p| p.netlist == n).map(|p| p.error).collect::<Vec<f64>>();
-    let (cdl, ext) = (of(NetlistKind::Cdl), of(NetlistKind::Extracted));
+    let (cdl, ext) = (of(NetlistKind::Schematic), of(NetlistKind::Extracted));
     svg_histogram("Constraint error vs the kit (fraction of max(|kit|, kit CLK->Q))", &EDGES, &[("cdl", &cdl), ("extracted", &ext)])
 }

@@ -5,19 +5,19 @@
 
 Our cell_rise, cell_fall, rise_transition and fall_transition tables (every arc of kind rising_edge, falling_edge, combinational, clear and preset, 7 x 7 points each) against the kit's shipped tables at the shipped corners. Error = (ours - kit) / max(|kit|, 1 ps), per table point. Bounds on the median |error|: 25 % with the CDL netlists, 10 % with the extracted netlists.
 
-Covered (11 cell x flavour x corner x netlist): DFFASRHQNx1 R TT_25C cdl, DFFHQNx1 R FF_0C cdl, DFFHQNx1 R FF_0C extracted, DFFHQNx1 R SS_100C cdl, DFFHQNx1 R SS_100C extracted, DFFHQNx1 R TT_25C cdl, DFFHQNx1 R TT_25C extracted, DFFLQNx1 R TT_25C cdl, DFFLQNx1 R TT_25C extracted, DHLx1 R TT_25C cdl, DHLx1 R TT_25C extracted.
+Covered (12 cell x flavour x corner x netlist): DFFASRHQNx1 R TT_25C cdl, DFFASRHQNx1 R TT_25C extracted, DFFHQNx1 R FF_0C cdl, DFFHQNx1 R FF_0C extracted, DFFHQNx1 R SS_100C cdl, DFFHQNx1 R SS_100C extracted, DFFHQNx1 R TT_25C cdl, DFFHQNx1 R TT_25C extracted, DFFLQNx1 R TT_25C cdl, DFFLQNx1 R TT_25C extracted, DHLx1 R TT_25C cdl, DHLx1 R TT_25C extracted.
 
 ### Overall
 
 ```
 cdl netlists vs kit: 2842 table points, median |error| 22.2 %, worst -56.3 % (bound 25.0 %: met)
-extracted netlists vs kit: 1176 table points, median |error| 4.1 %, worst 14.7 % (bound 10.0 %: met)
+extracted netlists vs kit: 2842 table points, median |error| 4.0 %, worst -18.2 % (bound 10.0 %: met)
 ```
 
 | netlist | all | points | median abs error | worst | bias (median signed) |
 |---|---|---:|---:|---:|---:|
 | cdl | all | 2842 | 22.2 % | -56.3 % | -22.2 % |
-| extracted | all | 1176 | 4.1 % | 14.7 % | 4.1 % |
+| extracted | all | 2842 | 4.0 % | -18.2 % | 3.8 % |
 
 ### Per cell
 
@@ -27,6 +27,7 @@ extracted netlists vs kit: 1176 table points, median |error| 4.1 %, worst 14.7 %
 | cdl | DFFHQNx1 | 588 | 27.6 % | -53.2 % | -27.6 % |
 | cdl | DFFLQNx1 | 196 | 27.1 % | -51.2 % | -27.1 % |
 | cdl | DHLx1 | 392 | 15.7 % | -49.5 % | -15.5 % |
+| extracted | DFFASRHQNx1 | 1666 | 3.9 % | -18.2 % | 3.5 % |
 | extracted | DFFHQNx1 | 588 | 4.7 % | 12.0 % | 4.7 % |
 | extracted | DFFLQNx1 | 196 | 4.0 % | 6.6 % | 4.0 % |
 | extracted | DHLx1 | 392 | 4.0 % | 14.7 % | 4.0 % |
@@ -40,9 +41,11 @@ extracted netlists vs kit: 1176 table points, median |error| 4.1 %, worst 14.7 %
 | cdl | falling_edge | 196 | 27.1 % | -51.2 % | -27.1 % |
 | cdl | preset | 784 | 21.6 % | -56.3 % | -21.5 % |
 | cdl | rising_edge | 980 | 25.7 % | -53.2 % | -25.7 % |
+| extracted | clear | 686 | 4.0 % | -15.4 % | 3.8 % |
 | extracted | combinational | 196 | 4.0 % | 14.7 % | 4.0 % |
 | extracted | falling_edge | 196 | 4.0 % | 6.6 % | 4.0 % |
-| extracted | rising_edge | 784 | 4.5 % | 14.0 % | 4.5 % |
+| extracted | preset | 784 | 3.2 % | -18.2 % | 2.1 % |
+| extracted | rising_edge | 980 | 4.6 % | 14.0 % | 4.6 % |
 
 ### Per table kind
 
@@ -52,10 +55,10 @@ extracted netlists vs kit: 1176 table points, median |error| 4.1 %, worst 14.7 %
 | cdl | cell_rise | 735 | 30.6 % | -56.3 % | -30.6 % |
 | cdl | fall_transition | 686 | 14.1 % | -45.2 % | -14.1 % |
 | cdl | rise_transition | 735 | 10.2 % | -42.3 % | -10.2 % |
-| extracted | cell_fall | 294 | 6.2 % | 14.0 % | 6.2 % |
-| extracted | cell_rise | 294 | 5.0 % | 14.7 % | 5.0 % |
-| extracted | fall_transition | 294 | 3.9 % | 6.9 % | 3.9 % |
-| extracted | rise_transition | 294 | 2.2 % | 5.1 % | 2.2 % |
+| extracted | cell_fall | 686 | 5.3 % | 14.0 % | 5.2 % |
+| extracted | cell_rise | 735 | 4.7 % | -18.2 % | 4.4 % |
+| extracted | fall_transition | 686 | 3.8 % | -15.4 % | 3.8 % |
+| extracted | rise_transition | 735 | 2.1 % | -9.6 % | 2.1 % |
 
 ### Per corner
 
@@ -66,14 +69,14 @@ extracted netlists vs kit: 1176 table points, median |error| 4.1 %, worst 14.7 %
 | cdl | TT_25C | 2450 | 21.7 % | -56.3 % | -21.7 % |
 | extracted | FF_0C | 196 | 2.9 % | 11.2 % | 2.9 % |
 | extracted | SS_100C | 196 | 6.5 % | 12.0 % | 6.5 % |
-| extracted | TT_25C | 784 | 4.0 % | 14.7 % | 4.0 % |
+| extracted | TT_25C | 2450 | 3.9 % | -18.2 % | 3.8 % |
 
 ### Per flavour
 
 | netlist | flavour | points | median abs error | worst | bias (median signed) |
 |---|---|---:|---:|---:|---:|
 | cdl | R | 2842 | 22.2 % | -56.3 % | -22.2 % |
-| extracted | R | 1176 | 4.1 % | 14.7 % | 4.1 % |
+| extracted | R | 2842 | 4.0 % | -18.2 % | 3.8 % |
 
 ### Histograms of the error
 
@@ -100,13 +103,13 @@ extracted netlists, all:
 ```
      < -50 % |    0 
 -50 .. -25 % |    0 
--25 .. -10 % |    0 
- -10 .. -5 % |    0 
-  -5 .. -2 % |    0 
-   -2 .. 2 % |   68 ######
-    2 .. 5 % |  668 ##################################################
-   5 .. 10 % |  400 ##############################
-  10 .. 25 % |   40 ###
+-25 .. -10 % |   43 ##
+ -10 .. -5 % |  112 ####
+  -5 .. -2 % |   42 ##
+   -2 .. 2 % |  358 ############
+    2 .. 5 % | 1583 ##################################################
+   5 .. 10 % |  647 #####################
+  10 .. 25 % |   57 ##
   25 .. 50 % |    0 
       ≥ 50 % |    0 
 ```
@@ -173,6 +176,22 @@ cdl netlists, DHLx1:
     2 .. 5 % |   14 ######
    5 .. 10 % |    0 
   10 .. 25 % |    0 
+  25 .. 50 % |    0 
+      ≥ 50 % |    0 
+```
+
+extracted netlists, DFFASRHQNx1:
+
+```
+     < -50 % |    0 
+-50 .. -25 % |    0 
+-25 .. -10 % |   43 ###
+ -10 .. -5 % |  112 #######
+  -5 .. -2 % |   42 ###
+   -2 .. 2 % |  290 ################
+    2 .. 5 % |  915 ##################################################
+   5 .. 10 % |  247 ##############
+  10 .. 25 % |   17 #
   25 .. 50 % |    0 
       ≥ 50 % |    0 
 ```
@@ -307,6 +326,22 @@ cdl netlists, rising_edge:
       ≥ 50 % |    0 
 ```
 
+extracted netlists, clear:
+
+```
+     < -50 % |    0 
+-50 .. -25 % |    0 
+-25 .. -10 % |   25 ###
+ -10 .. -5 % |   40 #####
+  -5 .. -2 % |    7 #
+   -2 .. 2 % |   58 #######
+    2 .. 5 % |  458 ##################################################
+   5 .. 10 % |   98 ###########
+  10 .. 25 % |    0 
+  25 .. 50 % |    0 
+      ≥ 50 % |    0 
+```
+
 extracted netlists, combinational:
 
 ```
@@ -339,6 +374,22 @@ extracted netlists, falling_edge:
       ≥ 50 % |    0 
 ```
 
+extracted netlists, preset:
+
+```
+     < -50 % |    0 
+-50 .. -25 % |    0 
+-25 .. -10 % |   18 ###
+ -10 .. -5 % |   72 ##########
+  -5 .. -2 % |   35 #####
+   -2 .. 2 % |  224 ################################
+    2 .. 5 % |  360 ##################################################
+   5 .. 10 % |   65 ##########
+  10 .. 25 % |   10 ##
+  25 .. 50 % |    0 
+      ≥ 50 % |    0 
+```
+
 extracted netlists, rising_edge:
 
 ```
@@ -347,10 +398,10 @@ extracted netlists, rising_edge:
 -25 .. -10 % |    0 
  -10 .. -5 % |    0 
   -5 .. -2 % |    0 
-   -2 .. 2 % |   56 ########
-    2 .. 5 % |  380 ##################################################
-   5 .. 10 % |  314 ##########################################
-  10 .. 25 % |   34 #####
+   -2 .. 2 % |   64 #######
+    2 .. 5 % |  477 ##################################################
+   5 .. 10 % |  398 ##########################################
+  10 .. 25 % |   41 #####
   25 .. 50 % |    0 
       ≥ 50 % |    0 
 ```
@@ -442,13 +493,13 @@ extracted netlists, TT_25C:
 ```
      < -50 % |    0 
 -50 .. -25 % |    0 
--25 .. -10 % |    0 
- -10 .. -5 % |    0 
-  -5 .. -2 % |    0 
-   -2 .. 2 % |   17 ##
-    2 .. 5 % |  519 ##################################################
-   5 .. 10 % |  223 ######################
-  10 .. 25 % |   25 ###
+-25 .. -10 % |   43 ##
+ -10 .. -5 % |  112 ####
+  -5 .. -2 % |   42 ##
+   -2 .. 2 % |  307 ###########
+    2 .. 5 % | 1434 ##################################################
+   5 .. 10 % |  470 #################
+  10 .. 25 % |   42 ##
   25 .. 50 % |    0 
       ≥ 50 % |    0 
 ```
@@ -476,19 +527,18 @@ extracted netlists, R:
 ```
      < -50 % |    0 
 -50 .. -25 % |    0 
--25 .. -10 % |    0 
- -10 .. -5 % |    0 
-  -5 .. -2 % |    0 
-   -2 .. 2 % |   68 ######
-    2 .. 5 % |  668 ##################################################
-   5 .. 10 % |  400 ##############################
-  10 .. 25 % |   40 ###
+-25 .. -10 % |   43 ##
+ -10 .. -5 % |  112 ####
+  -5 .. -2 % |   42 ##
+   -2 .. 2 % |  358 ############
+    2 .. 5 % | 1583 ##################################################
+   5 .. 10 % |  647 #####################
+  10 .. 25 % |   57 ##
   25 .. 50 % |    0 
       ≥ 50 % |    0 
 ```
 
 <!-- section:delay end -->
-
 ## Reading (hand-written; kept outside the generated section)
 
 **Method.** `jleak timing` (src/timing/, decks/timing_delay.sp). Which arcs a cell has, their
