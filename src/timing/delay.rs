@@ -64,9 +64,11 @@ const EDGE: f64 = 10e-12;
 const SETTLE: f64 = 2000e-12;
 /// The waveforms are written from this long before the measured edge, s.
 const LEAD: f64 = 20e-12;
+/// CPU seconds a trapezoidal attempt may take before gear is tried.
+const TRAP_CPU_LIMIT: u64 = 150;
 /// Integration method and maximum time step (s) tried in turn: a run that stops with "timestep
-/// too small" is retried with the next. Gear stopped so at 10 ps on the kit's driver waveform
-/// (DFFHQNx1, input transition 320) where trapezoidal ran through; both agreed with a 1 ps gear
+/// too small" (or a trapezoidal one out of CPU time) is retried with the next. Gear stopped so
+/// at 10 ps on the kit's driver waveform (DFFHQNx1, input transition 320) where trapezoidal ran through; both agreed with a 1 ps gear
 /// run within 0.3 ps in delay (trapezoidal integration rings on source branch currents, not
 /// measured here).
 const ATTEMPTS: [(&str, f64); 4] = [("trap", 10e-12), ("gear", 10e-12), ("gear", 5.5e-12), ("gear", 2e-12)];
@@ -281,7 +283,10 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver
         includes: vec![job.card.to_path_buf()],
         osdi: job.osdi.to_path_buf(),
         outputs: vec!["timing_delay.txt".into()],
-        time_limit: std::time::Duration::from_secs(600),
+        // trapezoidal integration can crawl on an extracted netlist (SDFHx2 ran into 600 s of
+        // CPU at TT 25 C where its decks otherwise take about 25 s): it gets a shorter limit
+        // and then gear is tried
+        time_limit: std::time::Duration::from_secs(if method == "trap" { TRAP_CPU_LIMIT } else { 600 }),
     })
 }
 
@@ -310,7 +315,8 @@ pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[
             }
             Err(e) => {
                 let text = format!("{e:#}");
-                let retry = text.to_ascii_lowercase().contains("timestep too small");
+                let lower = text.to_ascii_lowercase();
+                let retry = lower.contains("timestep too small") || (attempt.0 == "trap" && lower.contains("time limit"));
                 failures.push(text);
                 if !retry {
                     break;
