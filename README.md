@@ -73,6 +73,11 @@ variable or file is an error that names it; the tests also need `sta` (OpenSTA 3
   `out/lib/<corner>/<cell>_timing.lib` and `out/lib/jleak_SEQ_<flavour>_<corner>_timing.lib`
   (leakage and capacitance as above, plus templates, arcs and `max_capacitance`); against the
   kit in `reports/timing.md`.
+- **Timing, constraint arcs** (`src/timing/constraint`, `decks/timing_constraint.sp`;
+  `jleak constraints`, `make constraints`, and `jleak timing --constraints` to write them into
+  the library): setup/hold, recovery/removal and min_pulse_width by bisection in ngspice (pass:
+  the output's 50 % crossing within 1.1x the relaxed delay, and staying there); against the kit
+  in `reports/timing-constraints.md`.
 - **Components** (`jleak components`, `decks/cell_probe.sp`): each state's VDD current split
   into channel, gate and junction/GIDL currents by following the measured terminal currents
   of every device (a 0 V source on each terminal).
@@ -117,6 +122,8 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak prove-stacks --flavour ... --corner ... [--temps 0,125] [--report F]` | all stacks of depth 2-4 |
 | `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/ [--engine ngspice\|native]` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
 | `jleak timing --cell all --flavour R --corner SS --temp 150 [--shipped] [--netlist extracted,cdl] -o out/ [--report reports/timing.md]` | Liberty with delay arcs per cell and corner, merged; at shipped corners the error against the kit's tables |
+| `jleak timing ... --constraints` | the same, with the constraint arcs measured at every table point (costly: a bisection per point) |
+| `jleak constraints --cell all --flavour R --pvt TT_25C,FF_0C,SS_100C --netlist cdl,extracted [--points all\|diagonal] --out out/constraints [--report reports/timing-constraints.md]` | constraint arcs by bisection, compared with the kit |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak validate LIB --corner SS --temp 150 --timing [--points 12] [--on-grid] [--cell NAMES] [--table]` | delay arcs at off-grid (or grid) points replayed in ngspice, timing_sense checked; 5 %; exit 2/3 as above (reports/timing-validation.md) |
