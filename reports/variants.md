@@ -23,6 +23,7 @@ Leakage: mean over states, relative to the original's active mean (the sleepy ke
 | DFFHQNx1 | sleepy keeper | L | SS_150C | 0.598 | +29.4 % | 0.774 |
 | DFFHQNx1 | split footer | R | FF_M40C | 0.857 | +107.3 % | 1.776 |
 | DFFHQNx1 | split footer, delay-aware | R | FF_M40C | 0.905 | -0.5 % | 0.900 |
+| DFFHQNx1 | sleepy keeper | R | FF_M40C | 0.359 | +20.5 % | 0.432 |
 | DFFHQNx1 | split footer | R | SS_125C | 0.589 | +143.1 % | 1.432 |
 | DFFHQNx1 | split footer, delay-aware | R | SS_125C | 0.753 | +4.0 % | 0.783 |
 | DFFHQNx1 | sleepy keeper | R | SS_125C | 0.608 | +30.9 % | 0.796 |
@@ -49,6 +50,7 @@ Leakage: mean over states, relative to the original's active mean (the sleepy ke
 | DHLx1 | sleepy keeper | L | SS_150C | 0.613 | +40.1 % | 0.858 |
 | DHLx1 | split footer | R | FF_M40C | 0.793 | +180.3 % | 2.223 |
 | DHLx1 | split footer, delay-aware | R | FF_M40C | 0.942 | -0.4 % | 0.939 |
+| DHLx1 | sleepy keeper | R | FF_M40C | 0.378 | +30.8 % | 0.495 |
 | DHLx1 | split footer | R | SS_125C | 0.527 | +173.2 % | 1.440 |
 | DHLx1 | split footer, delay-aware | R | SS_125C | 0.884 | +2.8 % | 0.909 |
 | DHLx1 | sleepy keeper | R | SS_125C | 0.628 | +42.6 % | 0.895 |
@@ -75,6 +77,7 @@ Leakage: mean over states, relative to the original's active mean (the sleepy ke
 | ICGx1 | sleepy keeper | L | SS_150C | 0.408 | +39.8 % | 0.571 |
 | ICGx1 | split footer | R | FF_M40C | 0.982 | +178.5 % | 2.735 |
 | ICGx1 | split footer, delay-aware | R | FF_M40C | 0.953 | -1.1 % | 0.942 |
+| ICGx1 | sleepy keeper | R | FF_M40C | 0.385 | +34.7 % | 0.518 |
 | ICGx1 | split footer | R | SS_125C | 0.561 | +223.7 % | 1.816 |
 | ICGx1 | split footer, delay-aware | R | SS_125C | 0.682 | -1.1 % | 0.675 |
 | ICGx1 | sleepy keeper | R | SS_125C | 0.413 | +41.6 % | 0.585 |
@@ -91,7 +94,7 @@ Leakage: mean over states, relative to the original's active mean (the sleepy ke
 | ICGx1 | split footer, delay-aware | SL | SS_150C | 0.701 | -0.8 % | 0.695 |
 | ICGx1 | sleepy keeper | SL | SS_150C | 0.375 | +41.8 % | 0.532 |
 
-Lowest leakage-delay product: **ICGx1 sleepy keeper SL at FF_M40C** (0.445: leakage × 0.335, delay +32.7 %).
+Lowest leakage-delay product: **DFFHQNx1 sleepy keeper R at FF_M40C** (0.432: leakage × 0.359, delay +20.5 %).
 
 ## Per cell, flavour and corner
 
@@ -112,7 +115,7 @@ Lowest leakage-delay product: **ICGx1 sleepy keeper SL at FF_M40C** (0.445: leak
 | DFFHQNx1 R | FF_M40C | DFFHQNx1_ASAP7_75t_R | 24 | 67.9 | – | – | 23.5 | 24.6 |
 | DFFHQNx1 R | FF_M40C | DFFHQNx1_SF_ASAP7_75t_R | 28 | 58.2 | – | – | 48.8 | 41.7 |
 | DFFHQNx1 R | FF_M40C | DFFHQNx1_SD_ASAP7_75t_R | 27 | 61.4 | – | – | 23.4 | 24.3 |
-| DFFHQNx1 R | FF_M40C | DFFHQNx1_SK_ASAP7_75t_R | 30 | 75.8 | – | sleep not settled | 28.4 | 29.1 |
+| DFFHQNx1 R | FF_M40C | DFFHQNx1_SK_ASAP7_75t_R | 30 | 75.8 | 24.4 | none | 28.4 | 29.1 |
 | DFFHQNx1 R | SS_125C | DFFHQNx1_ASAP7_75t_R | 24 | 5813.1 | – | – | 45.8 | 49.4 |
 | DFFHQNx1 R | SS_125C | DFFHQNx1_SF_ASAP7_75t_R | 28 | 3424.8 | – | – | 111.4 | 49.8 |
 | DFFHQNx1 R | SS_125C | DFFHQNx1_SD_ASAP7_75t_R | 28 | 4377.2 | – | – | 46.5 | 51.4 |
@@ -148,7 +151,7 @@ Lowest leakage-delay product: **ICGx1 sleepy keeper SL at FF_M40C** (0.445: leak
 | DHLx1 R | FF_M40C | DHLx1_ASAP7_75t_R | 16 | 54.9 | – | – | 18.7 | 17.8 |
 | DHLx1 R | FF_M40C | DHLx1_SF_ASAP7_75t_R | 20 | 43.5 | – | – | 52.5 | 41.1 |
 | DHLx1 R | FF_M40C | DHLx1_SD_ASAP7_75t_R | 18 | 51.7 | – | – | 18.7 | 17.6 |
-| DHLx1 R | FF_M40C | DHLx1_SK_ASAP7_75t_R | 22 | 62.7 | – | sleep not settled | 24.5 | 22.5 |
+| DHLx1 R | FF_M40C | DHLx1_SK_ASAP7_75t_R | 22 | 62.7 | 20.8 | none | 24.5 | 22.5 |
 | DHLx1 R | SS_125C | DHLx1_ASAP7_75t_R | 16 | 4844.9 | – | – | 37.5 | 34.4 |
 | DHLx1 R | SS_125C | DHLx1_SF_ASAP7_75t_R | 20 | 2552.8 | – | – | 102.6 | 53.6 |
 | DHLx1 R | SS_125C | DHLx1_SD_ASAP7_75t_R | 18 | 4284.2 | – | – | 37.9 | 35.4 |
@@ -184,7 +187,7 @@ Lowest leakage-delay product: **ICGx1 sleepy keeper SL at FF_M40C** (0.445: leak
 | ICGx1 R | FF_M40C | ICGx1_ASAP7_75t_R | 24 | 84.9 | – | – | 11.4 | 11.4 |
 | ICGx1 R | FF_M40C | ICGx1_SF_ASAP7_75t_R | 28 | 83.4 | – | – | 31.8 | 17.9 |
 | ICGx1 R | FF_M40C | ICGx1_SD_ASAP7_75t_R | 27 | 80.9 | – | – | 11.3 | 11.3 |
-| ICGx1 R | FF_M40C | ICGx1_SK_ASAP7_75t_R | 30 | 93.0 | – | sleep not settled | 15.4 | 14.8 |
+| ICGx1 R | FF_M40C | ICGx1_SK_ASAP7_75t_R | 30 | 93.0 | 32.7 | none | 15.4 | 14.8 |
 | ICGx1 R | SS_125C | ICGx1_ASAP7_75t_R | 24 | 8367.7 | – | – | 24.1 | 21.5 |
 | ICGx1 R | SS_125C | ICGx1_SF_ASAP7_75t_R | 28 | 4695.3 | – | – | 78.0 | 33.6 |
 | ICGx1 R | SS_125C | ICGx1_SD_ASAP7_75t_R | 28 | 5704.7 | – | – | 23.8 | 21.2 |
@@ -240,14 +243,6 @@ Off devices ranked by mean channel current while blocking (|Vds| > Vdd/2) over t
 | ICGx1 SL | SS_125C | MM25 15 %, MM21 15 %, MM0 10 %, MM16 10 %, MM1 6 %, MM26 5 % | MM25, MM21, MM0, MM16 | MM25 +219 %, MM21 +0 %, MM0 -1 %, MM16 +61 %, MM1 -0 %, MM26 +0 %, MM7 +0 %, MM18 +0 % | MM21, MM0, MM1, MM26 |
 | ICGx1 SL | SS_150C | MM25 15 %, MM21 15 %, MM0 10 %, MM16 10 %, MM1 6 %, MM26 5 % | MM25, MM21, MM0, MM16 | MM25 +221 %, MM21 +0 %, MM0 -1 %, MM16 +62 %, MM1 -0 %, MM26 +0 %, MM7 +0 %, MM18 +0 % | MM21, MM0, MM1, MM26 |
 
-## Sleep mode not settled
-
-These sleepy keepers have no sleep result: no point in the plot, no Liberty cell. The last failures of their ladder of sleep windows:
-
-- DFFHQNx1_SK_ASAP7_75t_R at FF_M40C: 289 lines of failures; the last: 100 us, PowerUpShifted, method=gear gmin=1e-18: cell DFFHQNx1_SK_ASAP7_75t_R at FF 0.77 V -40 C, state 6 (CLK=1 D=1 SLEEP=1 QN=0), sleep 100 us: VDD current still moving: 1.949419e-11 A then 1.872038e-11 A (bound 0.5 %)
-- DHLx1_SK_ASAP7_75t_R at FF_M40C: 228 lines of failures; the last: 100 us, PowerUpShifted, method=gear gmin=1e-18: cell DHLx1_SK_ASAP7_75t_R at FF 0.77 V -40 C, state 5 (CLK=1 D=1 SLEEP=1 Q=1), sleep 100 us: VDD current still moving: 2.545622e-11 A then 2.574502e-11 A (bound 0.5 %)
-- ICGx1_SK_ASAP7_75t_R at FF_M40C: 451 lines of failures; the last: 100 us, PowerUpShifted, method=gear gmin=1e-18: cell ICGx1_SK_ASAP7_75t_R at FF 0.77 V -40 C, state 11 (CLK=1 ENA=1 SE=1 SLEEP=1 GCLK=1), sleep 100 us: VDD current still moving: 2.891371e-11 A then 2.937224e-11 A (bound 0.5 %)
-
 ## Sleep mode of the sleepy keeper
 
 Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and retention (outputs after wake-up).
@@ -278,6 +273,14 @@ Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and 
 | DFFHQNx1 L | SS_150C | CLK=1 D=0 SLEEP=1 QN=1 | 26207.9 | 0.471 | 0.122 | QN 0.471 | yes | 10 |
 | DFFHQNx1 L | SS_150C | CLK=1 D=1 SLEEP=1 QN=0 | 38999.9 | 0.453 | 0.138 | QN 0.138 | yes | 10 |
 | DFFHQNx1 L | SS_150C | CLK=1 D=1 SLEEP=1 QN=1 | 32256.9 | 0.462 | 0.130 | QN 0.461 | yes | 10 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 QN=0 | 25.8 | 0.555 | 0.103 | QN 0.106 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 QN=1 | 31.8 | 0.556 | 0.099 | QN 0.564 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 QN=0 | 20.7 | 0.555 | 0.102 | QN 0.106 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 QN=1 | 27.2 | 0.559 | 0.105 | QN 0.566 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 QN=0 | 15.3 | 0.561 | 0.108 | QN 0.111 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 QN=1 | 30.1 | 0.556 | 0.105 | QN 0.564 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 QN=0 | 14.5 | 0.553 | 0.107 | QN 0.111 | yes | 1000 |
+| DFFHQNx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 QN=1 | 29.6 | 0.555 | 0.113 | QN 0.564 | yes | 1000 |
 | DFFHQNx1 R | SS_125C | CLK=0 D=0 SLEEP=1 QN=0 | 4723.6 | 0.432 | 0.121 | QN 0.121 | yes | 10 |
 | DFFHQNx1 R | SS_125C | CLK=0 D=0 SLEEP=1 QN=1 | 3078.8 | 0.450 | 0.106 | QN 0.450 | yes | 10 |
 | DFFHQNx1 R | SS_125C | CLK=0 D=1 SLEEP=1 QN=0 | 3891.0 | 0.440 | 0.114 | QN 0.114 | yes | 10 |
@@ -336,6 +339,12 @@ Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and 
 | DHLx1 L | SS_150C | CLK=0 D=1 SLEEP=1 Q=1 | 28784.5 | 0.467 | 0.125 | Q 0.467 | yes | 10 |
 | DHLx1 L | SS_150C | CLK=1 D=0 SLEEP=1 Q=0 | 31403.9 | 0.463 | 0.129 | Q 0.129 | yes | 10 |
 | DHLx1 L | SS_150C | CLK=1 D=1 SLEEP=1 Q=1 | 18437.7 | 0.488 | 0.107 | Q 0.488 | yes | 10 |
+| DHLx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 Q=0 | 21.1 | 0.557 | 0.094 | Q 0.097 | yes | 1000 |
+| DHLx1 R | FF_M40C | CLK=0 D=0 SLEEP=1 Q=1 | 22.3 | 0.564 | 0.098 | Q 0.571 | yes | 1000 |
+| DHLx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 Q=0 | 20.6 | 0.550 | 0.103 | Q 0.106 | yes | 1000 |
+| DHLx1 R | FF_M40C | CLK=0 D=1 SLEEP=1 Q=1 | 21.5 | 0.563 | 0.101 | Q 0.571 | yes | 1000 |
+| DHLx1 R | FF_M40C | CLK=1 D=0 SLEEP=1 Q=0 | 19.2 | 0.557 | 0.103 | Q 0.106 | yes | 1000 |
+| DHLx1 R | FF_M40C | CLK=1 D=1 SLEEP=1 Q=1 | 19.8 | 0.563 | 0.106 | Q 0.572 | yes | 1000 |
 | DHLx1 R | SS_125C | CLK=0 D=0 SLEEP=1 Q=0 | 3528.8 | 0.444 | 0.111 | Q 0.111 | yes | 10 |
 | DHLx1 R | SS_125C | CLK=0 D=0 SLEEP=1 Q=1 | 3964.8 | 0.439 | 0.115 | Q 0.439 | yes | 10 |
 | DHLx1 R | SS_125C | CLK=0 D=1 SLEEP=1 Q=0 | 3973.3 | 0.439 | 0.115 | Q 0.115 | yes | 10 |
@@ -402,6 +411,18 @@ Virtual rails at the end of the sleep window (V above VSS), outputs asleep, and 
 | ICGx1 L | SS_150C | CLK=1 ENA=1 SE=0 SLEEP=1 GCLK=1 | 43469.6 | 0.450 | 0.142 | GCLK 0.450 | yes | 10 |
 | ICGx1 L | SS_150C | CLK=1 ENA=1 SE=1 SLEEP=1 GCLK=0 | 40701.4 | 0.453 | 0.140 | GCLK 0.140 | yes | 10 |
 | ICGx1 L | SS_150C | CLK=1 ENA=1 SE=1 SLEEP=1 GCLK=1 | 43419.9 | 0.450 | 0.142 | GCLK 0.450 | yes | 10 |
+| ICGx1 R | FF_M40C | CLK=0 ENA=0 SE=0 SLEEP=1 GCLK=0 | 50.9 | 0.548 | 0.099 | GCLK 0.102 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=0 ENA=0 SE=1 SLEEP=1 GCLK=0 | 43.6 | 0.549 | 0.102 | GCLK 0.105 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=0 ENA=1 SE=0 SLEEP=1 GCLK=0 | 44.0 | 0.551 | 0.103 | GCLK 0.105 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=0 ENA=1 SE=1 SLEEP=1 GCLK=0 | 43.7 | 0.550 | 0.106 | GCLK 0.108 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=0 SE=0 SLEEP=1 GCLK=0 | 36.2 | 0.548 | 0.111 | GCLK 0.114 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=0 SE=0 SLEEP=1 GCLK=1 | 36.2 | 0.553 | 0.117 | GCLK 0.562 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=0 SE=1 SLEEP=1 GCLK=0 | 22.8 | 0.552 | 0.114 | GCLK 0.117 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=0 SE=1 SLEEP=1 GCLK=1 | 22.8 | 0.560 | 0.118 | GCLK 0.570 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=1 SE=0 SLEEP=1 GCLK=0 | 23.2 | 0.556 | 0.115 | GCLK 0.118 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=1 SE=0 SLEEP=1 GCLK=1 | 23.0 | 0.562 | 0.119 | GCLK 0.571 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=1 SE=1 SLEEP=1 GCLK=0 | 22.8 | 0.552 | 0.116 | GCLK 0.119 | yes | 1000 |
+| ICGx1 R | FF_M40C | CLK=1 ENA=1 SE=1 SLEEP=1 GCLK=1 | 22.7 | 0.560 | 0.120 | GCLK 0.570 | yes | 1000 |
 | ICGx1 R | SS_125C | CLK=0 ENA=0 SE=0 SLEEP=1 GCLK=0 | 3814.2 | 0.442 | 0.113 | GCLK 0.113 | yes | 10 |
 | ICGx1 R | SS_125C | CLK=0 ENA=0 SE=1 SLEEP=1 GCLK=0 | 2915.1 | 0.455 | 0.104 | GCLK 0.104 | yes | 10 |
 | ICGx1 R | SS_125C | CLK=0 ENA=1 SE=0 SLEEP=1 GCLK=0 | 2916.0 | 0.455 | 0.104 | GCLK 0.104 | yes | 10 |
@@ -473,28 +494,28 @@ The same states through the own MNA solver (src/solver; `variant::native`): devi
 | DFFHQNx1 | split footer | active | 72 | 0.018 % | +1.784 % | 1.34e-5 |
 | DFFHQNx1 | split footer, delay-aware | active | 72 | 0.018 % | +0.933 % | 9.28e-6 |
 | DFFHQNx1 | sleepy keeper | active | 72 | 0.026 % | +1.198 % | 5.55e-6 |
-| DFFHQNx1 | sleepy keeper | asleep | 64 | 0.020 % | -0.248 % | 3.33e-5 |
+| DFFHQNx1 | sleepy keeper | asleep | 72 | 0.025 % | -1.167 % | 1.36e-4 |
 | DHLx1 | original | active | 54 | 0.026 % | -0.230 % | 6.30e-6 |
 | DHLx1 | split footer | active | 54 | 0.019 % | +0.681 % | 1.03e-5 |
 | DHLx1 | split footer, delay-aware | active | 54 | 0.024 % | -0.229 % | 6.35e-6 |
 | DHLx1 | sleepy keeper | active | 54 | 0.027 % | -0.323 % | 5.29e-6 |
-| DHLx1 | sleepy keeper | asleep | 48 | 0.022 % | -0.228 % | 2.69e-5 |
+| DHLx1 | sleepy keeper | asleep | 54 | 0.026 % | -1.327 % | 1.57e-4 |
 | ICGx1 | original | active | 108 | 0.028 % | -0.239 % | 5.25e-6 |
 | ICGx1 | split footer | active | 108 | 0.018 % | +1.121 % | 5.69e-6 |
 | ICGx1 | split footer, delay-aware | active | 108 | 0.021 % | +0.891 % | 4.59e-6 |
 | ICGx1 | sleepy keeper | active | 108 | 0.025 % | -0.822 % | 5.44e-6 |
-| ICGx1 | sleepy keeper | asleep | 96 | 0.018 % | -0.314 % | 2.74e-5 |
+| ICGx1 | sleepy keeper | asleep | 108 | 0.023 % | -0.973 % | 9.54e-5 |
 
-All: 1144 states, median |error| 0.021 %, worst +1.784 %, 6 beyond 1 %, 0 failed.
+All: 1170 states, median |error| 0.022 %, worst +1.784 %, 10 beyond 1 %, 0 failed.
 
 ```
         < -5 % |    0 
-    -5 .. -1 % |    0 
-  -1 .. -0.3 % |    9 #
--0.3 .. -0.1 % |  141 ########
- -0.1 .. 0.1 % |  954 ##################################################
+    -5 .. -1 % |    4 #
+  -1 .. -0.3 % |   27 ##
+-0.3 .. -0.1 % |  142 ########
+ -0.1 .. 0.1 % |  956 ##################################################
   0.1 .. 0.3 % |   12 #
-    0.3 .. 1 % |   22 ##
+    0.3 .. 1 % |   23 ##
       1 .. 5 % |    6 #
          ≥ 5 % |    0 
 ```
@@ -505,12 +526,12 @@ Largest errors:
 |---|---|
 | DFFHQNx1_SF_ASAP7_75t_R FF_M40C CLK=1 D=1 QN=0 active | +1.784 % |
 | DFFHQNx1_SF_ASAP7_75t_R FF_M40C CLK=1 D=0 QN=0 active | +1.747 % |
+| DHLx1_SK_ASAP7_75t_R FF_M40C CLK=0 D=0 SLEEP=1 Q=0 asleep | -1.327 % |
 | DFFHQNx1_SF_ASAP7_75t_R FF_M40C CLK=0 D=0 QN=1 active | +1.320 % |
 | DFFHQNx1_SK_ASAP7_75t_R FF_M40C CLK=1 D=0 SLEEP=0 QN=0 active | +1.198 % |
+| DFFHQNx1_SK_ASAP7_75t_R FF_M40C CLK=1 D=1 SLEEP=1 QN=0 asleep | -1.167 % |
 | ICGx1_SF_ASAP7_75t_R FF_M40C CLK=1 ENA=1 SE=0 GCLK=0 active | +1.121 % |
-| DFFHQNx1_ASAP7_75t_R FF_M40C CLK=1 D=0 QN=0 active | +1.019 % |
-| DFFHQNx1_SD_ASAP7_75t_R FF_M40C CLK=0 D=0 QN=0 active | +0.933 % |
-| DFFHQNx1_SF_ASAP7_75t_R FF_M40C CLK=0 D=1 QN=0 active | +0.894 % |
+| DFFHQNx1_SK_ASAP7_75t_R FF_M40C CLK=1 D=0 SLEEP=1 QN=0 asleep | -1.081 % |
 
 ## Reading
 
@@ -569,18 +590,16 @@ and FF −40 C: 27 cell-corners, 81 variants.
   a cell that leaks only 55-1200 pW.
 - Delay: CLK→output delay grows by +20 % to +43 %.
 - Sleep mode: leakage falls to 0.54-0.64 of the original's active leakage at SS 125/150 C for
-  DFFHQNx1 and DHLx1, and to 0.37-0.42 for ICGx1; at FF −40 C (L and SL) to 0.43-0.50 and
-  0.34-0.44.
+  DFFHQNx1 and DHLx1, and to 0.37-0.42 for ICGx1; at FF −40 C to 0.36-0.50 and
+  0.34-0.44 (R 0.36-0.39).
 - **Every state that has a sleep result kept its value through sleep**: its outputs were right
   after wake-up.
-- **R cells at FF −40 C have no sleep result** (see *Sleep mode not settled*). Their sleep
-  currents are 13-50 pA, and the virtual VSS still charges after 100 µs: the VDD current of
-  DFFHQNx1 R, state CLK=1 D=0 QN=0, fell 5.7 % between the quarters of the 100 µs window's last
-  half. The 1 ms rung of the ladder exists in the code (the default of `jleak variants`); a 1 ms
-  run of DFFHQNx1 R (at the default gmin, before the change below) took 23 minutes of wall time
-  to reach 0.49 ms on the loaded machine, on course for the deck's 900 s CPU limit, so today's
-  run stopped the ladder at 100 µs (`--max-sleep-window 1e-4`); `make variants` runs the whole
-  ladder. These three cells have no Liberty cell and no point in the plot.
+- **R cells at FF −40 C settle only on the 1 ms rung.** Their sleep currents are 13-50 pA, and
+  the virtual VSS still charges after 100 µs (DFFHQNx1 R, state CLK=1 D=0 QN=0: the VDD current
+  fell 5.7 % between the quarters of the 100 µs window's last half). With the whole ladder
+  (`jleak variants --flavour R --pvt FF_M40C`, 1 ms sleep window, 48 min of wall time on a loaded
+  machine) every state of DFFHQNx1, DHLx1 and ICGx1 in R settled and kept its value: sleep
+  leakage × 0.359, 0.378 and 0.385 of the original's active mean.
 - The virtual rails settle a threshold inside the supply: `vddv` 0.37-0.49 V and `vssv` 0.08-0.22 V
   at SS (0.63 V supply); 0.59-0.64 V and 0.12-0.19 V at FF −40 C (0.77 V supply). The cell keeps
   about 0.15-0.52 V across it. That is enough to hold the latches, and the leakage falls by only
@@ -599,8 +618,9 @@ and FF −40 C: 27 cell-corners, 81 variants.
   and a plain sleep-transistor variant in the code.
 
 **Best trade-off.**
-- Lowest leakage-delay product: the sleepy keeper in sleep mode, best **ICGx1 SL at FF −40 C**
-  (leakage × 0.335 at +32.7 % delay; see the table). It saves leakage only while asleep, and it
+- Lowest leakage-delay product: the sleepy keeper in sleep mode, best **DFFHQNx1 R at FF −40 C**
+  (leakage × 0.359 at +20.5 % delay, product 0.432; see the table); the lowest leakage alone is
+  ICGx1 SL at FF −40 C (× 0.335 at +32.7 %). It saves leakage only while asleep, and it
   slows the active cell by 20-43 %.
 - For leakage saved in active mode: the delay-aware split footer, best **ICGx1 R at SS 150 C**:
   leakage × 0.678 at −1.1 % delay. For the flop, DFFHQNx1 R at SS 150 C: × 0.750 at +4.1 %.
@@ -610,10 +630,12 @@ and FF −40 C: 27 cell-corners, 81 variants.
   one table per model name; `Family` covers R, L, SL and SRAM), so the sleepy keeper's SRAM or R
   sleep devices run beside the cell's own flavour. The SRAM tables are swept like the others
   (`decks/solver_devices.sp`).
-- 1144 states (every active state of every original and variant, every settled sleep state):
-  median |error| 0.021 %, worst +1.78 %, none failed; asleep, worst −0.31 %.
-- The errors above 1 % (6 states) are R cells at FF −40 C in active mode (DFFHQNx1 split footer,
-  sleepy keeper and original, ICGx1 split footer), currents of tens of pA. Not investigated.
+- 1170 states (every active state of every original and variant, every settled sleep state):
+  median |error| 0.022 %, worst +1.78 %, none failed.
+- The errors above 1 % (10 states) are all R cells at FF −40 C, currents of tens of pA: active
+  (DFFHQNx1 split footer, sleepy keeper and original, ICGx1 split footer) and, since their 1 ms
+  sleep results exist, three asleep (−1.08 to −1.33 %). Elsewhere asleep the worst is −0.31 %.
+  Not investigated.
 - A gmin check that came out of it: with ngspice's default gmin (1e-12 S) in the sleep transient,
   DFFHQNx1 R at FF −40 C on shifted rails drew 29-34 pA more from VSS than it took from VDD and
   the inputs (the shunts to ngspice's ground, which is VDD there), and its `vssv` sat 0.15 V above
@@ -631,8 +653,8 @@ and FF −40 C: 27 cell-corners, 81 variants.
     last half of the sleep window. The writer's settle check accepts them: the averages over the
     window's last two quarters agree within 0.5 %, or the mean agrees within 0.5 % with the mean
     of the window ten times shorter. The 0.25 pA floor of the earlier check is gone. The currents
-    must balance within 2 % or 2 pA. 21 of the 24 cell-corners with a sleep result settled at
-    10 µs; the L cells at FF −40 C took 100 µs; the R cells at FF −40 C did not settle by 100 µs.
+    must balance within 2 % or 2 pA. 21 of the 27 cell-corners settled at
+    10 µs; the L cells at FF −40 C took 100 µs, the R cells at FF −40 C 1 ms.
 - Delays are measured on the schematic netlists the variants come from: no wiring or diffusion
   capacitance, which the notes say gives 25-45 % fast absolute delays. The comparison, variant
   against original, is on the same footing.
