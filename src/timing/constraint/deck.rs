@@ -10,7 +10,8 @@ use super::trial::Probe;
 use super::NetlistKind;
 use crate::cell::catalogue::CellInfo;
 use crate::kit::{Kit, Pvt};
-use crate::netlist::{extracted_to_ngspice, ngspice_name, to_ngspice_subckt};
+use crate::netlist::ngspice_name;
+use crate::timing::delay::CellNetlist;
 use crate::spice::deck::{num, render};
 use crate::spice::{Cache, Deck};
 
@@ -80,14 +81,8 @@ fn ps(t: f64) -> String {
 impl<'a> Bench<'a> {
     #[allow(clippy::too_many_arguments)]
     pub fn new(kit: &'a Kit, cache: &'a Cache, cell: &'a CellInfo, pvt: Pvt, vdd: f64, netlist: NetlistKind, th: Thresholds, out_mid: f64, load: f64) -> Result<Bench<'a>> {
-        let (subckts, ports, subckt) = match netlist {
-            NetlistKind::Schematic => (to_ngspice_subckt(&cell.subckt()), cell.cdl_ports.clone(), cell.name.clone()),
-            NetlistKind::Extracted => {
-                let n = crate::cell::pin_cap::extracted_netlist(kit, cell.flavour)?;
-                let sub = n.require(&cell.name).with_context(|| format!("cell {} in the extracted netlist", cell.name))?;
-                (extracted_to_ngspice(&n, &cell.name)?, sub.ports.clone(), ngspice_name(&sub.name))
-            }
-        };
+        let net = CellNetlist::of(kit, cell, netlist)?;
+        let (subckts, ports, subckt) = (net.text, net.ports, ngspice_name(&cell.name));
         Ok(Bench { kit, cache, cell, pvt, vdd, netlist, th, out_mid, load, subckts, ports, subckt })
     }
 

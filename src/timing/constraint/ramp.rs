@@ -2,7 +2,7 @@
 //! slew definition (the header's `slew_lower/upper_threshold_pct_*`), timed at the header's
 //! `input_threshold_pct_*` crossing, as one ngspice PWL per pin.
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 
 use crate::liberty::Group;
 use crate::spice::deck::num;
@@ -17,26 +17,21 @@ pub struct Thresholds {
     pub mid: f64,
 }
 
-fn pct(lib: &Group, name: &str) -> Result<f64> {
-    let (v, line) = lib.simple(name).with_context(|| format!("library header has no {name}"))?;
-    let x: f64 = v.text.trim().parse().with_context(|| format!("{name} (line {line}): '{}' is not a number", v.text))?;
-    Ok(x / 100.0)
-}
-
 impl Thresholds {
-    /// Reads the thresholds from a library group; rise and fall must agree (one ramp shape).
+    /// The header's thresholds (read by [`crate::timing::stimulus::Thresholds`]); rise and fall
+    /// must agree (one ramp shape).
     pub fn of(lib: &Group) -> Result<Thresholds> {
-        let get = |kind: &str| -> Result<f64> {
-            let (r, f) = (pct(lib, &format!("{kind}_rise"))?, pct(lib, &format!("{kind}_fall"))?);
+        let h = crate::timing::stimulus::Thresholds::from_library(lib)?;
+        let same = |kind: &str, r: f64, f: f64| -> Result<f64> {
             if r != f {
                 bail!("{kind}_rise {r} and {kind}_fall {f} differ: one ramp shape cannot serve both");
             }
             Ok(r)
         };
         let t = Thresholds {
-            lower: get("slew_lower_threshold_pct")?,
-            upper: get("slew_upper_threshold_pct")?,
-            mid: get("input_threshold_pct")?,
+            lower: same("slew_lower_threshold_pct", h.slew_lower_rise, h.slew_lower_fall)?,
+            upper: same("slew_upper_threshold_pct", h.slew_upper_rise, h.slew_upper_fall)?,
+            mid: same("input_threshold_pct", h.input_rise, h.input_fall)?,
         };
         if !(0.0 <= t.lower && t.lower < t.mid && t.mid < t.upper && t.upper <= 1.0) {
             bail!("header thresholds {t:?} are not ordered 0 <= lower < mid < upper <= 1");
