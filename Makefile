@@ -2,7 +2,18 @@ SHELL := /bin/bash
 # Jetstack Leakage: the flow as make targets. Cargo fetches every Rust dependency itself.
 # Bulk results go to out/ and the ngspice cache to .cache/ (both ignored by git).
 
-CARGO   ?= cargo
+# Rust with an empty HOME (as .ci/run does): rustup looks for its toolchains in $HOME/.rustup;
+# on this kind of machine they live in /root/.rustup (the developers' brief names it), so
+# RUSTUP_HOME points there where it is unset and HOME has no .rustup. Cargo's registry goes to
+# a CARGO_HOME of its own in the work tree (.cargo-home, ignored) where HOME has no .cargo.
+ifeq ($(RUSTUP_HOME)$(wildcard $(HOME)/.rustup),)
+export RUSTUP_HOME := /root/.rustup
+endif
+ifeq ($(CARGO_HOME)$(wildcard $(HOME)/.cargo),)
+export CARGO_HOME := $(CURDIR)/.cargo-home
+endif
+# rustup's cargo proxy: on PATH, or where rustup installs it on this kind of machine.
+CARGO   ?= $(or $(shell command -v cargo),/root/.cargo/bin/cargo)
 JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
