@@ -18,6 +18,14 @@ JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
 
+.PHONY: release release-check
+# A release: refused while UNMET.md (or UNMET=) holds a row; names the rows.
+UNMET ?= UNMET.md
+release-check:
+	@bash .ci/unmet-rows --refuse $(UNMET)
+release: release-check
+	$(MAKE) liberty
+
 .PHONY: run test build sweep fit stacks liberty timing timing-kit kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver validate variants timing-sample validate-timing
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
@@ -59,13 +67,13 @@ liberty: build
 	$(JLEAK) liberty --cell all --flavour $(FLAVOURS) --corner SS,FF --temp -40,125,150 --shipped --out out
 
 # Liberty with timing (delay and constraint arcs from ngspice runs of the extracted netlists) at the sign-off
-# corners, and the delay tables against the kit's at the shipped corners with both netlist kinds
+# corners (SS and FF at -40, 125 and 150 C), and the delay tables against the kit's at the shipped corners with both netlist kinds
 # (reports/timing.md, delay section). TIMING_CELLS/TIMING_FLAVOURS narrow it (hours of ngspice
 # on all cells and flavours).
 TIMING_CELLS ?= all
 TIMING_FLAVOURS ?= R
 timing: build timing-kit
-	$(JLEAK) timing --cell $(TIMING_CELLS) --flavour $(TIMING_FLAVOURS) --corner SS,FF --temp 125,150 --netlist extracted --constraints --out out/timing
+	$(JLEAK) timing --cell $(TIMING_CELLS) --flavour $(TIMING_FLAVOURS) --corner SS,FF --temp -40,125,150 --netlist extracted --constraints --out out/timing
 
 # The delay tables against the kit's at the shipped corners (reports/timing.md, delay section):
 # whole tables of TIMING_FLAVOURS, and the diagonal of every table in all FLAVOURS (7 of 49

@@ -119,22 +119,10 @@ pub struct Pvt {
 }
 
 impl Pvt {
-    /// The sign-off corners: SS and FF at −40, 125 and 150 °C (150 °C is beyond the model
-    /// cards' usual range: an extrapolation of the models).
-    pub const SIGNOFF: [Pvt; 6] = [
-        Pvt { corner: Corner::SS, temp: -40.0 },
-        Pvt { corner: Corner::SS, temp: 125.0 },
-        Pvt { corner: Corner::SS, temp: 150.0 },
-        Pvt { corner: Corner::FF, temp: -40.0 },
-        Pvt { corner: Corner::FF, temp: 125.0 },
-        Pvt { corner: Corner::FF, temp: 150.0 },
-    ];
-    /// The corners the kit ships Liberty for, for comparison.
-    pub const SHIPPED: [Pvt; 3] = [
-        Pvt { corner: Corner::TT, temp: 25.0 },
-        Pvt { corner: Corner::FF, temp: 0.0 },
-        Pvt { corner: Corner::SS, temp: 100.0 },
-    ];
+    /// The sign-off corners (the spec's: SS and FF at −40, 125 and 150 °C).
+    pub const SIGNOFF: [Pvt; 6] = crate::spec::SIGNOFF;
+    /// The corners the kit ships Liberty for, for comparison (the spec's).
+    pub const SHIPPED: [Pvt; 3] = crate::spec::SHIPPED;
 
     /// `SS_150C`, `FF_M40C`: folder and library name part.
     pub fn name(&self) -> String {
@@ -308,6 +296,10 @@ pub fn corner_vdd(kit: &Kit, corner: Corner) -> Result<f64> {
         .find(|v| v.name == "VDD")
         .map(|v| v.voltage)
         .with_context(|| format!("{} has no voltage_map for VDD", path.display()))?;
+    let specified = crate::spec::supply(corner);
+    if (vdd - specified).abs() > crate::spec::SUPPLY_MATCH {
+        bail!("{} gives VDD = {vdd} V for the {corner} corner; the product is specified at {specified} V (src/spec.rs)", path.display());
+    }
     if let Ok(mut r) = READ.lock() {
         r.push((path, vdd));
     }

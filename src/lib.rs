@@ -7,6 +7,7 @@ pub mod kit;
 pub mod liberty;
 pub mod netlist;
 pub mod report;
+pub mod spec;
 pub mod spice;
 pub mod timing;
 pub mod stack;

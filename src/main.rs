@@ -375,13 +375,11 @@ struct ValidateArgs {
     /// read back) and compare its arrivals with the design simulated in ngspice.
     #[arg(long)]
     path: bool,
-    /// With --path: input transition (ps), output load (fF), clock period (ps), SDF written to.
-    #[arg(long, default_value_t = 20.0)]
-    path_slew_ps: f64,
-    #[arg(long, default_value_t = 2.0)]
-    path_load_ff: f64,
-    #[arg(long, default_value_t = 1000.0)]
-    path_period_ps: f64,
+    /// With --path: the design's constraints (clock period, input transition and delay, output
+    /// load and delay), read by OpenSTA and by the ngspice replay alike.
+    #[arg(long, default_value = jleak::spec::PATH_DESIGN_SDC)]
+    path_sdc: PathBuf,
+    /// With --path: the SDF OpenSTA writes and reads back.
     #[arg(long, default_value = "out/path_design.sdf")]
     sdf: PathBuf,
 }
@@ -705,8 +703,7 @@ fn run(cli: Cli) -> Result<()> {
                 leakage_only: a.leakage_only,
             };
             if a.path {
-                let c = jleak::validate::path::PathConditions { slew: a.path_slew_ps * 1e-12, load: a.path_load_ff * 1e-15, period: a.path_period_ps * 1e-12 };
-                let (arrivals, sta) = jleak::validate::path::compare(&setup, &Cache::from_env()?, &a.lib, &c, &a.sdf)?;
+                let (arrivals, sta) = jleak::validate::path::compare(&setup, &Cache::from_env()?, &a.lib, &a.path_sdc, &a.sdf)?;
                 print!("{}", jleak::validate::path::summary(&arrivals, &sta));
                 std::process::exit(jleak::validate::path::exit_code(&arrivals, &sta));
             }

@@ -3,11 +3,11 @@
 # Warning 1212 ("timing group from output port", on its multi-output cells) and is read with
 # that message suppressed, as ORFS does for ASAP7; the written library is read strictly.
 #   JLEAK_LIB=<written.lib> JLEAK_KIT_LIBS="<kit INVBUF> <kit SIMPLE>" JLEAK_NETLIST=<mapped.v> JLEAK_TOP=pipeline \
-#   JLEAK_PERIOD=<period> sta -no_init -no_splash -exit sta/mapped.tcl
+#   JLEAK_SDC=<sta/pipeline.sdc> sta -no_init -no_splash -exit sta/mapped.tcl
 # Prints the worst setup path (report_checks) and `WORST_SLACK <slack>`, then
 # `WARNINGS <count>`. Exit codes: 0 clean, 2 a variable missing, 3 a Warning or Error, 4 a
 # command raised.
-foreach v {JLEAK_LIB JLEAK_KIT_LIBS JLEAK_NETLIST JLEAK_TOP JLEAK_PERIOD} {
+foreach v {JLEAK_LIB JLEAK_KIT_LIBS JLEAK_NETLIST JLEAK_TOP JLEAK_SDC} {
   if {![info exists env($v)]} { puts "mapped.tcl: set $v"; exit 2 }
 }
 sta::redirect_string_begin
@@ -18,9 +18,7 @@ set rc [catch {
   unsuppress_msg 1212
   read_verilog $env(JLEAK_NETLIST)
   link_design $env(JLEAK_TOP)
-  create_clock -name clk -period $env(JLEAK_PERIOD) [get_ports clk]
-  set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-  set_output_delay 0 -clock clk [all_outputs]
+  read_sdc $env(JLEAK_SDC)
   report_checks -path_delay max -digits 3 -fields {slew cap}
   puts "WORST_SLACK [sta::format_time [sta::worst_slack_cmd max] 3]"
 } err]

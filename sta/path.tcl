@@ -1,11 +1,12 @@
 # Times sta/path_design.v with a written library and the design's SPEF, writes its SDF with
 # write_sdf and reads it back; prints the arrivals the timing validation compares with ngspice.
 #
-#   JLEAK_LIB=<lib> JLEAK_SDF=<out.sdf> JLEAK_SLEW=<input transition> JLEAK_LOAD=<q load> \
-#   JLEAK_PERIOD=<clock period> sta -no_init -no_splash -exit sta/path.tcl
+#   JLEAK_LIB=<lib> JLEAK_SDF=<out.sdf> JLEAK_PATH_SDC=<sta/path_design.sdc> \
+#   JLEAK_SPEF=<the corner's SPEF> sta -no_init -no_splash -exit sta/path.tcl
 #
-# Units are the library's (time_unit, capacitive_load_unit). Clock clk is propagated (through
-# the ICG); every input has the transition JLEAK_SLEW; d, en and se arrive at the clock edge.
+# The constraints (clock period, propagated clock through the ICG, input transition, input and
+# output delays, output load) are the SDC's, in the library's units; the ngspice replay reads
+# the same file (src/validate/sdc.rs).
 # Output lines:
 #   ARRIVAL <stage> <pin> <rise|fall> <time>   stage: spef (Liberty + SPEF) or sdf (after
 #                                              read_sdf of the SDF just written)
@@ -13,7 +14,7 @@
 # Exit codes: 0 clean, 2 a variable missing, 3 a Warning or Error was printed, 4 a command raised.
 
 set here [file dirname [file normalize [info script]]]
-foreach v {JLEAK_LIB JLEAK_SDF JLEAK_SLEW JLEAK_LOAD JLEAK_PERIOD} {
+foreach v {JLEAK_LIB JLEAK_SDF JLEAK_PATH_SDC JLEAK_SPEF} {
   if {![info exists env($v)]} { puts "path.tcl: set $v"; exit 2 }
 }
 set pins {ff1/QN ff2/D ff2/CLK ff2/QN}
@@ -42,12 +43,8 @@ quiet {
   read_liberty $env(JLEAK_LIB)
   read_verilog $here/path_design.v
   link_design path_design
-  create_clock -name clk -period $env(JLEAK_PERIOD) [get_ports clk]
-  set_propagated_clock [all_clocks]
-  set_input_transition $env(JLEAK_SLEW) [all_inputs]
-  set_input_delay 0 -clock clk [get_ports {d en se}]
-  set_load $env(JLEAK_LOAD) [get_ports q]
-  read_spef $here/path_design.spef
+  read_sdc $env(JLEAK_PATH_SDC)
+  read_spef $env(JLEAK_SPEF)
 }
 quiet { report_checks -path_delay max -digits 3 -fields {slew cap} }
 quiet { arrivals spef }

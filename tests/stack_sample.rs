@@ -45,7 +45,7 @@ fn r_tt_stacks_at_held_out_temperatures() {
         worst = worst.max(e.abs());
     }
     // both held-out temperatures carry the 5 % bound of the drain-term model with components
-    assert!(worst <= 0.05, "worst error at held-out temperatures: {:.2} %", 100.0 * worst);
+    assert!(worst <= jleak::spec::TRANSISTOR_WORST, "worst error at held-out temperatures: {:.2} %", 100.0 * worst);
     // and the typical stack is close at both held-out temperatures (median 0.9 % over all
     // flavours and corners in reports/stack-model.md)
     let mut errors: Vec<f64> = cases.iter().map(|c| c.component_error().abs()).collect();

@@ -11,7 +11,7 @@ use jleak::report::stats::median_abs;
 use jleak::spice::Cache;
 use jleak::timing::constraint::compare::{compare, PointError};
 use jleak::timing::constraint::deck::Bench;
-use jleak::timing::constraint::report::bound;
+use jleak::spec::kit_timing_median as bound;
 use jleak::timing::constraint::{measure_table, KitTiming, Measured, NetlistKind};
 
 const PVT: Pvt = Pvt { corner: Corner::TT, temp: 25.0 };

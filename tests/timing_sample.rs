@@ -55,7 +55,8 @@ fn dffhqnx1_tt_extracted_matches_the_kit_and_reads_in_opensta() {
     let median = median_abs(&errors);
     let worst = errors.iter().fold(0.0f64, |w, e| w.max(e.abs()));
     eprintln!("DFFHQNx1 R TT 25 C extracted vs kit: median |error| {:.2} %, worst {:.2} %", 100.0 * median, 100.0 * worst);
-    assert!(median <= 0.10, "median |error| {median} above the 10 % bound");
+    let bound = jleak::spec::KIT_TIMING_MEDIAN_EXTRACTED;
+    assert!(median <= bound, "median |error| {median} above the {:.0} % bound", 100.0 * bound);
     assert!(worst <= 0.50, "worst |error| {worst}");
 
     let sta = Command::new("sta")

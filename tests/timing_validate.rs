@@ -20,7 +20,7 @@ use jleak::liberty::{parse_group_tree, read_liberty};
 use jleak::spice::Cache;
 use jleak::timing::{kit_arcs, TimingArc};
 use jleak::validate::faults::double_length;
-use jleak::validate::path::{compare, PathConditions, PATH_TOL};
+use jleak::validate::path::{compare, design_sdc, PATH_TOL};
 use jleak::validate::timing::faults::{flipped, output_drivers, scale_table, set_sense, swap_rise_fall};
 use jleak::validate::timing::{validate_timing, TimingCheck, TimingOptions, TimingValidation, TIMING_TOL};
 use jleak::validate::Setup;
@@ -213,8 +213,7 @@ fn a_doubled_transistor_length_is_caught_on_that_arc() {
 fn whole_path_agrees_and_spef_sdf_round_trip_cleanly() {
     let started = Instant::now();
     let tmp = tempfile::tempdir().unwrap();
-    let c = PathConditions { slew: 20e-12, load: 2e-15, period: 1e-9 };
-    let (arrivals, sta) = compare(&setup_for(None), &Cache::from_env().unwrap(), &sample(), &c, &tmp.path().join("path.sdf")).unwrap();
+    let (arrivals, sta) = compare(&setup_for(None), &Cache::from_env().unwrap(), &sample(), &design_sdc(), &tmp.path().join("path.sdf")).unwrap();
     eprint!("{}", jleak::validate::path::summary(&arrivals, &sta));
     eprintln!("stage whole path: {:.1} s", started.elapsed().as_secs_f64());
     assert_eq!((sta.status, sta.warnings), (Some(0), 0), "OpenSTA must read the Liberty, SPEF and SDF cleanly:\n{}", sta.log);
@@ -277,7 +276,7 @@ fn yosys_maps_with_abc_timing_and_sta_times_the_result() {
         .env("JLEAK_KIT_LIBS", kit_libs)
         .env("JLEAK_NETLIST", &mapped)
         .env("JLEAK_TOP", "pipeline")
-        .env("JLEAK_PERIOD", "500")
+        .env("JLEAK_SDC", manifest().join("sta/pipeline.sdc"))
         .output()
         .expect("running sta");
     let sta_log = String::from_utf8_lossy(&sta.stdout);

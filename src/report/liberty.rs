@@ -81,8 +81,10 @@ pub fn render(cases: &[KitComparison], svg_name: &str, note: &str) -> String {
         s,
         "Per-state leakage (our ngspice runs of the kit's plain CDL netlists, settled operating point) against the kit's \
 shipped `leakage_power` values for the same `when`, at the corners the kit ships (TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C). \
-Error = ours / kit − 1. Bound (issue): median |error| at most 50 %.\n\n\
+Error = ours / kit − 1. Bound (spec): median |error| at most {:.0} %: {}.\n\n\
 **{} states: median |error| {:.1} %, worst {}.**\n\n{note}\n\n![histogram]({svg_name})\n",
+        100.0 * crate::spec::KIT_LEAKAGE_MEDIAN,
+        if median_abs(&all) <= crate::spec::KIT_LEAKAGE_MEDIAN { "met" } else { "MISSED" },
         cases.len(),
         100.0 * median_abs(&all),
         pct(worst(&all))

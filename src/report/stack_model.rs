@@ -82,6 +82,7 @@ pub fn render(cases: &[StackComparison], failures: &[String], svg_name: &str, no
     let le: Vec<f64> = held.iter().map(|c| c.lecture_error()).collect();
     let mut s = String::from("# Stack model against ngspice\n\n");
     s.push_str("Written by `jleak prove-stacks` from the project's own ngspice runs.\n\n");
+    let bound = 100.0 * crate::spec::TRANSISTOR_WORST;
     let _ = write!(
         s,
         "Series stacks of 2, 3 and 4 devices (nfin = 1, l = 20 nm), nmos and pmos, all gates off and one gate on \
@@ -89,7 +90,7 @@ pub fn render(cases: &[StackComparison], failures: &[String], svg_name: &str, no
 ngspice operating points of the same stacks with the kit's BSIM-CMG devices. The reference is the supply current \
 drawn from the drain rail (channel + junction/GIDL + gate).\n\n\
 - Models fitted at {FIT_TEMPS:?} C only; **held-out temperatures {HELD_OUT:?} C** (never seen by any fit) carry the bound.\n\
-- **Drain-term + components** (issue 9): drain-term channel model, junction/GIDL and gate tables. Bound: worst |error| ≤ 5 % at held-out temperatures.\n\
+- **Drain-term + components** (issue 9): drain-term channel model, junction/GIDL and gate tables. Bound: worst |error| ≤ {bound:.0} % at held-out temperatures.\n\
 - **Lecture model** (issue 2): the lecture-69 equation fitted to Id, channel only; reported unchanged, no bound.\n\n{note}\n"
     );
     let _ = writeln!(s, "## Summary at held-out temperatures ({} stack operating points)\n", held.len());

@@ -18,7 +18,7 @@ use crate::spice::Cache;
 pub use crate::stack::proof::HELD_OUT;
 
 /// Worst error allowed in final leakage at held-out temperatures.
-pub const BOUND: f64 = 0.05;
+pub const BOUND: f64 = crate::spec::TRANSISTOR_WORST;
 
 /// One state compared.
 #[derive(Clone, Debug, Serialize)]

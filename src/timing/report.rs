@@ -12,19 +12,13 @@ use anyhow::Result;
 use super::delay::NetlistKind;
 use super::flow::CellErrors;
 use super::Sample;
+use crate::spec::kit_timing_median;
 use crate::report::stats::{median_abs, text_histogram, worst};
 use crate::spice::cache::write_atomic;
 
 pub const BEGIN: &str = "<!-- section:delay begin (written by jleak timing --report) -->";
 pub const END: &str = "<!-- section:delay end -->";
 
-/// Median |error| bound against the kit, per netlist kind (issue 7).
-pub fn bound(n: NetlistKind) -> f64 {
-    match n {
-        NetlistKind::Schematic => 0.25,
-        NetlistKind::Extracted => 0.10,
-    }
-}
 
 const EDGES: [f64; 10] = [-0.5, -0.25, -0.1, -0.05, -0.02, 0.02, 0.05, 0.1, 0.25, 0.5];
 
@@ -78,8 +72,8 @@ pub fn summary(errors: &[CellErrors]) -> String {
             v.len(),
             pct(m),
             pct(worst(&v)),
-            pct(bound(n.0)),
-            if m <= bound(n.0) { "met" } else { "MISSED" }
+            pct(kit_timing_median(n.0)),
+            if m <= kit_timing_median(n.0) { "met" } else { "MISSED" }
         ));
     }
     s

@@ -14,6 +14,7 @@ pub mod faults;
 pub mod leakage;
 pub mod path;
 pub mod pin_cap;
+pub mod sdc;
 mod target;
 pub mod timing;
 
@@ -31,9 +32,9 @@ use crate::spice::Cache;
 pub use target::{cell_target, library_flavour, CellTarget};
 
 /// Largest accepted |found / expected − 1| of a leakage value.
-pub const LEAKAGE_TOL: f64 = 0.05;
+pub const LEAKAGE_TOL: f64 = crate::spec::TRANSISTOR_WORST;
 /// Largest accepted |found / expected − 1| of a pin capacitance.
-pub const CAP_TOL: f64 = 0.05;
+pub const CAP_TOL: f64 = crate::spec::TRANSISTOR_WORST;
 
 /// What the validator needs besides the library.
 #[derive(Clone, Debug)]

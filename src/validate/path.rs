@@ -18,7 +18,8 @@ use super::timing::deck::{edge_pwl, edge_shape};
 use super::timing::{input_shape, Conventions};
 use crate::timing::stimulus::DriverWaveform;
 use super::Setup;
-use crate::kit::corner_vdd;
+use super::sdc::Sdc;
+use crate::kit::{corner_vdd, Pvt};
 use crate::liberty::Library;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, Netlist};
 use crate::spice::deck::{num, render_text};
@@ -27,7 +28,7 @@ use crate::spice::{Cache, Deck};
 const TEMPLATE: &str = include_str!("../../decks/validate_path.sp");
 const OUTPUT: &str = "validate_path.txt";
 /// Largest accepted |ngspice / OpenSTA − 1| of a whole-path arrival.
-pub const PATH_TOL: f64 = 0.10;
+pub const PATH_TOL: f64 = crate::spec::PATH_WORST;
 const RAMP: f64 = 100e-12;
 /// First rising clk edge (start of its ramp) and the number of rising edges.
 const FIRST_EDGE: f64 = 300e-12;
@@ -134,10 +135,31 @@ pub fn spef_net_caps(text: &str) -> Result<Vec<(String, f64)>> {
     Ok(out)
 }
 
-/// The files of the committed design.
-pub fn design_files() -> (PathBuf, PathBuf, PathBuf) {
-    let sta = Path::new(env!("CARGO_MANIFEST_DIR")).join("sta");
-    (sta.join("path_design.v"), sta.join("path_design.spef"), sta.join("path.tcl"))
+/// The files of the committed design at a corner: its Verilog, the SPEF the spec pairs with
+/// the corner, and the OpenSTA script.
+pub fn design_files(pvt: Pvt) -> (PathBuf, PathBuf, PathBuf) {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    (root.join("sta/path_design.v"), root.join(crate::spec::spef(pvt)), root.join("sta/path.tcl"))
+}
+
+/// The design's committed constraints (the spec's SDC).
+pub fn design_sdc() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::spec::PATH_DESIGN_SDC)
+}
+
+impl PathConditions {
+    /// The conditions an SDC sets, in SI units with the library's units. The replay drives the
+    /// data inputs at the clock edge and propagates the clock through the cells, so it refuses
+    /// an SDC with an input delay or an ideal clock.
+    pub fn of_sdc(sdc: &Sdc, conv: &Conventions) -> Result<PathConditions> {
+        if sdc.input_delay != 0.0 {
+            bail!("the path replay drives the data inputs at the clock edge: set_input_delay {} is not modelled", sdc.input_delay);
+        }
+        if !sdc.propagated_clock {
+            bail!("the path replay propagates the clock through the cells: the SDC must set_propagated_clock");
+        }
+        Ok(PathConditions { slew: sdc.input_transition * conv.time, load: sdc.load * conv.cap, period: sdc.period * conv.time })
+    }
 }
 
 /// Stimulus and loads of a path run, in SI units.
@@ -292,7 +314,7 @@ impl PathArrival {
 
 /// The design simulated in ngspice: arrival per probe, s.
 pub fn simulate(setup: &Setup, cache: &Cache, lib_path: &Path, c: &PathConditions) -> Result<Vec<f64>> {
-    let (v, spef, _) = design_files();
+    let (v, spef, _) = design_files(Pvt { corner: setup.corner, temp: setup.temp });
     let design = Design::parse(&std::fs::read_to_string(&v)?)?;
     let caps = spef_net_caps(&std::fs::read_to_string(&spef)?)?;
     let text = std::fs::read_to_string(lib_path)?;
@@ -325,17 +347,16 @@ pub struct StaRun {
     pub log: String,
 }
 
-/// Runs `sta/path.tcl` with the library; `c` in SI units, converted with the library's units.
-pub fn run_sta(lib_path: &Path, conv: &Conventions, c: &PathConditions, sdf_out: &Path) -> Result<StaRun> {
-    let (_, _, tcl) = design_files();
+/// Runs `sta/path.tcl` with the library, the SDC and the SPEF of the corner.
+pub fn run_sta(lib_path: &Path, sdc: &Path, pvt: Pvt, sdf_out: &Path) -> Result<StaRun> {
+    let (_, spef, tcl) = design_files(pvt);
     let out = std::process::Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
         .arg(&tcl)
         .env("JLEAK_LIB", lib_path)
         .env("JLEAK_SDF", sdf_out)
-        .env("JLEAK_SLEW", num(c.slew / conv.time))
-        .env("JLEAK_LOAD", num(c.load / conv.cap))
-        .env("JLEAK_PERIOD", num(c.period / conv.time))
+        .env("JLEAK_PATH_SDC", sdc)
+        .env("JLEAK_SPEF", spef)
         .output()
         .context("running sta (OpenSTA) on sta/path.tcl")?;
     let log = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
@@ -355,12 +376,15 @@ pub fn run_sta(lib_path: &Path, conv: &Conventions, c: &PathConditions, sdf_out:
 }
 
 /// Both tools on the design: every probe's arrival.
-pub fn compare(setup: &Setup, cache: &Cache, lib_path: &Path, c: &PathConditions, sdf_out: &Path) -> Result<(Vec<PathArrival>, StaRun)> {
+/// Both tools under the same SDC (OpenSTA reads it; the replay takes its transition, load and
+/// period).
+pub fn compare(setup: &Setup, cache: &Cache, lib_path: &Path, sdc_path: &Path, sdf_out: &Path) -> Result<(Vec<PathArrival>, StaRun)> {
     let text = std::fs::read_to_string(lib_path)?;
     let tree = crate::liberty::parse_group_tree(&text, &lib_path.display().to_string())?;
     let conv = Conventions::of(&tree, &Library::from_group(&tree, &lib_path.display().to_string())?)?;
-    let sta = run_sta(lib_path, &conv, c, sdf_out)?;
-    let spice = simulate(setup, cache, lib_path, c)?;
+    let c = PathConditions::of_sdc(&Sdc::read(sdc_path)?, &conv)?;
+    let sta = run_sta(lib_path, sdc_path, Pvt { corner: setup.corner, temp: setup.temp }, sdf_out)?;
+    let spice = simulate(setup, cache, lib_path, &c)?;
     let find = |stage: &str, p: &Probe| {
         sta.arrivals
             .iter()
@@ -413,7 +437,7 @@ mod tests {
 
     #[test]
     fn committed_design_and_spef_read() {
-        let (v, spef, _) = design_files();
+        let (v, spef, _) = design_files(crate::spec::SIGNOFF[2]);
         let d = Design::parse(&std::fs::read_to_string(v).unwrap()).unwrap();
         assert_eq!(d.module, "path_design");
         assert_eq!(d.inputs, ["clk", "d", "en", "se"]);

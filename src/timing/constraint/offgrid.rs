@@ -27,7 +27,7 @@ use crate::timing::{kit_arcs, Table, TimingArc};
 use crate::validate::library_flavour;
 
 /// Largest accepted |error| off the grid (issue 7: 5 % against direct ngspice runs).
-pub const TOL: f64 = 0.05;
+pub const TOL: f64 = crate::spec::TRANSISTOR_WORST;
 
 /// One table value off the grid.
 #[derive(Clone, Debug, serde::Serialize)]

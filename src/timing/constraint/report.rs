@@ -6,18 +6,12 @@ use std::fmt::Write;
 
 use super::compare::PointError;
 use super::NetlistKind;
+use crate::spec::kit_timing_median;
 use crate::report::stats::{median_abs, svg_histogram, text_histogram, worst};
 
 /// Bin edges of the histograms (error as a fraction of the scale).
 const EDGES: [f64; 8] = [-1.0, -0.5, -0.25, -0.1, 0.1, 0.25, 0.5, 1.0];
 
-/// The bound of the issue on the median error per netlist.
-pub fn bound(netlist: NetlistKind) -> f64 {
-    match netlist {
-        NetlistKind::Schematic => 0.25,
-        NetlistKind::Extracted => 0.10,
-    }
-}
 
 fn summary_table(out: &mut String, title: &str, groups: &BTreeMap<String, Vec<&PointError>>) {
     let _ = writeln!(out, "\n### By {title}\n\n| {title} | points | median abs error | worst error | median ours - kit (time unit) |\n|---|---:|---:|---:|---:|");
@@ -54,14 +48,14 @@ pub fn markdown(points: &[PointError], intro: &str) -> String {
         }
         let e: Vec<f64> = ps.iter().map(|p| p.error).collect();
         let med = median_abs(&e);
-        let verdict = if med <= bound(netlist) { "within" } else { "OUTSIDE" };
+        let verdict = if med <= kit_timing_median(netlist) { "within" } else { "OUTSIDE" };
         let _ = writeln!(
             out,
             "\n## {} netlists\n\n{} points; median abs error {:.1} % ({verdict} the bound of {:.0} %), worst {:+.1} %.\n\n```\n{}```",
             netlist.name(),
             ps.len(),
             100.0 * med,
-            100.0 * bound(netlist),
+            100.0 * kit_timing_median(netlist),
             100.0 * worst(&e),
             text_histogram(&e, &EDGES)
         );

@@ -43,7 +43,7 @@ use crate::timing::{kit_arcs, kit_templates, Table, TimingArc};
 use stimulus::{grid_points, measured_sense, off_grid_points, stimulus, Point};
 
 /// Largest accepted |found / expected − 1| of a delay or transition at an off-grid point.
-pub const TIMING_TOL: f64 = 0.05;
+pub const TIMING_TOL: f64 = crate::spec::TRANSISTOR_WORST;
 
 /// The library's measurement conventions and units.
 #[derive(Clone, Debug, PartialEq, Serialize)]

@@ -130,7 +130,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak validate LIB --corner SS --temp 150 --timing [--points 12] [--on-grid] [--cell NAMES] [--table]` | delay arcs at off-grid (or grid) points replayed in ngspice, timing_sense checked; 5 %; exit 2/3 as above (reports/timing-validation.md) |
 | `jleak validate LIB --corner SS --temp 150 --constraints [--points 3] [--cell NAMES]` | the library's constraint tables (setup/hold, recovery/removal, non_seq, min_pulse_width) at transitions between their index values: the bisection run again in ngspice on the extracted netlist against the library's interpolation; 5 %; exit 2 beyond |
-| `jleak validate LIB --corner SS --temp 150 --path [--path-slew-ps 20] [--path-load-ff 2] [--sdf F]` | sta/path_design.v: OpenSTA arrivals (Liberty + SPEF, then its own SDF read back) against ngspice; 10 % |
+| `jleak validate LIB --corner SS --temp 150 --path [--path-sdc sta/path_design.sdc] [--sdf F]` | sta/path_design.v under its SDC (clock 1000 ps, input transition 20 ps, load 2 fF; read by OpenSTA and by the ngspice replay alike): OpenSTA arrivals (Liberty + the corner's SPEF, then its own SDF read back) against ngspice; 10 % |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
 | `jleak variants --cell DFFHQNx1,DHLx1,ICGx1 --flavour R,L,SL --pvt SS_125C,SS_150C,FF_M40C` | variants: leakage, sleep, retention, delay (`out/variants/*.json`) |

@@ -1,0 +1,6 @@
+# UNMET
+
+Nothing.
+
+| id | what | bound or goal | now | measured by |
+|---|---|---|---|---|
