@@ -2,7 +2,7 @@
 
 A Rust tool (`jleak`) that characterises hot-corner, state-dependent leakage of ASAP7
 sequential cells from the project's own ngspice runs, for library and timing engineers who
-sign off at 125 and 150 C.
+sign off at SS and FF, −40, 125 and 150 C.
 
 ## Set-up on a fresh machine: two commands
 
@@ -12,11 +12,36 @@ make run     # the main job on a small default: R flavour, SS corner -> out/run/
 make test    # the test suite (unit, kit readers, lecture cases, ngspice, OpenSTA and Yosys)
 ```
 
-Both build with cargo, which fetches every Rust dependency from crates.io itself. They need
-what the `chip` machine provides: `cargo`, `ngspice` (45, with OSDI), the ASAP7 kit under
+Both build with cargo, which fetches every Rust dependency from crates.io itself, and work
+with an empty HOME: where `RUSTUP_HOME` is unset and HOME has no `.rustup`, the Makefile points
+it at `/root/.rustup` (where this kind of machine keeps its toolchains), and where HOME has no
+`.cargo`, cargo gets a `CARGO_HOME` of its own (`.cargo-home/`, ignored). They need what the
+`chip` machine image provides: `cargo`, `ngspice` (45, with OSDI), the ASAP7 kit under
 `$PDK_ROOT/asap7` and the kit Liberty under `$FLOW_HOME/platforms/asap7/lib/NLDM`. A missing
 variable or file is an error that names it; the tests also need `sta` (OpenSTA 3.1) and
-`yosys` (0.69) on PATH. `.ci/run` runs `make test`.
+`yosys` (0.69) on PATH.
+
+`.ci/run` installs what it uses that a machine may lack (Debian packages with `apt-get`, only
+where missing; crates through cargo), checks the tools and the kit that only the image brings
+with a clear error, runs `make test`, prints its summary line, and then prints `UNMET.md`.
+
+## What is not met, and the spec
+
+- **`UNMET.md`** is the one list of what is not met: every figure short of its bound and every
+  row, cell and fault of the brief not built yet, with the measured value and what measures
+  it. CI prints it with its row count; `make release` refuses, naming the rows, while it holds
+  one. Every change updates it.
+- **`src/spec.rs`** holds the product's specified values: the sign-off corners (SS and FF at
+  −40, 125, 150 C) and the shipped ones (TT 25, FF 0, SS 100 C), the supply per corner (0.63 /
+  0.70 / 0.77 V, checked against the kit's Liberty headers), the tolerances (5 % worst against
+  transistor-level runs, 10 % over whole paths, kit medians 10 % extracted / 25 % plain for
+  timing and 50 % for leakage), derates (none), and the SPEF that goes with each corner (one
+  extraction, `sta/path_design.spef`, for all). The timed designs' constraints are SDC files
+  (`sta/path_design.sdc`, `sta/pipeline.sdc`, `yosys/constr.sdc`) that OpenSTA and the ngspice
+  replay read alike. **`tests/spec.rs`** types the spec once and compares every use with it:
+  the spec module, the tolerance constants in code, the corners of every Makefile target (as
+  `make -n` expands them), the SDC and Tcl, derates, the SPEF pairs and the kit's supplies; a
+  value changed in any one place fails it.
 
 ## What it does now
 
@@ -142,7 +167,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak prove-solver --flavour R --corner SS --cell all --temps 0,125 [--plot CELL:FL:CORNER:T:STATE] [--report F]` | own solver against ngspice at held-out temperatures |
 | `jleak bench-solver --cell DFFHQNx1 --flavour R --corner SS --temp 125` | own solver and ngspice timed on the same settle jobs |
 
-Make targets: `make run`, `make test`, `make sweep`, `make fit`, `make stacks`, `make liberty`, `make timing-kit`
+Make targets: `make run`, `make test`, `make release` (refused while `UNMET.md` holds a row), `make sweep`, `make fit`, `make stacks`, `make liberty`, `make timing-kit`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
 SS 100 C), `make kit-compare`, `make components`, `make variants`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
 `make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-product` (the whole
