@@ -12,8 +12,11 @@ endif
 ifeq ($(CARGO_HOME)$(wildcard $(HOME)/.cargo),)
 export CARGO_HOME := $(CURDIR)/.cargo-home
 endif
-# rustup's cargo proxy: on PATH, or where rustup installs it on this kind of machine.
-CARGO   ?= $(or $(shell command -v cargo),/root/.cargo/bin/cargo)
+# rustup's proxies (cargo, rustc): on PATH, or where rustup installs them on this kind of machine.
+ifeq ($(shell command -v cargo),)
+export PATH := /root/.cargo/bin:$(PATH)
+endif
+CARGO   ?= cargo
 JLEAK   := target/release/jleak
 FLAVOURS ?= R,L,SL
 CORNERS  ?= SS,TT,FF
