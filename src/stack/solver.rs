@@ -223,7 +223,7 @@ mod tests {
 
     /// The lecture's constants: η = 0.1, kγ = 0.066, S = 0.1 V/dec, Vdd = 1 V, Ioff = 1.
     fn lecture() -> LectureModel {
-        LectureModel(SubthresholdParams { ioff: 1.0, eta: 0.1, kgamma: 0.066, s: 0.1, vdd: 1.0 })
+        LectureModel(SubthresholdParams { ioff: 1.0, eta: ETA, kgamma: KGAMMA, s: S, vdd: VDD })
     }
 
     fn solve_off(depth: usize, v_drain: f64) -> StackSolution {
@@ -238,31 +238,104 @@ mod tests {
         stack.solve().unwrap()
     }
 
-    // The lecture prints its results truncated to the digits shown, so each check allows one
-    // unit of the last printed digit.
+    // The lecture's figures, recomputed here from its equation alone (neither `LectureModel`
+    // nor this solver is used for the expected values). Conventions, the lecture's and
+    // `LectureModel`'s alike: every bulk at ground; an off device has its gate at 0 V, so
+    // Vgs = −(its source node); Vds = its drain node − its source node (the bottom device's Vds
+    // is Vx); Vsb = its source node (the upper device's Vsb is Vx); no drain term
+    // (1 − e^(−Vds/vT)) and no source/drain swap; the DIBL term is taken against the rail
+    // Vdd = 1 V even where the stack's top sits at 0.7 V (state 100). All exponents are then
+    // linear in the node voltages, so "equal current in every device" is a linear system with
+    // a closed form. Currents are in units of Ioff.
+    const ETA: f64 = 0.1;
+    const KGAMMA: f64 = 0.066;
+    const S: f64 = 0.1;
+    const VDD: f64 = 1.0;
+
+    /// The lecture's equation, `Isub/Ioff = 10^((Vgs + η(Vds − Vdd) − kγ·Vsb)/S)`.
+    fn lecture_isub(vgs: f64, vds: f64, vsb: f64) -> f64 {
+        10f64.powf((vgs + ETA * (vds - VDD) - KGAMMA * vsb) / S)
+    }
+
+    /// Currents of off devices (gates at 0 V) in series from ground up to `top`, at internal
+    /// nodes `nodes` (bottom first), by the lecture's equation.
+    fn lecture_currents(nodes: &[f64], top: f64) -> Vec<f64> {
+        let v: Vec<f64> = std::iter::once(0.0).chain(nodes.iter().copied()).chain(std::iter::once(top)).collect();
+        v.windows(2).map(|w| lecture_isub(-w[0], w[1] - w[0], w[0])).collect()
+    }
+
+    /// Two off devices under a rail at `top`. Bottom exponent η(Vx − Vdd), top exponent
+    /// −Vx + η(top − Vx − Vdd) − kγ·Vx; equal: Vx = η·top / (1 + 2η + kγ). Returns (Vx, I).
+    fn two_stack_closed_form(top: f64) -> (f64, f64) {
+        let vx = ETA * top / (1.0 + 2.0 * ETA + KGAMMA);
+        (vx, lecture_isub(0.0, vx, 0.0))
+    }
+
+    /// Three off devices under 1 V, nodes Vy (bottom) and Vx. Bottom = middle:
+    /// a·Vy − η·Vx = 0; bottom = top: η·Vy + b·Vx = η, with a = 1 + 2η + kγ, b = 1 + η + kγ.
+    /// So Vx = ηa / (ab + η²), Vy = η² / (ab + η²). Returns (Vy, Vx, I).
+    fn three_stack_closed_form() -> (f64, f64, f64) {
+        let (a, b) = (1.0 + 2.0 * ETA + KGAMMA, 1.0 + ETA + KGAMMA);
+        let det = a * b + ETA * ETA;
+        let (vx, vy) = (ETA * a / det, ETA * ETA / det);
+        (vy, vx, lecture_isub(0.0, vy, 0.0))
+    }
+
+    /// The closed form is a solution: every device carries the same current by the equation.
+    fn assert_equal_currents(nodes: &[f64], top: f64) {
+        let i = lecture_currents(nodes, top);
+        assert!(i.iter().all(|x| (x / i[0] - 1.0).abs() < 1e-12), "currents {i:?} at nodes {nodes:?}");
+    }
+
+    /// The lecture prints its figures to the digits shown (some cut, some rounded): each is
+    /// within one unit of its last printed digit of the exact value.
+    fn assert_printed(what: &str, exact: f64, printed: f64, unit: f64) {
+        assert!((exact - printed).abs() < unit, "{what}: recomputed {exact}, the lecture prints {printed}");
+    }
+
+    /// The solver against the recomputed value: nodes to 1e-8 V, currents to 1e-6 (the
+    /// solver stops at a relative KCL error of 1e-7).
+    fn assert_solved(what: &str, solved: f64, exact: f64, tol: f64) {
+        assert!((solved - exact).abs() < tol, "{what}: solver {solved}, recomputed {exact}");
+    }
+
     #[test]
     fn two_stack_matches_the_lecture() {
-        let s = solve_off(2, 1.0);
-        assert!((s.nodes[0] - 0.0789).abs() < 1e-4, "Vx = {}", s.nodes[0]);
-        assert!((s.supply - 0.1199).abs() < 1e-4, "I = {}", s.supply);
+        let (vx, i) = two_stack_closed_form(VDD);
+        assert_equal_currents(&[vx], VDD);
+        assert_printed("Vx", vx, 0.0789, 1e-4);
+        assert_printed("I", i, 0.1199, 1e-4);
+        let s = solve_off(2, VDD);
+        assert_solved("Vx", s.nodes[0], vx, 1e-8);
+        assert_solved("I", s.supply, i, 1e-6 * i);
         assert!((s.supply - s.source_rail).abs() < 1e-9 * s.supply);
     }
 
     #[test]
     fn three_stack_matches_the_lecture() {
-        let s = solve_off(3, 1.0);
+        let (vy, vx, i) = three_stack_closed_form();
+        assert_equal_currents(&[vy, vx], VDD);
+        assert_printed("Vy", vy, 0.00673, 1e-5);
+        assert_printed("Vx", vx, 0.0851, 1e-4);
+        assert_printed("I", i, 0.101, 1e-3);
+        let s = solve_off(3, VDD);
         // nodes are bottom first: Vy next to ground, Vx under the top device
-        assert!((s.nodes[0] - 0.00673).abs() < 1e-5, "Vy = {}", s.nodes[0]);
-        assert!((s.nodes[1] - 0.0851).abs() < 1e-4, "Vx = {}", s.nodes[1]);
-        assert!((s.supply - 0.101).abs() < 1e-3, "I = {}", s.supply);
+        assert_solved("Vy", s.nodes[0], vy, 1e-8);
+        assert_solved("Vx", s.nodes[1], vx, 1e-8);
+        assert_solved("I", s.supply, i, 1e-6 * i);
     }
 
     #[test]
     fn nand3_state_100_matches_the_lecture() {
         // top input on: the upper node sits at Vdd − Vt = 0.7 V and two off devices remain
-        let s = solve_off(2, 1.0 - 0.3);
-        assert!((s.nodes[0] - 0.0553).abs() < 1e-4, "Vx = {}", s.nodes[0]);
-        assert!((s.supply - 0.1135).abs() < 1e-4, "I = {}", s.supply);
+        let top = VDD - 0.3;
+        let (vx, i) = two_stack_closed_form(top);
+        assert_equal_currents(&[vx], top);
+        assert_printed("Vx", vx, 0.0553, 1e-4);
+        assert_printed("I", i, 0.1135, 1e-4);
+        let s = solve_off(2, top);
+        assert_solved("Vx", s.nodes[0], vx, 1e-8);
+        assert_solved("I", s.supply, i, 1e-6 * i);
     }
 
     /// A drain-term channel whose gate, when high, injects a fixed gate current that leaves
