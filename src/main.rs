@@ -538,13 +538,16 @@ one ngspice process per flavour × corner (both types, all temperatures), one op
     )
 }
 
-fn run(cli: Cli) -> Result<()> {
+/// Runs a command; returns its exit status (0, or 2 for values out of tolerance and 3 for
+/// simulator failures, printed before).
+fn run(cli: Cli) -> Result<i32> {
     let started = Instant::now();
+    let mut status = 0;
     match cli.command {
         Command::Catalogue { json } => {
             let cells = catalogue(&Kit::from_env()?, &Flavour::ALL)?;
             if json {
-                return print_json(&cells);
+                return print_json(&cells).map(|()| 0);
             }
             for c in &cells {
                 let pins: Vec<String> = c.pins.iter().map(|p| format!("{}:{}", p.name, p.direction)).collect();
@@ -560,7 +563,7 @@ fn run(cli: Cli) -> Result<()> {
                 tables.extend(sweep_devices_spec(&kit, f, c, &spec, &cache)?);
             }
             if json {
-                return print_json(&tables);
+                return print_json(&tables).map(|()| 0);
             }
             for t in &tables {
                 println!("{} {}-type {}: {} bias points, temperatures {:?} C", t.flavour, t.mos, t.corner, t.points.len(), t.temps());
@@ -577,7 +580,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             if json {
                 let all: Vec<_> = devices.iter().map(|d| (d.flavour, d.corner, d.mos, &d.fits)).collect();
-                return print_json(&all);
+                return print_json(&all).map(|()| 0);
             }
             println!("flavour type corner  T(C)   Ioff(A)     eta     kgamma   S(mV/dec) rms-log10 | drain-term: Ioff  eta  S  rms");
             for d in &devices {
@@ -614,7 +617,8 @@ fn run(cli: Cli) -> Result<()> {
                 return print_json(&serde_json::json!({
                     "stack": spec.describe(), "temp": temp, "ngspice": op, "lecture": lecture, "drain_term_components": component,
                     "fit_temps": FIT_TEMPS, "held_out": HELD_OUT.contains(&temp),
-                }));
+                }))
+                .map(|()| 0);
             }
             let r = op.i_supply_kcl;
             println!("{} at {temp} C (models fitted at {FIT_TEMPS:?} C)", spec.describe());
@@ -645,9 +649,23 @@ fn run(cli: Cli) -> Result<()> {
                 write_atomic(&svg_path, stack_model::svg(cases)).with_context(|| format!("writing {}", svg_path.display()))?;
             }
             if json {
-                return print_json(cases);
+                print_json(cases)?;
+            } else {
+                summarise_stacks(cases, &run.failures);
             }
-            summarise_stacks(cases, &run.failures);
+            for c in run.beyond_bound() {
+                eprintln!(
+                    "beyond the {:.0} % bound: {} {}-type {} [{}] at {} C: {:+.2} %",
+                    100.0 * jleak::stack::proof::BOUND,
+                    c.flavour,
+                    c.mos,
+                    c.corner,
+                    c.gates,
+                    c.temp,
+                    100.0 * c.component_error()
+                );
+            }
+            status = run.exit_code();
         }
         Command::Liberty { flavour, corner, lib, out, timing: with_timing } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -673,8 +691,9 @@ fn run(cli: Cli) -> Result<()> {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
-            let text = jleak::solver::report::prove_and_report(&kit, &cache, &cells, &corner, &temps, &plot, report.as_deref())?;
+            let (text, code) = jleak::solver::report::prove_and_report(&kit, &cache, &cells, &corner, &temps, &plot, report.as_deref())?;
             println!("{text}");
+            status = code;
         }
         Command::BenchSolver { cell, flavour, corner, temp } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -827,6 +846,7 @@ fn run(cli: Cli) -> Result<()> {
                 Some(path) => write_atomic(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => println!("{text}"),
             }
+            status = components::exit_code(&failed);
         }
         Command::KitCompare { flavour, cell, out, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
@@ -886,7 +906,7 @@ fn run(cli: Cli) -> Result<()> {
         }
     }
     eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
-    Ok(())
+    Ok(status)
 }
 
 fn summarise_stacks(cases: &[jleak::stack::proof::StackComparison], failures: &[String]) {
@@ -914,8 +934,11 @@ fn summarise_stacks(cases: &[jleak::stack::proof::StackComparison], failures: &[
 }
 
 fn main() {
-    if let Err(e) = run(Cli::parse()) {
-        eprintln!("error: {e:#}");
-        std::process::exit(1);
+    match run(Cli::parse()) {
+        Ok(status) => std::process::exit(status),
+        Err(e) => {
+            eprintln!("error: {e:#}");
+            std::process::exit(1);
+        }
     }
 }

@@ -49,6 +49,25 @@ pub struct ProofRun {
     pub failures: Vec<String>,
 }
 
+impl ProofRun {
+    /// States whose error is beyond [`BOUND`] (NaN counts as beyond).
+    pub fn beyond_bound(&self) -> Vec<&StateCase> {
+        self.cases.iter().filter(|c| c.error().is_nan() || c.error().abs() > BOUND).collect()
+    }
+
+    /// Exit status of `jleak prove-solver`, as `jleak validate` has it: 3 when a job or state
+    /// failed (ngspice or the own solver), 2 when a state is beyond the bound, else 0.
+    pub fn exit_code(&self) -> i32 {
+        if !self.failures.is_empty() {
+            3
+        } else if !self.beyond_bound().is_empty() {
+            2
+        } else {
+            0
+        }
+    }
+}
+
 /// Compares every state of one cell at one corner and temperature.
 pub fn compare_job(cache: &Cache, job: &LeakageJob) -> ProofRun {
     let mut run = ProofRun::default();
@@ -119,4 +138,32 @@ pub fn prove(kit: &Kit, cache: &Cache, cells: &[CellInfo], corners: &[Corner], t
         all.failures.extend(r.failures);
     }
     Ok(all)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(own: f64, ngspice: f64) -> StateCase {
+        StateCase {
+            cell: "DFFHQNx1_ASAP7_75t_R".into(),
+            flavour: Flavour::R,
+            corner: Corner::SS,
+            temp: HELD_OUT[1],
+            state: "CLK=0 D=0 QN=1".into(),
+            own,
+            ngspice,
+            ngspice_by: SettledBy::OperatingPoint,
+            settle_time: 1e-9,
+        }
+    }
+
+    #[test]
+    fn exit_code_names_failures_and_states_beyond_the_bound() {
+        let run = |cases, failures: &[&str]| ProofRun { cases, failures: failures.iter().map(|f| f.to_string()).collect() };
+        assert_eq!(run(vec![case(1.04e-9, 1e-9), case(0.96e-9, 1e-9)], &[]).exit_code(), 0);
+        assert_eq!(run(vec![case(1.04e-9, 1e-9), case(1.06e-9, 1e-9)], &[]).exit_code(), 2);
+        assert_eq!(run(vec![case(f64::NAN, 1e-9)], &[]).exit_code(), 2);
+        assert_eq!(run(vec![case(1.5e-9, 1e-9)], &["DFFHQNx1 SS 125 C: ngspice: no operating point"]).exit_code(), 3);
+    }
 }

@@ -16,23 +16,33 @@ use crate::report::stats::{median_abs, worst};
 use crate::spice::Cache;
 
 /// Runs the proof over cells × corners × temps; with `report`, writes it (and the SVGs beside
-/// it). Returns a summary line.
-pub fn prove_and_report(kit: &Kit, cache: &Cache, cells: &[CellInfo], corners: &[Corner], temps: &[f64], plots: &[String], report: Option<&Path>) -> Result<String> {
+/// it). Returns the summary (a line, then every failure and every state beyond the bound) and
+/// the exit status ([`ProofRun::exit_code`](super::proof::ProofRun::exit_code)).
+pub fn prove_and_report(kit: &Kit, cache: &Cache, cells: &[CellInfo], corners: &[Corner], temps: &[f64], plots: &[String], report: Option<&Path>) -> Result<(String, i32)> {
     if let Some(t) = temps.iter().find(|t| TABLE_TEMPS.contains(t)) {
         bail!("{t} C is a table temperature; the proof is at temperatures the tables never saw (e.g. {HELD_OUT:?})");
     }
     let started = std::time::Instant::now();
     let run = prove(kit, cache, cells, corners, temps)?;
     let e: Vec<f64> = run.cases.iter().map(|c| c.error()).collect();
-    let summary = format!(
-        "{} states: median |error| {:.2} %, worst {:+.2} %, {} beyond 5 %, {} failed",
+    let beyond = run.beyond_bound();
+    let mut summary = format!(
+        "{} states: median |error| {:.2} %, worst {:+.2} %, {} beyond {:.0} %, {} failed",
         run.cases.len(),
         100.0 * median_abs(&e),
         100.0 * worst(&e),
-        e.iter().filter(|x| x.abs() > super::proof::BOUND).count(),
+        beyond.len(),
+        100.0 * super::proof::BOUND,
         run.failures.len()
     );
-    let Some(path) = report else { return Ok(summary) };
+    for c in &beyond {
+        summary += &format!("\nbeyond the bound: {} {} {} C, {}: {:+.2} %", c.cell, c.corner, c.temp, c.state, 100.0 * c.error());
+    }
+    for f in &run.failures {
+        summary += &format!("\nfailed: {f}");
+    }
+    let status = run.exit_code();
+    let Some(path) = report else { return Ok((summary, status)) };
     let dir = path.parent().unwrap_or(Path::new("."));
     let stem = path.file_stem().and_then(|s| s.to_str()).unwrap_or("solver");
     let svg_name = format!("{stem}.svg");
@@ -84,5 +94,5 @@ pub fn prove_and_report(kit: &Kit, cache: &Cache, cells: &[CellInfo], corners: &
         corners
     );
     std::fs::write(path, render(&run, &svg_name, &figures, &note)).with_context(|| format!("writing {}", path.display()))?;
-    Ok(summary)
+    Ok((summary, status))
 }

@@ -21,6 +21,8 @@ use crate::stack::solver::Stack;
 pub const FIT_TEMPS: [f64; 6] = [-40.0, 25.0, 50.0, 75.0, 100.0, 150.0];
 /// Temperatures no fit sees; the proof's bound applies there.
 pub const HELD_OUT: [f64; 2] = [0.0, 125.0];
+/// Worst |error| of the drain-term + components model allowed at [`HELD_OUT`] temperatures.
+pub const BOUND: f64 = 0.05;
 
 /// Fitted models of one device type, flavour and corner.
 pub struct FittedDevice {
@@ -150,6 +152,26 @@ pub struct ProofRun {
     pub failures: Vec<String>,
 }
 
+impl ProofRun {
+    /// Held-out cases whose drain-term + components error is beyond [`BOUND`] (NaN counts as
+    /// beyond).
+    pub fn beyond_bound(&self) -> Vec<&StackComparison> {
+        self.cases.iter().filter(|c| c.held_out && (c.component_error().is_nan() || c.component_error().abs() > BOUND)).collect()
+    }
+
+    /// Exit status of `jleak prove-stacks`, as `jleak validate` has it: 3 when a stack failed
+    /// (ngspice or the model solver), 2 when a held-out case is beyond the bound, else 0.
+    pub fn exit_code(&self) -> i32 {
+        if !self.failures.is_empty() {
+            3
+        } else if !self.beyond_bound().is_empty() {
+            2
+        } else {
+            0
+        }
+    }
+}
+
 /// Runs every stack of depth 2..=4 and every pattern for one fitted device, at all `temps`.
 /// A failed fit is an error; a failed stack (ngspice or solver) is listed in the run.
 pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64]) -> Result<ProofRun> {
@@ -199,6 +221,44 @@ pub fn compare_device(kit: &Kit, cache: &Cache, dev: &FittedDevice, temps: &[f64
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn case(held_out: bool, reference: f64, component: f64) -> StackComparison {
+        StackComparison {
+            flavour: Flavour::R,
+            corner: Corner::TT,
+            mos: MosType::N,
+            depth: 2,
+            gates: "off,off".into(),
+            temp: if held_out { HELD_OUT[0] } else { FIT_TEMPS[0] },
+            held_out,
+            ngspice: StackOp {
+                temp: 0.0,
+                i_supply: reference,
+                i_supply_kcl: reference,
+                i_source: -reference,
+                i_bulk: 0.0,
+                i_gate: 0.0,
+                i_gates: vec![0.0; 2],
+                nodes: vec![0.05],
+                how: String::new(),
+            },
+            lecture: 2.0 * reference,
+            component,
+        }
+    }
+
+    #[test]
+    fn exit_code_names_failures_and_cases_beyond_the_bound() {
+        let run = |cases, failures: &[&str]| ProofRun { cases, failures: failures.iter().map(|f| f.to_string()).collect() };
+        // within the bound at held-out temperatures; beyond it only where no bound applies
+        assert_eq!(run(vec![case(true, 1e-9, 1.04e-9), case(false, 1e-9, 2e-9)], &[]).exit_code(), 0);
+        // one held-out case beyond 5 %, or with no number at all
+        assert_eq!(run(vec![case(true, 1e-9, 1.04e-9), case(true, 1e-9, 0.94e-9)], &[]).exit_code(), 2);
+        assert_eq!(run(vec![case(true, 1e-9, f64::NAN)], &[]).exit_code(), 2);
+        // a stack that failed outranks values out of tolerance
+        assert_eq!(run(vec![case(true, 1e-9, 2e-9)], &["ngspice: no operating point"]).exit_code(), 3);
+        assert_eq!(run(Vec::new(), &["model solver: did not converge"]).exit_code(), 3);
+    }
 
     #[test]
     fn patterns_cover_all_off_and_single_on_devices() {
