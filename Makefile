@@ -112,11 +112,15 @@ timing-sample: build
 # The timing validator on the sample (reports/timing-validation.md): delay arcs at 12 off-grid
 # points per arc and direction, the same arcs at grid points, and the timed path in OpenSTA
 # (SPEF, SDF written and read back) against ngspice. Each step runs even if one before it
-# finds values out of tolerance (exit 2).
+# fails; the recipe then exits with the highest status of the three (2: values out of
+# tolerance, 3: a simulator failure, 1: an error), which make names in its "Error N" line
+# (make itself exits 2 on any failed recipe).
 validate-timing: build
-	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 12
-	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 4 --on-grid
-	$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --path --sdf out/path_design.sdf
+	worst=0; step() { "$$@"; local s=$$?; if (( s > worst )); then worst=$$s; fi; }; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 12; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 4 --on-grid; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --path --sdf out/path_design.sdf; \
+	exit $$worst
 
 # Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1, DHLx1 and ICGx1:
 # leakage in active and sleep mode, retention, clock-to-output delay (out/variants/*.json), their
