@@ -159,6 +159,12 @@ BENCH_FLAGS   ?=
 bench: build
 	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --flavour R --pvt $(BENCH_PVT) --sizes $(BENCH_SIZES) $(BENCH_FLAGS)
 
+# The device sweep of R at TT, coarse and full, cold (empty private cache) and warm: wall time,
+# ngspice processes, warm/cold ratio and cache entry size per bias point (examples/bench_sweep.rs).
+.PHONY: bench-sweep
+bench-sweep:
+	$(CARGO) run --release --locked --example bench_sweep
+
 # The whole product cold (empty private cache) and warm: 7 cells x R, L, SL (21 cell-flavours)
 # x the 9 corners (reports/performance.md; 47 min on 8 cores).
 PRODUCT_PVT := SS_M40C,SS_125C,SS_150C,FF_M40C,FF_125C,FF_150C,TT_25C,FF_0C,SS_100C

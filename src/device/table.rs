@@ -482,32 +482,4 @@ mod tests {
         sweep_devices_with_card(&k, &card, Flavour::R, Corner::TT, &spec, &cache).unwrap();
         assert_eq!(cache.runs(), runs + 1, "a changed model card must miss the cache");
     }
-
-    /// The product sweep, cold: `cargo test --release -- --ignored full_sweep --nocapture`
-    /// prints its run time and cache entry size.
-    #[test]
-    #[ignore]
-    fn full_sweep_time_and_size() {
-        let k = kit();
-        let dir = tempfile::tempdir().unwrap();
-        let cache = Cache::at(dir.path()).unwrap();
-        for spec in [SweepSpec::coarse(), SweepSpec::full()] {
-            let t0 = std::time::Instant::now();
-            let [n, _p] = sweep_devices_spec(&k, Flavour::R, Corner::TT, &spec, &cache).unwrap();
-            let cold = t0.elapsed();
-            let t1 = std::time::Instant::now();
-            sweep_devices_spec(&k, Flavour::R, Corner::TT, &spec, &cache).unwrap();
-            let warm = t1.elapsed();
-            let deck = sweep_deck(&k, &k.model_card(Corner::TT).unwrap(), Flavour::R, Corner::TT, &spec).unwrap();
-            let size = cache.entry_size(&deck).unwrap().unwrap();
-            println!(
-                "{} points/type: cold {:.2} s (ngspice + parse), warm {:.2} s, cache entry {:.2} MB",
-                spec.points(),
-                cold.as_secs_f64(),
-                warm.as_secs_f64(),
-                size as f64 / 1e6
-            );
-            assert_eq!(n.points.len(), spec.points());
-        }
-    }
 }
