@@ -252,8 +252,17 @@ fn feed(src: &Sources, kind: usize, base: &str, data: &[u8], tally: &mut Tally) 
 
 #[test]
 fn readers_never_panic_on_mutated_kit_files() {
-    let env = |k: &str, d: u64| std::env::var(k).ok().and_then(|v| v.parse().ok()).unwrap_or(d);
+    // a variable that is set must be a number, and it says so in the output
+    let env = |k: &str, d: u64| match std::env::var(k) {
+        Ok(v) => {
+            let n = v.parse().unwrap_or_else(|_| panic!("{k}={v:?} is not a whole number"));
+            println!("{k}={n} from the environment (default {d})");
+            n
+        }
+        Err(_) => d,
+    };
     let (cases, seed) = (env("JLEAK_FUZZ_CASES", 3000) as usize, env("JLEAK_FUZZ_SEED", 2026));
+    assert!(cases > 0, "JLEAK_FUZZ_CASES=0 would feed the readers no input: nothing would be checked");
     let src = Sources::read();
     let mut rng = Rng(seed);
     let mut tally = Tally::default();

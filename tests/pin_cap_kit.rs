@@ -34,9 +34,13 @@ fn r_tt_pin_caps_track_the_kit() {
     let lib = read_liberty(kit.seq_liberty(Flavour::R, Corner::TT).unwrap()).unwrap();
     let unit = farads_per_unit(lib.header.capacitive_load_unit.as_ref().expect("kit Liberty has a capacitive_load_unit")).unwrap();
     let cells = catalogue(&kit, &[Flavour::R]).unwrap();
-    let bases: Vec<String> = std::env::var("PIN_CAP_CELLS")
-        .map(|v| v.split(',').map(str::to_string).collect())
-        .unwrap_or_else(|_| vec!["DFFHQNx1".into(), "DHLx1".into(), "ICGx1".into()]);
+    let bases: Vec<String> = match std::env::var("PIN_CAP_CELLS") {
+        Ok(v) => {
+            println!("cells from PIN_CAP_CELLS={v} (default DFFHQNx1,DHLx1,ICGx1)");
+            v.split(',').map(str::to_string).collect()
+        }
+        Err(_) => vec!["DFFHQNx1".into(), "DHLx1".into(), "ICGx1".into()],
+    };
     println!("capacitances in fF (kit capacitive_load_unit = {unit:e} F); R TT 25 C Vdd={vdd} V");
     println!(
         "{:<22} {:<7} {:>7} {:>7} {:>7} | {:>7} {:>7} {:>7} | {:>6} {:>6} {:>6} | {:>6} {:>6} {:>6} | worst state",

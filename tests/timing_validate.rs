@@ -35,7 +35,13 @@ fn manifest() -> PathBuf {
 }
 
 fn sample() -> PathBuf {
-    std::env::var_os("JLEAK_TIMING_SAMPLE").map_or_else(|| manifest().join("tests/cases/timing_sample.lib"), PathBuf::from)
+    match std::env::var_os("JLEAK_TIMING_SAMPLE") {
+        Some(p) => {
+            println!("sample from JLEAK_TIMING_SAMPLE={} (default tests/cases/timing_sample.lib)", p.to_string_lossy());
+            PathBuf::from(p)
+        }
+        None => manifest().join("tests/cases/timing_sample.lib"),
+    }
 }
 
 fn kit() -> Kit {
