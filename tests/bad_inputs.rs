@@ -216,9 +216,13 @@ fn missing_kit_variables_are_named() {
     let mut c = kit.jleak(&[]);
     c.env_remove("FLOW_HOME");
     has(&kit.fails(c), &["$FLOW_HOME is not set"]);
+    // variables that point at a kit that is not there (the made-up name `nokit`)
     let mut c = kit.jleak(&[]);
-    c.env("FLOW_HOME", kit.dir.path().join("nowhere"));
-    has(&kit.fails(c), &["$FLOW_HOME/platforms/asap7/lib/NLDM", "does not exist"]);
+    c.env("FLOW_HOME", kit.dir.path().join("nokit"));
+    has(&kit.fails(c), &["$FLOW_HOME/platforms/asap7/lib/NLDM", "nokit", "does not exist"]);
+    let mut c = kit.jleak(&[]);
+    c.env("PDK_ROOT", kit.dir.path().join("nokit"));
+    has(&kit.fails(c), &["$PDK_ROOT/asap7", "nokit", "does not exist"]);
 }
 
 /// `$PATH` without the folder that holds ngspice, with `extra` in front.
