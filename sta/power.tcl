@@ -1,5 +1,5 @@
 # Leakage of sta/seq_design.v under forced logic values (Recipe A of
-# /work/shared/notes/opensta-yosys-liberty.md): every input port and every sequential output pin
+# ../shared/notes/opensta-yosys-liberty.md): every input port and every sequential output pin
 # is set with set_case_analysis, so each instance evaluates exactly one `when` of its library.
 #
 #   JLEAK_LIB=<merged .lib> JLEAK_CASES=<cases.tcl> sta -no_init -no_splash -exit sta/power.tcl

@@ -1,5 +1,5 @@
 //! The written Liberty in the tools that will consume it (see
-//! /work/shared/notes/opensta-yosys-liberty.md):
+//! ../shared/notes/opensta-yosys-liberty.md):
 //!
 //! - OpenSTA reads every written file (per-cell and merged) with no Warning or Error
 //!   (`sta/read_liberty.tcl`);

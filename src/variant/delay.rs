@@ -7,7 +7,7 @@
 //!
 //! The decks run on the schematic (CDL) netlists the variants are derived from: they carry no
 //! wiring or diffusion capacitance, so absolute delays are fast (25-45 % at small loads, see
-//! /work/shared/notes/ngspice-asap7.md); the comparison variant against original is on the
+//! ../shared/notes/ngspice-asap7.md); the comparison variant against original is on the
 //! same footing.
 
 use anyhow::{bail, Context, Result};

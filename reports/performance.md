@@ -125,9 +125,9 @@ What changed (branch `speed`):
    cold pass's Liberty (to compare builds), `--flavour R,L,SL` takes several flavours,
    `--no-forgetting` skips the third pass, which pays every failed run again (3 072 s of wall
    time in the before run at FF -40 C below; `make bench BENCH_FLAGS=--no-forgetting`).
-4. Failed runs whose outcome the cache remembers no longer leave their run folder in
-   `/tmp/jleak-spice` (8 000 folders, 250 MB there when looked at): the remembered outcome
-   holds ngspice's output and files, and the message names it (runs not remembered, such as
+4. Failed runs whose outcome the cache remembers no longer leave their run folder in `jleak-spice`
+   under the system's temporary folder (8 000 folders, 250 MB there when looked at): the remembered
+   outcome holds ngspice's output and files, and the message names it (runs not remembered, such as
    those stopped by the wall-time limit under load, still keep theirs). In the settle error a
    single state's operating-point ladder is quoted once, not twice (its "together" and "alone"
    parts were the same ladder, the second served from the cache).
@@ -192,7 +192,7 @@ state and `cell_leakage_power`, pin `capacitance`, `rise_capacitance`, `fall_cap
 | R, FF -40 C, 7 cells, pin capacitance (final decks, cell by cell) | | | 38 (rise and fall of 19 pins) | 0.000 % (identical at Liberty's 6 digits) |
 
 With 5 ps (not taken) the largest changes were 0.024 % at SS 150 C and 1.16 % at FF -40 C.
-Tests (with `JLEAK_CACHE=/work/jleak-cache`): the 145 unit tests, `pin_cap_kit` (cross-check
+Tests (`JLEAK_CACHE` on a shared cache folder): the 145 unit tests, `pin_cap_kit` (cross-check
 decks unchanged; worst error against the kit 3.7 % as before), `validate_sample` (the written
 Liberty replayed in ngspice), `validate_faults`, `sta_liberty`, `interrupted_flow` and
 `variants_sample` pass.
