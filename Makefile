@@ -123,11 +123,15 @@ timing-sample: build
 # The timing validator on the sample (reports/timing-validation.md): delay arcs at 12 off-grid
 # points per arc and direction, the same arcs at grid points, and the timed path in OpenSTA
 # (SPEF, SDF written and read back) against ngspice. Each step runs even if one before it
-# finds values out of tolerance (exit 2).
+# fails; the recipe then exits with the highest status of the three (2: values out of
+# tolerance, 3: a simulator failure, 1: an error), which make names in its "Error N" line
+# (make itself exits 2 on any failed recipe).
 validate-timing: build
-	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 12
-	-$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 4 --on-grid
-	$(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --path --sdf out/path_design.sdf
+	worst=0; step() { "$$@"; local s=$$?; if (( s > worst )); then worst=$$s; fi; }; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 12; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --timing --table --points 4 --on-grid; \
+	step $(JLEAK) validate $(TIMING_SAMPLE) --corner SS --temp 150 --path --sdf out/path_design.sdf; \
+	exit $$worst
 
 # Stack-forcing variants (split footer, delay-aware split, sleepy keeper) of DFFHQNx1, DHLx1 and ICGx1:
 # leakage in active and sleep mode, retention, clock-to-output delay (out/variants/*.json), their
@@ -165,6 +169,12 @@ BENCH_SIZES   ?= 1,3,7
 BENCH_FLAGS   ?=
 bench: build
 	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --flavour R --pvt $(BENCH_PVT) --sizes $(BENCH_SIZES) $(BENCH_FLAGS)
+
+# The device sweep of R at TT, coarse and full, cold (empty private cache) and warm: wall time,
+# ngspice processes, warm/cold ratio and cache entry size per bias point (examples/bench_sweep.rs).
+.PHONY: bench-sweep
+bench-sweep:
+	$(CARGO) run --release --locked --example bench_sweep
 
 # The whole product cold (empty private cache) and warm: 7 cells x R, L, SL (21 cell-flavours)
 # x the 9 corners (reports/performance.md; 47 min on 8 cores).
