@@ -651,18 +651,7 @@ fn run(cli: Cli) -> Result<i32> {
             } else {
                 summarise_stacks(cases, &run.failures);
             }
-            for c in run.beyond_bound() {
-                eprintln!(
-                    "beyond the {:.0} % bound: {} {}-type {} [{}] at {} C: {:+.2} %",
-                    100.0 * jleak::stack::proof::BOUND,
-                    c.flavour,
-                    c.mos,
-                    c.corner,
-                    c.gates,
-                    c.temp,
-                    100.0 * c.component_error()
-                );
-            }
+            print_beyond_bound(&run);
             status = run.exit_code();
         }
         Command::Liberty { flavour, corner, lib, out, timing: with_timing } => {
@@ -900,10 +889,30 @@ fn run(cli: Cli) -> Result<i32> {
             summarise_stacks(&run.cases, &run.failures);
             println!("wrote {} and {}", fit_md.display(), md.display());
             liberty(&kit, &cache, &lib, &sel.flavour, &sel.corner, &out)?;
+            // the Liberty is written either way; a stack proof that failed or missed its bound
+            // makes the flow's status non-zero (2 beyond the bound, 3 a failed run)
+            status = run.exit_code();
+            print_beyond_bound(&run);
         }
     }
     eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
     Ok(status)
+}
+
+/// Every held-out stack beyond the stack model's bound, one line each.
+fn print_beyond_bound(run: &jleak::stack::proof::ProofRun) {
+    for c in run.beyond_bound() {
+        eprintln!(
+            "beyond the {:.0} % bound: {} {}-type {} [{}] at {} C: {:+.2} %",
+            100.0 * jleak::stack::proof::BOUND,
+            c.flavour,
+            c.mos,
+            c.corner,
+            c.gates,
+            c.temp,
+            100.0 * c.component_error()
+        );
+    }
 }
 
 fn summarise_stacks(cases: &[jleak::stack::proof::StackComparison], failures: &[String]) {

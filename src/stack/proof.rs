@@ -22,7 +22,7 @@ pub const FIT_TEMPS: [f64; 6] = [-40.0, 25.0, 50.0, 75.0, 100.0, 150.0];
 /// Temperatures no fit sees; the proof's bound applies there.
 pub const HELD_OUT: [f64; 2] = [0.0, 125.0];
 /// Worst |error| of the drain-term + components model allowed at [`HELD_OUT`] temperatures.
-pub const BOUND: f64 = 0.05;
+pub const BOUND: f64 = crate::spec::TRANSISTOR_WORST;
 
 /// Fitted models of one device type, flavour and corner.
 pub struct FittedDevice {

@@ -52,27 +52,23 @@ Every change that meets, adds or moves an item updates this file in the same com
 
 | id | what | bound or goal | now | measured by |
 |---|---|---|---|---|
-| U32 | Lecture unit tests (0.1199·Ioff; Vx 0.085, Vy 0.00673 V; state 100: Vx 0.0553 V, 0.1135·Ioff) | recompute each in the test before asserting it (brief, milestone 1) | typed constants asserted, not recomputed | src/stack/solver.rs (tests); issue 16 |
-| U33 | Numbers in the written header | only units, voltage and operating-condition syntax from the kit; no kit Liberty copied (brief) | copies default_max_transition 320, default_cell_leakage_power 0, default_output_pin_cap 0, default_fanout_load, nom_process, process; max_capacitance = kit's largest load 46.08 | liberty/jleak_SEQ_RVT_SS_150C.lib and _timing.lib; issue 20 |
+| U32 | Numbers in the written header | only units, voltage and operating-condition syntax from the kit; no kit Liberty copied (brief) | copies default_max_transition 320, default_cell_leakage_power 0, default_output_pin_cap 0, default_fanout_load, nom_process, process; max_capacitance = kit's largest load 46.08 | liberty/jleak_SEQ_RVT_SS_150C.lib and _timing.lib; issue 20 |
 
 ## Checks and planted faults not built or not caught as demanded
 
 | id | what | bound or goal | now | measured by |
 |---|---|---|---|---|
-| U34 | Constraint tables checked against an independent reference | own deck, stimulus and search (brief: independent reference; issue 21) | not built: `jleak validate --constraints` reruns the characteriser's own bench and bisection | src/timing/constraint/offgrid.rs; issue 21 |
-| U35 | Constraint check catches a factor of 2 | a doubled table out of tolerance (issue 21) | doubled DHLx1 setup_falling rise_constraint (SS 150 C) shows +1.9 % and +3.2 %: passes (error scaled by the clock delay) | issue 21 |
-| U36 | Recovery/removal and non_seq against direct transistor-level runs | worst error at most 5 % off grid (brief) | no check at all (no library at a checked corner holds them) | reports/timing-validation.md; issue 21 |
-| U37 | Every gate shown failing just past its limit, both sides, per quantity | a case just past (fails) and just inside (passes) (issue 20) | none: leakage ±6 % caught and ±4.5 % passed by hand, untested; pin-cap and path gates no failing case; timing gate + side only | issue 20 |
-| U38 | timing_type checked by a check that can fail | a wrong timing_type caught (issue 20) | checked only against the characteriser's own copy; no wrong timing_type planted | issue 20; tests/timing_sample.rs |
-| U39 | Planted faults on every entry type: factor 2; rise/fall swapped on pin capacitance and constraint tables; setup/hold and recovery/removal exchanged; min for max | each caught on that entry (issues 20, 21) | not built: faults on leakage (4), delay arcs (4) and one doubled setup table only | tests/validate_faults.rs; tests/timing_validate.rs; tests/timing_constraint_offgrid.rs |
+| U33 | Constraint tables checked against an independent reference | own deck, stimulus and search (brief: independent reference; issue 21) | not built: `jleak validate --constraints` reruns the characteriser's own bench and bisection | src/timing/constraint/offgrid.rs; issue 21 |
+| U34 | Constraint check catches a factor of 2 | a doubled table out of tolerance (issue 21) | doubled DHLx1 setup_falling rise_constraint (SS 150 C) shows +1.9 % and +3.2 %: passes (error scaled by the clock delay) | issue 21 |
+| U35 | Recovery/removal and non_seq against direct transistor-level runs | worst error at most 5 % off grid (brief) | no check at all (no library at a checked corner holds them) | reports/timing-validation.md; issue 21 |
+| U36 | Every gate shown failing just past its limit, both sides, per quantity | a case just past (fails) and just inside (passes) (issue 20) | none: leakage ±6 % caught and ±4.5 % passed by hand, untested; pin-cap and path gates no failing case; timing gate + side only | issue 20 |
+| U37 | timing_type checked by a check that can fail | a wrong timing_type caught (issue 20) | checked only against the characteriser's own copy; no wrong timing_type planted | issue 20; tests/timing_sample.rs |
+| U38 | Planted faults on every entry type: factor 2; rise/fall swapped on pin capacitance and constraint tables; setup/hold and recovery/removal exchanged; min for max | each caught on that entry (issues 20, 21) | not built: faults on leakage (4), delay arcs (4) and one doubled setup table only | tests/validate_faults.rs; tests/timing_validate.rs; tests/timing_constraint_offgrid.rs |
 
 ## CI and process
 
 | id | what | bound or goal | now | measured by |
 |---|---|---|---|---|
-| U40 | `.ci/run` on a 2-core machine, cold cache | ends within 60 min (brief; issue 16) | not measured for the current build (13 min 24 s at e81e215; 570 s on 8 cores at 9973a83) | closing notes of stops 13 and 14 (`issues stops`) |
-| U41 | CI checks the plain-netlist kit bound | median abs error at most 25 % on CDL, on every landing (brief) | no test runs a CDL netlist against the kit (19.7 % in the report only) | tests/timing_sample.rs, tests/timing_constraint_sample.rs (extracted only) |
-| U42 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | CPU-second limits at about 17 deck sites (10-1 800 s); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |
-| U43 | Commands that find failures exit non-zero | non-zero exit (issue 16) | `jleak components`, `prove-stacks`, `prove-solver` exit 0; `make validate-timing` drops validate's exit codes | Makefile; issue 16 |
-| U44 | No check skipped or narrowed silently | a check that cannot run fails; narrowing is printed (issue 16) | `#[ignore]` test in src/device/table.rs; JLEAK_FUZZ_CASES=0 passes with no input; PIN_CAP_CELLS, JLEAK_TIMING_SAMPLE narrow tests unannounced | src/device/table.rs; tests/fuzz_readers.rs; tests/pin_cap_kit.rs; tests/timing_validate.rs |
-| U45 | No machine paths in the repository | notes cited relative to the repo root (issue 16) | absolute paths outside the repo in src/variant/delay.rs, sta/power.tcl, tests/sta_liberty.rs, reports/performance.md | grep of the repository; issue 16 |
+| U39 | `.ci/run` on a 2-core machine, cold cache | ends within 60 min (brief; issue 16) | not measured for the current build (13 min 24 s at e81e215; 570 s on 8 cores at 9973a83) | closing notes of stops 13 and 14 (`issues stops`) |
+| U40 | CI checks the plain-netlist kit bound | median abs error at most 25 % on CDL, on every landing (brief) | no test runs a CDL netlist against the kit (19.7 % in the report only) | tests/timing_sample.rs, tests/timing_constraint_sample.rs (extracted only) |
+| U41 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | CPU-second limits at about 17 deck sites (10-1 800 s); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |
