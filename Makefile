@@ -47,7 +47,7 @@ test:
 	failed=$$(grep -Eo '[0-9]+ failed' target/test.log | awk '{s+=$$1} END {print s+0}'); \
 	echo "Time per test stage (test binary):"; \
 	awk '/^ *Running /{name = ($$2 == "unittests") ? $$3 : $$2} /^ *Doc-tests /{name = "doc-tests"} /^test result:/{for (i = 1; i <= NF; i++) if ($$i == "in") t = $$(i+1); printf "  %-40s %s\n", name, t}' target/test.log; \
-	echo "$$passed passed, $$failed failed"; \
+	echo "$$passed passed, $$failed failed" | tee target/test-summary.txt; \
 	exit $$status
 
 catalogue: build
