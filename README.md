@@ -170,7 +170,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 Make targets: `make run`, `make test`, `make release` (refused while `UNMET.md` holds a row), `make sweep`, `make fit`, `make stacks`, `make liberty`, `make timing-kit`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
 SS 100 C), `make kit-compare`, `make components`, `make variants`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
-`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-product` (the whole
+`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-sweep` (the device sweep cold and warm, R TT, coarse and full grids: times, warm/cold ratio, cache bytes per point), `make bench-product` (the whole
 product, 21 cell-flavours x 9 corners, cold and warm: 47 min cold and 1.5 s warm on 8 cores) and `make fuzz` (`FUZZ_CASES=`, `FUZZ_SEED=`).
 The cache also remembers deterministic ngspice failures (`failed/`, judged again on every use),
 remembers keys by file identity (`index/`), and lets processes that share it run each deck once
