@@ -69,6 +69,5 @@ Every change that meets, adds or moves an item updates this file in the same com
 
 | id | what | bound or goal | now | measured by |
 |---|---|---|---|---|
-| U39 | `.ci/run` on a 2-core machine, cold cache | ends within 60 min (brief; issue 16) | not measured for the current build (13 min 24 s at e81e215; 570 s on 8 cores at 9973a83) | closing notes of stops 13 and 14 (`issues stops`) |
-| U40 | CI checks the plain-netlist kit bound | median abs error at most 25 % on CDL, on every landing (brief) | no test runs a CDL netlist against the kit (19.7 % in the report only) | tests/timing_sample.rs, tests/timing_constraint_sample.rs (extracted only) |
-| U41 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | CPU-second limits at about 17 deck sites (10-1 800 s); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |
+| U39 | CI checks the plain-netlist kit bound | median abs error at most 25 % on CDL, on every landing (brief) | no test runs a CDL netlist against the kit (19.7 % in the report only) | tests/timing_sample.rs, tests/timing_constraint_sample.rs (extracted only) |
+| U40 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | CPU-second limits at about 17 deck sites (10-1 800 s); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |

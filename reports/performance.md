@@ -16,6 +16,16 @@ column (CPU time of the ngspice processes, from `/proc/self/stat`) depends much 
 siblings are shared) and is the cost to extrapolate from. The tables below were measured before
 the changes described under "Profile" (same decks and CPU; the warm times are now lower). "ngspice wall" sums each process's wall time.
 
+## CI on two cores (issue 16)
+
+`.ci/run` from a fresh clone at commit 680ba4e (this issue's spec and UNMET work), cold
+ngspice cache, empty HOME (`env -i`, crates fetched into the clone's own `CARGO_HOME`), on two
+cores of this 8-core machine (`taskset -c 0,1`: `nproc` and rayon see 2): **9 min 19 s** wall
+(15 min 9 s user CPU), 240 passed, 0 failed, 343 ngspice runs cached. The bound is 60 min. The
+same script on all 8 cores at the start of the session (cab17c0): `make test` 345 s. Slowest
+test binaries on 2 cores: sta_liberty 71 s, timing_sample 61 s, stack_sample 59 s,
+timing_constraint_sample 46 s, timing_validate 41 s, validate_faults 39 s.
+
 ## The whole product measured, cold and warm (issue 8, third round)
 
 `make bench-product` (`jleak bench --flavour R,L,SL --pvt SS_M40C,SS_125C,SS_150C,FF_M40C,FF_125C,FF_150C,TT_25C,FF_0C,SS_100C
