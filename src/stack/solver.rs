@@ -299,15 +299,22 @@ mod tests {
         assert!((solved - exact).abs() < tol, "{what}: solver {solved}, recomputed {exact}");
     }
 
-    #[test]
-    fn two_stack_matches_the_lecture() {
-        let (vx, i) = two_stack_closed_form(VDD);
-        assert_equal_currents(&[vx], VDD);
-        assert_printed("Vx", vx, 0.0789, 1e-4);
-        assert_printed("I", i, 0.1199, 1e-4);
-        let s = solve_off(2, VDD);
+    /// Two off devices under `top`: the closed form, the lecture's printed (Vx, I) and the
+    /// solver. Returns the solver's solution.
+    fn check_two_stack(top: f64, printed_vx: f64, printed_i: f64) -> StackSolution {
+        let (vx, i) = two_stack_closed_form(top);
+        assert_equal_currents(&[vx], top);
+        assert_printed("Vx", vx, printed_vx, 1e-4);
+        assert_printed("I", i, printed_i, 1e-4);
+        let s = solve_off(2, top);
         assert_solved("Vx", s.nodes[0], vx, 1e-8);
         assert_solved("I", s.supply, i, 1e-6 * i);
+        s
+    }
+
+    #[test]
+    fn two_stack_matches_the_lecture() {
+        let s = check_two_stack(VDD, 0.0789, 0.1199);
         assert!((s.supply - s.source_rail).abs() < 1e-9 * s.supply);
     }
 
@@ -328,14 +335,7 @@ mod tests {
     #[test]
     fn nand3_state_100_matches_the_lecture() {
         // top input on: the upper node sits at Vdd − Vt = 0.7 V and two off devices remain
-        let top = VDD - 0.3;
-        let (vx, i) = two_stack_closed_form(top);
-        assert_equal_currents(&[vx], top);
-        assert_printed("Vx", vx, 0.0553, 1e-4);
-        assert_printed("I", i, 0.1135, 1e-4);
-        let s = solve_off(2, top);
-        assert_solved("Vx", s.nodes[0], vx, 1e-8);
-        assert_solved("I", s.supply, i, 1e-6 * i);
+        check_two_stack(VDD - 0.3, 0.0553, 0.1135);
     }
 
     /// A drain-term channel whose gate, when high, injects a fixed gate current that leaves
