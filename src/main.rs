@@ -721,7 +721,7 @@ fn run(cli: Cli) -> Result<i32> {
                 let checks = offgrid::check_library(&setup.kit, &Cache::from_env()?, &a.lib, &a.cell, pvt, NetlistKind::Extracted, a.points)?;
                 print!("{}", offgrid::summary(&checks));
                 eprintln!("{} ngspice processes, {:.1} s", ngspice_runs(), started.elapsed().as_secs_f64());
-                std::process::exit(if checks.iter().any(|c| c.error.abs() > offgrid::TOL) { 2 } else { 0 });
+                std::process::exit(jleak::report::status::exit_status(false, checks.iter().any(|c| c.error.abs() > offgrid::TOL)));
             }
             if a.timing {
                 let opts = jleak::validate::timing::TimingOptions { cells: a.cell, points: a.points, on_grid: a.on_grid };
@@ -832,7 +832,8 @@ fn run(cli: Cli) -> Result<i32> {
                 Some(path) => write_atomic(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => println!("{text}"),
             }
-            status = components::exit_code(&failed);
+            // no tolerance of its own (closure and probe-vs-op are reported): only failures count
+            status = jleak::report::status::exit_status(!failed.is_empty(), false);
         }
         Command::KitCompare { flavour, cell, out, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);

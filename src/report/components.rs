@@ -32,17 +32,6 @@ impl CellComponents {
     }
 }
 
-/// Exit status of `jleak components`, as `jleak validate` has it for simulator failures: 3 when
-/// a cell and corner could not be characterised (`failed`, each with its error), else 0. The
-/// split has no tolerance of its own; its closure and probe-vs-op columns are reported.
-pub fn exit_code(failed: &[String]) -> i32 {
-    if failed.is_empty() {
-        0
-    } else {
-        3
-    }
-}
-
 fn share(part: f64, total: f64) -> String {
     format!("{:.1} %", 100.0 * part / total)
 }
@@ -197,13 +186,3 @@ pub fn render(cells: &[CellComponents], note: &str) -> String {
     s
 }
 
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn a_cell_not_characterised_is_a_simulator_failure() {
-        assert_eq!(exit_code(&[]), 0);
-        assert_eq!(exit_code(&["SDFHx2_ASAP7_75t_R at FF_M40C: no operating point".to_string()]), 3);
-    }
-}

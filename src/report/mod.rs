@@ -5,3 +5,4 @@ pub mod stats;
 pub mod liberty;
 pub mod components;
 pub mod solver;
+pub mod status;

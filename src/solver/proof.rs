@@ -52,19 +52,13 @@ pub struct ProofRun {
 impl ProofRun {
     /// States whose error is beyond [`BOUND`] (NaN counts as beyond).
     pub fn beyond_bound(&self) -> Vec<&StateCase> {
-        self.cases.iter().filter(|c| c.error().is_nan() || c.error().abs() > BOUND).collect()
+        self.cases.iter().filter(|c| crate::report::status::beyond(c.error(), BOUND)).collect()
     }
 
     /// Exit status of `jleak prove-solver`, as `jleak validate` has it: 3 when a job or state
     /// failed (ngspice or the own solver), 2 when a state is beyond the bound, else 0.
     pub fn exit_code(&self) -> i32 {
-        if !self.failures.is_empty() {
-            3
-        } else if !self.beyond_bound().is_empty() {
-            2
-        } else {
-            0
-        }
+        crate::report::status::exit_status(!self.failures.is_empty(), !self.beyond_bound().is_empty())
     }
 }
 

@@ -156,19 +156,13 @@ impl ProofRun {
     /// Held-out cases whose drain-term + components error is beyond [`BOUND`] (NaN counts as
     /// beyond).
     pub fn beyond_bound(&self) -> Vec<&StackComparison> {
-        self.cases.iter().filter(|c| c.held_out && (c.component_error().is_nan() || c.component_error().abs() > BOUND)).collect()
+        self.cases.iter().filter(|c| c.held_out && crate::report::status::beyond(c.component_error(), BOUND)).collect()
     }
 
     /// Exit status of `jleak prove-stacks`, as `jleak validate` has it: 3 when a stack failed
     /// (ngspice or the model solver), 2 when a held-out case is beyond the bound, else 0.
     pub fn exit_code(&self) -> i32 {
-        if !self.failures.is_empty() {
-            3
-        } else if !self.beyond_bound().is_empty() {
-            2
-        } else {
-            0
-        }
+        crate::report::status::exit_status(!self.failures.is_empty(), !self.beyond_bound().is_empty())
     }
 }
 

@@ -170,13 +170,7 @@ impl Validation {
     /// Process exit code: 0 all within tolerance, 2 values out of tolerance or library
     /// problems, 3 a simulator failure (the validation is incomplete).
     pub fn exit_code(&self) -> i32 {
-        if !self.failures.is_empty() {
-            3
-        } else if !self.out_of_tolerance().is_empty() || !self.problems.is_empty() {
-            2
-        } else {
-            0
-        }
+        crate::report::status::exit_status(!self.failures.is_empty(), !self.out_of_tolerance().is_empty() || !self.problems.is_empty())
     }
 
     /// One markdown table row per cell: leakage values (count, median |error|, worst error)

@@ -424,11 +424,8 @@ pub fn summary(arrivals: &[PathArrival], sta: &StaRun) -> String {
 
 /// 0 all within tolerance and OpenSTA clean, 2 otherwise.
 pub fn exit_code(arrivals: &[PathArrival], sta: &StaRun) -> i32 {
-    if sta.warnings == 0 && sta.status == Some(0) && arrivals.iter().all(PathArrival::passes) {
-        0
-    } else {
-        2
-    }
+    let clean = sta.warnings == 0 && sta.status == Some(0) && arrivals.iter().all(PathArrival::passes);
+    crate::report::status::exit_status(false, !clean)
 }
 
 #[cfg(test)]

@@ -216,13 +216,8 @@ impl TimingValidation {
     /// As [`super::Validation::exit_code`]: 0 all within tolerance, 2 values out of tolerance,
     /// a wrong timing_sense or library problems, 3 a simulator failure.
     pub fn exit_code(&self) -> i32 {
-        if !self.failures.is_empty() {
-            3
-        } else if !self.out_of_tolerance().is_empty() || !self.wrong_senses().is_empty() || !self.problems.is_empty() {
-            2
-        } else {
-            0
-        }
+        let beyond = !self.out_of_tolerance().is_empty() || !self.wrong_senses().is_empty() || !self.problems.is_empty();
+        crate::report::status::exit_status(!self.failures.is_empty(), beyond)
     }
 
     /// Worst |error| over the checks (NaN counts as infinite).
