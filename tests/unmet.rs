@@ -48,8 +48,11 @@ fn unmet_rows_are_well_formed_and_counted_alike() {
         assert!(cells.iter().all(|c| !c.is_empty()), "U{id}: an empty cell: {cells:?}");
     }
     assert_eq!(counted_by_script("UNMET.md"), rows.len(), "the script and the test count differently");
-    for path in ["/work/", "/root/", "/opt/", "/tmp/"] {
-        assert!(!text.contains(path), "UNMET.md names a machine path ({path})");
+    // no machine path: no folder at the top of this machine's file system is named
+    let top: Vec<String> = std::fs::read_dir("/").unwrap().flatten().map(|e| format!("/{}/", e.file_name().to_string_lossy())).collect();
+    assert!(top.len() > 3, "the file system's top folders: {top:?}");
+    for path in &top {
+        assert!(!text.contains(path.as_str()), "UNMET.md names a machine path ({path})");
     }
 }
 
