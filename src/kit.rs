@@ -119,11 +119,6 @@ pub struct Pvt {
 }
 
 impl Pvt {
-    /// The sign-off corners (the spec's: SS and FF at −40, 125 and 150 °C).
-    pub const SIGNOFF: [Pvt; 6] = crate::spec::SIGNOFF;
-    /// The corners the kit ships Liberty for, for comparison (the spec's).
-    pub const SHIPPED: [Pvt; 3] = crate::spec::SHIPPED;
-
     /// `SS_150C`, `FF_M40C`: folder and library name part.
     pub fn name(&self) -> String {
         let t = if self.temp < 0.0 { format!("M{}", -self.temp) } else { format!("{}", self.temp) };
@@ -132,7 +127,7 @@ impl Pvt {
 
     /// Whether the kit ships a Liberty at exactly this corner.
     pub fn is_shipped(&self) -> bool {
-        Pvt::SHIPPED.contains(self)
+        crate::spec::SHIPPED.contains(self)
     }
 }
 
@@ -316,10 +311,10 @@ mod tests {
         assert_eq!(Flavour::L.cell_suffix(), "_ASAP7_75t_L");
         assert_eq!("slvt".parse::<Flavour>().unwrap(), Flavour::SL);
         assert!("XX".parse::<Corner>().is_err());
-        assert_eq!(Pvt::SIGNOFF[3].name(), "FF_M40C");
+        assert_eq!(crate::spec::SIGNOFF[3].name(), "FF_M40C");
         assert_eq!("ss_150c".parse::<Pvt>().unwrap(), Pvt { corner: Corner::SS, temp: 150.0 });
         assert_eq!("FF_M40C".parse::<Pvt>().unwrap().temp, -40.0);
-        assert!(Pvt::SHIPPED.iter().all(Pvt::is_shipped) && !Pvt::SIGNOFF[0].is_shipped());
+        assert!(crate::spec::SHIPPED.iter().all(Pvt::is_shipped) && !crate::spec::SIGNOFF[0].is_shipped());
     }
 
     #[test]

@@ -423,7 +423,7 @@ impl LibertySelection {
 
     fn pvts(&self, corners: &[Corner]) -> Vec<Pvt> {
         let mut out: Vec<Pvt> = corners.iter().flat_map(|&corner| self.temp.iter().map(move |&temp| Pvt { corner, temp })).collect();
-        let extra = self.signoff.then_some(&Pvt::SIGNOFF[..]).into_iter().chain(self.shipped.then_some(&Pvt::SHIPPED[..]));
+        let extra = self.signoff.then_some(&jleak::spec::SIGNOFF[..]).into_iter().chain(self.shipped.then_some(&jleak::spec::SHIPPED[..]));
         for p in extra.flatten() {
             if !out.contains(p) {
                 out.push(*p);
@@ -839,11 +839,11 @@ fn run(cli: Cli) -> Result<i32> {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: true, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
-            let (written, _) = write_liberty(&kit, &cache, &cells, &Pvt::SHIPPED, sel.engine, &out)?;
+            let (written, _) = write_liberty(&kit, &cache, &cells, &jleak::spec::SHIPPED, sel.engine, &out)?;
             let cases = kit_compare::compare(&written, &|f, c| read_liberty(kit.seq_liberty(f, c)?))?;
             let refs: Vec<_> = flavour
                 .iter()
-                .flat_map(|&f| Pvt::SHIPPED.map(|p| (f, p)))
+                .flat_map(|&f| jleak::spec::SHIPPED.map(|p| (f, p)))
                 .map(|(f, p)| inverter_vs_kit(&kit, &cache, f, p))
                 .collect::<Result<Vec<_>>>()?
                 .concat();

@@ -81,8 +81,7 @@ pub const PATH_DESIGN_SDC: &str = "sta/path_design.sdc";
 /// The RC (SPEF) of the path design that goes with a corner, relative to the repository root.
 /// One extraction serves every corner today: `sta/path_design.spef` holds the nets' total
 /// capacitances, the same at every PVT corner (no RC corners).
-pub fn spef(pvt: Pvt) -> &'static str {
-    let _ = pvt;
+pub fn spef(_pvt: Pvt) -> &'static str {
     "sta/path_design.spef"
 }
 

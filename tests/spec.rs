@@ -344,8 +344,6 @@ fn spec_module_holds_the_spec() {
     let names = |p: &[Pvt]| p.iter().map(Pvt::name).collect::<Vec<_>>();
     assert_eq!(names(&jleak::spec::SIGNOFF), SIGNOFF);
     assert_eq!(names(&jleak::spec::SHIPPED), SHIPPED);
-    assert_eq!(names(&Pvt::SIGNOFF), SIGNOFF, "kit::Pvt::SIGNOFF must be the spec's");
-    assert_eq!(names(&Pvt::SHIPPED), SHIPPED, "kit::Pvt::SHIPPED must be the spec's");
     for (c, v) in SUPPLY {
         assert_eq!(jleak::spec::supply(c), v, "{c}");
     }

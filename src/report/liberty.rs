@@ -152,7 +152,7 @@ the device model's offset from whatever simulated the kit; the cells' residual i
 | flavour | corner | INVx1 input low (nmos off) | INVx1 input high (pmos off) | cells: median error | cells: residual median, worst |\n|---|---|---|---|---|---|\n",
     );
     for f in Flavour::ALL {
-        for pvt in Pvt::SHIPPED {
+        for pvt in crate::spec::SHIPPED {
             let inv: Vec<&InverterLeakage> = refs.iter().filter(|r| r.flavour == f && r.pvt == pvt).collect();
             let sel: Vec<&KitComparison> = cases.iter().filter(|c| c.flavour == f && c.pvt == pvt).collect();
             if inv.len() != 2 || sel.is_empty() {

@@ -165,7 +165,7 @@ mod tests {
     #[test]
     fn saved_errors_add_up_across_runs() {
         let dir = tempfile::tempdir().unwrap();
-        let e = |base: &str, netlist, sample| CellErrors { base: base.into(), flavour: Flavour::R, pvt: Pvt::SHIPPED[1], netlist, sample, tables: Vec::new() };
+        let e = |base: &str, netlist, sample| CellErrors { base: base.into(), flavour: Flavour::R, pvt: crate::spec::SHIPPED[1], netlist, sample, tables: Vec::new() };
         save_errors(dir.path(), &[e("DHLx1", NetlistKind::Extracted, Sample::All)]).unwrap();
         save_errors(dir.path(), &[e("DFFHQNx1", NetlistKind::Schematic, Sample::All), e("DHLx1", NetlistKind::Extracted, Sample::All)]).unwrap();
         // a sample of the same cell and corner is kept beside the whole tables

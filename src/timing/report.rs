@@ -153,7 +153,7 @@ mod tests {
         let e = vec![CellErrors {
             base: "DFFHQNx1".into(),
             flavour: Flavour::R,
-            pvt: Pvt::SHIPPED[0],
+            pvt: crate::spec::SHIPPED[0],
             netlist: NetlistKind::Extracted,
             sample: Sample::All,
             tables: vec![TableErrors { arc: "QN <- CLK".into(), timing_type: "rising_edge".into(), kind: "cell_rise".into(), errors: vec![0.01, -0.03, 0.2] }],
