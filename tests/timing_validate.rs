@@ -37,7 +37,8 @@ fn manifest() -> PathBuf {
 fn sample() -> PathBuf {
     match std::env::var_os("JLEAK_TIMING_SAMPLE") {
         Some(p) => {
-            println!("sample from JLEAK_TIMING_SAMPLE={} (default tests/cases/timing_sample.lib)", p.to_string_lossy());
+            static SAID: std::sync::Once = std::sync::Once::new();
+            SAID.call_once(|| println!("sample from JLEAK_TIMING_SAMPLE={} (default tests/cases/timing_sample.lib)", p.to_string_lossy()));
             PathBuf::from(p)
         }
         None => manifest().join("tests/cases/timing_sample.lib"),

@@ -70,4 +70,4 @@ Every change that meets, adds or moves an item updates this file in the same com
 | id | what | bound or goal | now | measured by |
 |---|---|---|---|---|
 | U39 | CI checks the plain-netlist kit bound | median abs error at most 25 % on CDL, on every landing (brief) | no test runs a CDL netlist against the kit (19.7 % in the report only) | tests/timing_sample.rs, tests/timing_constraint_sample.rs (extracted only) |
-| U40 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | CPU-second limits at about 17 deck sites (10-1 800 s); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |
+| U40 | ngspice runs limited by counts, failures classified once, one retry ladder | no characterised number depends on CPU seconds (issue 17) | limits in seconds: 26 `from_secs` sites in 16 files (deck `time_limit`s 10-1 800 s, e.g. src/device/table.rs 1 200 s, src/cell/pin_cap.rs 900 s; the cache's stale-lock times); ladders move on after CPU time and on message text; stops cached as failures | src/spice/runner.rs; issue 17 |
