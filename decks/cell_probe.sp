@@ -8,17 +8,23 @@
 * current is split from these (src/cell/components.rs): channel, junction/GIDL (bulk
 * terminals) and gate. The sources add branch unknowns only: the circuit is the same.
 .include "{{model_card}}"
-.options itl1=5000 {{solver_options}}
+.options {{solver_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 {{instances}}
 {{nodesets}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 op
 wrdata op.txt {{vectors}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -2,8 +2,9 @@
 *
 * One instance of the cell per state, each with its own supply, ground and input drivers. Each
 * input follows the state's switching sequence (one change per {{step}} s, {{edge}} s edges),
-* then all inputs hold their final values until {{tstop}} s. Only the last part of the hold
-* (from {{tstart}} s) is written out: the end point seeds the operating point of cell_op.sp.
+* then all inputs hold their final values until {{tstop}} s. The run starts at 0 (so that its
+* count limit counts every time point); jleak keeps the written rows of the last part of the
+* hold (from {{tstart}} s): the end point seeds the operating point of cell_op.sp.
 *
 * Rails: VDDRAIL and VSSRAIL, shifted (VDD at ngspice's ground) or plain (VSS at ground):
 * the initial operating point converges in one and not the other on some cells. The run
@@ -14,19 +15,26 @@
 * the operating point made the initial operating point of several instances fail).
 * VBRK forces breakpoints: small steps after every edge, growing geometrically (ngspice's
 * own step growth after an edge ends in "timestep too small" with this model). The maximum
-* step is tstep ({{tstep}}), as ngspice takes the smaller of tstep and (tstop-tstart)/50.
+* step is {{tmax}}, the smaller of tstep ({{tstep}}) and (tstop-tstart)/50, which ngspice took
+* when the run started at tstart.
 .include "{{model_card}}"
 .options {{tran_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 {{breakpoints}}
 {{instances}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
-tran {{tstep}} {{tstop}} {{tstart}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
 wrdata tran_end.txt {{vectors}}{{measures}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

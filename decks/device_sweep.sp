@@ -26,6 +26,8 @@
 * gmin (default 1e-12 S from every node to ground) would add pA to the currents read at
 * driven nodes away from 0 V (the bulk at -Vsb): keep it far below the leakage.
 .options gmin=1e-18
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 VGN gn 0 0
 VDN dn 0 0
@@ -40,6 +42,8 @@ VSP 0 sp 0
 NP dp gp sp bp {{pmodel}} l={{l}} nfin={{nfin}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set appendwrite
 foreach t {{temps}}
@@ -67,5 +71,7 @@ foreach t {{temps}}
     end
   end
 end
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

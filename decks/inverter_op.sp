@@ -7,7 +7,9 @@
 * Rails shifted (VDD at ngspice's ground, VSS at -Vdd): branch currents at 0 V are read
 * without the quantisation seen at 0.7 V. gmin 1e-18 S: the default 1e-12 S shunts pA.
 .include "{{model_card}}"
-.options itl1=5000 {{solver_options}}
+.options {{solver_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 VRAILN vssrail 0 {{v_low}}
@@ -19,10 +21,14 @@ X0 {{ports0}}
 X1 {{ports1}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 op
 wrdata op.txt v(out0) v(out1) i(VDD0) i(VDD1) i(VIN0) i(VIN1) i(VRAILN)
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

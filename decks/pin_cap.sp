@@ -21,6 +21,8 @@
 * klu: the default sparse solver pivots badly on extracted flops (NaN op); gear: trapezoidal
 * rings on ideal-source branch currents after edges; abstol: see src/cell/pin_cap.rs.
 .options klu method=gear {{solver_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 .temp {{temp}}
 
 {{subckts}}
@@ -30,9 +32,13 @@ VDD vdd 0 PWL(0 0 {{t_powerup}} {{vdd}})
 {{instances}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 wrdata pin_cap.txt {{vectors}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

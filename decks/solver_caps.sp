@@ -7,6 +7,8 @@
 * cells give no source/drain areas, so the model's junction capacitances are zero (cjst, cjdt).
 .include "{{model_card}}"
 .options gmin=1e-18
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 VGN gn 0 0
 VDN dn 0 {{vdd}}
@@ -16,6 +18,8 @@ VDP 0 dp {{vdd}}
 NP dp gp 0 0 {{pmodel}} l={{l}} nfin={{nfin}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -29,5 +33,7 @@ alter VGP dc = {{vdd}}
 alter VDP dc = 0
 op
 wrdata caps.txt @nn[cgg] @nn[cgs] @nn[cgd] @nn[cjst] @nn[cjdt] @np[cgg] @np[cgs] @np[cgd] @np[cjst] @np[cjdt]
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -35,6 +35,8 @@
 * fixed Vds above the source reached 1.85 V, where operating points stepped for minutes.
 .include "{{model_card}}"
 .options klu
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 VGN gn 0 0
 VSN sn 0 0
@@ -43,10 +45,14 @@ VSP 0 sp 0
 {{devices}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set appendwrite
 option temp={{temp}}
 set wr_vecnames
 {{sweep}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

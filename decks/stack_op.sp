@@ -15,7 +15,9 @@
 * gmin=1e-18: the default 1e-12 S from every node to ground shunts pA at the 0.7 V rail and
 * moved the supply current of a 3-stack by 12 %; itl1=5000 lets the op converge at 1 fA abstol;
 * solver_options: abstol, reltol and gmin, tightest first (a failed op is retried with the next setting).
-.options itl1=5000 {{solver_options}}
+.options {{solver_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 VRAIL raild 0 {{v_drain_rail}}
 VxD raild x{{n}} 0
@@ -25,6 +27,8 @@ VxB 0 bulk 0
 {{devices}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 foreach t {{temps}}
@@ -33,5 +37,7 @@ foreach t {{temps}}
   wrdata op_{$t}.txt {{vectors}}
   destroy all
 end
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -11,7 +11,9 @@
 * the window divided by its length: negligible over half a microsecond.
 * method=gear: trapezoidal integration rings on source branch currents.
 .include "{{model_card}}"
-.options itl1=5000 {{solver_options}}
+.options {{solver_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 VRAIL raild 0 {{v_drain_rail}}
 VxD raild x{{n}} 0
@@ -21,11 +23,15 @@ VxB 0 bulk 0
 {{devices}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 tran {{tstep}} {{tstop}}
 {{measures}}
 wrdata settled.txt {{names}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

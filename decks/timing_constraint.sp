@@ -12,6 +12,8 @@
 * trials also the threshold crossing times of the expected output changes.
 .include "{{model_card}}"
 .options klu method=gear {{options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 .temp {{temp}}
 
 {{subckts}}
@@ -21,8 +23,12 @@ VDD vdd 0 PWL(0 0 {{t_power}} {{vdd}})
 {{loads}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{measures}}
 {{echoes}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

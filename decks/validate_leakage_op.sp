@@ -7,7 +7,9 @@
 * too small" in ngspice's transient op on some states). The VDD source's own branch current is
 * the supply current; VSS is an ammeter to its rail.
 .include "{{model_card}}"
-.options itl1=5000 {{options}}
+.options {{options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 VDD vdd 0 {{vdd}}
@@ -19,10 +21,14 @@ X1 {{ports}} {{cell}}
 {{nodesets}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 op
 wrdata validate_op.txt {{vectors}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

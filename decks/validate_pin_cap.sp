@@ -12,6 +12,8 @@
 * at the window's ends (.meas find) written beside it, so that it can be taken out.
 .include "{{model_card}}"
 .options klu method=gear {{options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 .temp {{temp}}
 
 {{subckts}}
@@ -20,8 +22,12 @@ VDD vdd 0 PWL(0 0 {{t_ramp}} {{vdd}})
 {{instances}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{measures}}
 {{echoes}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -9,6 +9,8 @@
 * {{tmax}} s and the 50 % crossings are interpolated by jleak.
 .include "{{model_card}}"
 .options method=gear
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 VDD vdd 0 {{vdd}}
@@ -17,10 +19,14 @@ X1 {{ports}} {{cell}}
 CL out 0 {{load}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 wrdata delay.txt v(clk) v(out)
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -17,17 +17,23 @@
 * maximum step inside the sleep window is {{tmax}} s.
 .include "{{model_card}}"
 .options {{tran_options}}
+* count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
+{{limit_options}}
 
 {{cell_subckt}}
 {{breakpoints}}
 {{instances}}
 
 .control
+* every analysis stops after its count of points (src/spice/limits.rs)
+{{limit_stop}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 wrdata sleep.txt {{vectors}}
 {{measures}}
+* what ngspice counted (iterations, time points), read by the runner
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end

@@ -16,7 +16,8 @@ use super::states::{Behaviour, CellState};
 use crate::kit::{Corner, Kit};
 use crate::netlist::to_ngspice_subckt;
 use crate::spice::deck::num;
-use crate::spice::{render, Cache, Deck, RunOutput, WrTable};
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Deck, Failure, Ladder, Limits, RunOutput, WrTable};
 
 /// A transient starts from all nodes at VSS and ramps the supply and inputs up over this time:
 /// the initial operating point is then trivial. (An operating point of the powered cell at
@@ -56,6 +57,11 @@ const GROWTH: f64 = 1.2;
 /// Picoseconds, as a deck writes times.
 fn ps(t: f64) -> String {
     format!("{}p", (t * 1e15).round() / 1e3)
+}
+
+/// A time as [`ps`] wrote it, back in seconds.
+fn parse_ps(t: &str) -> f64 {
+    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
 }
 
 /// Breakpoints: a geometric schedule from every input change (step boundaries) to the next one,
@@ -322,7 +328,16 @@ fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {
     v
 }
 
-fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, String)>, outputs: &str, limit: u64) -> Result<Deck> {
+/// The count limits of a set-up transient (reports/robustness.md).
+pub const TRAN_LIMITS: Limits = Limits::points(TRAN_POINTS);
+/// Time points of a set-up transient: chosen on the measured runs of reports/robustness.md.
+const TRAN_POINTS: u64 = 200_000;
+/// The count limits of a state operating point: `itl1` as the decks always had it (a 1 fA
+/// abstol needs many iterations; reports/robustness.md).
+pub const OP_LIMITS: Limits = Limits::points(TRAN_POINTS).op_iterations(OP_ITERATIONS);
+const OP_ITERATIONS: u32 = 5000;
+
+fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, String)>, outputs: &str, limits: Limits) -> Result<Deck> {
     let kit_card = (job.kit.model_card(job.corner)?, job.kit.osdi()?);
     let mut all = vec![
         ("title", job.describe()),
@@ -331,15 +346,7 @@ fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, 
         ("temp", num(job.temp)),
     ];
     all.extend(vars);
-    Ok(Deck {
-        template: template.into(),
-        label: job.describe(),
-        text: render(template, &all)?,
-        includes: vec![kit_card.0],
-        osdi: kit_card.1,
-        outputs: vec![outputs.into()],
-        time_limit: std::time::Duration::from_secs(limit),
-    })
+    Ok(Deck::new(template, &all, limits)?.label(job.describe()).model(&kit_card.0, &kit_card.1).output(outputs))
 }
 
 /// The transient deck that sets up every state, with `options` (one of [`TRAN_OPTIONS`]). A
@@ -380,6 +387,10 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
         String::new()
     };
     let subckt = if probe { components::probe_subckt(job.cell) } else { to_ngspice_subckt(&job.cell.subckt()) };
+    // the rows kept, and the maximum step ngspice took when the run started there (the smaller
+    // of tstep and a fiftieth of the written span)
+    let written_from = parse_ps(&ps(if whole { 0.0 } else { tstart }));
+    let tmax = (hold / 100.0).min((tstop - written_from) / 50.0);
     let mut d = deck(
         job,
         "cell_tran.sp",
@@ -392,17 +403,18 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
             ("edge", ps(EDGE)),
             ("tstep", ps(hold / 100.0)),
             ("tstop", ps(tstop)),
-            ("tstart", ps(if whole { 0.0 } else { tstart })),
+            ("tstart", ps(written_from)),
+            ("tmax", ps(tmax)),
             ("vectors", vectors.join(" ")),
             ("measures", measures),
         ],
         "tran_end.txt",
-        600,
+        TRAN_LIMITS,
     )?;
     if sample {
         d.outputs.push("tran_avg.txt".into());
     }
-    Ok(d)
+    Ok(d.window("tran_end.txt", written_from))
 }
 
 /// The `meas` name of a current's time average: `i(VDD3)` -> `avg_vdd3`,
@@ -445,8 +457,7 @@ pub fn op_deck(
             ("vectors", vectors.join(" ")),
         ],
         "op.txt",
-        // a good operating point takes well under a second; a stuck one moves down the ladder
-        10,
+        OP_LIMITS,
     )
 }
 
@@ -466,21 +477,24 @@ pub fn state_components(cache: &Cache, job: &LeakageJob) -> Result<Vec<StateLeak
     state_leakage_of(cache, job, &states, true)
 }
 
-/// Settled leakage of the given states (with components when `probe`).
+/// Settled leakage of the given states (with components when `probe`): all states in one
+/// transient, or (a transient of many instances can fail where each alone runs: SDFHx2's 32)
+/// one transient per state.
 pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], probe: bool) -> Result<Vec<StateLeakage>> {
     let all: Vec<usize> = (0..states.len()).collect();
-    match settle_states(cache, job, states, &all, probe) {
-        Ok(v) => Ok(v),
-        // a transient of many instances can fail where each alone runs (SDFHx2's 32): one
-        // transient per state
-        Err(joint) => {
-            let mut out = Vec::new();
-            for s in all {
-                out.extend(settle_states(cache, job, states, &[s], probe).with_context(|| format!("after all states together failed: {joint:#}"))?);
-            }
-            Ok(out)
+    let ladder = Ladder::new(format!("{}: state leakage", job.describe()), CHECKS_AND_SIMULATOR);
+    let rungs = [true, false];
+    let got = ladder.climb(rungs, |&together| if together { "all states together".to_string() } else { "each state alone".to_string() }, |&together| {
+        if together {
+            return settle_states(cache, job, states, &all, probe).map_err(Failure::from);
         }
-    }
+        let mut out = Vec::new();
+        for &s in &all {
+            out.extend(settle_states(cache, job, states, &[s], probe)?);
+        }
+        Ok(out)
+    });
+    Ok(got?)
 }
 
 /// The transient that sets up states `ids`, through its ladder of starts, rails and step
@@ -488,29 +502,27 @@ pub fn state_leakage_of(cache: &Cache, job: &LeakageJob, states: &[CellState], p
 /// potential of its VSS.
 fn setup_transient(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], hold: Hold) -> Result<Transient> {
     let sample = hold.sample;
-    let mut failures = Vec::new();
     // a sample first at the tight tolerance, then (SDFHx2 R at SS -40 C, state CLK=1 D=1 SE=0
     // SI=0 QN=0: every start failed at 1e-14 A where the default ran) at the default one, its
     // currents still time-averaged
     let tight = TRAN_OPTIONS.iter().filter(|_| sample).map(|o| format!("{o} {SAMPLE_ABSTOL}"));
     let tran_options: Vec<String> = tight.chain(TRAN_OPTIONS.iter().map(|o| o.to_string())).collect();
     let starts = [(Start::OperatingPoint, Frame::Shifted), (Start::OperatingPoint, Frame::Plain), (Start::PowerUp, Frame::Plain)];
-    let ladder: Vec<(&str, Start, Frame)> = tran_options.iter().flat_map(|o| starts.iter().map(move |(s, f)| (o.as_str(), *s, *f))).collect();
-    let rungs = if ids.len() > 1 { 2 } else { ladder.len() };
-    for &(options, start, frame) in &ladder[..rungs] {
-        let tran = tran_deck(job, states, ids, options, (start, frame), hold)?;
-        let run = cache.run(&tran).and_then(|out| {
-            let averages = if sample { Some(table(&out, "tran_avg.txt", &tran)?) } else { None };
-            Ok((table(&out, "tran_end.txt", &tran)?, averages))
-        });
-        match run {
-            Ok((t, averages)) if !t.rows.is_empty() => return Ok(Transient { table: t, low: frame.low(job.vdd), averages }),
-            Ok(_) => failures.push(format!("{}: no rows in the hold", tran.describe())),
-            Err(e) => failures.push(format!("{start:?} start, {frame:?} rails, {options}: {e:#}")),
-        }
-    }
+    let rungs: Vec<(&str, Start, Frame)> = tran_options.iter().flat_map(|o| starts.iter().map(move |(s, f)| (o.as_str(), *s, *f))).collect();
+    let n = if ids.len() > 1 { 2 } else { rungs.len() };
     let which: Vec<String> = ids.iter().map(|&s| states[s].label()).collect();
-    bail!("{}: the transient that sets up states [{}] failed:\n{}", job.describe(), which.join("; "), failures.join("\n"))
+    let ladder = Ladder::new(format!("{}: the transient that sets up states [{}]", job.describe(), which.join("; ")), CHECKS_AND_SIMULATOR);
+    let got = ladder.climb(rungs.into_iter().take(n), |(o, s, f)| format!("{s:?} start, {f:?} rails, {o}"), |&(options, start, frame)| {
+        let tran = tran_deck(job, states, ids, options, (start, frame), hold)?;
+        let out = cache.run(&tran)?;
+        let averages = if sample { Some(table(&out, "tran_avg.txt", &tran)?) } else { None };
+        let t = table(&out, "tran_end.txt", &tran)?;
+        if t.rows.is_empty() {
+            return Err(Failure::rejected(format!("{}: no rows in the hold", tran.describe())));
+        }
+        Ok(Transient { table: t, low: frame.low(job.vdd), averages })
+    });
+    Ok(got?)
 }
 
 /// A set-up transient's written window, the potential of its VSS, and (for a sample deck) the
@@ -521,37 +533,43 @@ struct Transient {
     averages: Option<WrTable>,
 }
 
-/// Sets up states `ids` in one transient and samples their settled leakage.
+/// Sets up states `ids` in one transient and samples their settled leakage: their operating
+/// point together, else (several instances in one operating point can fail where each alone
+/// converges: DHLx1 at FF -40 C) each state's own, else (the operating point found no solution
+/// near the held state, or another one: a latch flipped) the end of its hold, if that has
+/// settled (with the probe deck, its components come from the hold averages).
 fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[usize], probe: bool) -> Result<Vec<StateLeakage>> {
     let Transient { table: t, low: tran_low, .. } = setup_transient(cache, job, states, ids, Hold { length: HOLD, sample: false, whole: false, probe: false })?;
     let last = t.rows.last().context("transient wrote no rows")?;
     let nodes = circuit(job, states, ids, None, Frame::Plain)?.nodes;
     let seed: Vec<(String, f64)> =
         nodes.iter().map(|n| Ok((n.clone(), last[t.col(&format!("v({n})"))?] - tran_low))).collect::<Result<_>>()?;
-    match settled(cache, job, states, ids, &seed, &t, probe) {
-        Ok(v) => Ok(v),
-        // several instances in one operating point can fail where each alone converges (DHLx1
-        // at FF -40 C): then one operating point per state
-        Err(joint) => {
-            let mut out = Vec::new();
-            for &s in ids {
-                // a single state's ladder has already run (and failed) as `joint`: its rungs
-                // are quoted once
-                let alone = if ids.len() > 1 { settled(cache, job, states, &[s], &seed, &t, probe).map_err(Some) } else { Err(None) };
-                match alone {
-                    Ok(v) => out.extend(v),
-                    // the operating point found no solution near the held state, or another
-                    // one (a latch flipped): the end of the hold, if it has settled
-                    // (with the probe deck, its components come from the hold averages)
-                    Err(alone) => out.push(from_holds(cache, job, states, s, &t, tran_low, probe).with_context(|| match alone {
-                        Some(alone) => format!("no operating point (together: {joint:#}; alone: {alone:#}), and the transient"),
-                        None => format!("no operating point ({joint:#}), and the transient"),
-                    })?),
-                }
-            }
-            Ok(out)
-        }
+    let joint = match settled(cache, job, states, ids, &seed, &t, probe) {
+        Ok(v) => return Ok(v),
+        Err(joint) if CHECKS_AND_SIMULATOR.contains(&joint.kind()) => joint,
+        Err(other) => return Err(other.into()),
+    };
+    let mut out = Vec::new();
+    for &s in ids {
+        // a single state's ladder has already run (and failed) as `joint`: its rungs are quoted once
+        let ladder = Ladder::new(format!("{}, state {s} ({})", job.describe(), states[s].label()), CHECKS_AND_SIMULATOR);
+        let rungs = if ids.len() > 1 { vec![Sample::OperatingPoint, Sample::HoldEnd] } else { vec![Sample::HoldEnd] };
+        let got = ladder.climb(rungs, |r| format!("{r:?}"), |rung| match rung {
+            Sample::OperatingPoint => settled(cache, job, states, &[s], &seed, &t, probe).map_err(Failure::from),
+            Sample::HoldEnd => from_holds(cache, job, states, s, &t, tran_low, probe).map(|v| vec![v]).map_err(Failure::from),
+        });
+        out.extend(got.map_err(|e| anyhow::Error::new(e).context(format!("no operating point of the states together ({joint}), and alone")))?);
     }
+    Ok(out)
+}
+
+/// Where a state's leakage is sampled when the joint operating point failed.
+#[derive(Clone, Copy, Debug)]
+enum Sample {
+    /// Its own operating point.
+    OperatingPoint,
+    /// The end of a settled transient hold.
+    HoldEnd,
 }
 
 /// A state's leakage from the end of the transient hold `t` or, where that has not settled,
@@ -569,12 +587,13 @@ fn settle_states(cache: &Cache, job: &LeakageJob, states: &[CellState], ids: &[u
 /// state's components are split from the time averages of every device terminal current over
 /// the settled window, as the probe deck's operating point would (SDFHx2 R at FF −40 C, state
 /// CLK=1 D=1 SE=0 SI=0 QN=0, has no operating point at all).
-fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, probe: bool) -> Result<StateLeakage> {
-    let mut failures = Vec::new();
+fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t: &WrTable, low: f64, probe: bool) -> Result<StateLeakage, crate::spice::LadderFailed> {
     let mut previous: Option<f64> = None;
     // the shared set-up has no probe sources: with probes, the single-state holds only
     let first = usize::from(probe);
-    for (k, hold) in std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate().skip(first) {
+    let rungs: Vec<(usize, f64)> = std::iter::once(HOLD).chain(LONGER_HOLDS).enumerate().skip(first).collect();
+    let ladder = Ladder::new(format!("{}, state {s} ({}): no settled end of hold", job.describe(), states[s].label()), CHECKS_AND_SIMULATOR);
+    ladder.climb(rungs, |(_, hold)| format!("{} µs hold", hold * 1e6), |&(k, hold)| {
         let own;
         let (t, low, averages) = if k == 0 {
             (t, low, None)
@@ -585,9 +604,8 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
                     (&own.table, own.low, own.averages.as_ref())
                 }
                 Err(e) => {
-                    failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
                     previous = None;
-                    continue;
+                    return Err(Failure::from(e));
                 }
             }
         };
@@ -595,29 +613,27 @@ fn from_holds(cache: &Cache, job: &LeakageJob, states: &[CellState], s: usize, t
             Ok((v, (first, second))) => {
                 if hold_settled((first, second), v.i_vdd, previous) {
                     return match averages.filter(|_| probe) {
-                        Some(a) => hold_components(job, states, s, t, low, a, v),
+                        Some(a) => hold_components(job, states, s, t, low, a, v).map_err(Failure::from),
                         None => Ok(v),
                     };
                 }
                 let across = previous.map(|p| (v.i_vdd / p - 1.0).abs());
                 let against = across.map(|a| format!(", {:.2} % from the previous hold's mean", 100.0 * a)).unwrap_or_default();
-                failures.push(format!(
-                    "{} µs hold: {}, state {} ({}): VDD current still moving: {first:e} A then {second:e} A over the window{against}",
-                    hold * 1e6,
+                // the shared set-up ran at the default tolerance: no mean to compare with
+                previous = (k > 0).then_some(v.i_vdd);
+                Err(Failure::rejected(format!(
+                    "{}, state {} ({}): VDD current still moving: {first:e} A then {second:e} A over the window{against}",
                     job.describe(),
                     s,
                     states[s].label()
-                ));
-                // the shared set-up ran at the default tolerance: no mean to compare with
-                previous = (k > 0).then_some(v.i_vdd);
+                )))
             }
             Err(e) => {
-                failures.push(format!("{} µs hold: {e:#}", hold * 1e6));
                 previous = None;
+                Err(Failure::rejected(format!("{e:#}")))
             }
         }
-    }
-    bail!("no settled end of hold:\n{}", failures.join("\n"))
+    })
 }
 
 /// A hold-sampled state's VDD current split into components from the time averages `a` of its
@@ -724,13 +740,12 @@ fn settled(
     seed: &[(String, f64)],
     t: &WrTable,
     probe: bool,
-) -> Result<Vec<StateLeakage>> {
+) -> Result<Vec<StateLeakage>, crate::spice::LadderFailed> {
     let mine = |n: &str| ids.iter().any(|s| n.starts_with(&format!("x{s}.")) || n.starts_with(&format!("out{s}_")));
     let seed: Vec<(String, f64)> = seed.iter().filter(|(n, _)| mine(n)).cloned().collect();
-    let mut failures = Vec::new();
     // all states together: the shifted rails with each Newton setting; one state alone: both
-    // rails with the tightest setting (a failing ladder costs up to its time limit per step)
-    let ladder: Vec<(Frame, &str)> = if probe {
+    // rails with the tightest setting
+    let rungs: Vec<(Frame, &str)> = if probe {
         components::PROBE_OPTIONS.iter().flat_map(|o| [(Frame::Shifted, *o), (Frame::Plain, *o)]).collect()
     } else if ids.len() > 1 {
         SOLVER_OPTIONS.iter().map(|o| (Frame::Shifted, *o)).collect()
@@ -739,20 +754,15 @@ fn settled(
         // currents where reltol 1e-3 left 1.4 % of a state of SDFHx2 at FF 0 C unaccounted
         vec![(Frame::Shifted, SINGLE_OPTIONS), (Frame::Shifted, SOLVER_OPTIONS[0]), (Frame::Plain, SOLVER_OPTIONS[0])]
     };
-    {
-        for (frame, options) in ladder {
-            let op = op_deck(job, states, ids, &seed, options, probe, frame)?;
-            match cache.run(&op).and_then(|out| {
-                let o = table(&out, "op.txt", &op)?;
-                settle_check(job, states, ids, &seed, t, &o, probe, frame).with_context(|| op.describe())
-            }) {
-                Ok(v) => return Ok(v),
-                Err(e) => failures.push(format!("{frame:?} rails, {options}: {e:#}")),
-            }
-        }
-    }
     let which: Vec<String> = ids.iter().map(|&s| states[s].label()).collect();
-    bail!("{}: no settled operating point for states [{}]:\n{}", job.describe(), which.join("; "), failures.join("\n"))
+    let ladder = Ladder::new(format!("{}: no settled operating point for states [{}]", job.describe(), which.join("; ")), CHECKS_AND_SIMULATOR);
+    ladder.climb(rungs, |(f, o)| format!("{f:?} rails, {o}"), |&(frame, options)| {
+        let op = op_deck(job, states, ids, &seed, options, probe, frame)?;
+        let out = cache.run(&op)?;
+        let o = table(&out, "op.txt", &op)?;
+        // a solution off the held state (a node left its level, currents that do not balance)
+        settle_check(job, states, ids, &seed, t, &o, probe, frame).map_err(|e| Failure::rejected(format!("{}: {e:#}", op.describe())))
+    })
 }
 
 /// Logic level of a node voltage above VSS; `None` near mid-rail.

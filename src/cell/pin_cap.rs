@@ -90,7 +90,7 @@ use crate::cell::catalogue::{CellInfo, Storage};
 use crate::kit::{Corner, Flavour, Kit};
 use crate::liberty::CapacitiveLoadUnit;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, read_extracted, Netlist};
-use crate::spice::{deck::num, Cache, Deck, RunOutput, WrTable};
+use crate::spice::{deck::num, Cache, Deck, FailKind, Ladder, Limits, RunOutput, WrTable};
 
 /// Ramp (0-100 %) of the conditioning and the measured edges, s.
 pub const SLEW_FAST: f64 = 10e-12;
@@ -130,6 +130,10 @@ const METER_R: f64 = 1e8;
 /// (DFFHQNx1's D at FF -40 C: +0.16 % at 3 ps, +1.15 % at 5 ps), and the time saved depends on
 /// the cell (DLLx2 at SS 150 C took more CPU at 3 and 5 ps than at 2 ps).
 const TMAX: [f64; 3] = [2e-12, 1.7e-12, 1.1e-12];
+/// The count limits of a pin-capacitance deck (reports/robustness.md).
+pub const LIMITS: Limits = Limits::points(PIN_CAP_POINTS);
+/// Time points of a pin-capacitance deck: chosen on the measured runs of reports/robustness.md.
+const PIN_CAP_POINTS: u64 = 200_000;
 /// Newton's absolute current tolerance. At the default 1 pA, ngspice needed 17 iterations a
 /// time point on ICGx1 (Newton hunting at pA on weakly held internal nodes; 50 s a run); at
 /// 10 pA the run takes 4 s and the charges agree to 1e-4. 10 pA over a 500 ps window is
@@ -289,33 +293,16 @@ pub fn measure_pins_in(
 ) -> Result<Vec<PinCapMeasurement>> {
     let card = kit.model_card(corner)?;
     let osdi = kit.osdi()?;
-    let mut failures = Vec::new();
-    for tmax in TMAX {
+    let what = format!("pin capacitance of {} (pins {}) at {corner}, {} C, Vdd={} V", cell.name, input_pins(cell).join(", "), num(temp), num(vdd));
+    // a run that stops with "timestep too small" is retried with the next step; a run that
+    // finished with unusable numbers is not retried: that is a finding
+    let ladder = Ladder::new(what, &[FailKind::TimestepTooSmall]);
+    let got = ladder.climb(TMAX, |t| format!("tmax {}", ps(*t)), |&tmax| {
         let deck = pin_cap_deck(netlist, &card, &osdi, cell, corner, vdd, temp, tmax, edges)?;
-        let out = match cache.run(&deck) {
-            Ok(out) => out,
-            Err(e) => {
-                let text = format!("{e:#}");
-                let retry = text.to_ascii_lowercase().contains("timestep too small");
-                failures.push(text);
-                if retry {
-                    continue;
-                }
-                break;
-            }
-        };
-        // a run that finished with unusable numbers is not retried: that is a finding
-        return parse_output(&deck, cell, vdd, edges, &out)
-            .with_context(|| format!("pin capacitance of {} at {corner}, {} C", cell.name, num(temp)));
-    }
-    bail!(
-        "pin capacitance of {} (pins {}) at {corner}, {} C, Vdd={} V: ngspice failed:\n{}",
-        cell.name,
-        input_pins(cell).join(", "),
-        num(temp),
-        num(vdd),
-        failures.join("\n")
-    )
+        let out = cache.run(&deck)?;
+        Ok(parse_output(&deck, cell, vdd, edges, &out).with_context(|| format!("pin capacitance of {} at {corner}, {} C", cell.name, num(temp))))
+    });
+    got?
 }
 
 /// The kit's extracted netlist of a flavour, read once per process.
@@ -480,7 +467,7 @@ pub fn pin_cap_deck(
         }
     }
     let title = format!("{} {corner} {} C Vdd={} V, pins {}", cell.name, num(temp), num(vdd), inputs.join(" "));
-    let text = crate::spice::render(
+    let deck = Deck::new(
         "pin_cap.sp",
         &[
             ("title", title.clone()),
@@ -504,16 +491,9 @@ pub fn pin_cap_deck(
             ("tmax", ps(tmax)),
             ("vectors", vectors.join(" ")),
         ],
+        LIMITS,
     )?;
-    Ok(Deck {
-        template: "pin_cap.sp".into(),
-        label: format!("{title}, tmax {}", ps(tmax)),
-        text,
-        includes: vec![card.to_path_buf()],
-        osdi: osdi.to_path_buf(),
-        outputs: vec!["pin_cap.txt".into()],
-        time_limit: std::time::Duration::from_secs(900),
-    })
+    Ok(deck.label(format!("{title}, tmax {}", ps(tmax))).model(card, osdi).output("pin_cap.txt"))
 }
 
 /// Linear interpolation of `y(t)` at `x` (t ascending, x inside).

@@ -9,7 +9,8 @@ use crate::kit::{corner_vdd, Flavour, Kit, Pvt};
 use crate::liberty::{read_liberty, Expr};
 use crate::netlist::{read_cdl, to_ngspice_subckt};
 use crate::spice::deck::num;
-use crate::spice::{render, Cache, Deck, WrTable};
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Deck, Failure, Ladder, Limits, WrTable};
 
 /// The reference cell, by kit base name, and the kit Liberty group that holds it.
 pub const REFERENCE_CELL: &str = "INVx1";
@@ -17,6 +18,9 @@ const KIT_GROUP: &str = "INVBUF";
 
 /// Newton settings, tightest first (as for the stacks: fA abstol needs gmin 1e-18 S).
 const SOLVER_OPTIONS: [&str; 2] = ["gmin=1e-18 abstol=1e-16 reltol=1e-6", "gmin=1e-18 abstol=1e-15 reltol=1e-4"];
+/// The count limits of the inverter's operating point: `itl1` as the deck always had it
+/// (reports/robustness.md).
+const LIMITS: Limits = Limits::points(1000).op_iterations(5000);
 
 /// One input state of the inverter at one corner.
 #[derive(Clone, Debug, Serialize)]
@@ -68,9 +72,9 @@ pub fn inverter_vs_kit(kit: &Kit, cache: &Cache, flavour: Flavour, pvt: Pvt) -> 
     let vdd = corner_vdd(kit, pvt.corner)?;
     let card = kit.model_card(pvt.corner)?;
     let label = format!("{name} at {} {} V", pvt.name(), num(vdd));
-    let mut failures = Vec::new();
-    for options in SOLVER_OPTIONS {
-        let text = render(
+    let ladder = Ladder::new(format!("{label}: decks/inverter_op.sp gave no valid operating point"), CHECKS_AND_SIMULATOR);
+    let got = ladder.climb(SOLVER_OPTIONS, |o| o.to_string(), |&options| {
+        let deck = Deck::new(
             "inverter_op.sp",
             &[
                 ("title", label.clone()),
@@ -82,24 +86,13 @@ pub fn inverter_vs_kit(kit: &Kit, cache: &Cache, flavour: Flavour, pvt: Pvt) -> 
                 ("ports1", ports(1)?),
                 ("temp", num(pvt.temp)),
             ],
-        )?;
-        let deck = Deck {
-            template: "inverter_op.sp".into(),
-            label: label.clone(),
-            text,
-            includes: vec![card.clone()],
-            osdi: kit.osdi()?,
-            outputs: vec!["op.txt".into()],
-            time_limit: std::time::Duration::from_secs(30),
-        };
-        let run = cache.run(&deck).and_then(|out| WrTable::parse(out.file("op.txt")?));
-        let table = match run {
-            Ok(t) => t,
-            Err(e) => {
-                failures.push(format!("{options}: {e:#}"));
-                continue;
-            }
-        };
+            LIMITS,
+        )?
+        .label(label.clone())
+        .model(&card, &kit.osdi()?)
+        .output("op.txt");
+        let out = cache.run(&deck)?;
+        let table = WrTable::parse(out.file("op.txt")?)?;
         let row = table.rows.first().context("operating point wrote no row")?;
         let get = |v: &str| table.col(v).map(|c| row[c]);
         let mut out = Vec::new();
@@ -108,8 +101,7 @@ pub fn inverter_vs_kit(kit: &Kit, cache: &Cache, flavour: Flavour, pvt: Pvt) -> 
             let v_out = get(&format!("v(out{k})"))? + vdd;
             let i_vdd = get(&format!("i(VDD{k})"))?;
             if (v_out > 0.5 * vdd) == input_high || i_vdd.is_nan() || i_vdd <= 0.0 {
-                failures.push(format!("{options}: input {}: output {v_out} V above VSS, VDD current {i_vdd:e} A", u8::from(input_high)));
-                break;
+                return Err(Failure::rejected(format!("input {}: output {v_out} V above VSS, VDD current {i_vdd:e} A", u8::from(input_high))));
             }
             let value = |n: &str| match n {
                 n if n == input.name => Some(input_high),
@@ -131,11 +123,9 @@ pub fn inverter_vs_kit(kit: &Kit, cache: &Cache, flavour: Flavour, pvt: Pvt) -> 
                 kit: group.value * unit,
             });
         }
-        if out.len() == 2 {
-            return Ok(out);
-        }
-    }
-    bail!("{label}: decks/inverter_op.sp gave no valid operating point:\n{}", failures.join("\n"))
+        Ok(out)
+    });
+    Ok(got?)
 }
 
 #[cfg(test)]

@@ -47,7 +47,11 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use crate::kit::Kit;
-use crate::spice::{deck::num, Cache, Deck, WrTable};
+use crate::spice::{deck::num, Cache, Deck, Limits, WrTable};
+
+/// The count limits of a device sweep: one operating point per bias point, each at ngspice's
+/// default `itl1` (reports/robustness.md); no transient.
+const LIMITS: Limits = Limits::points(1000);
 
 /// A uniform voltage grid `start, start+step, ..., stop`.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -282,7 +286,7 @@ pub fn sweep_deck(kit: &Kit, card: &Path, flavour: Flavour, corner: Corner, spec
     let pmodel = MosType::P.model_name(flavour);
     let list = |v: &[f64]| v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(" ");
     let body = if spec.vds_body.is_empty() { spec.vds.values() } else { spec.vds_body.clone() };
-    let text = crate::spice::render(
+    let deck = Deck::new(
         "device_sweep.sp",
         &[
             ("title", format!("{nmodel}/{pmodel} {corner}")),
@@ -297,6 +301,7 @@ pub fn sweep_deck(kit: &Kit, card: &Path, flavour: Flavour, corner: Corner, spec
             ("vds_list", list(&spec.vds.values())),
             ("vds_body_list", list(&body)),
         ],
+        LIMITS,
     )?;
     let mut outputs = Vec::new();
     for &t in &spec.temps {
@@ -305,14 +310,11 @@ pub fn sweep_deck(kit: &Kit, card: &Path, flavour: Flavour, corner: Corner, spec
         }
     }
     Ok(Deck {
-        template: "device_sweep.sp".into(),
         label: format!("{nmodel}/{pmodel} {corner}, card {}", card.display()),
-        text,
         includes: vec![card.to_path_buf()],
         osdi: kit.osdi()?,
         outputs,
-        // about 40 s on one free core; generous for a loaded 2-core machine
-        time_limit: std::time::Duration::from_secs(1200),
+        ..deck
     })
 }
 

@@ -22,7 +22,11 @@ use std::sync::{Arc, Mutex, OnceLock};
 use anyhow::{bail, Context, Result};
 
 use crate::kit::{Corner, Flavour, Kit, MosType};
-use crate::spice::{deck::num, render, Cache, Deck, WrTable};
+use crate::spice::{deck::num, Cache, Deck, Limits, WrTable};
+
+/// The count limits of the solver's device decks: operating points at ngspice's default `itl1`
+/// (reports/robustness.md); no transient.
+const LIMITS: Limits = Limits::points(1000);
 
 /// Temperatures swept for the solver tables (°C). 0 and 125 °C are left out on purpose: the
 /// proof (src/solver/proof.rs) holds them out, as the stack proof does.
@@ -230,7 +234,7 @@ pub fn devices_deck(kit: &Kit, family: Family, corner: Corner, temp: f64, mos: M
     }
     let list = |v: &[f64]| v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(" ");
     let label = format!("{model} {corner} {} C, Vds {}..{} V", num(temp), num(vds[group.start]), num(vds[group.end - 1]));
-    let text = render(
+    let deck = Deck::new(
         "solver_devices.sp",
         &[
             ("title", label.clone()),
@@ -244,16 +248,14 @@ pub fn devices_deck(kit: &Kit, family: Family, corner: Corner, temp: f64, mos: M
             ("vmax", num(V_MAX)),
             ("sweep", sweep(&vds, group, mos, &vectors)),
         ],
+        LIMITS,
     )?;
     Ok(Deck {
-        template: "solver_devices.sp".into(),
         label,
-        text,
         includes: vec![card],
         osdi: kit.osdi()?,
         outputs: vec!["devices.txt".into()],
-        // about 10 s on a free core
-        time_limit: std::time::Duration::from_secs(900),
+        ..deck
     })
 }
 
@@ -410,7 +412,7 @@ pub struct FinCaps {
 pub fn fin_caps(kit: &Kit, cache: &Cache, family: Family, corner: Corner, vdd: f64) -> Result<[FinCaps; 2]> {
     let card = kit.model_card(corner)?;
     let (nmodel, pmodel) = (family.model_name(MosType::N), family.model_name(MosType::P));
-    let text = render(
+    let base = Deck::new(
         "solver_caps.sp",
         &[
             ("title", format!("{nmodel}/{pmodel} {corner}")),
@@ -422,16 +424,9 @@ pub fn fin_caps(kit: &Kit, cache: &Cache, family: Family, corner: Corner, vdd: f
             ("nmodel", nmodel.clone()),
             ("pmodel", pmodel.clone()),
         ],
+        LIMITS,
     )?;
-    let deck = Deck {
-        template: "solver_caps.sp".into(),
-        label: format!("{nmodel}/{pmodel} {corner}"),
-        text,
-        includes: vec![card],
-        osdi: kit.osdi()?,
-        outputs: vec!["caps.txt".into()],
-        time_limit: std::time::Duration::from_secs(60),
-    };
+    let deck = Deck { label: format!("{nmodel}/{pmodel} {corner}"), includes: vec![card], osdi: kit.osdi()?, outputs: vec!["caps.txt".into()], ..base };
     let out = cache.run(&deck)?;
     let t = WrTable::parse(out.file("caps.txt")?).with_context(|| deck.describe())?;
     if t.rows.len() != 2 {

@@ -7,13 +7,13 @@
 //! to a temporary file in the same folder and renamed into place, so parallel runs and
 //! interrupted runs never leave a partial entry.
 //!
-//! A failed run that would fail again ([`Outcome::repeats_under`]: ngspice exited, or was
-//! stopped after using its whole time limit in CPU time) is remembered as well, as its
-//! [`Outcome`] (exit, log, output files) in `<cache>/failed/<sha256>.json.gz`: a rerun of a
-//! failing settings ladder then costs no ngspice time. A remembered outcome is judged again by
-//! the runner's current rules on every use (a changed rule is never stale), and a stop is
-//! reused only under a time limit no larger than the CPU time it used. A run stopped short of
-//! its limit in CPU time was slowed by the machine's load and is run again next time.
+//! A failed run that would fail again ([`RunFailed::repeats`]: ngspice exited on its own,
+//! within the count limits its deck states) is remembered as well, as its [`Outcome`] (exit,
+//! log, output files) in `<cache>/failed-v2/<sha256>.json.gz`: a rerun of a failing settings
+//! ladder then costs no ngspice time. A remembered outcome is judged again by the runner's
+//! current rules on every use (a changed rule is never stale). A hang (a stop by the wall-clock
+//! hang-breaker) or a signal depends on the machine and is never remembered. Failures written
+//! by earlier versions, under CPU-time limits, lie in `<cache>/failed/` and are never read.
 //!
 //! The ngspice version is found with `ngspice -v` once per executable (path, size, mtime)
 //! and remembered in `<cache>/ngspice-version-<hash>.txt`, so a warm cache starts no ngspice
@@ -28,7 +28,8 @@ use sha2::{Digest, Sha256};
 
 use super::deck::Deck;
 use super::lock::RunLock;
-use super::runner::{judge, Ngspice, Outcome, RunFailed, RunOutput, WALL_LIMITS};
+use super::limits::Counts;
+use super::runner::{judge, FailKind, Ngspice, Outcome, RunFailed, RunOutput};
 
 static TMP_SEQ: AtomicUsize = AtomicUsize::new(0);
 
@@ -46,7 +47,8 @@ pub struct Cache {
     log: std::sync::Mutex<Vec<RunRecord>>,
 }
 
-/// One ngspice run of a deck: template, label, CPU and wall time, success.
+/// One ngspice run of a deck: template, label, CPU and wall time, success (or the kind of its
+/// failure) and what ngspice counted.
 #[derive(Clone, Debug, PartialEq, serde::Serialize)]
 pub struct RunRecord {
     pub template: String,
@@ -54,6 +56,10 @@ pub struct RunRecord {
     pub cpu: f64,
     pub wall: f64,
     pub ok: bool,
+    pub kind: Option<FailKind>,
+    pub counts: Counts,
+    /// The deck's limit on time points per analysis.
+    pub points_limit: u64,
 }
 
 /// ngspice runs of one deck template and their wall time, successful and failed.
@@ -288,8 +294,10 @@ impl Cache {
         self.dir.join("runs").join(format!("{key}.json.gz"))
     }
 
+    /// Where a failure is remembered: `failed-v2/`, the store of failures under count limits
+    /// (`failed/` held those of the CPU-time limits, and is not read).
     fn failure_path(&self, key: &str) -> PathBuf {
-        self.dir.join("failed").join(format!("{key}.json.gz"))
+        self.dir.join("failed-v2").join(format!("{key}.json.gz"))
     }
 
     fn load<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
@@ -312,7 +320,8 @@ impl Cache {
     pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
         let ng = Ngspice::locate()?;
         let key = self.key(&ng, deck)?;
-        let stale_after = deck.time_limit.mul_f64(WALL_LIMITS) + std::time::Duration::from_secs(60);
+        // a lock outlives its holder's run by at most the hang-breaker
+        let stale_after = deck.limits.hang + std::time::Duration::from_secs(60);
         loop {
             if let Some(stored) = self.stored(deck, &key) {
                 return stored;
@@ -341,9 +350,8 @@ impl Cache {
             }
         }
         let failed = self.failure_path(key);
-        // a remembered failure is judged again by today's rules, and holds only if the same
-        // run would end the same way under the deck's time limit
-        let outcome = Cache::load::<Outcome>(&failed).ok().filter(|o| o.repeats_under(deck.time_limit))?;
+        // a remembered failure is judged again by today's rules
+        let outcome = Cache::load::<Outcome>(&failed).ok()?;
         Some(match judge(deck, &outcome) {
             Ok(out) => {
                 self.hits.fetch_add(1, Ordering::SeqCst);
@@ -378,9 +386,19 @@ impl Cache {
                 (t.failed, t.failed_seconds, t.failed_cpu) = (t.failed + 1, t.failed_seconds + seconds, t.failed_cpu + cpu);
             }
         }
+        let record = RunRecord {
+            template: deck.template.clone(),
+            label: deck.label.clone(),
+            cpu: outcome.cpu.unwrap_or(0.0),
+            wall: seconds,
+            ok: result.is_ok(),
+            kind: result.as_ref().err().map(|f| f.kind),
+            counts: outcome.counts,
+            points_limit: deck.limits.points,
+        };
+        append_run_log(&record);
         if let Ok(mut log) = self.log.lock() {
-            let cpu = outcome.cpu.unwrap_or(0.0);
-            log.push(RunRecord { template: deck.template.clone(), label: deck.label.clone(), cpu, wall: seconds, ok: result.is_ok() });
+            log.push(record);
         }
         match result {
             Ok(out) => {
@@ -391,7 +409,7 @@ impl Cache {
             Err(f) => {
                 self.failed_runs.fetch_add(1, Ordering::SeqCst);
                 // the run's own error is the one to report
-                if f.deterministic {
+                if f.repeats() {
                     match Cache::store(&failed, &outcome) {
                         // what ngspice printed and wrote is in the remembered outcome: the run
                         // folder goes (a cold run at -40 C left thousands of them)
@@ -415,6 +433,18 @@ impl Cache {
     }
 }
 
+/// Appends a run's record as one JSON line to the file named by `$JLEAK_RUN_LOG`, if set (how
+/// the counts of reports/robustness.md were collected over many processes). Best effort.
+fn append_run_log(record: &RunRecord) {
+    let Some(path) = std::env::var_os("JLEAK_RUN_LOG").filter(|p| !p.is_empty()) else { return };
+    let Ok(mut line) = serde_json::to_string(record) else { return };
+    line.push('\n');
+    if let Ok(mut f) = std::fs::OpenOptions::new().create(true).append(true).open(path) {
+        // one write per line: lines of parallel writers do not interleave
+        let _ = f.write_all(line.as_bytes());
+    }
+}
+
 /// A failure's message with the kept run folder replaced by where its outcome is remembered,
 /// once the folder is gone.
 fn without_run_dir(message: &str, outcome: &Outcome, failed: &Path) -> String {
@@ -430,6 +460,7 @@ fn without_run_dir(message: &str, outcome: &Outcome, failed: &Path) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::spice::limits::Limits;
     use crate::spice::runner::Ending;
 
     #[test]
@@ -442,7 +473,7 @@ mod tests {
         assert_eq!(std::fs::read_dir(p.parent().unwrap()).unwrap().count(), 1);
     }
 
-    fn deck(text: &str, limit: std::time::Duration) -> Deck {
+    fn deck(text: &str, hang: std::time::Duration) -> Deck {
         let kit = crate::kit::Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
         Deck {
             template: "test".into(),
@@ -451,7 +482,8 @@ mod tests {
             includes: Vec::new(),
             osdi: kit.osdi().unwrap(),
             outputs: vec!["out.txt".into()],
-            time_limit: limit,
+            limits: Limits { hang, ..Limits::points(1000) },
+            window: None,
         }
     }
 
@@ -460,14 +492,18 @@ mod tests {
 
     /// A transient of 10^9 steps: runs for hours.
     const BUSY: &str = "* busy\nV1 a 0 SIN(0 1 1G)\nR1 a 0 1k\n.control\nset wr_vecnames\ntran 1f 1m\nwrdata out.txt v(a)\n.endc\n.end\n";
+    /// The same transient stopped by its count limit after 2000 time points.
+    const COUNTED: &str = "* counted\nV1 a 0 SIN(0 1 1G)\nR1 a 0 1k\n.control\nset wr_vecnames\nstop after 2000\ntran 1f 1m\nwrdata out.txt v(a)\n.endc\n.end\n";
 
     #[test]
-    fn a_deterministic_failure_is_remembered_and_a_starved_stop_is_not() {
+    fn a_failure_by_count_is_remembered_and_a_hang_is_not() {
+        use std::time::Duration;
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
-        let bad = deck(BAD, std::time::Duration::from_secs(60));
+        let stored = || std::fs::read_dir(dir.path().join("failed-v2")).map_or(0, |d| d.count());
+        let bad = deck(BAD, Duration::from_secs(600));
         let first = format!("{:#}", cache.run(&bad).unwrap_err());
-        assert!(first.contains("nmos_bogus") && first.contains("run folder removed"), "{first}");
+        assert!(first.contains("nmos_bogus") && first.contains("run folder removed") && first.contains("(other)"), "{first}");
         let remembered = Cache::load::<Outcome>(&cache.failure_path(&cache.key(&Ngspice::locate().unwrap(), &bad).unwrap())).unwrap();
         assert!(!remembered.run_dir.exists() && remembered.log.contains("nmos_bogus"), "the folder of a remembered failure is removed");
         let runs = cache.runs();
@@ -475,26 +511,28 @@ mod tests {
         assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
         assert!(again.starts_with(&first) && again.contains("failure remembered"), "{again}");
         assert_eq!((cache.stats().failed_runs, cache.stats().failed_hits), (1, 1));
-        // a run stopped at its time limit before using it in CPU time (here: a zero limit) is
-        // not remembered (a deck that cannot finish at once, however fast the machine)
-        let stopped = deck(BUSY, std::time::Duration::ZERO);
-        assert!(cache.run(&stopped).is_err());
-        assert!(cache.run(&stopped).is_err());
-        assert_eq!(cache.stats().failed_runs, 3);
-        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 1);
-        // a run that uses its whole limit in CPU time is stopped then, and remembered
-        let busy = deck(BUSY, std::time::Duration::from_secs(1));
-        let e = format!("{:#}", cache.run(&busy).unwrap_err());
-        assert!(e.contains("time limit of 1 s") && e.contains("s of CPU time"), "{e}");
+        // a run stopped by the hang-breaker is a hang, and is not remembered
+        let hung = deck(BUSY, Duration::from_millis(500));
+        let e = cache.run(&hung).unwrap_err();
+        assert_eq!(e.downcast_ref::<RunFailed>().map(|f| f.kind), Some(FailKind::Hang), "{e:#}");
+        assert!(format!("{e:#}").contains("hang-breaker"), "{e:#}");
         let runs = cache.runs();
-        assert!(cache.run(&busy).is_err());
-        assert_eq!(cache.runs(), runs);
-        assert_eq!(std::fs::read_dir(dir.path().join("failed")).unwrap().count(), 2);
-        // under a larger limit the remembered stop does not hold: run again, stopped at 2 s
-        let longer = Deck { time_limit: std::time::Duration::from_secs(2), ..busy };
-        let e = format!("{:#}", cache.run(&longer).unwrap_err());
-        assert_eq!(cache.runs(), runs + 1);
-        assert!(e.contains("time limit of 2 s") && !e.contains("remembered"), "{e}");
+        assert!(cache.run(&hung).is_err());
+        assert_eq!(cache.runs(), runs + 1, "a hang is run again");
+        assert_eq!(stored(), 1);
+        // the same transient under a count limit: stopped at its count, and remembered
+        let counted = deck(COUNTED, Duration::from_secs(600));
+        let e = cache.run(&counted).unwrap_err();
+        assert_eq!(e.downcast_ref::<RunFailed>().map(|f| f.kind), Some(FailKind::CountLimit), "{e:#}");
+        let runs = cache.runs();
+        let e = cache.run(&counted).unwrap_err();
+        assert_eq!(cache.runs(), runs, "a stop at a count repeats: remembered");
+        assert_eq!(e.downcast_ref::<RunFailed>().map(|f| f.kind), Some(FailKind::CountLimit), "the remembered failure keeps its kind");
+        assert_eq!(stored(), 2);
+        // what the cache counted of the runs
+        let log = cache.stats().log;
+        assert_eq!(log.iter().filter(|r| r.kind == Some(FailKind::Hang)).count(), 2);
+        assert!(log.iter().all(|r| !r.ok));
     }
 
     #[test]
@@ -504,7 +542,7 @@ mod tests {
         let ng = Ngspice::locate().unwrap();
         let card = dir.path().join("card.pm");
         std::fs::write(&card, "* model card A\n").unwrap();
-        let mut d = deck(GOOD, std::time::Duration::from_secs(60));
+        let mut d = deck(GOOD, std::time::Duration::from_secs(600));
         d.includes = vec![card.clone()];
         let indexed = || std::fs::read_dir(dir.path().join("index")).map_or(0, |r| r.count());
         let fresh = cache.key(&ng, &d).unwrap();
@@ -524,7 +562,7 @@ mod tests {
     fn a_remembered_outcome_is_judged_again() {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
-        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let good = deck(GOOD, std::time::Duration::from_secs(600));
         let key = cache.key(&Ngspice::locate().unwrap(), &good).unwrap();
         // an outcome that an older rule had called a failure, and today's rules accept
         let outcome = Outcome {
@@ -533,6 +571,7 @@ mod tests {
             files: [("out.txt".to_string(), Ok("v(a)\n1\n".to_string()))].into(),
             run_dir: dir.path().join("gone"),
             cpu: None,
+            counts: Counts::default(),
         };
         Cache::store(&cache.failure_path(&key), &outcome).unwrap();
         let out = cache.run(&good).unwrap();
@@ -545,7 +584,7 @@ mod tests {
     fn an_unreadable_entry_is_run_again_and_replaced() {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
-        let good = deck(GOOD, std::time::Duration::from_secs(60));
+        let good = deck(GOOD, std::time::Duration::from_secs(600));
         let out = cache.run(&good).unwrap();
         let path = cache.entry_path(&cache.key(&Ngspice::locate().unwrap(), &good).unwrap());
         // an entry cut short (as by a crash of a writer without the rename)

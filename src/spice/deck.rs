@@ -1,8 +1,10 @@
 //! SPICE deck templates and the text tables ngspice writes with `wrdata`.
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
+
+use super::limits::Limits;
 
 /// The deck templates shipped in `decks/`, compiled into the binary.
 const TEMPLATES: &[(&str, &str)] = &[
@@ -20,7 +22,17 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("variant_delay.sp", include_str!("../../decks/variant_delay.sp")),
     ("timing_delay.sp", include_str!("../../decks/timing_delay.sp")),
     ("timing_constraint.sp", include_str!("../../decks/timing_constraint.sp")),
+    ("validate_leakage_op.sp", include_str!("../../decks/validate_leakage_op.sp")),
+    ("validate_leakage_tran.sp", include_str!("../../decks/validate_leakage_tran.sp")),
+    ("validate_path.sp", include_str!("../../decks/validate_path.sp")),
+    ("validate_pin_cap.sp", include_str!("../../decks/validate_pin_cap.sp")),
+    ("validate_timing.sp", include_str!("../../decks/validate_timing.sp")),
 ];
+
+/// Every template's name, in the registry's order.
+pub fn template_names() -> impl Iterator<Item = &'static str> {
+    TEMPLATES.iter().map(|(n, _)| *n)
+}
 
 /// Text of the template `decks/<name>`.
 pub fn template(name: &str) -> Result<&'static str> {
@@ -72,7 +84,7 @@ pub struct Deck {
     pub template: String,
     /// What the deck simulates (e.g. `nmos/pmos R TT`), named in errors.
     pub label: String,
-    /// The rendered deck text.
+    /// The rendered deck text (its count limits included).
     pub text: String,
     /// Files the deck includes (model cards); their contents are part of the cache key.
     pub includes: Vec<PathBuf>,
@@ -80,12 +92,61 @@ pub struct Deck {
     pub osdi: PathBuf,
     /// Output files the deck must write into its run folder.
     pub outputs: Vec<String>,
-    /// A run that has used this much CPU time (or ten times this in wall time) is stopped and
-    /// reported as a failure.
-    pub time_limit: std::time::Duration,
+    /// The count limits rendered into [`Deck::text`], and the hang-breaker.
+    pub limits: Limits,
+    /// Rows of an output file kept from a time on (see [`Window`]).
+    pub window: Option<Window>,
+}
+
+/// The rows of a `wrdata` output (first column: time) that a deck keeps: those at or after
+/// `from`, as ngspice writes them with a `tran` start time. Decks run from t = 0 so that the
+/// time-point limit counts every point, and drop the earlier rows here, before the output is
+/// judged and stored.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub file: String,
+    pub from: f64,
 }
 
 impl Deck {
+    /// `decks/<template>` rendered with `vars` and the placeholders of `limits`; label,
+    /// includes, OSDI model and outputs are set with the builder methods below.
+    pub fn new(template: &str, vars: &[(&str, String)], limits: Limits) -> Result<Deck> {
+        let mut all: Vec<(&str, String)> = vars.to_vec();
+        all.extend(limits.vars());
+        Ok(Deck {
+            template: template.into(),
+            label: String::new(),
+            text: render(template, &all)?,
+            includes: Vec::new(),
+            osdi: PathBuf::new(),
+            outputs: Vec::new(),
+            limits,
+            window: None,
+        })
+    }
+
+    pub fn label(self, label: impl Into<String>) -> Deck {
+        Deck { label: label.into(), ..self }
+    }
+
+    /// The model card (an included file) and the OSDI model.
+    pub fn model(mut self, card: &Path, osdi: &Path) -> Deck {
+        self.includes.push(card.to_path_buf());
+        self.osdi = osdi.to_path_buf();
+        self
+    }
+
+    pub fn output(mut self, name: &str) -> Deck {
+        self.outputs.push(name.into());
+        self
+    }
+
+    /// Keeps the rows of output `file` from time `from` on (s).
+    pub fn window(self, file: &str, from: f64) -> Deck {
+        Deck { window: Some(Window { file: file.into(), from }), ..self }
+    }
+
     /// `decks/<template> (<label>)`, used in error messages.
     pub fn describe(&self) -> String {
         if self.label.is_empty() {
@@ -94,6 +155,24 @@ impl Deck {
             format!("decks/{} ({})", self.template, self.label)
         }
     }
+}
+
+/// The rows of a `wrdata` text at or after `from` in its first column (the header line kept).
+pub fn rows_from(text: &str, from: f64) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut lines = text.lines();
+    if let Some(h) = lines.next() {
+        out.push_str(h);
+        out.push('\n');
+    }
+    for l in lines {
+        let t = l.split_whitespace().next().and_then(|w| w.parse::<f64>().ok());
+        if t.is_none_or(|t| t >= from) {
+            out.push_str(l);
+            out.push('\n');
+        }
+    }
+    out
 }
 
 /// A table written by ngspice's `wrdata` with `wr_vecnames` (and usually `wr_singlescale`):
@@ -159,6 +238,22 @@ mod tests {
     fn templates_exist() {
         assert!(template("device_sweep.sp").unwrap().contains("{{model_card}}"));
         assert!(template("stack_op.sp").unwrap().contains("{{devices}}"));
+    }
+
+    #[test]
+    fn every_template_carries_the_count_limits() {
+        for name in template_names() {
+            let t = template(name).unwrap();
+            assert!(t.contains("{{limit_options}}") && t.contains("{{limit_stop}}"), "decks/{name} lacks a limit placeholder");
+            assert!(t.contains("rusage totiter traniter tranpoints accept rejected"), "decks/{name} does not report its counts");
+        }
+    }
+
+    #[test]
+    fn a_window_keeps_the_rows_from_its_start() {
+        let t = " time v(a)\n 1e-9 0\n 2e-9 1\n 3e-9 2\n";
+        assert_eq!(rows_from(t, 2e-9), " time v(a)\n 2e-9 1\n 3e-9 2\n");
+        assert_eq!(rows_from(t, 0.0), t);
     }
 
     #[test]

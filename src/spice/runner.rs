@@ -1,6 +1,7 @@
 //! One `ngspice -b` process per deck, each in its own temporary run folder.
 
 use std::collections::BTreeMap;
+use std::fmt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -9,6 +10,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use super::deck::Deck;
+use super::limits::Counts;
 
 /// Number of ngspice processes this program has started (deck runs and version probes).
 static NGSPICE_RUNS: AtomicUsize = AtomicUsize::new(0);
@@ -31,12 +33,69 @@ pub struct RunOutput {
 }
 
 /// A deck that ngspice ran and failed on: its message (naming the deck, quoting ngspice and the
-/// kept run folder) and whether the same run would fail again ([`Outcome::repeats_under`]).
+/// kept run folder) and the kind of failure, classified once here from ngspice's output and
+/// exit ([`classify`]). Every retry decision reads the kind, never the message.
 #[derive(Clone, Debug, thiserror::Error)]
 #[error("{message}")]
 pub struct RunFailed {
     pub message: String,
-    pub deterministic: bool,
+    pub kind: FailKind,
+}
+
+impl RunFailed {
+    /// Whether the same deck (same text, includes, OSDI model, ngspice) run again ends the same
+    /// way: every kind but a hang, which depends on the machine (see [`FailKind::repeats`]).
+    pub fn repeats(&self) -> bool {
+        self.kind.repeats()
+    }
+}
+
+/// Why a run (or a rung of a [`super::ladder::Ladder`]) failed.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
+pub enum FailKind {
+    /// ngspice cut a transient's step below its minimum ("timestep too small").
+    TimestepTooSmall,
+    /// A count limit was reached: the time points of an analysis (`stop after`), or an
+    /// iteration limit that ngspice reports as such.
+    CountLimit,
+    /// An operating point (or a transient's initial one) found no solution within its counts:
+    /// direct Newton, gmin stepping, source stepping and the transient op all failed.
+    NoConvergence,
+    /// The solution holds NaN (a node voltage or current that is not a number).
+    NaN,
+    /// The process ran past the wall-clock hang-breaker and was stopped. Depends on the
+    /// machine: never cached, never moves a ladder to its next rung.
+    Hang,
+    /// Anything else: a deck or model error, a missing or empty output, a signal.
+    Other,
+    /// ngspice ran, and what it wrote failed the reader's check (not settled, a node off its
+    /// level): no [`RunFailed`] has this kind; ladders use it for their own checks.
+    Rejected,
+}
+
+impl FailKind {
+    /// Whether a failure of this kind repeats when the same deck is run again.
+    pub fn repeats(self) -> bool {
+        !matches!(self, FailKind::Hang)
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            FailKind::TimestepTooSmall => "timestep too small",
+            FailKind::CountLimit => "count limit",
+            FailKind::NoConvergence => "no convergence",
+            FailKind::NaN => "NaN in the solution",
+            FailKind::Hang => "hang",
+            FailKind::Other => "other",
+            FailKind::Rejected => "rejected by its check",
+        }
+    }
+}
+
+impl fmt::Display for FailKind {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(self.name())
+    }
 }
 
 impl RunOutput {
@@ -130,10 +189,9 @@ impl Ngspice {
             .spawn()
             .with_context(|| format!("{}: cannot start {}", deck.describe(), self.exe.display()))?;
         let started = std::time::Instant::now();
-        let limit = deck.time_limit.as_secs_f64();
-        // The limit is on ngspice's CPU time, so that which rung of a settings ladder succeeds
-        // does not depend on the machine's load; wall time is limited too, at WALL_LIMITS times
-        // the limit (and is the limit itself where the CPU time cannot be read).
+        // The simulation is limited by the counts in its deck. The wall-clock guard only breaks
+        // a hung process (far above any count-limited run): a stop there is a `Hang`.
+        let hang = deck.limits.hang.as_secs_f64();
         let mut final_cpu = None;
         let ending = loop {
             // an ended child that is not yet waited for still shows its final CPU time
@@ -152,16 +210,11 @@ impl Ngspice {
                 };
             }
             let wall = started.elapsed().as_secs_f64();
-            let cpu = cpu_seconds(child.id());
-            let over = match cpu {
-                Some(c) => c >= limit || wall >= WALL_LIMITS * limit,
-                None => wall >= limit,
-            };
-            if over {
+            if wall >= hang {
+                final_cpu = cpu_seconds(child.id());
                 let _ = child.kill();
                 let _ = child.wait();
-                final_cpu = cpu;
-                break Ending::Stopped { cpu, wall };
+                break Ending::Hung { wall };
             }
             std::thread::sleep(std::time::Duration::from_millis(20));
         };
@@ -172,7 +225,8 @@ impl Ngspice {
             .iter()
             .map(|name| (name.clone(), std::fs::read_to_string(dir.join(name)).map_err(|e| e.to_string())))
             .collect();
-        Ok(Outcome { ending, log: distinct_lines(&log), files, run_dir: dir, cpu: final_cpu })
+        let counts = Counts::from_log(&log);
+        Ok(Outcome { ending, log: distinct_lines(&log), files, run_dir: dir, cpu: final_cpu, counts })
     }
 }
 
@@ -182,9 +236,8 @@ pub enum Ending {
     Exited(i32),
     /// Ended by a signal (its description).
     Signalled(String),
-    /// Stopped at the deck's time limit, after this much CPU time (if it could be read) and
-    /// wall time, s.
-    Stopped { cpu: Option<f64>, wall: f64 },
+    /// Stopped by the hang-breaker after this much wall time, s.
+    Hung { wall: f64 },
 }
 
 /// What one ngspice process did: how it ended, what it printed (each distinct line once) and
@@ -196,33 +249,69 @@ pub struct Outcome {
     pub files: BTreeMap<String, std::result::Result<String, String>>,
     /// The run folder, kept until the outcome is judged a success.
     pub run_dir: PathBuf,
-    /// CPU time (user + system) of the ngspice process, s, where it could be read.
+    /// CPU time (user + system) of the ngspice process, s, where it could be read (reported,
+    /// never a limit).
     #[serde(default)]
     pub cpu: Option<f64>,
+    /// What ngspice counted (its `rusage` lines).
+    #[serde(default)]
+    pub counts: Counts,
 }
 
-impl Outcome {
-    /// Whether the same deck (same text, includes, OSDI model, ngspice) run again ends the
-    /// same way, under a time limit of `limit`: an exit with an exit code (ngspice runs on one
-    /// thread), or a stop after the whole limit in CPU time (its wall time is at least its CPU
-    /// time, however idle the machine). Not a stop short of the limit in CPU time (slowed by
-    /// the machine's load), nor an end by a signal.
-    pub fn repeats_under(&self, limit: std::time::Duration) -> bool {
-        let limit = limit.as_secs_f64();
-        match &self.ending {
-            Ending::Exited(_) => true,
-            Ending::Signalled(_) => false,
-            Ending::Stopped { cpu, .. } => limit > 0.0 && cpu.is_some_and(|c| c >= limit),
-        }
+/// The kind of a failed run, from how it ended and what ngspice printed: the first that
+/// applies of a hang, "timestep too small", a count limit (the `stop after` breakpoint's
+/// "condition met" or an "iteration limit reached"), NaN in the printed solution, an operating
+/// point that did not converge, and anything else.
+pub fn classify(ending: &Ending, log: &str) -> FailKind {
+    if matches!(ending, Ending::Hung { .. }) {
+        return FailKind::Hang;
+    }
+    if matches!(ending, Ending::Signalled(_)) {
+        return FailKind::Other;
+    }
+    let low = log.to_ascii_lowercase();
+    let has = |p: &str| low.contains(p);
+    if has("timestep too small") {
+        FailKind::TimestepTooSmall
+    } else if has("condition met: stop") || has("iteration limit reached") {
+        FailKind::CountLimit
+    } else if low.lines().any(|l| l.split(|c: char| !c.is_ascii_alphanumeric()).any(|w| w == "nan")) {
+        FailKind::NaN
+    } else if [
+        "no convergence",
+        "not converge",
+        "gmin stepping failed",
+        "source stepping failed",
+        "transient op failed",
+        "op failed",
+        "solution failed",
+        "singular matrix",
+    ]
+    .iter()
+    .any(|p| has(p))
+    {
+        FailKind::NoConvergence
+    } else {
+        FailKind::Other
     }
 }
 
+/// Whether a `wrdata` or `echo` output holds a value that is not a number (`nan`, `-nan`,
+/// `inf`): a solution with NaN.
+fn holds_nan(text: &str) -> bool {
+    text.split_whitespace().any(|w| {
+        let w = w.trim_start_matches(['-', '+']).to_ascii_lowercase();
+        w == "nan" || w == "inf" || w.starts_with("nan(")
+    })
+}
+
 /// Whether an outcome is a successful run of `deck`: exit code 0, no error lines in ngspice's
-/// output, every output file present with data rows. Otherwise an error that names the deck,
-/// quotes ngspice's messages and the kept run folder.
+/// output, every output file present with data rows and numbers only. Otherwise an error that
+/// names the deck, quotes ngspice's messages and the kept run folder, with its [`FailKind`].
+/// A deck's [`super::deck::Window`] is applied to its file here.
 pub fn judge(deck: &Deck, outcome: &Outcome) -> std::result::Result<RunOutput, RunFailed> {
     let log = &outcome.log;
-    let fail = |why: String| -> RunFailed {
+    let fail = |why: String, kind: FailKind| -> RunFailed {
         let quoted = error_lines(log);
         let said = if quoted.is_empty() {
             let tail: Vec<&str> = log.lines().rev().take(12).collect::<Vec<_>>().into_iter().rev().collect();
@@ -230,33 +319,46 @@ pub fn judge(deck: &Deck, outcome: &Outcome) -> std::result::Result<RunOutput, R
         } else {
             format!("ngspice said:\n    {}", quoted.join("\n    "))
         };
-        let message =
-            format!("ngspice failed on {}: {why}\n  {said}\n  run folder kept: {}", deck.describe(), outcome.run_dir.display());
-        RunFailed { message, deterministic: outcome.repeats_under(deck.time_limit) }
+        let message = format!(
+            "ngspice failed on {} ({kind}): {why}\n  {said}\n  run folder kept: {}",
+            deck.describe(),
+            outcome.run_dir.display()
+        );
+        RunFailed { message, kind }
     };
+    let kind = || classify(&outcome.ending, log);
     match &outcome.ending {
-        Ending::Stopped { cpu, wall } => {
-            let cpu = cpu.map_or_else(String::new, |c| format!(" ({c:.1} s of CPU time, {wall:.1} s of wall time)"));
-            return Err(fail(format!("no result within its time limit of {} s{cpu}; stopped", deck.time_limit.as_secs())));
+        Ending::Hung { wall } => {
+            return Err(fail(
+                format!("no end after {wall:.0} s of wall time, far above any count-limited run (the hang-breaker, {} s); stopped", deck.limits.hang.as_secs()),
+                FailKind::Hang,
+            ))
         }
-        Ending::Signalled(how) => return Err(fail(how.clone())),
+        Ending::Signalled(how) => return Err(fail(how.clone(), FailKind::Other)),
         Ending::Exited(0) => {}
-        Ending::Exited(code) => return Err(fail(format!("exit status: {code}"))),
+        Ending::Exited(code) => return Err(fail(format!("exit status: {code}"), kind())),
     }
     if !error_lines(log).is_empty() {
-        return Err(fail("error messages in its output".into()));
+        return Err(fail("error messages in its output".into(), kind()));
     }
     let mut files = BTreeMap::new();
     for name in &deck.outputs {
         let text = match outcome.files.get(name) {
             Some(Ok(text)) => text,
-            Some(Err(e)) => return Err(fail(format!("output file {name} missing ({e})"))),
-            None => return Err(fail(format!("output file {name} missing (not read)"))),
+            Some(Err(e)) => return Err(fail(format!("output file {name} missing ({e})"), kind())),
+            None => return Err(fail(format!("output file {name} missing (not read)"), kind())),
+        };
+        if holds_nan(text) {
+            return Err(fail(format!("output file {name} holds NaN"), FailKind::NaN));
+        }
+        let text = match &deck.window {
+            Some(w) if w.file == *name => super::deck::rows_from(text, w.from),
+            _ => text.clone(),
         };
         if text.lines().filter(|l| !l.trim().is_empty()).count() < 2 {
-            return Err(fail(format!("output file {name} is empty or has no data rows")));
+            return Err(fail(format!("output file {name} is empty or has no data rows"), kind()));
         }
-        files.insert(name.clone(), text.clone());
+        files.insert(name.clone(), text);
     }
     Ok(RunOutput { log: log.clone(), files })
 }
@@ -300,9 +402,6 @@ pub fn error_lines(log: &str) -> Vec<String> {
     }
     out
 }
-
-/// A run is stopped after this many times its time limit in wall time, whatever its CPU time.
-pub const WALL_LIMITS: f64 = 10.0;
 
 /// CPU time (user + system) of a running process, from `/proc/<pid>/stat` (Linux; `None`
 /// elsewhere or when it cannot be read). The kernel reports it in ticks of 1/100 s (USER_HZ).

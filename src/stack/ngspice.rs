@@ -19,7 +19,8 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::kit::{Corner, Flavour, Kit, MosType};
-use crate::spice::{deck::num, Cache, Deck, WrTable};
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{deck::num, Cache, Deck, FailKind, Failure, Ladder, LadderFailed, Limits, WrTable};
 
 /// Gate state of one stacked device.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
@@ -219,7 +220,7 @@ fn stack_netlist(spec: &StackSpec, model: &str, seeded: bool) -> Result<StackNet
 pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver_options: &str, seeded: bool) -> Result<Deck> {
     let net = stack_netlist(spec, model, seeded)?;
     let list = spec.temps.iter().map(|t| num(*t)).collect::<Vec<_>>().join(" ");
-    let text = crate::spice::render(
+    let deck = Deck::new(
         "stack_op.sp",
         &[
             ("title", spec.describe()),
@@ -233,18 +234,24 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
             ("vectors", net.vectors.join(" ")),
             ("solver_options", solver_options.to_string()),
         ],
+        OP_LIMITS,
     )?;
     Ok(Deck {
-        template: "stack_op.sp".into(),
         label: format!("{}, card {}", spec.describe(), card.display()),
-        text,
         includes: vec![card.to_path_buf()],
         osdi: kit.osdi()?,
         outputs: spec.temps.iter().map(|t| output_name(*t)).collect(),
-        // a good op takes well under a second per temperature; a stuck one moves to the next settings
-        time_limit: std::time::Duration::from_secs(60),
+        ..deck
     })
 }
+
+/// The count limits of a stack's operating points: `itl1` as the deck always had it (a 1 fA
+/// abstol needs many iterations; reports/robustness.md).
+const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000);
+/// The count limits of a stack's settled hold (reports/robustness.md).
+const HOLD_LIMITS: Limits = Limits::points(HOLD_POINTS).op_iterations(5000);
+/// Time points of a settled hold: chosen on the measured runs of reports/robustness.md.
+const HOLD_POINTS: u64 = 200_000;
 
 /// Lengths of the settled hold of `decks/stack_tran.sp`, tried in turn until the hold has
 /// settled; the step is 1/200 of the hold. Every current and node is averaged over the last
@@ -276,7 +283,7 @@ pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver
     }
     meas("i(VxS)", "a", from, mid);
     meas("i(VxS)", "b", mid, to);
-    let text = crate::spice::render(
+    let deck = Deck::new(
         "stack_tran.sp",
         &[
             ("title", spec.describe()),
@@ -292,15 +299,14 @@ pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver
             ("names", names.join(" ")),
             ("solver_options", solver_options.to_string()),
         ],
+        HOLD_LIMITS,
     )?;
     Ok(Deck {
-        template: "stack_tran.sp".into(),
         label: format!("{} at {} C, settled hold, card {}", spec.describe(), num(temp), card.display()),
-        text,
         includes: vec![card.to_path_buf()],
         osdi: kit.osdi()?,
         outputs: vec!["settled.txt".into()],
-        time_limit: std::time::Duration::from_secs(120),
+        ..deck
     })
 }
 
@@ -317,39 +323,30 @@ fn settle_options(op_options: &str) -> [String; 2] {
 /// time-averaged over the hold's last half. Fails when the channel current still moves by more
 /// than [`SETTLE_REL`] between the two quarters of that half, or when the averages fail
 /// [`check_op`].
-fn settled_op(kit: &Kit, card: &Path, spec: &StackSpec, op_options: &str, cache: &Cache) -> Result<(StackOp, String)> {
+fn settled_op(kit: &Kit, card: &Path, spec: &StackSpec, op_options: &str, cache: &Cache) -> Result<(StackOp, String), LadderFailed> {
     let model = spec.mos.model_name(spec.flavour);
-    let mut failures = Vec::new();
-    for options in settle_options(op_options) {
-        for hold in SETTLE_HOLDS {
-            let deck = settle_deck(kit, card, &model, spec, &options, hold)?;
-            let out = match cache.run(&deck) {
-                Ok(out) => out,
-                Err(e) => {
-                    // a failing transient fails at any length: the next settings
-                    failures.push(format!("settled hold with {options}: {e:#}"));
-                    break;
-                }
-            };
-            let got = (|| {
+    // a failing transient fails at any length: the next settings; an unsettled hold: the next,
+    // longer hold
+    let settings = Ladder::new(format!("{}: settled hold", spec.describe()), CHECKS_AND_SIMULATOR);
+    let holds = Ladder::new(format!("{}: settled hold", spec.describe()), &[FailKind::Rejected]);
+    settings.climb(settle_options(op_options), |o| format!("with {o}"), |options| {
+        holds
+            .climb(SETTLE_HOLDS, |h| format!("{} µs", num(h * 1e6)), |&hold| {
+                let deck = settle_deck(kit, card, &model, spec, options, hold)?;
+                let out = cache.run(&deck)?;
                 let tab = WrTable::parse(out.file("settled.txt")?).with_context(|| format!("reading settled.txt of {}", deck.describe()))?;
                 let row = tab.rows.first().with_context(|| format!("{}: settled.txt has no row", deck.describe()))?;
                 let v = |vector: &str, part: &str| -> Result<f64> { Ok(row[tab.col(&settle_name(vector, part))?]) };
                 let (a, b) = (v("i(VxS)", "a")?, v("i(VxS)", "b")?);
                 if !((b / a - 1.0).abs() < SETTLE_REL) {
-                    bail!("{}: channel current still moving: {a:e} A then {b:e} A", deck.describe());
+                    return Err(Failure::rejected(format!("{}: channel current still moving: {a:e} A then {b:e} A", deck.describe())));
                 }
                 let op = read_op(spec, spec.temps[0], |name| v(name, ""))?;
-                check_op(&op, spec).with_context(|| deck.describe())?;
-                Ok(op)
-            })();
-            match got {
-                Ok(op) => return Ok((op, format!("{options}, {} µs", num(hold * 1e6)))),
-                Err(e) => failures.push(format!("settled hold with {options}: {e:#}")),
-            }
-        }
-    }
-    bail!("{}", failures.join("\n"))
+                check_op(&op, spec).map_err(|e| Failure::rejected(format!("{}: {e:#}", deck.describe())))?;
+                Ok((op, format!("{options}, {} µs", num(hold * 1e6))))
+            })
+            .map_err(Failure::from)
+    })
 }
 
 /// Relative change of the averaged channel current between the quarters of the settled hold's
@@ -382,26 +379,26 @@ pub fn stack_op(kit: &Kit, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackO
 
 /// [`stack_op`] with the model card at `card`.
 pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cache) -> Result<Vec<StackOp>> {
-    let mut failures = Vec::new();
     let mut done: Vec<StackOp> = Vec::new();
     let mut remaining = spec.temps.clone();
-    let run = |temps: &[f64], options: &str, seeded: bool| -> Result<Vec<StackOp>> {
+    let run = |temps: &[f64], options: &str, seeded: bool| -> Result<Vec<StackOp>, Failure> {
         let sub = StackSpec { temps: temps.to_vec(), ..spec.clone() };
         let deck = stack_deck_seeded(kit, card, &spec.mos.model_name(spec.flavour), &sub, options, seeded)?;
         let out = cache.run(&deck)?;
         let how = format!("{options}{}", if seeded { ", seeded" } else { "" });
-        let ops = parse_stack_output(&deck, &sub, &out)?;
+        // an operating point off the rails or out of balance: another setting may find the right one
+        let ops = parse_stack_output(&deck, &sub, &out).map_err(|e| Failure::rejected(format!("{e:#}")))?;
         if !out.log.contains(TRANSIENT_OP) {
             return Ok(ops.into_iter().map(|op| StackOp { how: how.clone(), ..op }).collect());
         }
         // ngspice's transient op: its node voltages are right, its currents are one time
         // point of a hold that still jitters (see decks/stack_tran.sp)
         if temps.len() > 1 {
-            bail!("{}: an operating point came from ngspice's transient op; each temperature is taken alone", deck.describe());
+            return Err(Failure::rejected(format!("{}: an operating point came from ngspice's transient op; each temperature is taken alone", deck.describe())));
         }
         settled_op(kit, card, &sub, options, cache)
             .map(|(op, hold)| vec![StackOp { how: format!("{how}; transient op, currents from a settled hold with {hold}"), ..op }])
-            .with_context(|| format!("{}: operating point from ngspice's transient op, its settled hold failed", deck.describe()))
+            .map_err(|e| Failure { message: format!("{}: operating point from ngspice's transient op, its settled hold failed: {e}", deck.describe()), ..Failure::from(e) })
     };
     // Tightest setting first, each without and with seeds: in a pmos stack (all potentials
     // negative) the unseeded op sometimes "converges" to nodes at 1e5 V (pmos_rvt TT
@@ -411,37 +408,37 @@ pub fn stack_op_with_card(kit: &Kit, card: &Path, spec: &StackSpec, cache: &Cach
     // (often −40 C) takes the others down with it, and at abstol 10 fA the fA gate currents of
     // a pmos stack come out 5e-14 A off (R FF [off,off,off,on] at 0 C: 11 % of its supply
     // current at abstol 10 fA, 0.05 % at 1 fA).
-    for options in SOLVER_OPTIONS {
-        for seeded in [false, true] {
-            if remaining.is_empty() {
-                break;
+    let rungs: Vec<(&str, bool)> = SOLVER_OPTIONS.iter().flat_map(|o| [(*o, false), (*o, true)]).collect();
+    let ladder = Ladder::new(format!("{}: no operating point converged", spec.describe()), CHECKS_AND_SIMULATOR);
+    ladder.climb(rungs, |(o, seeded)| format!("with {o}{}", if *seeded { ", seeded" } else { "" }), |&(options, seeded)| {
+        let together = match run(&remaining, options, seeded) {
+            Ok(ops) => {
+                done.extend(ops);
+                remaining.clear();
+                return Ok(());
             }
-            let tag = format!("with {options}{}", if seeded { ", seeded" } else { "" });
-            match run(&remaining, options, seeded) {
+            Err(f) => f,
+        };
+        if remaining.len() == 1 || !CHECKS_AND_SIMULATOR.contains(&together.kind) {
+            return Err(Failure { message: format!("at {remaining:?} C: {}", together.message), ..together });
+        }
+        let mut last = together;
+        for t in remaining.clone() {
+            match run(&[t], options, seeded) {
                 Ok(ops) => {
                     done.extend(ops);
-                    remaining.clear();
+                    remaining.retain(|x| *x != t);
                 }
-                Err(e) => {
-                    failures.push(format!("{tag} at {remaining:?} C: {e:#}"));
-                    if remaining.len() > 1 {
-                        for t in remaining.clone() {
-                            match run(&[t], options, seeded) {
-                                Ok(ops) => {
-                                    done.extend(ops);
-                                    remaining.retain(|x| *x != t);
-                                }
-                                Err(e) => failures.push(format!("{tag} at {t} C alone: {e:#}")),
-                            }
-                        }
-                    }
-                }
+                Err(f) if CHECKS_AND_SIMULATOR.contains(&f.kind) => last = Failure { message: format!("at {t} C alone: {}", f.message), ..f },
+                Err(f) => return Err(f),
             }
         }
-    }
-    if !remaining.is_empty() {
-        bail!("{}: no operating point converged at {remaining:?} C:\n{}", spec.describe(), failures.join("\n"));
-    }
+        if remaining.is_empty() {
+            Ok(())
+        } else {
+            Err(Failure { message: format!("still no operating point at {remaining:?} C; the last failure: {}", last.message), ..last })
+        }
+    })?;
     done.sort_by(|a, b| {
         let pos = |t: f64| spec.temps.iter().position(|x| *x == t);
         pos(a.temp).cmp(&pos(b.temp))

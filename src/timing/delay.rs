@@ -14,7 +14,7 @@ use super::stimulus::{DriverWaveform, Scenario, Thresholds};
 use crate::cell::catalogue::CellInfo;
 use crate::kit::{Corner, Kit};
 use crate::netlist::{extracted_to_ngspice, ngspice_name, to_ngspice_subckt, Netlist};
-use crate::spice::{deck::num, Cache, Deck, WrTable};
+use crate::spice::{deck::num, Cache, Deck, FailKind, Failure, Ladder, Limits, WrTable};
 
 /// Which netlist of the kit the cell is simulated from.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, serde::Serialize, serde::Deserialize)]
@@ -72,17 +72,19 @@ const EDGE: f64 = 10e-12;
 const SETTLE: f64 = 2000e-12;
 /// The waveforms are written from this long before the measured edge, s.
 const LEAD: f64 = 20e-12;
-/// Integration method, maximum time step (s) and CPU seconds, tried in turn: a run that stops
-/// with "timestep too small" (or a trapezoidal one out of CPU time) is retried with the next.
+/// Integration method and maximum time step (s), tried in turn: a run that stops with
+/// "timestep too small", or at its count of time points, is retried with the next.
 /// Gear stopped so at 10 ps on the kit's driver waveform (DFFHQNx1, input transition 320) where
 /// trapezoidal ran through; both agreed with a 1 ps gear run within 0.3 ps in delay
 /// (trapezoidal integration rings on source branch currents, not measured here). Trapezoidal
 /// integration can crawl on an extracted netlist (SDFHx2 ran into 600 s of CPU at TT 25 C where
-/// its decks otherwise take about 25 s), so it gets 150 s and then gear is tried. Not enough
-/// for ICGx1 R TT 25 C extracted, CLK fall with ENA=0 SE=0 and seven loads: every attempt, and
-/// trapezoidal with 1200 s, stops with "timestep too small" 3.6-4.4 ns into the run, inside the
-/// static hold before the measured edge (reports/timing.md).
-const ATTEMPTS: [(&str, f64, u64); 4] = [("trap", 10e-12, 150), ("gear", 10e-12, 600), ("gear", 5.5e-12, 600), ("gear", 2e-12, 600)];
+/// its decks otherwise take about 25 s): its crawl ends at [`LIMITS`]' count of time points, and
+/// gear is tried.
+const ATTEMPTS: [(&str, f64); 4] = [("trap", 10e-12), ("gear", 10e-12), ("gear", 5.5e-12), ("gear", 2e-12)];
+/// The count limits of a delay deck (reports/robustness.md).
+pub const LIMITS: Limits = Limits::points(DELAY_POINTS);
+/// Time points of a delay deck: chosen on the measured runs of reports/robustness.md.
+const DELAY_POINTS: u64 = 200_000;
 /// Around the input's threshold crossing the breakpoint schedule restarts every
 /// `DENSE_EVERY` for `DENSE_SPAN`, where the outputs at small loads switch: a 10 ps step there
 /// made the 18 ps output transition of DFFHQNx1 at the smallest load 2.5 ps (13 %) long.
@@ -192,7 +194,7 @@ fn breakpoints(corners: &[f64], t_edge: f64, tstop: f64) -> Vec<f64> {
 }
 
 /// The deck of one scenario at one input transition `slew` with output `loads` (library units).
-pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>, hold: f64, (method, tmax, cpu): (&str, f64, u64)) -> Result<Deck> {
+pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>, hold: f64, (method, tmax): (&str, f64)) -> Result<Deck> {
     let cell = job.cell;
     let th = job.thresholds;
     let level = |h: bool| num(if h { job.vdd } else { 0.0 });
@@ -260,7 +262,7 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver
         num(slew),
         driver.map_or("linear ramp".to_string(), |w| format!("driver waveform {}", w.name))
     );
-    let text = crate::spice::render(
+    let deck = Deck::new(
         "timing_delay.sp",
         &[
             ("title", title.clone()),
@@ -287,16 +289,18 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver
             ("method", method.to_string()),
             ("vectors", vectors.join(" ")),
         ],
+        LIMITS,
     )?;
-    Ok(Deck {
-        template: "timing_delay.sp".into(),
-        label: format!("{title}, {} netlist, {method} tmax {}", job.netlist.kind, ps(tmax)),
-        text,
-        includes: vec![job.card.to_path_buf()],
-        osdi: job.osdi.to_path_buf(),
-        outputs: vec!["timing_delay.txt".into()],
-        time_limit: std::time::Duration::from_secs(cpu),
-    })
+    Ok(deck
+        .label(format!("{title}, {} netlist, {method} tmax {}", job.netlist.kind, ps(tmax)))
+        .model(job.card, job.osdi)
+        .output("timing_delay.txt")
+        .window("timing_delay.txt", parse_ps(&ps(t_edge - LEAD))))
+}
+
+/// A time as [`ps`] wrote it, back in seconds (the window starts where the deck said).
+fn parse_ps(t: &str) -> f64 {
+    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
 }
 
 /// First time at or after `after` where `v` crosses `level` in the given direction,
@@ -312,47 +316,37 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, rising: bool, after: f64) -> O
     })
 }
 
-/// Delay and transition at every load of one scenario and input transition.
+/// Delay and transition at every load of one scenario and input transition: holds tried in
+/// turn while an output has not settled at the measured edge; within a hold, the integration
+/// [`ATTEMPTS`] while a run stops with "timestep too small" or at its count of time points.
 pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver: Option<&DriverWaveform>) -> Result<Vec<Point>> {
-    let mut failures = Vec::new();
-    'holds: for hold in HOLDS {
-        for attempt in ATTEMPTS {
-            let deck = delay_deck(job, s, slew, loads, driver, hold, attempt)?;
-            match cache.run(&deck) {
-                Ok(out) => {
-                    let tab = WrTable::parse(out.file("timing_delay.txt")?).with_context(|| deck.describe())?;
-                    match points(job, s, slew, loads, driver, hold, &tab).with_context(|| deck.describe())? {
-                        Ok(p) => return Ok(p),
-                        // the next, longer hold
-                        Err(unsettled) => {
-                            failures.push(format!("{}: {unsettled}", deck.describe()));
-                            continue 'holds;
-                        }
-                    }
-                }
-                Err(e) => {
-                    let text = format!("{e:#}");
-                    let lower = text.to_ascii_lowercase();
-                    let retry = lower.contains("timestep too small") || (attempt.0 == "trap" && lower.contains("time limit"));
-                    failures.push(text);
-                    if !retry {
-                        break 'holds;
-                    }
-                }
-            }
-        }
-        break;
-    }
-    bail!(
-        "delay of {} ({}) at {}, {} C, {} netlist, input transition {}: ngspice failed or the outputs never settled:\n{}",
+    let what = format!(
+        "delay of {} ({}) at {}, {} C, {} netlist, input transition {}",
         job.cell.name,
         s.describe(),
         job.corner,
         num(job.temp),
         job.netlist.kind,
-        num(slew),
-        failures.join("\n")
-    )
+        num(slew)
+    );
+    let holds = Ladder::new(format!("{what}: the outputs never settled"), &[FailKind::Rejected]);
+    let attempts = Ladder::new(what.clone(), &[FailKind::TimestepTooSmall, FailKind::CountLimit]);
+    let got = holds.climb(HOLDS, |h| format!("hold {}", ps(*h)), |&hold| {
+        attempts
+            .climb(ATTEMPTS, |(m, t)| format!("{m}, tmax {}", ps(*t)), |&attempt| {
+                let deck = delay_deck(job, s, slew, loads, driver, hold, attempt)?;
+                let out = cache.run(&deck)?;
+                let tab = WrTable::parse(out.file("timing_delay.txt")?).with_context(|| deck.describe())?;
+                match points(job, s, slew, loads, driver, hold, &tab).with_context(|| deck.describe())? {
+                    Ok(p) => Ok(Ok(p)),
+                    Err(unsettled) => Ok(Err(format!("{}: {unsettled}", deck.describe()))),
+                }
+            })
+            .map_err(Failure::from)?
+            // an unsettled output is the next hold's (not the next attempt's) business
+            .map_err(Failure::rejected)
+    });
+    got.map_err(|e| anyhow::Error::new(e).context(format!("{what}: ngspice failed or the outputs never settled")))
 }
 
 /// An output that had not settled at the measured edge's start (see [`START_RAIL`]).

@@ -20,11 +20,16 @@ use super::target::CellTarget;
 use super::{Check, Quantity, Setup, SimulatorFailure};
 use crate::cell::states::CellState;
 use crate::netlist::to_ngspice_subckt;
-use crate::spice::deck::{num, render_text};
-use crate::spice::{Cache, Deck, WrTable};
+use crate::spice::deck::num;
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Deck, Failure, Ladder, Limits, WrTable};
 
-const TRAN_TEMPLATE: &str = include_str!("../../decks/validate_leakage_tran.sp");
-const OP_TEMPLATE: &str = include_str!("../../decks/validate_leakage_op.sp");
+/// The count limits of the validator's set-up transient (reports/robustness.md).
+const TRAN_LIMITS: Limits = Limits::points(VALIDATE_TRAN_POINTS);
+/// Time points: chosen on the measured runs of reports/robustness.md.
+const VALIDATE_TRAN_POINTS: u64 = 200_000;
+/// The count limits of the validator's operating point: `itl1` as the deck always had it.
+const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000);
 
 /// Supply and inputs ramp from 0 V to their first levels over this time, s.
 const RAMP: f64 = 100e-12;
@@ -50,6 +55,11 @@ const KCL_REL: f64 = 0.02;
 
 fn ps(t: f64) -> String {
     format!("{}p", (t * 1e15).round() / 1e3)
+}
+
+/// A time as [`ps`] wrote it, back in seconds.
+fn parse_ps(t: &str) -> f64 {
+    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
 }
 
 /// Logic level of a voltage; `None` between 30 % and 70 % of the supply.
@@ -147,16 +157,8 @@ fn common(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, c: &Circui
     ])
 }
 
-fn deck(setup: &Setup, template: &str, text: &str, vars: Vec<(&str, String)>, output: &str, label: String, limit: u64) -> Result<Deck> {
-    Ok(Deck {
-        template: template.into(),
-        label,
-        text: render_text(template, text, &vars)?,
-        includes: vec![setup.kit.model_card(setup.corner)?],
-        osdi: setup.kit.osdi()?,
-        outputs: vec![output.into()],
-        time_limit: std::time::Duration::from_secs(limit),
-    })
+fn deck(setup: &Setup, template: &str, vars: Vec<(&str, String)>, output: &str, label: String, limits: Limits) -> Result<Deck> {
+    Ok(Deck::new(template, &vars, limits)?.label(label).model(&setup.kit.model_card(setup.corner)?, &setup.kit.osdi()?).output(output))
 }
 
 fn current_vectors(c: &Circuit) -> Vec<String> {
@@ -197,13 +199,14 @@ pub fn tran_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, opt
         ("tstep", ps(HOLD / 200.0)),
         ("tstop", ps(tstop)),
         ("tstart", ps(tstop - WRITTEN)),
+        // the maximum step ngspice took when the run started at tstart
+        ("tmax", ps((HOLD / 200.0).min(WRITTEN / 50.0))),
         ("vectors", vectors.join(" ")),
         ("averages", averages(&c, tstop - WRITTEN, tstop)),
     ]);
     let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
-    let mut d = deck(setup, "validate_leakage_tran.sp", TRAN_TEMPLATE, vars, "validate_tran.txt", label, 600)?;
-    d.outputs.push("validate_avg.txt".into());
-    Ok(d)
+    let d = deck(setup, "validate_leakage_tran.sp", vars, "validate_tran.txt", label, TRAN_LIMITS)?;
+    Ok(d.output("validate_avg.txt").window("validate_tran.txt", parse_ps(&ps(tstop - WRITTEN))))
 }
 
 /// The `meas` name of a current's time average: `i(VDD)` -> `avg_vdd`.
@@ -258,7 +261,7 @@ pub fn op_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, low: 
         ("vectors", vectors.join(" ")),
     ]);
     let label = format!("{} {} {} C, state {}, VSS at {} V, {options}", t.info.name, setup.corner, num(setup.temp), state.when(), num(low));
-    deck(setup, "validate_leakage_op.sp", OP_TEMPLATE, vars, "validate_op.txt", label, 30)
+    deck(setup, "validate_leakage_op.sp", vars, "validate_op.txt", label, OP_LIMITS)
 }
 
 /// The written window of a set-up transient and its time averages ([`averages`]).
@@ -267,22 +270,17 @@ type HoldEnd = (WrTable, WrTable);
 /// Runs the set-up transient through its ladder; the node voltages at the end of the hold.
 fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64) -> Result<(Vec<(String, f64)>, HoldEnd)> {
     let nodes = circuit(t, state)?.nodes;
-    let mut failures = Vec::new();
-    for options in TRAN_OPTIONS {
+    let ladder = Ladder::new("the set-up transient", CHECKS_AND_SIMULATOR);
+    let got = ladder.climb(TRAN_OPTIONS, |o| if o.is_empty() { "default".to_string() } else { o.to_string() }, |&options| {
         let d = tran_deck(setup, t, state, vdd, options)?;
-        let result = cache.run(&d).and_then(|out| {
-            let tab = WrTable::parse(out.file("validate_tran.txt")?).with_context(|| d.describe())?;
-            let last = tab.rows.last().with_context(|| format!("{}: no rows in the hold", d.describe()))?;
-            let seed = nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()?;
-            let averages = WrTable::parse(out.file("validate_avg.txt")?).with_context(|| d.describe())?;
-            Ok((seed, (tab, averages)))
-        });
-        match result {
-            Ok(seed) => return Ok(seed),
-            Err(e) => failures.push(format!("{e:#}")),
-        }
-    }
-    bail!("the set-up transient failed:\n{}", failures.join("\n"))
+        let out = cache.run(&d)?;
+        let tab = WrTable::parse(out.file("validate_tran.txt")?).with_context(|| d.describe())?;
+        let last = tab.rows.last().ok_or_else(|| Failure::rejected(format!("{}: no rows in the hold", d.describe())))?;
+        let seed = nodes.iter().map(|n| Ok((n.clone(), last[tab.col(&format!("v({n})"))?]))).collect::<Result<Vec<_>>>()?;
+        let averages = WrTable::parse(out.file("validate_avg.txt")?).with_context(|| d.describe())?;
+        Ok((seed, (tab, averages)))
+    });
+    Ok(got?)
 }
 
 /// The settled VDD current of the state: the seeded operating point through its ladder, held
@@ -290,46 +288,45 @@ fn set_up(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: 
 /// says) and to KCL.
 fn settle(setup: &Setup, cache: &Cache, t: &CellTarget, state: &CellState, vdd: f64, seed: &[(String, f64)]) -> Result<f64> {
     let c = circuit(t, state)?;
-    let mut failures = Vec::new();
-    for (low, options) in OP_VSS.iter().flat_map(|f| OP_OPTIONS.iter().map(move |o| (f * vdd, *o))) {
+    let rungs: Vec<(f64, &str)> = OP_VSS.iter().flat_map(|f| OP_OPTIONS.iter().map(move |o| (f * vdd, *o))).collect();
+    let ladder = Ladder::new("no settled operating point", CHECKS_AND_SIMULATOR);
+    let got = ladder.climb(rungs, |(low, o)| format!("VSS at {} V, {o}", num(*low)), |&(low, options)| {
         let d = op_deck(setup, t, state, vdd, low, seed, options)?;
-        let result = cache.run(&d).and_then(|out| {
-            let tab = WrTable::parse(out.file("validate_op.txt")?).with_context(|| d.describe())?;
-            let row = tab.rows.first().with_context(|| format!("{}: no operating point row", d.describe()))?;
-            let get = |v: &str| -> Result<f64> { Ok(row[tab.col(v)?]) };
-            for (n, v_end) in seed {
-                let v = get(&format!("v({n})"))? - low;
-                if let Some(l) = level(*v_end, vdd) {
-                    if level(v, vdd) != Some(l) {
-                        bail!("{}: node {n} left its level ({v_end} V at the end of the hold, {v} V settled)", d.describe());
-                    }
+        let out = cache.run(&d)?;
+        let tab = WrTable::parse(out.file("validate_op.txt")?).with_context(|| d.describe())?;
+        let row = tab.rows.first().ok_or_else(|| Failure::rejected(format!("{}: no operating point row", d.describe())))?;
+        let get = |v: &str| -> Result<f64> { Ok(row[tab.col(v)?]) };
+        for (n, v_end) in seed {
+            let v = get(&format!("v({n})"))? - low;
+            if let Some(l) = level(*v_end, vdd) {
+                if level(v, vdd) != Some(l) {
+                    return Err(Failure::rejected(format!("{}: node {n} left its level ({v_end} V at the end of the hold, {v} V settled)", d.describe())));
                 }
             }
-            for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
-                let v = get(&format!("v({node})"))? - low;
-                if level(v, vdd) != Some(*want) {
-                    bail!("{}: output {pin} at {v} V, the when says {}", d.describe(), u8::from(*want));
-                }
-            }
-            // ngspice's branch current runs from + through the source: the supply delivers −i
-            let i_vdd = -get("i(VDD)")?;
-            let i_vss = get("i(VSS)")?;
-            let mut i_in = 0.0;
-            for (src, _) in &c.inputs {
-                i_in -= get(&format!("i({src})"))?;
-            }
-            let residual = i_vdd + i_in - i_vss;
-            if i_vdd.is_nan() || i_vdd <= 0.0 || residual.abs() > 1e-12_f64.max(KCL_REL * i_vdd) {
-                bail!("{}: currents do not balance or VDD current not positive: VDD {i_vdd:e} + inputs {i_in:e} - VSS {i_vss:e} A", d.describe());
-            }
-            Ok(i_vdd)
-        });
-        match result {
-            Ok(i) => return Ok(i),
-            Err(e) => failures.push(format!("{e:#}")),
         }
-    }
-    bail!("no settled operating point:\n{}", failures.join("\n"))
+        for ((pin, want), node) in state.outputs.iter().zip(&c.outputs) {
+            let v = get(&format!("v({node})"))? - low;
+            if level(v, vdd) != Some(*want) {
+                return Err(Failure::rejected(format!("{}: output {pin} at {v} V, the when says {}", d.describe(), u8::from(*want))));
+            }
+        }
+        // ngspice's branch current runs from + through the source: the supply delivers −i
+        let i_vdd = -get("i(VDD)")?;
+        let i_vss = get("i(VSS)")?;
+        let mut i_in = 0.0;
+        for (src, _) in &c.inputs {
+            i_in -= get(&format!("i({src})"))?;
+        }
+        let residual = i_vdd + i_in - i_vss;
+        if i_vdd.is_nan() || i_vdd <= 0.0 || residual.abs() > 1e-12_f64.max(KCL_REL * i_vdd) {
+            return Err(Failure::rejected(format!(
+                "{}: currents do not balance or VDD current not positive: VDD {i_vdd:e} + inputs {i_in:e} - VSS {i_vss:e} A",
+                d.describe()
+            )));
+        }
+        Ok(i_vdd)
+    });
+    Ok(got?)
 }
 
 /// Relative change of the mean VDD current between the two halves of the written window that a

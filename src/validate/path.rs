@@ -22,10 +22,13 @@ use super::sdc::Sdc;
 use crate::kit::{corner_vdd, Pvt};
 use crate::liberty::Library;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, Netlist};
-use crate::spice::deck::{num, render_text};
-use crate::spice::{Cache, Deck};
+use crate::spice::deck::num;
+use crate::spice::{Cache, Deck, Limits};
 
-const TEMPLATE: &str = include_str!("../../decks/validate_path.sp");
+/// The count limits of the whole-path replay (reports/robustness.md).
+const LIMITS: Limits = Limits::points(VALIDATE_PATH_POINTS);
+/// Time points: chosen on the measured runs of reports/robustness.md.
+const VALIDATE_PATH_POINTS: u64 = 500_000;
 const OUTPUT: &str = "validate_path.txt";
 /// Largest accepted |ngspice / OpenSTA − 1| of a whole-path arrival.
 pub const PATH_TOL: f64 = crate::spec::PATH_WORST;
@@ -279,15 +282,7 @@ pub fn path_deck(setup: &Setup, lib: &Library, conv: &Conventions, netlist: &Net
         ("measures", measures.join("\n")),
         ("echoes", echoes.join("\n")),
     ];
-    Ok(Deck {
-        template: "validate_path.sp".into(),
-        label: title.clone(),
-        text: render_text("validate_path.sp", TEMPLATE, &vars)?,
-        includes: vec![setup.kit.model_card(setup.corner)?],
-        osdi: setup.kit.osdi()?,
-        outputs: vec![OUTPUT.into()],
-        time_limit: std::time::Duration::from_secs(900),
-    })
+    Ok(Deck::new("validate_path.sp", &vars, LIMITS)?.label(title.clone()).model(&setup.kit.model_card(setup.corner)?, &setup.kit.osdi()?).output(OUTPUT))
 }
 
 /// One arrival in both tools, s.

@@ -19,10 +19,10 @@ use super::target::CellTarget;
 use super::{Check, Quantity, Setup, SimulatorFailure};
 use crate::cell::pin_cap::rest_high;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, Netlist};
-use crate::spice::deck::{num, render_text};
-use crate::spice::{Cache, Deck};
+use crate::spice::deck::num;
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Deck, Failure, Ladder, Limits};
 
-const TEMPLATE: &str = include_str!("../../decks/validate_pin_cap.sp");
 const RAMP: f64 = 100e-12;
 const SLEW: f64 = 20e-12;
 const PERIOD: f64 = 1e-9;
@@ -31,6 +31,10 @@ const EDGES: usize = 4;
 const GUARD: f64 = 50e-12;
 /// Maximum steps tried in turn ("timestep too small" vanishes with another step).
 const TMAX: [f64; 2] = [0.5e-12, 0.4e-12];
+/// The count limits of the validator's pin-capacitance deck (reports/robustness.md).
+const LIMITS: Limits = Limits::points(VALIDATE_PIN_CAP_POINTS);
+/// Time points: chosen on the measured runs of reports/robustness.md.
+const VALIDATE_PIN_CAP_POINTS: u64 = 200_000;
 const OPTIONS: &str = "abstol=1e-11";
 const OUTPUT: &str = "validate_pin_cap.txt";
 
@@ -118,15 +122,10 @@ pub fn deck(setup: &Setup, netlist: &Netlist, t: &CellTarget, pin: &str, vdd: f6
         ("measures", measures.join("\n")),
         ("echoes", echoes.join("\n")),
     ];
-    Ok(Deck {
-        template: "validate_pin_cap.sp".into(),
-        label: format!("{title}, tmax {}", ps(tmax)),
-        text: render_text("validate_pin_cap.sp", TEMPLATE, &vars)?,
-        includes: vec![setup.kit.model_card(setup.corner)?],
-        osdi: setup.kit.osdi()?,
-        outputs: vec![OUTPUT.into()],
-        time_limit: std::time::Duration::from_secs(900),
-    })
+    Ok(Deck::new("validate_pin_cap.sp", &vars, LIMITS)?
+        .label(format!("{title}, tmax {}", ps(tmax)))
+        .model(&setup.kit.model_card(setup.corner)?, &setup.kit.osdi()?)
+        .output(OUTPUT))
 }
 
 /// `name value` lines as ngspice's echo wrote them.
@@ -174,19 +173,13 @@ pub fn check_pin(setup: &Setup, cache: &Cache, netlist: &Netlist, t: &CellTarget
         message,
     };
     let states = combinations(&t.caps.iter().map(|c| c.pin.clone()).collect::<Vec<_>>(), &target.pin).len();
-    let mut failures = Vec::new();
-    let mut measured = None;
-    for tmax in TMAX {
-        let d = deck(setup, netlist, t, &target.pin, vdd, tmax).map_err(|e| fail(format!("{e:#}")))?;
-        match cache.run(&d).and_then(|out| per_state(out.file(OUTPUT)?, states, rest_high(&t.info, &target.pin), vdd).with_context(|| d.describe())) {
-            Ok(v) => {
-                measured = Some(v);
-                break;
-            }
-            Err(e) => failures.push(format!("{e:#}")),
-        }
-    }
-    let per_state = measured.ok_or_else(|| fail(failures.join("\n")))?;
+    let ladder = Ladder::new(format!("pin {} of {}", target.pin, t.info.name), CHECKS_AND_SIMULATOR);
+    let measured = ladder.climb(TMAX, |m| format!("tmax {}", ps(*m)), |&tmax| {
+        let d = deck(setup, netlist, t, &target.pin, vdd, tmax)?;
+        let out = cache.run(&d)?;
+        per_state(out.file(OUTPUT)?, states, rest_high(&t.info, &target.pin), vdd).map_err(|e| Failure::rejected(format!("{}: {e:#}", d.describe())))
+    });
+    let per_state = measured.map_err(|e| fail(e.to_string()))?;
     let rise = per_state.iter().map(|s| s.0).fold(f64::NEG_INFINITY, f64::max);
     let fall = per_state.iter().map(|s| s.1).fold(f64::NEG_INFINITY, f64::max);
     let check = |attribute: &str, expected: f64, found: f64| Check {

@@ -17,7 +17,7 @@ use crate::cell::catalogue::CellInfo;
 use crate::cell::leakage::LeakageJob;
 use crate::netlist::to_ngspice_subckt;
 use crate::spice::deck::num;
-use crate::spice::{render, Cache, Deck, WrTable};
+use crate::spice::{Cache, Deck, Limits, WrTable};
 
 /// Input ramp (0-100 %) and output load of every measurement.
 pub const SLEW: f64 = 20e-12;
@@ -121,15 +121,7 @@ pub fn delay_deck(job: &LeakageJob) -> Result<Deck> {
         ("temp", num(job.temp)),
         ("tstop", ps(TSTOP)),
     ];
-    Ok(Deck {
-        template: "variant_delay.sp".into(),
-        label: job.describe(),
-        text: render("variant_delay.sp", &vars)?,
-        includes: vec![card],
-        osdi: job.kit.osdi()?,
-        outputs: vec!["delay.txt".into()],
-        time_limit: std::time::Duration::from_secs(300),
-    })
+    Ok(Deck::new("variant_delay.sp", &vars, LIMITS)?.label(job.describe()).model(&card, &job.kit.osdi()?).output("delay.txt"))
 }
 
 /// First time after `after` at which column `c` crosses `level` (linear interpolation), and
@@ -172,6 +164,11 @@ fn delays(t: &WrTable, vdd: f64, measure: Measure) -> Result<(f64, f64)> {
     }
     Ok((rise.context("no rising output")?, fall.context("no falling output")?))
 }
+
+/// The count limits of a variant's delay deck (reports/robustness.md).
+const LIMITS: Limits = Limits::points(VARIANT_DELAY_POINTS);
+/// Time points of a variant's delay deck: chosen on the measured runs of reports/robustness.md.
+const VARIANT_DELAY_POINTS: u64 = 200_000;
 
 /// Clock-to-output rise and fall delays of the job's cell.
 pub fn clock_to_output(cache: &Cache, job: &LeakageJob) -> Result<ClockToOutput> {

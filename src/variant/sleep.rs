@@ -14,7 +14,8 @@ use crate::cell::leakage::{average_name, hold_settled, LeakageJob, TRAN_SETTLED}
 use crate::cell::states::CellState;
 use crate::netlist::to_ngspice_subckt;
 use crate::spice::deck::num;
-use crate::spice::{render, Cache, Deck, WrTable};
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Deck, Failure, Ladder, Limits, WrTable};
 
 /// Time per step of a switching sequence, edge time, output load: as the leakage set-up.
 const STEP: f64 = 200e-12;
@@ -51,6 +52,10 @@ pub enum Start {
     PowerUpPlain,
 }
 const STARTS: [Start; 3] = [Start::OperatingPoint, Start::PowerUpShifted, Start::PowerUpPlain];
+/// The count limits of a sleep run (reports/robustness.md).
+const LIMITS: Limits = Limits::points(SLEEP_POINTS);
+/// Time points of a sleep run: chosen on the measured runs of reports/robustness.md.
+const SLEEP_POINTS: u64 = 200_000;
 const POWER_UP: f64 = 50e-12;
 
 impl Start {
@@ -231,15 +236,11 @@ pub fn sleep_deck(job: &LeakageJob, states: &[CellState], window: f64, options: 
         ("vectors", vectors.join(" ")),
         ("measures", format!("{}\nwrdata sleep_avg.txt {}", measures.join("\n"), names.join(" "))),
     ];
-    Ok(Deck {
-        template: "variant_sleep.sp".into(),
-        label: format!("{} sleep {} us, {start:?}", job.describe(), window * 1e6),
-        text: render("variant_sleep.sp", &vars)?,
-        includes: vec![card],
-        osdi: job.kit.osdi()?,
-        outputs: vec!["sleep.txt".into(), "sleep_avg.txt".into()],
-        time_limit: std::time::Duration::from_secs(900),
-    })
+    Ok(Deck::new("variant_sleep.sp", &vars, LIMITS)?
+        .label(format!("{} sleep {} us, {start:?}", job.describe(), window * 1e6))
+        .model(&card, &job.kit.osdi()?)
+        .output("sleep.txt")
+        .output("sleep_avg.txt"))
 }
 
 /// Value of column `c` at the last row with time ≤ `at`.
@@ -345,35 +346,36 @@ pub fn asleep_state(state: &CellState) -> CellState {
 /// settled in it, the next, ten times longer window is tried.
 pub fn sleep_mode(cache: &Cache, job: &LeakageJob, states: &[CellState], longest: f64) -> Result<Vec<SleepState>> {
     let states = with_sleep(states, false);
-    let mut failures = Vec::new();
     let mut previous: Option<Vec<f64>> = None;
-    for window in SLEEP_WINDOWS.into_iter().filter(|w| *w <= longest * (1.0 + 1e-9)) {
-        let mut ran = None;
-        'ladder: for start in STARTS {
-            for options in TRAN_OPTIONS {
-                let deck = sleep_deck(job, &states, window, options, start)?;
-                let result = cache.run(&deck).and_then(|out| {
-                    let t = WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe())?;
-                    let a = WrTable::parse(out.file("sleep_avg.txt")?).with_context(|| deck.describe())?;
-                    analyse(job, &states, window, start.low(job.vdd), &t, &a)
-                });
-                match result {
-                    Ok(v) => {
-                        let moving = v.unsettled(job, previous.as_deref());
-                        if moving.is_empty() {
-                            return Ok(v.states);
-                        }
-                        failures.extend(moving.into_iter().map(|m| format!("{} us, {start:?}, {options}: {m}", window * 1e6)));
-                        ran = Some(v.states.iter().map(|s| s.i_vdd).collect());
-                        break 'ladder;
-                    }
-                    Err(e) => failures.push(format!("{} us, {start:?}, {options}: {e:#}", window * 1e6)),
-                }
+    let windows: Vec<f64> = SLEEP_WINDOWS.into_iter().filter(|w| *w <= longest * (1.0 + 1e-9)).collect();
+    let rungs: Vec<(Start, &str)> = STARTS.iter().flat_map(|s| TRAN_OPTIONS.iter().map(move |o| (*s, *o))).collect();
+    let settings = Ladder::new(format!("{}: sleep run", job.describe()), CHECKS_AND_SIMULATOR);
+    let ladder = Ladder::new(format!("{}: no settled sleep run", job.describe()), CHECKS_AND_SIMULATOR);
+    let got = ladder.climb(windows, |w| format!("{} us", w * 1e6), |&window| {
+        // the ladder of starts and settings until one run completes and balances
+        let ran = settings.climb(rungs.clone(), |(s, o)| format!("{s:?}, {o}"), |&(start, options)| {
+            let deck = sleep_deck(job, &states, window, options, start)?;
+            let out = cache.run(&deck)?;
+            let t = WrTable::parse(out.file("sleep.txt")?).with_context(|| deck.describe())?;
+            let a = WrTable::parse(out.file("sleep_avg.txt")?).with_context(|| deck.describe())?;
+            analyse(job, &states, window, start.low(job.vdd), &t, &a).map_err(|e| Failure::rejected(format!("{}: {e:#}", deck.describe())))
+        });
+        let v = match ran {
+            Ok(v) => v,
+            Err(e) => {
+                previous = None;
+                return Err(e.into());
             }
+        };
+        // if a state has not settled in this window, the next, ten times longer one
+        let moving = v.unsettled(job, previous.as_deref());
+        if moving.is_empty() {
+            return Ok(v.states);
         }
-        previous = ran;
-    }
-    bail!("{}: no settled sleep run:\n{}", job.describe(), failures.join("\n"))
+        previous = Some(v.states.iter().map(|s| s.i_vdd).collect());
+        Err(Failure::rejected(moving.join("; ")))
+    });
+    Ok(got?)
 }
 
 #[cfg(test)]

@@ -12,8 +12,8 @@ use crate::cell::catalogue::CellInfo;
 use crate::kit::{Kit, Pvt};
 use crate::netlist::ngspice_name;
 use crate::timing::delay::CellNetlist;
-use crate::spice::deck::{num, render};
-use crate::spice::{Cache, Deck};
+use crate::spice::deck::num;
+use crate::spice::{Cache, Deck, FailKind, Ladder, Limits};
 
 /// The supply and the inputs' first levels ramp up over this time.
 const POWER_UP: f64 = 50e-12;
@@ -34,6 +34,10 @@ pub fn settle(refs: &[f64]) -> f64 {
 /// against 2 ps, but then a hold deck of DFFHQNx1 stopped with "timestep too small" at 5 and
 /// 4 ps where 2 ps ran; a DFFASRHQNx1 recovery deck stopped at 2 and 1.7 ps and ran at 1 ps).
 const TMAX: [f64; 4] = [2e-12, 1.7e-12, 1e-12, 0.6e-12];
+/// The count limits of a constraint deck (reports/robustness.md).
+pub const LIMITS: Limits = Limits::points(CONSTRAINT_POINTS);
+/// Time points of a constraint deck: chosen on the measured runs of reports/robustness.md.
+const CONSTRAINT_POINTS: u64 = 500_000;
 const OUTPUT: &str = "constraint.txt";
 const HEADER: &str = "trials";
 
@@ -94,22 +98,13 @@ impl<'a> Bench<'a> {
     /// Runs `trials` of `probe` in one deck (retried with another maximum step on "timestep too
     /// small"); one outcome per trial.
     pub fn run(&self, probe: &Probe, trials: &[Trial], label: &str) -> Result<Vec<Outcome>> {
-        let mut failures = Vec::new();
-        for tmax in TMAX {
+        let ladder = Ladder::new(format!("constraint trials {label} of {}", self.describe()), &[FailKind::TimestepTooSmall]);
+        let got = ladder.climb(TMAX, |t| format!("tmax {}", ps(*t)), |&tmax| {
             let (deck, plan) = self.deck(probe, trials, label, tmax)?;
-            match self.cache.run(&deck) {
-                Ok(out) => return judge(&plan, out.file(OUTPUT)?, self.vdd * self.out_mid).with_context(|| deck.describe()),
-                Err(e) => {
-                    let text = format!("{e:#}");
-                    let retry = text.to_ascii_lowercase().contains("timestep too small");
-                    failures.push(text);
-                    if !retry {
-                        break;
-                    }
-                }
-            }
-        }
-        bail!("constraint trials {label} of {}: ngspice failed:\n{}", self.describe(), failures.join("\n"))
+            let out = self.cache.run(&deck)?;
+            Ok(judge(&plan, out.file(OUTPUT)?, self.vdd * self.out_mid).with_context(|| deck.describe()))
+        });
+        got?
     }
 
     /// The deck of `trials` (and what each measure means).
@@ -267,15 +262,7 @@ impl<'a> Bench<'a> {
             ("measures", measures.join("\n")),
             ("echoes", echoes.join("\n")),
         ];
-        let deck = Deck {
-            template: "timing_constraint.sp".into(),
-            label: format!("{title}, tmax {}", ps(tmax)),
-            text: render("timing_constraint.sp", &vars)?,
-            includes: vec![card],
-            osdi: self.kit.osdi()?,
-            outputs: vec![OUTPUT.into()],
-            time_limit: std::time::Duration::from_secs(1800),
-        };
+        let deck = Deck::new("timing_constraint.sp", &vars, LIMITS)?.label(format!("{title}, tmax {}", ps(tmax))).model(&card, &self.kit.osdi()?).output(OUTPUT);
         Ok((deck, plans))
     }
 }

@@ -6,12 +6,15 @@ use super::stimulus::{Point, Stimulus};
 use super::Conventions;
 use crate::cell::catalogue::CellInfo;
 use crate::netlist::{extracted_to_ngspice, ngspice_name, Netlist};
-use crate::spice::deck::{num, render_text};
-use crate::spice::Deck;
+use crate::spice::deck::num;
+use crate::spice::{Deck, Limits};
 use crate::timing::stimulus::DriverWaveform;
 use crate::validate::Setup;
 
-const TEMPLATE: &str = include_str!("../../../decks/validate_timing.sp");
+/// The count limits of the validator's timing deck (reports/robustness.md).
+const LIMITS: Limits = Limits::points(VALIDATE_TIMING_POINTS);
+/// Time points: chosen on the measured runs of reports/robustness.md.
+const VALIDATE_TIMING_POINTS: u64 = 500_000;
 const OUTPUT: &str = "validate_timing.txt";
 /// Power-up, time per change of the set-up sequence and its edges, s.
 const RAMP: f64 = 100e-12;
@@ -194,15 +197,10 @@ pub fn deck(setup: &Setup, conv: &Conventions, netlist: &Netlist, cell: &CellInf
         ("measures", measures.join("\n")),
         ("echoes", echoes.join("\n")),
     ];
-    Ok(Deck {
-        template: "validate_timing.sp".into(),
-        label: format!("{title}, tmax {}", ps(tmax)),
-        text: render_text("validate_timing.sp", TEMPLATE, &vars)?,
-        includes: vec![setup.kit.model_card(setup.corner)?],
-        osdi: setup.kit.osdi()?,
-        outputs: vec![OUTPUT.into()],
-        time_limit: std::time::Duration::from_secs(900),
-    })
+    Ok(Deck::new("validate_timing.sp", &vars, LIMITS)?
+        .label(format!("{title}, tmax {}", ps(tmax)))
+        .model(&setup.kit.model_card(setup.corner)?, &setup.kit.osdi()?)
+        .output(OUTPUT))
 }
 
 /// The measured quantities of `n` instances from the deck's output; a failed measure (the

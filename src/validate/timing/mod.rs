@@ -37,7 +37,8 @@ use super::{cell_target, Problem, Setup, SimulatorFailure};
 use crate::cell::states::Behaviour;
 use crate::kit::corner_vdd;
 use crate::liberty::{parse_group_tree, Group, Library};
-use crate::spice::Cache;
+use crate::spice::ladder::CHECKS_AND_SIMULATOR;
+use crate::spice::{Cache, Failure, Ladder};
 use crate::timing::stimulus::{pin_drivers, DriverWaveform};
 use crate::timing::{kit_arcs, kit_templates, Table, TimingArc};
 use stimulus::{grid_points, measured_sense, off_grid_points, stimulus, Point};
@@ -447,20 +448,21 @@ fn run_job(
         * conv.time;
     let settle = deck::settle_time(claimed_transition);
     let shape = shape.map(|(r, f)| if stim.related_rises { r } else { f });
-    let mut errors = Vec::new();
-    let mut measured = None;
-    for tmax in deck::TMAX {
-        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, shape, settle, vdd, tmax, &label).map_err(|e| fail(format!("{e:#}")))?;
-        match cache.run(&d).and_then(|out| deck::parse(out.file("validate_timing.txt")?, points.len()).with_context(|| d.describe())) {
-            Ok(m) if m.iter().all(|x| x.t_in.is_some() && x.v_before.is_some() && x.v_end.is_some()) => {
-                measured = Some(m);
-                break;
-            }
-            Ok(_) => errors.push(format!("{}: the input edge or the output levels were not measured", d.describe())),
-            Err(e) => errors.push(format!("{e:#}")),
+    let ladder = Ladder::new(label.clone(), CHECKS_AND_SIMULATOR);
+    let measured = ladder.climb(deck::TMAX, |m| format!("tmax {m:e}"), |&tmax| {
+        let d = deck::deck(setup, conv, netlist, &t.info, &b.inputs, &job.arc.pin, &stim, job.rise, &points, shape, settle, vdd, tmax, &label)?;
+        let out = cache.run(&d)?;
+        let m = deck::parse(out.file("validate_timing.txt")?, points.len()).with_context(|| d.describe())?;
+        if m.iter().all(|x| x.t_in.is_some() && x.v_before.is_some() && x.v_end.is_some()) {
+            Ok(m)
+        } else {
+            Err(Failure::rejected(format!("{}: the input edge or the output levels were not measured", d.describe())))
         }
-    }
-    let measured = measured.ok_or_else(|| fail(errors.join("\n")))?;
+    });
+    let measured = match measured {
+        Ok(m) => m,
+        Err(e) => return Err(fail(e.to_string())),
+    };
     let mut checks = Vec::new();
     let mut dirs = Vec::new();
     for (p, m) in points.iter().zip(&measured) {
