@@ -176,6 +176,12 @@ bench: build
 bench-sweep:
 	$(CARGO) run --release --locked --example bench_sweep
 
+# The Liberty parser on the kit's R TT sequential library, 1, 2, 4 and 8 times its cells in one
+# file: parse time, per MB, and the ratio to the single file (examples/bench_liberty.rs).
+.PHONY: bench-liberty
+bench-liberty:
+	$(CARGO) run --release --locked --example bench_liberty
+
 # The whole product cold (empty private cache) and warm: 7 cells x R, L, SL (21 cell-flavours)
 # x the 9 corners (reports/performance.md; 47 min on 8 cores).
 PRODUCT_PVT := SS_M40C,SS_125C,SS_150C,FF_M40C,FF_125C,FF_150C,TT_25C,FF_0C,SS_100C

@@ -42,8 +42,8 @@ VSP 0 sp 0
 NP dp gp sp bp {{pmodel}} l={{l}} nfin={{nfin}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set appendwrite
 foreach t {{temps}}

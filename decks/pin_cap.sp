@@ -32,8 +32,8 @@ VDD vdd 0 PWL(0 0 {{t_powerup}} {{vdd}})
 {{instances}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set wr_vecnames
 tran {{tstep}} {{tstop}} 0 {{tmax}}

@@ -18,8 +18,8 @@ VDP 0 dp {{vdd}}
 NP dp gp 0 0 {{pmodel}} l={{l}} nfin={{nfin}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set wr_vecnames
 set appendwrite

@@ -45,8 +45,8 @@ VSP 0 sp 0
 {{devices}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set appendwrite
 option temp={{temp}}

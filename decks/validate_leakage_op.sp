@@ -21,8 +21,8 @@ X1 {{ports}} {{cell}}
 {{nodesets}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}

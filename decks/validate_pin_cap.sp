@@ -22,8 +22,8 @@ VDD vdd 0 PWL(0 0 {{t_ramp}} {{vdd}})
 {{instances}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{measures}}
 {{echoes}}

@@ -25,8 +25,8 @@
 {{instances}}
 
 .control
-* every analysis stops after its count of points (src/spice/limits.rs)
-{{limit_stop}}
+* count limits of every analysis (src/spice/limits.rs)
+{{limit_control}}
 set wr_singlescale
 set wr_vecnames
 option temp={{temp}}

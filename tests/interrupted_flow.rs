@@ -6,7 +6,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command};
-use std::time::{Duration, Instant};
+use std::time::Duration;
 
 const ARGS: [&str; 9] = ["liberty", "--cell", "DHLx1", "--flavour", "R", "--corner", "SS", "--temp", "150"];
 
@@ -69,12 +69,12 @@ fn killed_and_restarted_or_shared_runs_write_the_same_liberty() {
     let reference = files(&dir("ref"));
     assert_eq!(reference.len(), 2, "one cell file and one merged library: {:?}", reference.iter().map(|f| &f.0).collect::<Vec<_>>());
 
-    // killed once the first ngspice run has landed in the cache, then run again
+    // killed once the first ngspice run has landed in the cache, then run again; the wait ends
+    // when an entry lands or when jleak ends (its runs are limited by counts, and a hung
+    // ngspice by the runner's hang-breaker), never after a time of its own
     let mut child = jleak(&dir("cache-kill"), &dir("killed")).process_group(0).spawn().unwrap();
-    let started = Instant::now();
     while entries(&dir("cache-kill")) == 0 {
         assert!(child.try_wait().unwrap().is_none(), "jleak finished before any cache entry was seen");
-        assert!(started.elapsed() < Duration::from_secs(120), "no cache entry within 2 minutes");
         std::thread::sleep(Duration::from_millis(10));
     }
     kill_group(&mut child);

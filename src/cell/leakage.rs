@@ -332,9 +332,10 @@ fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {
 pub const TRAN_LIMITS: Limits = Limits::points(TRAN_POINTS);
 /// Time points of a set-up transient: chosen on the measured runs of reports/robustness.md.
 const TRAN_POINTS: u64 = 200_000;
-/// The count limits of a state operating point: `itl1` as the decks always had it (a 1 fA
-/// abstol needs many iterations; reports/robustness.md).
-pub const OP_LIMITS: Limits = Limits::points(TRAN_POINTS).op_iterations(OP_ITERATIONS);
+/// The count limits of a state operating point: `itl1` as the decks always had it (a seeded
+/// Newton solve at a 1 fA abstol took up to 2 359 iterations at FF -40 C), and no transient op
+/// (no successful state operating point measured used it; reports/robustness.md).
+pub const OP_LIMITS: Limits = Limits::points(1000).op_iterations(OP_ITERATIONS).without_transient_op();
 const OP_ITERATIONS: u32 = 5000;
 
 fn deck(job: &LeakageJob, template: &str, cell_subckt: String, vars: Vec<(&str, String)>, outputs: &str, limits: Limits) -> Result<Deck> {

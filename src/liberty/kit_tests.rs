@@ -1,7 +1,6 @@
 //! Tests against the installed kit's Liberty files, read in place.
 
 use std::path::PathBuf;
-use std::time::Instant;
 
 use super::*;
 use crate::kit::{Corner, Flavour, Kit};
@@ -347,17 +346,17 @@ fn every_expression_round_trips() {
     }
 }
 
+/// One sequential library of the kit parsed whole: every cell group of the text is a cell of
+/// the library, and every cell's pins are read. (How fast the parser is, and that its time
+/// grows linearly with the text, is `make bench-liberty`'s: a benchmark prints measured ratios,
+/// a test asserts no time.)
 #[test]
-fn parsing_one_seq_file_is_fast() {
+fn parsing_one_seq_file_reads_every_cell() {
     let path = kit().seq_liberty(Flavour::R, Corner::TT).unwrap();
     let text = std::fs::read_to_string(&path).unwrap();
-    let start = Instant::now();
     let lib = parse_liberty(&text, "R TT").unwrap();
-    let took = start.elapsed();
-    eprintln!(
-        "parsed {} ({} lines) in {took:?}",
-        lib.header.name,
-        text.lines().count()
-    );
-    assert!(took.as_secs_f64() < 2.0, "{took:?}");
+    let groups = text.lines().filter(|l| l.trim_start().starts_with("cell (") || l.trim_start().starts_with("cell(")).count();
+    eprintln!("parsed {} ({} lines, {} bytes): {} cells", lib.header.name, text.lines().count(), text.len(), lib.cells.len());
+    assert_eq!(lib.cells.len(), groups, "cell groups in the text");
+    assert!(lib.cells.len() >= 7 && lib.cells.iter().all(|c| !c.pins.is_empty()), "{}", lib.cells.len());
 }

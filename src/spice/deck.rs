@@ -244,7 +244,7 @@ mod tests {
     fn every_template_carries_the_count_limits() {
         for name in template_names() {
             let t = template(name).unwrap();
-            assert!(t.contains("{{limit_options}}") && t.contains("{{limit_stop}}"), "decks/{name} lacks a limit placeholder");
+            assert!(t.contains("{{limit_options}}") && t.contains("{{limit_control}}"), "decks/{name} lacks a limit placeholder");
             assert!(t.contains("rusage totiter traniter tranpoints accept rejected"), "decks/{name} does not report its counts");
         }
     }

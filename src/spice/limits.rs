@@ -14,6 +14,16 @@
 //!   (points before a `tran` start time are neither written nor counted); a deck that wants a
 //!   window drops the earlier rows through [`super::deck::Window`].
 //!
+//! What ngspice 45 does beyond these counts (measured, reports/robustness.md): each Newton
+//! solve is capped at max(itl, 100) iterations; a failing operating point then tries dynamic
+//! gmin stepping, true gmin stepping (9 trials), Gillespie source stepping and the transient
+//! op. The two dynamic steppings end by their own arithmetic (a step factor that shrinks to a
+//! floor), deterministically; the transient op's time loop ends only at its final time or when
+//! its step underflows, and `stop after` does not reach it. Operating-point decks whose
+//! successful runs never needed the transient op switch it off ([`Limits::without_transient_op`]):
+//! the same operating points converge, failing ones end in a third of the iterations, and no
+//! stage without a count of its own is left.
+//!
 //! The wall-clock guard [`Limits::hang`] is no limit of the simulation: it only breaks a hung
 //! process, sits far above any count-limited run, makes the run an error of kind `Hang`, which
 //! no ladder moves past and the cache never stores.
@@ -42,6 +52,10 @@ pub struct Limits {
     /// Points of each analysis (`stop after`): time points of a transient, sweep points of a
     /// DC sweep.
     pub points: u64,
+    /// Whether a failing operating point may end in ngspice's transient op (its default);
+    /// `false` renders `optran 1 1 1 0 10u 0` (Newton, dynamic gmin and source stepping
+    /// kept, the transient op off).
+    pub transient_op: bool,
     /// The hang-breaker (wall time); not part of the deck text.
     pub hang: Duration,
 }
@@ -49,7 +63,7 @@ pub struct Limits {
 impl Limits {
     /// ngspice's default iteration counts and `points` per analysis.
     pub const fn points(points: u64) -> Limits {
-        Limits { op_iterations: ITL1_DEFAULT, sweep_iterations: ITL2_DEFAULT, step_iterations: ITL4_DEFAULT, points, hang: HANG }
+        Limits { op_iterations: ITL1_DEFAULT, sweep_iterations: ITL2_DEFAULT, step_iterations: ITL4_DEFAULT, points, transient_op: true, hang: HANG }
     }
 
     /// The same with `itl1` set.
@@ -57,20 +71,31 @@ impl Limits {
         Limits { op_iterations: n, ..self }
     }
 
+    /// The same with ngspice's transient op switched off for operating points.
+    pub const fn without_transient_op(self) -> Limits {
+        Limits { transient_op: false, ..self }
+    }
+
     /// The `.options` line of the counts.
     pub fn options_line(&self) -> String {
         format!(".options itl1={} itl2={} itl4={}", self.op_iterations, self.sweep_iterations, self.step_iterations)
     }
 
-    /// The control-block line that stops every analysis after [`Limits::points`] points.
-    pub fn stop_line(&self) -> String {
-        format!("stop after {}", self.points)
+    /// The control-block lines before the first analysis: the transient op switched off where
+    /// asked, and every analysis stopped after [`Limits::points`] points.
+    pub fn control_lines(&self) -> String {
+        let stop = format!("stop after {}", self.points);
+        if self.transient_op {
+            stop
+        } else {
+            format!("optran 1 1 1 0 10u 0\n{stop}")
+        }
     }
 
     /// The placeholders every deck template carries: `{{limit_options}}` (in the netlist) and
-    /// `{{limit_stop}}` (in the control block, before the first analysis).
+    /// `{{limit_control}}` (in the control block, before the first analysis).
     pub fn vars(&self) -> [(&'static str, String); 2] {
-        [("limit_options", self.options_line()), ("limit_stop", self.stop_line())]
+        [("limit_options", self.options_line()), ("limit_control", self.control_lines())]
     }
 }
 
@@ -115,7 +140,8 @@ mod tests {
     fn lines_and_counts() {
         let l = Limits::points(5000).op_iterations(400);
         assert_eq!(l.options_line(), ".options itl1=400 itl2=50 itl4=10");
-        assert_eq!(l.stop_line(), "stop after 5000");
+        assert_eq!(l.control_lines(), "stop after 5000");
+        assert_eq!(l.without_transient_op().control_lines(), "optran 1 1 1 0 10u 0\nstop after 5000");
         let log = "Total iterations = 811\nTransient iterations = 808\nTransient timepoints = 405\nAccepted timepoints = 400\nRejected timepoints = 5\nTotal iterations = 814\n";
         assert_eq!(Counts::from_log(log), Counts { iterations: 814, points: 405, accepted: 400, rejected: 5 });
         assert_eq!(Counts::from_log("nothing here = x\n"), Counts::default());

@@ -258,10 +258,20 @@ pub struct Outcome {
     pub counts: Counts,
 }
 
-/// The kind of a failed run, from how it ended and what ngspice printed: the first that
-/// applies of a hang, "timestep too small", a count limit (the `stop after` breakpoint's
-/// "condition met" or an "iteration limit reached"), NaN in the printed solution, an operating
-/// point that did not converge, and anything else.
+/// The kind of a failed run, from how it ended and what ngspice printed, the first that
+/// applies of:
+/// - a hang (the hang-breaker stopped it); a signal is `Other`;
+/// - an operating point (alone, or a transient's initial one) that ngspice gave up on after
+///   its fallbacks ("The operating point could not be simulated successfully", "Transient op
+///   failed", "op simulation(s) aborted"): `NaN` where its last node voltages hold NaN,
+///   otherwise `NoConvergence` (ngspice's transient op ends in "timestep too small" too; that is
+///   not a transient's step);
+/// - "timestep too small": a transient's step cut below its minimum;
+/// - a count limit: the `stop after` breakpoint's "condition met", or an "iteration limit
+///   reached";
+/// - NaN printed as a value;
+/// - other words of a solution that did not converge;
+/// - anything else.
 pub fn classify(ending: &Ending, log: &str) -> FailKind {
     if matches!(ending, Ending::Hung { .. }) {
         return FailKind::Hang;
@@ -271,24 +281,23 @@ pub fn classify(ending: &Ending, log: &str) -> FailKind {
     }
     let low = log.to_ascii_lowercase();
     let has = |p: &str| low.contains(p);
-    if has("timestep too small") {
+    let nan = low.lines().any(|l| l.split(|c: char| !c.is_ascii_alphanumeric()).any(|w| w == "nan"));
+    let op_failed = ["operating point could not be simulated", "transient op failed", "op simulation(s) aborted"].iter().any(|p| has(p));
+    if op_failed {
+        if nan {
+            FailKind::NaN
+        } else {
+            FailKind::NoConvergence
+        }
+    } else if has("timestep too small") {
         FailKind::TimestepTooSmall
     } else if has("condition met: stop") || has("iteration limit reached") {
         FailKind::CountLimit
-    } else if low.lines().any(|l| l.split(|c: char| !c.is_ascii_alphanumeric()).any(|w| w == "nan")) {
+    } else if nan {
         FailKind::NaN
-    } else if [
-        "no convergence",
-        "not converge",
-        "gmin stepping failed",
-        "source stepping failed",
-        "transient op failed",
-        "op failed",
-        "solution failed",
-        "singular matrix",
-    ]
-    .iter()
-    .any(|p| has(p))
+    } else if ["no convergence", "not converge", "gmin stepping failed", "source stepping failed", "solution failed", "singular matrix"]
+        .iter()
+        .any(|p| has(p))
     {
         FailKind::NoConvergence
     } else {

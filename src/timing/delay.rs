@@ -81,6 +81,8 @@ const LEAD: f64 = 20e-12;
 /// its decks otherwise take about 25 s): its crawl ends at [`LIMITS`]' count of time points, and
 /// gear is tried.
 const ATTEMPTS: [(&str, f64); 4] = [("trap", 10e-12), ("gear", 10e-12), ("gear", 5.5e-12), ("gear", 2e-12)];
+/// The kinds of failure after which the next of [`ATTEMPTS`] is tried.
+pub const ATTEMPTS_MOVE_ON: &[FailKind] = &[FailKind::TimestepTooSmall, FailKind::CountLimit];
 /// The count limits of a delay deck (reports/robustness.md).
 pub const LIMITS: Limits = Limits::points(DELAY_POINTS);
 /// Time points of a delay deck: chosen on the measured runs of reports/robustness.md.
@@ -330,7 +332,7 @@ pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[
         num(slew)
     );
     let holds = Ladder::new(format!("{what}: the outputs never settled"), &[FailKind::Rejected]);
-    let attempts = Ladder::new(what.clone(), &[FailKind::TimestepTooSmall, FailKind::CountLimit]);
+    let attempts = Ladder::new(what.clone(), ATTEMPTS_MOVE_ON);
     let got = holds.climb(HOLDS, |h| format!("hold {}", ps(*h)), |&hold| {
         attempts
             .climb(ATTEMPTS, |(m, t)| format!("{m}, tmax {}", ps(*t)), |&attempt| {

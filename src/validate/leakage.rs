@@ -28,8 +28,9 @@ use crate::spice::{Cache, Deck, Failure, Ladder, Limits, WrTable};
 const TRAN_LIMITS: Limits = Limits::points(VALIDATE_TRAN_POINTS);
 /// Time points: chosen on the measured runs of reports/robustness.md.
 const VALIDATE_TRAN_POINTS: u64 = 200_000;
-/// The count limits of the validator's operating point: `itl1` as the deck always had it.
-const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000);
+/// The count limits of the validator's operating point: `itl1` as the deck always had it, no
+/// transient op (as the characteriser's state operating points; reports/robustness.md).
+const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000).without_transient_op();
 
 /// Supply and inputs ramp from 0 V to their first levels over this time, s.
 const RAMP: f64 = 100e-12;
