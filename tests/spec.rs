@@ -74,7 +74,7 @@ enum Corners {
 const ALL_PRODUCT: &[&str] = &["SS_M40C", "SS_125C", "SS_150C", "FF_M40C", "FF_125C", "FF_150C", "TT_25C", "FF_0C", "SS_100C"];
 
 /// Every Makefile target and what its corners must be.
-const TARGETS: [(&str, Corners); 29] = [
+const TARGETS: [(&str, Corners); 30] = [
     ("run", Corners::SignoffSample),
     ("liberty", Corners::Exact(&[ALL_PRODUCT])),
     ("timing", Corners::Exact(&[&SIGNOFF])),
@@ -106,6 +106,7 @@ const TARGETS: [(&str, Corners); 29] = [
     ("release-check", Corners::None),
     ("variants-publish", Corners::None),
     ("bench-sweep", Corners::None),
+    ("bench-liberty", Corners::None),
 ];
 
 // ---- helpers -------------------------------------------------------------------------------

@@ -330,8 +330,11 @@ fn current_vectors(states: &[CellState], ids: &[usize]) -> Vec<String> {
 
 /// The count limits of a set-up transient (reports/robustness.md).
 pub const TRAN_LIMITS: Limits = Limits::points(TRAN_POINTS);
-/// Time points of a set-up transient: chosen on the measured runs of reports/robustness.md.
-const TRAN_POINTS: u64 = 200_000;
+/// Time points of a set-up transient. Chosen on the transients of the 7 cells R at SS 150 C and
+/// at FF -40 C (where the ladders and the longer holds run) and of `make test`: the largest
+/// successful run took 781 points (the holds' steps are a hundredth of the hold, so a longer
+/// hold adds few); this is 12.8 times that (reports/robustness.md).
+const TRAN_POINTS: u64 = 10_000;
 /// The count limits of a state operating point: `itl1` as the decks always had it (a seeded
 /// Newton solve at a 1 fA abstol took up to 2 359 iterations at FF -40 C), and no transient op
 /// (no successful state operating point measured used it; reports/robustness.md).

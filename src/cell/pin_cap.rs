@@ -132,8 +132,11 @@ const METER_R: f64 = 1e8;
 const TMAX: [f64; 3] = [2e-12, 1.7e-12, 1.1e-12];
 /// The count limits of a pin-capacitance deck (reports/robustness.md).
 pub const LIMITS: Limits = Limits::points(PIN_CAP_POINTS);
-/// Time points of a pin-capacitance deck: chosen on the measured runs of reports/robustness.md.
-const PIN_CAP_POINTS: u64 = 200_000;
+/// Time points of a pin-capacitance deck. Chosen on the decks of the 7 cells R at SS 150 C and
+/// FF -40 C and of `make test`: the largest successful run took 1 798 points at a 2 ps step
+/// (about 3 300 at the smallest step tried, 1.1 ps); this is 11 and 6 times those
+/// (reports/robustness.md).
+const PIN_CAP_POINTS: u64 = 20_000;
 /// Newton's absolute current tolerance. At the default 1 pA, ngspice needed 17 iterations a
 /// time point on ICGx1 (Newton hunting at pA on weakly held internal nodes; 50 s a run); at
 /// 10 pA the run takes 4 s and the charges agree to 1e-4. 10 pA over a 500 ps window is

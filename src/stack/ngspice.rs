@@ -246,12 +246,19 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
 }
 
 /// The count limits of a stack's operating points: `itl1` as the deck always had it (a 1 fA
-/// abstol needs many iterations; reports/robustness.md).
+/// abstol needs many iterations). ngspice's transient op stays on here: some stacks converge
+/// only through it (nmos_rvt SS [off,off,off,off]), and their currents are then taken from a
+/// settled hold whose time points are counted ([`HOLD_LIMITS`]). Its own time loop has no
+/// count; measured on `make test`'s stack decks, the largest successful deck (six temperatures)
+/// took 339 950 Newton iterations, and a failing one ends on its own after about 56 000
+/// (reports/robustness.md).
 const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000);
 /// The count limits of a stack's settled hold (reports/robustness.md).
 const HOLD_LIMITS: Limits = Limits::points(HOLD_POINTS).op_iterations(5000);
-/// Time points of a settled hold: chosen on the measured runs of reports/robustness.md.
-const HOLD_POINTS: u64 = 200_000;
+/// Time points of a settled hold (its step is a 200th of the hold). Chosen on the settled holds
+/// of `make test` (tests/stack_sample.rs and the stack unit tests): the largest successful run
+/// took 1 268 points; this is 7.9 times that (reports/robustness.md).
+const HOLD_POINTS: u64 = 10_000;
 
 /// Lengths of the settled hold of `decks/stack_tran.sp`, tried in turn until the hold has
 /// settled; the step is 1/200 of the hold. Every current and node is averaged over the last

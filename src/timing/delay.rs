@@ -85,8 +85,11 @@ const ATTEMPTS: [(&str, f64); 4] = [("trap", 10e-12), ("gear", 10e-12), ("gear",
 pub const ATTEMPTS_MOVE_ON: &[FailKind] = &[FailKind::TimestepTooSmall, FailKind::CountLimit];
 /// The count limits of a delay deck (reports/robustness.md).
 pub const LIMITS: Limits = Limits::points(DELAY_POINTS);
-/// Time points of a delay deck: chosen on the measured runs of reports/robustness.md.
-const DELAY_POINTS: u64 = 200_000;
+/// Time points of a delay deck. Chosen on the delay decks of DFFHQNx1, DHLx1 and ICGx1 R at SS
+/// 150 C (both committed timing samples) and of `make test`: the largest successful run took
+/// 2 637 points; this is 7.6 times that. A trapezoidal run that crawls stops here and gear is
+/// tried (reports/robustness.md).
+const DELAY_POINTS: u64 = 20_000;
 /// Around the input's threshold crossing the breakpoint schedule restarts every
 /// `DENSE_EVERY` for `DENSE_SPAN`, where the outputs at small loads switch: a 10 ps step there
 /// made the 18 ps output transition of DFFHQNx1 at the smallest load 2.5 ps (13 %) long.

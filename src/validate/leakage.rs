@@ -26,8 +26,9 @@ use crate::spice::{Cache, Deck, Failure, Ladder, Limits, WrTable};
 
 /// The count limits of the validator's set-up transient (reports/robustness.md).
 const TRAN_LIMITS: Limits = Limits::points(VALIDATE_TRAN_POINTS);
-/// Time points: chosen on the measured runs of reports/robustness.md.
-const VALIDATE_TRAN_POINTS: u64 = 200_000;
+/// Time points. Chosen on the validator's set-up transients of `make test`: the largest
+/// successful run took 1 148 points; this is 8.7 times that (reports/robustness.md).
+const VALIDATE_TRAN_POINTS: u64 = 10_000;
 /// The count limits of the validator's operating point: `itl1` as the deck always had it, no
 /// transient op (as the characteriser's state operating points; reports/robustness.md).
 const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000).without_transient_op();

@@ -27,8 +27,9 @@ use crate::spice::{Cache, Deck, Limits};
 
 /// The count limits of the whole-path replay (reports/robustness.md).
 const LIMITS: Limits = Limits::points(VALIDATE_PATH_POINTS);
-/// Time points: chosen on the measured runs of reports/robustness.md.
-const VALIDATE_PATH_POINTS: u64 = 500_000;
+/// Time points. Chosen on the path replay of `make test` (tests/timing_validate.rs): it took
+/// 4 336 points; this is 11.5 times that (reports/robustness.md).
+const VALIDATE_PATH_POINTS: u64 = 50_000;
 const OUTPUT: &str = "validate_path.txt";
 /// Largest accepted |ngspice / OpenSTA − 1| of a whole-path arrival.
 pub const PATH_TOL: f64 = crate::spec::PATH_WORST;

@@ -33,8 +33,10 @@ const GUARD: f64 = 50e-12;
 const TMAX: [f64; 2] = [0.5e-12, 0.4e-12];
 /// The count limits of the validator's pin-capacitance deck (reports/robustness.md).
 const LIMITS: Limits = Limits::points(VALIDATE_PIN_CAP_POINTS);
-/// Time points: chosen on the measured runs of reports/robustness.md.
-const VALIDATE_PIN_CAP_POINTS: u64 = 200_000;
+/// Time points. Chosen on the validator's pin-capacitance decks of `make test`: the largest
+/// successful run took 10 034 points at a 0.5 ps step (about 12 500 at 0.4 ps); this is 5 and 4
+/// times those (reports/robustness.md).
+const VALIDATE_PIN_CAP_POINTS: u64 = 50_000;
 const OPTIONS: &str = "abstol=1e-11";
 const OUTPUT: &str = "validate_pin_cap.txt";
 

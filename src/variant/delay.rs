@@ -167,8 +167,10 @@ fn delays(t: &WrTable, vdd: f64, measure: Measure) -> Result<(f64, f64)> {
 
 /// The count limits of a variant's delay deck (reports/robustness.md).
 const LIMITS: Limits = Limits::points(VARIANT_DELAY_POINTS);
-/// Time points of a variant's delay deck: chosen on the measured runs of reports/robustness.md.
-const VARIANT_DELAY_POINTS: u64 = 200_000;
+/// Time points of a variant's delay deck. Chosen on the variants of DFFHQNx1, DHLx1 and ICGx1 R
+/// at SS 150 C (`make variants` at that corner, and tests/variants_sample.rs): the largest
+/// successful run took 3 253 points; this is 6 times that (reports/robustness.md).
+const VARIANT_DELAY_POINTS: u64 = 20_000;
 
 /// Clock-to-output rise and fall delays of the job's cell.
 pub fn clock_to_output(cache: &Cache, job: &LeakageJob) -> Result<ClockToOutput> {

@@ -54,8 +54,11 @@ pub enum Start {
 const STARTS: [Start; 3] = [Start::OperatingPoint, Start::PowerUpShifted, Start::PowerUpPlain];
 /// The count limits of a sleep run (reports/robustness.md).
 const LIMITS: Limits = Limits::points(SLEEP_POINTS);
-/// Time points of a sleep run: chosen on the measured runs of reports/robustness.md.
-const SLEEP_POINTS: u64 = 200_000;
+/// Time points of a sleep run. Chosen on the sleep runs of DFFHQNx1, DHLx1 and ICGx1 R at SS
+/// 150 C (`make variants` at that corner; every window's step is a 200th of it, so the count
+/// hardly depends on the window): the largest successful run took 1 609 points; this is 12
+/// times that (reports/robustness.md).
+const SLEEP_POINTS: u64 = 20_000;
 const POWER_UP: f64 = 50e-12;
 
 impl Start {

@@ -36,8 +36,12 @@ pub fn settle(refs: &[f64]) -> f64 {
 const TMAX: [f64; 4] = [2e-12, 1.7e-12, 1e-12, 0.6e-12];
 /// The count limits of a constraint deck (reports/robustness.md).
 pub const LIMITS: Limits = Limits::points(CONSTRAINT_POINTS);
-/// Time points of a constraint deck: chosen on the measured runs of reports/robustness.md.
-const CONSTRAINT_POINTS: u64 = 500_000;
+/// Time points of a constraint deck. Chosen on the 505 constraint decks of DFFHQNx1 and DHLx1 R
+/// at SS 150 C (the hot-corner sample, every table point) and those of `make test`: the largest
+/// successful run took 1 336 points at a 2 ps step; at the smallest step tried (0.6 ps) that
+/// deck would take about 4 500; this is 15 times the first and 4.5 times the second
+/// (reports/robustness.md).
+const CONSTRAINT_POINTS: u64 = 20_000;
 const OUTPUT: &str = "constraint.txt";
 const HEADER: &str = "trials";
 

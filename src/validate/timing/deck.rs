@@ -13,8 +13,11 @@ use crate::validate::Setup;
 
 /// The count limits of the validator's timing deck (reports/robustness.md).
 const LIMITS: Limits = Limits::points(VALIDATE_TIMING_POINTS);
-/// Time points: chosen on the measured runs of reports/robustness.md.
-const VALIDATE_TIMING_POINTS: u64 = 500_000;
+/// Time points. Chosen on the validator's timing decks of `make test`: the largest successful
+/// run took 5 790 points; the longest waits the deck allows ([`SETTLE_MAX`] before and after
+/// the edge at the 0.8 ps step) need about 50 000; this is 34 and 4 times those
+/// (reports/robustness.md).
+const VALIDATE_TIMING_POINTS: u64 = 200_000;
 const OUTPUT: &str = "validate_timing.txt";
 /// Power-up, time per change of the set-up sequence and its edges, s.
 const RAMP: f64 = 100e-12;

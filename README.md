@@ -170,12 +170,17 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 Make targets: `make run`, `make test`, `make release` (refused while `UNMET.md` holds a row), `make sweep`, `make fit`, `make stacks`, `make liberty`, `make timing-kit`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
 SS 100 C), `make kit-compare`, `make components`, `make variants`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
-`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-sweep` (the device sweep cold and warm, R TT, coarse and full grids: times, warm/cold ratio, cache bytes per point), `make bench-product` (the whole
+`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-sweep` (the device sweep cold and warm, R TT, coarse and full grids: times, warm/cold ratio, cache bytes per point), `make bench-liberty` (the Liberty parser on 1, 2, 4 and 8 times the kit's library: time per MB and ratios), `make bench-product` (the whole
 product, 21 cell-flavours x 9 corners, cold and warm: 47 min cold and 1.5 s warm on 8 cores) and `make fuzz` (`FUZZ_CASES=`, `FUZZ_SEED=`).
-The cache also remembers deterministic ngspice failures (`failed/`, judged again on every use),
-remembers keys by file identity (`index/`), and lets processes that share it run each deck once
-(`locks/`); ngspice time limits count CPU time; every output is written through a temporary
-file and a rename (reports/robustness.md, reports/performance.md).
+Every ngspice run is limited by counts written into its deck, never by seconds: Newton
+iterations (`itl1`, `itl2`, `itl4`) and time points per analysis (`stop after N`), chosen per
+deck family from measured runs (`src/spice/limits.rs`); a wall-clock guard of 3 hours only
+breaks a hung process. A failed run carries its kind (timestep too small, count limit, no
+convergence, NaN, hang, other), classified once by the runner, and every retry ladder
+(`src/spice/ladder.rs`) moves on by that kind. The cache remembers failures that repeat
+(`failed-v2/`, judged again on every use; never a hang), remembers keys by file identity
+(`index/`), and lets processes that share it run each deck once (`locks/`); every output is
+written through a temporary file and a rename (reports/robustness.md, reports/performance.md).
 `make solver-tables`, `make prove-solver` (reports/solver.md), `make bench-solver`.
 The 150 C libraries extrapolate the kit's device models beyond their usual range.
 

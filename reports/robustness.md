@@ -15,7 +15,7 @@ and `components` write (they used `std::fs::write`). A reader sees the old file 
 | Fault | How | Result |
 |---|---|---|
 | SIGKILL mid-run | `jleak liberty` DHLx1 R SS 150 C in its own process group with a cold private cache, killed (group: jleak and its ngspice) once the first cache entry lands, then run again | no `.lib` left by the killed run; the restart reuses the landed entry, runs the rest and writes Liberty byte-identical to an uninterrupted run on another cold cache (`killed_and_restarted_or_shared_runs_write_the_same_liberty`) |
-| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference, and 5 ngspice processes between them against 4 for one run alone (the extra one is the version probe): a process that misses the cache takes `<cache>/locks/<key>` (created exclusively, with its pid and host) before running the deck, and another that needs the same deck waits for the entry. A lock whose holder is dead (no such pid on this host) or older than ten times the deck's time limit is removed (`src/spice/lock.rs`, `one_holder_and_stale_locks_are_taken_over`); the killed run's lock above is taken over this way on restart. Before the locks both runs ran every deck (harmless with atomic entries, but twice the CPU) |
+| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference, and 5 ngspice processes between them against 4 for one run alone (the extra one is the version probe): a process that misses the cache takes `<cache>/locks/<key>` (created exclusively, with its pid and host) before running the deck, and another that needs the same deck waits for the entry. A lock whose holder is dead (no such pid on this host) or older than the hang-breaker and a minute is removed (`src/spice/lock.rs`, `one_holder_and_stale_locks_are_taken_over`); the killed run's lock above is taken over this way on restart. Before the locks both runs ran every deck (harmless with atomic entries, but twice the CPU) |
 | Cache entry cut short | half of a stored entry's bytes (as a writer without the rename would leave) | "unreadable cache entry ... running ngspice again"; ngspice runs and the entry is replaced (`an_unreadable_entry_is_run_again_and_replaced`) |
 | Write fails while remembering a failure | (code path) | the run's own ngspice error is reported, the storage problem is a warning |
 
@@ -28,31 +28,132 @@ another inode, so a changed kit file never reaches a stale key; a file changed w
 2 s is always hashed by content (timestamps are coarse: a same-size rewrite within one tick
 could keep them). The cache key itself is unchanged (`the_key_index_follows_file_contents`).
 
-## Remembered failures and load-independent time limits
+## Count limits, failure kinds and one retry ladder
 
-A failing rung of a settings ladder used to be paid again on every rerun (failures were not
-cached). Now `Cache::run` stores the outcome of a deterministic failure (how ngspice ended, its
-log, its output files) in `<cache>/failed/<key>.json.gz` and next time judges that outcome again
-with the runner's current rules, without ngspice: the same error ("failure remembered in ..."),
-or, if the rules have changed so that the outcome is now a success, a normal entry that replaces
-the record (`a_remembered_outcome_is_judged_again`). The verdict is never what is stored. Deterministic
-means: ngspice exited with an exit code (an error it reported, a missing output), or it was
-stopped at its time limit after using the whole limit in **CPU** time. Why that is sound: the key
-covers the deck text, every include, the OSDI binary and the ngspice version, and ngspice runs on
-one thread, so the same deck fails the same way; a run that needed more CPU than the limit needs
-it again, and its wall time is at least its CPU time. Not remembered: a run ended by a signal, or
-one stopped before using its limit in CPU time. A remembered stop is reused only under a time
-limit no larger than the CPU time it used (raise a deck's limit and it runs again).
+No characterised number depends on how fast or how loaded the machine is: every limit on an
+ngspice run is a count written into its deck (`src/spice/limits.rs`), a failed run carries a
+kind classified once by the runner from ngspice's output and exit, every retry ladder is one
+`Ladder` (`src/spice/ladder.rs`) that moves to its next rung by that kind, and the cache keeps a
+failure only when the same deck fails the same way again. Before, the runner stopped ngspice at
+a CPU-time limit set per deck (10 s to 1 800 s at 26 sites), the delay decks moved from
+trapezoidal to gear integration after 150 s of CPU, a stuck operating point moved down the
+leakage ladder after 10 s, ladders decided on the message text, and a stop at a limit was
+cached as a deterministic failure.
 
-While measuring this, one hazard showed: the time limits were **wall-clock**. Under the shared
-machine's load (load average 13-15 on 8 cores during this work), an operating point that fails
-or succeeds in 5 s of CPU could be stopped at the 10 s limit, and the ladder moved on to another
-rung: which rung's value reaches the Liberty then depended on the load. The runner now limits
-ngspice's CPU time (read from `/proc/<pid>/stat`), with a wall-clock backstop at ten times the
-limit (and the plain wall limit where `/proc` cannot be read). Tests: `cpu_time_of_a_busy_process_is_read`,
-`a_deterministic_failure_is_remembered_and_a_starved_stop_is_not` (a bogus model is remembered;
-a deck stopped at a zero limit is not; a deck of 10^9 time steps is stopped at 1 s of CPU time and
-remembered, and runs again under a 2 s limit). The effect on rerun time is in reports/performance.md.
+### What ngspice 45 counts, measured
+
+Measured on decks of the project's own runs (DHLx1, DFFHQNx1, DLLx2, DFFLQNx1 R at FF −40 C;
+DHLx1 timing at TT 25 C; 59 operating-point decks, 47 set-up transients, 28 delay decks) and on
+small decks of our own:
+
+| Stage | What bounds it | Measured |
+|---|---|---|
+| Newton solve of an operating point | `itl1`, taken as max(itl1, 100) | successful seeded state operating points needed up to 2 359 iterations at FF −40 C (itl1 5 000 in the decks, 2.1 times that); at itl1 500, 4 of 33 that converge fail and 3 others "converge" by dynamic gmin stepping into the flipped latch state |
+| dynamic gmin stepping, Gillespie source stepping | their own step arithmetic (a step factor that shrinks to a floor): deterministic, no count of their own; each Newton solve capped by `itl2`/`itl1` | 21-117 gmin steps, 7-27 source steps; a failing operating point ends on its own after 52 700-56 200 iterations (3.7-11.6 s of CPU on a loaded machine) |
+| true gmin stepping | 9 trials | 5 910 iterations |
+| ngspice's transient op (`optran`) | its time loop ends at its final time (10 µs) or when its step underflows: **no count**, and `stop after` does not reach it | in 26 of 26 failing state operating points it failed at its first point (a fixed 35 350 iterations); where it advances it took up to 129 756 iterations; on a switch whose node flips itself it ran for more than 2 minutes (tests/cases/failure-kinds/no_convergence.sp without `optran` off) |
+| transient time point | `itl4` (10) per point; a failed point cuts the step by 8; "timestep too small" below 1e-11 times the maximum step | at most 0.24 rejected points per accepted one (0.071 over a whole delay deck) |
+| transient | `stop after N`: the written points of each analysis; points before a `tran` start time are neither written nor counted | a 10^12-point transient stopped at exactly N accepted points (1 000 / 10 000 / 50 000), "condition met", "simulation interrupted", exit 0 |
+
+Consequences in the decks:
+- **Every deck runs from t = 0** so that its count covers every point: the three decks that wrote
+  from a start time (`cell_tran.sp`, `timing_delay.sp`, `validate_leakage_tran.sp`) now run from
+  0 with the maximum step the start time gave them, and the runner keeps the rows from that time
+  on (`Deck::window`). Measured on 5 delay and 3 set-up decks, and on the four committed samples
+  below: the same time points, the same rows, byte for byte.
+- **The transient op is off** in the state, validator and inverter operating points
+  (`optran 1 1 1 0 10u 0`: Newton, gmin and source stepping kept). On the 59 decks above the same
+  33 operating points converge with it off as with it on (no successful state operating point
+  used it), and failing ones end after at most 20 813 iterations instead of 56 163. It stays on
+  in the stack operating points, which some stacks need (their currents then come from a settled
+  hold whose points are counted); there it has no count of its own, measured up to 339 950
+  iterations for a six-temperature deck.
+- **Every deck prints its counts** (`rusage`: Newton iterations, time points accepted and
+  rejected); the runner reads them into each run's record, and `$JLEAK_RUN_LOG` appends every
+  record as a JSON line (how the table below was collected over many processes).
+
+### The counts chosen
+
+Largest successful run per deck family, on: the four committed samples regenerated (7 cells R
+SS 150 C leakage and pin capacitance; DFFHQNx1, DHLx1, ICGx1 delay at SS 150 C; DFFHQNx1, DHLx1
+with every constraint table; the variants of three cells), the 7 cells R at FF −40 C (where
+the ladders run: 446 ngspice runs, 245 of them failing rungs), and `make test`:
+
+| Deck family | Runs measured | Largest successful run: accepted points (Newton iterations) | Limit (time points per analysis) | Margin |
+|---|---|---|---|---|
+| `timing_delay.sp` | 77 | 2 637 (22 683) | 20 000 | 7.6x |
+| `timing_constraint.sp` | 655 | 1 336 (3 732), at a 2 ps step; about 4 500 at the smallest step tried | 20 000 | 15x / 4.5x |
+| `cell_tran.sp` | 313 | 781 (3 261) | 10 000 | 12.8x |
+| `pin_cap.sp` | 49 | 1 798 (19 220); about 3 300 at the smallest step tried | 20 000 | 11x / 6x |
+| `stack_tran.sp` | 7 | 1 268 (399 509) | 10 000 | 7.9x |
+| `variant_delay.sp`, `variant_sleep.sp` | 48, 4 | 3 253 (7 857), 1 609 (4 037) | 20 000, 20 000 | 6x, 12x |
+| `validate_leakage_tran.sp` | 22 | 1 148 (2 657) | 10 000 | 8.7x |
+| `validate_timing.sp` | 10 | 5 790 (12 273); the longest waits the deck allows need about 50 000 | 200 000 | 34x / 4x |
+| `validate_pin_cap.sp`, `validate_path.sp` | 4, 1 | 10 034 (20 882), 4 336 (10 223) | 50 000, 50 000 | 5x, 11.5x |
+| operating points, device and solver sweeps (`cell_op`, `cell_probe`, `inverter_op`, `validate_leakage_op`, `stack_op`, `device_sweep`, `solver_*`) | 431 | one point per analysis; `itl1` 5 000 where the decks always had it (fA tolerances), ngspice's default 100 elsewhere | 1 000 | - |
+
+`itl2` (50) and `itl4` (10) are ngspice's defaults, written into every deck. A trapezoidal delay
+run that crawls (SDFHx2 at TT 25 C took 600 s of CPU before) now stops at its 20 000th point and
+gear is tried: which rung wrote a table is a property of the deck, not of the machine.
+
+**The hang-breaker** (`limits::HANG`, 3 hours of wall time) is no limit of the simulation: the
+longest successful run measured took 93 s of CPU (a constraint deck, on a loaded machine), and a
+count-limited run's worst case is of the order of its count times the largest cost per point
+measured (20 000 points at about 20 ms: 400 s). A stop there is a failure of kind `Hang` that
+names the deck (cell, corner, scenario), is never cached and ends every ladder. A lock on a deck
+that another process runs is taken over once its holder is dead or older than the hang-breaker
+and a minute.
+
+### Failure kinds and the ladder
+
+`RunFailed` carries a `FailKind`, classified once in `runner::classify`: an operating point that
+ngspice gave up on ("The operating point could not be simulated successfully", "Transient op
+failed", "op simulation(s) aborted") is `NaN` where its last node voltages hold NaN (ngspice says
+so in no message; only its table of last node voltages shows `nan`), else `NoConvergence`; then
+"timestep too small" (`TimestepTooSmall`), the `stop after` breakpoint's "condition met"
+(`CountLimit`), NaN in a printed value or an output file (`NaN`), other words of a solution that
+did not converge (`NoConvergence`), anything else (`Other`: a model or deck error, a missing
+output, a signal); the hang-breaker gives `Hang`. A ladder's own check of a result (an output
+not settled, a node off its level, currents that do not balance) is `Rejected`.
+
+One `Ladder` replaces the hand-written retry loops (delay holds and integration attempts,
+constraint and pin-capacitance steps, leakage transients, operating points and longer holds,
+stack operating points and settled holds, sleep windows and settings, the validator's leakage,
+pin-capacitance and timing decks, the reference inverter). Each names the kinds it moves on
+after: the delay attempts `TimestepTooSmall` and `CountLimit`; the constraint and
+pin-capacitance steps `TimestepTooSmall`; the settings ladders (leakage, stacks, variants,
+validator) the simulator kinds and `Rejected`. `Hang` and `Other` end every ladder at once with
+an error that lists each rung tried with its kind and names what was run.
+
+Tests (`make test`):
+- `tests/failure_kinds.rs`: one real deck per kind (tests/cases/failure-kinds/: an ideal switch
+  whose node flips itself gives "timestep too small", the same switch with no operating point
+  gives no convergence, a 0/0 behavioural source NaN, a 10^12-point sine stopped by `stop after`
+  a count limit, the same sine without it a hang, a bogus model other); each gives its kind, is
+  remembered and served again without ngspice, except the hang, which runs again; and each of
+  the project's ladders either moves on to a deck that runs or stops with that kind, naming the
+  deck.
+- `tests/loaded_machine.rs`: DHLx1's set-up transient (R, SS 150 C), the test pinned to one core,
+  run idle and again with three other ngspice processes on that core (which took 4.6 s of CPU
+  meanwhile): the same ending, the same counts, the same output files, byte for byte; and the
+  same deck with a 150-point count, stopped at exactly 150 points both times.
+- `src/spice/cache.rs` (`a_failure_by_count_is_remembered_and_a_hang_is_not`), `src/spice/ladder.rs`
+  (moving on by kind, never on a hang; kinds kept through context and nested ladders).
+
+### The committed samples, regenerated
+
+With the count-limited decks, cold (an empty private cache), on this loaded machine:
+`liberty/jleak_SEQ_RVT_SS_150C.lib`, `tests/cases/timing_sample.lib`,
+`liberty/jleak_VARIANTS_RVT_SS_150C.lib` and `tests/cases/timing_hot_sample.lib` (=
+`liberty/jleak_SEQ_RVT_SS_150C_timing.lib`) came out **byte-identical**. So did the Liberty of
+the 7 cells R at FF −40 C (446 ngspice runs, 245 failing rungs), written by the code before and
+after this change: 790 s before (with the CPU limits and the transient op), 513 s after.
+
+The wall-time assertions of two tests became counts: the kit Liberty parse test checks that
+every cell group of the file is read (its speed is `make bench-liberty`'s, a benchmark that
+prints parse time per MB and the ratios for 2, 4 and 8 times the text: 2.2, 4.8, 9.5 here), and
+the interrupted-flow test waits for the first cache entry or for jleak's end, with no time of
+its own.
 
 ## Bad inputs
 
