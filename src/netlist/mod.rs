@@ -105,6 +105,8 @@ pub enum NetlistError {
     BadInstance { file: String, parent: String, instance: String, problem: String },
     #[error("{file}: subckts {first} and {second} get the same ngspice name")]
     NameClash { file: String, first: String, second: String },
+    #[error("{file}: ports {a} and {b} of {cell} are joined by a resistor of at most 1 mOhm")]
+    ShortedPorts { file: String, cell: String, a: String, b: String },
 }
 
 /// The file name of `path`, for messages.
