@@ -59,10 +59,6 @@ fn ps(t: f64) -> String {
     format!("{}p", (t * 1e15).round() / 1e3)
 }
 
-/// A time as [`ps`] wrote it, back in seconds.
-fn parse_ps(t: &str) -> f64 {
-    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
-}
 
 /// Breakpoints: a geometric schedule from every input change (step boundaries) to the next one,
 /// and from the last to `tstop`.
@@ -393,7 +389,7 @@ pub fn tran_deck(job: &LeakageJob, states: &[CellState], ids: &[usize], options:
     let subckt = if probe { components::probe_subckt(job.cell) } else { to_ngspice_subckt(&job.cell.subckt()) };
     // the rows kept, and the maximum step ngspice took when the run started there (the smaller
     // of tstep and a fiftieth of the written span)
-    let written_from = parse_ps(&ps(if whole { 0.0 } else { tstart }));
+    let written_from = crate::spice::deck::seconds_of_ps(&ps(if whole { 0.0 } else { tstart }));
     let tmax = (hold / 100.0).min((tstop - written_from) / 50.0);
     let mut d = deck(
         job,

@@ -157,6 +157,12 @@ impl Deck {
     }
 }
 
+/// A time written as picoseconds (`123.456p`), back in seconds: a deck's window starts where the
+/// deck text says its start time is.
+pub fn seconds_of_ps(t: &str) -> f64 {
+    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
+}
+
 /// The rows of a `wrdata` text at or after `from` in its first column (the header line kept).
 pub fn rows_from(text: &str, from: f64) -> String {
     let mut out = String::with_capacity(text.len());

@@ -300,13 +300,9 @@ pub fn delay_deck(job: &DelayJob, s: &Scenario, slew: f64, loads: &[f64], driver
         .label(format!("{title}, {} netlist, {method} tmax {}", job.netlist.kind, ps(tmax)))
         .model(job.card, job.osdi)
         .output("timing_delay.txt")
-        .window("timing_delay.txt", parse_ps(&ps(t_edge - LEAD))))
+        .window("timing_delay.txt", crate::spice::deck::seconds_of_ps(&ps(t_edge - LEAD))))
 }
 
-/// A time as [`ps`] wrote it, back in seconds (the window starts where the deck said).
-fn parse_ps(t: &str) -> f64 {
-    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
-}
 
 /// First time at or after `after` where `v` crosses `level` in the given direction,
 /// interpolated linearly between samples.

@@ -59,10 +59,6 @@ fn ps(t: f64) -> String {
     format!("{}p", (t * 1e15).round() / 1e3)
 }
 
-/// A time as [`ps`] wrote it, back in seconds.
-fn parse_ps(t: &str) -> f64 {
-    t.trim_end_matches('p').parse::<f64>().map_or(f64::NAN, |v| v * 1e-12)
-}
 
 /// Logic level of a voltage; `None` between 30 % and 70 % of the supply.
 fn level(v: f64, vdd: f64) -> Option<bool> {
@@ -208,7 +204,7 @@ pub fn tran_deck(setup: &Setup, t: &CellTarget, state: &CellState, vdd: f64, opt
     ]);
     let label = format!("{} {} {} C, state {}, {options}", t.info.name, setup.corner, num(setup.temp), state.when());
     let d = deck(setup, "validate_leakage_tran.sp", vars, "validate_tran.txt", label, TRAN_LIMITS)?;
-    Ok(d.output("validate_avg.txt").window("validate_tran.txt", parse_ps(&ps(tstop - WRITTEN))))
+    Ok(d.output("validate_avg.txt").window("validate_tran.txt", crate::spice::deck::seconds_of_ps(&ps(tstop - WRITTEN))))
 }
 
 /// The `meas` name of a current's time average: `i(VDD)` -> `avg_vdd`.

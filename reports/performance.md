@@ -247,6 +247,12 @@ shown here.
     nothing (7.48 s against 7.57 s). None of the 1 314 successful `cell_op.sp` runs in the
     shared cache used source stepping or the transient op, so a way to stop them that does not
     fake a success would keep every value; ngspice 45 offers none found here.
+- *Since issue 17* (count limits, reports/robustness.md): the transient op is off in the state
+  operating points (no successful one used it), and no operating point is stopped by a CPU
+  limit. A failing state operating point now ends after at most 20 813 Newton iterations
+  (56 163 with the transient op). Measured on the 7 cells R at FF -40 C, cold, 2 threads on a
+  loaded machine: the same 446 ngspice runs and byte-identical Liberty, 790 s before and 513 s
+  after.
 - **SDFHx2's leakage at -40 C** is the longest chain: its 32-state transient fails at both
   rungs, then each state runs its own transient and operating-point ladders and, where the
   operating point fails, longer holds.

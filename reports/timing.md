@@ -1299,15 +1299,24 @@ ngspice run. Per arc and output edge a set-up sequence is found from the cell's 
 step is held until every output lies within 0.5 % of its rail (3, 9 or 27 ns) before the
 measured edge. Everything above was regenerated in session 5 (16 Dec 2026) with these decks.
 
-**Coverage.** Whole tables (49 points): R at TT 25 C, all seven cells, extracted and CDL
-(ICGx1's extracted tables are missing: its CLK-fall scenario with ENA=0 and SE=0, which the
-`combinational_fall` arcs by `when` added, stopped at every attempt with seven loads at TT 25 C:
-trapezoidal integration out of its 150 s of CPU, gear with "timestep too small" at 10, 5.5
-and 2 ps, and a last trapezoidal attempt with 1200 s "timestep too small" too, all between 3.6
-and 4.4 ns: inside the 3 ns hold before the measured edge (at 5.03 ns), on internal nodes of
-the smallest-load instance (x_l0.n_m17_g, x_l0.n_m6_d). The same scenario with one load ran at
-every flavour and corner of the diagonal sample, so it is numerical, in that static hold with
-seven instances; not resolved). Diagonal sample (`jleak timing --points diagonal`, 7 points per table: the
+**Coverage.** Whole tables (49 points): R at TT 25 C, all seven cells, extracted and CDL.
+ICGx1's extracted tables were missing from the tables above (written before issue 17): its
+CLK-fall scenario with ENA=0 and SE=0, which the `combinational_fall` arcs by `when` added,
+stopped at every attempt with seven loads at TT 25 C with "timestep too small" inside the 3 ns
+hold before the measured edge (and at L FF 125 C ran past its CPU-time limit). The cause was
+the extractor's 10 µOhm resistor in the cell's net 5 (the NOR of ENA and SE, high in this
+scenario): a 1e5 S matrix entry that left KLU's Newton short of its 1 µV tolerance once seven
+instances had to converge together (Sparse 1.3, or that one resistor at 10 mOhm, ran clean).
+Since issue 17 such resistors (at most 1 mOhm; 251 per flavour, the next smallest is 31 mOhm)
+are merged into the nodes they join when an extracted netlist is converted for ngspice
+(src/netlist/ngspice.rs). Measured then, `jleak timing --cell ICGx1 --flavour R --shipped
+--netlist extracted` (84 delay decks, none failed, none needed more than its first,
+trapezoidal rung): ICGx1's extracted whole tables against the kit's, 392 points per corner,
+median |error| **4.1 %** at TT 25 C (worst 18.4 %), 2.6 % at FF 0 C (worst 19.7 %) and 6.8 % at
+SS 100 C (worst 17.1 %), bound 10 %: met; and at L FF 125 C every arc was written (24 ngspice
+runs, 145 s). On DFFHQNx1 and DHLx1 at R TT 25 C the merge moved all 588 table values by at
+most 8.6e-6 (relative) and cut the ngspice CPU from 1 682 s to 459 s; the other cells' rows
+above were not rerun. Diagonal sample (`jleak timing --points diagonal`, 7 points per table: the
 smallest input transition with the smallest load up to the largest with the largest; a seventh
 of the ngspice time, no Liberty written from it): all seven cells x R, L, SL x TT 25 C, FF 0 C,
 SS 100 C x extracted and CDL, 126 cell-corners, 4 410 points per netlist kind. The two are
