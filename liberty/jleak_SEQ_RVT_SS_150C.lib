@@ -103,7 +103,7 @@ library (jleak_SEQ_RVT_SS_150C) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.524077;
-      rise_capacitance : 0.52528;
+      rise_capacitance : 0.525279;
       fall_capacitance : 0.522875;
     }
     ff (IQN, IQNN) {
@@ -175,7 +175,7 @@ library (jleak_SEQ_RVT_SS_150C) {
       related_power_pin : VDD;
       capacitance : 0.448259;
       rise_capacitance : 0.44826;
-      fall_capacitance : 0.448259;
+      fall_capacitance : 0.448258;
     }
     pin (D) {
       direction : input;
@@ -382,7 +382,7 @@ library (jleak_SEQ_RVT_SS_150C) {
       related_power_pin : VDD;
       capacitance : 0.480978;
       rise_capacitance : 0.479484;
-      fall_capacitance : 0.482472;
+      fall_capacitance : 0.482471;
     }
     pin (SE) {
       direction : input;
@@ -396,9 +396,9 @@ library (jleak_SEQ_RVT_SS_150C) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.518428;
+      capacitance : 0.518429;
       rise_capacitance : 0.517182;
-      fall_capacitance : 0.519674;
+      fall_capacitance : 0.519675;
     }
     ff (IQN, IQNN) {
       clocked_on : "CLK";
@@ -527,17 +527,17 @@ library (jleak_SEQ_RVT_SS_150C) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.433536;
+      capacitance : 0.433535;
       rise_capacitance : 0.433533;
-      fall_capacitance : 0.433539;
+      fall_capacitance : 0.433538;
     }
     pin (D) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.525247;
+      capacitance : 0.525246;
       rise_capacitance : 0.52646;
-      fall_capacitance : 0.524034;
+      fall_capacitance : 0.524033;
     }
     pin (RESETN) {
       direction : input;
@@ -625,7 +625,7 @@ library (jleak_SEQ_RVT_SS_150C) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.515085;
-      rise_capacitance : 0.516383;
+      rise_capacitance : 0.516382;
       fall_capacitance : 0.513787;
     }
     latch (IQ, IQN) {
@@ -685,17 +685,17 @@ library (jleak_SEQ_RVT_SS_150C) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.446332;
-      rise_capacitance : 0.446319;
-      fall_capacitance : 0.446345;
+      capacitance : 0.446322;
+      rise_capacitance : 0.44632;
+      fall_capacitance : 0.446325;
     }
     pin (D) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.520833;
-      rise_capacitance : 0.522148;
-      fall_capacitance : 0.519519;
+      capacitance : 0.520837;
+      rise_capacitance : 0.522151;
+      fall_capacitance : 0.519523;
     }
     latch (IQ, IQN) {
       data_in : "D";
@@ -809,7 +809,7 @@ library (jleak_SEQ_RVT_SS_150C) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.393969;
+      capacitance : 0.39397;
       rise_capacitance : 0.393566;
       fall_capacitance : 0.394373;
     }

@@ -117,7 +117,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("30.8439, 42.7431, 64.1211, 105.478, 189.637, 361.389, 709.939", "30.8161, 42.7451, 64.1208, 105.473, 189.627, 361.401, 709.914", "30.8205, 42.7567, 64.1205, 105.475, 189.606, 361.429, 709.944", "30.8149, 42.7456, 64.1243, 105.475, 189.704, 361.415, 709.906", "30.8378, 42.7646, 64.1386, 105.492, 189.62, 361.446, 709.915", "30.867, 42.7836, 64.1634, 105.513, 189.706, 361.456, 709.944", "30.9141, 42.8401, 64.2206, 105.571, 189.677, 361.405, 709.947");
+          values ("30.8439, 42.7431, 64.1211, 105.478, 189.637, 361.389, 709.936", "30.8161, 42.7451, 64.1208, 105.473, 189.627, 361.402, 709.912", "30.8205, 42.7567, 64.1205, 105.475, 189.606, 361.429, 709.941", "30.8149, 42.7456, 64.1243, 105.475, 189.704, 361.415, 709.902", "30.8378, 42.7646, 64.1386, 105.492, 189.62, 361.446, 709.91", "30.867, 42.7836, 64.1634, 105.513, 189.706, 361.456, 709.945", "30.9141, 42.8401, 64.2206, 105.571, 189.677, 361.405, 709.945");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -171,7 +171,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.524077;
-      rise_capacitance : 0.52528;
+      rise_capacitance : 0.525279;
       fall_capacitance : 0.522875;
       timing () {
         related_pin : "CLK";
@@ -261,17 +261,17 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("56.0888, 62.3068, 73.3394, 93.6589, 133.258, 212.069, 369.447", "57.9251, 64.1427, 75.1746, 95.4944, 135.094, 213.905, 371.286", "61.6665, 67.8842, 78.9182, 99.2369, 138.835, 217.645, 375.027", "68.7217, 74.9409, 85.9732, 106.289, 145.885, 224.696, 382.076", "79.416, 85.638, 96.6749, 116.986, 156.577, 235.389, 392.77", "94.5534, 100.789, 111.835, 132.144, 171.723, 250.529, 407.919", "115.788, 122.028, 133.083, 153.397, 192.973, 271.769, 429.145");
+          values ("56.0888, 62.3068, 73.3394, 93.6589, 133.258, 212.069, 369.447", "57.9251, 64.1427, 75.1746, 95.4944, 135.094, 213.905, 371.286", "61.6665, 67.8842, 78.9182, 99.2369, 138.835, 217.645, 375.027", "68.7217, 74.9409, 85.9732, 106.289, 145.885, 224.696, 382.076", "79.416, 85.638, 96.6749, 116.986, 156.577, 235.39, 392.77", "94.5534, 100.789, 111.835, 132.144, 171.723, 250.529, 407.919", "115.788, 122.028, 133.083, 153.397, 192.973, 271.769, 429.145");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("21.4583, 32.1342, 53.1598, 95.8579, 182.553, 357.515, 708.699", "21.4507, 32.1237, 53.1573, 95.8621, 182.549, 357.484, 708.716", "21.4441, 32.1316, 53.156, 95.8564, 182.57, 357.561, 708.706", "21.4664, 32.1196, 53.157, 95.8562, 182.589, 357.507, 708.733", "21.4275, 32.1097, 53.1452, 95.8558, 182.578, 357.469, 708.735", "21.4547, 32.1065, 53.1389, 95.8519, 182.646, 357.5, 708.699", "21.4234, 32.0893, 53.1366, 95.857, 182.554, 357.47, 708.728");
+          values ("21.4583, 32.1342, 53.1598, 95.8579, 182.553, 357.515, 708.7", "21.4507, 32.1237, 53.1573, 95.8621, 182.549, 357.484, 708.715", "21.4441, 32.1316, 53.156, 95.8564, 182.57, 357.561, 708.707", "21.4664, 32.1196, 53.157, 95.8562, 182.589, 357.507, 708.735", "21.4275, 32.1097, 53.1452, 95.8558, 182.578, 357.469, 708.732", "21.4547, 32.1065, 53.1389, 95.8519, 182.646, 357.5, 708.694", "21.4234, 32.0893, 53.1366, 95.857, 182.554, 357.47, 708.727");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("52.5415, 58.606, 68.4795, 85.3752, 116.684, 178.289, 301.085", "54.39, 60.4549, 70.3282, 87.224, 118.533, 180.138, 302.932", "58.0924, 64.1561, 74.0302, 90.9267, 122.235, 183.841, 306.643", "64.8994, 70.961, 80.8375, 97.7385, 129.051, 190.657, 313.458", "75.626, 81.7004, 91.5973, 108.515, 139.837, 201.449, 324.248", "91.1947, 97.322, 107.279, 124.25, 155.611, 217.238, 340.053", "113.677, 119.95, 130.05, 147.132, 178.545, 240.192, 363.017");
+          values ("52.5415, 58.606, 68.4795, 85.3753, 116.684, 178.289, 301.085", "54.39, 60.4549, 70.3282, 87.224, 118.533, 180.138, 302.932", "58.0924, 64.1561, 74.0302, 90.9267, 122.235, 183.841, 306.643", "64.8994, 70.961, 80.8376, 97.7385, 129.051, 190.657, 313.458", "75.626, 81.7004, 91.5973, 108.515, 139.837, 201.449, 324.248", "91.1947, 97.322, 107.279, 124.25, 155.611, 217.238, 340.053", "113.677, 119.95, 130.05, 147.132, 178.545, 240.192, 363.017");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -286,17 +286,17 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("33.6405, 39.9215, 51.0004, 71.3071, 110.875, 189.65, 347.002", "35.1863, 41.4652, 52.5451, 72.853, 112.421, 191.196, 348.549", "37.8113, 44.0856, 55.1672, 75.4795, 115.052, 193.83, 351.184", "42.6426, 48.9201, 60.0076, 80.3329, 119.917, 198.703, 356.069", "50.6458, 57.1128, 68.372, 88.7736, 128.384, 207.184, 364.565", "62.5432, 69.3717, 80.9561, 101.589, 141.362, 220.201, 377.576", "79.5092, 87.1004, 99.3975, 120.485, 160.48, 239.552, 397.014");
+          values ("33.6406, 39.9215, 51.0004, 71.3071, 110.875, 189.65, 347.002", "35.1864, 41.4653, 52.5452, 72.8531, 112.421, 191.196, 348.549", "37.8114, 44.0857, 55.1673, 75.4796, 115.053, 193.83, 351.184", "42.6427, 48.9202, 60.0077, 80.333, 119.917, 198.703, 356.069", "50.6459, 57.1129, 68.3722, 88.7737, 128.384, 207.184, 364.565", "62.5433, 69.3718, 80.9562, 101.589, 141.362, 220.201, 377.576", "79.5093, 87.1004, 99.3976, 120.485, 160.48, 239.552, 397.014");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("21.3988, 32.0482, 53.0817, 95.8158, 182.519, 357.466, 708.695", "21.4015, 32.043, 53.081, 95.8157, 182.529, 357.467, 708.715", "21.4173, 32.0512, 53.0914, 95.8217, 182.506, 357.48, 708.731", "21.6527, 32.2083, 53.173, 95.8532, 182.536, 357.526, 708.689", "22.9039, 33.3391, 54.0089, 96.3588, 182.771, 357.613, 708.701", "25.3612, 35.627, 55.8664, 97.6731, 183.538, 357.988, 708.876", "30.1304, 40.2372, 59.7876, 100.522, 185.345, 358.955, 709.434");
+          values ("21.3988, 32.0482, 53.0817, 95.8158, 182.519, 357.466, 708.696", "21.4015, 32.043, 53.081, 95.8157, 182.529, 357.467, 708.716", "21.4173, 32.0512, 53.0914, 95.8217, 182.506, 357.48, 708.735", "21.6527, 32.2083, 53.173, 95.8532, 182.536, 357.526, 708.695", "22.9039, 33.3391, 54.0089, 96.3588, 182.771, 357.613, 708.704", "25.3612, 35.627, 55.8664, 97.6731, 183.538, 357.988, 708.877", "30.1304, 40.2372, 59.7876, 100.522, 185.345, 358.955, 709.436");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("40.9027, 46.9604, 56.9324, 73.7308, 105.021, 166.63, 289.433", "42.1269, 48.1847, 58.1575, 74.9576, 106.248, 167.858, 290.659", "44.2813, 50.3361, 60.3106, 77.1146, 108.408, 170.02, 292.818", "48.4447, 54.4932, 64.4753, 81.2917, 112.596, 174.215, 297.017", "55.4596, 61.7321, 71.93, 88.8559, 120.207, 181.846, 304.663", "64.9878, 71.7092, 82.4441, 99.8375, 131.483, 193.218, 316.052", "77.7157, 85.1128, 96.6661, 114.742, 146.774, 208.763, 331.792");
+          values ("40.9027, 46.9604, 56.9324, 73.7308, 105.021, 166.63, 289.433", "42.1269, 48.1847, 58.1575, 74.9576, 106.248, 167.858, 290.659", "44.2813, 50.3361, 60.3106, 77.1146, 108.408, 170.02, 292.818", "48.4447, 54.4932, 64.4753, 81.2917, 112.596, 174.215, 297.017", "55.4596, 61.7321, 71.93, 88.8559, 120.207, 181.846, 304.663", "64.9878, 71.7091, 82.444, 99.8375, 131.482, 193.218, 316.052", "77.7157, 85.1128, 96.6661, 114.742, 146.774, 208.763, 331.792");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -337,7 +337,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.515085;
-      rise_capacitance : 0.516383;
+      rise_capacitance : 0.516382;
       fall_capacitance : 0.513787;
       timing () {
         related_pin : "CLK";

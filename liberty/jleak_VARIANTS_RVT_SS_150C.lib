@@ -103,7 +103,7 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.514732;
-      rise_capacitance : 0.515124;
+      rise_capacitance : 0.515123;
       fall_capacitance : 0.514341;
     }
     ff (IQN, IQNN) {
@@ -175,14 +175,14 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       related_power_pin : VDD;
       capacitance : 0.435105;
       rise_capacitance : 0.434713;
-      fall_capacitance : 0.435497;
+      fall_capacitance : 0.435496;
     }
     pin (D) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.513053;
-      rise_capacitance : 0.513298;
+      rise_capacitance : 0.513297;
       fall_capacitance : 0.512808;
     }
     ff (IQN, IQNN) {
@@ -447,7 +447,7 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.51508;
-      rise_capacitance : 0.516383;
+      rise_capacitance : 0.516382;
       fall_capacitance : 0.513778;
     }
     latch (IQ, IQN) {
@@ -767,7 +767,7 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       related_power_pin : VDD;
       capacitance : 1.98656;
       rise_capacitance : 1.9852;
-      fall_capacitance : 1.98793;
+      fall_capacitance : 1.98792;
     }
     pin (ENA) {
       clock_gate_enable_pin : true;
@@ -775,7 +775,7 @@ library (jleak_VARIANTS_RVT_SS_150C) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.387029;
-      rise_capacitance : 0.386646;
+      rise_capacitance : 0.386647;
       fall_capacitance : 0.387411;
     }
     pin (SE) {

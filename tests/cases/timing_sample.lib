@@ -107,7 +107,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("30.8439, 42.7431, 64.1211, 105.478, 189.637, 361.389, 709.939", "30.8161, 42.7451, 64.1208, 105.473, 189.627, 361.401, 709.914", "30.8205, 42.7567, 64.1205, 105.475, 189.606, 361.429, 709.944", "30.8149, 42.7456, 64.1243, 105.475, 189.704, 361.415, 709.906", "30.8378, 42.7646, 64.1386, 105.492, 189.62, 361.446, 709.915", "30.867, 42.7836, 64.1634, 105.513, 189.706, 361.456, 709.944", "30.9141, 42.8401, 64.2206, 105.571, 189.677, 361.405, 709.947");
+          values ("30.8439, 42.7431, 64.1211, 105.478, 189.637, 361.389, 709.936", "30.8161, 42.7451, 64.1208, 105.473, 189.627, 361.402, 709.912", "30.8205, 42.7567, 64.1205, 105.475, 189.606, 361.429, 709.941", "30.8149, 42.7456, 64.1243, 105.475, 189.704, 361.415, 709.902", "30.8378, 42.7646, 64.1386, 105.492, 189.62, 361.446, 709.91", "30.867, 42.7836, 64.1634, 105.513, 189.706, 361.456, 709.945", "30.9141, 42.8401, 64.2206, 105.571, 189.677, 361.405, 709.945");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -135,7 +135,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.524077;
-      rise_capacitance : 0.52528;
+      rise_capacitance : 0.525279;
       fall_capacitance : 0.522875;
     }
     ff (IQN, IQNN) {
@@ -197,17 +197,17 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("56.0888, 62.3068, 73.3394, 93.6589, 133.258, 212.069, 369.447", "57.9251, 64.1427, 75.1746, 95.4944, 135.094, 213.905, 371.286", "61.6665, 67.8842, 78.9182, 99.2369, 138.835, 217.645, 375.027", "68.7217, 74.9409, 85.9732, 106.289, 145.885, 224.696, 382.076", "79.416, 85.638, 96.6749, 116.986, 156.577, 235.389, 392.77", "94.5534, 100.789, 111.835, 132.144, 171.723, 250.529, 407.919", "115.788, 122.028, 133.083, 153.397, 192.973, 271.769, 429.145");
+          values ("56.0888, 62.3068, 73.3394, 93.6589, 133.258, 212.069, 369.447", "57.9251, 64.1427, 75.1746, 95.4944, 135.094, 213.905, 371.286", "61.6665, 67.8842, 78.9182, 99.2369, 138.835, 217.645, 375.027", "68.7217, 74.9409, 85.9732, 106.289, 145.885, 224.696, 382.076", "79.416, 85.638, 96.6749, 116.986, 156.577, 235.39, 392.77", "94.5534, 100.789, 111.835, 132.144, 171.723, 250.529, 407.919", "115.788, 122.028, 133.083, 153.397, 192.973, 271.769, 429.145");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("21.4583, 32.1342, 53.1598, 95.8579, 182.553, 357.515, 708.699", "21.4507, 32.1237, 53.1573, 95.8621, 182.549, 357.484, 708.716", "21.4441, 32.1316, 53.156, 95.8564, 182.57, 357.561, 708.706", "21.4664, 32.1196, 53.157, 95.8562, 182.589, 357.507, 708.733", "21.4275, 32.1097, 53.1452, 95.8558, 182.578, 357.469, 708.735", "21.4547, 32.1065, 53.1389, 95.8519, 182.646, 357.5, 708.699", "21.4234, 32.0893, 53.1366, 95.857, 182.554, 357.47, 708.728");
+          values ("21.4583, 32.1342, 53.1598, 95.8579, 182.553, 357.515, 708.7", "21.4507, 32.1237, 53.1573, 95.8621, 182.549, 357.484, 708.715", "21.4441, 32.1316, 53.156, 95.8564, 182.57, 357.561, 708.707", "21.4664, 32.1196, 53.157, 95.8562, 182.589, 357.507, 708.735", "21.4275, 32.1097, 53.1452, 95.8558, 182.578, 357.469, 708.732", "21.4547, 32.1065, 53.1389, 95.8519, 182.646, 357.5, 708.694", "21.4234, 32.0893, 53.1366, 95.857, 182.554, 357.47, 708.727");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("52.5415, 58.606, 68.4795, 85.3752, 116.684, 178.289, 301.085", "54.39, 60.4549, 70.3282, 87.224, 118.533, 180.138, 302.932", "58.0924, 64.1561, 74.0302, 90.9267, 122.235, 183.841, 306.643", "64.8994, 70.961, 80.8375, 97.7385, 129.051, 190.657, 313.458", "75.626, 81.7004, 91.5973, 108.515, 139.837, 201.449, 324.248", "91.1947, 97.322, 107.279, 124.25, 155.611, 217.238, 340.053", "113.677, 119.95, 130.05, 147.132, 178.545, 240.192, 363.017");
+          values ("52.5415, 58.606, 68.4795, 85.3753, 116.684, 178.289, 301.085", "54.39, 60.4549, 70.3282, 87.224, 118.533, 180.138, 302.932", "58.0924, 64.1561, 74.0302, 90.9267, 122.235, 183.841, 306.643", "64.8994, 70.961, 80.8376, 97.7385, 129.051, 190.657, 313.458", "75.626, 81.7004, 91.5973, 108.515, 139.837, 201.449, 324.248", "91.1947, 97.322, 107.279, 124.25, 155.611, 217.238, 340.053", "113.677, 119.95, 130.05, 147.132, 178.545, 240.192, 363.017");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -222,17 +222,17 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("33.6405, 39.9215, 51.0004, 71.3071, 110.875, 189.65, 347.002", "35.1863, 41.4652, 52.5451, 72.853, 112.421, 191.196, 348.549", "37.8113, 44.0856, 55.1672, 75.4795, 115.052, 193.83, 351.184", "42.6426, 48.9201, 60.0076, 80.3329, 119.917, 198.703, 356.069", "50.6458, 57.1128, 68.372, 88.7736, 128.384, 207.184, 364.565", "62.5432, 69.3717, 80.9561, 101.589, 141.362, 220.201, 377.576", "79.5092, 87.1004, 99.3975, 120.485, 160.48, 239.552, 397.014");
+          values ("33.6406, 39.9215, 51.0004, 71.3071, 110.875, 189.65, 347.002", "35.1864, 41.4653, 52.5452, 72.8531, 112.421, 191.196, 348.549", "37.8114, 44.0857, 55.1673, 75.4796, 115.053, 193.83, 351.184", "42.6427, 48.9202, 60.0077, 80.333, 119.917, 198.703, 356.069", "50.6459, 57.1129, 68.3722, 88.7737, 128.384, 207.184, 364.565", "62.5433, 69.3718, 80.9562, 101.589, 141.362, 220.201, 377.576", "79.5093, 87.1004, 99.3976, 120.485, 160.48, 239.552, 397.014");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("21.3988, 32.0482, 53.0817, 95.8158, 182.519, 357.466, 708.695", "21.4015, 32.043, 53.081, 95.8157, 182.529, 357.467, 708.715", "21.4173, 32.0512, 53.0914, 95.8217, 182.506, 357.48, 708.731", "21.6527, 32.2083, 53.173, 95.8532, 182.536, 357.526, 708.689", "22.9039, 33.3391, 54.0089, 96.3588, 182.771, 357.613, 708.701", "25.3612, 35.627, 55.8664, 97.6731, 183.538, 357.988, 708.876", "30.1304, 40.2372, 59.7876, 100.522, 185.345, 358.955, 709.434");
+          values ("21.3988, 32.0482, 53.0817, 95.8158, 182.519, 357.466, 708.696", "21.4015, 32.043, 53.081, 95.8157, 182.529, 357.467, 708.716", "21.4173, 32.0512, 53.0914, 95.8217, 182.506, 357.48, 708.735", "21.6527, 32.2083, 53.173, 95.8532, 182.536, 357.526, 708.695", "22.9039, 33.3391, 54.0089, 96.3588, 182.771, 357.613, 708.704", "25.3612, 35.627, 55.8664, 97.6731, 183.538, 357.988, 708.877", "30.1304, 40.2372, 59.7876, 100.522, 185.345, 358.955, 709.436");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("40.9027, 46.9604, 56.9324, 73.7308, 105.021, 166.63, 289.433", "42.1269, 48.1847, 58.1575, 74.9576, 106.248, 167.858, 290.659", "44.2813, 50.3361, 60.3106, 77.1146, 108.408, 170.02, 292.818", "48.4447, 54.4932, 64.4753, 81.2917, 112.596, 174.215, 297.017", "55.4596, 61.7321, 71.93, 88.8559, 120.207, 181.846, 304.663", "64.9878, 71.7092, 82.4441, 99.8375, 131.483, 193.218, 316.052", "77.7157, 85.1128, 96.6661, 114.742, 146.774, 208.763, 331.792");
+          values ("40.9027, 46.9604, 56.9324, 73.7308, 105.021, 166.63, 289.433", "42.1269, 48.1847, 58.1575, 74.9576, 106.248, 167.858, 290.659", "44.2813, 50.3361, 60.3106, 77.1146, 108.408, 170.02, 292.818", "48.4447, 54.4932, 64.4753, 81.2917, 112.596, 174.215, 297.017", "55.4596, 61.7321, 71.93, 88.8559, 120.207, 181.846, 304.663", "64.9878, 71.7091, 82.444, 99.8375, 131.482, 193.218, 316.052", "77.7157, 85.1128, 96.6661, 114.742, 146.774, 208.763, 331.792");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -255,7 +255,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       capacitance : 0.515085;
-      rise_capacitance : 0.516383;
+      rise_capacitance : 0.516382;
       fall_capacitance : 0.513787;
     }
     latch (IQ, IQN) {
@@ -359,7 +359,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("12.6734, 20.2452, 35.5927, 66.5571, 128.834, 253.639, 503.278", "12.6839, 20.2745, 35.5975, 66.5581, 128.834, 253.638, 503.277", "12.8177, 20.3366, 35.6234, 66.563, 128.832, 253.627, 503.305", "13.9487, 21.2334, 36.2233, 66.8646, 128.874, 253.638, 503.282", "15.2799, 22.4912, 37.3758, 67.7112, 129.473, 253.956, 503.332", "17.4683, 24.4021, 38.8325, 68.8704, 130.35, 254.535, 503.806", "20.8865, 27.6762, 41.6688, 71.0605, 131.954, 255.781, 504.599");
+          values ("12.6734, 20.2452, 35.5927, 66.5571, 128.834, 253.639, 503.278", "12.6839, 20.2745, 35.5975, 66.5581, 128.834, 253.638, 503.277", "12.8177, 20.3366, 35.6234, 66.563, 128.832, 253.627, 503.305", "13.9487, 21.2334, 36.2233, 66.8646, 128.874, 253.638, 503.282", "15.2799, 22.4912, 37.3757, 67.7112, 129.473, 253.956, 503.332", "17.4683, 24.4021, 38.8325, 68.8704, 130.35, 254.536, 503.806", "20.8865, 27.6762, 41.6688, 71.0605, 131.954, 255.781, 504.599");
         }
       }
       timing () {
@@ -370,12 +370,12 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("19.8684, 24.1719, 32.2306, 47.8055, 78.5028, 139.786, 262.36", "21.4039, 25.7215, 33.801, 49.3939, 80.0974, 141.384, 263.961", "24.617, 28.9607, 37.0742, 52.6948, 83.4173, 144.713, 267.295", "29.4473, 34.0105, 42.2116, 57.839, 88.5719, 149.875, 272.462", "35.5938, 40.3522, 48.7884, 64.5864, 95.3383, 156.64, 279.227", "43.8177, 48.9293, 57.5471, 73.3531, 104.243, 165.65, 288.234", "54.9227, 60.5542, 69.345, 85.085, 115.907, 177.346, 300.086");
+          values ("19.8684, 24.1719, 32.2306, 47.8055, 78.5028, 139.786, 262.361", "21.4039, 25.7215, 33.801, 49.3939, 80.0974, 141.384, 263.961", "24.6171, 28.9607, 37.0743, 52.6948, 83.4173, 144.713, 267.296", "29.4473, 34.0105, 42.2116, 57.839, 88.5719, 149.875, 272.462", "35.5937, 40.3522, 48.7884, 64.5863, 95.3383, 156.64, 279.227", "43.8177, 48.9293, 57.5471, 73.3531, 104.243, 165.65, 288.234", "54.9227, 60.5542, 69.3451, 85.0851, 115.907, 177.346, 300.087");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("12.9204, 20.622, 35.9673, 66.8202, 128.887, 253.428, 502.884", "12.9658, 20.6365, 35.9889, 66.8356, 128.891, 253.389, 502.884", "13.0909, 20.7082, 36.0137, 66.8361, 128.893, 253.38, 502.915", "14.2562, 21.614, 36.593, 67.102, 128.907, 253.378, 502.876", "15.7458, 22.9611, 37.6713, 67.8107, 129.326, 253.56, 502.947", "18.2128, 25.0194, 39.1004, 68.7354, 129.844, 253.842, 503.164", "22.0048, 28.1072, 41.2423, 69.813, 130.169, 254.071, 503.348");
+          values ("12.9204, 20.622, 35.9673, 66.8202, 128.887, 253.37, 502.884", "12.9658, 20.6365, 35.9889, 66.8356, 128.891, 253.389, 502.879", "13.0909, 20.7082, 36.0137, 66.8361, 128.893, 253.382, 502.915", "14.2562, 21.614, 36.593, 67.102, 128.907, 253.378, 502.876", "15.7458, 22.9611, 37.6713, 67.8107, 129.326, 253.56, 502.947", "18.2128, 25.0194, 39.1004, 68.7354, 129.844, 253.844, 503.162", "22.0048, 28.1072, 41.2423, 69.813, 130.169, 254.072, 503.348");
         }
       }
       timing () {
@@ -385,22 +385,22 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("20.1062, 25.3785, 35.408, 55.1552, 94.4936, 173.083, 330.231", "21.704, 26.991, 37.0517, 56.8258, 96.1804, 174.777, 331.924", "24.783, 30.089, 40.1904, 60.0076, 99.3927, 178.004, 335.164", "29.023, 34.5429, 44.7632, 64.6158, 104.03, 182.662, 339.834", "34.8183, 40.31, 50.6778, 70.9035, 110.35, 188.995, 346.165", "43.0323, 48.6421, 59.0251, 79.194, 119.034, 197.828, 355.01", "54.2685, 60.296, 70.9137, 91.2793, 131.255, 210.404, 367.825");
+          values ("20.1062, 25.3785, 35.408, 55.1552, 94.4936, 173.083, 330.231", "21.704, 26.991, 37.0517, 56.8258, 96.1804, 174.777, 331.924", "24.783, 30.089, 40.1904, 60.0076, 99.3927, 178.004, 335.164", "29.023, 34.5429, 44.7632, 64.6158, 104.03, 182.662, 339.834", "34.8183, 40.31, 50.6778, 70.9035, 110.35, 188.995, 346.165", "43.0323, 48.6421, 59.0251, 79.194, 119.034, 197.828, 355.01", "54.2685, 60.296, 70.9137, 91.2793, 131.255, 210.404, 367.826");
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("16.9003, 27.6271, 49.3037, 92.9576, 180.553, 355.958, 706.614", "16.9459, 27.6559, 49.3267, 92.9719, 180.56, 355.927, 706.63", "17.1749, 27.7862, 49.3848, 93.003, 180.581, 355.953, 706.627", "18.0981, 28.5612, 49.9538, 93.3233, 180.623, 355.982, 706.62", "18.9776, 29.3614, 50.7374, 93.9565, 181.191, 356.13, 706.613", "20.9848, 30.8358, 51.679, 94.8171, 181.848, 356.753, 707.012", "24.7877, 34.081, 54.122, 96.3842, 183.182, 357.779, 707.769");
+          values ("16.9003, 27.6271, 49.3037, 92.9576, 180.553, 355.958, 706.614", "16.9459, 27.6559, 49.3266, 92.9719, 180.56, 355.927, 706.63", "17.1749, 27.7862, 49.3848, 93.003, 180.581, 355.953, 706.627", "18.0981, 28.5612, 49.9538, 93.3233, 180.623, 355.982, 706.62", "18.9776, 29.3614, 50.7374, 93.9565, 181.191, 356.13, 706.613", "20.9848, 30.8358, 51.679, 94.8171, 181.848, 356.753, 707.012", "24.7877, 34.081, 54.122, 96.3842, 183.182, 357.78, 707.769");
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("19.8684, 24.1719, 32.2306, 47.8055, 78.5028, 139.786, 262.36", "21.4039, 25.7215, 33.801, 49.3939, 80.0974, 141.384, 263.961", "24.617, 28.9607, 37.0742, 52.6948, 83.4173, 144.713, 267.295", "29.4473, 34.0105, 42.2116, 57.839, 88.5719, 149.875, 272.462", "35.5938, 40.3522, 48.7884, 64.5864, 95.3383, 156.64, 279.227", "43.8177, 48.9293, 57.5471, 73.3531, 104.243, 165.65, 288.234", "54.9227, 60.5542, 69.345, 85.085, 115.907, 177.362, 300.25");
+          values ("19.8684, 24.1719, 32.2306, 47.8055, 78.5028, 139.786, 262.361", "21.4039, 25.7215, 33.801, 49.3939, 80.0974, 141.384, 263.961", "24.6171, 28.9607, 37.0743, 52.6948, 83.4173, 144.713, 267.296", "29.4473, 34.0105, 42.2116, 57.839, 88.5719, 149.875, 272.462", "35.5937, 40.3522, 48.7884, 64.5863, 95.3383, 156.64, 279.227", "43.8177, 48.9293, 57.5471, 73.3531, 104.243, 165.65, 288.234", "54.9227, 60.5542, 69.3451, 85.0851, 115.907, 177.362, 300.25");
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ("12.9204, 20.622, 35.9673, 66.8202, 128.887, 253.639, 503.278", "12.9658, 20.6365, 35.9889, 66.8356, 128.891, 253.638, 503.277", "13.0909, 20.7082, 36.0137, 66.8361, 128.893, 253.627, 503.305", "14.2562, 21.614, 36.593, 67.102, 128.907, 253.638, 503.282", "15.7458, 22.9611, 37.6713, 67.8107, 129.473, 253.956, 503.332", "18.2128, 25.0194, 39.1004, 68.8704, 130.35, 254.535, 503.806", "22.0048, 28.1072, 41.6688, 71.0605, 131.954, 255.781, 504.599");
+          values ("12.9204, 20.622, 35.9673, 66.8202, 128.887, 253.639, 503.278", "12.9658, 20.6365, 35.9889, 66.8356, 128.891, 253.638, 503.277", "13.0909, 20.7082, 36.0137, 66.8361, 128.893, 253.627, 503.305", "14.2562, 21.614, 36.593, 67.102, 128.907, 253.638, 503.282", "15.7458, 22.9611, 37.6713, 67.8107, 129.473, 253.956, 503.332", "18.2128, 25.0194, 39.1004, 68.8704, 130.35, 254.536, 503.806", "22.0048, 28.1072, 41.6688, 71.0605, 131.954, 255.781, 504.599");
         }
       }
     }
@@ -428,7 +428,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.393969;
+      capacitance : 0.39397;
       rise_capacitance : 0.393566;
       fall_capacitance : 0.394373;
     }

@@ -74,30 +74,31 @@ Consequences in the decks:
 
 ### The counts chosen
 
-Largest successful run per deck family, on: the four committed samples regenerated (7 cells R
-SS 150 C leakage and pin capacitance; DFFHQNx1, DHLx1, ICGx1 delay at SS 150 C; DFFHQNx1, DHLx1
-with every constraint table; the variants of three cells), the 7 cells R at FF −40 C (where
-the ladders run: 446 ngspice runs, 245 of them failing rungs), and `make test`:
+Largest successful run per deck family, over 2 438 ngspice runs: the four committed samples
+regenerated twice (7 cells R SS 150 C leakage and pin capacitance; DFFHQNx1, DHLx1, ICGx1 delay
+at SS 150 C; DFFHQNx1, DHLx1 with every constraint table; the variants of three cells), the 7
+cells R at FF −40 C (where the ladders run: 446 ngspice runs, 245 of them failing rungs),
+ICGx1's whole tables at R TT 25, FF 0, SS 100 C and L FF 125 C, and `make test`:
 
-| Deck family | Runs measured | Largest successful run: accepted points (Newton iterations) | Limit (time points per analysis) | Margin |
+| Deck family | Runs measured | Largest successful run (accepted time points) | Limit (time points per analysis) | Margin |
 |---|---|---|---|---|
-| `timing_delay.sp` | 77 | 2 637 (22 683) | 20 000 | 7.6x |
-| `timing_constraint.sp` | 655 | 1 336 (3 732), at a 2 ps step; about 4 500 at the smallest step tried | 20 000 | 15x / 4.5x |
-| `cell_tran.sp` | 313 | 781 (3 261) | 10 000 | 12.8x |
-| `pin_cap.sp` | 49 | 1 798 (19 220); about 3 300 at the smallest step tried | 20 000 | 11x / 6x |
-| `stack_tran.sp` | 7 | 1 268 (399 509) | 10 000 | 7.9x |
-| `variant_delay.sp`, `variant_sleep.sp` | 48, 4 | 3 253 (7 857), 1 609 (4 037) | 20 000, 20 000 | 6x, 12x |
-| `validate_leakage_tran.sp` | 22 | 1 148 (2 657) | 10 000 | 8.7x |
-| `validate_timing.sp` | 10 | 5 790 (12 273); the longest waits the deck allows need about 50 000 | 200 000 | 34x / 4x |
-| `validate_pin_cap.sp`, `validate_path.sp` | 4, 1 | 10 034 (20 882), 4 336 (10 223) | 50 000, 50 000 | 5x, 11.5x |
-| operating points, device and solver sweeps (`cell_op`, `cell_probe`, `inverter_op`, `validate_leakage_op`, `stack_op`, `device_sweep`, `solver_*`) | 431 | one point per analysis; `itl1` 5 000 where the decks always had it (fA tolerances), ngspice's default 100 elsewhere | 1 000 | - |
+| `timing_delay.sp` | 224 | 2 637 | 20 000 | 7.6x |
+| `timing_constraint.sp` | 1 160 | 1 336 at a 2 ps step; about 4 500 at the smallest step tried | 20 000 | 15x / 4.5x |
+| `cell_tran.sp` | 330 | 781 | 10 000 | 12.8x |
+| `pin_cap.sp` | 72 | 1 798; about 3 300 at the smallest step tried | 20 000 | 11x / 6x |
+| `stack_tran.sp` | 7 | 1 268 | 10 000 | 7.9x |
+| `variant_delay.sp`, `variant_sleep.sp` | 84, 7 | 3 253, 1 609 | 20 000, 20 000 | 6x, 12x |
+| `validate_leakage_tran.sp` | 22 | 1 148 | 10 000 | 8.7x |
+| `validate_timing.sp` | 10 | 5 790; the longest waits the deck allows need about 50 000 | 200 000 | 34x / 4x |
+| `validate_pin_cap.sp`, `validate_path.sp` | 4, 1 | 10 034, 4 336 | 50 000, 50 000 | 5x, 11.5x |
+| operating points, device and solver sweeps (`cell_op`, `cell_probe`, `inverter_op`, `validate_leakage_op`, `stack_op`, `device_sweep`, `solver_*`) | 493 | one point per analysis; `itl1` 5 000 where the decks always had it (fA tolerances), ngspice's default 100 elsewhere | 1 000 | - |
 
 `itl2` (50) and `itl4` (10) are ngspice's defaults, written into every deck. A trapezoidal delay
 run that crawls (SDFHx2 at TT 25 C took 600 s of CPU before) now stops at its 20 000th point and
 gear is tried: which rung wrote a table is a property of the deck, not of the machine.
 
 **The hang-breaker** (`limits::HANG`, 3 hours of wall time) is no limit of the simulation: the
-longest successful run measured took 93 s of CPU (a constraint deck, on a loaded machine), and a
+longest successful run measured took 99 s of CPU (a constraint deck, on a loaded machine), and a
 count-limited run's worst case is of the order of its count times the largest cost per point
 measured (20 000 points at about 20 ms: 400 s). A stop there is a failure of kind `Hang` that
 names the deck (cell, corner, scenario), is never cached and ends every ladder. A lock on a deck
@@ -137,17 +138,23 @@ Tests (`make test`):
   run idle and again with three other ngspice processes on that core (which took 4.6 s of CPU
   meanwhile): the same ending, the same counts, the same output files, byte for byte; and the
   same deck with a 150-point count, stopped at exactly 150 points both times.
+- `tests/icg_clock_fall.rs`: ICGx1's CLK-fall deck with ENA=0 and SE=0 (seven loads, R TT 25 C,
+  extracted), which stopped at every rung before, runs once, on its first (trapezoidal) rung,
+  in 2 171 time points.
 - `src/spice/cache.rs` (`a_failure_by_count_is_remembered_and_a_hang_is_not`), `src/spice/ladder.rs`
   (moving on by kind, never on a hang; kinds kept through context and nested ladders).
 
 ### The committed samples, regenerated
 
-With the count-limited decks, cold (an empty private cache), on this loaded machine:
-`liberty/jleak_SEQ_RVT_SS_150C.lib`, `tests/cases/timing_sample.lib`,
-`liberty/jleak_VARIANTS_RVT_SS_150C.lib` and `tests/cases/timing_hot_sample.lib` (=
+With the count limits alone (built at 81deace), cold, on this loaded machine: the four committed
+samples (`liberty/jleak_SEQ_RVT_SS_150C.lib`, `tests/cases/timing_sample.lib`,
+`liberty/jleak_VARIANTS_RVT_SS_150C.lib`, `tests/cases/timing_hot_sample.lib` =
 `liberty/jleak_SEQ_RVT_SS_150C_timing.lib`) came out **byte-identical**. So did the Liberty of
 the 7 cells R at FF −40 C (446 ngspice runs, 245 failing rungs), written by the code before and
-after this change: 790 s before (with the CPU limits and the transient op), 513 s after.
+after: 790 s before (CPU limits, the transient op on), 513 s after. The fix of ICGx1's CLK-fall
+deck (the extractor's 10 µOhm resistors merged, reports/timing.md) then changed 159 values of
+the samples, by at most 0.023 % (no constraint value): every one is listed with its old and new
+number in reports/sample-changes-issue17.md, and the samples are regenerated.
 
 The wall-time assertions of two tests became counts: the kit Liberty parse test checks that
 every cell group of the file is read (its speed is `make bench-liberty`'s, a benchmark that
