@@ -26,6 +26,12 @@ same script on all 8 cores at the start of the session (cab17c0): `make test` 34
 test binaries on 2 cores: sta_liberty 71 s, timing_sample 61 s, stack_sample 59 s,
 timing_constraint_sample 46 s, timing_validate 41 s, validate_faults 39 s.
 
+Again after issue 17 (count limits, three more test binaries), at c485e26, the same way
+(`taskset -c 0,1`, `env -i`, empty HOME, cold): **19 min 23 s** wall, 253 passed, 0 failed.
+Slowest binaries: timing_sample 134 s, stack_sample 119 s, sta_liberty 115 s, timing_validate
+101 s, timing_constraint_sample 86 s, validate_faults 85 s. The machine was slower that day:
+stack_sample of the build before issue 17 took 150 s on idle cores (59 s on two cores above).
+
 ## The whole product measured, cold and warm (issue 8, third round)
 
 `make bench-product` (`jleak bench --flavour R,L,SL --pvt SS_M40C,SS_125C,SS_150C,FF_M40C,FF_125C,FF_150C,TT_25C,FF_0C,SS_100C
