@@ -18,9 +18,9 @@ const KIT_GROUP: &str = "INVBUF";
 
 /// Newton settings, tightest first (as for the stacks: fA abstol needs gmin 1e-18 S).
 const SOLVER_OPTIONS: [&str; 2] = ["gmin=1e-18 abstol=1e-16 reltol=1e-6", "gmin=1e-18 abstol=1e-15 reltol=1e-4"];
-/// The count limits of the inverter's operating point: `itl1` as the deck always had it, no
-/// transient op (as the cells' state operating points; reports/robustness.md).
-const LIMITS: Limits = Limits::points(1000).op_iterations(5000).without_transient_op();
+/// The count limits of the inverter's operating point: the cells' state operating points' (fA
+/// tolerances, no transient op; reports/robustness.md).
+const LIMITS: Limits = crate::cell::leakage::OP_LIMITS;
 
 /// One input state of the inverter at one corner.
 #[derive(Clone, Debug, Serialize)]

@@ -309,13 +309,7 @@ pub fn sweep_deck(kit: &Kit, card: &Path, flavour: Flavour, corner: Corner, spec
             outputs.push(SweepSpec::output_name(t, v));
         }
     }
-    Ok(Deck {
-        label: format!("{nmodel}/{pmodel} {corner}, card {}", card.display()),
-        includes: vec![card.to_path_buf()],
-        osdi: kit.osdi()?,
-        outputs,
-        ..deck
-    })
+    Ok(deck.label(format!("{nmodel}/{pmodel} {corner}, card {}", card.display())).model(card, &kit.osdi()?).outputs(outputs))
 }
 
 /// Full-grid sweep ([`SweepSpec::full`]) of the kit's nmos and pmos of a flavour and corner:

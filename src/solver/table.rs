@@ -250,13 +250,7 @@ pub fn devices_deck(kit: &Kit, family: Family, corner: Corner, temp: f64, mos: M
         ],
         LIMITS,
     )?;
-    Ok(Deck {
-        label,
-        includes: vec![card],
-        osdi: kit.osdi()?,
-        outputs: vec!["devices.txt".into()],
-        ..deck
-    })
+    Ok(deck.label(label).model(&card, &kit.osdi()?).output("devices.txt"))
 }
 
 /// Runs (or reads from the cache) the sweeps of one flavour and corner at `temps`, decks in
@@ -412,7 +406,7 @@ pub struct FinCaps {
 pub fn fin_caps(kit: &Kit, cache: &Cache, family: Family, corner: Corner, vdd: f64) -> Result<[FinCaps; 2]> {
     let card = kit.model_card(corner)?;
     let (nmodel, pmodel) = (family.model_name(MosType::N), family.model_name(MosType::P));
-    let base = Deck::new(
+    let deck = Deck::new(
         "solver_caps.sp",
         &[
             ("title", format!("{nmodel}/{pmodel} {corner}")),
@@ -426,7 +420,7 @@ pub fn fin_caps(kit: &Kit, cache: &Cache, family: Family, corner: Corner, vdd: f
         ],
         LIMITS,
     )?;
-    let deck = Deck { label: format!("{nmodel}/{pmodel} {corner}"), includes: vec![card], osdi: kit.osdi()?, outputs: vec!["caps.txt".into()], ..base };
+    let deck = deck.label(format!("{nmodel}/{pmodel} {corner}")).model(&card, &kit.osdi()?).output("caps.txt");
     let out = cache.run(&deck)?;
     let t = WrTable::parse(out.file("caps.txt")?).with_context(|| deck.describe())?;
     if t.rows.len() != 2 {

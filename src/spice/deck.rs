@@ -142,6 +142,11 @@ impl Deck {
         self
     }
 
+    pub fn outputs(mut self, names: impl IntoIterator<Item = String>) -> Deck {
+        self.outputs.extend(names);
+        self
+    }
+
     /// Keeps the rows of output `file` from time `from` on (s).
     pub fn window(self, file: &str, from: f64) -> Deck {
         Deck { window: Some(Window { file: file.into(), from }), ..self }

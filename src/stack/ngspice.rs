@@ -236,13 +236,7 @@ pub fn stack_deck_seeded(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, 
         ],
         OP_LIMITS,
     )?;
-    Ok(Deck {
-        label: format!("{}, card {}", spec.describe(), card.display()),
-        includes: vec![card.to_path_buf()],
-        osdi: kit.osdi()?,
-        outputs: spec.temps.iter().map(|t| output_name(*t)).collect(),
-        ..deck
-    })
+    Ok(deck.label(format!("{}, card {}", spec.describe(), card.display())).model(card, &kit.osdi()?).outputs(spec.temps.iter().map(|t| output_name(*t))))
 }
 
 /// The count limits of a stack's operating points: `itl1` as the deck always had it (a 1 fA
@@ -308,13 +302,7 @@ pub fn settle_deck(kit: &Kit, card: &Path, model: &str, spec: &StackSpec, solver
         ],
         HOLD_LIMITS,
     )?;
-    Ok(Deck {
-        label: format!("{} at {} C, settled hold, card {}", spec.describe(), num(temp), card.display()),
-        includes: vec![card.to_path_buf()],
-        osdi: kit.osdi()?,
-        outputs: vec!["settled.txt".into()],
-        ..deck
-    })
+    Ok(deck.label(format!("{} at {} C, settled hold, card {}", spec.describe(), num(temp), card.display())).model(card, &kit.osdi()?).output("settled.txt"))
 }
 
 /// Settings of the settled hold, tried in turn: the op's own with gear integration, then KLU at

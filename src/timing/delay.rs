@@ -330,8 +330,8 @@ pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[
         job.netlist.kind,
         num(slew)
     );
-    let holds = Ladder::new(format!("{what}: the outputs never settled"), &[FailKind::Rejected]);
-    let attempts = Ladder::new(what.clone(), ATTEMPTS_MOVE_ON);
+    let holds = Ladder::new(what.clone(), &[FailKind::Rejected]);
+    let attempts = Ladder::new(what, ATTEMPTS_MOVE_ON);
     let got = holds.climb(HOLDS, |h| format!("hold {}", ps(*h)), |&hold| {
         attempts
             .climb(ATTEMPTS, |(m, t)| format!("{m}, tmax {}", ps(*t)), |&attempt| {
@@ -347,7 +347,7 @@ pub fn measure(cache: &Cache, job: &DelayJob, s: &Scenario, slew: f64, loads: &[
             // an unsettled output is the next hold's (not the next attempt's) business
             .map_err(Failure::rejected)
     });
-    got.map_err(|e| anyhow::Error::new(e).context(format!("{what}: ngspice failed or the outputs never settled")))
+    Ok(got?)
 }
 
 /// An output that had not settled at the measured edge's start (see [`START_RAIL`]).

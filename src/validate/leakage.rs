@@ -29,9 +29,9 @@ const TRAN_LIMITS: Limits = Limits::points(VALIDATE_TRAN_POINTS);
 /// Time points. Chosen on the validator's set-up transients of `make test`: the largest
 /// successful run took 1 148 points; this is 8.7 times that (reports/robustness.md).
 const VALIDATE_TRAN_POINTS: u64 = 10_000;
-/// The count limits of the validator's operating point: `itl1` as the deck always had it, no
-/// transient op (as the characteriser's state operating points; reports/robustness.md).
-const OP_LIMITS: Limits = Limits::points(1000).op_iterations(5000).without_transient_op();
+/// The count limits of the validator's operating point: the characteriser's state operating
+/// points' (the same deck family: a seeded op at fA tolerances, no transient op).
+const OP_LIMITS: Limits = crate::cell::leakage::OP_LIMITS;
 
 /// Supply and inputs ramp from 0 V to their first levels over this time, s.
 const RAMP: f64 = 100e-12;
