@@ -9,14 +9,16 @@ use std::time::Duration;
 
 use jleak::kit::Kit;
 use jleak::spice::ladder::{CHECKS_AND_SIMULATOR, SIMULATOR};
+use jleak::spice::limits::HANG;
 use jleak::spice::{Cache, Deck, FailKind, Failure, Ladder, Limits, RunFailed};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/failure-kinds").join(name)
 }
 
-/// The deck `tests/cases/failure-kinds/<name>.sp` as it is, with a hang-breaker of `hang`.
-fn deck(name: &str, hang: Duration) -> Deck {
+/// The deck `tests/cases/failure-kinds/<name>.sp` as it is, under the project's hang-breaker,
+/// shortened to a second and a half for the deck that must reach it.
+fn deck(name: &str) -> Deck {
     let kit = Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
     let text = std::fs::read_to_string(case(&format!("{name}.sp"))).unwrap();
     Deck {
@@ -26,7 +28,7 @@ fn deck(name: &str, hang: Duration) -> Deck {
         includes: Vec::new(),
         osdi: kit.osdi().unwrap(),
         outputs: vec!["out.txt".into()],
-        limits: Limits { hang, ..Limits::points(2000) },
+        limits: Limits { hang: if name == "hang" { Duration::from_millis(1500) } else { HANG }, ..Limits::points(2000) },
         window: None,
     }
 }
@@ -41,11 +43,6 @@ const KINDS: [(&str, FailKind); 6] = [
     ("other", FailKind::Other),
 ];
 
-fn hang_of(name: &str) -> Duration {
-    // the hang-breaker is shortened only for the deck that must reach it
-    if name == "hang" { Duration::from_millis(1500) } else { Duration::from_secs(600) }
-}
-
 fn kind_of(e: &anyhow::Error) -> Option<FailKind> {
     e.downcast_ref::<RunFailed>().map(|f| f.kind)
 }
@@ -55,7 +52,7 @@ fn each_failing_deck_gives_its_kind_and_repeats_unless_it_hung() {
     let dir = tempfile::tempdir().unwrap();
     let cache = Cache::at(dir.path()).unwrap();
     for (name, want) in KINDS {
-        let d = deck(name, hang_of(name));
+        let d = deck(name);
         let e = cache.run(&d).unwrap_err();
         assert_eq!(kind_of(&e), Some(want), "{name}: {e:#}");
         let text = format!("{e:#}");
@@ -67,7 +64,7 @@ fn each_failing_deck_gives_its_kind_and_repeats_unless_it_hung() {
         let ran = cache.runs() - runs;
         assert_eq!(ran, usize::from(want == FailKind::Hang), "{name}: ngspice processes on the second call");
     }
-    let good = deck("good", Duration::from_secs(600));
+    let good = deck("good");
     let out = cache.run(&good).unwrap();
     assert!(out.file("out.txt").unwrap().contains("5.0"), "{:?}", out.files);
 }
@@ -87,8 +84,8 @@ fn every_ladder_moves_on_or_stops_by_the_kind() {
     let dir = tempfile::tempdir().unwrap();
     let cache = Cache::at(dir.path()).unwrap();
     for (name, want) in KINDS {
-        let failing = deck(name, hang_of(name));
-        let good = deck("good", Duration::from_secs(600));
+        let failing = deck(name);
+        let good = deck("good");
         for (which, ladder) in ladders() {
             let got = ladder.climb([&failing, &good], |d| d.label.clone(), |d| cache.run(d).map_err(Failure::from));
             let moves = ladder.moves_on(want);

@@ -126,9 +126,6 @@ pub fn write_atomic(path: impl AsRef<Path>, data: impl AsRef<[u8]>) -> Result<()
     res
 }
 
-/// A file modified this recently is hashed by content, never looked up by identity.
-const RECENT: std::time::Duration = std::time::Duration::from_secs(2);
-
 fn field(h: &mut Sha256, tag: &str, data: &[u8]) {
     h.update(tag.as_bytes());
     h.update((data.len() as u64).to_le_bytes());
@@ -154,8 +151,11 @@ fn content_key(version: &str, deck: &Deck) -> Result<String> {
 }
 
 /// The index key of a deck: [`content_key`]'s fields with each file's identity in place of its
-/// contents; `None` when a file changed within [`RECENT`].
-fn identity_key(version: &str, deck: &Deck) -> Result<Option<String>> {
+/// contents; and the end of the clock tick of the latest change (modification or status
+/// change) of those files, as (seconds, nanoseconds): a file whose times have no sub-second
+/// part (a file system with whole-second timestamps, or the kit's files, stamped at 1 s) may
+/// have changed at any moment of that second, so its tick ends at the next whole second.
+fn identity_key(version: &str, deck: &Deck) -> Result<(String, (i64, i64))> {
     use std::os::unix::fs::MetadataExt;
     let mut h = Sha256::new();
     field(&mut h, "jleak-spice-index-v1", b"");
@@ -165,14 +165,12 @@ fn identity_key(version: &str, deck: &Deck) -> Result<Option<String>> {
     for o in &deck.outputs {
         field(&mut h, "output", o.as_bytes());
     }
-    let now = std::time::SystemTime::now();
+    let mut latest = (i64::MIN, 0);
     for inc in deck.includes.iter().chain(std::iter::once(&deck.osdi)) {
         let m = std::fs::metadata(inc).with_context(|| format!("{}: reading included file {}", deck.describe(), inc.display()))?;
-        let changed = std::time::UNIX_EPOCH + std::time::Duration::new(m.ctime().max(0) as u64, m.ctime_nsec().clamp(0, 999_999_999) as u32);
-        let recent = |t: std::time::SystemTime| now.duration_since(t).map_or(true, |age| age < RECENT);
-        if recent(changed) || m.modified().map_or(true, recent) {
-            return Ok(None);
-        }
+        let changed = (m.ctime(), m.ctime_nsec()).max((m.mtime(), m.mtime_nsec()));
+        let tick_end = if m.ctime_nsec() == 0 && m.mtime_nsec() == 0 { (changed.0 + 1, 0) } else { changed };
+        latest = latest.max(tick_end);
         let id = format!(
             "{}\0{}\0{}\0{}\0{}.{}\0{}.{}",
             inc.display(),
@@ -186,7 +184,7 @@ fn identity_key(version: &str, deck: &Deck) -> Result<Option<String>> {
         );
         field(&mut h, "file", id.as_bytes());
     }
-    Ok(Some(hex(&h.finalize())))
+    Ok((hex(&h.finalize()), latest))
 }
 
 impl Cache {
@@ -270,24 +268,41 @@ impl Cache {
     /// binary. Hashing the contents (the OSDI binary is 0.75 MB) was half the time of a warm
     /// run, so the key is also remembered in `<cache>/index/`, under a hash of the same fields
     /// with each file's identity (path, device, inode, size, modification and change times) in
-    /// place of its contents; an edited or replaced file has another identity. A file changed
-    /// in the last [`RECENT`] is always read (a change within the file system's timestamp
-    /// granularity could leave the times as they were).
+    /// place of its contents; an edited or replaced file has another identity.
+    ///
+    /// A change within one tick of the file system's clock can leave the times as they were,
+    /// so a key is remembered only for files whose last change came before a stamp file written
+    /// in the index just before their contents were read: any later change then gets a change
+    /// time at or after the stamp's, and so another identity. No time window is involved.
     pub fn key(&self, ng: &Ngspice, deck: &Deck) -> Result<String> {
         let version = self.ngspice_version(ng)?;
-        let Some(quick) = identity_key(&version, deck)? else {
-            return content_key(&version, deck);
-        };
+        let (quick, latest) = identity_key(&version, deck)?;
         let index = self.dir.join("index").join(&quick);
         if let Ok(k) = std::fs::read_to_string(&index) {
             if k.len() == 64 && k.bytes().all(|b| b.is_ascii_hexdigit()) {
                 return Ok(k);
             }
         }
+        let stamp = self.stamp();
         let k = content_key(&version, deck)?;
         // only an optimisation: a key that could not be remembered is computed again next time
-        let _ = write_atomic(&index, &k);
+        if stamp.is_some_and(|stamp| latest < stamp) {
+            let _ = write_atomic(&index, &k);
+        }
         Ok(k)
+    }
+
+    /// The file system's time now, as the modification time (seconds, nanoseconds) of a stamp
+    /// file written (and removed) in the index folder; `None` where it cannot be written.
+    fn stamp(&self) -> Option<(i64, i64)> {
+        use std::os::unix::fs::MetadataExt;
+        let dir = self.dir.join("index");
+        std::fs::create_dir_all(&dir).ok()?;
+        let path = dir.join(format!(".stamp-{}-{}", std::process::id(), TMP_SEQ.fetch_add(1, Ordering::SeqCst)));
+        std::fs::write(&path, b"").ok()?;
+        let at = std::fs::metadata(&path).ok().map(|m| (m.mtime(), m.mtime_nsec()));
+        let _ = std::fs::remove_file(&path);
+        at
     }
 
     fn entry_path(&self, key: &str) -> PathBuf {
@@ -320,8 +335,9 @@ impl Cache {
     pub fn run(&self, deck: &Deck) -> Result<RunOutput> {
         let ng = Ngspice::locate()?;
         let key = self.key(&ng, deck)?;
-        // a lock outlives its holder's run by at most the hang-breaker
-        let stale_after = deck.limits.hang + std::time::Duration::from_secs(60);
+        // no run of the holder outlives the hang-breaker (a lock taken over a moment early at
+        // worst runs the deck twice, which the atomic entries make harmless)
+        let stale_after = deck.limits.hang;
         loop {
             if let Some(stored) = self.stored(deck, &key) {
                 return stored;
@@ -473,7 +489,8 @@ mod tests {
         assert_eq!(std::fs::read_dir(p.parent().unwrap()).unwrap().count(), 1);
     }
 
-    fn deck(text: &str, hang: std::time::Duration) -> Deck {
+    /// A deck of `text` under the project's hang-breaker.
+    fn deck(text: &str) -> Deck {
         let kit = crate::kit::Kit::from_env().expect("the ASAP7 kit must be installed for the tests");
         Deck {
             template: "test".into(),
@@ -482,7 +499,7 @@ mod tests {
             includes: Vec::new(),
             osdi: kit.osdi().unwrap(),
             outputs: vec!["out.txt".into()],
-            limits: Limits { hang, ..Limits::points(1000) },
+            limits: Limits::points(1000),
             window: None,
         }
     }
@@ -501,7 +518,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
         let stored = || std::fs::read_dir(dir.path().join("failed-v2")).map_or(0, |d| d.count());
-        let bad = deck(BAD, Duration::from_secs(600));
+        let bad = deck(BAD);
         let first = format!("{:#}", cache.run(&bad).unwrap_err());
         assert!(first.contains("nmos_bogus") && first.contains("run folder removed") && first.contains("(other)"), "{first}");
         let remembered = Cache::load::<Outcome>(&cache.failure_path(&cache.key(&Ngspice::locate().unwrap(), &bad).unwrap())).unwrap();
@@ -511,8 +528,9 @@ mod tests {
         assert_eq!(cache.runs(), runs, "a remembered failure starts no ngspice");
         assert!(again.starts_with(&first) && again.contains("failure remembered"), "{again}");
         assert_eq!((cache.stats().failed_runs, cache.stats().failed_hits), (1, 1));
-        // a run stopped by the hang-breaker is a hang, and is not remembered
-        let hung = deck(BUSY, Duration::from_millis(500));
+        // a run stopped by the hang-breaker (here shortened to half a second) is a hang, and is
+        // not remembered
+        let hung = Deck { limits: Limits { hang: Duration::from_millis(500), ..Limits::points(1000) }, ..deck(BUSY) };
         let e = cache.run(&hung).unwrap_err();
         assert_eq!(e.downcast_ref::<RunFailed>().map(|f| f.kind), Some(FailKind::Hang), "{e:#}");
         assert!(format!("{e:#}").contains("hang-breaker"), "{e:#}");
@@ -521,7 +539,7 @@ mod tests {
         assert_eq!(cache.runs(), runs + 1, "a hang is run again");
         assert_eq!(stored(), 1);
         // the same transient under a count limit: stopped at its count, and remembered
-        let counted = deck(COUNTED, Duration::from_secs(600));
+        let counted = deck(COUNTED);
         let e = cache.run(&counted).unwrap_err();
         assert_eq!(e.downcast_ref::<RunFailed>().map(|f| f.kind), Some(FailKind::CountLimit), "{e:#}");
         let runs = cache.runs();
@@ -540,29 +558,36 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
         let ng = Ngspice::locate().unwrap();
-        let card = dir.path().join("card.pm");
-        std::fs::write(&card, "* model card A\n").unwrap();
-        let mut d = deck(GOOD, std::time::Duration::from_secs(600));
-        d.includes = vec![card.clone()];
+        let version = cache.ngspice_version(&ng).unwrap();
         let indexed = || std::fs::read_dir(dir.path().join("index")).map_or(0, |r| r.count());
-        let fresh = cache.key(&ng, &d).unwrap();
-        assert_eq!(indexed(), 0, "a file changed just now is hashed, not indexed");
-        std::thread::sleep(RECENT + std::time::Duration::from_millis(100));
-        assert_eq!(cache.key(&ng, &d).unwrap(), fresh);
-        assert_eq!(indexed(), 1);
-        assert_eq!(cache.key(&ng, &d).unwrap(), fresh, "from the index");
-        // same size, same path, other contents
-        std::fs::write(&card, "* model card B\n").unwrap();
-        let changed = cache.key(&ng, &d).unwrap();
-        assert_ne!(changed, fresh);
-        assert_eq!(changed, content_key(&cache.ngspice_version(&ng).unwrap(), &d).unwrap());
+        // a file written just now, rewritten at once with other contents of the same size
+        // (possibly within one tick of the clock, with the same times): never a stale key
+        let card = dir.path().join("card.pm");
+        let mut d = deck(GOOD);
+        d.includes = vec![card.clone()];
+        for contents in ["* model card A\n", "* model card B\n", "* model card C\n"] {
+            std::fs::write(&card, contents).unwrap();
+            let k = cache.key(&ng, &d).unwrap();
+            assert_eq!(k, content_key(&version, &d).unwrap(), "{contents}");
+            assert_eq!(cache.key(&ng, &d).unwrap(), k, "asked again");
+        }
+        // a file that has not changed for long (the kit's model card): indexed, then served
+        // from the index
+        let kit = crate::kit::Kit::from_env().unwrap();
+        let before = indexed();
+        d.includes = vec![kit.model_card(crate::kit::Corner::TT).unwrap()];
+        let k = cache.key(&ng, &d).unwrap();
+        assert_eq!(indexed(), before + 1);
+        std::fs::write(dir.path().join("index").join(identity_key(&version, &d).unwrap().0), "f".repeat(64)).unwrap();
+        assert_eq!(cache.key(&ng, &d).unwrap(), "f".repeat(64), "served from the index, not hashed");
+        assert_ne!(k, "f".repeat(64));
     }
 
     #[test]
     fn a_remembered_outcome_is_judged_again() {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
-        let good = deck(GOOD, std::time::Duration::from_secs(600));
+        let good = deck(GOOD);
         let key = cache.key(&Ngspice::locate().unwrap(), &good).unwrap();
         // an outcome that an older rule had called a failure, and today's rules accept
         let outcome = Outcome {
@@ -584,7 +609,7 @@ mod tests {
     fn an_unreadable_entry_is_run_again_and_replaced() {
         let dir = tempfile::tempdir().unwrap();
         let cache = Cache::at(dir.path()).unwrap();
-        let good = deck(GOOD, std::time::Duration::from_secs(600));
+        let good = deck(GOOD);
         let out = cache.run(&good).unwrap();
         let path = cache.entry_path(&cache.key(&Ngspice::locate().unwrap(), &good).unwrap());
         // an entry cut short (as by a crash of a writer without the rename)

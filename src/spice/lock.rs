@@ -1,12 +1,12 @@
 //! One ngspice run per deck across processes sharing a cache: before running a deck that the
-//! cache misses, a process takes `<cache>/locks/<key>` (created exclusively, holding its pid
-//! and host); another process that needs the same deck meanwhile waits for the entry instead
+//! cache misses, a process takes `<cache>/locks/<key>` (created exclusively and whole, holding
+//! its pid and host: written to a file of its own first, then hard-linked into place); another process that needs the same deck meanwhile waits for the entry instead
 //! of running it too. A lock whose holder has died (no such pid on this host), or that is older
 //! than the run could take, is stale and removed. At worst (two waiters removing a stale lock
 //! at once) a deck runs twice, which the atomic entries make harmless.
 
-use std::io::Write;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Duration;
 
 use anyhow::{Context, Result};
@@ -16,6 +16,8 @@ use anyhow::{Context, Result};
 pub struct RunLock {
     path: PathBuf,
 }
+
+static SEQ: AtomicUsize = AtomicUsize::new(0);
 
 fn host() -> String {
     std::fs::read_to_string("/proc/sys/kernel/hostname").map(|h| h.trim().to_string()).unwrap_or_default()
@@ -29,11 +31,14 @@ impl RunLock {
         let locks = dir.join("locks");
         std::fs::create_dir_all(&locks).with_context(|| format!("creating {}", locks.display()))?;
         let path = locks.join(key);
-        match std::fs::OpenOptions::new().write(true).create_new(true).open(&path) {
-            Ok(mut f) => {
-                write!(f, "{} {}", std::process::id(), host()).with_context(|| format!("writing {}", path.display()))?;
-                Ok(Some(RunLock { path }))
-            }
+        // the holder's pid and host are in the lock from the moment it exists: a reader never
+        // sees a lock without its holder
+        let mine = locks.join(format!(".{key}.{}-{}", std::process::id(), SEQ.fetch_add(1, Ordering::SeqCst)));
+        std::fs::write(&mine, format!("{} {}", std::process::id(), host())).with_context(|| format!("writing {}", mine.display()))?;
+        let linked = std::fs::hard_link(&mine, &path);
+        let _ = std::fs::remove_file(&mine);
+        match linked {
+            Ok(()) => Ok(Some(RunLock { path })),
             Err(e) if e.kind() == std::io::ErrorKind::AlreadyExists => {
                 if !held(&path, stale_after) {
                     let _ = std::fs::remove_file(&path);
@@ -67,8 +72,8 @@ fn held(path: &Path, stale_after: Duration) -> bool {
         (Some(pid), Some(h)) if h == host() => Path::new(&format!("/proc/{pid}")).exists(),
         // another host's process: only its age tells
         (Some(_), _) => true,
-        // created, pid not yet written
-        (None, _) => age < Duration::from_secs(5),
+        // no holder named: not a lock this program wrote
+        (None, _) => false,
     }
 }
 
@@ -79,7 +84,7 @@ mod tests {
     #[test]
     fn one_holder_and_stale_locks_are_taken_over() {
         let dir = tempfile::tempdir().unwrap();
-        let long = Duration::from_secs(600);
+        let long = crate::spice::limits::HANG;
         let first = RunLock::take(dir.path(), "k", long).unwrap();
         assert!(first.is_some());
         assert!(RunLock::take(dir.path(), "k", long).unwrap().is_none(), "held by this live process");
@@ -94,5 +99,12 @@ mod tests {
         assert!(RunLock::take(dir.path(), "far", long).unwrap().is_none());
         assert!(RunLock::take(dir.path(), "far", Duration::ZERO).unwrap().is_none());
         assert!(RunLock::take(dir.path(), "far", long).unwrap().is_some());
+        // a lock that names no holder was not written by a taker: removed
+        std::fs::write(dir.path().join("locks/blank"), "").unwrap();
+        assert!(RunLock::take(dir.path(), "blank", long).unwrap().is_none());
+        assert!(RunLock::take(dir.path(), "blank", long).unwrap().is_some());
+        // the taker's own file is gone once the lock is linked
+        let names: Vec<String> = std::fs::read_dir(dir.path().join("locks")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        assert!(names.iter().all(|n| !n.starts_with('.')), "{names:?}");
     }
 }

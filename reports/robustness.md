@@ -15,7 +15,7 @@ and `components` write (they used `std::fs::write`). A reader sees the old file 
 | Fault | How | Result |
 |---|---|---|
 | SIGKILL mid-run | `jleak liberty` DHLx1 R SS 150 C in its own process group with a cold private cache, killed (group: jleak and its ngspice) once the first cache entry lands, then run again | no `.lib` left by the killed run; the restart reuses the landed entry, runs the rest and writes Liberty byte-identical to an uninterrupted run on another cold cache (`killed_and_restarted_or_shared_runs_write_the_same_liberty`) |
-| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference, and 5 ngspice processes between them against 4 for one run alone (the extra one is the version probe): a process that misses the cache takes `<cache>/locks/<key>` (created exclusively, with its pid and host) before running the deck, and another that needs the same deck waits for the entry. A lock whose holder is dead (no such pid on this host) or older than the hang-breaker and a minute is removed (`src/spice/lock.rs`, `one_holder_and_stale_locks_are_taken_over`); the killed run's lock above is taken over this way on restart. Before the locks both runs ran every deck (harmless with atomic entries, but twice the CPU) |
+| Two runs at once on one cold cache | the same selection twice in parallel, one cache | both byte-identical to the reference, and 5 ngspice processes between them against 4 for one run alone (the extra one is the version probe): a process that misses the cache takes `<cache>/locks/<key>` (created exclusively, with its pid and host) before running the deck, and another that needs the same deck waits for the entry. A lock (written whole: its holder's pid and host go into a file of their own, which is then hard-linked into place) whose holder is dead (no such pid on this host) or older than the hang-breaker is removed (`src/spice/lock.rs`, `one_holder_and_stale_locks_are_taken_over`); the killed run's lock above is taken over this way on restart. Before the locks both runs ran every deck (harmless with atomic entries, but twice the CPU) |
 | Cache entry cut short | half of a stored entry's bytes (as a writer without the rename would leave) | "unreadable cache entry ... running ngspice again"; ngspice runs and the entry is replaced (`an_unreadable_entry_is_run_again_and_replaced`) |
 | Write fails while remembering a failure | (code path) | the run's own ngspice error is reported, the storage problem is a warning |
 
@@ -24,9 +24,14 @@ The whole test costs about 20 s (four small runs, one or two ngspice processes a
 **Key index.** For speed, a deck's cache key is also remembered in `<cache>/index/` under a
 hash of the deck and its included files' identities (path, device, inode, size, mtime, ctime).
 Editing a file in place changes its ctime (set by the kernel, not by tools), replacing it gives
-another inode, so a changed kit file never reaches a stale key; a file changed within the last
-2 s is always hashed by content (timestamps are coarse: a same-size rewrite within one tick
-could keep them). The cache key itself is unchanged (`the_key_index_follows_file_contents`).
+another inode, so a changed kit file never reaches a stale key. Timestamps are coarse (a
+same-size rewrite within one tick of the clock can keep them), so a key is remembered only for
+files whose last change came before a stamp file written in the index just before their
+contents were read (for files with whole-second times, such as the kit's, before the stamp's
+second): any later change then has a change time at or after the stamp's, and another identity.
+No time window is involved. The cache key itself is unchanged
+(`the_key_index_follows_file_contents`: a file rewritten at once with other contents of the
+same size never gets a stale key; the kit's model card is served from the index).
 
 ## Count limits, failure kinds and one retry ladder
 
@@ -102,8 +107,7 @@ longest successful run measured took 99 s of CPU (a constraint deck, on a loaded
 count-limited run's worst case is of the order of its count times the largest cost per point
 measured (20 000 points at about 20 ms: 400 s). A stop there is a failure of kind `Hang` that
 names the deck (cell, corner, scenario), is never cached and ends every ladder. A lock on a deck
-that another process runs is taken over once its holder is dead or older than the hang-breaker
-and a minute.
+that another process runs is taken over once its holder is dead or older than the hang-breaker.
 
 ### Failure kinds and the ladder
 
