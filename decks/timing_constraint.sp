@@ -1,9 +1,7 @@
 * jleak timing constraint trials: {{title}}
 *
 * Many independent trials of one constraint table in one run: instance X_<k> is one trial (one
-* table point at one offset or pulse width). The supply and every input ramp up from 0 V over
-* {{t_power}}; the start state's switching sequence follows, one input change per {{step}}
-* with {{seq_slew}} edges; then the trial's two events (linear ramps whose transition is the
+* table point at one offset or pulse width). {{start}} then the trial's two events (linear ramps whose transition is the
 * kit's slew definition, timed at the input threshold). Inputs with the same waveform share a
 * source. Every output carries {{load}} F.
 *
@@ -17,10 +15,10 @@
 .temp {{temp}}
 
 {{subckts}}
-VDD vdd 0 PWL(0 0 {{t_power}} {{vdd}})
+{{supply}}
 {{sources}}
 {{instances}}
-{{loads}}
+{{loads}}{{initial}}
 
 .control
 * count limits of every analysis (src/spice/limits.rs)

@@ -141,9 +141,13 @@ enum Command {
         #[arg(long, value_delimiter = ',', default_value = "extracted")]
         netlist: Vec<NetlistKind>,
         /// Also measure the constraint arcs (setup/hold, recovery/removal, min_pulse_width) at
-        /// every table point: costly (a bisection per point).
+        /// every table point (a search per point).
         #[arg(long)]
         constraints: bool,
+        /// With --constraints: how each point's boundary is searched: bracketed (from its
+        /// measured neighbours, the default) or bisection (the first method, the reference).
+        #[arg(long, default_value = "bracketed")]
+        search: jleak::timing::constraint::search::Method,
         /// Table points measured: all (the Liberty is written), or the diagonal of each table
         /// (shipped corners only: compared with the kit, no Liberty written).
         #[arg(long, value_enum, default_value = "all")]
@@ -188,6 +192,10 @@ enum Command {
         /// Points of each table: all, or the diagonal.
         #[arg(long, default_value = "all")]
         points: jleak::timing::Sample,
+        /// How each point's boundary is searched: bracketed (from its measured neighbours, the
+        /// default) or bisection (the first method, kept as the reference).
+        #[arg(long, default_value = "bracketed")]
+        search: jleak::timing::constraint::search::Method,
         #[arg(short, long, default_value = "out/constraints")]
         out: PathBuf,
         #[arg(long)]
@@ -265,7 +273,10 @@ enum Command {
     },
     /// The Liberty flow on growing selections (the first N of --cell for each N of --sizes),
     /// each cold (empty private cache), warm, and warm with failures forgotten: wall time,
-    /// ngspice runs, states, time per state.
+    /// ngspice runs, states, time per state. With --constraints: the constraint tables of
+    /// --cell measured by both searches (bisection and bracketed) in one run, each table on an
+    /// empty cache of its own: ngspice runs, trials, time points, CPU and their ratio, and how
+    /// far the two methods' values lie apart.
     Bench {
         /// Flavours, comma-separated: each cell is taken in every flavour (a size counts cell-flavours).
         #[arg(long, value_delimiter = ',', default_value = "R")]
@@ -273,9 +284,20 @@ enum Command {
         /// Corners such as SS_150C, comma-separated.
         #[arg(long, value_delimiter = ',', default_value = "SS_150C")]
         pvt: Vec<Pvt>,
-        /// Cells by kit base name, in the order the sizes take them.
-        #[arg(long, value_delimiter = ',', default_value = "DHLx1,DFFHQNx1,ICGx1,DLLx2,DFFLQNx1,DFFASRHQNx1,SDFHx2")]
-        cell: Vec<String>,
+        /// Cells by kit base name, in the order the sizes take them (default: the seven; with
+        /// --constraints: DFFHQNx1,DHLx1).
+        #[arg(long, value_delimiter = ',')]
+        cell: Option<Vec<String>>,
+        /// Benchmark the constraint tables' searches instead of the Liberty flow.
+        #[arg(long)]
+        constraints: bool,
+        /// With --constraints: the table kinds (setup, hold, recovery, removal,
+        /// min_pulse_width, non_seq_setup, non_seq_hold).
+        #[arg(long, value_delimiter = ',', default_value = "setup,hold,min_pulse_width")]
+        tables: Vec<String>,
+        /// With --constraints: write the benchmark's table (markdown) and its JSON here too.
+        #[arg(long)]
+        report: Option<PathBuf>,
         #[arg(long, value_delimiter = ',', default_value = "1,3,7")]
         sizes: Vec<usize>,
         /// Keep the Liberty of each size's cold pass under this folder (`<folder>/<size>/lib`).
@@ -460,7 +482,7 @@ fn timing(
     flavours: &[Flavour],
     corners: &[Corner],
     netlists: &[NetlistKind],
-    constraints: bool,
+    constraints: Option<jleak::timing::constraint::search::Method>,
     points: jleak::timing::Sample,
     out: &std::path::Path,
     report: Option<&std::path::Path>,
@@ -477,7 +499,7 @@ fn timing(
         }
         (jleak::timing::flow::compare_with_kit(kit, &w.cells)?, w.failed)
     } else {
-        if constraints {
+        if constraints.is_some() {
             bail!("--constraints writes a library: it needs --points all");
         }
         jleak::timing::flow::sample_with_kit(kit, cache, &cells, &pvts, netlists, points)?
@@ -658,12 +680,12 @@ fn run(cli: Cli) -> Result<i32> {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             liberty(&kit, &cache, &lib, &flavour, &corner, &out)?;
             if with_timing {
-                timing(&kit, &cache, &lib, &flavour, &corner, &[NetlistKind::Extracted], false, jleak::timing::Sample::All, &out, None)?;
+                timing(&kit, &cache, &lib, &flavour, &corner, &[NetlistKind::Extracted], None, jleak::timing::Sample::All, &out, None)?;
             }
         }
-        Command::Timing { flavour, corner, lib, netlist, constraints, points, out, report } => {
+        Command::Timing { flavour, corner, lib, netlist, constraints, search, points, out, report } => {
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
-            timing(&kit, &cache, &lib, &flavour, &corner, &netlist, constraints, points, &out, report.as_deref())?;
+            timing(&kit, &cache, &lib, &flavour, &corner, &netlist, constraints.then_some(search), points, &out, report.as_deref())?;
         }
         Command::Merge { out, files } => merge(&files, &out)?,
         Command::Settle { cell, flavour, corner, temp, state, check } => {
@@ -771,12 +793,12 @@ fn run(cli: Cli) -> Result<i32> {
                 bail!("{} of {} jobs failed", failed.len(), failed.len() + done.len());
             }
         }
-        Command::Constraints { cell, flavour, pvt, netlist, points, out, report } => {
+        Command::Constraints { cell, flavour, pvt, netlist, points, search, out, report } => {
             use jleak::timing::constraint::batch;
             let (kit, cache) = (Kit::from_env()?, Cache::from_env()?);
             let sel = LibertySelection { cell, temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let cells = sel.cells(&kit, &flavour)?;
-            let failed = batch::run(&kit, &cache, &cells, &pvt, &netlist, points, &out)?;
+            let failed = batch::run(&kit, &cache, &cells, &pvt, &netlist, points, search, &out)?;
             if let Some(report) = report {
                 let note = format!(
                     "Written by `jleak constraints` (last run: {} ngspice processes, {} cache hits, {:.0} s).{}",
@@ -867,8 +889,40 @@ fn run(cli: Cli) -> Result<i32> {
             }
             println!("{summary}");
         }
-        Command::Bench { flavour, pvt, cell, sizes, keep, no_forgetting } => {
+        Command::Bench { flavour, pvt, cell, constraints, tables, report, sizes, keep, no_forgetting } => {
             let kit = Kit::from_env()?;
+            if constraints {
+                use jleak::timing::constraint::bench;
+                let sel = LibertySelection {
+                    cell: cell.unwrap_or_else(|| vec!["DFFHQNx1".into(), "DHLx1".into()]),
+                    temp: Vec::new(),
+                    signoff: false,
+                    shipped: false,
+                    engine: Engine::Ngspice,
+                };
+                let cells = sel.cells(&kit, &flavour)?;
+                let (first, p) = (cells.first().context("no cell")?, *pvt.first().context("no corner")?);
+                if pvt.len() > 1 {
+                    bail!("bench --constraints takes one corner, not {}", pvt.len());
+                }
+                println!("{} threads (RAYON_NUM_THREADS); ngspice single-threaded per process; load average {}", rayon::current_num_threads(), std::fs::read_to_string("/proc/loadavg").unwrap_or_default().trim());
+                let rows = bench::run(&kit, &cells, p, NetlistKind::Extracted, &tables)?;
+                let text = format!(
+                    "{} at {}, extracted netlists, every point of every {} table; each table by each method on an empty cache of its own, all side by side ({:.0} s wall).\n\n{}",
+                    cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", "),
+                    p.name(),
+                    tables.join(", "),
+                    started.elapsed().as_secs_f64(),
+                    bench::markdown(&rows, bench::resolution_in(&kit, first, p)?)
+                );
+                println!("{text}");
+                if let Some(path) = report {
+                    write_atomic(&path, &text)?;
+                    write_atomic(path.with_extension("json"), serde_json::to_string_pretty(&rows)?)?;
+                }
+                return Ok(0);
+            }
+            let cell = cell.unwrap_or_else(|| ["DHLx1", "DFFHQNx1", "ICGx1", "DLLx2", "DFFLQNx1", "DFFASRHQNx1", "SDFHx2"].map(String::from).to_vec());
             let sel = LibertySelection { cell: cell.clone(), temp: Vec::new(), signoff: false, shipped: false, engine: Engine::Ngspice };
             let bases = sel.bases()?;
             let all = catalogue(&kit, &flavour)?;

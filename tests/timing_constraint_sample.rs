@@ -12,6 +12,7 @@ use jleak::spice::Cache;
 use jleak::timing::constraint::compare::{compare, PointError};
 use jleak::timing::constraint::deck::Bench;
 use jleak::spec::kit_timing_median as bound;
+use jleak::timing::constraint::search::Method;
 use jleak::timing::constraint::{measure_table, KitTiming, Measured, NetlistKind};
 
 const PVT: Pvt = Pvt { corner: Corner::TT, temp: 25.0 };
@@ -63,7 +64,7 @@ fn dffhqnx1_setup_hold_and_pulse_width_agree_with_the_kit() {
     let mut measured = Vec::new();
     let mut sample = |timing_type: &str, when: Option<&str>, kind: &str, points: &[(usize, usize)]| {
         let arc = arcs.iter().find(|a| a.timing_type == timing_type && a.when.as_deref() == when).unwrap();
-        let values = measure_table(&bench, kt, arc, kind, points).unwrap();
+        let values = measure_table(&bench, kt, arc, kind, points, Method::DEFAULT).unwrap();
         measured.push(Measured { arc: arc.clone(), kind: kind.into(), points: points.iter().copied().zip(values).collect() });
     };
     for t in ["setup_rising", "hold_rising"] {
@@ -103,7 +104,7 @@ fn dffasrhqnx1_non_seq_setup_and_hold_agree_with_the_kit() {
             };
             let worst = ["CLK", "!CLK"]
                 .iter()
-                .map(|w| measure_table(&bench, kt, arc(Some(w)), "rise_constraint", &[point]).unwrap()[0])
+                .map(|w| measure_table(&bench, kt, arc(Some(w)), "rise_constraint", &[point], Method::DEFAULT).unwrap()[0])
                 .fold(f64::NEG_INFINITY, f64::max);
             measured.push(Measured { arc: arc(None).clone(), kind: "rise_constraint".into(), points: vec![(point, worst)] });
         }

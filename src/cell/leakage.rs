@@ -766,7 +766,7 @@ fn settled(
 }
 
 /// Logic level of a node voltage above VSS; `None` near mid-rail.
-fn logic(v: f64, vdd: f64) -> Option<bool> {
+pub(crate) fn logic(v: f64, vdd: f64) -> Option<bool> {
     let x = v / vdd;
     if x > 0.7 {
         Some(true)

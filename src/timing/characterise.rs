@@ -16,6 +16,7 @@
 //! driver waveform named by the pin (`driver_waveform_rise/fall`, read by code: the input the
 //! kit's tables were measured with), or is a linear ramp where the pin names none.
 
+use crate::timing::constraint::search::Method;
 use std::collections::HashMap;
 
 use anyhow::{bail, Context, Result};
@@ -59,17 +60,18 @@ fn delay_template<'a>(templates: &'a [Template], name: &str) -> Result<&'a Templ
 /// Every timing arc of `cell` at `pvt`: the delay arcs measured here, then, with
 /// `constraints`, the constraint arcs of [`crate::timing::constraint`]. Reads the kit's Liberty
 /// for the corner; see [`cell_arcs_with`].
-pub fn cell_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: bool) -> Result<Vec<TimingArc>> {
+pub fn cell_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: Option<Method>) -> Result<Vec<TimingArc>> {
     let kit_lib = KitLibrary::read(kit, cell.flavour, pvt.corner)?;
     cell_arcs_with(kit, cache, &kit_lib, cell, pvt, netlist, constraints)
 }
 
 /// [`cell_arcs`] with the kit's library already read.
-/// The constraint arcs (setup/hold, recovery/removal, min_pulse_width) follow the delay arcs.
-pub fn cell_arcs_with(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: bool) -> Result<Vec<TimingArc>> {
+/// The constraint arcs (setup/hold, recovery/removal, min_pulse_width), searched by the method
+/// given, follow the delay arcs.
+pub fn cell_arcs_with(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, constraints: Option<Method>) -> Result<Vec<TimingArc>> {
     let mut arcs = delay_arcs(kit, cache, kit_lib, cell, pvt, netlist)?;
-    if constraints {
-        arcs.extend(crate::timing::constraint::constraint_arcs(kit, cache, cell, pvt, netlist)?);
+    if let Some(method) = constraints {
+        arcs.extend(crate::timing::constraint::constraint_arcs(kit, cache, cell, pvt, netlist, method)?);
     }
     Ok(arcs)
 }

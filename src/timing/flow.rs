@@ -18,7 +18,17 @@ use crate::kit::{Corner, Flavour, Kit, Pvt};
 use crate::spice::Cache;
 
 /// Every cell x corner x netlist kind written, and the merged files.
-pub fn write_timing(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], engine: Engine, constraints: bool, out: &Path) -> Result<Written> {
+#[allow(clippy::too_many_arguments)]
+pub fn write_timing(
+    kit: &Kit,
+    cache: &Cache,
+    cells: &[CellInfo],
+    pvts: &[Pvt],
+    netlists: &[NetlistKind],
+    engine: Engine,
+    constraints: Option<crate::timing::constraint::search::Method>,
+    out: &Path,
+) -> Result<Written> {
     cache.ngspice_version(&crate::spice::Ngspice::locate()?)?;
     let flavours: BTreeSet<Flavour> = cells.iter().map(|c| c.flavour).collect();
     let corners: BTreeSet<Corner> = pvts.iter().map(|p| p.corner).collect();

@@ -98,14 +98,27 @@ pub fn add_timing(leakage_text: &str, kit_lib: &KitLibrary, arcs: &[TimingArc], 
 /// Characterises `cell` at `pvt` (leakage, pin capacitance, delay arcs) and writes its timing
 /// Liberty under `out`.
 #[allow(clippy::too_many_arguments)]
-pub fn write_cell_timing(kit: &Kit, cache: &Cache, kit_lib: &KitLibrary, cell: &CellInfo, pvt: Pvt, engine: Engine, netlist: NetlistKind, constraints: bool, out: &Path) -> Result<CellTiming> {
+pub fn write_cell_timing(
+    kit: &Kit,
+    cache: &Cache,
+    kit_lib: &KitLibrary,
+    cell: &CellInfo,
+    pvt: Pvt,
+    engine: Engine,
+    netlist: NetlistKind,
+    constraints: Option<crate::timing::constraint::search::Method>,
+    out: &Path,
+) -> Result<CellTiming> {
     let vdd = corner_vdd(kit, pvt.corner)?;
     let job = LeakageJob { kit, cell, corner: pvt.corner, vdd, temp: pvt.temp };
     let states = engine.state_leakage(cache, &job)?;
     let caps = pin_capacitances(kit, cache, cell, pvt.corner, vdd, pvt.temp)?;
     let arcs = cell_arcs_with(kit, cache, kit_lib, cell, pvt, netlist, constraints)?;
     let leakage = cell_liberty_text(kit_lib, cell, pvt, vdd, engine, &states, &caps)?;
-    let tables = if constraints { "delay, transition and constraint tables" } else { "delay and transition tables; no constraint arcs" };
+    let tables = match constraints {
+        Some(m) => format!("delay, transition and constraint tables, the constraints by the {} search", m.name()),
+        None => "delay and transition tables; no constraint arcs".to_string(),
+    };
     let note = format!("timing ({tables}) from ngspice runs of the kit's {netlist} netlists, input edges shaped as the kit's driver waveforms");
     let text = add_timing(&leakage, kit_lib, &arcs, &timing_library_name(cell.flavour, pvt, netlist), &note)?;
     let path = timing_cell_path(out, pvt, &cell.name, netlist);

@@ -8,7 +8,8 @@ use anyhow::{Context, Result};
 use rayon::prelude::*;
 
 use super::compare::{compare, PointError};
-use super::{measure_arcs, report, KitTiming, NetlistKind};
+use super::search::Method;
+use super::{measure_arcs_by, report, KitTiming, NetlistKind};
 use crate::timing::Sample;
 use crate::cell::catalogue::CellInfo;
 use crate::kit::{Kit, Pvt};
@@ -19,9 +20,10 @@ fn result_path(out: &Path, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, samp
     out.join(format!("{}_{}_{}_{}.json", cell.name, pvt.name(), netlist.name(), sample.name()))
 }
 
-/// Measures and compares every combination (in parallel); a combination that fails is named
-/// in the returned list with its error, not dropped silently.
-pub fn run(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], sample: Sample, out: &Path) -> Result<Vec<String>> {
+/// Measures (searching by `method`) and compares every combination (in parallel); a
+/// combination that fails is named in the returned list with its error, not dropped silently.
+#[allow(clippy::too_many_arguments)]
+pub fn run(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists: &[NetlistKind], sample: Sample, method: Method, out: &Path) -> Result<Vec<String>> {
     std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
     let jobs: Vec<(&CellInfo, Pvt, NetlistKind)> =
         cells.iter().flat_map(|c| pvts.iter().flat_map(move |p| netlists.iter().map(move |n| (c, *p, *n)))).collect();
@@ -30,7 +32,7 @@ pub fn run(kit: &Kit, cache: &Cache, cells: &[CellInfo], pvts: &[Pvt], netlists:
         .filter_map(|&(c, p, n)| {
             let what = format!("{} {} {}", c.name, p.name(), n.name());
             let done = (|| -> Result<usize> {
-                let measured = measure_arcs(kit, cache, c, p, n, sample)?;
+                let measured = measure_arcs_by(kit, cache, c, p, n, sample, method, &|_, _| true)?;
                 let kt = KitTiming::read(kit, c, p)?;
                 let points = compare(&kt, c, p, n, &measured)?;
                 write_atomic(result_path(out, c, p, n, sample), serde_json::to_string_pretty(&points)?)?;

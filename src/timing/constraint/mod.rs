@@ -16,19 +16,30 @@
 //! related edge, hold/removal the least time after it (negative: before), with a passing trial;
 //! min_pulse_width the narrowest passing pulse, but never narrower than the pulse whose edges
 //! still complete their lower-to-upper transition (that pulse has no stated transition). The
-//! boundary is found to [`search::RESOLUTION`]; the passing end is reported.
+//! boundary is found to [`search::RESOLUTION`]; the passing end is reported. Each trial keeps
+//! its own time line whatever else its deck holds, and an output's window is read over its
+//! time points and at both its ends (src/timing/constraint/deck.rs), so a trial's verdict
+//! depends on its offset alone.
+//!
+//! **Search.** The bracketing search (src/timing/constraint/bracket.rs) starts each point
+//! from its measured neighbours and from the state the sequence left, played once; the
+//! bisection (src/timing/constraint/search.rs), the first method, is kept as the reference
+//! that `jleak bench --constraints` measures it against.
 //!
 //! Inputs are linear ramps whose lower-to-upper threshold time is the table's transition;
 //! outputs carry the first load of the kit's delay template. Arcs without `when` whose pin and
 //! type also have `when` arcs are the element-wise worst (largest) of those, as in the kit.
 
 pub mod batch;
+pub mod bench;
+pub mod bracket;
 pub mod compare;
 pub mod deck;
 pub mod offgrid;
 pub mod ramp;
 pub mod report;
 pub mod search;
+pub mod settle;
 pub mod trial;
 
 
@@ -44,7 +55,7 @@ use crate::spice::Cache;
 use crate::timing::{kit_arcs, kit_templates, Sample, Table, Template, TimingArc};
 use deck::Bench;
 use ramp::Thresholds;
-use search::{boundaries, Slews};
+use search::{boundaries, Method, Point, Slews};
 use trial::{probe, Kind};
 
 pub use crate::timing::delay::NetlistKind;
@@ -148,16 +159,17 @@ pub(crate) fn measured(arcs: &[TimingArc], arc: &TimingArc) -> (bool, Vec<usize>
     (true, siblings)
 }
 
-/// Table `kind` of `arc` at the given points (index_1, index_2), in the library's time unit.
-pub fn measure_table(bench: &Bench, kt: &KitTiming, arc: &TimingArc, kind: &str, points: &[(usize, usize)]) -> Result<Vec<f64>> {
+/// Table `kind` of `arc` at the given points (index_1, index_2), in the library's time unit,
+/// searched by `method`.
+pub fn measure_table(bench: &Bench, kt: &KitTiming, arc: &TimingArc, kind: &str, points: &[(usize, usize)], method: Method) -> Result<Vec<f64>> {
     let b = Behaviour::of(bench.cell)?;
     let states = b.states()?;
     let p = probe(&b, &states, arc, kind)?;
     let kit_table = arc.table(kind).with_context(|| format!("{} has no {kind}", arc.label()))?;
     let template = kt.template(&kit_table.template)?;
-    let slews = points.iter().map(|&ij| kt.slews(template, ij)).collect::<Result<Vec<_>>>()?;
+    let points = points.iter().map(|&ij| Ok(Point { at: Some(ij), slews: kt.slews(template, ij)? })).collect::<Result<Vec<_>>>()?;
     let label = format!("{} {kind}", arc.label());
-    let found = boundaries(bench, &p, &slews, &label)?;
+    let found = boundaries(bench, &p, &points, &label, method)?;
     Ok(found.iter().map(|f| f.constraint / kt.time_unit).collect())
 }
 
@@ -176,6 +188,23 @@ pub struct Measured {
 /// min_pulse_width, non_seq_setup/hold) at the points `sample`
 /// picks from its template, on `netlist` at `pvt`.
 pub fn measure_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, sample: Sample) -> Result<Vec<Measured>> {
+    measure_arcs_by(kit, cache, cell, pvt, netlist, sample, Method::DEFAULT, &|_, _| true)
+}
+
+/// [`measure_arcs`] by `method`, the directly measured tables limited to those `which` takes
+/// (arc, table kind); arcs that are the worst of their `when` siblings only where every sibling
+/// table was taken.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_arcs_by(
+    kit: &Kit,
+    cache: &Cache,
+    cell: &CellInfo,
+    pvt: Pvt,
+    netlist: NetlistKind,
+    sample: Sample,
+    method: Method,
+    which: &(dyn Fn(&TimingArc, &str) -> bool + Sync),
+) -> Result<Vec<Measured>> {
     let kt = KitTiming::read(kit, cell, pvt)?;
     let vdd = corner_vdd(kit, pvt.corner)?;
     let bench = Bench::new(kit, cache, cell, pvt, vdd, netlist, kt.thresholds, kt.out_mid, kt.load)?;
@@ -184,7 +213,7 @@ pub fn measure_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist
         .iter()
         .enumerate()
         .filter(|(_, a)| matches!(measured(&arcs, a), (true, s) if s.is_empty()))
-        .flat_map(|(k, a)| a.tables.iter().map(move |(kind, _)| (k, kind.clone())))
+        .flat_map(|(k, a)| a.tables.iter().filter(|(kind, _)| which(a, kind)).map(move |(kind, _)| (k, kind.clone())))
         .collect();
     let direct: Vec<(usize, Measured)> = jobs
         .par_iter()
@@ -192,7 +221,7 @@ pub fn measure_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist
             let arc = &arcs[*k];
             let template = kt.template(&arc.table(kind).unwrap().template)?;
             let points = sample.points(&template.indices);
-            let values = measure_table(&bench, &kt, arc, kind, &points)?;
+            let values = measure_table(&bench, &kt, arc, kind, &points, method)?;
             Ok((*k, Measured { arc: arc.clone(), kind: kind.clone(), points: points.into_iter().zip(values).collect() }))
         })
         .collect::<Result<_>>()?;
@@ -203,6 +232,10 @@ pub fn measure_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist
             continue;
         }
         for (kind, _) in &arc.tables {
+            let taken = if siblings.is_empty() { which(arc, kind) } else { siblings.iter().all(|&s| which(&arcs[s], kind)) };
+            if !taken {
+                continue;
+            }
             let of = |s: usize| {
                 direct.iter().find(|(a, m)| *a == s && m.kind == *kind).map(|(_, m)| m).with_context(|| format!("{} {kind} was not measured", arcs[s].label()))
             };
@@ -218,10 +251,10 @@ pub fn measure_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist
 }
 
 /// Every constraint arc the kit lists for `cell` (see [`measure_arcs`]) with each of its
-/// tables measured at every point of the kit's template, on `netlist` at `pvt`.
-pub fn constraint_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind) -> Result<Vec<TimingArc>> {
+/// tables measured at every point of the kit's template by `method`, on `netlist` at `pvt`.
+pub fn constraint_arcs(kit: &Kit, cache: &Cache, cell: &CellInfo, pvt: Pvt, netlist: NetlistKind, method: Method) -> Result<Vec<TimingArc>> {
     let kt = KitTiming::read(kit, cell, pvt)?;
-    let measured = measure_arcs(kit, cache, cell, pvt, netlist, Sample::All)?;
+    let measured = measure_arcs_by(kit, cache, cell, pvt, netlist, Sample::All, method, &|_, _| true)?;
     let mut out: Vec<TimingArc> = Vec::new();
     for m in measured {
         let template = kt.template(&m.arc.table(&m.kind).unwrap().template)?;

@@ -15,7 +15,7 @@ use rayon::prelude::*;
 
 use super::compare::error_scale;
 use super::deck::Bench;
-use super::search::{boundaries, Slews};
+use super::search::{boundaries, Method, Point, Slews};
 use super::trial::probe;
 use super::{measured, KitTiming, NetlistKind};
 use crate::cell::catalogue::catalogue;
@@ -98,9 +98,9 @@ pub fn check_library(kit: &Kit, cache: &Cache, lib_path: &Path, only: &[String],
                 } else {
                     midpoints(&table.indices[0], points).into_iter().map(|(_, s)| (s, s)).collect()
                 };
-                let slews: Vec<Slews> = at.iter().map(|&(c, r)| Slews { a: r * kt.time_unit, b: c * kt.time_unit }).collect();
+                let points: Vec<Point> = at.iter().map(|&(c, r)| Point { at: None, slews: Slews { a: r * kt.time_unit, b: c * kt.time_unit } }).collect();
                 let label = format!("{} {kind} off the grid", arc.label());
-                let found = boundaries(&bench, &p, &slews, &label)?;
+                let found = boundaries(&bench, &p, &points, &label, Method::DEFAULT)?;
                 for ((c, r), f) in at.iter().zip(found) {
                     let library = if two_d { table.at(&[*c, *r]) } else { table.at(&[*c]) };
                     let measured = f.constraint / kt.time_unit;

@@ -64,12 +64,16 @@ fn ps(t: f64) -> String {
     format!("{}p", num((t * 1e16).round() / 1e4))
 }
 
-/// A PWL from 0 V at time 0, reaching `first` (true = `vdd`) at `power_up` with the supply, then
-/// the edges in time order (each must leave the level the previous one reached). Two edges
-/// closer than their ramps (a narrow pulse) meet where their ramps cross, below the rail.
-pub fn pwl(th: &Thresholds, vdd: f64, power_up: f64, first: bool, edges: &[Edge]) -> Result<String> {
+/// A PWL at `first` (true = `vdd`) from time 0, or, with `power_up`, from 0 V at time 0
+/// reaching `first` at `power_up` with the supply; then the edges in time order (each must
+/// leave the level the previous one reached). Two edges closer than their ramps (a narrow
+/// pulse) meet where their ramps cross, below the rail.
+pub fn pwl(th: &Thresholds, vdd: f64, power_up: Option<f64>, first: bool, edges: &[Edge]) -> Result<String> {
     let level = |b: bool| if b { vdd } else { 0.0 };
-    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0), (power_up, level(first))];
+    let mut pts: Vec<(f64, f64)> = match power_up {
+        Some(t) => vec![(0.0, 0.0), (t, level(first))],
+        None => vec![(0.0, level(first))],
+    };
     let mut at = first;
     for (k, e) in edges.iter().enumerate() {
         if e.rising == at {
@@ -117,14 +121,17 @@ mod tests {
         assert!((TH.full_ramp(80e-12) - 100e-12).abs() < 1e-24);
         assert!((TH.narrowest_pulse(80e-12) - 80e-12).abs() < 1e-24);
         let e = [Edge { at: 200e-12, rising: true, slew: 8e-12 }];
-        assert_eq!(pwl(&TH, 0.7, 50e-12, false, &e).unwrap(), "PWL(0p 0 50p 0 195p 0 205p 0.7)");
+        assert_eq!(pwl(&TH, 0.7, Some(50e-12), false, &e).unwrap(), "PWL(0p 0 50p 0 195p 0 205p 0.7)");
+        // from a settled start: at the level from time 0
+        let fall = [Edge { at: 200e-12, rising: false, slew: 8e-12 }];
+        assert_eq!(pwl(&TH, 0.7, None, true, &fall).unwrap(), "PWL(0p 0.7 195p 0.7 205p 0)");
     }
 
     #[test]
     fn a_narrow_pulse_is_clipped_where_its_ramps_cross() {
         // ramps of 100 ps; pulse 50 ps wide at mid: peak at 0.35 + 0.7 * 25/100
         let e = [Edge { at: 200e-12, rising: true, slew: 80e-12 }, Edge { at: 250e-12, rising: false, slew: 80e-12 }];
-        assert_eq!(pwl(&TH, 0.7, 50e-12, false, &e).unwrap(), "PWL(0p 0 50p 0 150p 0 225p 0.525 300p 0)");
-        assert!(pwl(&TH, 0.7, 50e-12, true, &e).is_err());
+        assert_eq!(pwl(&TH, 0.7, Some(50e-12), false, &e).unwrap(), "PWL(0p 0 50p 0 150p 0 225p 0.525 300p 0)");
+        assert!(pwl(&TH, 0.7, Some(50e-12), true, &e).is_err());
     }
 }

@@ -1,14 +1,22 @@
-//! The pass/fail boundary of each table point by bisection, all points of a table (and several
-//! offsets per point) in each ngspice run.
+//! The pass/fail boundary of each table point, by one of two methods:
+//! - [`Method::Bisection`], the first one: all points of a table with the same longest
+//!   transition in one ngspice run per step, each interval cut in four per step from the whole
+//!   search range, every trial playing the start state's switching sequence;
+//! - [`Method::Bracketed`] (src/timing/constraint/bracket.rs): each point's search starts from a
+//!   bracket predicted from its measured neighbours and closes it where the trials' measured
+//!   margins put the boundary, every trial starting from the settled start state.
+//!
+//! Both use the same trials, pass criterion, search range and resolution, and report the
+//! passing end of the last interval.
 
 use anyhow::{bail, Result};
 use rayon::prelude::*;
 
-use super::deck::{Bench, Outcome, Trial, PUSH_OUT, SETTLE};
+use super::deck::{Bench, Outcome, Start, Trial, PUSH_OUT, SETTLE};
 use super::trial::{Kind, Probe};
 
 /// Relaxed separation of the two events: this plus half of both full ramps.
-const RELAXED: f64 = 100e-12;
+pub(crate) const RELAXED: f64 = 100e-12;
 /// Trials per point and step: the interval shrinks by TRIALS + 1 per step.
 const TRIALS: usize = 3;
 /// The bisection stops when the pass and fail ends are this close (s).
@@ -22,6 +30,64 @@ pub struct Slews {
     pub b: f64,
 }
 
+/// A point to measure: its transitions and, for a table's own points, its place in the table
+/// (index_1 point, index_2 point), which tells the bracketing search its neighbours.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub at: Option<(usize, usize)>,
+    pub slews: Slews,
+}
+
+/// How the boundaries are searched.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, clap::ValueEnum)]
+pub enum Method {
+    Bisection,
+    Bracketed,
+}
+
+impl Method {
+    /// The method the characteriser uses.
+    pub const DEFAULT: Method = Method::Bracketed;
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Method::Bisection => "bisection",
+            Method::Bracketed => "bracketed",
+        }
+    }
+}
+
+/// The relaxed separation of a point (B at A + x: negative where B comes first) and the tight
+/// end of its search range (the reverse order, or the narrowest pulse).
+pub(crate) fn range(bench: &Bench, kind: Kind, p: &Slews) -> (f64, f64) {
+    let th = &bench.th;
+    let r = RELAXED + 0.5 * (th.full_ramp(p.a) + th.full_ramp(p.b));
+    let relaxed = if kind.b_first() { -r } else { r };
+    let tight = if kind == Kind::MinPulseWidth { th.narrowest_pulse(p.a) } else { -relaxed };
+    (relaxed, tight)
+}
+
+/// The delays of a relaxed trial's outcome, checked: the outputs end as expected and every
+/// delay is positive and short enough for the pass/fail trials' windows.
+pub(crate) fn relaxed_delays(bench: &Bench, o: Outcome, label: &str, p: &Slews) -> Result<Vec<f64>> {
+    let Outcome::Relaxed { delays, settled } = o else { bail!("{label}: a relaxed trial gave {o:?}") };
+    if !settled {
+        bail!("{label} at {p:?} on {}: the relaxed trial does not end in the expected outputs", bench.describe());
+    }
+    if let Some(d) = delays.iter().find(|d| !(**d > 0.0 && PUSH_OUT * **d < SETTLE)) {
+        bail!("{label} at {p:?} on {}: relaxed delay {d:e} s is not within (0, {SETTLE:e}/{PUSH_OUT})", bench.describe());
+    }
+    Ok(delays)
+}
+
+/// The boundary of every point with `method` (`label` names the table in messages and decks).
+pub fn boundaries(bench: &Bench, probe: &Probe, points: &[Point], label: &str, method: Method) -> Result<Vec<Boundary>> {
+    match method {
+        Method::Bisection => bisection(bench, probe, &points.iter().map(|p| p.slews).collect::<Vec<_>>(), label),
+        Method::Bracketed => super::bracket::boundaries(bench, probe, points, label),
+    }
+}
+
 /// The boundary of one point.
 #[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
 pub struct Boundary {
@@ -33,10 +99,10 @@ pub struct Boundary {
     pub at_floor: bool,
 }
 
-/// The boundary of every point of `probe` (`label` names the table in messages and decks).
-/// Points run in groups of the same longest transition, one deck per group and step: a deck
-/// runs as long as its slowest trial needs.
-pub fn boundaries(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -> Result<Vec<Boundary>> {
+/// The boundary of every point of `probe` by bisection. Points run in groups of the same
+/// longest transition, one deck per group and step: a deck runs as long as its slowest trial
+/// needs.
+fn bisection(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -> Result<Vec<Boundary>> {
     let longest = |p: &Slews| p.a.max(p.b);
     let mut keys: Vec<f64> = points.iter().map(longest).collect();
     keys.sort_by(f64::total_cmp);
@@ -59,35 +125,12 @@ pub fn boundaries(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -
 }
 
 fn group_boundaries(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -> Result<Vec<Boundary>> {
-    let th = &bench.th;
-    let relaxed: Vec<f64> = points
-        .iter()
-        .map(|p| {
-            let r = RELAXED + 0.5 * (th.full_ramp(p.a) + th.full_ramp(p.b));
-            if probe.kind.b_first() {
-                -r
-            } else {
-                r
-            }
-        })
-        .collect();
-    let tight: Vec<f64> = points
-        .iter()
-        .zip(&relaxed)
-        .map(|(p, r)| if probe.kind == Kind::MinPulseWidth { th.narrowest_pulse(p.a) } else { -r })
-        .collect();
+    let (relaxed, tight): (Vec<f64>, Vec<f64>) = points.iter().map(|p| range(bench, probe.kind, p)).unzip();
     let trial = |k: usize, x: f64, refs: Option<Vec<f64>>| Trial { x, slew_a: points[k].a, slew_b: points[k].b, refs };
     let ref_trials: Vec<Trial> = (0..points.len()).map(|k| trial(k, relaxed[k], None)).collect();
     let mut refs = Vec::new();
-    for (k, o) in bench.run(probe, &ref_trials, &format!("{label} relaxed"))?.into_iter().enumerate() {
-        let Outcome::Relaxed { delays, settled } = o else { unreachable!("relaxed trials give delays") };
-        if !settled {
-            bail!("{label} at {:?} on {}: the relaxed trial does not end in the expected outputs", points[k], bench.describe());
-        }
-        if let Some(d) = delays.iter().find(|d| !(**d > 0.0 && PUSH_OUT * **d < SETTLE)) {
-            bail!("{label} at {:?} on {}: relaxed delay {d:e} s is not within (0, {SETTLE:e}/{PUSH_OUT})", points[k], bench.describe());
-        }
-        refs.push(delays);
+    for (k, o) in bench.run(probe, &ref_trials, &format!("{label} relaxed"), Start::Sequence)?.into_iter().enumerate() {
+        refs.push(relaxed_delays(bench, o, label, &points[k])?);
     }
     // (pass end, fail end) per point; the fail end is tried in the first step
     let mut ends: Vec<(f64, f64)> = relaxed.iter().copied().zip(tight.iter().copied()).collect();
@@ -110,14 +153,14 @@ fn group_boundaries(bench: &Bench, probe: &Probe, points: &[Slews], label: &str)
                 owner.push(k);
             }
         }
-        let outcomes = bench.run(probe, &trials, &format!("{label} step {}", step + 1))?;
+        let outcomes = bench.run(probe, &trials, &format!("{label} step {}", step + 1), Start::Sequence)?;
         for &k in &open {
             let mut tried: Vec<(f64, bool)> = trials
                 .iter()
                 .zip(&outcomes)
                 .zip(&owner)
                 .filter(|(_, &o)| o == k)
-                .map(|((t, o), _)| (t.x, matches!(o, Outcome::Judged(true))))
+                .map(|((t, o), _)| (t.x, o.passed()))
                 .collect();
             let (p, f) = ends[k];
             // from the pass end towards the fail end
