@@ -29,7 +29,7 @@ release-check:
 release: release-check
 	$(MAKE) liberty
 
-.PHONY: run test build sweep fit stacks liberty timing timing-kit kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver validate variants timing-sample validate-timing
+.PHONY: run test build sweep fit stacks liberty timing timing-kit kit-compare components reports catalogue clean-cache solver-tables prove-solver bench-solver validate variants timing-sample hot-sample validate-timing
 
 # The main job on a small default: one flavour, one corner: device sweep and fit, stack proof,
 # and the Liberty of DFFHQNx1 at SS 150 C (out/run/lib/).
@@ -120,6 +120,14 @@ timing-sample: build
 	$(JLEAK) timing --cell DFFHQNx1,DHLx1,ICGx1 --flavour R --corner SS --temp 150 --netlist extracted --out out/timing-sample
 	cp out/timing-sample/lib/jleak_SEQ_RVT_SS_150C_timing.lib $(TIMING_SAMPLE)
 
+# The hot-corner sample with constraint arcs, tests/cases/timing_hot_sample.lib: DFFHQNx1 and
+# DHLx1 in R at SS 150 C, every delay, transition and constraint table, the constraints by the
+# bisection (the reference the bracketing search is checked against).
+HOT_SAMPLE := tests/cases/timing_hot_sample.lib
+hot-sample: build
+	$(JLEAK) timing --cell DFFHQNx1,DHLx1 --flavour R --corner SS --temp 150 --netlist extracted --constraints --search bisection --out out/hot-sample
+	cp out/hot-sample/lib/jleak_SEQ_RVT_SS_150C_timing.lib $(HOT_SAMPLE)
+
 # The timing validator on the sample (reports/timing-validation.md): delay arcs at 12 off-grid
 # points per arc and direction, the same arcs at grid points, and the timed path in OpenSTA
 # (SPEF, SDF written and read back) against ngspice. Each step runs even if one before it
@@ -172,6 +180,14 @@ bench: build
 
 # The device sweep of R at TT, coarse and full, cold (empty private cache) and warm: wall time,
 # ngspice processes, warm/cold ratio and cache entry size per bias point (examples/bench_sweep.rs).
+.PHONY: bench-constraints
+# The constraint tables (setup, hold, min_pulse_width) of DFFHQNx1 and DHLx1 in R at SS 150 C,
+# extracted netlists, by the bisection and by the bracketing search side by side, each table
+# on an empty cache of its own: ngspice runs, time points, CPU, their ratio and the values'
+# agreement (reports/performance.md; about 15 min on 8 cores).
+bench-constraints: build
+	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --constraints --cell DFFHQNx1,DHLx1 --flavour R --pvt SS_150C --report out/bench-constraints.md
+
 .PHONY: bench-sweep
 bench-sweep:
 	$(CARGO) run --release --locked --example bench_sweep

@@ -9,6 +9,7 @@
 * simulator error): max/min of an output over a window, the output at the end; on the relaxed
 * trials also the threshold crossing times of the expected output changes.
 .include "{{model_card}}"
+* chgtol: see CHGTOL in src/timing/constraint/deck.rs (the extracted capacitors control the step)
 .options klu method=gear {{options}}
 * count limits (src/spice/limits.rs): Newton iterations of an operating point, of a DC sweep point and of a time point
 {{limit_options}}

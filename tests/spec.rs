@@ -74,7 +74,7 @@ enum Corners {
 const ALL_PRODUCT: &[&str] = &["SS_M40C", "SS_125C", "SS_150C", "FF_M40C", "FF_125C", "FF_150C", "TT_25C", "FF_0C", "SS_100C"];
 
 /// Every Makefile target and what its corners must be.
-const TARGETS: [(&str, Corners); 30] = [
+const TARGETS: [(&str, Corners); 32] = [
     ("run", Corners::SignoffSample),
     ("liberty", Corners::Exact(&[ALL_PRODUCT])),
     ("timing", Corners::Exact(&[&SIGNOFF])),
@@ -87,6 +87,8 @@ const TARGETS: [(&str, Corners); 30] = [
     ("validate", Corners::SignoffSample),
     ("validate-timing", Corners::SignoffSample),
     ("timing-sample", Corners::SignoffSample),
+    ("hot-sample", Corners::SignoffSample),
+    ("bench-constraints", Corners::SignoffSample),
     ("components", Corners::SignoffSample),
     ("variants", Corners::SignoffSample),
     ("sweep", Corners::Process(&["SS", "TT", "FF"])),

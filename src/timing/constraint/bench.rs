@@ -37,8 +37,9 @@ pub struct Cost {
     /// Trials (cell instances) over all runs: one per trial of a trial deck, one per settle
     /// and check deck.
     pub trials: usize,
-    /// Time points over all runs.
+    /// Time points over all runs, and the Newton iterations they took.
     pub points: u64,
+    pub iterations: u64,
     /// ngspice CPU over all runs, s; and of the relaxed trials, of the search steps and of the
     /// settled start's decks.
     pub cpu: f64,
@@ -56,6 +57,7 @@ impl Cost {
             c.failed += usize::from(!r.ok);
             c.trials += trials_of(&r.label);
             c.points += r.counts.points;
+            c.iterations += r.counts.iterations;
             c.cpu += r.cpu;
             if r.label.contains(" relaxed") {
                 c.cpu_relaxed += r.cpu;
@@ -102,6 +104,9 @@ impl TableBench {
     }
 }
 
+/// One table by one method: its index among the tables, the method, the cost and the values.
+type Done = (usize, Method, Cost, Vec<((usize, usize), f64)>);
+
 /// The kind of a table for the summary: setup, hold, min_pulse_width and the like.
 fn family(timing_type: &str) -> &str {
     timing_type.trim_end_matches("_rising").trim_end_matches("_falling")
@@ -128,7 +133,7 @@ pub fn run(kit: &Kit, cells: &[CellInfo], pvt: Pvt, netlist: NetlistKind, famili
         anyhow::bail!("no constraint table of {} is of the kinds {families:?}", cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", "));
     }
     let jobs: Vec<(usize, Method)> = (0..tables.len()).flat_map(|t| [(t, Method::Bisection), (t, Method::Bracketed)]).collect();
-    let done: Vec<(usize, Method, Cost, Vec<((usize, usize), f64)>)> = jobs
+    let done: Vec<Done> = jobs
         .par_iter()
         .map(|&(t, method)| {
             let (cell, arc, kind) = &tables[t];
@@ -172,14 +177,14 @@ fn ratio(a: f64, b: f64) -> String {
 /// the search's resolution in the library's time unit.
 pub fn markdown(rows: &[TableBench], resolution: f64) -> String {
     let mut s = String::from(
-        "| cell | table | points | runs bisection / bracketed | trials per value | time points per run | CPU per run s | CPU s | CPU ratio | CPU bracketed: relaxed / steps / settle s | largest difference | beyond agreement |\n\
-         |---|---|---|---|---|---|---|---|---|---|---|---|\n",
+        "| cell | table | points | runs bisection / bracketed | trials per value | time points per run | iterations per time point | CPU per run s | CPU s | CPU ratio | CPU bisection: relaxed / steps s | CPU bracketed: relaxed / steps / settle s | largest difference | beyond agreement |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
     );
     for r in rows {
         let (b, n) = (&r.bisection, &r.bracketed);
         let k = r.values.len().max(1) as f64;
         s.push_str(&format!(
-            "| {} | {} {} | {} | {} / {} | {:.1} / {:.1} | {:.0} / {:.0} | {:.2} / {:.2} | {:.1} / {:.1} | {} | {:.1} / {:.1} / {:.1} | {:.3} | {} |\n",
+            "| {} | {} {} | {} | {} / {} | {:.1} / {:.1} | {:.0} / {:.0} | {:.2} / {:.2} | {:.2} / {:.2} | {:.1} / {:.1} | {} | {:.1} / {:.1} | {:.1} / {:.1} / {:.1} | {:.3} | {} |\n",
             r.cell,
             r.arc,
             r.kind,
@@ -190,11 +195,15 @@ pub fn markdown(rows: &[TableBench], resolution: f64) -> String {
             n.trials as f64 / k,
             b.points as f64 / b.runs.max(1) as f64,
             n.points as f64 / n.runs.max(1) as f64,
+            b.iterations as f64 / b.points.max(1) as f64,
+            n.iterations as f64 / n.points.max(1) as f64,
             b.cpu / b.runs.max(1) as f64,
             n.cpu / n.runs.max(1) as f64,
             b.cpu,
             n.cpu,
             ratio(b.cpu, n.cpu),
+            b.cpu_relaxed,
+            b.cpu_steps,
             n.cpu_relaxed,
             n.cpu_steps,
             n.cpu_settle,
@@ -215,11 +224,7 @@ pub fn markdown(rows: &[TableBench], resolution: f64) -> String {
     }
     s.push_str("\n| table kind | values | runs bisection / bracketed | trials per value | time points | CPU s | CPU ratio (least table ratio) | largest difference | beyond agreement |\n|---|---|---|---|---|---|---|---|---|\n");
     for (name, (b, n, values, worst, beyond)) in &families {
-        let least = rows
-            .iter()
-            .filter(|r| name == "all" || family(&r.timing_type) == name)
-            .map(|r| r.bisection.cpu / r.bracketed.cpu.max(f64::MIN_POSITIVE))
-            .fold(f64::INFINITY, f64::min);
+        let least = least_ratio(rows.iter().filter(|r| name == "all" || family(&r.timing_type) == name));
         let k = (*values).max(1) as f64;
         s.push_str(&format!(
             "| {name} | {values} | {} / {} | {:.1} / {:.1} | {} / {} | {:.0} / {:.0} | {} ({least:.1}) | {worst:.3} | {beyond} |\n",
@@ -237,11 +242,17 @@ pub fn markdown(rows: &[TableBench], resolution: f64) -> String {
     s
 }
 
+/// The least ratio of bisection CPU to bracketed CPU among `rows`: the table that gained least.
+pub fn least_ratio<'a>(rows: impl Iterator<Item = &'a TableBench>) -> f64 {
+    rows.map(|r| r.bisection.cpu / r.bracketed.cpu.max(f64::MIN_POSITIVE)).fold(f64::INFINITY, f64::min)
+}
+
 fn add(to: &mut Cost, c: &Cost) {
     to.runs += c.runs;
     to.failed += c.failed;
     to.trials += c.trials;
     to.points += c.points;
+    to.iterations += c.iterations;
     to.cpu += c.cpu;
     to.cpu_relaxed += c.cpu_relaxed;
     to.cpu_steps += c.cpu_steps;
@@ -280,7 +291,7 @@ mod tests {
             record("X, D <- CLK setup_rising rise_constraint point (0, 0) step 2, 2 trials, tmax 2p", 4.0, 400, false),
         ];
         let c = Cost::of(&log);
-        assert_eq!((c.runs, c.failed, c.trials, c.points), (4, 1, 7, 750));
+        assert_eq!((c.runs, c.failed, c.trials, c.points, c.iterations), (4, 1, 7, 750, 0));
         assert_eq!((c.cpu, c.cpu_relaxed, c.cpu_steps, c.cpu_settle), (7.5, 1.0, 6.0, 0.5));
     }
 
@@ -312,5 +323,22 @@ mod tests {
         assert!((t.worst_difference() - 1.1).abs() < 1e-9);
         assert_eq!(family("hold_falling"), "hold");
         assert_eq!(family("min_pulse_width"), "min_pulse_width");
+    }
+
+    /// The least gain is the least of the tables' ratios, whatever their order.
+    #[test]
+    fn the_least_ratio_is_the_least() {
+        let row = |old: f64, new: f64| TableBench {
+            cell: "c".into(),
+            arc: "a".into(),
+            timing_type: "hold_rising".into(),
+            kind: "fall_constraint".into(),
+            bisection: Cost { cpu: old, ..Cost::default() },
+            bracketed: Cost { cpu: new, ..Cost::default() },
+            values: Vec::new(),
+        };
+        let (a, b) = (row(100.0, 10.0), row(60.0, 12.0));
+        assert_eq!(least_ratio([&a, &b].into_iter()), 5.0);
+        assert_eq!(least_ratio([&b, &a].into_iter()), 5.0);
     }
 }

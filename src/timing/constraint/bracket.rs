@@ -32,10 +32,10 @@
 //! - **Start.** Every trial starts from the state the start state's switching sequence left
 //!   (src/timing/constraint/settle.rs) where the cell allows it, else plays the sequence.
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 
-use super::deck::{Bench, Outcome, Start, Trial};
+use super::deck::{Bench, Outcome, Start, Trial, SETTLE, SETTLE_SHORT};
 use super::search::{range, relaxed_delays, Boundary, Point, Slews, RESOLUTION};
 use super::settle::settle;
 use super::trial::{Kind, Probe};
@@ -60,9 +60,12 @@ pub const LOCAL: f64 = 3e-12;
 /// With the neighbours' slope, the first trial lies this far on the passing side of the
 /// prediction (s), where the margin is unsaturated (beyond the boundary an output soon stops
 /// switching at all, and its margin then saturates).
-pub const LEAN: f64 = 0.5e-12;
+pub const LEAN: f64 = 0.25e-12;
 /// A line of margins flatter than this share of the neighbours' slope lies on a plateau.
 const FLAT: f64 = 0.25;
+
+/// A trial as a bracket end: (u, margin).
+type End = (f64, f64);
 
 /// Where a point's search starts.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -155,9 +158,9 @@ impl Bracket {
         self.tried.len()
     }
 
-    /// The least failing trial, and the largest passing one below it (`None`: the relaxed
-    /// end, which passes by its definition); (u, margin).
-    fn ends(&self) -> (Option<(f64, f64)>, Option<(f64, f64)>) {
+    /// The largest passing trial below the least failing one (`None`: the relaxed end, which
+    /// passes by its definition), and the least failing trial.
+    fn ends(&self) -> (Option<End>, Option<End>) {
         let fail = self.tried.iter().filter(|t| !t.1).map(|t| (t.0, t.2)).min_by(|a, b| a.0.total_cmp(&b.0));
         let below = |u: f64| fail.is_none_or(|f| u < f.0);
         let pass = self.tried.iter().filter(|t| t.1 && below(t.0)).map(|t| (t.0, t.2)).max_by(|a, b| a.0.total_cmp(&b.0));
@@ -202,12 +205,12 @@ impl Bracket {
                 vec![r.clamp(hi - RESOLUTION, p + RESOLUTION)]
             }
             Some(r) if !self.stalled() => {
-                // either side of the estimate, inside the bracket
+                // just past the estimate where a failure there closes the interval, else just
+                // before it, inside the bracket
                 let gap = (0.05 * (hi - p)).min(0.2 * RESOLUTION);
                 let (lo, top) = (p + gap, if fail.is_some() { hi - gap } else { self.span });
-                let mut v = vec![(r - STRADDLE).clamp(lo, top), (r + STRADDLE).clamp(lo, top)];
-                v.dedup_by(|a, b| (*a - *b).abs() < SAME);
-                v
+                let u = if r + STRADDLE - p <= RESOLUTION { r + STRADDLE } else { r - STRADDLE };
+                vec![u.clamp(lo, top)]
             }
             // the estimates have stopped closing the bracket, or nothing places the boundary
             _ => self.explore(p, pass.is_some(), fail.map(|f| f.0)),
@@ -219,7 +222,7 @@ impl Bracket {
     /// and close; else on the line through the two unsaturated passing trials nearest the
     /// boundary; else from one unsaturated end and the neighbours' slope; else on the line
     /// through two unsaturated failing trials.
-    fn estimate(&self, pass: Option<(f64, f64)>, fail: Option<(f64, f64)>) -> Option<f64> {
+    fn estimate(&self, pass: Option<End>, fail: Option<End>) -> Option<f64> {
         if let (Some((p, mp)), Some((f, mf))) = (pass, fail) {
             if self.trusted(mp) && self.trusted(mf) && mp > 0.0 && mf <= 0.0 && f - p <= LOCAL {
                 return Some(p + (f - p) * mp / (mp - mf));
@@ -282,30 +285,25 @@ impl Bracket {
                         vec![c - half, (c + half).min(span)]
                     }
                 }
-                None => {
-                    let mut v = quarters(0.0, span);
-                    v.push(span);
-                    v
-                }
+                None => vec![0.5 * span],
             }
         } else {
-            // a step of twice the half-width, doubled with every trial on that side
-            let step = |passing: bool| 2.0 * HALF_WIDTH * 2f64.powi(self.tried.iter().filter(|t| t.1 == passing).count() as i32 - 1);
+            // beyond a prediction, a step of twice the half-width, doubled with every trial on
+            // that side; without one, halving
+            let step = |passing: bool| match self.prediction {
+                Some(_) => 2.0 * HALF_WIDTH * 2f64.powi(self.tried.iter().filter(|t| t.1 == passing).count() as i32 - 1),
+                None => f64::INFINITY,
+            };
             match fail {
-                // every trial passed, without a margin that places the boundary
+                // every trial passed, without a margin that places the boundary: the tight end
+                // once within the resolution of it
+                None if span - p <= RESOLUTION => vec![span],
                 None if step(true) < 0.5 * (span - p) => vec![p + step(true)],
-                None => {
-                    let mut v = quarters(p, span);
-                    v.push(span);
-                    v
-                }
+                None => vec![0.5 * (p + span)],
                 // every trial failed
                 Some(f) if !passed && step(false) < 0.5 * f => vec![f - step(false)],
-                Some(f) if !passed => quarters(0.0, f),
-                // a short interval one trial at a time (a trial for each halving), a long one in
-                // quarters (two halvings a step)
-                Some(f) if f - p <= LOCAL => vec![0.5 * (p + f)],
-                Some(f) => quarters(p, f),
+                // halved, a trial for each halving
+                Some(f) => vec![0.5 * (p + f)],
             }
         };
         us.retain(|u| *u > 0.0 && *u <= span);
@@ -336,11 +334,6 @@ impl Bracket {
         let mp = pass?.1;
         (self.trusted(mp) && self.trusted(mf) && f - p <= LOCAL).then(|| line((p, mp), (f, mf))).flatten()
     }
-}
-
-/// Three offsets splitting `(p, f)` in four.
-fn quarters(p: f64, f: f64) -> Vec<f64> {
-    (1..=3).map(|j| p + (f - p) * j as f64 / 4.0).collect()
 }
 
 /// A measured point: its boundary and the margin's slope there (see [`Bracket::slope`]).
@@ -436,9 +429,16 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
         None => format!("{label} at transitions {:.4e}/{:.4e} s", p.slews.b, p.slews.a),
     };
     let (relaxed, tight) = range(bench, probe.kind, &p.slews);
-    let trial = |x: f64, refs: Option<Vec<f64>>| Trial { x, slew_a: p.slews.a, slew_b: p.slews.b, refs };
-    let o = bench.run(probe, &[trial(relaxed, None)], &format!("{where_} relaxed"), start)?;
-    let refs = relaxed_delays(bench, o.into_iter().next().expect("one trial, one outcome"), &where_, &p.slews)?;
+    let trial = |x: f64, refs: Option<Vec<f64>>, tail: f64| Trial { x, slew_a: p.slews.a, slew_b: p.slews.b, refs, tail };
+    // the relaxed trial with the short tail, and the long one where the short does not hold
+    let relaxed_run = |tail: f64| -> Result<Vec<f64>> {
+        let o = bench.run(probe, &[trial(relaxed, None, tail)], &format!("{where_} relaxed"), start)?;
+        relaxed_delays(bench, o.into_iter().next().expect("one trial, one outcome"), &where_, &p.slews, tail)
+    };
+    let refs = match relaxed_run(SETTLE_SHORT) {
+        Ok(refs) => refs,
+        Err(short) => relaxed_run(SETTLE).with_context(|| format!("and with the short tail: {short:#}"))?,
+    };
     let mid = bench.out_mid;
     let swing = bench.vdd * mid.min(1.0 - mid);
     let mut b = Bracket::new(probe.kind, relaxed, tight, prediction, swing);
@@ -447,7 +447,7 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
             Next::Done(boundary) => return Ok(Found { boundary, slope: b.slope() }),
             Next::Try(xs) => xs,
         };
-        let trials: Vec<Trial> = xs.iter().map(|&x| trial(x, Some(refs.clone()))).collect();
+        let trials: Vec<Trial> = xs.iter().map(|&x| trial(x, Some(refs.clone()), SETTLE)).collect();
         let outcomes = bench.run(probe, &trials, &format!("{where_} step {step}"), start)?;
         b.record(&xs, &outcomes)?;
     }
@@ -531,7 +531,7 @@ mod tests {
                     for pred in [None, near(root + 0.7 * PS, None), near(root - 9.0 * PS, None), near(root + 0.3 * PS, Some(true_slope)), near(root - 1.7 * PS, Some(0.5 * true_slope)), near(root + 6.0 * PS, Some(3.0 * true_slope))] {
                         let (b, trials, _, _) = search(kind, relaxed, tight, shape, pred);
                         let d = (b.x - root) * if relaxed < root { 1.0 } else { -1.0 };
-                        assert!(d < 0.0 && d >= -RESOLUTION, "{kind:?} {shape:?} {pred:?}: {:e} ({d:e})", b.x);
+                        assert!((-RESOLUTION..0.0).contains(&d), "{kind:?} {shape:?} {pred:?}: {:e} ({d:e})", b.x);
                         assert!(!b.at_floor);
                         assert_eq!(b.constraint, kind.constraint(b.x));
                         worst = worst.max(trials);
@@ -539,17 +539,18 @@ mod tests {
                 }
             }
         }
-        assert!(worst <= 20, "{worst} trials");
+        assert!(worst <= 12, "{worst} trials");
     }
 
-    /// With a prediction and the neighbours' slope, the measured shape closes in three trials
-    /// (one, then two either side of the estimate); the bisection's first step alone is four.
+    /// With a prediction and the neighbours' slope, the measured shape closes in two trials
+    /// (one just on the passing side, then one just past where its margin puts the boundary);
+    /// a search without a prediction halves the whole range trial by trial.
     #[test]
-    fn a_good_prediction_closes_in_three_trials() {
+    fn a_good_prediction_closes_in_two_trials() {
         let shape = Shape { root: 12.34 * PS, slope: 0.045, plateau: 0.13, cliff: 0.7, jump: 0.0 };
-        let (b, trials, steps, slope) = search(Kind::Setup, -150.0 * PS, 150.0 * PS, shape, near(12.6 * PS, Some(-0.05 / PS)));
+        let (b, trials, steps, slope) = search(Kind::Setup, -150.0 * PS, 150.0 * PS, shape, near(12.45 * PS, Some(-0.05 / PS)));
         assert!(b.x < 12.34 * PS && b.x >= 12.34 * PS - RESOLUTION, "{:e}", b.x);
-        assert_eq!((trials, steps), (3, 2));
+        assert_eq!((trials, steps), (2, 2));
         // the slope it measured is the shape's
         let s = slope.unwrap() * PS;
         assert!((s + 0.045).abs() < 1e-6, "{s}");
@@ -567,12 +568,24 @@ mod tests {
         }
         let (_, trials, steps, _) = search(Kind::MinPulseWidth, 200.0 * PS, 40.0 * PS, shape, Some(Prediction::Floor));
         assert_eq!((trials, steps), (1, 1));
-        // a setup that passes at its tight end is an error
+        // a setup that passes at its tight end is an error, once the tight end was tried
         let mut b = Bracket::new(Kind::Setup, -100.0 * PS, 100.0 * PS, None, SWING);
-        let Next::Try(xs) = b.next().unwrap() else { panic!() };
-        let os: Vec<Outcome> = xs.iter().map(|_| Outcome::Judged { passed: true, margin: 0.3 }).collect();
-        b.record(&xs, &os).unwrap();
-        assert!(b.next().is_err());
+        let mut tight_tried = false;
+        for _ in 0..30 {
+            match b.next() {
+                Ok(Next::Try(xs)) => {
+                    tight_tried |= xs.iter().any(|x| (x - 100.0 * PS).abs() < 1e-18);
+                    let os: Vec<Outcome> = xs.iter().map(|_| Outcome::Judged { passed: true, margin: 0.3 }).collect();
+                    b.record(&xs, &os).unwrap();
+                }
+                Ok(Next::Done(found)) => panic!("{found:?}"),
+                Err(e) => {
+                    assert!(tight_tried && e.to_string().contains("beyond the search range"), "{e}");
+                    return;
+                }
+            }
+        }
+        panic!("no end");
     }
 
     fn table(values: &[[f64; 3]; 3]) -> (Vec<Point>, Vec<Option<Found>>) {

@@ -41,6 +41,11 @@ pub(crate) const LEAD: f64 = 10e-12;
 /// Time after the last event of a relaxed trial (longer than 1.1 times any of its delays,
 /// checked). Pass/fail trials run [`settle`] after their last event.
 pub const SETTLE: f64 = 400e-12;
+/// The bracketing search first runs its relaxed trials this long after their last event, and
+/// [`SETTLE`] where a delay does not fit in it or the outputs have not settled by its end: the
+/// delays are threshold crossings well before either end, so both give the same delays, and a
+/// relaxed trial at a short transition runs 530 ps with [`SETTLE`] and 330 ps with this.
+pub const SETTLE_SHORT: f64 = 200e-12;
 
 /// Time after the last event of a pass/fail trial whose relaxed delays are `refs`: the
 /// push-out limit and 200 ps more, in which an output that crossed must not cross back.
@@ -52,6 +57,17 @@ pub fn settle(refs: &[f64]) -> f64 {
 /// against 2 ps, but then a hold deck of DFFHQNx1 stopped with "timestep too small" at 5 and
 /// 4 ps where 2 ps ran; a DFFASRHQNx1 recovery deck stopped at 2 and 1.7 ps and ran at 1 ps).
 const TMAX: [f64; 4] = [2e-12, 1.7e-12, 1e-12, 0.6e-12];
+/// The charge tolerance of the truncation-error control (C). The OSDI model gives ngspice no
+/// truncation error, so only the netlist's capacitors can; at ngspice's default (1e-14 C, four
+/// orders above the extracted nodes' charges) they never do, and the maximum step alone sets
+/// the accuracy. A DHLx1 setup_falling trial at SS 150 C (CLK at 320 ps, D at 5 ps, 39.5 ps
+/// before the clock) read its output at the due time 7.7 mV off the converged value (0.3195 V,
+/// at a 0.25 ps step) with a 2 ps maximum step, 2.6 mV with 1 ps, where that boundary moves
+/// 0.004 V/ps: about 2 ps of boundary, and deck mates' edges (breakpoints, smaller steps)
+/// moved it too. With this tolerance the extracted capacitors' charges control the step: 0.45
+/// mV off, in 556 time points instead of 521 (a DFFHQNx1 clock-to-output delay: within 0.05 ps
+/// of the converged value, as before).
+pub const CHGTOL: f64 = 1e-18;
 /// The count limits of a constraint deck (reports/robustness.md).
 pub const LIMITS: Limits = Limits::points(CONSTRAINT_POINTS);
 /// Time points of a constraint deck. Chosen on the 505 constraint decks of DFFHQNx1 and DHLx1 R
@@ -82,13 +98,15 @@ pub struct Bench<'a> {
 }
 
 /// One trial: event B at A + `x` (s); the events' transitions (s); the relaxed trial's delays
-/// of the expected output changes (s), or `None` for a relaxed trial, which measures them.
+/// of the expected output changes (s), or `None` for a relaxed trial, which measures them and
+/// runs `tail` after its last event (s).
 #[derive(Clone, Debug)]
 pub struct Trial {
     pub x: f64,
     pub slew_a: f64,
     pub slew_b: f64,
     pub refs: Option<Vec<f64>>,
+    pub tail: f64,
 }
 
 /// What a trial gave.
@@ -208,7 +226,7 @@ impl<'a> Bench<'a> {
             .map(|t| {
                 let early = (th.mid * th.full_ramp(t.slew_a)).max(th.mid * th.full_ramp(t.slew_b) - t.x);
                 let late = th.full_ramp(t.slew_a).max(t.x + th.full_ramp(t.slew_b));
-                let after = t.refs.as_deref().map_or(SETTLE, settle);
+                let after = t.refs.as_deref().map_or(t.tail, settle);
                 (quiet + early, quiet + early + late + after)
             })
             .collect();
@@ -362,7 +380,7 @@ impl<'a> Bench<'a> {
             ("start", start_text),
             ("load", format!("{:e}", self.load)),
             ("model_card", card.display().to_string()),
-            ("options", String::new()),
+            ("options", format!("chgtol={CHGTOL:e}")),
             ("temp", num(self.pvt.temp)),
             ("subckts", self.subckts.clone()),
             ("supply", supply),

@@ -101,9 +101,16 @@ with a clear error, runs `make test`, prints its summary line, and then prints `
 - **Timing, constraint arcs** (`src/timing/constraint`, `decks/timing_constraint.sp`;
   `jleak constraints`, `make constraints`, and `jleak timing --constraints` to write them into
   the library): setup/hold, recovery/removal, non_seq_setup/hold (DFFASRHQNx1's RESETN against
-  SETN released together) and min_pulse_width by bisection in ngspice (pass:
-  the output's 50 % crossing within 1.1x the relaxed delay, and staying there); against the kit
-  in `reports/timing-constraints.md`.
+  SETN released together) and min_pulse_width as pass/fail boundaries in ngspice (pass:
+  the output's 50 % crossing within 1.1x the relaxed delay, and staying there; each trial on
+  its own time line, each output window read over its time points and at its ends), to 0.5 ps;
+  against the kit in `reports/timing-constraints.md`. The **bracketing search**
+  (`src/timing/constraint/bracket.rs`, the default) measures a table's points in waves, each
+  predicted from its measured neighbours and closed where the trials' margins put the
+  boundary, from the start state as its switching sequence left it, played once
+  (`src/timing/constraint/settle.rs`); the **bisection** (`--search bisection`) is the first
+  method, kept as the reference. `jleak bench --constraints` (`make bench-constraints`) runs
+  the same tables both ways in one run (reports/performance.md).
 - **Components** (`jleak components`, `decks/cell_probe.sp`): each state's VDD current split
   into channel, gate and junction/GIDL currents by following the measured terminal currents
   of every device (a 0 V source on each terminal).
@@ -149,12 +156,12 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak liberty --cell DFFHQNx1 --flavour R --corner SS --temp 150 -o out/ [--engine ngspice\|native]` | Liberty per cell and corner, merged per flavour and corner (`--cell all`, `--signoff`, `--shipped`) |
 | `jleak timing --cell all --flavour R --corner SS --temp 150 [--shipped] [--netlist extracted,cdl] -o out/ [--report reports/timing.md]` | Liberty with delay arcs per cell and corner, merged; at shipped corners the error against the kit's tables |
 | `jleak timing --cell all --flavour R,L,SL --corner TT --temp 25 --shipped --netlist extracted,cdl --points diagonal -o out/timing-kit --report reports/timing.md` | the delay arcs at the diagonal of each table only (7 of 49 points), compared with the kit; no Liberty written |
-| `jleak timing ... --constraints` | the same, with the constraint arcs measured at every table point (costly: a bisection per point) |
-| `jleak constraints --cell all --flavour R --pvt TT_25C,FF_0C,SS_100C --netlist cdl,extracted [--points all\|diagonal] --out out/constraints [--report reports/timing-constraints.md]` | constraint arcs by bisection, compared with the kit |
+| `jleak timing ... --constraints [--search bracketed\|bisection]` | the same, with the constraint arcs measured at every table point |
+| `jleak constraints --cell all --flavour R --pvt TT_25C,FF_0C,SS_100C --netlist cdl,extracted [--points all\|diagonal] [--search bracketed\|bisection] --out out/constraints [--report reports/timing-constraints.md]` | constraint arcs, compared with the kit |
 | `jleak merge -o LIB FILES...` | merge per-cell Liberty files of one flavour and corner |
 | `jleak validate LIB --corner SS --temp 150 [--flavour R (default: from the cell names)] [--netlists CDL] [--extracted SP] [--leakage-only] [--table]` | every leakage value and pin capacitance of a written Liberty replayed in ngspice with the validator's own decks; 5 % tolerances; exit 2 out of tolerance, 3 simulator failure (reports/validation.md) |
 | `jleak validate LIB --corner SS --temp 150 --timing [--points 12] [--on-grid] [--cell NAMES] [--table]` | delay arcs at off-grid (or grid) points replayed in ngspice, timing_sense checked; 5 %; exit 2/3 as above (reports/timing-validation.md) |
-| `jleak validate LIB --corner SS --temp 150 --constraints [--points 3] [--cell NAMES]` | the library's constraint tables (setup/hold, recovery/removal, non_seq, min_pulse_width) at transitions between their index values: the bisection run again in ngspice on the extracted netlist against the library's interpolation; 5 %; exit 2 beyond |
+| `jleak validate LIB --corner SS --temp 150 --constraints [--points 3] [--cell NAMES]` | the library's constraint tables (setup/hold, recovery/removal, non_seq, min_pulse_width) at transitions between their index values: the characteriser's search run again in ngspice on the extracted netlist against the library's interpolation; 5 %; exit 2 beyond |
 | `jleak validate LIB --corner SS --temp 150 --path [--path-sdc sta/path_design.sdc] [--sdf F]` | sta/path_design.v under its SDC (clock 1000 ps, input transition 20 ps, load 2 fF; read by OpenSTA and by the ngspice replay alike): OpenSTA arrivals (Liberty + the corner's SPEF, then its own SDF read back) against ngspice; 10 % |
 | `jleak kit-compare --flavour R,L,SL [--report reports/liberty.md]` | Liberty at the kit's shipped corners, compared per state with the kit |
 | `jleak components --cell all --pvt SS_150C,FF_M40C [--report F]` | per-state leakage components |
@@ -162,6 +169,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 | `jleak variants-publish [--report reports/variants.md]` | variants' Liberty and report from those results |
 | `jleak flow --flavour R --corner SS --temp 150 --cell DFFHQNx1 --out out/run` | the whole flow for a selection |
 | `jleak bench --pvt SS_150C --sizes 1,3,7` | the Liberty flow cold, warm and with failures forgotten (reports/performance.md) |
+| `jleak bench --constraints [--cell DFFHQNx1,DHLx1] [--pvt SS_150C] [--tables setup,hold,min_pulse_width] [--report F]` | the constraint tables by the bisection and by the bracketing search in one run, each table on an empty cache: ngspice runs, trials, time points, CPU, their ratio, and the values' agreement (0.5 ps or 1 %) |
 | `jleak settle --cell DFFHQNx1 --flavour R --corner SS --temp 125 --state "CLK=0 D=1 QN=0" [--check]` | one state through the own solver (final leakage, settle time; ngspice figure with `--check`) |
 | `jleak solver-tables --flavour R,L,SL --corner SS,TT,FF` | the own solver's device tables and capacitances (cached) |
 | `jleak prove-solver --flavour R --corner SS --cell all --temps 0,125 [--plot CELL:FL:CORNER:T:STATE] [--report F]` | own solver against ngspice at held-out temperatures |
@@ -170,7 +178,7 @@ Reports with measured numbers: `reports/device-fit.md`, `reports/stack-model.md`
 Make targets: `make run`, `make test`, `make release` (refused while `UNMET.md` holds a row), `make sweep`, `make fit`, `make stacks`, `make liberty`, `make timing-kit`
 (all cells, flavours and corners: SS/FF at −40, 125, 150 C and the shipped TT 25, FF 0,
 SS 100 C), `make kit-compare`, `make components`, `make variants`, `make reports` (`FLAVOURS=` and `CORNERS=` select),
-`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-sweep` (the device sweep cold and warm, R TT, coarse and full grids: times, warm/cold ratio, cache bytes per point), `make bench-liberty` (the Liberty parser on 1, 2, 4 and 8 times the kit's library: time per MB and ratios), `make bench-product` (the whole
+`make bench` (`BENCH_THREADS=`, `BENCH_PVT=`, `BENCH_SIZES=`), `make bench-constraints` (the two constraint searches side by side, DFFHQNx1 and DHLx1 at R SS 150 C), `make hot-sample` (writes `tests/cases/timing_hot_sample.lib`, the constraints by the bisection), `make bench-sweep` (the device sweep cold and warm, R TT, coarse and full grids: times, warm/cold ratio, cache bytes per point), `make bench-liberty` (the Liberty parser on 1, 2, 4 and 8 times the kit's library: time per MB and ratios), `make bench-product` (the whole
 product, 21 cell-flavours x 9 corners, cold and warm: 47 min cold and 1.5 s warm on 8 cores) and `make fuzz` (`FUZZ_CASES=`, `FUZZ_SEED=`).
 Every ngspice run is limited by counts written into its deck, never by seconds: Newton
 iterations (`itl1`, `itl2`, `itl4`) and time points per analysis (`stop after N`), chosen per
