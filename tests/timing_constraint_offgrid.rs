@@ -1,9 +1,10 @@
 //! A hot-corner timing library with constraint arcs, checked off its grid (issue 7): the
-//! sample `tests/cases/timing_hot_sample.lib` is `jleak timing --constraints` output for
-//! DFFHQNx1 and DHLx1, R, SS 150 C, extracted netlists (every delay, transition and constraint
-//! table at every point of the kit's templates). OpenSTA reads it without a warning; DHLx1's
-//! constraint tables, run again by bisection in ngspice between their index values, agree with
-//! the library's interpolation within 5 %; a constraint table scaled by 2 is caught on that arc.
+//! sample `tests/cases/timing_hot_sample.lib` is `jleak timing --constraints --search
+//! bisection` output for DFFHQNx1 and DHLx1, R, SS 150 C, extracted netlists (every delay,
+//! transition and constraint table at every point of the kit's templates; `make hot-sample`).
+//! OpenSTA reads it without a warning; DHLx1's constraint tables, searched again in ngspice
+//! between their index values (the characteriser's own search), agree with the library's
+//! interpolation within 5 %; a constraint table scaled by 2 is caught on that arc.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;

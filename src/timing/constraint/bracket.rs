@@ -32,10 +32,10 @@
 //! - **Start.** Every trial starts from the state the start state's switching sequence left
 //!   (src/timing/constraint/settle.rs) where the cell allows it, else plays the sequence.
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use rayon::prelude::*;
 
-use super::deck::{Bench, Outcome, Start, Trial, SETTLE, SETTLE_SHORT};
+use super::deck::{Bench, Outcome, Start, Trial};
 use super::search::{range, relaxed_delays, Boundary, Point, Slews, RESOLUTION};
 use super::settle::settle;
 use super::trial::{Kind, Probe};
@@ -429,16 +429,9 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
         None => format!("{label} at transitions {:.4e}/{:.4e} s", p.slews.b, p.slews.a),
     };
     let (relaxed, tight) = range(bench, probe.kind, &p.slews);
-    let trial = |x: f64, refs: Option<Vec<f64>>, tail: f64| Trial { x, slew_a: p.slews.a, slew_b: p.slews.b, refs, tail };
-    // the relaxed trial with the short tail, and the long one where the short does not hold
-    let relaxed_run = |tail: f64| -> Result<Vec<f64>> {
-        let o = bench.run(probe, &[trial(relaxed, None, tail)], &format!("{where_} relaxed"), start)?;
-        relaxed_delays(bench, o.into_iter().next().expect("one trial, one outcome"), &where_, &p.slews, tail)
-    };
-    let refs = match relaxed_run(SETTLE_SHORT) {
-        Ok(refs) => refs,
-        Err(short) => relaxed_run(SETTLE).with_context(|| format!("and with the short tail: {short:#}"))?,
-    };
+    let trial = |x: f64, refs: Option<Vec<f64>>| Trial { x, slew_a: p.slews.a, slew_b: p.slews.b, refs };
+    let o = bench.run(probe, &[trial(relaxed, None)], &format!("{where_} relaxed"), start)?;
+    let refs = relaxed_delays(bench, o.into_iter().next().expect("one trial, one outcome"), &where_, &p.slews)?;
     let mid = bench.out_mid;
     let swing = bench.vdd * mid.min(1.0 - mid);
     let mut b = Bracket::new(probe.kind, relaxed, tight, prediction, swing);
@@ -447,7 +440,7 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
             Next::Done(boundary) => return Ok(Found { boundary, slope: b.slope() }),
             Next::Try(xs) => xs,
         };
-        let trials: Vec<Trial> = xs.iter().map(|&x| trial(x, Some(refs.clone()), SETTLE)).collect();
+        let trials: Vec<Trial> = xs.iter().map(|&x| trial(x, Some(refs.clone()))).collect();
         let outcomes = bench.run(probe, &trials, &format!("{where_} step {step}"), start)?;
         b.record(&xs, &outcomes)?;
     }

@@ -41,11 +41,6 @@ pub(crate) const LEAD: f64 = 10e-12;
 /// Time after the last event of a relaxed trial (longer than 1.1 times any of its delays,
 /// checked). Pass/fail trials run [`settle`] after their last event.
 pub const SETTLE: f64 = 400e-12;
-/// The bracketing search first runs its relaxed trials this long after their last event, and
-/// [`SETTLE`] where a delay does not fit in it or the outputs have not settled by its end: the
-/// delays are threshold crossings well before either end, so both give the same delays, and a
-/// relaxed trial at a short transition runs 530 ps with [`SETTLE`] and 330 ps with this.
-pub const SETTLE_SHORT: f64 = 200e-12;
 
 /// Time after the last event of a pass/fail trial whose relaxed delays are `refs`: the
 /// push-out limit and 200 ps more, in which an output that crossed must not cross back.
@@ -98,15 +93,13 @@ pub struct Bench<'a> {
 }
 
 /// One trial: event B at A + `x` (s); the events' transitions (s); the relaxed trial's delays
-/// of the expected output changes (s), or `None` for a relaxed trial, which measures them and
-/// runs `tail` after its last event (s).
+/// of the expected output changes (s), or `None` for a relaxed trial, which measures them.
 #[derive(Clone, Debug)]
 pub struct Trial {
     pub x: f64,
     pub slew_a: f64,
     pub slew_b: f64,
     pub refs: Option<Vec<f64>>,
-    pub tail: f64,
 }
 
 /// What a trial gave.
@@ -226,7 +219,7 @@ impl<'a> Bench<'a> {
             .map(|t| {
                 let early = (th.mid * th.full_ramp(t.slew_a)).max(th.mid * th.full_ramp(t.slew_b) - t.x);
                 let late = th.full_ramp(t.slew_a).max(t.x + th.full_ramp(t.slew_b));
-                let after = t.refs.as_deref().map_or(t.tail, settle);
+                let after = t.refs.as_deref().map_or(SETTLE, settle);
                 (quiet + early, quiet + early + late + after)
             })
             .collect();
@@ -559,6 +552,12 @@ mod tests {
         assert!(passed && (margin - 0.05).abs() < 1e-12, "{margin}");
         let (passed, _) = judged(&reach, "m 0.30\na 0.0\nb 0.34\n");
         assert!(!passed);
+        // the extreme at the time points, the ends on the other side: the time points decide,
+        // for the greatest and for the least alike
+        let (passed, margin) = judged(&reach, "m 0.40\na 0.0\nb 0.30\n");
+        assert!(passed && (margin - 0.05).abs() < 1e-12, "{margin}");
+        let (passed, margin) = judged(&stay, "m 0.30\na 0.62\nb 0.63\nn 0.2\n");
+        assert!(!passed && (margin + 0.05).abs() < 1e-12, "{margin}");
         // an output off its start level at time 0 is an error, not a failing trial
         let start = vec![Plan { checks: vec![check(&["s"], Test::Start { high: true }), check(&["m"], Test::Side { high: true, max: true })], refs: false }];
         assert!(judge(&start, "s 0.7\nm 0.6\n", 0.35).unwrap()[0].passed());

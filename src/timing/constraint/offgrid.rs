@@ -1,5 +1,5 @@
 //! A written library's constraint tables at transitions between their index values, where no
-//! table point was measured: the bisection of [`super::search`] run again there in ngspice and
+//! table point was measured: the characteriser's search ([`super::search`]) run again there in ngspice and
 //! compared with the value a timer reads (the table's bilinear interpolation, [`Table::at`]).
 //!
 //! This checks what the tables carry between their points (and that the library holds what

@@ -67,15 +67,15 @@ pub fn range(bench: &Bench, kind: Kind, p: &Slews) -> (f64, f64) {
     (relaxed, tight)
 }
 
-/// The delays of a relaxed trial's outcome that ran `tail` after its last event, checked: the
-/// outputs end as expected and every delay is positive and short enough for that tail.
-pub(crate) fn relaxed_delays(bench: &Bench, o: Outcome, label: &str, p: &Slews, tail: f64) -> Result<Vec<f64>> {
+/// The delays of a relaxed trial's outcome, checked: the outputs end as expected and every
+/// delay is positive and short enough for the pass/fail trials' windows.
+pub(crate) fn relaxed_delays(bench: &Bench, o: Outcome, label: &str, p: &Slews) -> Result<Vec<f64>> {
     let Outcome::Relaxed { delays, settled } = o else { bail!("{label}: a relaxed trial gave {o:?}") };
     if !settled {
         bail!("{label} at {p:?} on {}: the relaxed trial does not end in the expected outputs", bench.describe());
     }
-    if let Some(d) = delays.iter().find(|d| !(**d > 0.0 && PUSH_OUT * **d < tail)) {
-        bail!("{label} at {p:?} on {}: relaxed delay {d:e} s is not within (0, {tail:e}/{PUSH_OUT})", bench.describe());
+    if let Some(d) = delays.iter().find(|d| !(**d > 0.0 && PUSH_OUT * **d < SETTLE)) {
+        bail!("{label} at {p:?} on {}: relaxed delay {d:e} s is not within (0, {SETTLE:e}/{PUSH_OUT})", bench.describe());
     }
     Ok(delays)
 }
@@ -126,11 +126,11 @@ fn bisection(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -> Res
 
 fn group_boundaries(bench: &Bench, probe: &Probe, points: &[Slews], label: &str) -> Result<Vec<Boundary>> {
     let (relaxed, tight): (Vec<f64>, Vec<f64>) = points.iter().map(|p| range(bench, probe.kind, p)).unzip();
-    let trial = |k: usize, x: f64, refs: Option<Vec<f64>>| Trial { x, slew_a: points[k].a, slew_b: points[k].b, refs, tail: SETTLE };
+    let trial = |k: usize, x: f64, refs: Option<Vec<f64>>| Trial { x, slew_a: points[k].a, slew_b: points[k].b, refs };
     let ref_trials: Vec<Trial> = (0..points.len()).map(|k| trial(k, relaxed[k], None)).collect();
     let mut refs = Vec::new();
     for (k, o) in bench.run(probe, &ref_trials, &format!("{label} relaxed"), Start::Sequence)?.into_iter().enumerate() {
-        refs.push(relaxed_delays(bench, o, label, &points[k], SETTLE)?);
+        refs.push(relaxed_delays(bench, o, label, &points[k])?);
     }
     // (pass end, fail end) per point; the fail end is tried in the first step
     let mut ends: Vec<(f64, f64)> = relaxed.iter().copied().zip(tight.iter().copied()).collect();
