@@ -1,5 +1,5 @@
 library (jleak_SEQ_RVT_SS_150C_timing) {
-  comment : "jleak: leakage from ngspice transistor-level runs of the kit's CDL netlists; pin capacitance from ngspice runs of the kit's extracted netlists; all the project's own runs (SS 0.63 V 150 C); 150 C extrapolates the kit's device models; timing (delay, transition and constraint tables) from ngspice runs of the kit's extracted netlists, input edges shaped as the kit's driver waveforms";
+  comment : "jleak: leakage from ngspice transistor-level runs of the kit's CDL netlists; pin capacitance from ngspice runs of the kit's extracted netlists; all the project's own runs (SS 0.63 V 150 C); 150 C extrapolates the kit's device models; timing (delay, transition and constraint tables, the constraints by the bisection search) from ngspice runs of the kit's extracted netlists, input edges shaped as the kit's driver waveforms";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -145,11 +145,11 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         when : "D";
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("56.0205, 56.4453, 57.3242, 60.625, 80, 160, 320");
+          values ("56.0205, 56.4453, 57.3242, 60.1953, 80, 160, 320");
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("31.8945, 31.6211, 34.3555, 42.5781, 80, 160, 320");
+          values ("32.6855, 32.4219, 34.3555, 42.5781, 80, 160, 320");
         }
       }
       timing () {
@@ -162,7 +162,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("42.1777, 42.4316, 42.5586, 47.7344, 80, 160, 320");
+          values ("42.9688, 42.832, 42.9688, 47.7344, 80, 160, 320");
         }
       }
     }
@@ -179,12 +179,12 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("-5.18799, -4.27246, -2.03247, 1.00098, 5.08423, 11.1084, 20.7214", "-6.62231, -5.49316, -3.479, -0.256348, 3.66211, 10.0708, 19.1406", "-9.0332, -7.88574, -5.61523, -2.41699, 1.58691, 7.88574, 17.0898", "-12.7625, -11.5356, -9.39941, -5.85938, -1.70898, 4.39453, 13.6475", "-18.2434, -16.7847, -14.2822, -10.9375, -6.25, 0, 8.88672", "-26.1841, -24.5728, -21.9971, -18.0176, -13.1836, -6.73828, 2.53906", "-38.9267, -37.384, -34.3323, -30.3101, -24.9512, -18.1641, -8.54492");
+          values ("-5.18799, -4.05884, -2.03247, 1.00098, 5.3833, 11.5051, 20.5734", "-6.62231, -5.49316, -3.479, -0.256348, 3.96729, 10.0708, 19.2902", "-8.80737, -7.65381, -5.61523, -2.41699, 1.9043, 7.88574, 17.0898", "-12.5122, -11.2793, -9.13086, -5.85938, -1.36719, 4.83398, 13.8062", "-17.6453, -16.4795, -14.2822, -10.5957, -5.85938, 0, 9.05762", "-25.7874, -24.1699, -21.582, -18.0176, -13.1836, -6.44531, 2.73438", "-37.8906, -36.6364, -34.0271, -29.9927, -24.9512, -17.9688, -8.30078");
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("18.0542, 19.6533, 22.583, 28.5278, 38.2812, 52.3682, 72.081", "15.8081, 18.457, 21.3379, 26.6602, 36.9263, 51.5625, 70.8801", "14.2273, 16.0034, 19.2871, 24.707, 34.9121, 49.8047, 69.4275", "13.0127, 14.3555, 17.1875, 23.4375, 33.4961, 48.3398, 68.0786", "12.262, 14.6484, 16.8213, 22.9004, 33.5938, 48.8281, 68.1885", "12.6953, 13.6963, 15.3564, 23.291, 34.668, 51.123, 71.4844", "16.5771, 15.5518, 17.7002, 27.2949, 37.085, 56.4453, 78.3691");
+          values ("18.2617, 19.6533, 22.583, 28.5278, 38.2812, 52.7649, 72.229", "16.8762, 18.2373, 21.106, 27.1729, 37.2314, 51.5625, 71.1792", "14.9048, 16.4673, 19.2871, 25.2441, 35.5469, 49.8047, 69.7327", "13.5132, 14.8682, 17.7246, 23.7305, 34.1797, 48.3398, 68.5547", "13.4583, 14.6484, 17.7734, 23.584, 34.375, 48.8281, 68.8721", "14.679, 16.1133, 18.6768, 25.0488, 36.6211, 51.8555, 72.8516", "17.4652, 18.5425, 20.9045, 27.4536, 40.1611, 57.8125, 80.5664");
         }
       }
       timing () {
@@ -193,12 +193,12 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("16.1865, 14.9536, 12.8723, 7.75757, 2.69165, -4.36401, -14.653", "18.3716, 16.4795, 14.1479, 9.22852, 4.27246, -2.81982, -13.1592", "20.5505, 18.5547, 16.6016, 11.5479, 6.34766, -0.830078, -10.9863", "24.2737, 22.5586, 20.4102, 15.2344, 9.91211, 3.07617, -7.4585", "32.2998, 30.2124, 26.9775, 22.2168, 16.0156, 8.30078, -2.22168", "43.2434, 41.4917, 38.1836, 32.0801, 24.9023, 15.9668, 4.88281", "59.3521, 57.5714, 54.7791, 48.4009, 39.8193, 29.8828, 17.5781");
+          values ("17.6392, 16.0217, 13.0981, 8.75854, 2.99072, -3.96729, -14.357", "19.0125, 17.3584, 14.3799, 9.99756, 4.57764, -2.81982, -13.0096", "21.4539, 19.7144, 16.6016, 12.3535, 6.66504, -0.415039, -10.8337", "25.5249, 23.8403, 20.6787, 16.1133, 10.2539, 3.07617, -7.4585", "32.5989, 31.1279, 27.9297, 22.9004, 16.4062, 8.30078, -2.22168", "43.2434, 41.4917, 38.1836, 32.959, 25.3906, 16.2598, 5.07812", "59.7961, 58.1696, 54.7791, 48.877, 40.5029, 30.4688, 17.8223");
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("5.81055, 2.7771, 0.67749, -5.75562, -18.5425, -34.9121, -57.724", "6.19507, 3.73535, 0.927734, -4.61426, -17.395, -33.4351, -56.3751", "7.22656, 5.79834, 2.92969, -2.68555, -14.917, -31.543, -54.6265", "12.0117, 10.2539, 6.44531, 0.585938, -11.9629, -28.5645, -51.8921", "18.2434, 16.1743, 12.6953, 6.49414, -5.46875, -22.9492, -47.6807", "28.9612, 26.9897, 24.0723, 15.8203, 4.39453, -14.502, -40.4297", "40.9988, 38.4308, 34.79, 28.0884, 16.2354, -2.92969, -31.25");
+          values ("6.22559, 4.48608, 1.58081, -5.25513, -17.3462, -34.1187, -57.132", "7.26318, 5.49316, 2.31934, -4.10156, -16.1743, -33.0322, -55.9265", "9.0332, 7.18994, 4.15039, -2.41699, -14.2822, -31.1279, -54.1687", "12.262, 10.7666, 7.51953, 0.878906, -10.9375, -28.125, -51.5747", "19.1406, 17.7002, 14.2822, 7.86133, -4.29688, -21.9727, -47.168", "28.9612, 27.3926, 24.0723, 17.1387, 4.88281, -13.4766, -40.2344", "41.2949, 39.6271, 36.0107, 29.0405, 16.748, -2.14844, -30.0293");
         }
       }
     }
@@ -319,7 +319,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         when : "D";
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("26.3574, 27.2168, 30.6641, 40, 80, 160, 320");
+          values ("26.3574, 27.6172, 30.6641, 40.4297, 80, 160, 320");
         }
       }
       timing () {
@@ -328,7 +328,7 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         when : "!D";
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          values ("33.8721, 34.8242, 37.6367, 45.5859, 80, 160, 320");
+          values ("33.8721, 34.8242, 37.6367, 46.0156, 80, 160, 320");
         }
       }
     }
@@ -345,12 +345,12 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("2.90527, 4.27246, 7.00073, 12.7625, 22.7295, 36.1023, 51.3596", "1.70898, 3.07617, 5.56641, 11.2793, 21.3623, 34.2407, 49.646", "-0.45166, 0.927734, 3.41797, 9.13086, 19.043, 31.958, 47.4548", "-5.00488, -3.58887, -0.537109, 4.98047, 15.0391, 28.125, 44.1162", "-13.7573, -11.9019, -9.2041, -3.07617, 7.8125, 21.9727, 38.4521", "-26.5808, -24.9756, -21.9971, -16.2598, -4.88281, 10.1074, 28.9063", "-45.8832, -44.2627, -41.3513, -35.2295, -24.4385, -8.98438, 10.9863");
+          values ("2.90527, 4.27246, 7.00073, 12.7625, 22.7295, 35.7056, 51.2115", "1.70898, 3.07617, 5.79834, 11.2793, 21.0571, 34.2407, 49.646", "-0.22583, 0.927734, 3.66211, 9.13086, 18.7256, 31.958, 47.4548", "-4.75464, -3.33252, -0.537109, 4.98047, 15.0391, 28.125, 44.1162", "-13.4583, -11.9019, -8.88672, -3.07617, 7.8125, 21.9727, 38.623", "-26.5808, -24.9756, -21.9971, -15.8203, -4.88281, 10.1074, 28.9063", "-45.5872, -44.1132, -41.1987, -35.2295, -24.2676, -8.98438, 10.9863");
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("-18.6768, -17.5171, -15.8081, -14.0137, -12.262, -9.91821, -7.69653", "-19.8669, -18.6768, -17.1631, -15.3809, -13.4277, -11.2793, -8.97217", "-21.6797, -20.6421, -18.7988, -16.9189, -14.917, -12.8662, -10.5286", "-24.7742, -23.8403, -22.29, -19.9219, -17.4316, -14.9414, -13.0127", "-31.4026, -30.2124, -28.2471, -25.293, -21.875, -19.043, -16.5771", "-39.6729, -38.269, -36.1084, -32.959, -28.8086, -24.9023, -21.4844", "-51.3596, -50.0946, -47.76, -43.6401, -38.623, -33.7891, -29.541");
+          values ("-18.6768, -17.5171, -16.0339, -14.2639, -12.262, -9.91821, -7.84454", "-19.6533, -18.6768, -17.1631, -15.3809, -13.4277, -11.2793, -8.97217", "-21.4539, -20.4102, -18.7988, -16.9189, -14.917, -12.8662, -10.5286", "-24.7742, -23.8403, -22.29, -19.9219, -17.4316, -14.9414, -12.854", "-31.1035, -29.9072, -28.2471, -25.293, -21.875, -19.043, -16.5771", "-39.6729, -38.269, -36.1084, -32.959, -28.8086, -24.9023, -21.2891", "-51.3596, -50.0946, -47.6074, -43.6401, -38.623, -33.7891, -29.541");
         }
       }
       timing () {
@@ -359,12 +359,12 @@ library (jleak_SEQ_RVT_SS_150C_timing) {
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("-1.0376, -2.34985, -4.96826, -10.26, -20.0378, -32.5317, -47.2153", "-0.213623, -1.09863, -3.71094, -9.48486, -18.6157, -30.6152, -45.9076", "2.48413, 1.15967, -1.46484, -6.98242, -16.5039, -28.6377, -43.9453", "7.25708, 5.3833, 2.68555, -2.92969, -12.9883, -25.0488, -40.625", "16.1499, 14.3433, 10.791, 5.46875, -5.07813, -19.043, -36.0596", "29.3579, 27.3926, 24.9023, 18.457, 7.8125, -7.76367, -27.1484", "47.9553, 46.9543, 43.4875, 37.7686, 26.8311, 10.5469, -9.52148");
+          values ("-0.622559, -1.70898, -4.29077, -9.75952, -19.4397, -31.7383, -45.7352", "0.427246, -0.65918, -3.24707, -8.45947, -18.0054, -30.2124, -44.2627", "2.48413, 1.15967, -1.2207, -6.44531, -15.8691, -28.2227, -42.4194", "7.00684, 5.63965, 2.9541, -2.63672, -12.3047, -25.0488, -40.1489", "15.8508, 14.3433, 11.4258, 5.46875, -5.07813, -19.043, -35.7178", "29.3579, 27.7954, 24.9023, 18.8965, 7.8125, -7.61719, -26.5625", "48.5474, 47.1039, 44.0979, 38.0859, 27.002, 11.1328, -9.27734");
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ("19.5068, 18.3716, 16.7114, 15.2649, 15.8508, 21.4233, 35.6705", "20.7214, 19.5557, 17.8589, 16.1499, 17.395, 21.7529, 35.141", "22.583, 21.3379, 19.7754, 17.9932, 18.4082, 23.6572, 36.9263", "25.7751, 24.6094, 23.0957, 20.8008, 20.166, 25.0488, 33.0078", "32.5989, 31.1279, 29.1992, 26.3184, 23.8281, 24.9023, 31.6162", "40.863, 39.8804, 37.7686, 33.8379, 29.7852, 27.6855, 29.1016", "52.9877, 51.59, 48.9807, 44.9097, 39.8193, 34.7656, 32.7148");
+          values ("19.5068, 18.3716, 16.9373, 15.5151, 17.0471, 23.407, 38.9267", "20.5078, 19.5557, 17.8589, 16.4062, 17.7002, 23.7671, 39.328", "22.3572, 21.3379, 19.7754, 17.9932, 19.043, 24.4873, 39.0625", "25.7751, 24.8657, 23.0957, 20.8008, 20.8496, 25.0488, 36.9751", "32.2998, 31.1279, 29.1992, 26.3184, 24.2187, 25.8789, 33.1543", "40.863, 39.8804, 37.3535, 33.8379, 29.7852, 27.832, 30.4688", "52.6917, 51.4404, 48.9807, 44.9097, 39.8193, 34.7656, 33.4473");
         }
       }
     }

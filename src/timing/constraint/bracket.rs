@@ -37,6 +37,13 @@ use rayon::prelude::*;
 
 use super::deck::{Bench, Outcome, Start, Trial};
 use super::search::{range, relaxed_delays, Boundary, Point, Slews, RESOLUTION};
+
+/// The bracketing search closes its intervals to half the bisection's resolution. Both report
+/// the passing end of their last interval, so two values of one boundary lie apart by up to
+/// the wider of the two intervals, and two evaluations of one boundary in different decks
+/// differ by a few hundredths of a picosecond: at the bisection's own resolution two of the 434
+/// values of DFFHQNx1 and DHLx1 at R SS 150 C lay 0.502 and 0.532 ps from the bisection's.
+pub const CLOSE: f64 = 0.5 * RESOLUTION;
 use super::settle::settle;
 use super::trial::{Kind, Probe};
 
@@ -46,7 +53,7 @@ pub const HALF_WIDTH: f64 = 2e-12;
 const LINE_SHARE: f64 = 0.25;
 /// The two trials of a closing step lie this far either side of the interpolated boundary (s):
 /// together the resolution apart.
-pub const STRADDLE: f64 = 0.25e-12;
+pub const STRADDLE: f64 = 0.5 * CLOSE;
 /// A margin beyond this share of the output's swing from the threshold to its nearer rail is
 /// saturated: the output sits at a rail and says nothing of where the boundary is.
 pub const SATURATED: f64 = 0.8;
@@ -60,7 +67,7 @@ pub const LOCAL: f64 = 3e-12;
 /// With the neighbours' slope, the first trial lies this far on the passing side of the
 /// prediction (s), where the margin is unsaturated (beyond the boundary an output soon stops
 /// switching at all, and its margin then saturates).
-pub const LEAN: f64 = 0.25e-12;
+pub const LEAN: f64 = 0.5 * CLOSE;
 /// A line of margins flatter than this share of the neighbours' slope lies on a plateau.
 const FLAT: f64 = 0.25;
 
@@ -194,22 +201,22 @@ impl Bracket {
             bail!("passes even at x = {:e} s, beyond the search range", self.x(self.span));
         }
         let hi = fail.map_or(self.span, |f| f.0);
-        if fail.is_some() && hi - p <= RESOLUTION {
+        if fail.is_some() && hi - p <= CLOSE + SAME {
             return Ok(self.done(p, false));
         }
         let estimate = self.estimate(pass, fail);
         self.placing.set(estimate.is_some() && !self.stalled());
         let us = match estimate {
-            Some(r) if fail.is_some() && hi - p <= 2.0 * RESOLUTION => {
+            Some(r) if fail.is_some() && hi - p <= 2.0 * CLOSE => {
                 // one trial leaves both sides within the resolution
-                vec![r.clamp(hi - RESOLUTION, p + RESOLUTION)]
+                vec![r.clamp(hi - CLOSE, p + CLOSE).clamp(p + 0.1 * (hi - p), hi - 0.1 * (hi - p))]
             }
             Some(r) if !self.stalled() => {
                 // just past the estimate where a failure there closes the interval, else just
                 // before it, inside the bracket
-                let gap = (0.05 * (hi - p)).min(0.2 * RESOLUTION);
+                let gap = (0.05 * (hi - p)).min(0.2 * CLOSE);
                 let (lo, top) = (p + gap, if fail.is_some() { hi - gap } else { self.span });
-                let u = if r + STRADDLE - p <= RESOLUTION { r + STRADDLE } else { r - STRADDLE };
+                let u = if r + STRADDLE - p <= CLOSE { r + STRADDLE } else { r - STRADDLE };
                 vec![u.clamp(lo, top)]
             }
             // the estimates have stopped closing the bracket, or nothing places the boundary
@@ -297,7 +304,7 @@ impl Bracket {
             match fail {
                 // every trial passed, without a margin that places the boundary: the tight end
                 // once within the resolution of it
-                None if span - p <= RESOLUTION => vec![span],
+                None if span - p <= CLOSE + SAME => vec![span],
                 None if step(true) < 0.5 * (span - p) => vec![p + step(true)],
                 None => vec![0.5 * (p + span)],
                 // every trial failed
@@ -444,7 +451,7 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
         let outcomes = bench.run(probe, &trials, &format!("{where_} step {step}"), start)?;
         b.record(&xs, &outcomes)?;
     }
-    bail!("{where_} on {}: no boundary within {RESOLUTION:e} s after {MAX_STEPS} steps", bench.describe())
+    bail!("{where_} on {}: no boundary within {CLOSE:e} s after {MAX_STEPS} steps", bench.describe())
 }
 
 #[cfg(test)]
@@ -524,7 +531,7 @@ mod tests {
                     for pred in [None, near(root + 0.7 * PS, None), near(root - 9.0 * PS, None), near(root + 0.3 * PS, Some(true_slope)), near(root - 1.7 * PS, Some(0.5 * true_slope)), near(root + 6.0 * PS, Some(3.0 * true_slope))] {
                         let (b, trials, _, _) = search(kind, relaxed, tight, shape, pred);
                         let d = (b.x - root) * if relaxed < root { 1.0 } else { -1.0 };
-                        assert!((-RESOLUTION..0.0).contains(&d), "{kind:?} {shape:?} {pred:?}: {:e} ({d:e})", b.x);
+                        assert!((-CLOSE..0.0).contains(&d), "{kind:?} {shape:?} {pred:?}: {:e} ({d:e})", b.x);
                         assert!(!b.at_floor);
                         assert_eq!(b.constraint, kind.constraint(b.x));
                         worst = worst.max(trials);
@@ -532,7 +539,8 @@ mod tests {
                 }
             }
         }
-        assert!(worst <= 12, "{worst} trials");
+        // at most a trial for each halving of the whole range to the closing width, and a few
+        assert!(worst <= 14, "{worst} trials");
     }
 
     /// With a prediction and the neighbours' slope, the measured shape closes in two trials
@@ -542,7 +550,7 @@ mod tests {
     fn a_good_prediction_closes_in_two_trials() {
         let shape = Shape { root: 12.34 * PS, slope: 0.045, plateau: 0.13, cliff: 0.7, jump: 0.0 };
         let (b, trials, steps, slope) = search(Kind::Setup, -150.0 * PS, 150.0 * PS, shape, near(12.45 * PS, Some(-0.05 / PS)));
-        assert!(b.x < 12.34 * PS && b.x >= 12.34 * PS - RESOLUTION, "{:e}", b.x);
+        assert!(b.x < 12.34 * PS && b.x >= 12.34 * PS - CLOSE, "{:e}", b.x);
         assert_eq!((trials, steps), (2, 2));
         // the slope it measured is the shape's
         let s = slope.unwrap() * PS;
