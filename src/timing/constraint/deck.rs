@@ -68,8 +68,9 @@ pub const LIMITS: Limits = Limits::points(CONSTRAINT_POINTS);
 /// Time points of a constraint deck. Chosen on the 505 constraint decks of DFFHQNx1 and DHLx1 R
 /// at SS 150 C (the hot-corner sample, every table point) and those of `make test`: the largest
 /// successful run took 1 336 points at a 2 ps step; at the smallest step tried (0.6 ps) that
-/// deck would take about 4 500; this is 15 times the first and 4.5 times the second
-/// (reports/robustness.md).
+/// deck would take about 4 500; this is 15 times the first and 4.5 times the second. With the
+/// capacitors controlling the step ([`CHGTOL`]), over 3 681 decks of both searches, the largest
+/// took 1 518 (reports/robustness.md).
 const CONSTRAINT_POINTS: u64 = 20_000;
 const OUTPUT: &str = "constraint.txt";
 const HEADER: &str = "trials";

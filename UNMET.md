@@ -14,8 +14,8 @@ Every change that meets, adds or moves an item updates this file in the same com
 | U3 | Constraints vs kit, CDL netlists, per cell and arc type | median abs error at most 25 % (plain) | ICGx1 29.4 % (133 points), removal_rising 33.6 % (28 points); overall 10.5 % met | reports/timing-constraints.md |
 | U4 | Constraint bias vs kit, extracted, R TT 25 C diagonal | median (ours - kit) within ±0.5 ps per arc type (issue 25) | negative on all 14 arc types, 13 beyond 0.5 ps (-0.55 to -4.94 ps); overall -1.13 ps | reports/timing-constraints.md |
 | U5 | Leakage replay of the R FF -40 C library | every value within 5 %, no simulator failure (exit 0) | 2 simulator failures (DFFHQNx1 `(CLK * D * !QN)`, DFFASRHQNx1 `(!CLK * D * RESETN * !SETN * !QN)`); SDFHx2 not replayed | reports/validation.md |
-| U6 | Cost of constraint tables | at least 5x less CPU per table at the same values (issue 18) | not built; DFFHQNx1 + DHLx1 R SS 150 C: 553 ngspice runs, 75 min on 2 threads; DHLx1 L FF 125 C: 6 061 s CPU in 53 min, nothing written | reports/performance.md; issue 18 |
-| U7 | min_pulse_width values of the hot-corner sample | every value a measured boundary (issue 21) | 19 of 42 values equal an index value (40, 80, 160, 320 ps): confirmed, not measured (issue 21 counted 13 of 28) | tests/cases/timing_hot_sample.lib; issue 21 |
+| U6 | CPU of each min_pulse_width table, bracketing search against the bisection | at least 5x less CPU per table at the same values (issue 18) | 3.1-4.5x on the six pulse-width tables of DFFHQNx1 and DHLx1 (R SS 150 C, extracted); met by the eight setup and hold tables (10.3-17.3x; all 14 together 13.3x), every value within 0.5 ps | reports/performance.md (`make bench-constraints`) |
+| U7 | min_pulse_width values of the hot-corner sample | every value a measured boundary (issue 21) | 18 of 42 values equal an index value (40, 80, 160, 320 ps): confirmed, not measured (19 before the sample was regenerated for issue 18; issue 21 counted 13 of 28) | tests/cases/timing_hot_sample.lib; issue 21 |
 
 ## The product matrix not built or not validated
 
@@ -32,8 +32,8 @@ Every change that meets, adds or moves an item updates this file in the same com
 | U14 | Delay and transition arcs, SS/FF 125 and 150 C, L and SL, 7 cells | written, validated off grid within 5 % | not built (`make timing` defaults to TIMING_FLAVOURS=R; never run for L/SL) | Makefile |
 | U15 | Delay and transition arcs, R at SS 125, FF 125, FF 150 C (7 cells) and R SS 150 C (DFFLQNx1, DLLx2, SDFHx2, DFFASRHQNx1) | written, validated off grid within 5 % | not built: `make timing` never run to the end since ICGx1's CLK-fall deck was fixed (issue 17); no library, no validation | reports/timing-validation.md; issue 22 |
 | U16 | Delay and transition arcs at the shipped corners but R TT 25 C: R FF 0, SS 100 C; L and SL at TT 25, FF 0, SS 100 C | whole tables written, median vs kit at most 10 % / 25 % | 7 of 49 points per table (diagonal), no Liberty; diagonal medians 3.5 % / 19.2 % | reports/timing.md |
-| U17 | Setup/hold, min_pulse_width at R SS 150 C for DFFLQNx1, DLLx2, SDFHx2 (D, SE, SI), ICGx1 (ENA, SE clock-gating checks), DFFASRHQNx1 (+ recovery/removal, non_seq) | written, validated within 5 % | not built (hot sample holds DFFHQNx1, DHLx1 only) | tests/cases/timing_hot_sample.lib; issue 22 |
-| U18 | Constraint arcs (setup/hold, recovery/removal, min_pulse_width, non_seq), R at SS 125, FF 125, FF 150 C, 7 cells | written, validated within 5 % | not built (`make timing --constraints` never run; about 20 h on 8 cores for all sign-off libraries, issue 18) | Makefile; issue 18 |
+| U17 | Setup/hold, min_pulse_width at R SS 150 C for DFFLQNx1, DLLx2, SDFHx2 (D, SE, SI), ICGx1 (ENA, SE clock-gating checks), DFFASRHQNx1 (+ recovery/removal, non_seq) | written, validated within 5 % | written once for issue 18 (`jleak timing --cell all --flavour R --corner SS --temp 150 --constraints`, 24 min on 8 cores, not committed) and searched again off the grid by the characteriser's own search (182 values of the 7 cells, worst -1.81 %); no check independent of the characteriser (U31), no committed library (issue 22) | reports/performance.md, reports/timing-validation.md; issue 22 |
+| U18 | Constraint arcs (setup/hold, recovery/removal, min_pulse_width, non_seq), R at SS 125, FF 125, FF 150 C, 7 cells | written, validated within 5 % | not built (`make timing --constraints` never run there); R SS 150 C took 24 min on 8 cores for the 7 cells (issue 18), so all 18 sign-off libraries about 6 h on 8 cores (computed) | Makefile; reports/performance.md |
 | U19 | Constraint arcs, SS/FF 125 and 150 C, L and SL, 7 cells | written, validated within 5 % | not built | Makefile |
 | U20 | Constraint arcs, SS/FF -40 C, R/L/SL, 7 cells | written, validated within 5 % | not built (`make timing` lists -40 C, never run there) | Makefile; issue 23 |
 | U21 | Constraint arcs vs kit at the shipped corners | all cells, flavours, shipped corners and table points, median at most 10 % / 25 % | R TT 25 C diagonal only (CDL 7 cells, extracted 5); extracted ICGx1, SDFHx2, R FF 0/SS 100 C, L, SL and off-diagonal points not measured | reports/timing-constraints.md |

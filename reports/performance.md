@@ -16,6 +16,153 @@ column (CPU time of the ngspice processes, from `/proc/self/stat`) depends much 
 siblings are shared) and is the cost to extrapolate from. The tables below were measured before
 the changes described under "Profile" (same decks and CPU; the warm times are now lower). "ngspice wall" sums each process's wall time.
 
+## Constraint tables: the bisection and the bracketing search (issue 18)
+
+`make bench-constraints` (`jleak bench --constraints`): every setup, hold and min_pulse_width
+table of DFFHQNx1 and DHLx1, R, SS 150 C, extracted netlists, at every point (434 values),
+measured by the bisection (the first method, `--search bisection`) and by the bracketing search
+(the default), each table by each method on an empty cache of its own, all 28 jobs side by side
+in one run on 8 threads (32 min wall; load average 8). CPU is the ngspice processes' own (it
+grows with the machine's load, by up to 25 % between runs here, for both methods alike: compare
+within one run). The agreement asked: every value within the bisection's resolution (0.5 ps)
+or 1 % of it, whichever is larger.
+
+**Result: 13.3 times less CPU over the 14 tables (7 516 s to 566 s); setup and hold tables
+10.3-17.3 times each; min_pulse_width tables 3.1-4.5 times each, short of 5 (UNMET.md); all
+434 values within 0.5 ps of the bisection's (largest 0.497 ps).**
+
+| cell | table | points | runs bisection / bracketed | trials per value | time points per run | iterations per time point | CPU per run s | CPU s | CPU ratio | CPU bisection: relaxed / steps s | CPU bracketed: relaxed / steps / settle s | largest difference | beyond agreement |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when D rise_constraint | 7 | 26 / 37 | 10.1 / 5.3 | 678 / 296 | 2.66 / 2.53 | 1.49 / 0.23 | 38.8 / 8.6 | 4.5 | 3.8 / 35.0 | 2.3 / 5.9 / 0.4 | 0.243 | 0 |
+| DFFHQNx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when D fall_constraint | 7 | 26 / 39 | 10.1 / 5.6 | 594 / 286 | 2.66 / 2.55 | 1.27 / 0.25 | 33.0 / 9.7 | 3.4 | 3.5 / 29.6 | 2.5 / 6.8 / 0.4 | 0.200 | 0 |
+| DFFHQNx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when !D rise_constraint | 7 | 26 / 40 | 10.1 / 5.9 | 660 / 285 | 2.65 / 2.52 | 1.40 / 0.24 | 36.5 / 9.7 | 3.8 | 3.8 / 32.6 | 2.3 / 6.9 / 0.4 | 0.091 | 0 |
+| DFFHQNx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when !D fall_constraint | 7 | 26 / 37 | 10.1 / 5.3 | 592 / 290 | 2.64 / 2.52 | 1.14 / 0.25 | 29.5 / 9.2 | 3.2 | 3.2 / 26.4 | 2.5 / 6.3 / 0.4 | 0.319 | 0 |
+| DFFHQNx1_ASAP7_75t_R | D <- CLK hold_rising rise_constraint | 49 | 44 / 269 | 17.9 / 5.5 | 866 / 344 | 2.70 / 2.46 | 27.97 / 0.27 | 1230.8 / 72.8 | 16.9 | 56.1 / 1174.6 | 16.2 / 56.2 / 0.4 | 0.457 | 0 |
+| DFFHQNx1_ASAP7_75t_R | D <- CLK hold_rising fall_constraint | 49 | 44 / 309 | 17.9 / 6.3 | 922 / 355 | 2.71 / 2.43 | 31.02 / 0.26 | 1364.9 / 78.9 | 17.3 | 58.0 / 1306.9 | 14.9 / 63.6 / 0.4 | 0.497 | 0 |
+| DFFHQNx1_ASAP7_75t_R | D <- CLK setup_rising rise_constraint | 49 | 44 / 293 | 17.9 / 6.0 | 817 / 349 | 2.69 / 2.48 | 26.48 / 0.25 | 1165.2 / 73.3 | 15.9 | 56.9 / 1108.4 | 15.3 / 57.7 / 0.3 | 0.322 | 0 |
+| DFFHQNx1_ASAP7_75t_R | D <- CLK setup_rising fall_constraint | 49 | 44 / 276 | 17.9 / 5.6 | 795 / 362 | 2.69 / 2.46 | 26.62 / 0.27 | 1171.4 / 75.3 | 15.6 | 56.3 / 1115.1 | 15.9 / 59.0 / 0.4 | 0.205 | 0 |
+| DHLx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when D rise_constraint | 7 | 26 / 36 | 10.1 / 5.1 | 587 / 285 | 2.60 / 2.52 | 0.75 / 0.16 | 19.5 / 5.8 | 3.4 | 2.2 / 17.3 | 1.6 / 3.9 / 0.2 | 0.353 | 0 |
+| DHLx1_ASAP7_75t_R | CLK <- CLK min_pulse_width when !D rise_constraint | 7 | 26 / 46 | 10.1 / 6.6 | 576 / 268 | 2.59 / 2.51 | 0.79 / 0.15 | 20.6 / 6.7 | 3.1 | 2.1 / 18.4 | 1.6 / 4.9 / 0.2 | 0.276 | 0 |
+| DHLx1_ASAP7_75t_R | D <- CLK hold_falling rise_constraint | 49 | 44 / 341 | 17.9 / 7.0 | 590 / 307 | 2.66 / 2.49 | 12.88 / 0.16 | 566.5 / 54.8 | 10.3 | 24.8 / 541.7 | 10.3 / 44.4 / 0.1 | 0.425 | 0 |
+| DHLx1_ASAP7_75t_R | D <- CLK hold_falling fall_constraint | 49 | 44 / 264 | 17.9 / 5.4 | 622 / 315 | 2.65 / 2.48 | 13.75 / 0.17 | 605.0 / 45.3 | 13.4 | 27.6 / 577.3 | 11.0 / 34.2 / 0.1 | 0.374 | 0 |
+| DHLx1_ASAP7_75t_R | D <- CLK setup_falling rise_constraint | 49 | 44 / 328 | 17.9 / 6.7 | 608 / 337 | 2.63 / 2.43 | 13.35 / 0.17 | 587.5 / 56.0 | 10.5 | 25.6 / 561.9 | 11.1 / 44.7 / 0.1 | 0.327 | 0 |
+| DHLx1_ASAP7_75t_R | D <- CLK setup_falling fall_constraint | 49 | 44 / 350 | 17.9 / 7.1 | 647 / 333 | 2.63 / 2.46 | 14.71 / 0.17 | 647.1 / 59.8 | 10.8 | 25.1 / 622.1 | 10.4 / 49.3 / 0.1 | 0.338 | 0 |
+
+| table kind | values | runs bisection / bracketed | trials per value | time points | CPU s | CPU ratio (least table ratio) | largest difference | beyond agreement |
+|---|---|---|---|---|---|---|---|---|
+| all | 434 | 508 / 2665 | 17.1 / 6.1 | 354003 / 886250 | 7516 / 566 | 13.3 (3.1) | 0.497 | 0 |
+| hold | 196 | 176 / 1183 | 17.9 / 6.0 | 131997 / 390223 | 3767 / 252 | 15.0 (10.3) | 0.497 | 0 |
+| min_pulse_width | 42 | 156 / 235 | 10.1 / 5.6 | 95825 / 66836 | 178 / 50 | 3.6 (3.1) | 0.353 | 0 |
+| setup | 196 | 176 / 1247 | 17.9 / 6.4 | 126181 / 429191 | 3571 / 264 | 13.5 (10.5) | 0.338 | 0 |
+
+Columns are bisection / bracketing. "trials" counts cell instances (one per trial of a trial
+deck, one per settle and check deck).
+
+### Where the bisection's CPU went (the profile)
+
+Per table: 44 ngspice runs for a 7 x 7 table (one deck per group of points with the same
+longest transition and step: a relaxed deck, then steps of three trials per point plus, in the
+first, the tight end), 26 for a pulse width; 17.9 trials per value (10.1 for pulse widths,
+where 3 of 7 points sit at the narrowest pulse after one step); 590-922 time points per run;
+2.6-2.7 Newton iterations per time point; 0.75-31 s of CPU per run. Of its CPU, 95 % went to
+the search steps and 5 % to the relaxed trials. Against the bracketing search, for the 7 x 7
+tables the CPU came apart as (DFFHQNx1 / DHLx1):
+
+| factor | bisection | bracketing | ratio |
+|---|---|---|---|
+| trials per value | 17.9 | 5.5-6.3 / 5.4-7.1 | about 3 |
+| time points per trial | 992 / 753 | 354 / 325 | 2.8 / 2.3 |
+| CPU per trial and time point | 1.42 / 0.91 ms | 0.74 / 0.52 ms | 1.9 / 1.8 |
+
+- **Trials**: the bisection cut a range of 200-1 000 ps in four per step, from both ends,
+  to 0.5 ps: a relaxed trial, four trials, then three per step for 4-5 steps.
+- **Time points per trial**: every trial replayed the power-up and the start state's switching
+  sequence (about 350 ps of the DFFHQNx1 setup deck's first 975 ps), and ran as long as the
+  slowest trial of its deck (the latest event, the widest window).
+- **Per trial and time point**: a deck of about 20 instances cost 1.8-1.9 times as much per
+  instance and time point as a deck of one (2.70 against 2.46 Newton iterations per point, the
+  rest in the larger matrix). The process start is 0.02-0.03 s of CPU, nothing against a 12-31 s
+  bisection deck; it is about a tenth of a bracketing deck (0.15-0.27 s).
+
+### The levers, measured
+
+- **Fewer trials** (taken): src/timing/constraint/bracket.rs. Points run in waves of equal
+  index sum; each is predicted from its measured neighbours (x(i-1,j) + x(i,j-1) - x(i-1,j-1)
+  inside the table, the line through the two previous points on an edge); every judged trial
+  gives a margin (how far its worst output check lies from the threshold, in V), which near the
+  boundary moves almost linearly with the offset (DHLx1 setup_falling: 0.035-0.05 V/ps), so one
+  trial just on the passing side of the prediction and the neighbours' slope of the margin put
+  the boundary, and a second trial just past it closes the interval; where the margin is a
+  cliff or a plateau, or no prediction exists, the interval is halved a trial at a time. 5.5-7.1
+  trials per value with the relaxed trial, 6.1 on average. The same criterion, range and
+  passing end; the interval is closed to 0.25 ps (half the bisection's resolution: at 0.5 ps
+  two values lay 0.502 and 0.532 ps from the bisection's).
+- **Shorter transients** (taken): src/timing/constraint/settle.rs. The start state's sequence
+  is played once per table in a deck of its own; every trial starts from the node voltages it
+  left (`.ic` on the cell's own nodes, without `uic`: ngspice solves the operating point with
+  those held, the devices' internal nodes with them) and begins its events at once: 2.3-2.8
+  times fewer time points per trial with its own time line. Not taken: the DC operating point
+  seeded with those voltages (`.nodeset`). Some nodes have not settled a step after the
+  sequence (an off stack's inner node pushed to -0.088 V by a clock edge, 0.033 V at DC, and a
+  node at 0.47 V that sits at 0.60 V at DC), and DHLx1's hold_falling boundaries moved by up to
+  1.1 ps from the DC start. From the `.ic` start the bracketing search's 210 DHLx1 values
+  came out as from a replayed sequence (median difference 0.0003 ps; the largest 0.32 ps, where
+  a trial near the boundary fell the other way and the search closed another interval; measured
+  before the step fix below).
+- **The time-step schedule** (not taken for speed, measured): the OSDI model gives ngspice no
+  truncation error, so the maximum step is what sets a trial's accuracy, and steps grow to it
+  wherever nothing else limits them. A DFFHQNx1 trial (975 ps) took 522 points with a 2 ps
+  maximum step; a breakpoint schedule with 2 ps only in the measured window and up to 20-50 ps
+  elsewhere took 1 240-2 254 points (each breakpoint cuts the next step to a tenth) and more
+  CPU; a 5 ps step moved its delay by 0.29 ps. What was taken instead is an accuracy fix:
+  `.options chgtol=1e-18`, so that the extracted capacitors' charges control the step (at the
+  default 1e-14 C they never do); a DHLx1 setup trial's output at its due time came within 0.45
+  mV of the converged value instead of 7.7 mV, at 7 % more time points, and the two methods,
+  which disagreed at 11 of 434 values by up to 1.15 ps before, agree everywhere.
+- **Measurement fixes** (taken, both methods): each output window is read at its ends as well
+  as at its time points (ngspice's `max` and `min` take no value at a window's ends), and every
+  trial keeps its own time line. The committed hot-corner sample was regenerated with the
+  bisection: reports/sample-changes-issue18.md lists every value that moved.
+
+### A complete library of the 7 cells at one flavour and corner
+
+`jleak timing --cell all --flavour R --corner SS --temp 150 --netlist extracted --constraints`
+(bracketing search), cold (an empty private cache), 8 threads, nothing else running: all seven
+cells written, every delay, transition and constraint table at every point (102 timing groups:
+setup/hold, recovery/removal, non_seq, min_pulse_width, ICGx1's clock-gating checks), leakage
+and pin capacitance; 20 788 ngspice runs, none failed. **Measured: 24 min wall on 8 cores**,
+10 146 s of ngspice CPU. **On 2 cores: about 85 min, computed** (the CPU over 2; the longest
+single run took 59 s). Every cell is measured; none is computed.
+
+| cell | runs | leakage s | pin cap s | delay s | constraint s | all s |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 1 317 | 3 | 4 | 186 | 316 | 508 |
+| DFFLQNx1 | 1 368 | 3 | 3 | 188 | 329 | 523 |
+| SDFHx2 | 7 014 | 28 | 57 | 357 | 2 624 | 3 065 |
+| DFFASRHQNx1 | 5 465 | 15 | 59 | 2 246 | 1 996 | 4 315 |
+| DHLx1 | 1 396 | 1 | 2 | 159 | 202 | 365 |
+| DLLx2 | 1 581 | 1 | 2 | 190 | 259 | 452 |
+| ICGx1 | 2 647 | 5 | 14 | 208 | 690 | 918 |
+| all | 20 788 | 56 | 140 | 3 534 | 6 415 | 10 146 |
+
+The constraint tables are now 63 % of the CPU and the delay tables 35 %. By the bisection the
+same constraint tables would take about 13 times their CPU (the ratio measured above on the two
+cells), about 85 000 s, computed: 3 h on 8 cores instead of 24 min. All 18 sign-off
+libraries (7 cells x R/L/SL x SS/FF at -40, 125, 150 C) at this cost per library would take
+about 51 CPU-hours, 6.3 h on 8 cores (computed from SS 150 C alone: the other corners'
+costs are not measured, and -40 C adds failing operating-point ladders to the leakage).
+
+### Why the pulse widths gain less
+
+A 7-point pulse-width table has 7 relaxed trials (one per transition: its reference delays),
+a first point with no neighbour (8-10 halvings of a 100 ps range), and three points at the
+narrowest pulse that the bisection already closed in one step. DFFHQNx1 CLK min_pulse_width
+when D fall_constraint: 9.7 s, of which 2.5 s relaxed, 6.8 s search (2.0 s of it the first
+point), 0.4 s settle; the bisection's 33.0 s. Sharing relaxed trials between points would
+change the criterion's reference delays; a prediction for the first point from another table
+of the pin would be worth a halving or two at most (DFFHQNx1's four tables start at 32.7, 39.8,
+43.0 and 56.0 ps).
+
 ## CI on two cores (issue 16)
 
 `.ci/run` from a fresh clone at commit 680ba4e (this issue's spec and UNMET work), cold
@@ -104,11 +251,8 @@ timing library costs.
 | constraint tables, diagonal, DFFASRHQNx1 R TT CDL | 906 | 25 min (1 thread) |
 
 A constraint table at every point costs about seven times its diagonal, and the extracted
-netlists several times the CDL, so complete constraint tables for all seven cells at one
-flavour and corner are hours of CPU. The constraint decks run a fixed 2 ps maximum step over
-the whole trial (decks/timing_constraint.sp), where the delay decks use a breakpoint schedule
-with steps up to 50 ps away from the edges; that schedule is the next lever there (not tried:
-it needs its own proof that the boundaries stay within the bisection's 0.5 ps).
+netlists several times the CDL. These figures are the bisection's; the bracketing search
+(issue 18, above) takes 10-17 times less CPU for a setup or hold table.
 
 ## Cold cost before and after the speed work (issue 8, second round)
 

@@ -98,12 +98,18 @@ ICGx1's whole tables at R TT 25, FF 0, SS 100 C and L FF 125 C, and `make test`:
 | `validate_pin_cap.sp`, `validate_path.sp` | 4, 1 | 10 034, 4 336 | 50 000, 50 000 | 5x, 11.5x |
 | operating points, device and solver sweeps (`cell_op`, `cell_probe`, `inverter_op`, `validate_leakage_op`, `stack_op`, `device_sweep`, `solver_*`) | 493 | one point per analysis; `itl1` 5 000 where the decks always had it (fA tolerances), ngspice's default 100 elsewhere | 1 000 | - |
 
+After issue 18 (the extracted capacitors controlling the step, every trial on its own time
+line, the bracketing search's one- and two-trial decks, the settle and check decks): 3 681
+constraint decks of DFFHQNx1 and DHLx1 at R SS 150 C (`make bench-constraints` and the
+regenerated hot-corner sample), none failed, the largest 1 518 time points (a bisection deck of
+DFFHQNx1's hold_rising at 320 ps), 13x under the limit, and at most 125 s of CPU.
+
 `itl2` (50) and `itl4` (10) are ngspice's defaults, written into every deck. A trapezoidal delay
 run that crawls (SDFHx2 at TT 25 C took 600 s of CPU before) now stops at its 20 000th point and
 gear is tried: which rung wrote a table is a property of the deck, not of the machine.
 
 **The hang-breaker** (`limits::HANG`, 3 hours of wall time) is no limit of the simulation: the
-longest successful run measured took 99 s of CPU (a constraint deck, on a loaded machine), and a
+longest successful run measured took 125 s of CPU (a bisection constraint deck, on a loaded machine), and a
 count-limited run's worst case is of the order of its count times the largest cost per point
 measured (20 000 points at about 20 ms: 400 s). A stop there is a failure of kind `Hang` that
 names the deck (cell, corner, scenario), is never cached and ends every ladder. A lock on a deck

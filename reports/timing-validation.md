@@ -122,11 +122,14 @@ The first sample had three values beyond 5 % at grid points, all falling outputs
 ## A hot-corner library with constraint arcs, and its constraint tables off the grid
 
 `tests/cases/timing_hot_sample.lib` (also `liberty/jleak_SEQ_RVT_SS_150C_timing.lib`):
-`jleak timing --cell DFFHQNx1,DHLx1 --flavour R --corner SS --temp 150 --netlist extracted
---constraints`, written in session 5: every delay, transition, setup, hold and min_pulse_width
-table of the two cells at every point of the kit's templates, measured at SS 150 C (0.63 V), a
-corner the kit ships nothing for. 553 ngspice processes, 75 min of wall time with two worker
-threads on a loaded machine. OpenSTA reads it with no warning.
+`make hot-sample` (`jleak timing --cell DFFHQNx1,DHLx1 --flavour R --corner SS --temp 150
+--netlist extracted --constraints --search bisection`), regenerated for issue 18: every delay,
+transition, setup, hold and min_pulse_width table of the two cells at every point of the kit's
+templates, measured at SS 150 C (0.63 V), a corner the kit ships nothing for; the constraints by
+the bisection, the reference the bracketing search is checked against
+(`tests/timing_constraint_bracketed.rs`). 557 ngspice processes, 31 min of wall time with four
+worker threads beside another four-thread job. OpenSTA reads it with no warning. What changed
+from the session-5 sample: reports/sample-changes-issue18.md.
 
 **Delay arcs off the grid** (`--timing --points 12`): 144 values, worst **+1.19 %** (DHLx1
 Q <- D cell_rise at 226.3 ps, 1.018 fF), no sense wrong, no simulator failure (the same values
@@ -134,28 +137,34 @@ as the delay-only sample above: the decks are the same).
 
 **Constraint tables off the grid** (`jleak validate LIB --corner SS --temp 150 --constraints
 --points 2`, src/timing/constraint/offgrid.rs): each constraint table measured directly (arcs
-without `when` that are the worst of their `when` arcs are checked through those) is run again
-by bisection at the geometric midpoints of its first and last index intervals (constrained and
-related transition 7.07 ps and 226.3 ps), and compared with the library's bilinear
-interpolation there; error scaled as in the kit comparison, by max(|value|, the library's own
-clock-to-output delay). This re-runs the characteriser's own trials, so it checks what the
-tables carry between their points, not the pass/fail criterion (the kit comparison does that).
+without `when` that are the worst of their `when` arcs are checked through those) is searched
+again (the characteriser's own bracketing search) at the geometric midpoints of its first and
+last index intervals (constrained and related transition 7.07 ps and 226.3 ps), and compared with
+the library's bilinear interpolation there; error scaled as in the kit comparison, by
+max(|value|, the library's own clock-to-output delay). This re-runs the characteriser's own
+trials, so it checks what the tables carry between their points, not the pass/fail criterion
+(the kit comparison does that). On the regenerated sample (issue 18):
 
 | cell | table | worst error |
 |---|---|---|
-| DFFHQNx1 | setup_rising rise / fall | +1.01 % / +0.10 % |
-| DFFHQNx1 | hold_rising rise / fall | +0.38 % / +0.79 % |
-| DFFHQNx1 | min_pulse_width (when D, !D; rise, fall) | +0.76 % |
-| DHLx1 | setup_falling rise / fall | -0.63 % / **-1.42 %** (226.3 ps: 29.16 ps measured, 30.61 ps in the table) |
-| DHLx1 | hold_falling rise / fall | +0.64 % / +0.10 % |
-| DHLx1 | min_pulse_width (when D, !D) | -0.30 % |
+| DFFHQNx1 | setup_rising rise / fall | -0.50 % / -0.41 % |
+| DFFHQNx1 | hold_rising rise / fall | +0.28 % / **+0.91 %** (226.3 ps: 64.45 ps measured, 63.32 ps in the table) |
+| DFFHQNx1 | min_pulse_width (when D, !D; rise, fall) | -0.46 % |
+| DHLx1 | setup_falling rise / fall | -0.79 % / -0.76 % |
+| DHLx1 | hold_falling rise / fall | +0.56 % / +0.06 % |
+| DHLx1 | min_pulse_width (when D, !D) | -0.41 % |
 
-28 values, worst -1.42 %, none beyond 5 %; 146 ngspice processes, 148 s. At 226.3 ps both the
+28 values, worst +0.91 %, none beyond 5 %; 343 ngspice processes, 39 s on three threads (the
+session-5 sample by the bisection: worst -1.42 %, 146 processes, 148 s). The same check on the
+library of all seven cells written for issue 18's cost measurement (R SS 150 C, bracketing
+search, not committed): 182 values, worst -1.81 % (ICGx1), none beyond 5 %; per cell, worst
+DFFHQNx1 +1.01 %, DFFLQNx1 +1.17 %, SDFHx2 +0.78 %, DFFASRHQNx1 +0.93 %, DHLx1 -0.88 %,
+DLLx2 -1.17 %, ICGx1 -1.81 %; 2 300 ngspice processes, 106 s on 8 threads. At 226.3 ps both the
 measured and the written min_pulse_width sit on the pulse-shape floor (width = transition), so
 those four points test the floor rule only. `tests/timing_constraint_offgrid.rs` runs DHLx1's
 six tables at the first midpoint in CI, and plants a fault: DHLx1's setup_falling
-fall_constraint doubled is caught at -35.4 % on that table and nowhere else (its
-rise_constraint, about -1 ps, doubled stays within 5 % of the clock delay and would not be).
+fall_constraint doubled is caught on that table and nowhere else (its rise_constraint, about
+-1 ps, doubled stays within 5 % of the clock delay and would not be).
 
 ## Whole path (`sta/path_design.v`, `jleak validate LIB --path`)
 
