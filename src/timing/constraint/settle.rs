@@ -129,42 +129,30 @@ pub fn settle(bench: &Bench, probe: &Probe, label: &str) -> Result<std::result::
         })
     };
 
-    let (names, measures) = reads(at);
-    let what = format!("{label}, start state settled by its sequence");
-    let (out, deck) = bench.run_parts(&what, |tmax| Parts {
-        what: what.clone(),
-        settled: false,
-        sources: sources.clone(),
-        instances: vec![instance.clone()],
-        loads: loads.clone(),
-        initial: Vec::new(),
-        // a step on, so that the reading time lies inside the run
-        tstop: at + tmax,
-        tmax,
-        measures: measures.clone(),
-        names: names.clone(),
-    })?;
-    let seed = read(&out, &deck)?;
-
+    // one instance from `initial` (none: from 0 V through the sequence), read at `when`, a step
+    // before its end so that the reading time lies inside the run
+    let run = |what: String, settled: bool, sources: &[String], initial: Vec<String>, when: f64| -> Result<(Seed, String)> {
+        let (names, measures) = reads(when);
+        let (out, deck) = bench.run_parts(&what, |tmax| Parts {
+            what: what.clone(),
+            settled,
+            sources: sources.to_vec(),
+            instances: vec![instance.clone()],
+            loads: loads.clone(),
+            initial: initial.clone(),
+            tstop: when + tmax,
+            tmax,
+            measures: measures.clone(),
+            names: names.clone(),
+        })?;
+        Ok((read(&out, &deck)?, deck.describe()))
+    };
+    let (seed, _) = run(format!("{label}, start state settled by its sequence"), false, &sources, Vec::new(), at)?;
     // that state as the initial conditions, inputs at their start levels, for a while
     let last = &seq[seq.len() - 1];
     let dc: Vec<String> = inputs.iter().enumerate().map(|(i, _)| format!("V_{i} n_{i} 0 {}", num(if last[i] { bench.vdd } else { 0.0 }))).collect();
-    let (names, measures) = reads(CHECK_SPAN);
-    let what = format!("{label}, settled start state checked");
-    let (out, check) = bench.run_parts(&what, |tmax| Parts {
-        what: what.clone(),
-        settled: true,
-        sources: dc.clone(),
-        instances: vec![instance.clone()],
-        loads: loads.clone(),
-        initial: seed.initial_conditions(0),
-        tstop: CHECK_SPAN + tmax,
-        tmax,
-        measures: measures.clone(),
-        names: names.clone(),
-    })?;
-    let then = read(&out, &check)?;
-    Ok(judge(&seed, &then, &probe.start_outputs, bench.vdd).map(|()| seed).map_err(|why| format!("{}: {why}", check.describe())))
+    let (then, check) = run(format!("{label}, settled start state checked"), true, &dc, seed.initial_conditions(0), CHECK_SPAN)?;
+    Ok(judge(&seed, &then, &probe.start_outputs, bench.vdd).map(|()| seed).map_err(|why| format!("{check}: {why}")))
 }
 
 /// Whether the state `then`, some time after a start from `seed`, still holds the state the
