@@ -305,8 +305,9 @@ fn sources(dir: &Path, ext: &str) -> Vec<(PathBuf, String)> {
 
 /// Numerical tolerances of the solvers and of exact equalities: not product bounds, so not in
 /// the spec.
-const NUMERICAL: [(&str, &str); 4] = [
+const NUMERICAL: [(&str, &str); 5] = [
     ("NEWTON_TOL", "the own MNA solver's Newton step convergence"),
+    ("CHGTOL", "ngspice's charge tolerance in the constraint decks' truncation-error control (a simulator setting, not a gate)"),
     ("REL_KCL_TOL", "the stack solver's KCL convergence"),
     ("MIX_TOL", "the component split's least-squares residual"),
     ("REL_TOL", "OpenSTA's report_power against the sum of the states: an equality to print precision"),
