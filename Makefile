@@ -184,7 +184,7 @@ bench: build
 # The constraint tables (setup, hold, min_pulse_width) of DFFHQNx1 and DHLx1 in R at SS 150 C,
 # extracted netlists, by the bisection and by the bracketing search side by side, each table
 # on an empty cache of its own: ngspice runs, time points, CPU, their ratio and the values'
-# agreement (reports/performance.md; about 15 min on 8 cores).
+# agreement (reports/performance.md; about 22 min on 8 cores).
 bench-constraints: build
 	RAYON_NUM_THREADS=$(BENCH_THREADS) $(JLEAK) bench --constraints --cell DFFHQNx1,DHLx1 --flavour R --pvt SS_150C --report out/bench-constraints.md
 

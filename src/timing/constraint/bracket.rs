@@ -1,10 +1,11 @@
 //! The bracketing search: each table point's pass/fail boundary found from its already
-//! measured neighbours, one or two trials a step.
+//! measured neighbours, one trial a step.
 //!
-//! The trials, their pass criterion (src/timing/constraint/deck.rs), the search range (from the
-//! relaxed separation to the reverse order, or to the narrowest pulse) and the resolution
-//! ([`RESOLUTION`]) are those of the bisection; the passing end of the last interval is
-//! reported. What changes is where the trials are put:
+//! The trials, their pass criterion (src/timing/constraint/deck.rs) and the search range (from
+//! the relaxed separation to the reverse order, or to the narrowest pulse) are those of the
+//! bisection, and so is what is reported, the passing end of the last interval; that interval
+//! is closed to [`CLOSE`], half the bisection's resolution. What changes is where the trials
+//! are put:
 //! - **Order.** Points run in waves of equal index sum `i + j` (index_1 point `i`, index_2 point
 //!   `j`), the points of a wave in parallel; the first point has no neighbour.
 //! - **Prediction.** A point whose three neighbours `(i-1, j)`, `(i, j-1)`, `(i-1, j-1)` are
@@ -18,17 +19,15 @@
 //!   almost linearly with the offset; past it an output soon stops switching at all and the
 //!   margin sits at a rail ([`SATURATED`]); some boundaries are a cliff, the margin jumping from
 //!   a passing value straight to the rail.
-//! - **Steps.** With a prediction and a slope, one trial [`LEAN`] on the passing side of the
-//!   prediction; with a prediction alone, one trial either side of it; without, the
-//!   bisection's first step (three trials splitting the range in four, and its tight end).
-//!   Then, where the margins place the boundary (between unsaturated ends of the interval
-//!   close together, on the line through the two unsaturated passing trials nearest it, or
-//!   from one unsaturated end and the neighbours' slope), two trials [`STRADDLE`] either side
-//!   of it: where they fall either side, the interval is closed. Where nothing places it, or
-//!   a placed step did not halve the interval (a cliff, a plateau), the search widens from
-//!   the trials so far (twice as far each time) or halves a short interval with one trial and
-//!   cuts a long one in four. An interval of at most twice the resolution is closed by one
-//!   trial.
+//! - **Steps.** With a prediction and a slope, the first trial lies [`LEAN`] on the passing side
+//!   of the prediction; with a prediction alone, one trial either side of it; without one, at
+//!   the middle of the range. Then, where the margins place the boundary (between unsaturated
+//!   ends of the interval close together, on the line through the two unsaturated passing
+//!   trials nearest it, or from one unsaturated end and the neighbours' slope), one trial
+//!   [`STRADDLE`] past it where a failure there closes the interval, else as far before it.
+//!   Where nothing places it, or a placed step did not halve the interval (a cliff, a
+//!   plateau), the search widens beyond a missed prediction (twice as far each time) or halves
+//!   the interval. An interval of at most twice [`CLOSE`] is closed by one trial.
 //! - **Start.** Every trial starts from the state the start state's switching sequence left
 //!   (src/timing/constraint/settle.rs) where the cell allows it, else plays the sequence.
 
@@ -37,6 +36,8 @@ use rayon::prelude::*;
 
 use super::deck::{Bench, Outcome, Start, Trial};
 use super::search::{range, relaxed_delays, Boundary, Point, Slews, RESOLUTION};
+use super::settle::settle;
+use super::trial::{Kind, Probe};
 
 /// The bracketing search closes its intervals to half the bisection's resolution. Both report
 /// the passing end of their last interval, so two values of one boundary lie apart by up to
@@ -44,15 +45,11 @@ use super::search::{range, relaxed_delays, Boundary, Point, Slews, RESOLUTION};
 /// differ by a few hundredths of a picosecond: at the bisection's own resolution two of the 434
 /// values of DFFHQNx1 and DHLx1 at R SS 150 C lay 0.502 and 0.532 ps from the bisection's.
 pub const CLOSE: f64 = 0.5 * RESOLUTION;
-use super::settle::settle;
-use super::trial::{Kind, Probe};
-
 /// Half-width of a predicted bracket (s), at least.
 pub const HALF_WIDTH: f64 = 2e-12;
 /// Where a line prediction steps by more than this share of its increment, its half-width grows.
 const LINE_SHARE: f64 = 0.25;
-/// The two trials of a closing step lie this far either side of the interpolated boundary (s):
-/// together the resolution apart.
+/// A trial placed by the margins lies this far past (or before) where they put the boundary.
 pub const STRADDLE: f64 = 0.5 * CLOSE;
 /// A margin beyond this share of the output's swing from the threshold to its nearer rail is
 /// saturated: the output sits at a rail and says nothing of where the boundary is.

@@ -16,7 +16,8 @@
 //! related edge, hold/removal the least time after it (negative: before), with a passing trial;
 //! min_pulse_width the narrowest passing pulse, but never narrower than the pulse whose edges
 //! still complete their lower-to-upper transition (that pulse has no stated transition). The
-//! boundary is found to [`search::RESOLUTION`]; the passing end is reported. Each trial keeps
+//! boundary is found to [`search::RESOLUTION`] (the bracketing search to half that); the
+//! passing end is reported. Each trial keeps
 //! its own time line whatever else its deck holds, and an output's window is read over its
 //! time points and at both its ends (src/timing/constraint/deck.rs), so a trial's verdict
 //! depends on its offset alone.

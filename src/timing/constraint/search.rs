@@ -6,8 +6,9 @@
 //!   bracket predicted from its measured neighbours and closes it where the trials' measured
 //!   margins put the boundary, every trial starting from the settled start state.
 //!
-//! Both use the same trials, pass criterion, search range and resolution, and report the
-//! passing end of the last interval.
+//! Both use the same trials, pass criterion and search range, and report the passing end of
+//! the last interval: the bisection's at most [`RESOLUTION`] wide, the bracketing search's at
+//! most half that.
 
 use anyhow::{bail, Result};
 use rayon::prelude::*;

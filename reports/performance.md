@@ -22,7 +22,7 @@ the changes described under "Profile" (same decks and CPU; the warm times are no
 table of DFFHQNx1 and DHLx1, R, SS 150 C, extracted netlists, at every point (434 values),
 measured by the bisection (the first method, `--search bisection`) and by the bracketing search
 (the default), each table by each method on an empty cache of its own, all 28 jobs side by side
-in one run on 8 threads (32 min wall; load average 8). CPU is the ngspice processes' own (it
+in one run on 8 threads (22 min wall; load average about 8). CPU is the ngspice processes' own (it
 grows with the machine's load, by up to 25 % between runs here, for both methods alike: compare
 within one run). The agreement asked: every value within the bisection's resolution (0.5 ps)
 or 1 % of it, whichever is larger.
