@@ -179,6 +179,10 @@ Slowest binaries: timing_sample 134 s, stack_sample 119 s, sta_liberty 115 s, ti
 101 s, timing_constraint_sample 86 s, validate_faults 85 s. The machine was slower that day:
 stack_sample of the build before issue 17 took 150 s on idle cores (59 s on two cores above).
 
+After issue 18 (the bracketing search, its test against the regenerated hot-corner sample), at
+daf7b90, the same way (`taskset -c 0,1`, `env -i`, empty HOME, cold): **14 min 46 s** wall, 265
+passed, 0 failed; the new `timing_constraint_bracketed` took 71 s. On all 8 cores: 10 min 7 s.
+
 ## The whole product measured, cold and warm (issue 8, third round)
 
 `make bench-product` (`jleak bench --flavour R,L,SL --pvt SS_M40C,SS_125C,SS_150C,FF_M40C,FF_125C,FF_150C,TT_25C,FF_0C,SS_100C
