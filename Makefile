@@ -3,7 +3,7 @@ SHELL := /bin/bash
 # Bulk results go to out/ and the ngspice cache to .cache/ (both ignored by git).
 
 # Rust with an empty HOME (as .ci/run does): rustup looks for its toolchains in $HOME/.rustup;
-# on this kind of machine they live in /root/.rustup (the developers' brief names it), so
+# on this kind of machine they live in /root/.rustup (where it keeps its toolchains), so
 # RUSTUP_HOME points there where it is unset and HOME has no .rustup. Cargo's registry goes to
 # a CARGO_HOME of its own in the work tree (.cargo-home, ignored) where HOME has no .cargo.
 ifeq ($(RUSTUP_HOME)$(wildcard $(HOME)/.rustup),)

@@ -9,6 +9,8 @@
 //! the value. The blocks sit at all four corners of the tables, the last intervals included.
 //! A copy of the sample with one table doubled is disagreed with on that table only.
 
+mod faults;
+
 use std::path::PathBuf;
 
 use jleak::cell::catalogue::{catalogue, CellInfo};
@@ -21,7 +23,7 @@ use jleak::timing::constraint::deck::Bench;
 use jleak::timing::constraint::search::{Method, RESOLUTION};
 use jleak::timing::constraint::{measure_table, KitTiming, NetlistKind};
 use jleak::timing::{kit_arcs, TimingArc};
-use jleak::validate::timing::faults::scale_table;
+use faults::timing::scale_table;
 
 const PVT: Pvt = Pvt { corner: Corner::SS, temp: 150.0 };
 

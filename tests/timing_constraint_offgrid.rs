@@ -6,6 +6,8 @@
 //! between their index values (the characteriser's own search), agree with the library's
 //! interpolation within 5 %; a constraint table scaled by 2 is caught on that arc.
 
+mod faults;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -15,7 +17,7 @@ use jleak::spice::Cache;
 use jleak::timing::constraint::offgrid::{check_library, summary, TOL};
 use jleak::timing::constraint::NetlistKind;
 use jleak::timing::kit_arcs;
-use jleak::validate::timing::faults::scale_table;
+use faults::timing::scale_table;
 
 const LATCH: &str = "DHLx1_ASAP7_75t_R";
 const PVT: Pvt = Pvt { corner: Corner::SS, temp: 150.0 };

@@ -9,6 +9,8 @@
 //! written by `make timing-sample`; its corner and temperature are read from its header.
 //! Needs ngspice, sta, yosys and the kit.
 
+mod faults;
+
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -19,9 +21,9 @@ use jleak::kit::{corner_vdd, Corner, Flavour, Kit};
 use jleak::liberty::{parse_group_tree, read_liberty};
 use jleak::spice::Cache;
 use jleak::timing::{kit_arcs, TimingArc};
-use jleak::validate::faults::double_length;
+use faults::leakage::double_length;
 use jleak::validate::path::{compare, design_sdc, PATH_TOL};
-use jleak::validate::timing::faults::{flipped, output_drivers, scale_table, set_sense, swap_rise_fall};
+use faults::timing::{flipped, output_drivers, scale_table, set_sense, swap_rise_fall};
 use jleak::validate::timing::{validate_timing, TimingCheck, TimingOptions, TimingValidation, TIMING_TOL};
 use jleak::validate::Setup;
 

@@ -3,6 +3,8 @@
 //! exactly the right cell and states, not as a simulator failure. Each test first checks that
 //! the unfaulted library passes, so every check can both fail and pass.
 
+mod faults;
+
 mod validate_common;
 
 use std::collections::BTreeSet;
@@ -13,7 +15,7 @@ use jleak::cell::catalogue::cell_info;
 use jleak::cell::library::{write_cell_liberty, KitLibrary};
 use jleak::kit::{Corner, Flavour};
 use jleak::liberty::read_liberty;
-use jleak::validate::faults::{double_length, extreme_pair, length_sensitivities, parallel_devices, rebind_models, swap_whens, unit_times_1000};
+use faults::leakage::{double_length, extreme_pair, length_sensitivities, parallel_devices, rebind_models, swap_whens, unit_times_1000};
 use jleak::validate::{Quantity, Validation, LEAKAGE_TOL};
 use validate_common::{cache, cell, kit, sample, validate, PVT};
 

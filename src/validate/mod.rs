@@ -10,7 +10,6 @@
 //! an ngspice run that fails, does not converge or does not hold the state is a
 //! [`SimulatorFailure`], a separate class.
 
-pub mod faults;
 pub mod leakage;
 pub mod path;
 pub mod pin_cap;

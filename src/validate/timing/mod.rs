@@ -23,7 +23,6 @@
 //! min_pulse_width) are not replayed here.
 
 pub mod deck;
-pub mod faults;
 pub mod stimulus;
 
 use std::fmt;

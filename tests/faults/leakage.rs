@@ -1,16 +1,18 @@
-//! Planted faults: edits of a written library or of the netlist it is written from, each of
-//! which the validator must catch as values out of tolerance on the right cell and states.
+//! Planted leakage faults for the tests: edits of a copy of a written library or of the netlist
+//! it is written from, each of which the validator must catch as values out of tolerance on the
+//! right cell and states. Test code only: the product holds no fault.
+#![allow(dead_code)]
 
 use anyhow::{bail, Context, Result};
 
 use rayon::prelude::*;
 
-use crate::cell::catalogue::CellInfo;
-use crate::cell::leakage::{state_leakage, LeakageJob};
-use crate::kit::{Corner, Flavour, Kit};
-use crate::spice::Cache;
-use crate::liberty::{parse_group_tree, write_group, AttributeValue, Group, Library, Value};
-use crate::netlist::Device;
+use jleak::cell::catalogue::CellInfo;
+use jleak::cell::leakage::{state_leakage, LeakageJob};
+use jleak::kit::{Corner, Flavour, Kit};
+use jleak::spice::Cache;
+use jleak::liberty::{parse_group_tree, write_group, AttributeValue, Group, Library, Value};
+use jleak::netlist::Device;
 
 fn cell_group<'a>(tree: &'a mut Group, cell: &str) -> Result<&'a mut Group> {
     tree.groups
@@ -191,47 +193,4 @@ pub fn length_sensitivities(kit: &Kit, cache: &Cache, cell: &CellInfo, corner: C
         .collect::<Result<Vec<_>>>()?;
     out.sort_by(|a, b| b.largest_change().total_cmp(&a.largest_change()));
     Ok(out)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    const LIB: &str = "library (x) {\n  leakage_power_unit : \"1pW\";\n  cell (A) {\n    leakage_power () {\n      when : \"(!D)\";\n      value : 2;\n    }\n    leakage_power () {\n      when : \"(D)\";\n      value : 5;\n    }\n  }\n}\n";
-
-    #[test]
-    fn whens_swap_and_unit_grows() {
-        let s = swap_whens(LIB, "t", "A", "(!D)", "(D)").unwrap();
-        let lib = crate::liberty::parse_liberty(&s, "t").unwrap();
-        let c = lib.cell("A").unwrap();
-        assert_eq!((c.leakage_power[0].when.as_deref(), c.leakage_power[0].value), (Some("(D)"), 2.0));
-        assert!(swap_whens(LIB, "t", "A", "(!D)", "(E)").is_err());
-        let u = unit_times_1000(LIB, "t").unwrap();
-        assert_eq!(crate::liberty::parse_liberty(&u, "t").unwrap().header.leakage_power_unit.unwrap().watts, 1e-9);
-        let pair = extreme_pair(&crate::liberty::parse_liberty(LIB, "t").unwrap(), "A").unwrap();
-        assert_eq!(pair, (("(D)".to_string(), 5.0), ("(!D)".to_string(), 2.0)));
-    }
-
-    #[test]
-    fn netlist_edits_touch_one_cell_only() {
-        let cdl = ".SUBCKT B_ASAP7_75t_R A Y VDD VSS\nMM1 Y A VSS VSS nmos_rvt w=27n l=20n nfin=1\n.ENDS\n.SUBCKT A_ASAP7_75t_R A Y VDD VSS\nMM1 Y A VSS VSS nmos_rvt w=27n l=20n nfin=1\nMM2 Y A VDD VDD pmos_rvt w=27n l=20n nfin=1\n.ENDS\n";
-        let dev = Device {
-            name: "MM1".into(),
-            drain: "Y".into(),
-            gate: "A".into(),
-            source: "VSS".into(),
-            bulk: "VSS".into(),
-            model: "nmos_rvt".into(),
-            l: 20e-9,
-            nfin: 1,
-            w: None,
-        };
-        let n = crate::netlist::parse_cdl(&double_length(cdl, "A_ASAP7_75t_R", &dev).unwrap(), "t").unwrap();
-        assert_eq!(n.get("A_ASAP7_75t_R").unwrap().devices[0].l, 40e-9);
-        assert_eq!(n.get("B_ASAP7_75t_R").unwrap().devices[0].l, 20e-9);
-        let s = crate::netlist::parse_cdl(&rebind_models(cdl, "A_ASAP7_75t_R", Flavour::R, Flavour::SL).unwrap(), "t").unwrap();
-        let models: Vec<&str> = s.get("A_ASAP7_75t_R").unwrap().devices.iter().map(|d| d.model.as_str()).collect();
-        assert_eq!(models, ["nmos_slvt", "pmos_slvt"]);
-        assert_eq!(s.get("B_ASAP7_75t_R").unwrap().devices[0].model, "nmos_rvt");
-    }
 }

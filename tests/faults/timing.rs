@@ -1,13 +1,14 @@
-//! Planted timing faults: edits of a written library (one arc's tables or sense) or of the
-//! extracted netlist the timing is replayed on, each of which the timing validator must catch
-//! as values out of tolerance on the right arc. The netlist edit itself
-//! ([`double_length`](crate::validate::faults::double_length)) is shared with the leakage faults.
+//! Planted timing faults for the tests: edits of a copy of a written library (one arc's tables
+//! or sense) or of the extracted netlist the timing is replayed on, each of which the timing
+//! validator must catch as values out of tolerance on the right arc. The netlist edit itself
+//! ([`double_length`](super::leakage::double_length)) is shared with the leakage faults.
+#![allow(dead_code)]
 
 use anyhow::{bail, Context, Result};
 
-use crate::liberty::{parse_group_tree, write_group, AttributeValue, Group, Value};
-use crate::netlist::{Device, Netlist};
-use crate::timing::{Table, TimingArc};
+use jleak::liberty::{parse_group_tree, write_group, AttributeValue, Group, Value};
+use jleak::netlist::{Device, Netlist};
+use jleak::timing::{Table, TimingArc};
 
 fn text(g: &Group, name: &str) -> Option<String> {
     g.simple(name).map(|(v, _)| v.text.clone())
@@ -118,40 +119,4 @@ pub fn output_drivers(netlist: &Netlist, cell: &str, pin: &str, nmos: bool) -> R
         bail!("cell {cell}: no {} device on the net of {pin}", if nmos { "nmos" } else { "pmos" });
     }
     Ok(out)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::timing::kit_arcs;
-
-    const LIB: &str = "library (x) {\n  cell (A) {\n    pin (Q) {\n      timing () {\n        related_pin : \"D\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (t) {\n          index_1 (\"1, 2\");\n          values (\"1, 2\");\n        }\n        cell_fall (t) {\n          index_1 (\"1, 2\");\n          values (\"3, 4\");\n        }\n      }\n    }\n  }\n}\n";
-
-    fn arc(text: &str) -> TimingArc {
-        kit_arcs(&parse_group_tree(text, "t").unwrap().groups[0]).unwrap().remove(0)
-    }
-
-    #[test]
-    fn arc_edits() {
-        let a = arc(LIB);
-        let s = arc(&swap_rise_fall(LIB, "t", "A", &a).unwrap());
-        assert_eq!(s.table("cell_rise").unwrap().values, vec![vec![3.0, 4.0]]);
-        let k = arc(&scale_table(LIB, "t", "A", &a, "cell_fall", 1000.0).unwrap());
-        assert_eq!(k.table("cell_fall").unwrap().values, vec![vec![3000.0, 4000.0]]);
-        let f = arc(&set_sense(LIB, "t", "A", &a, flipped("positive_unate").unwrap()).unwrap());
-        assert_eq!(f.timing_sense.as_deref(), Some("negative_unate"));
-        assert!(swap_rise_fall(LIB, "t", "B", &a).is_err());
-    }
-
-    #[test]
-    fn drivers_of_the_output_net() {
-        let n = crate::netlist::parse_extracted(
-            ".subckt C VSS VDD A Y\nM0 N_M0_d A VSS VSS nmos_rvt L=2e-08 W=2.7e-08 nfin=1\nM1 N_M1_d A VDD VDD pmos_rvt L=2e-08 W=2.7e-08 nfin=1\nM2 N_M2_d A VSS VSS nmos_rvt L=2e-08 W=2.7e-08 nfin=2\nx_PM_C%Y vss Y N_M0_d N_M1_d PM_C%Y\n.ends\n.subckt PM_C%Y VSS 1 2 3\nc1 1 VSS 1e-18\nr1 1 2 1\nr2 1 3 1\n.ends\n",
-            "t",
-        )
-        .unwrap();
-        let d = output_drivers(&n, "C", "Y", true).unwrap();
-        assert_eq!(d.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["M0"]);
-        assert_eq!(output_drivers(&n, "C", "Y", false).unwrap()[0].name, "M1");
-    }
 }

@@ -28,7 +28,7 @@ with a clear error, runs `make test`, prints its summary line, and then prints `
 ## What is not met, and the spec
 
 - **`UNMET.md`** is the one list of what is not met: every figure short of its bound and every
-  row, cell and fault of the brief not built yet, with the measured value and what measures
+  row, cell and fault of the spec not built yet, with the measured value and what measures
   it. CI prints it with its row count; `make release` refuses, naming the rows, while it holds
   one. Every change updates it.
 - **`src/spec.rs`** holds the product's specified values: the sign-off corners (SS and FF at
