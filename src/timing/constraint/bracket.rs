@@ -109,8 +109,8 @@ pub struct Bracket {
     widths: Vec<f64>,
     /// Whether each step's offsets were placed by the margins.
     estimated: Vec<bool>,
-    /// Whether the offsets [`Bracket::next`] gave last were placed by the margins.
-    placing: std::cell::Cell<bool>,
+    /// Whether the offsets [`Bracket::step`] gave last were placed by the margins.
+    placing: bool,
 }
 
 impl Bracket {
@@ -118,7 +118,7 @@ impl Bracket {
     /// from its threshold to a rail (V).
     pub fn new(kind: Kind, relaxed: f64, tight: f64, prediction: Option<Prediction>, swing: f64) -> Bracket {
         let dir = if tight >= relaxed { 1.0 } else { -1.0 };
-        Bracket { kind, relaxed, dir, span: (tight - relaxed).abs(), prediction, unsaturated: SATURATED * swing, tried: Vec::new(), widths: vec![(tight - relaxed).abs()], estimated: Vec::new(), placing: std::cell::Cell::new(false) }
+        Bracket { kind, relaxed, dir, span: (tight - relaxed).abs(), prediction, unsaturated: SATURATED * swing, tried: Vec::new(), widths: vec![(tight - relaxed).abs()], estimated: Vec::new(), placing: false }
     }
 
     fn x(&self, u: f64) -> f64 {
@@ -139,7 +139,7 @@ impl Bracket {
             self.tried.push((self.u(*x), *passed, *margin));
         }
         self.widths.push(self.width());
-        self.estimated.push(self.placing.take());
+        self.estimated.push(std::mem::take(&mut self.placing));
         Ok(())
     }
 
@@ -155,11 +155,6 @@ impl Bracket {
     fn stalled(&self) -> bool {
         let n = self.widths.len();
         n >= 2 && self.estimated.last() == Some(&true) && self.widths[n - 1] > 0.5 * self.widths[n - 2]
-    }
-
-    /// How many trials the search has judged.
-    pub fn trials(&self) -> usize {
-        self.tried.len()
     }
 
     /// The largest passing trial below the least failing one (`None`: the relaxed end, which
@@ -188,7 +183,7 @@ impl Bracket {
     }
 
     /// The next offsets to try, or the boundary.
-    pub fn next(&self) -> Result<Next> {
+    pub fn step(&mut self) -> Result<Next> {
         let (pass, fail) = self.ends();
         let p = pass.map_or(0.0, |p| p.0);
         if pass.is_some_and(|p| p.0 >= self.span - SAME) {
@@ -202,7 +197,7 @@ impl Bracket {
             return Ok(self.done(p, false));
         }
         let estimate = self.estimate(pass, fail);
-        self.placing.set(estimate.is_some() && !self.stalled());
+        self.placing = estimate.is_some() && !self.stalled();
         let us = match estimate {
             Some(r) if fail.is_some() && hi - p <= 2.0 * CLOSE => {
                 // one trial leaves both sides within the resolution
@@ -440,7 +435,7 @@ fn point(bench: &Bench, probe: &Probe, p: &Point, prediction: Option<Prediction>
     let swing = bench.vdd * mid.min(1.0 - mid);
     let mut b = Bracket::new(probe.kind, relaxed, tight, prediction, swing);
     for step in 1..=MAX_STEPS {
-        let xs = match b.next().map_err(|e| anyhow::anyhow!("{where_} on {}: {e}", bench.describe()))? {
+        let xs = match b.step().map_err(|e| anyhow::anyhow!("{where_} on {}: {e}", bench.describe()))? {
             Next::Done(boundary) => return Ok(Found { boundary, slope: b.slope() }),
             Next::Try(xs) => xs,
         };
@@ -493,7 +488,7 @@ mod tests {
         let mut b = Bracket::new(kind, relaxed, tight, prediction, SWING);
         let (mut trials, mut steps) = (0, 0);
         loop {
-            match b.next().unwrap() {
+            match b.step().unwrap() {
                 Next::Done(found) => return (found, trials, steps, b.slope()),
                 Next::Try(xs) => {
                     let os: Vec<Outcome> = xs.iter().map(|&x| shape.outcome(relaxed, x)).collect();
@@ -570,7 +565,7 @@ mod tests {
         let mut b = Bracket::new(Kind::Setup, -100.0 * PS, 100.0 * PS, None, SWING);
         let mut tight_tried = false;
         for _ in 0..30 {
-            match b.next() {
+            match b.step() {
                 Ok(Next::Try(xs)) => {
                     tight_tried |= xs.iter().any(|x| (x - 100.0 * PS).abs() < 1e-18);
                     let os: Vec<Outcome> = xs.iter().map(|_| Outcome::Judged { passed: true, margin: 0.3 }).collect();

@@ -225,7 +225,6 @@ impl<'a> Bench<'a> {
             })
             .collect();
         let tstop = times.iter().map(|t| t.1).fold(0.0, f64::max);
-        let seq_slew = SEQ_RAMP * (th.upper - th.lower);
         let mid = self.vdd * self.out_mid;
         let (mut sources, mut instances, mut loads, mut measures, mut initial) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
         let mut nodes: HashMap<String, String> = HashMap::new();
@@ -235,10 +234,6 @@ impl<'a> Bench<'a> {
             let t_b = t_a + t.x;
             let mut node_of = HashMap::new();
             for (i, pin) in inputs.iter().enumerate() {
-                let (first, mut edges) = match start {
-                    Start::Sequence => (seq[0][i], sequence_edges(seq, i, seq_slew)),
-                    Start::Settled(_) => (seq[seq.len() - 1][i], Vec::new()),
-                };
                 let mut trial_edges = Vec::new();
                 if probe.a.pin == *pin {
                     trial_edges.push(Edge { at: t_a, rising: probe.a.rising, slew: t.slew_a });
@@ -247,9 +242,11 @@ impl<'a> Bench<'a> {
                     trial_edges.push(Edge { at: t_b, rising: probe.b.rising, slew: t.slew_b });
                 }
                 trial_edges.sort_by(|x, y| x.at.total_cmp(&y.at));
-                edges.extend(trial_edges);
-                let power_up = matches!(start, Start::Sequence).then_some(POWER_UP);
-                let wave = pwl(th, self.vdd, power_up, first, &edges).with_context(|| format!("pin {pin} of trial {k}"))?;
+                let wave = match start {
+                    Start::Sequence => sequence_wave(th, self.vdd, seq, i, &trial_edges),
+                    Start::Settled(_) => pwl(th, self.vdd, None, seq[seq.len() - 1][i], &trial_edges),
+                }
+                .with_context(|| format!("pin {pin} of trial {k}"))?;
                 let n = nodes.len();
                 let node = nodes
                     .entry(wave.clone())
@@ -429,15 +426,20 @@ pub(crate) fn sequence_end(len: usize) -> f64 {
     POWER_UP + (len - 1) as f64 * STEP
 }
 
-/// The edges of input `i` in the switching sequence `seq` (one change per [`STEP`] after the
-/// power-up), with transition `slew`.
-pub(crate) fn sequence_edges(seq: &[Vec<bool>], i: usize, slew: f64) -> Vec<Edge> {
+/// The edges of input `i` in the switching sequence `seq`: one change per [`STEP`] after the
+/// power-up, each a ramp of [`SEQ_RAMP`] (0-100 %).
+pub(crate) fn sequence_edges(th: &Thresholds, seq: &[Vec<bool>], i: usize) -> Vec<Edge> {
+    let slew = SEQ_RAMP * (th.upper - th.lower);
     (1..seq.len()).filter(|&s| seq[s][i] != seq[s - 1][i]).map(|s| Edge { at: POWER_UP + s as f64 * STEP, rising: seq[s][i], slew }).collect()
 }
 
-/// The start of the sequence as a deck has it: the supply's power-up and the ramps of the
-/// sequence's edges (0-100 %), s.
-pub(crate) const SEQUENCE_TIMING: (f64, f64) = (POWER_UP, SEQ_RAMP);
+/// Input `i`'s waveform through the switching sequence `seq` from 0 V: the power-up to its
+/// first level, then the sequence's edges and `then`.
+pub(crate) fn sequence_wave(th: &Thresholds, vdd: f64, seq: &[Vec<bool>], i: usize, then: &[Edge]) -> Result<String> {
+    let mut edges = sequence_edges(th, seq, i);
+    edges.extend_from_slice(then);
+    pwl(th, vdd, Some(POWER_UP), seq[0][i], &edges)
+}
 
 /// The pass/fail criterion's push-out: an expected output change must cross the output
 /// threshold within this factor times its delay in the relaxed trial.

@@ -60,7 +60,7 @@ impl Method {
 
 /// The relaxed separation of a point (B at A + x: negative where B comes first) and the tight
 /// end of its search range (the reverse order, or the narrowest pulse).
-pub fn range(bench: &Bench, kind: Kind, p: &Slews) -> (f64, f64) {
+pub(crate) fn range(bench: &Bench, kind: Kind, p: &Slews) -> (f64, f64) {
     let th = &bench.th;
     let r = RELAXED + 0.5 * (th.full_ramp(p.a) + th.full_ramp(p.b));
     let relaxed = if kind.b_first() { -r } else { r };

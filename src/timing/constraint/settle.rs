@@ -20,8 +20,7 @@ use std::collections::HashMap;
 
 use anyhow::{Context, Result};
 
-use super::deck::{measured_values, output, sequence_edges, sequence_end, Bench, Parts, LEAD, SEQUENCE_TIMING, STEP};
-use super::ramp::pwl;
+use super::deck::{measured_values, output, sequence_end, sequence_wave, Bench, Parts, LEAD, STEP};
 use super::trial::Probe;
 use crate::cell::leakage::logic;
 use crate::spice::deck::num;
@@ -93,7 +92,6 @@ pub fn settle(bench: &Bench, probe: &Probe, label: &str) -> Result<std::result::
     let seq = &probe.start.sequence;
     let inputs: Vec<&str> = probe.start.inputs.iter().map(|(p, _)| p.as_str()).collect();
     let th = &bench.th;
-    let (power_up, seq_ramp) = SEQUENCE_TIMING;
     // a trial from the settled start starts its first event LEAD after it: at the time a trial
     // that plays the sequence starts its own
     let at = sequence_end(seq.len()) + STEP - LEAD;
@@ -101,7 +99,7 @@ pub fn settle(bench: &Bench, probe: &Probe, label: &str) -> Result<std::result::
     let mut sources = Vec::new();
     let mut node_of = HashMap::new();
     for (i, pin) in inputs.iter().enumerate() {
-        let wave = pwl(th, bench.vdd, Some(power_up), seq[0][i], &sequence_edges(seq, i, seq_ramp * (th.upper - th.lower)))?;
+        let wave = sequence_wave(th, bench.vdd, seq, i, &[])?;
         sources.push(format!("V_{i} n_{i} 0 {wave}"));
         node_of.insert(pin.to_ascii_uppercase(), format!("n_{i}"));
     }
